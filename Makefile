@@ -1,0 +1,61 @@
+export PDK := ihp-sg13g2
+
+TOP_CELLS := spire_pl1_1 spire_tap
+SUB_CELLS := spire_dcvspg spire_pg1
+CELLS ?= $(TOP_CELLS)
+NETLISTED := $(SUB_CELLS) spire_pl1_1
+JOBS := $(shell nproc)
+
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC := magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(KIT_TECH)/xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :cells'
+SIGNOFF := signoff run signoff/spire.toml
+
+SCHEMATIC_SOURCES := $(wildcard cells/*/*.sch cells/*/*.sym)
+LAYOUT_SOURCES := layout/template.tcl layout/build.tcl
+
+# prints the wall time of one stage and keeps its exit status
+stage = start=$$(date +%s); $(2); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s wall"; exit $$status
+
+.PHONY: all schematics layout lef-update test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: schematics layout
+
+schematics: $(NETLISTED:%=build/spice/%.spice)
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+lef-update: $(CELLS:%=build/lef/%.lef)
+	cp $^ lef/
+
+build/spice/%.spice: cells/$$*/$$*.sch $(SCHEMATIC_SOURCES)
+	@mkdir -p build/spice build/logs
+	@echo "netlist $*"
+	@$(XSCHEM) -o build/spice -N $*.spice $< >build/logs/xschem.$*.log 2>&1 \
+		|| { tail -n 30 build/logs/xschem.$*.log; exit 1; }
+
+# outputs are removed first so that a stale file never stands in for a failed build
+build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
+	@mkdir -p build/gds build/lef build/mag build/logs
+	@rm -f build/gds/$*.gds build/lef/$*.lef build/mag/$*.mag
+	@echo "layout $*"
+	@CELL=$* $(MAGIC) layout/build.tcl </dev/null >build/logs/magic.$*.log 2>&1 \
+		|| { tail -n 30 build/logs/magic.$*.log; exit 1; }
+	@test -s build/gds/$*.gds -a -s build/lef/$*.lef -a -s build/mag/$*.mag \
+		|| { tail -n 30 build/logs/magic.$*.log; echo "layout/build.tcl left no GDS, LEF or .mag for $*"; exit 1; }
+
+build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
+	build/gds/spire_dcvspg.gds build/gds/spire_pg1.gds
+
+test:
+	rm -rf build
+	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
+	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS)")
+	@$(call stage,signoff,$(SIGNOFF))
+
+clean:
+	rm -rf build

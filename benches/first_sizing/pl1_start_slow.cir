@@ -1,0 +1,7 @@
+spire_pl1_1 capture at slow_1p08V_125C, starting sizes
+.lib cornerMOSlv.lib mos_ss
+.param vsup=1.08
+.temp 125
+.include spire_pl1_1_start.spice
+.include pl1_capture.inc
+.end

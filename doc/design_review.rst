@@ -1,0 +1,97 @@
+Design review
+=============
+
+The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs.
+
+Where the covering test is not built yet, the row gives the key of its entry in signoff/pending, which stays open until the test exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The block can race through its pulsed latches. A window of 2 ns is far longer than the shortest register-to-register path (clock-to-Q plus one spire_a222oi_1, about 0.25 ns to 0.3 ns at the typical corner), so a bit can move two stages on one clock edge. Edge-triggered Verilog models and the routed check of the cells cannot see this.
+     - high
+     - The window maximum is set to the shortest register-to-register path less the clock skew. The block flow repairs hold with spire_buf_4, and the block is signed off as a block of its own, which judges hold slack at both corners.
+     - Window bench maximum (``bench:window``). Hold slack of signoff/smu.toml (``block:smu``).
+   * - R2
+     - Hold found from clock-to-Q push-out is far too short. With D returning 0.5 ns after the edge inside a 2 ns window, Q switches on time and then switches back, so push-out accepts 0.5 ns while the arcs check fails at that hold. A trial in which Q never switched failed its measurement and stopped the characteriser.
+     - high
+     - Hold is the earliest D change after which Q ends the cycle at the captured value and never crosses half swing towards the new one. A trial in which Q does not switch is a failed trial of the search, not an error.
+     - signoff arcs on every register (``spire:arcs``). Characteriser tests (``char:characteriser``).
+   * - R3
+     - Tap legs cut in half at the cell edge are illegal. A 0.15 um half leg carries 0.08 um contacts and 0.08 um of Metal1, which breaks Cnt.a, M1.a and pSD.a at every row end and beside every cell in the tap placement of signoff.
+     - high
+     - Legs are drawn whole and centred on the cell edge, like the rails. spire_tap is the end cap and the tap of the library.
+     - signoff drc and abutment on spire_pl1_1 and spire_tap. Routed DRC (``spire:routed``).
+   * - R4
+     - Fill placed after routing shorts wires to the rails. A Metal1 wire routed through a 0.96 um gap on the rail track is covered by spire_fill_2.
+     - high
+     - Fill is placed before global routing.
+     - Routed DRC and LVS (``spire:routed``).
+   * - R5
+     - The block had no power grid. Ten flipped rows give five separate VDD rails, which routed LVS sees as five nets.
+     - high
+     - global_connect, then pdngen with Metal1 follow-pins, straps that join every rail, and VDD and VSS block pins.
+     - Routed LVS (``spire:routed``).
+   * - R6
+     - The CI budget held only on 8 cores. Work of 45 minutes on 8 cores takes 150 to 170 minutes on 2 cores.
+     - high
+     - ``make test`` is held to 100 core-minutes, with a slot for each stage, and is timed with ``taskset -c 0,1 make test``.
+     - Stage wall times printed by ``make test`` and the CI run. Run counts come with the ngspice stages (``char:characteriser``).
+   * - R7
+     - Characterisation needed too many runs. One deck per measurement and a bisection per bit gave about 9,600 register runs and 7,300 gate runs, or 157 core-minutes.
+     - high
+     - Each table is swept in one ngspice process with alterparam, all bits of a register are searched in one deck, constraint tables are 3 by 3 and every search has 8 steps. The estimate is 25 core-minutes.
+     - Run counts of the characterisation stage (``char:characteriser``).
+   * - R8
+     - Critical charge as one deck bench is too slow. 64 nodes in two states at two clock levels with 10 steps, run one after another, take 16 to 32 minutes a corner, close to the time-out of signoff.
+     - medium
+     - A command bench for each register and for sg13g2_dfrbp_1 spreads the nodes over the workers and searches 8 steps on a logarithmic bracket.
+     - Run count and time of the qcrit bench (``bench:qcrit``).
+   * - R9
+     - There is no room for the fast corner. A third corner multiplies characterisation and benches by 1.5.
+     - medium
+     - The fast corner joins CI only when its runs fit the budget.
+     - Stage wall times. The corner stays open as ``corner:fast_1p32V_m40C``.
+   * - R10
+     - A change to the latch outgrows one issue. Characterising three registers again and a whole signoff run took about two hours on 2 cores.
+     - medium
+     - Per-cell make targets and ``signoff run --only`` are used while iterating, and the generator is studied on schematic netlists with ``signoff sim --schematic``.
+     - ``make layout CELLS=...``. The per-cell characterisation target comes with the characteriser (``char:characteriser``).
+   * - R11
+     - The generator levels depend on history. The high level of CLKB was 1.14 V at the first edge after a stop against 0.87 V under 50 MHz clocking at the typical corner, and 1.06 V against 0.56 V at the slow corner, and the window moved with it.
+     - high
+     - Every generator limit must hold at the first edge after 1 ms stopped at each clock level and under clocking at the block's period, and the two modes must agree within the arcs tolerance.
+     - Swing and window benches in both modes (``bench:swing``, ``bench:window``).
+   * - R12
+     - The retention test could not see a missing keeper. With K1 removed and D equal to the stored bit, QQ stayed at 26 mV for 1 ms. With D at the complement, the node flipped after 20 us to 60 us at the slow corner.
+     - high
+     - Retention holds D at the complement of the stored bit, at both clock levels, in both states and for every bit.
+     - Retention bench and its locked row (``bench:retention``, ``spire:spec:retention``). Keeper cut in both views (``fault:keeper_node_cut_both_views``).
+   * - R13
+     - The critical charge search failed at its limits. With CLK low no strike on the generator can write, so a fixed bisection returned its upper bound as a figure. Choosing the strike polarity by logic level struck n+ only nodes from VDD. seegen with its default tperiod injected nothing and reported no error.
+     - high
+     - Each node is struck according to its diffusion type. Generator and pass-stack nodes are struck with CLK high after the window and D at the complement. The upper bound is simulated first and a node that survives it is reported as above the bound. The charge that seegen injects is measured before the two results are compared.
+     - Tests of the qcrit bench and the seegen cross-check (``bench:qcrit``).
+   * - C1
+     - With a diode-connected header and footer the swing of the generator is reduced only while the clock runs. After a long stop the virtual rails recharge through leakage, so the first edge sees nearly full levels and a different window. The schematic run benches/first_sizing/pg1_stop_typ.cir (typical corner) shows it: after 1 ms stopped, the header drops 57 mV and the footer 94 mV, against 362 mV and 376 mV under 4 ns clocking.
+     - high
+     - Open. The gating of header and footer, with a DC load between the virtual rails among the candidates, is chosen in the pulse generator study, which must meet a stated maximum swing and every other limit in both modes.
+     - Swing and window benches in both modes (``bench:swing``, ``bench:window``). The case stays listed as ``review:generator_swing_after_stop``.
+   * - C2
+     - The planned run counts exceed the CI budget of 60 minutes on 2 cores.
+     - high
+     - The budget is set from run counts. Searches start from seeded brackets, and strike runs are kept a few nanoseconds long.
+     - Stage wall times printed by ``make test`` and the CI run. Run counts come with the ngspice stages (``char:characteriser``, ``bench:qcrit``).
+   * - C3
+     - The article's gating leaves too little headroom at 1.2 V. With both header and footer diode-connected, the chain runs between virtual rails about 0.46 V apart under clocking, and in the first sizing of spire_pl1_1 CLKB never falls through VDD/2 while CLK is high at either corner (benches/first_sizing, both corners). The register then captures as a level latch with a 2 ns window.
+     - high
+     - Open. The pulse generator study must give a window inside the limits of Window and hold. Until then spire_pl1_1 is not characterised as a register.
+     - Window bench in both modes (``bench:window``) and signoff logic (``spire:logic``). The case stays listed as ``design:pg1_no_window``.
+

@@ -1,0 +1,558 @@
+# hardened row template for spire-latch on sg13g2
+# every number here is given with its layout rule in doc/template.md
+
+namespace eval template {
+    variable site 0.48
+    variable height 5.04
+
+    # rails and tap strips, centred on the cell's bottom and top edges
+    variable rail_half 0.13
+    variable strip_half 0.15
+
+    # device rows and inner bands
+    variable nmos_bottom 0.61
+    variable nmos_top 1.35
+    variable ptap_bottom 1.79
+    variable ptap_top 2.09
+    variable nwell_edge 2.33
+    variable ntap_bottom 2.57
+    variable ntap_top 2.87
+    variable pmos_bottom 3.31
+    variable pmos_top 4.43
+
+    # gate contact rows: centre of the contact in each gap
+    variable gate_row [dict create nmos_bot 0.39 nmos_top 1.57 pmos_bot 3.09 pmos_top 4.65]
+
+    # free channel between the bands
+    variable channel 2.33
+
+    # tap legs and contacts
+    variable leg_half 0.15
+    variable strap_half 0.13
+    variable cont 0.16
+    variable cont_space 0.18
+    variable cont_pitch 0.34
+
+    # device spacing
+    variable poly_ext 0.18
+    variable cont_gate 0.11
+    variable cont_gate_wide 0.30
+    variable cont_diff 0.07
+    variable cont_inset 0.09
+    variable pad_half 0.15
+    variable pad_metal_half 0.13
+    variable wire_half 0.08
+    variable via_half 0.10
+    variable via_metal_long 0.145
+    variable via_metal_short 0.105
+    variable device_margin 0.36
+
+    variable metal1 {}
+    variable width 0
+}
+
+proc template::um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc template::grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc template::paint_box {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer box $x1 $y1 $x2 $y2"
+    }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+    if {$layer eq "metal1"} {
+        variable metal1
+        lappend metal1 [list $x1 $y1 $x2 $y2]
+    }
+}
+
+proc template::start {name} {
+    variable metal1
+    set metal1 {}
+    load $name -silent
+}
+
+# rails, tap strips, legs, bands and wells of a row cell
+proc template::frame {width} {
+    variable site
+    set cells [expr {round($width / $site)}]
+    if {abs($cells * $site - $width) > 1e-6} {
+        error "width $width is not a whole number of sites"
+    }
+    variable height
+    variable rail_half
+    variable strip_half
+    variable leg_half
+    variable strap_half
+    variable ptap_bottom
+    variable ptap_top
+    variable ntap_bottom
+    variable ntap_top
+    variable nwell_edge
+    variable cont
+    set template::width $width
+
+    # wells
+    paint_box nwell [expr {-$leg_half - 0.24}] $nwell_edge [expr {$width + $leg_half + 0.24}] [expr {$height + $strip_half + 0.24}]
+
+    # tap strips under the rails
+    paint_box psd [expr {-$leg_half}] [expr {-$strip_half}] [expr {$width + $leg_half}] $strip_half
+    paint_box nsd [expr {-$leg_half}] [expr {$height - $strip_half}] [expr {$width + $leg_half}] [expr {$height + $strip_half}]
+    paint_box metal1 0 [expr {-$rail_half}] $width $rail_half
+    paint_box metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
+    contact_row psc 0 $width 0
+    contact_row nsc 0 $width $height
+
+    # inner bands
+    paint_box psd [expr {-$leg_half}] $ptap_bottom [expr {$width + $leg_half}] $ptap_top
+    paint_box nsd [expr {-$leg_half}] $ntap_bottom [expr {$width + $leg_half}] $ntap_top
+
+    # legs on both edges
+    foreach edge [list 0 $width] {
+        set pband [expr {($ptap_bottom + $ptap_top) / 2.0}]
+        set nband [expr {($ntap_bottom + $ntap_top) / 2.0}]
+        paint_box psd [expr {$edge - $leg_half}] 0 [expr {$edge + $leg_half}] $ptap_bottom
+        paint_box nsd [expr {$edge - $leg_half}] $ntap_top [expr {$edge + $leg_half}] $height
+        contact_column psc $edge 0 $pband
+        contact_column nsc $edge $nband $height
+        paint_box metal1 [expr {$edge - $strap_half}] [expr {-$rail_half}] [expr {$edge + $strap_half}] [expr {$pband + $cont / 2.0 + 0.05}]
+        paint_box metal1 [expr {$edge - $strap_half}] [expr {$nband - $cont / 2.0 - 0.05}] [expr {$edge + $strap_half}] [expr {$height + $rail_half}]
+    }
+
+    # band contacts look only at the cell's own wiring
+    variable metal1
+    set metal1 {}
+}
+
+# strip contacts sit on the site edges so that any two abutted rows share them exactly
+proc template::contact_row {type x1 x2 y} {
+    variable cont
+    variable site
+    set half [expr {$cont / 2.0}]
+    set count [expr {round(($x2 - $x1) / $site)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [grid [expr {$x1 + $i * $site}]]
+        paint_box $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc template::contact_column {type x y1 y2} {
+    variable cont
+    variable cont_pitch
+    set count [expr {int(floor(($y2 - $y1) / $cont_pitch + 1e-9))}]
+    set pitch [expr {($y2 - $y1) / $count}]
+    set half [expr {$cont / 2.0}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set y [grid [expr {$y1 + $i * $pitch}]]
+        paint_box $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Devices are drawn as columns shared by the NMOS and PMOS rows. A plan is a list of
+# strips {nwidth pwidth elements}; a width of 0 leaves that row empty. Elements are
+# {key s NDIR PDIR}, {key g NSIDE PSIDE ?L?} and {key u}. A direction or side is in
+# (towards the bands), out (towards the rail), both or none. Returns key -> centre.
+proc template::columns {x0 plan} {
+    variable cont
+    variable cont_diff
+    set centres [dict create]
+    set x $x0
+    set count [llength $plan]
+    for {set i 0} {$i < $count} {incr i} {
+        set element [lindex $plan $i]
+        set previous [expr {$i > 0 ? [lindex $plan [expr {$i - 1}]] : {b}}]
+        set next [expr {$i < $count - 1 ? [lindex $plan [expr {$i + 1}]] : {b}}]
+        set key [lindex $element 0]
+        switch -- [lindex $element 1] {
+            s {
+                set left [expr {[lindex $previous 1] ni {g} ? $cont_diff : [gate_clearance $element $previous]}]
+                set right [expr {[lindex $next 1] ni {g} ? $cont_diff : [gate_clearance $element $next]}]
+                set centre [grid [expr {$x + $left + $cont / 2.0}]]
+                set x [expr {$centre + $cont / 2.0 + $right}]
+            }
+            u {
+                set span [uncontacted_span $previous $next]
+                set centre [grid [expr {$x + $span / 2.0}]]
+                set x [expr {$x + $span}]
+            }
+            g {
+                set length [gate_length $element]
+                set centre [grid [expr {$x + $length / 2.0}]]
+                set x [expr {$x + $length}]
+            }
+            b {
+                set centre [grid [expr {$x + 0.105}]]
+                set x [expr {$x + 0.21}]
+            }
+            default {
+                error "unknown element $element"
+            }
+        }
+        dict set centres $key $centre
+    }
+    set x [grid $x]
+
+    # one strip per run of elements present in a row
+    foreach row {0 1} kind {n p} {
+        set run {}
+        foreach element [concat $plan [list {end b}]] {
+            set present [expr {[lindex $element 1] ne "b" && [lindex $element [expr {2 + $row}]] ne "-"}]
+            if {$present} {
+                lappend run $element
+            } elseif {[llength $run] > 0} {
+                draw_strip $kind $run $centres
+                set run {}
+            }
+        }
+    }
+    dict set centres end $x
+    return $centres
+}
+
+# drawn gate length of one row (0 or 1), or the longer of the two without a row
+proc template::gate_length {element {row -1}} {
+    set lengths [lrange $element 6 7]
+    if {[llength $lengths] == 0} {
+        return 0.13
+    }
+    if {[llength $lengths] == 1} {
+        return [lindex $lengths 0]
+    }
+    if {$row < 0} {
+        return [expr {max([lindex $lengths 0], [lindex $lengths 1])}]
+    }
+    return [lindex $lengths $row]
+}
+
+proc template::draw_strip {kind elements centres} {
+    variable nmos_bottom
+    variable nmos_top
+    variable pmos_bottom
+    variable pmos_top
+    variable poly_ext
+    variable pad_half
+    variable cont
+    variable cont_diff
+    if {[lindex $elements 0 1] ne "s" || [lindex $elements end 1] ne "s"} {
+        error "a $kind strip must start and end with a contact: $elements"
+    }
+    set column [expr {$kind eq "n" ? 0 : 1}]
+    set width 0
+    foreach element $elements {
+        if {[lindex $element 1] eq "g"} {
+            set w [lindex $element [expr {4 + $column}]]
+            if {$width != 0 && abs($w - $width) > 1e-9} {
+                error "$kind strip mixes widths $width and $w"
+            }
+            set width $w
+        }
+    }
+    if {$kind eq "n"} {
+        set diff ndiff
+        set diffc ndiffc
+        set gate nfet
+        set limit 0.74
+        set y1 $nmos_bottom
+        set y2 [expr {$nmos_bottom + $width}]
+        set outer bot
+        set inner top
+    } else {
+        set diff pdiff
+        set diffc pdiffc
+        set gate pfet
+        set limit 1.12
+        set y1 [expr {$pmos_top - $width}]
+        set y2 $pmos_top
+        set outer top
+        set inner bot
+    }
+    if {$width > $limit + 1e-9 || $width < 0.36 - 1e-9} {
+        error "$kind device width $width is outside the row"
+    }
+    set x1 [expr {[dict get $centres [lindex $elements 0 0]] - $cont / 2.0 - $cont_diff}]
+    set x2 [expr {[dict get $centres [lindex $elements end 0]] + $cont / 2.0 + $cont_diff}]
+    paint_box $diff $x1 $y1 $x2 $y2
+    foreach element $elements {
+        set centre [dict get $centres [lindex $element 0]]
+        switch -- [lindex $element 1] {
+            s {
+                diffusion_contacts $diffc $centre $y1 $y2
+            }
+            g {
+                set length [gate_length $element $column]
+                set gx1 [expr {$centre - $length / 2.0}]
+                set gx2 [expr {$centre + $length / 2.0}]
+                paint_box $gate $gx1 $y1 $gx2 $y2
+                set side [lindex $element [expr {2 + $column}]]
+                set bottom [expr {$y1 - $poly_ext}]
+                set top [expr {$y2 + $poly_ext}]
+                set sides {}
+                if {$side in {in both}} {lappend sides $inner}
+                if {$side in {out both}} {lappend sides $outer}
+                foreach pad $sides {
+                    set y [gate_pad $kind $pad]
+                    if {$pad eq "bot"} {
+                        set bottom [expr {$y - $pad_half}]
+                    } else {
+                        set top [expr {$y + $pad_half}]
+                    }
+                    poly_contact $centre $y
+                }
+                paint_box poly $gx1 $bottom $gx2 $y1
+                paint_box poly $gx1 $y2 $gx2 $top
+            }
+        }
+    }
+}
+
+proc template::gate_pad {kind side} {
+    variable gate_row
+    if {$kind eq "n"} {
+        return [dict get $gate_row nmos_$side]
+    }
+    return [dict get $gate_row pmos_$side]
+}
+
+# a drain or source strap beside a gate contact in the same gap needs the wide clearance
+proc template::gate_clearance {contact gate} {
+    variable cont_gate
+    variable cont_gate_wide
+    foreach row {0 1} {
+        set direction [lindex $contact [expr {2 + $row}]]
+        set side [lindex $gate [expr {2 + $row}]]
+        foreach end {in out} {
+            if {$direction in [list $end both] && $side in [list $end both]} {
+                return $cont_gate_wide
+            }
+        }
+    }
+    return $cont_gate
+}
+
+proc template::uncontacted_span {left right} {
+    set padded 0
+    foreach row {0 1} {
+        set a [lindex $left [expr {2 + $row}]]
+        set b [lindex $right [expr {2 + $row}]]
+        foreach end {in out} {
+            if {$a in [list $end both] && $b in [list $end both]} {
+                return 0.35
+            }
+        }
+        if {$a in {in out both} || $b in {in out both}} {
+            set padded 1
+        }
+    }
+    return [expr {$padded ? 0.27 : 0.20}]
+}
+
+proc template::diffusion_contacts {type x y1 y2} {
+    variable cont
+    variable cont_space
+    variable cont_inset
+    variable wire_half
+    set height [expr {$y2 - $y1}]
+    set count [expr {int(floor(($height - 2 * $cont_inset + $cont_space) / ($cont + $cont_space) + 1e-9))}]
+    if {$count < 1} {
+        error "no room for a contact in $height um of diffusion"
+    }
+    set span [expr {$count * $cont + ($count - 1) * $cont_space}]
+    set bottom [grid [expr {($y1 + $y2 - $span) / 2.0}]]
+    set half [expr {$cont / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$bottom + $i * ($cont + $cont_space)}]
+        paint_box $type [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $cont}]
+    }
+    paint_box metal1 [expr {$x - $wire_half}] [expr {$bottom - 0.05}] [expr {$x + $wire_half}] [expr {$bottom + $span + 0.05}]
+}
+
+proc template::poly_contact {x y} {
+    variable pad_half
+    variable pad_metal_half
+    variable cont
+    set half [expr {$cont / 2.0}]
+    paint_box poly [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+    paint_box polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_box metal1 [expr {$x - $pad_metal_half}] [expr {$y - $half}] [expr {$x + $pad_metal_half}] [expr {$y + $half}]
+}
+
+# metal1 wire along a path of points, 0.16 wide
+proc template::wire {args} {
+    variable wire_half
+    set points $args
+    for {set i 0} {$i < [llength $points] - 2} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] xa ya xb yb
+        set x1 [expr {min($xa, $xb) - $wire_half}]
+        set x2 [expr {max($xa, $xb) + $wire_half}]
+        set y1 [expr {min($ya, $yb) - $wire_half}]
+        set y2 [expr {max($ya, $yb) + $wire_half}]
+        paint_box metal1 $x1 $y1 $x2 $y2
+    }
+}
+
+# via1 with its metal1 and metal2 landing, long side along x
+proc template::via {x y {orient h} {length 0}} {
+    variable via_half
+    variable via_metal_long
+    variable via_metal_short
+    set long [expr {max($via_metal_long, $length / 2.0)}]
+    if {$orient eq "h"} {
+        set dx $long
+        set dy $via_metal_short
+    } else {
+        set dx $via_metal_short
+        set dy $long
+    }
+    paint_box metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    paint_box metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    paint_box via1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
+}
+
+proc template::wire2 {args} {
+    set points $args
+    for {set i 0} {$i < [llength $points] - 2} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] xa ya xb yb
+        paint_box metal2 [expr {min($xa, $xb) - 0.10}] [expr {min($ya, $yb) - 0.10}] [expr {max($xa, $xb) + 0.10}] [expr {max($ya, $yb) + 0.10}]
+    }
+}
+
+# drain and source straps that end on a band or a rail
+proc template::row_mid {kind width} {
+    variable nmos_bottom
+    variable pmos_top
+    if {$kind eq "n"} {
+        return [expr {$nmos_bottom + $width / 2.0}]
+    }
+    return [expr {$pmos_top - $width / 2.0}]
+}
+
+proc template::tie {x kind direction width} {
+    variable ptap_bottom
+    variable ptap_top
+    variable ntap_bottom
+    variable ntap_top
+    variable height
+    variable cont
+    set half [expr {$cont / 2.0}]
+    set pband [expr {($ptap_bottom + $ptap_top) / 2.0}]
+    set nband [expr {($ntap_bottom + $ntap_top) / 2.0}]
+    set mid [row_mid $kind $width]
+    switch -- $kind$direction {
+        nin {
+            wire $x $mid $x [expr {$pband + 0.05}]
+            paint_box psc [expr {$x - $half}] [expr {$pband - $half}] [expr {$x + $half}] [expr {$pband + $half}]
+        }
+        nout {
+            wire $x $mid $x 0
+        }
+        pin {
+            wire $x $mid $x [expr {$nband - 0.05}]
+            paint_box nsc [expr {$x - $half}] [expr {$nband - $half}] [expr {$x + $half}] [expr {$nband + $half}]
+        }
+        pout {
+            wire $x $mid $x $height
+        }
+        default {
+            error "no tie $kind $direction"
+        }
+    }
+}
+
+# pin shape in the top gap over two metal2 tracks, next to x
+proc template::pin_bar {name x use} {
+    variable site
+    set k [expr {int(floor(($x - $site / 2.0) / $site))}]
+    set left [expr {$site / 2.0 + $k * $site - 0.145}]
+    set right [expr {$site / 2.0 + ($k + 1) * $site + 0.145}]
+    paint_box metal1 $left 4.52 $right 4.73
+    pin $name $use $left 4.52 $right 4.73
+}
+
+# band contacts wherever the band is free of crossing metal1
+proc template::band_contacts {x1 x2} {
+    variable metal1
+    variable ptap_bottom
+    variable ptap_top
+    variable ntap_bottom
+    variable ntap_top
+    variable cont
+    variable cont_pitch
+    set half [expr {$cont / 2.0}]
+    foreach {type bottom top} [list psc $ptap_bottom $ptap_top nsc $ntap_bottom $ntap_top] {
+        set y [expr {($bottom + $top) / 2.0}]
+        set pad_bottom [expr {$y - $half}]
+        set pad_top [expr {$y + $half}]
+        set crossings {}
+        foreach shape $metal1 {
+            lassign $shape sx1 sy1 sx2 sy2
+            if {$sy2 > $pad_bottom - 0.18 && $sy1 < $pad_top + 0.18} {
+                lappend crossings [list $sx1 $sx2]
+            }
+        }
+        set run {}
+        set count [expr {int(floor(($x2 - $x1) / $cont_pitch + 1e-9))}]
+        set pitch [expr {($x2 - $x1) / $count}]
+        for {set i 0} {$i <= $count + 1} {incr i} {
+            set free 0
+            if {$i <= $count} {
+                set x [grid [expr {$x1 + $i * $pitch}]]
+                set free 1
+                foreach crossing $crossings {
+                    lassign $crossing cx1 cx2
+                    if {$x + 0.13 + 0.18 > $cx1 && $x - 0.13 - 0.18 < $cx2} {
+                        set free 0
+                    }
+                }
+            }
+            if {$free} {
+                lappend run $x
+            } elseif {[llength $run] > 0} {
+                set rx1 [expr {[lindex $run 0] - 0.13}]
+                set rx2 [expr {[lindex $run end] + 0.13}]
+                if {($rx2 - $rx1) * $cont >= 0.09} {
+                    foreach cx $run {
+                        paint_box $type [expr {$cx - $half}] $pad_bottom [expr {$cx + $half}] $pad_top
+                    }
+                    box [um $rx1] [um $pad_bottom] [um $rx2] [um $pad_top]
+                    paint metal1
+                }
+                set run {}
+            }
+        }
+    }
+}
+
+proc template::place {name x} {
+    box [um $x] 0um [um $x] 0um
+    getcell $name child 0 0
+    identify ${name}_0
+}
+
+proc template::pin {name use x1 y1 x2 y2 {layer metal1}} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+    if {$use in {power ground}} {
+        port use $use
+        port class inout
+    } else {
+        port use signal
+        port class $use
+    }
+}
+
+proc template::finish {name width {class CORE}} {
+    variable height
+    variable rail_half
+    property FIXED_BBOX "0 0 $width $height"
+    property LEFclass $class
+    property LEFsite spire_core
+    property LEFsymmetry "X Y"
+    pin VSS ground 0 [expr {-$rail_half}] $width $rail_half
+    pin VDD power 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
+}

@@ -1,0 +1,17 @@
+`timescale 1ns/1ps
+`celldefine
+module spire_pl1_1 (Q, CLK, D);
+
+	output Q;
+	input CLK, D;
+
+	// no initial value: the register powers up unknown
+	reg state;
+
+	always @(posedge CLK)
+		state <= D;
+
+	buf (Q, state);
+
+endmodule
+`endcelldefine
