@@ -5,6 +5,28 @@ foreach folder {build/mag build/gds build/lef} {
 }
 gds nodatestamp yes
 
+# magic stamps the write time into every BGNLIB and BGNSTR record; zero it so that builds compare equal
+proc zero_gds_dates {path} {
+    set file [open $path rb]
+    set data [read $file]
+    close $file
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}SuSu length type
+        if {$length < 4} {
+            error "$path: bad GDS record at byte $offset"
+        }
+        if {$type == 0x0102 || $type == 0x0502} {
+            set data [string replace $data [expr {$offset + 4}] [expr {$offset + 27}] [binary format x24]]
+        }
+        incr offset $length
+    }
+    set file [open $path wb]
+    puts -nonewline $file $data
+    close $file
+}
+
 # magic itself exits 0 after a script error, so the error is turned into an exit status here
 if {[catch {
     source layout/template.tcl
@@ -15,6 +37,7 @@ if {[catch {
     writeall force
     cd ../..
     gds write build/gds/$name.gds
+    zero_gds_dates build/gds/$name.gds
     lef write build/lef/$name.lef
     set file [open build/lef/$name.lef]
     set text [read $file]

@@ -48,7 +48,6 @@ namespace eval template {
     variable device_margin 0.36
 
     variable metal1 {}
-    variable width 0
 }
 
 proc template::um {value} {
@@ -95,7 +94,6 @@ proc template::frame {width} {
     variable ntap_top
     variable nwell_edge
     variable cont
-    set template::width $width
 
     # wells
     paint_box nwell [expr {-$leg_half - 0.24}] $nwell_edge [expr {$width + $leg_half + 0.24}] [expr {$height + $strip_half + 0.24}]

@@ -42,6 +42,7 @@ simulate() {
     # per point cost from the date marks that the sweep decks print
     awk -v start="$start" -v name="$name" -v label="$label" -v wall="$wall" -v user="$user" '
         /Transient timepoints/ { points = $NF }
+        /Total analysis time/ { analysis = $NF }
         {
             line = $0
             while (match(line, /(loaded|reset|alter)=[0-9.]+/)) {
@@ -55,8 +56,8 @@ simulate() {
         }
         END {
             split(name, part, ".")
-            printf "%-17s %-5s %-10s %5s %6.2f %6.2f %6s %6s %9s %9s\n", part[1], part[2], part[3], label,
-                wall, user, points ? points : "-",
+            printf "%-17s %-5s %-10s %5s %6.2f %6.2f %6s %8s %6s %9s %9s\n", part[1], part[2], part[3], label,
+                wall, user, points ? points : "-", analysis ? sprintf("%.3f", analysis) : "-",
                 loaded ? sprintf("%.2f", loaded - start) : "-",
                 resets ? sprintf("%.3f/%d", reset / resets, resets) : "-",
                 alters ? sprintf("%.3f/%d", alter / alters, alters) : "-"
@@ -64,8 +65,8 @@ simulate() {
 }
 
 {
-    printf '%-17s %-5s %-10s %5s %6s %6s %6s %6s %9s %9s\n' \
-        deck corner netlist try wall user points loaded reset alter
+    printf '%-17s %-5s %-10s %5s %6s %6s %6s %8s %6s %9s %9s\n' \
+        deck corner netlist try wall user points analysis loaded reset alter
 
     for netlist in extracted schematic; do
         for corner in typ slow; do

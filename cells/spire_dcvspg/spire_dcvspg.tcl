@@ -15,6 +15,11 @@ proc spire_dcvspg::draw {} {
     variable lload
     variable wkeep
     template::start spire_dcvspg
+    set ngate [template::gate_pad n top]
+    set pgate [template::gate_pad p bot]
+    set clock_row [template::gate_pad n bot]
+    set pin_row [template::gate_pad p top]
+    set channel $template::channel
 
     set plan [list \
         {vss1 s in out} \
@@ -60,34 +65,34 @@ proc spire_dcvspg::draw {} {
     # gates through the bands
     foreach key {k1 mn2 mn1 k2 mn3} {
         set column [dict get $x $key]
-        template::wire $column 1.57 $column 3.09
+        template::wire $column $ngate $column $pgate
     }
 
     # clock pair
-    template::wire [dict get $x m3] 0.39 [dict get $x m5] 0.39
-    template::via [dict get $x m4] 1.57 v 0.44
-    template::via [dict get $x m6] 1.57 v 0.44
-    template::wire2 [dict get $x m4] 1.57 [dict get $x m6] 1.57
+    template::wire [dict get $x m3] $clock_row [dict get $x m5] $clock_row
+    template::via [dict get $x m4] $ngate v 0.44
+    template::via [dict get $x m6] $ngate v 0.44
+    template::wire2 [dict get $x m4] $ngate [dict get $x m6] $ngate
 
     # DB to the second input inverter
-    template::via [dict get $x db] 2.33
-    template::via [dict get $x mn2] 2.33
-    template::wire2 [dict get $x mn2] 2.33 [dict get $x db] 2.33
+    template::via [dict get $x db] $channel
+    template::via [dict get $x mn2] $channel
+    template::wire2 [dict get $x mn2] $channel [dict get $x db] $channel
 
     # QQ to the K2 and M2 gates
-    template::via [dict get $x qq] 3.09 v
-    template::via [dict get $x k2] 3.09 v
-    template::wire2 [dict get $x qq] 3.09 [dict get $x k2] 3.09
+    template::via [dict get $x qq] $pgate v
+    template::via [dict get $x k2] $pgate v
+    template::wire2 [dict get $x qq] $pgate [dict get $x k2] $pgate
 
     # QB to the K1, M1 and output gates
-    template::wire [dict get $x k1] 3.09 [dict get $x k1] 3.6
+    template::wire [dict get $x k1] $pgate [dict get $x k1] 3.6
     template::via [dict get $x k1] 3.6 v
     template::via [dict get $x qb] 3.6 v
-    template::via [dict get $x mn3] 2.33
-    template::wire2 [dict get $x k1] 3.6 [dict get $x mn3] 3.6 [dict get $x mn3] 2.33
+    template::via [dict get $x mn3] $channel
+    template::wire2 [dict get $x k1] 3.6 [dict get $x mn3] 3.6 [dict get $x mn3] $channel
 
     # Q up to its pin
-    template::wire [dict get $x q] [template::row_mid p $wp] [dict get $x q] 4.65
+    template::wire [dict get $x q] [template::row_mid p $wp] [dict get $x q] $pin_row
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
     variable columns

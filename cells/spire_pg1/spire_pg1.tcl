@@ -15,6 +15,11 @@ proc spire_pg1::draw {} {
     variable wp
     variable lmiddle
     template::start spire_pg1
+    set ngate [template::gate_pad n top]
+    set pgate [template::gate_pad p bot]
+    set clock_row [template::gate_pad n bot]
+    set pin_row [template::gate_pad p top]
+    set channel $template::channel
 
     set plan [list \
         {sup s in in} \
@@ -39,8 +44,8 @@ proc spire_pg1::draw {} {
     template::tie [dict get $x sup] p in $whead
     set virtual [dict get $x virtual]
     set gate [dict get $x gate]
-    template::wire $virtual [template::row_mid n $wfoot] $virtual 1.57 $gate 1.57
-    template::wire $virtual [template::row_mid p $whead] $virtual 3.09 $gate 3.09
+    template::wire $virtual [template::row_mid n $wfoot] $virtual $ngate $gate $ngate
+    template::wire $virtual [template::row_mid p $whead] $virtual $pgate $gate $pgate
 
     # virtual rails on metal2 over the rows
     foreach key {virtual va vb vc} {
@@ -59,11 +64,11 @@ proc spire_pg1::draw {} {
     }
     foreach key {a b c} {
         set column [dict get $x $key]
-        template::wire $column 1.57 $column 3.09
+        template::wire $column $ngate $column $pgate
     }
-    template::wire [dict get $x c1] 1.57 [dict get $x b] 1.57
-    template::wire [dict get $x c2] 1.57 [dict get $x c] 1.57
-    template::via [dict get $x clkb] 1.57 v
+    template::wire [dict get $x c1] $ngate [dict get $x b] $ngate
+    template::wire [dict get $x c2] $ngate [dict get $x c] $ngate
+    template::via [dict get $x clkb] $ngate v
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
     variable columns

@@ -12,6 +12,11 @@ set generator_x [expr {$core_x + [dict get $core end] + 0.21}]
 set width [expr {ceil(($generator_x + [dict get $generator end] + $margin) / $template::site - 1e-6) * $template::site}]
 
 template::start spire_pl1_1
+set ngate [template::gate_pad n top]
+set pgate [template::gate_pad p bot]
+set clock_row [template::gate_pad n bot]
+set pin_row [template::gate_pad p top]
+set channel $template::channel
 template::frame $width
 template::place spire_dcvspg $core_x
 template::place spire_pg1 $generator_x
@@ -24,8 +29,8 @@ proc generator {key} {
 }
 
 # clock into the generator, window clock back to the pass stacks
-template::wire [core m5] 0.39 [generator a] 0.39
-template::wire2 [core m6] 1.57 [generator clkb] 1.57
+template::wire [core m5] $clock_row [generator a] $clock_row
+template::wire2 [core m6] $ngate [generator clkb] $ngate
 
 template::pin_bar D [core mn1] input
 template::pin_bar Q [core q] output
