@@ -83,22 +83,16 @@ When CLKB stays above VDD/2 for the whole clock-high phase, the window is closed
 The decks are run from the repository root, one run folder each:
 
 ```sh
-mkdir -p $HOME/.xschem
-for cell in spire_dcvspg spire_pg1 spire_pl1_1; do
-  PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
-    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :cells' \
-    -o build/spice -N $cell.spice cells/$cell/$cell.sch
-done
-
+make schematics
 repo=$(pwd)
 for deck in pl1_capture_typ pl1_capture_slow pl1_start_typ pl1_start_slow pg1_stop_typ; do
-  run=/tmp/first_sizing/$deck
+  run=build/first_sizing/$deck
   mkdir -p $run && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
   (cd $run && PDK=ihp-sg13g2 ngspice -b $repo/benches/first_sizing/$deck.cir > $deck.log 2>&1)
 done
 ```
 
-Note that the netlist must be written with `top_is_subckt` and without `lvs_netlist`. The LVS form names the devices as M instances of the kit's subcircuits, which ngspice rejects.
+`make schematics` writes the netlists that both these decks and the lvs check read. They are written with `top_is_subckt` and without xschem's `lvs_netlist` form, which names the devices as M instances of the kit's subcircuits and which ngspice rejects.
 
 ### Results
 
