@@ -85,10 +85,10 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - Open. The gating of header and footer, with a DC load between the virtual rails among the candidates, is chosen in the pulse generator study, which must meet a stated maximum swing and every other limit in both modes.
      - Swing and window benches in both modes (``bench:swing``, ``bench:window``). The case stays listed as ``review:generator_swing_after_stop``.
    * - C2
-     - The planned run counts exceed the CI budget of 60 minutes on 2 cores.
+     - The planned run counts exceed the CI budget of 60 minutes on 2 cores. Counted from runs timed on this machine (benches/budget, both corners), the plan as written needs 37.9 core-minutes of characterisation against its slot of 25 and 48.1 of critical charge against a benches slot of 25, mostly for spire_pl4_1 and the 7 by 7 tables and gates that the slots left out.
      - high
-     - The budget is set from run counts. Searches start from seeded brackets, and strike runs are kept a few nanoseconds long.
-     - Stage wall times printed by ``make test`` and the CI run. Run counts come with the ngspice stages (``char:characteriser``, ``bench:qcrit``).
+     - Each ngspice stage is budgeted from its run count and prints it. Points that change only element values are changed by alter, searches start from a neighbour's result in a narrow bracket whose ends are checked, and constraint and strike runs start from a preset state and last 2 ns and 1 ns. The recount needs 16.6 and 11.6 core-minutes. The figures and assumptions are in the CI budget page (doc/budget.md).
+     - Stage wall times and run counts printed by ``make test`` and the CI run, once the ngspice stages exist (``char:characteriser``, ``bench:qcrit``). The case stays listed as ``review:run_budget``.
    * - C3
      - The article's gating leaves too little headroom at 1.2 V. With both header and footer diode-connected, the chain runs between virtual rails about 0.46 V apart under clocking, and in the first sizing of spire_pl1_1 CLKB never falls through VDD/2 while CLK is high at either corner (benches/first_sizing, both corners). The register then captures as a level latch with a 2 ns window.
      - high

@@ -6,7 +6,7 @@ root=$(pwd)
 benches=$(cd "$(dirname "$0")" && pwd)
 run=${1:-build/budget}
 tries=${TRIES:-2}
-decks="dfrbp_cq dfrbp_strike dfrbp_table dfrbp_qcrit dfrbp_four dfrbp_four_qcrit a21oi_table"
+decks="dfrbp_cq dfrbp_strike dfrbp_table dfrbp_qcrit dfrbp_setup dfrbp_four dfrbp_four_qcrit dfrbp_four_setup a21oi_table"
 
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 
