@@ -17,4 +17,4 @@ The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngsp
 
 ## State
 
-spire_pl1_1 and spire_tap are drawn. The other cells, the Liberty files, the benches, the block and the planted faults are not built yet. Every open item is listed with its reason in signoff/pending.
+spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. The first sizing of the pulse generator makes no window yet, so spire_pl1_1 captures as a level latch until the generator study is done. The other cells, the Liberty files, the benches, the block and the planted faults are not built yet. Every open item is listed with its reason in signoff/pending.
