@@ -308,6 +308,17 @@ proc template::draw_strip {kind elements centres} {
     }
 }
 
+# names the wiring rows of the gaps in the caller
+proc template::gap_rows {} {
+    variable channel
+    upvar 1 ngate ngate pgate pgate clock_row clock_row pin_row pin_row channel here
+    set ngate [gate_pad n top]
+    set pgate [gate_pad p bot]
+    set clock_row [gate_pad n bot]
+    set pin_row [gate_pad p top]
+    set here $channel
+}
+
 proc template::gate_pad {kind side} {
     variable gate_row
     if {$kind eq "n"} {

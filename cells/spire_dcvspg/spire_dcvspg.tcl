@@ -15,11 +15,7 @@ proc spire_dcvspg::draw {} {
     variable lload
     variable wkeep
     template::start spire_dcvspg
-    set ngate [template::gate_pad n top]
-    set pgate [template::gate_pad p bot]
-    set clock_row [template::gate_pad n bot]
-    set pin_row [template::gate_pad p top]
-    set channel $template::channel
+    template::gap_rows
 
     set plan [list \
         {vss1 s in out} \

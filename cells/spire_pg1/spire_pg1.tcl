@@ -15,11 +15,7 @@ proc spire_pg1::draw {} {
     variable wp
     variable lmiddle
     template::start spire_pg1
-    set ngate [template::gate_pad n top]
-    set pgate [template::gate_pad p bot]
-    set clock_row [template::gate_pad n bot]
-    set pin_row [template::gate_pad p top]
-    set channel $template::channel
+    template::gap_rows
 
     set plan [list \
         {sup s in in} \

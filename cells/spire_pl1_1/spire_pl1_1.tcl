@@ -12,11 +12,7 @@ set generator_x [expr {$core_x + [dict get $core end] + 0.21}]
 set width [expr {ceil(($generator_x + [dict get $generator end] + $margin) / $template::site - 1e-6) * $template::site}]
 
 template::start spire_pl1_1
-set ngate [template::gate_pad n top]
-set pgate [template::gate_pad p bot]
-set clock_row [template::gate_pad n bot]
-set pin_row [template::gate_pad p top]
-set channel $template::channel
+template::gap_rows
 template::frame $width
 template::place spire_dcvspg $core_x
 template::place spire_pg1 $generator_x
