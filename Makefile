@@ -48,8 +48,9 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOUR
 	@test -s build/gds/$*.gds -a -s build/lef/$*.lef -a -s build/mag/$*.mag \
 		|| { tail -n 30 build/logs/magic.$*.log; echo "layout/build.tcl left no GDS, LEF or .mag for $*"; exit 1; }
 
+# spire_pl1_1 draws its sub-cells again in its own run, so it needs their scripts, not their builds
 build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
-	build/gds/spire_dcvspg.gds build/gds/spire_pg1.gds
+	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
 test:
 	rm -rf build

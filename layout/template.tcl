@@ -143,6 +143,9 @@ proc template::contact_column {type x y1 y2} {
     variable cont
     variable cont_pitch
     set count [expr {int(floor(($y2 - $y1) / $cont_pitch + 1e-9))}]
+    if {$count < 1} {
+        error "column from $y1 to $y2 is too short for two contacts"
+    }
     set pitch [expr {($y2 - $y1) / $count}]
     set half [expr {$cont / 2.0}]
     for {set i 0} {$i <= $count} {incr i} {
@@ -505,6 +508,9 @@ proc template::band_contacts {x1 x2} {
         }
         set run {}
         set count [expr {int(floor(($x2 - $x1) / $cont_pitch + 1e-9))}]
+        if {$count < 1} {
+            error "band from $x1 to $x2 is too short for two contacts"
+        }
         set pitch [expr {($x2 - $x1) / $count}]
         for {set i 0} {$i <= $count + 1} {incr i} {
             set free 0
