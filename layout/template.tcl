@@ -444,27 +444,17 @@ proc template::row_mid {kind width} {
 }
 
 proc template::tie {x kind direction width} {
-    variable ptap_bottom
-    variable ptap_top
-    variable ntap_bottom
-    variable ntap_top
     variable height
-    variable cont
-    set half [expr {$cont / 2.0}]
-    set pband [expr {($ptap_bottom + $ptap_top) / 2.0}]
-    set nband [expr {($ntap_bottom + $ntap_top) / 2.0}]
     set mid [row_mid $kind $width]
     switch -- $kind$direction {
         nin {
-            wire $x $mid $x [expr {$pband + 0.05}]
-            paint_box psc [expr {$x - $half}] [expr {$pband - $half}] [expr {$x + $half}] [expr {$pband + $half}]
+            band_tie $x $mid p
         }
         nout {
             wire $x $mid $x 0
         }
         pin {
-            wire $x $mid $x [expr {$nband - 0.05}]
-            paint_box nsc [expr {$x - $half}] [expr {$nband - $half}] [expr {$x + $half}] [expr {$nband + $half}]
+            band_tie $x $mid n
         }
         pout {
             wire $x $mid $x $height
@@ -473,6 +463,26 @@ proc template::tie {x kind direction width} {
             error "no tie $kind $direction"
         }
     }
+}
+
+# strap from y to its own contact on the ptap (p) or ntap (n) band, across the other band if that lies between
+proc template::band_tie {x y band} {
+    variable ptap_bottom
+    variable ptap_top
+    variable ntap_bottom
+    variable ntap_top
+    variable cont
+    set half [expr {$cont / 2.0}]
+    if {$band eq "p"} {
+        set type psc
+        set centre [expr {($ptap_bottom + $ptap_top) / 2.0}]
+    } else {
+        set type nsc
+        set centre [expr {($ntap_bottom + $ntap_top) / 2.0}]
+    }
+    set end [expr {$y < $centre ? $centre + 0.05 : $centre - 0.05}]
+    wire $x $y $x $end
+    paint_box $type [expr {$x - $half}] [expr {$centre - $half}] [expr {$x + $half}] [expr {$centre + $half}]
 }
 
 # pin shape in the top gap over two metal2 tracks, next to x

@@ -1,10 +1,10 @@
-# latch core: input buffer, pass stacks, cross-coupled load and keeper, output inverter
+# latch core: keeper and load, doubled pass stacks around the input buffer, output inverter
 namespace eval spire_dcvspg {
     variable wn 0.74
     variable wp 1.12
     variable wload 0.36
-    variable lload 0.20
     variable wkeep 0.74
+    variable jumper 4.125
     variable columns {}
 }
 
@@ -12,62 +12,77 @@ proc spire_dcvspg::draw {} {
     variable wn
     variable wp
     variable wload
-    variable lload
     variable wkeep
+    variable jumper
     template::start spire_dcvspg
     template::gap_rows
 
+    # each stack pair shares its storage node in the middle, so the outer ends are joined over the empty PMOS row
     set plan [list \
-        {vss1 s in out} \
-        [list k1 g in in $wkeep $wload 0.13 $lload] \
-        {qq s in in} \
-        [list m3 g out - $wn 0] \
-        {n1 u + -} \
+        {qq_keep s in in} \
+        [list k1 g in in $wkeep $wload] \
+        {vss2 s out out} \
+        [list k2 g in in $wkeep $wload] \
+        {qb_keep s in in} \
+        {split1 b} \
+        {dt_outer s in -} \
         [list m4 g in - $wn 0] \
+        {n1 u + -} \
+        [list m3 g out - $wn 0] \
+        {qq s in -} \
+        [list m3b g out - $wn 0] \
+        {n1b u + -} \
+        [list m4b g in - $wn 0] \
         {dt s in in} \
         [list mn2 g in in $wn $wp] \
-        {vss2 s in in} \
+        {vss1 s in in} \
         [list mn1 g in both $wn $wp] \
         {db s in in} \
-        [list m6 g in - $wn 0] \
-        {n2 u + -} \
+        [list m6b g in - $wn 0] \
+        {n2b u + -} \
+        [list m5b g out - $wn 0] \
+        {qb s in -} \
         [list m5 g out - $wn 0] \
-        {qb s in in} \
-        [list k2 g in in $wkeep $wload 0.13 $lload] \
+        {n2 u + -} \
+        [list m6 g in - $wn 0] \
+        {db_outer s in -} \
+        {split2 b} \
         {vss3 s in in} \
-        {split b} \
-        {vss4 s in in} \
         [list mn3 g in in $wn $wp] \
         {q s in both}]
     set x [template::columns 0 $plan]
 
     # supplies
-    template::tie [dict get $x vss1] n in $wkeep
-    template::tie [dict get $x vss1] p out $wload
-    foreach key {vss2 vss3 vss4} {
+    foreach key {vss1 vss3} {
         template::tie [dict get $x $key] n in $wn
+        template::tie [dict get $x $key] p in $wp
     }
-    template::tie [dict get $x vss2] p in $wp
-    template::tie [dict get $x vss3] p in $wload
-    template::tie [dict get $x vss4] p in $wp
+    template::tie [dict get $x vss2] n out $wkeep
+    template::tie [dict get $x vss2] p out $wload
 
     # drains through the bands
     set nmid [template::row_mid n $wn]
-    foreach {key width} [list qq $wload dt $wp db $wp qb $wload q $wp] {
+    foreach {key width} [list dt $wp db $wp qq_keep $wload qb_keep $wload q $wp] {
         set column [dict get $x $key]
         template::wire $column $nmid $column [template::row_mid p $width]
     }
 
     # gates through the bands
-    foreach key {k1 mn2 mn1 k2 mn3} {
+    foreach key {mn2 mn1 k1 k2 mn3} {
         set column [dict get $x $key]
         template::wire $column $ngate $column $pgate
     }
 
+    # outer stack ends to the buffer drains
+    foreach {outer inner} {dt_outer dt db_outer db} {
+        template::wire [dict get $x $outer] $nmid [dict get $x $outer] $jumper [dict get $x $inner] $jumper
+    }
+
     # clock pair
     template::wire [dict get $x m3] $clock_row [dict get $x m5] $clock_row
-    template::via [dict get $x m4] $ngate v 0.44
-    template::via [dict get $x m6] $ngate v 0.44
+    foreach key {m4 m4b m6b m6} {
+        template::via [dict get $x $key] $ngate v 0.44
+    }
     template::wire2 [dict get $x m4] $ngate [dict get $x m6] $ngate
 
     # DB to the second input inverter
@@ -75,15 +90,21 @@ proc spire_dcvspg::draw {} {
     template::via [dict get $x mn2] $channel
     template::wire2 [dict get $x mn2] $channel [dict get $x db] $channel
 
-    # QQ to the K2 and M2 gates
-    template::via [dict get $x qq] $pgate v
-    template::via [dict get $x k2] $pgate v
-    template::wire2 [dict get $x qq] $pgate [dict get $x k2] $pgate
+    # QQ to the keeper and the K2 and M2 gates
+    set qq [dict get $x qq]
+    template::wire $qq $nmid $qq $pgate
+    foreach key {qq qq_keep k2} {
+        template::via [dict get $x $key] $pgate v
+    }
+    template::wire2 [dict get $x qq_keep] $pgate $qq $pgate
 
-    # QB to the K1, M1 and output gates
+    # QB to the keeper and the K1, M1 and output gates
+    set qb [dict get $x qb]
+    template::wire $qb $nmid $qb 3.6
     template::wire [dict get $x k1] $pgate [dict get $x k1] 3.6
-    template::via [dict get $x k1] 3.6 v
-    template::via [dict get $x qb] 3.6 v
+    foreach key {qb k1 qb_keep} {
+        template::via [dict get $x $key] 3.6 v
+    }
     template::via [dict get $x mn3] $channel
     template::wire2 [dict get $x k1] 3.6 [dict get $x mn3] 3.6 [dict get $x mn3] $channel
 

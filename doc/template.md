@@ -41,7 +41,7 @@ This page is the one place where a template number is given. Each number is foll
 | leg straps | Metal1 0.26 wide centred on the side, from the rail to 0.05 past the band contact | M1.c1 |
 | band contacts | on the band centre line (y = 1.94 and 2.72), pitch 0.34, wherever the band is 0.18 clear of crossing Metal1 | Cnt.b, M1.b |
 | band bars | Metal1 0.16 tall over each run of band contacts, 0.05 past the end contacts; a run of one contact is left out | M1.c1, M1.d (0.09 um2) |
-| supply ties | a source strap that ends on a band carries its own band contact | Cnt.c, M1.c1 |
+| supply ties | a source strap, or a gate strap tied to a supply, ends 0.05 past its own contact on that supply's band and crosses the other band where it must | Cnt.c, M1.c1 |
 
 Metal1 crosses a band only between band contacts, and poly never crosses a band. A gate that serves both rows is contacted on each side of the bands and joined by Metal1.
 
