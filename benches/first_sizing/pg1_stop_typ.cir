@@ -2,7 +2,7 @@ spire_pg1 clocked and after a 1 ms stop at typ_1p20V_25C
 .lib cornerMOSlv.lib mos_tt
 .param vsup=1.2
 .temp 25
-.include ../../build/spice/spire_pg1.spice
+.include spire_pg1_first.spice
 
 .csparam vsup={vsup}
 
