@@ -3,7 +3,7 @@ export PDK := ihp-sg13g2
 TOP_CELLS := spire_pl1_1 spire_tap
 SUB_CELLS := spire_dcvspg spire_pg1
 CELLS ?= $(TOP_CELLS)
-NETLISTED := $(SUB_CELLS) spire_pl1_1
+NETLISTED := $(SUB_CELLS) spire_pl1_1 spire_ref_pg1 spire_ref_dcvspg spire_ref_pl1_1
 JOBS := $(shell nproc)
 
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
@@ -19,7 +19,7 @@ LAYOUT_SOURCES := layout/template.tcl layout/build.tcl
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-.PHONY: all schematics layout lef-update test clean
+.PHONY: all schematics layout lef-update check-benches test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -52,11 +52,16 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOUR
 build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
+# tests of the benches' own measurement code, on recorded and synthetic waveforms
+check-benches:
+	tclsh tests/benches.test
+
 test:
 	rm -rf build
+	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches)
 	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
 	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS)")
-	@$(call stage,signoff,$(SIGNOFF))
+	@$(call stage,signoff,$(SIGNOFF); status=$$?; sh benches/runs.sh build/signoff/spire; (exit $$status))
 
 clean:
 	rm -rf build

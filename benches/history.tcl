@@ -1,0 +1,141 @@
+# clock and data history shared by the swing and window benches: 4 ns clocking,
+# 50 ns gaps, and 1 ms stops with CLK low and with CLK high
+namespace eval history {
+    # rising edge (ns), CLK high time after it (ns), mode of the measured edges
+    variable edges {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend edges [list [expr {1 + 4 * $k}] 2 [expr {$k >= 4 ? "clocked" : "start"}]]
+    }
+    lappend edges {95 2 gap} {145 2 gap}
+    lappend edges {1000147 2 stop_low} {2000149 2 stop_low}
+    lappend edges {2000155 1000000 start} {3000157 2 stop_high}
+    lappend edges {3000163 1000000 start} {4000165 2 stop_high}
+    variable stop_ns 4000170
+
+    # data changes (ns), each half a clock-low phase or a stop away from any edge
+    variable data {{0 0} {39 1} {43 0} {70 1} {120 0} {500000 1} {1500000 0} {2500000 1} {3500000 0}}
+
+    # spans with a breakpoint every 10 ps, so that the step is fine around every edge
+    variable fine {{0 50} {93 100} {143 150} {1000145 1000152} {2000147 2000160}
+        {3000153 3000170} {4000161 4000170}}
+
+    variable slew_ps 50
+}
+
+proc history::pwl {changes vsup} {
+    variable slew_ps
+    set points [list 0 [expr {[lindex $changes 0 1] * $vsup}]]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time level
+        set previous [lindex $points end]
+        lappend points "${time}n" $previous
+        lappend points "[format %.6f [expr {$time + $slew_ps / 1000.0}]]n" [expr {$level * $vsup}]
+    }
+    return "PWL([join $points { }])"
+}
+
+proc history::clock_changes {} {
+    variable edges
+    set changes {{0 0}}
+    foreach edge $edges {
+        lassign $edge time high
+        lappend changes [list $time 1] [list [expr {$time + $high}] 0]
+    }
+    return $changes
+}
+
+# netlist of the history run; probes are listed so that the caller can read them back
+proc history::deck {title header netlist cell vsup probes output} {
+    variable data
+    variable fine
+    variable stop_ns
+    set lines [list $title]
+    lappend lines ".include $header" ".include $netlist"
+    lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
+    lappend lines "Vclk clk 0 [pwl [clock_changes] $vsup]"
+    lappend lines "Vd d 0 [pwl $data $vsup]"
+    lappend lines "Xdut d clk q vdd vss $cell" "Cq q vss 2f"
+    set k 0
+    foreach span $fine {
+        lassign $span from to
+        set count [expr {int(($to - $from) * 1000 / 40) + 1}]
+        lappend lines "Vtick$k tick$k 0 PULSE(0 1 ${from}n 10p 10p 10p 40p $count)" "Rtick$k tick$k 0 1k"
+        incr k
+    }
+    # 15 digits keep picoseconds readable at 4 ms
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
+    lappend lines "tran 10p ${stop_ns}n 0 2u"
+    lappend lines "wrdata $output [join $probes { }]"
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# figures of each measured edge: CLKB before the edge and before CLK falls, window, clock-to-Q
+proc history::edges {table vsup clkb q} {
+    variable edges
+    variable slew_ps
+    set half [expr {$vsup / 2.0}]
+    set result {}
+    set stored 0
+    set count [llength $edges]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $edges $i] time high mode
+        set value [data_at $time]
+        set rise [expr {$time * 1e-9}]
+        set fall [expr {($time + $high) * 1e-9}]
+        set next [expr {$i + 1 < $count ? [lindex $edges [expr {$i + 1}] 0] * 1e-9 : $fall + 3e-9}]
+        set clock_mid [expr {$rise + $slew_ps * 0.5e-12}]
+        set before_rise [bench::value_at $table $clkb [expr {$rise - 10e-12}]]
+        set before_fall [bench::value_at $table $clkb [expr {$fall - 10e-12}]]
+        set window ""
+        if {$before_rise > $half} {
+            set closed [bench::crossing $table $clkb $half fall $rise $fall]
+            if {$closed ne ""} {
+                set window [expr {$closed - $clock_mid}]
+            }
+        }
+        set sense [expr {$value ? "rise" : "fall"}]
+        set cq ""
+        if {$value != $stored} {
+            set switched [bench::crossing $table $q $half $sense $rise $next]
+            if {$switched ne ""} {
+                set cq [expr {$switched - $clock_mid}]
+            }
+        }
+        set settled [bench::value_at $table $q [expr {$next - 20e-12}]]
+        set captured [expr {$value ? $settled > 0.9 * $vsup : $settled < 0.1 * $vsup}]
+        lappend result [dict create time $time mode $mode value $value changed [expr {$value != $stored}] \
+            high $before_rise low $before_fall window $window cq $cq captured $captured]
+        set stored $value
+    }
+    return $result
+}
+
+proc history::data_at {time} {
+    variable data
+    set level ""
+    foreach change $data {
+        if {[lindex $change 0] < $time} {
+            set level [lindex $change 1]
+        }
+    }
+    return $level
+}
+
+# the edges of one mode, or of every measured mode
+proc history::select {edges mode} {
+    set result {}
+    foreach edge $edges {
+        set m [dict get $edge mode]
+        if {$m eq "start"} {
+            continue
+        }
+        if {$mode eq "all" || $m eq $mode} {
+            lappend result $edge
+        }
+    }
+    if {[llength $result] == 0} {
+        error "no measured edge in mode $mode"
+    }
+    return $result
+}

@@ -1,0 +1,358 @@
+# window of a register against its write need and its race bound, in every generator mode
+set here [file dirname [file normalize [info script]]]
+source [file join $here bench.tcl]
+source [file join $here history.tcl]
+
+namespace eval window {
+    variable modes {clocked gap stop_low stop_high}
+
+    # the block's clock skew budget and the mismatch corner of the write need
+    variable skew_ps 20
+    variable sigmas 4.5
+
+    # write-need search: both ends first, then 8 halvings of the bracket
+    variable bracket_ps {5 600}
+    variable steps 8
+    variable clkb_fall_ps 40
+}
+
+# the register's netlist with the generator's output cut from the latch's CLKB, which becomes a port,
+# and gate offsets that make the CLKB-gated devices weak and the load PMOS strong
+proc window::cut_netlist {text cell net generator storage} {
+    variable sigmas
+    set out {}
+    set inside 0
+    set found 0
+    set offsets {}
+    foreach line [split $text \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt* [lindex $tokens 0]] && [lindex $tokens 1] eq $cell} {
+            set inside 1
+            set found 1
+            lappend out "$line $net"
+            continue
+        }
+        if {$inside && [string match -nocase .ends* [lindex $tokens 0]]} {
+            lappend out {*}$offsets
+            set inside 0
+            lappend out $line
+            continue
+        }
+        if {!$inside || ![string match -nocase x* [lindex $tokens 0]] || [llength $tokens] < 6} {
+            lappend out $line
+            continue
+        }
+        lassign $tokens name drain gate source bulk model
+        set parameters [lrange $tokens 6 end]
+        set terminals [list $drain $gate $source]
+        set generator_side 0
+        foreach terminal $terminals {
+            if {[string match -nocase ${generator}* $terminal]} {
+                set generator_side 1
+            }
+        }
+        if {$generator_side} {
+            set replaced {}
+            foreach terminal $terminals {
+                lappend replaced [expr {$terminal eq $net ? "${net}_generator" : $terminal}]
+            }
+            lappend out [join [concat $name $replaced $bulk $model $parameters] " "]
+            continue
+        }
+        set size [device_size $parameters]
+        if {$model eq "sg13_lv_nmos" && $gate eq $net} {
+            set offset [expr {-$sigmas * [bench::vth_sigma nmos {*}$size]}]
+            set gate "${gate}_weak_$name"
+            lappend offsets "V$name $gate $net [format %.5f $offset]"
+        } elseif {$model eq "sg13_lv_pmos" && "VDD" in [list $drain $source]
+                && [lsearch -regexp [list $drain $source] $storage] >= 0 && [regexp $storage $gate]} {
+            set offset [expr {-$sigmas * [bench::vth_sigma pmos {*}$size]}]
+            set original $gate
+            set gate "${gate}_strong_$name"
+            lappend offsets "V$name $gate $original [format %.5f $offset]"
+        }
+        lappend out [join [concat $name $drain $gate $source $bulk $model $parameters] " "]
+    }
+    if {!$found} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set weak [llength [lsearch -all -glob $offsets "*_weak_*"]]
+    set strong [llength [lsearch -all -glob $offsets "*_strong_*"]]
+    if {$weak == 0 || $strong == 0} {
+        error "cut of $cell found $weak CLKB-gated devices and $strong load PMOS; expected some of each"
+    }
+    return [list [join $out \n] $weak $strong]
+}
+
+proc window::device_size {parameters} {
+    set w ""
+    set l ""
+    foreach parameter $parameters {
+        regexp -nocase {^w=(\S+)$} $parameter -> w
+        regexp -nocase {^l=(\S+)$} $parameter -> l
+    }
+    if {$w eq "" || $l eq ""} {
+        error "device without w or l: $parameters"
+    }
+    return [list [bench::micron $w] [bench::micron $l]]
+}
+
+# one trial deck: every mode's copy of the cut register with its own CLKB level and window
+proc window::trial_deck {cell vsup levels windows} {
+    variable clkb_fall_ps
+    set half [expr {$vsup / 2.0}]
+    set lines [list "$cell write need trial"]
+    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include cut.spice"
+    lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
+    lappend lines "Vclk clk 0 PWL(0 0 1n 0 1.05n $vsup 3n $vsup 3.05n 0 5n 0 5.05n $vsup 7n $vsup 7.05n 0 9n 0 9.05n $vsup 11n $vsup 11.05n 0)"
+    lappend lines "Vd d 0 PWL(0 0 3n 0 3.05n $vsup 7n $vsup 7.05n 0)"
+    set k 0
+    foreach level $levels width $windows {
+        set points [list 0 $level]
+        foreach edge {1 5 9} trial [list 1500 $width $width] {
+            set lead [expr {$clkb_fall_ps * ($level - $half) / $level}]
+            set start [expr {$edge * 1000 + 25 + $trial - $lead}]
+            lappend points [format %.3fp $start] $level [format %.3fp [expr {$start + $clkb_fall_ps}]] 0
+            set back [expr {$edge * 1000 + 2150}]
+            lappend points [format %.3fp $back] 0 [format %.3fp [expr {$back + $clkb_fall_ps}]] $level
+        }
+        lappend lines "Vclkb$k clkb$k 0 PWL([join $points { }])"
+        lappend lines "X$k d clk q$k vdd vss clkb$k ${cell}_cut" "Cq$k q$k vss 2f"
+        incr k
+    }
+    lappend lines ".control" "tran 2p 13n 0 10p"
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        lappend lines "meas tran preset$k find v(q$k) at=4.9n" "meas tran one$k find v(q$k) at=8.9n" \
+            "meas tran zero$k find v(q$k) at=12.9n"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# trial outcome of each copy: 1 when both values were written, 0 when not; a failed preset stops the run
+proc window::trial_results {log deck count vsup} {
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)} $log] {
+        dict set values $name $value
+    }
+    set results {}
+    for {set k 0} {$k < $count} {incr k} {
+        foreach name [list preset$k one$k zero$k] {
+            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+                error "$deck: no value for $name"
+            }
+        }
+        if {[dict get $values preset$k] > 0.1 * $vsup} {
+            error "$deck: copy $k did not take its preset 0 with a 1.5 ns window"
+        }
+        lappend results [expr {[dict get $values one$k] > 0.9 * $vsup && [dict get $values zero$k] < 0.1 * $vsup}]
+    }
+    return $results
+}
+
+# bisection of every mode's write need in lock step; both ends are checked before any halving,
+# and a copy whose bracket does not hold the answer gets the reason in place of a need
+proc window::write_needs {cell vsup levels runner} {
+    variable bracket_ps
+    variable steps
+    set count [llength $levels]
+    lassign $bracket_ps low high
+    set lows [lrepeat $count $low]
+    set highs [lrepeat $count $high]
+    set at_low [{*}$runner low [lrepeat $count $low]]
+    set at_high [{*}$runner high [lrepeat $count $high]]
+    set failed [lrepeat $count ""]
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $at_low $k]} {
+            lset failed $k "the bracket's low end ($low ps) already writes (writeneed_low.sp)"
+        } elseif {![lindex $at_high $k]} {
+            lset failed $k "the bracket's high end ($high ps) does not write (writeneed_high.sp)"
+        }
+    }
+    for {set step 1} {$step <= $steps} {incr step} {
+        set middles {}
+        foreach a $lows b $highs {
+            lappend middles [expr {($a + $b) / 2.0}]
+        }
+        set results [{*}$runner step$step $middles]
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $results $k]} {
+                lset highs $k [lindex $middles $k]
+            } else {
+                lset lows $k [lindex $middles $k]
+            }
+        }
+    }
+    set needs {}
+    foreach need $highs reason $failed {
+        lappend needs [expr {$reason eq "" ? $need : $reason}]
+    }
+    return $needs
+}
+
+proc window::ngspice_trial {folder cell vsup levels name windows} {
+    set deck writeneed_$name.sp
+    bench::write_text [file join $folder $deck] [trial_deck $cell $vsup $levels $windows]
+    set log [bench::ngspice $folder $deck]
+    return [trial_results $log $deck [llength $levels] $vsup]
+}
+
+# fastest arc of the kit's a22oi into one register's D pin, standing in for spire_a222oi_1
+proc window::a22oi_delay {folder cell vsup} {
+    set lines [list "sg13g2_a22oi_1 into the D pin of $cell"]
+    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]" ".include sg13g2_stdcell.spice"
+    lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0" "Vclk clk 0 0"
+    lappend lines "Va1 a1 0 PWL(0 0 1n 0 1.05n $vsup 3n $vsup 3.05n 0)" "Va2 a2 0 $vsup"
+    lappend lines "Vb1 b1 0 PWL(0 0 5n 0 5.05n $vsup 7n $vsup 7.05n 0)" "Vb2 b2 0 $vsup"
+    lappend lines "Xgate y a1 a2 b1 b2 vdd vss sg13g2_a22oi_1" "Xload y clk q vdd vss $cell" "Cwire y vss 1f"
+    lappend lines ".control" "tran 2p 9n 0 10p"
+    set half [expr {$vsup / 2.0}]
+    foreach {name input at sense} {a_fall a1 0.9n fall a_rise a1 2.9n rise b_fall b1 4.9n fall b_rise b1 6.9n rise} {
+        set in_sense [expr {$sense eq "fall" ? "rise" : "fall"}]
+        lappend lines "meas tran $name trig v($input) val=$half $in_sense=1 td=$at targ v(y) val=$half $sense=1 td=$at"
+    }
+    lappend lines ".endc" ".end"
+    bench::write_text [file join $folder a22oi.sp] "[join $lines \n]\n"
+    set log [bench::ngspice $folder a22oi.sp]
+    set delays {}
+    foreach name {a_fall a_rise b_fall b_rise} {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "a22oi.sp: no value for $name"
+        }
+        lappend delays $name $value
+    }
+    return [lindex [bench::worst min $delays] 1]
+}
+
+# the bench's figures from the measured edges (s), write needs (ps) and gate delay (s)
+proc window::report {edges needs gate_delay} {
+    variable modes
+    variable skew_ps
+    set failures 0
+    set missing 0
+    foreach edge [history::select $edges all] {
+        if {[dict get $edge changed] && (![dict get $edge captured] || [dict get $edge cq] eq "")} {
+            incr failures
+            bench::note "edge [dict get $edge time] ns ([dict get $edge mode]) did not capture [dict get $edge value]"
+        }
+        if {[dict get $edge window] eq ""} {
+            incr missing
+            bench::note "edge [dict get $edge time] ns ([dict get $edge mode]) has no window: CLKB did not fall through VDD/2 while CLK was high"
+        }
+    }
+    bench::figure capture_failures $failures
+    if {$failures} {
+        error "$failures measured edges did not capture, so no margin can be given"
+    }
+    if {$missing} {
+        error "$missing measured edges have no window, so no margin can be given"
+    }
+    bench::figure a22oi_ps [expr {$gate_delay * 1e12}]
+
+    set write_margins {}
+    set race_margins {}
+    set unknown {}
+    foreach mode $modes need $needs {
+        set widths {}
+        set delays {}
+        foreach edge [history::select $edges $mode] {
+            lappend widths "edge [dict get $edge time] ns" [dict get $edge window]
+            if {[dict get $edge cq] ne ""} {
+                lappend delays "edge [dict get $edge time] ns" [dict get $edge cq]
+            }
+        }
+        set shortest [lindex [bench::worst min $widths] 1]
+        set longest [lindex [bench::worst max $widths] 1]
+        set fastest [lindex [bench::worst min $delays] 1]
+        set bound [expr {$fastest + $gate_delay - $skew_ps * 1e-12}]
+        bench::figure window_${mode}_ps [expr {$longest * 1e12}]
+        bench::figure window_max_${mode}_ps [expr {$bound * 1e12}]
+        bench::figure cq_fastest_${mode}_ps [expr {$fastest * 1e12}]
+        bench::figure cq_slowest_${mode}_ps [expr {[lindex [bench::worst max $delays] 1] * 1e12}]
+        lappend race_margins $mode [expr {($bound - $longest) * 1e12}]
+        if {[string is double -strict $need]} {
+            bench::figure window_min_${mode}_ps $need
+            lappend write_margins $mode [expr {$shortest * 1e12 - $need}]
+        } else {
+            bench::note "no write need in mode $mode: $need"
+            lappend unknown $mode
+        }
+    }
+    if {[llength $unknown] == 0} {
+        lassign [bench::worst min $write_margins] where margin
+        bench::note "least write margin in mode $where"
+        bench::figure write_margin_ps $margin
+    }
+    lassign [bench::worst min $race_margins] where margin
+    bench::note "least race margin in mode $where"
+    bench::figure race_margin_ps $margin
+
+    # gaps of 4 ns and 50 ns, compared edge by edge for each captured value
+    set window_changes {}
+    set cq_changes {}
+    foreach gap [history::select $edges gap] {
+        foreach clocked [history::select $edges clocked] {
+            if {![dict get $clocked changed] || [dict get $clocked value] != [dict get $gap value]} {
+                continue
+            }
+            set label "value [dict get $gap value]"
+            lappend window_changes $label [percent [dict get $gap window] [dict get $clocked window]]
+            lappend cq_changes $label [percent [dict get $gap cq] [dict get $clocked cq]]
+        }
+    }
+    bench::figure gap_window_pct [lindex [bench::worst max $window_changes] 1]
+    bench::figure gap_cq_pct [lindex [bench::worst max $cq_changes] 1]
+    if {[llength $unknown]} {
+        error "the write need search did not close in mode [join $unknown {, }], so no write margin can be given"
+    }
+}
+
+proc window::percent {value reference} {
+    if {$value eq "" || $reference eq "" || $reference <= 0} {
+        error "no value to compare ('$value' against '$reference')"
+    }
+    return [expr {100.0 * abs($value - $reference) / $reference}]
+}
+
+proc window::run {cell} {
+    variable modes
+    set folder [bench::env SIGNOFF_DIR]
+    set vsup [bench::env SIGNOFF_VDD]
+    bench::spiceinit $folder
+
+    # history run with the real generator
+    set probes {v(clk) v(d) v(q) v(xdut.clkb)}
+    set deck [history::deck "$cell window in every mode" [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST] \
+        $cell $vsup $probes window.txt]
+    bench::write_text [file join $folder window.sp] $deck
+    bench::ngspice $folder window.sp
+    set edges [history::edges [bench::read_table [file join $folder window.txt]] $vsup v(xdut.clkb) v(q)]
+
+    # write need at the lowest CLKB level of each mode
+    set levels {}
+    foreach mode $modes {
+        set pairs {}
+        foreach edge [history::select $edges $mode] {
+            lappend pairs "edge [dict get $edge time] ns" [dict get $edge high]
+        }
+        lappend levels [lindex [bench::worst min $pairs] 1]
+    }
+    lassign [cut_netlist [bench::read_text [bench::env SIGNOFF_NETLIST]] $cell clkb x2_ {^x1_q[qb]$}] text weak strong
+    bench::note "write need with $weak CLKB-gated devices weak and $strong load PMOS strong"
+    bench::write_text [file join $folder cut.spice] [string map [list ".subckt $cell " ".subckt ${cell}_cut "] $text]
+    set needs [write_needs $cell $vsup $levels [list window::ngspice_trial $folder $cell $vsup $levels]]
+
+    report $edges $needs [a22oi_delay $folder $cell $vsup]
+    bench::figure ngspice_runs $bench::runs
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/window.tcl CELL"
+        exit 2
+    }
+    if {[catch {window::run [lindex $argv 0]} message]} {
+        puts stderr "window: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,373 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches bench.tcl]
+source [file join $root benches history.tcl]
+source [file join $root benches swing.tcl]
+source [file join $root benches window.tcl]
+source [file join $root benches energy.tcl]
+
+# piecewise-linear waveforms sampled on the union of their corners
+proc pwl_value {points t} {
+    set previous_t [lindex $points 0]
+    set previous_v [lindex $points 1]
+    foreach {pt pv} $points {
+        if {$pt >= $t} {
+            if {$pt == $previous_t} {
+                return $pv
+            }
+            return [expr {$previous_v + ($pv - $previous_v) * ($t - $previous_t) / ($pt - $previous_t)}]
+        }
+        set previous_t $pt
+        set previous_v $pv
+    }
+    return $previous_v
+}
+
+proc make_table {waves} {
+    set times {}
+    foreach {name points} $waves {
+        foreach {t v} $points {
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique $times]
+    set table [dict create time $times]
+    foreach {name points} $waves {
+        set values {}
+        foreach t $times {
+            lappend values [pwl_value $points $t]
+        }
+        dict set table $name $values
+    }
+    return $table
+}
+
+# a register that follows the history: CLKB high at a level of its mode, a window and a
+# clock-to-Q of its mode, and CLKB's low level before CLK falls
+proc synthetic_history {vsup levels windows delays lows} {
+    set half [expr {$vsup / 2.0}]
+    set clkb {}
+    set q {}
+    set stored 0
+    set stored_level 0.0
+    lappend q 0 0.0
+    lappend clkb 0 [dict get $levels start]
+    foreach edge $history::edges {
+        lassign $edge time high mode
+        set value [history::data_at $time]
+        set level [dict get $levels $mode]
+        set rise [expr {$time * 1e-9}]
+        set mid [expr {$rise + 25e-12}]
+        set fall [expr {($time + $high) * 1e-9}]
+        set close [expr {$mid + [dict get $windows $mode] * 1e-12}]
+        lappend clkb [expr {$rise - 20e-12}] $level [expr {$close - 10e-12}] $level $close $half \
+            [expr {$close + 10e-12}] [dict get $lows $mode] [expr {$fall - 5e-12}] [dict get $lows $mode] \
+            [expr {$fall + 300e-12}] $level
+        if {$value != $stored} {
+            set switch [expr {$mid + [dict get $delays $mode] * 1e-12}]
+            set new [expr {$value * $vsup}]
+            lappend q [expr {$switch - 10e-12}] $stored_level $switch $half [expr {$switch + 10e-12}] $new
+            set stored $value
+            set stored_level $new
+        }
+    }
+    lappend clkb [expr {$history::stop_ns * 1e-9}] [dict get $levels start]
+    lappend q [expr {$history::stop_ns * 1e-9}] $stored_level
+    return [make_table [list v(xdut.clkb) $clkb v(q) $q]]
+}
+
+proc uniform {value} {
+    return [dict create start $value clocked $value gap $value stop_low $value stop_high $value]
+}
+
+proc figures {script} {
+    set output [uplevel 1 [list captured $script]]
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+proc captured {script} {
+    rename ::puts ::real_puts
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured_text [lindex $args 0] \n
+        } else {
+            ::real_puts {*}$args
+        }
+    }
+    set ::captured_text ""
+    set status [catch {uplevel 1 $script} message]
+    rename ::puts {}
+    rename ::real_puts ::puts
+    if {$status} {
+        return -code error $message
+    }
+    return $::captured_text
+}
+
+# tables
+
+test table-1 {a ramp is read and interpolated} -body {
+    set table [bench::read_table [file join $cases table_ramp.txt]]
+    list [bench::value_at $table v(a) 0.5e-9] [bench::crossing $table v(a) 0.5 rise 0 3e-9] \
+        [bench::crossing $table v(a) 0.5 fall 0 3e-9]
+} -result {0.5 5e-10 2.5e-9}
+
+test table-2 {no crossing gives an empty answer, not a time} -body {
+    set table [bench::read_table [file join $cases table_ramp.txt]]
+    bench::crossing $table v(a) 1.5 rise 0 3e-9
+} -result {}
+
+test table-3 {a missing file fails} -body {
+    bench::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {*does not exist}
+
+test table-4 {an empty file fails} -body {
+    bench::read_table [file join $cases table_empty.txt]
+} -returnCodes error -match glob -result {*no data}
+
+test table-5 {a garbled number fails} -body {
+    bench::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*'x.5e+00' is not a number}
+
+test table-6 {a row with too many values fails} -body {
+    bench::read_table [file join $cases table_short_row.txt]
+} -returnCodes error -match glob -result {*line 3 has 3 values, not 2}
+
+test table-7 {time running backwards fails} -body {
+    bench::read_table [file join $cases table_backwards.txt]
+} -returnCodes error -match glob -result {*time runs backwards}
+
+test table-8 {a missing column fails} -body {
+    set table [bench::read_table [file join $cases table_ramp.txt]]
+    bench::value_at $table v(q) 1e-9
+} -returnCodes error -match glob -result {no column v(q)*}
+
+test table-9 {a time outside the run fails} -body {
+    set table [bench::read_table [file join $cases table_ramp.txt]]
+    bench::value_at $table v(a) 4e-9
+} -returnCodes error -match glob -result {time 4e-9 is outside the run*}
+
+test integral-1 {the trapezoid and its positive part} -body {
+    set table [bench::read_table [file join $cases table_ramp.txt]]
+    list [format %.4g [bench::integral $table v(a) 0 3e-9]] \
+        [format %.4g [bench::integral $table i(v1) 0 1e-9 positive]] \
+        [format %.4g [bench::integral $table i(v1) 0 3e-9]]
+} -result {2e-09 2.5e-13 -1e-12}
+
+# worst of unequal values, in both orders
+
+test worst-1 {the greatest is picked whichever comes first} -body {
+    list [bench::worst max {a 1.0 b 2.0}] [bench::worst max {b 2.0 a 1.0}]
+} -result {{b 2.0} {b 2.0}}
+
+test worst-2 {the least is picked whichever comes first} -body {
+    list [bench::worst min {a 1.0 b 2.0}] [bench::worst min {b 2.0 a 1.0}]
+} -result {{a 1.0} {a 1.0}}
+
+test worst-3 {a value that is not a number fails} -body {
+    bench::worst max {a 1.0 b {}}
+} -returnCodes error -match glob -result {value of b is ''*}
+
+test figure-1 {a figure without a value fails} -body {
+    bench::figure swing_saving_pct nan
+} -returnCodes error -match glob -result {figure swing_saving_pct has no value*}
+
+# swing
+
+test swing-1 {a typical high level 0.149 V below VDD gives a margin just under the floor} -body {
+    set table [synthetic_history 1.2 [uniform 1.051] [uniform 150] [uniform 120] [uniform 0.0]]
+    set result [figures {swing::report [history::edges $table 1.2 v(xdut.clkb) v(q)] 1.2}]
+    format %.4f [dict get $result clkb_high_margin_v]
+} -result 0.1490
+
+proc edge {time mode high {low 0.0}} {
+    return [dict create time $time mode $mode value 0 changed 0 high $high low $low window 100e-12 cq "" captured 1]
+}
+
+test swing-2 {the highest clocked level is the one reported, whichever edge has it} -body {
+    set others [list [edge 95 gap 1.0] [edge 1000147 stop_low 1.1] [edge 3000157 stop_high 1.1]]
+    set a [figures {swing::report [concat [list [edge 17 clocked 1.0] [edge 21 clocked 1.05]] $others] 1.2}]
+    set b [figures {swing::report [concat [list [edge 17 clocked 1.05] [edge 21 clocked 1.0]] $others] 1.2}]
+    list [format %.3f [dict get $a clkb_high_margin_v]] [format %.3f [dict get $b clkb_high_margin_v]]
+} -result {0.150 0.150}
+
+test swing-4 {the low level prints its highest and its lowest value, in either order} -body {
+    set others [list [edge 95 gap 1.0] [edge 1000147 stop_low 1.1] [edge 3000157 stop_high 1.1]]
+    set a [figures {swing::report [concat [list [edge 17 clocked 1.0 0.02] [edge 21 clocked 1.0 -0.01]] $others] 1.2}]
+    set b [figures {swing::report [concat [list [edge 17 clocked 1.0 -0.01] [edge 21 clocked 1.0 0.02]] $others] 1.2}]
+    list [dict get $a clkb_low_v] [dict get $b clkb_low_v]
+} -result {{0.02 -0.01} {0.02 -0.01}}
+
+test swing-3 {a low level 0.051 V above VSS is printed as the highest low level} -body {
+    set table [synthetic_history 1.2 [uniform 1.0] [uniform 150] [uniform 120] [uniform 0.051]]
+    set result [figures {swing::report [history::edges $table 1.2 v(xdut.clkb) v(q)] 1.2}]
+    dict get $result clkb_low_v
+} -result {0.051 0.051}
+
+# window
+
+proc window_figures {windows delays needs gate} {
+    set table [synthetic_history 1.2 [uniform 1.0] $windows $delays [uniform 0.0]]
+    set edges [history::edges $table 1.2 v(xdut.clkb) v(q)]
+    return [figures [list window::report $edges $needs $gate]]
+}
+
+test window-1 {a window 1 ps short of the write need gives a margin of -1 ps} -body {
+    set result [window_figures [uniform 150] [uniform 200] {151 120 120 120} 40e-12]
+    format %.2f [dict get $result write_margin_ps]
+} -result -1.00
+
+test window-2 {a window 1 ps past the race bound gives a margin of -1 ps} -body {
+    # bound = fastest clock-to-Q 141 ps + gate 40 ps - skew 20 ps = 161 ps
+    set result [window_figures [uniform 162] [uniform 141] {100 100 100 100} 40e-12]
+    format %.2f [dict get $result race_margin_ps]
+} -result -1.00
+
+test window-3 {the least margin is reported whichever mode has it} -body {
+    set windows [uniform 150]
+    dict set windows stop_high 130
+    set a [window_figures $windows [uniform 200] {100 100 100 100} 40e-12]
+    set windows [uniform 150]
+    dict set windows clocked 130
+    dict set windows start 130
+    set b [window_figures $windows [uniform 200] {100 100 100 100} 40e-12]
+    list [format %.1f [dict get $a write_margin_ps]] [format %.1f [dict get $b write_margin_ps]]
+} -result {30.0 30.0}
+
+test window-4 {a 50 ns gap that moves the window by 3.1% is reported as 3.1%} -body {
+    set windows [uniform 100]
+    dict set windows gap 103.1
+    set result [window_figures $windows [uniform 200] {50 50 50 50} 40e-12]
+    format %.2f [dict get $result gap_window_pct]
+} -result 3.10
+
+test window-5 {a clock-to-Q that is faster after a gap counts as a change too} -body {
+    set delays [uniform 200]
+    dict set delays gap 193.8
+    set result [window_figures [uniform 100] $delays {50 50 50 50} 40e-12]
+    format %.2f [dict get $result gap_cq_pct]
+} -result 3.10
+
+test window-6 {an edge whose CLKB is below VDD/2 already has no window and stops the bench} -body {
+    set levels [uniform 1.0]
+    dict set levels stop_low 0.5
+    set table [synthetic_history 1.2 $levels [uniform 150] [uniform 200] [uniform 0.0]]
+    window::report [history::edges $table 1.2 v(xdut.clkb) v(q)] {100 100 100 100} 40e-12
+} -returnCodes error -match glob -result {2 measured edges have no window*}
+
+test window-7 {a register that never switches counts as capture failures} -body {
+    set table [synthetic_history 1.2 [uniform 1.0] [uniform 150] [uniform 200] [uniform 0.0]]
+    dict set table v(q) [lrepeat [llength [dict get $table time]] 0.0]
+    window::report [history::edges $table 1.2 v(xdut.clkb) v(q)] {100 100 100 100} 40e-12
+} -returnCodes error -match glob -result {8 measured edges did not capture*}
+
+# write-need search with a stand-in for ngspice: copy k writes when its window reaches its need
+
+proc fake_runner {needs name windows} {
+    lappend ::fake_calls $name
+    set results {}
+    foreach width $windows need $needs {
+        lappend results [expr {$width >= $need}]
+    }
+    return $results
+}
+
+test search-1 {the search closes on each copy's own need from above} -body {
+    set ::fake_calls {}
+    set found [window::write_needs reg 1.2 {1.0 1.0} {fake_runner {123.4 250.0}}]
+    list [expr {[lindex $found 0] >= 123.4 && [lindex $found 0] - 123.4 < 2.5}] \
+        [expr {[lindex $found 1] >= 250.0 && [lindex $found 1] - 250.0 < 2.5}] [llength $::fake_calls]
+} -result {1 1 10}
+
+test search-2 {a bracket whose low end already writes gives the reason and the deck, not a need} -body {
+    window::write_needs reg 1.2 {1.0 1.0} {fake_runner {1.0 100.0}}
+} -match glob -result {{the bracket's low end (5 ps) already writes (writeneed_low.sp)} 10*}
+
+test search-3 {a bracket whose high end does not write gives the reason and the deck, not a need} -body {
+    window::write_needs reg 1.2 {1.0 1.0} {fake_runner {100.0 700.0}}
+} -match glob -result {10* {the bracket's high end (600 ps) does not write (writeneed_high.sp)}}
+
+test search-4 {a mode without a write need fails the bench after its other figures} -body {
+    set table [synthetic_history 1.2 [uniform 1.0] [uniform 150] [uniform 200] [uniform 0.0]]
+    set edges [history::edges $table 1.2 v(xdut.clkb) v(q)]
+    window::report $edges {100 {the bracket's high end (600 ps) does not write (writeneed_high.sp)} 100 100} 40e-12
+} -returnCodes error -result {the write need search did not close in mode gap, so no write margin can be given}
+
+test trial-1 {a trial log without a copy's value fails with the deck's name} -body {
+    window::trial_results "preset0 = 0.0\none0 = 1.2\n" writeneed_step3.sp 1 1.2
+} -returnCodes error -match glob -result {writeneed_step3.sp: no value for zero0}
+
+test trial-2 {a garbled value fails with the deck's name} -body {
+    window::trial_results "preset0 = 0.0\none0 = 1.2\nzero0 = 1.2.3\n" writeneed_low.sp 1 1.2
+} -returnCodes error -match glob -result {writeneed_low.sp: no value for zero0}
+
+test trial-3 {a write that does not reach 90% of VDD is a failed trial, not an error} -body {
+    window::trial_results "preset0 = 0.0\none0 = 1.07\nzero0 = 0.0\npreset1 = 0.0\none1 = 1.09\nzero1 = 0.0\n" d.sp 2 1.2
+} -result {0 1}
+
+test trial-4 {a copy that missed its preset stops the run} -body {
+    window::trial_results "preset0 = 0.5\none0 = 1.2\nzero0 = 0.0\n" writeneed_high.sp 1 1.2
+} -returnCodes error -match glob -result {writeneed_high.sp: copy 0 did not take its preset*}
+
+test cut-1 {the generator keeps its own CLKB net and the latch gets offsets} -body {
+    lassign [window::cut_netlist [bench::read_text [file join $cases cut_netlist.spice]] reg clkb x2_ {^x1_q[qb]$}] text weak strong
+    list $weak $strong [regexp {X0 clkb_generator x2_c2 VSS} $text] [regexp {X1 clkb_generator x2_c2 x2_vv} $text] \
+        [regexp {X2 x1_n1 clkb_weak_X2 x1_dt} $text] [regexp {VX2 clkb_weak_X2 clkb -0.0565\d} $text] \
+        [regexp {X4 VDD x1_qq_strong_X4 x1_qb} $text] [regexp {VX4 x1_qq_strong_X4 x1_qq -0.0457\d} $text] \
+        [regexp {X5 Q x1_qb VDD} $text] [regexp {\.subckt reg D CLK Q VDD VSS clkb} $text]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test cut-2 {a netlist without the register fails} -body {
+    window::cut_netlist [bench::read_text [file join $cases cut_netlist.spice]] other clkb x2_ {^x1_q[qb]$}
+} -returnCodes error -match glob -result {the netlist has no subcircuit other}
+
+# energy
+
+test energy-1 {supply charge and the charge that a pin draws make the energy of a cycle} -body {
+    # 1 mA from VDD for 1 ns, and a clock source that delivers 1 mA for 1 ns and takes it back
+    set table [make_table {i(vvdd_dut) {0 -1e-3 4e-9 -1e-3} i(vclk_dut) {0 -1e-3 1e-9 -1e-3 1.001e-9 1e-3 2e-9 1e-3 2.001e-9 0 4e-9 0} i(vd_dut) {0 0 4e-9 0}}]
+    format %.3g [energy::per_cycle $table dut 1.2 0 4e-9 1]
+} -result 6e-12
+
+test energy-2 {a reference that uses more gives a positive saving} -body {
+    set table [make_table {i(vvdd_dut) {0 -0.9e-3 500e-9 -0.9e-3} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
+        i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
+    set result [figures {energy::report $table 1.2 81 281 481}]
+    format %.2f [dict get $result swing_saving_pct]
+} -result 10.00
+
+test energy-3 {a saving of 4.9% is printed as such, in both orders of the two registers} -body {
+    set a [make_table {i(vvdd_dut) {0 -0.951e-3 500e-9 -0.951e-3} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
+        i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
+    set b [make_table {i(vvdd_dut) {0 -1e-3 500e-9 -1e-3} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
+        i(vvdd_ref) {0 -0.951e-3 500e-9 -0.951e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
+    list [format %.2f [dict get [figures {energy::report $a 1.2 81 281 481}] swing_saving_pct]] \
+        [format %.2f [dict get [figures {energy::report $b 1.2 81 281 481}] swing_saving_pct]]
+} -result {4.90 -5.15}
+
+test energy-5 {leakage with CLK held high counts the clock pin's current as well as the supply's} -body {
+    # 10 nA returns into VDD while the clock pin delivers 15 nA, so 5 nA is drawn in all
+    set table [make_table {i(vvdd_dut) {0 -1e-3 400e-9 -1e-3 400.001e-9 10e-9 500e-9 10e-9} i(vclk_dut) {0 0 400e-9 0 400.001e-9 -15e-9 500e-9 -15e-9} i(vd_dut) {0 0 500e-9 0}
+        i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
+    set result [figures {energy::report $table 1.2 81 281 481}]
+    format %.2f [dict get $result leakage_clk_high_nw]
+} -result 6.00
+
+test energy-4 {a register that draws nothing fails} -body {
+    set table [make_table {i(vvdd_dut) {0 0 500e-9 0} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
+        i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
+    figures {energy::report $table 1.2 81 281 481}
+} -returnCodes error -match glob -result {energy per cycle is not positive*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
