@@ -70,6 +70,16 @@ proc history::deck {title header netlist cell vsup probes output} {
     return "[join $lines \n]\n"
 }
 
+# writes and runs the history deck NAME.sp in the bench's folder and returns its measured edges
+proc history::run {cell name title vsup} {
+    set folder [bench::env SIGNOFF_DIR]
+    set probes {v(clk) v(d) v(q) v(xdut.clkb)}
+    set text [deck "$cell $title" [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST] $cell $vsup $probes $name.txt]
+    bench::write_text [file join $folder $name.sp] $text
+    bench::ngspice $folder $name.sp
+    return [edges [bench::read_table [file join $folder $name.txt]] $vsup v(xdut.clkb) v(q)]
+}
+
 # figures of each measured edge: CLKB before the edge and before CLK falls, window, clock-to-Q
 proc history::edges {table vsup clkb q} {
     variable edges

@@ -9,13 +9,7 @@ proc swing::run {cell} {
     set folder [bench::env SIGNOFF_DIR]
     set vsup [bench::env SIGNOFF_VDD]
     bench::spiceinit $folder
-    set probes {v(clk) v(d) v(q) v(xdut.clkb)}
-    set deck [history::deck "$cell CLKB levels" [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST] \
-        $cell $vsup $probes swing.txt]
-    bench::write_text [file join $folder swing.sp] $deck
-    bench::ngspice $folder swing.sp
-    set table [bench::read_table [file join $folder swing.txt]]
-    report [history::edges $table $vsup v(xdut.clkb) v(q)] $vsup
+    report [history::run $cell swing "CLKB levels" $vsup] $vsup
     bench::figure ngspice_runs $bench::runs
 }
 

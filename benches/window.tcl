@@ -321,12 +321,7 @@ proc window::run {cell} {
     bench::spiceinit $folder
 
     # history run with the real generator
-    set probes {v(clk) v(d) v(q) v(xdut.clkb)}
-    set deck [history::deck "$cell window in every mode" [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST] \
-        $cell $vsup $probes window.txt]
-    bench::write_text [file join $folder window.sp] $deck
-    bench::ngspice $folder window.sp
-    set edges [history::edges [bench::read_table [file join $folder window.txt]] $vsup v(xdut.clkb) v(q)]
+    set edges [history::run $cell window "window in every mode" $vsup]
 
     # write need at the lowest CLKB level of each mode
     set levels {}

@@ -13,8 +13,10 @@ While one cell is worked on, `make layout CELLS="spire_pl1_1"` builds only that 
 
 ## Required tools
 
-The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngspice, KLayout, Netgen and OpenROAD on the path. Sign-off uses the `signoff` command, which is installed on the machine and is not part of this repository. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that fails is listed as open.
+The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngspice, KLayout, Netgen, OpenROAD and Tcl (tclsh with tcltest) on the path. Sign-off uses the `signoff` command, which is installed on the machine and is not part of this repository. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that fails is listed as open.
 
 ## State
 
-spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. The first sizing of the pulse generator makes no window yet, so spire_pl1_1 captures as a level latch until the generator study is done. The other cells, the Liberty files, the benches, the block and the planted faults are not built yet. Every open item is listed with its reason in signoff/pending.
+spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. spire_pl1_1 is a pulsed latch: its generator closes the window at every corner, and the own swing, window and energy benches run on its extracted netlist at the three corners. Three of their rows are not met yet (the race bound of the window, the write need at the first edge after a long stop at -40 C, and the energy saving against the full-swing reference), and doc/pulse-generator.md gives the figures and reasons. The other cells, the Liberty files, the remaining benches, the block and the planted faults are not built yet. Every open item is listed with its reason in signoff/pending.
+
+`make check-benches` runs the tests of the benches' own measurement code, which `make test` runs first. The gating study of doc/pulse-generator.md is run apart from `make test`, with `signoff sim signoff/study.toml` as that page describes.
