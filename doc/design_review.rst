@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs.
+The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs. Rows A1 to A13 come from the review of the plan as changed after the first cell, and each names the bench, test or open entry that covers it now.
 
 Where the covering test is not built yet, the row gives the key of its entry in signoff/pending, which stays open until the test exists and passes.
 
@@ -82,8 +82,8 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - C1
      - With a diode-connected header and footer the swing of the generator is reduced only while the clock runs. After a long stop the virtual rails recharge through leakage, so the first edge sees nearly full levels and a different window. The schematic run benches/first_sizing/pg1_stop_typ.cir (typical corner) shows it: after 1 ms stopped, the header drops 57 mV and the footer 94 mV, against 362 mV and 376 mV under 4 ns clocking.
      - high
-     - Open. The gating of header and footer, with a DC load between the virtual rails among the candidates, is chosen in the pulse generator study, which must meet a stated maximum swing and every other limit in both modes.
-     - Swing and window benches in both modes (``bench:swing``, ``bench:window``). The case stays listed as ``review:generator_swing_after_stop``.
+     - The generator study (pulse generator page, Gating study) replaced the gated rails. Only the last stage is reduced, from a rail held by MOS capacitors and recharged by a header gated by CLKB, so the level is set by charge sharing and barely depends on history while the clock runs: the 50 ns gap moves the window by 0.2% to 0.4% and clock-to-Q by 0.7% to 1.3% on the extracted netlist. After 1 ms with CLK low the level still drifts by leakage, up to 1.09 V at the typical corner and down to 0.86 V at the slow process at -40 C, where the first edge captures both values but misses its write need with mismatch.
+     - Swing bench (first-edge levels recorded), window bench gap and capture rows. The cold first edge stays open as ``spire:spec:window_write``.
    * - C2
      - The planned run counts exceed the CI budget of 60 minutes on 2 cores. Counted from runs timed on this machine (benches/budget, both corners), the plan as written needs 37.9 core-minutes of characterisation against its slot of 25 and 48.1 of critical charge against a benches slot of 25, mostly for spire_pl4_1 and the 7 by 7 tables and gates that the slots left out.
      - high
@@ -92,6 +92,70 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - C3
      - The article's gating leaves too little headroom at 1.2 V. With both header and footer diode-connected, the chain runs between virtual rails about 0.46 V apart under clocking, and in the first sizing of spire_pl1_1 CLKB never falls through VDD/2 while CLK is high at either corner (benches/first_sizing, both corners). The register then captures as a level latch with a 2 ns window.
      - high
-     - Open. The pulse generator study must give a window inside the limits of Window and hold. Until then spire_pl1_1 is not characterised as a register.
-     - Window bench in both modes (``bench:window``) and signoff logic (``spire:logic``). The case stays listed as ``design:pg1_no_window``.
-
+     - The study ran the article's header and footer and four other gatings at four process and temperature points (benches/study). The diode footer holds CLKB's low level 0.3 V to 0.8 V above VSS at every point, and every diode-gated chain stalls or never closes the window at the slow process at 25 C or -40 C. The chosen generator closes the window at every corner: 242 ps typical, 386 ps slow at 125 C and 340 ps slow at -40 C under clocking, with CLKB's low level below 0.1 mV.
+     - Window bench (``window_write``, ``window_race``, ``capture``) and swing bench (``clkb_low``). signoff logic stays open for want of Liberty (``spire:logic``).
+   * - A1
+     - A diode footer keeps the window open. With the header direct and a diode footer, CLKB's low level is 0.39 V typical and 0.49 V slow, so spire_pl1_1 is a level latch.
+     - high
+     - No footer. CLKB's low level is at most 0.05 V above VSS under clocking at every corner (locked row clkb_low), and the study shows the footer failing it at every point (variant a).
+     - Swing bench, row ``clkb_low``.
+   * - A2
+     - The reason given for R11's agreement was wrong. signoff's arcs decks measure each clocked arc 4 ns after an earlier edge, so they see clocked levels, and agreement after a DC start could only be bought with a DC load.
+     - medium
+     - Window and clock-to-Q agree within 3% for gaps of 4 ns and 50 ns. The first edge after a stop must capture and meet its own write need and race bound. The swing limits apply under clocking and the first-edge levels are recorded.
+     - Window bench rows ``window_gap``, ``cq_gap``, ``capture``, ``window_write`` and ``window_race`` in every mode. Swing bench first-edge figures. The 4 ns edge before each characterised edge comes with the characteriser (``char:characteriser``).
+   * - A3
+     - Reduced swing had no number, so a full-swing generator could pass.
+     - medium
+     - CLKB's high level is at least 0.15 V below VDD under clocking at the typical corner (locked row clkb_high). The chosen design gives 0.160 V on the extracted netlist.
+     - Swing bench, row ``clkb_high``.
+   * - A4
+     - Metal2 inside the cells blocks vertical routing.
+     - medium
+     - The routed block and the pin access bench measure the cost.
+     - ``bench:pin_access``, ``spire:spec:pin_access`` and ``spire:routed`` (open).
+   * - A5
+     - The slow corner at 125 C is not the generator's worst case, because thresholds rise as the die cools.
+     - high
+     - slow_1p08V_m40C is a locked corner. The study ran the slow process at 25 C too, where every diode-gated chain stalls or never closes.
+     - Every bench and check runs at slow_1p08V_m40C. Its Liberty is open with the others (``spire:liberty``).
+   * - A6
+     - One window minimum and maximum cannot hold over every corner and mode.
+     - high
+     - Each corner and mode has its own minimum (write need with mismatch) and maximum (that mode's fastest clock-to-Q plus the a22oi estimate, less the skew budget), printed by the window bench.
+     - Window bench rows ``window_write`` and ``window_race``.
+   * - A7
+     - A search whose bracket misses the answer reports the bracket's end.
+     - medium
+     - Both ends of every bracket are simulated first. A bracket that does not hold the answer gives no figure and fails the bench with the deck's name.
+     - Window bench search and its tests (tests/benches.test, search-1 to search-4). The characteriser's own search and tests are open (``char:characteriser``).
+   * - A8
+     - The latch's write need was not in the plan, and neither the full-swing nor the first low-swing chain wrote.
+     - high
+     - The core has two pass stacks per side and 0.36/0.13 loads, and the chain was sized against the write need at every corner.
+     - Window bench row ``window_write``.
+   * - A9
+     - The window cannot meet its write need under clocking and its race bound at the first edge.
+     - high
+     - No new rule. The chosen window meets its write need in every clocked mode, but exceeds the race bound by 94 ps (typical), 170 ps (slow, 125 C) and 54 ps (slow, -40 C), because the chain's delay changes less between corners than the write need.
+     - Window bench row ``window_race``, open as ``spire:spec:window_race``.
+   * - A10
+     - The slow cold corner had no budget.
+     - high
+     - Characterisation gets 30 core-minutes for three corners and signoff gives up 5.
+     - Stage times of ``make test`` and the bench run counts (``ngspice_runs`` of each bench).
+   * - A11
+     - The 3% rule for gaps of 4 ns to 50 ns may need a DC load.
+     - high
+     - The rule stands. The capacitor-held rail meets it without a DC load: 0.4% on the window and 1.3% on clock-to-Q at worst.
+     - Window bench rows ``window_gap`` and ``cq_gap``.
+   * - A12
+     - The window's margin was left open.
+     - medium
+     - The minimum is the write need with the CLKB-gated devices 4.5 sigma weak and the load PMOS 4.5 sigma strong, by gate offset sources from the kit's mismatch model.
+     - Window bench row ``window_write`` and its netlist test (tests/benches.test, cut-1).
+   * - A13
+     - Nothing checked that the low swing saves energy.
+     - medium
+     - A locked row: energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, at least 5% below the full-swing reference. The chosen design misses it by far, because its second pass stack doubles the CLK and CLKB gate load.
+     - Energy bench, row ``swing_saving``, open as ``spire:spec:swing_saving``.

@@ -1,143 +1,262 @@
 # Pulse generator
 
-spire_pg1 makes the delayed, inverted and reduced-swing clock CLKB that opens the window of the spire_dcvspg latch. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) run between a virtual supply VVDD and a virtual ground VVSS. VVDD sits under a diode-connected PMOS header (MH) and VVSS over a diode-connected NMOS footer (MF). The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls.
+spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by MOS capacitors and recharged by a header MH whose gate is CLKB.
 
 | port | direction | function |
 | --- | --- | --- |
 | CLK | input | full-swing clock |
-| CLKB | output | low-swing, delayed inverted clock to the CLKB-gated pass devices (M4, M6) |
+| CLKB | output | reduced-swing, delayed inverted clock to the CLKB-gated pass devices (M4, M4B, M6, M6B) |
 | VDD, VSS | supply | |
 
-## Starting point
+## Operation
 
-This section records the first sizing on schematic netlists. It does not include the gating study, which compares diode connection, a fixed gate bias, gating on one side only and a DC load between the virtual rails. That study has not been run yet.
+On the rising clock edge C1 falls, C2 rises and CLKB falls through MNC. Every stage of the chain switches rail to rail, so the window depends on the devices and their loads and not on the time since the last edge.
 
-### Devices
+On the falling clock edge C2 falls and MPC joins CLKB to VV. While CLKB is low, MH is fully on and holds VV at VDD. As CLKB rises, MH turns off, and above about VDD less one PMOS threshold CLKB is charged only by the charge stored on VV. CLKB's high level is therefore set by charge sharing between the reservoir and the CLKB load, a ratio of capacitances that changes little with temperature (0.93 V at the slow process at both 125 C and -40 C). While CLK is high after the window, CLKB is low again and MH refills VV.
 
-Every device has a single finger (ng=1, m=1). The layout rules bound NMOS W to 0.36 to 0.74 um, PMOS W to 0.36 to 1.12 um and L to 0.13 to 0.5 um, with W on a 10 nm grid and L on a 5 nm grid. The starting sizes failed to capture (see Results), so three lengths were changed. They are marked in the tables.
+While CLK is stopped low, VV and CLKB float at the high level, held only by the subthreshold current of MH against the gate tunnelling current of the reservoir capacitors and the leakage of MNC. After 1 ms the level has moved up at the typical corner and at 125 C and down at -40 C, where tunnelling wins (see Results).
 
-spire_pg1, NMOS bulk VSS, PMOS bulk VDD:
+There is no footer. MNC pulls CLKB to VSS, so the CLKB-gated pass devices are off when the window closes.
 
-| device | type | drain | gate | source | W (um) | L (um) |
+## Devices
+
+Every device has one finger per drawn gate. NMOS bulk is VSS and PMOS bulk is VDD.
+
+spire_pg1:
+
+| device | type | drain | gate | source | W/L (um) | m |
 | --- | --- | --- | --- | --- | --- | --- |
-| MH | sg13_lv_pmos | VVDD | VVDD | VDD | 1.12 | 0.13 |
-| MF | sg13_lv_nmos | VVSS | VVSS | VSS | 0.74 | 0.13 |
-| MPA | sg13_lv_pmos | C1 | CLK | VVDD | 0.50 | 0.13 |
-| MNA | sg13_lv_nmos | C1 | CLK | VVSS | 0.36 | 0.13 |
-| MPB | sg13_lv_pmos | C2 | C1 | VVDD | 0.50 | 0.13 |
-| MNB | sg13_lv_nmos | C2 | C1 | VVSS | 0.36 | 0.30 (started at 0.13) |
-| MPC | sg13_lv_pmos | CLKB | C2 | VVDD | 0.50 | 0.13 |
-| MNC | sg13_lv_nmos | CLKB | C2 | VVSS | 0.36 | 0.13 |
+| MPA | sg13_lv_pmos | C1 | CLK | VDD | 0.50/0.13 | 1 |
+| MNA | sg13_lv_nmos | C1 | CLK | VSS | 0.36/0.13 | 1 |
+| MPB | sg13_lv_pmos | C2 | C1 | VDD | 0.50/0.45 | 1 |
+| MNB | sg13_lv_nmos | C2 | C1 | VSS | 0.36/0.13 | 1 |
+| MH | sg13_lv_pmos | VV | CLKB | VDD | 1.00/0.13 | 2 |
+| MPC | sg13_lv_pmos | CLKB | C2 | VV | 0.50/0.13 | 1 |
+| MNC | sg13_lv_nmos | CLKB | C2 | VSS | 0.36/0.13 | 1 |
+| MCN | sg13_lv_nmos | VSS | VV | VSS | 0.74/0.50 | 3 |
+| MCP | sg13_lv_pmos | VV | VSS | VV | 1.12/0.50 | 3 |
 
-spire_dcvspg, NMOS bulk VSS, PMOS bulk VDD:
+MPB is long so that the window covers the write need at the slow process. MCN is an NMOS gate capacitor in inversion. MCP is a PMOS gate capacitor whose channel sits at VV with its gate on VSS, so it is inverted too.
 
-| device | type | drain | gate | source | W (um) | L (um) |
-| --- | --- | --- | --- | --- | --- | --- |
-| MP1 | sg13_lv_pmos | DB | D | VDD | 1.12 | 0.13 |
-| MN1 | sg13_lv_nmos | DB | D | VSS | 0.74 | 0.13 |
-| MP2 | sg13_lv_pmos | DT | DB | VDD | 1.12 | 0.13 |
-| MN2 | sg13_lv_nmos | DT | DB | VSS | 0.74 | 0.13 |
-| M1 | sg13_lv_pmos | QQ | QB | VDD | 0.36 | 0.20 (started at 0.13) |
-| M2 | sg13_lv_pmos | QB | QQ | VDD | 0.36 | 0.20 (started at 0.13) |
-| M3 | sg13_lv_nmos | QQ | CLK | n1 | 0.74 | 0.13 |
-| M4 | sg13_lv_nmos | n1 | CLKB | DT | 0.74 | 0.13 |
-| M5 | sg13_lv_nmos | QB | CLK | n2 | 0.74 | 0.13 |
-| M6 | sg13_lv_nmos | n2 | CLKB | DB | 0.74 | 0.13 |
-| K1 | sg13_lv_nmos | QQ | QB | VSS | 0.74 | 0.13 |
-| K2 | sg13_lv_nmos | QB | QQ | VSS | 0.74 | 0.13 |
-| MP3 | sg13_lv_pmos | Q | QB | VDD | 1.12 | 0.13 |
-| MN3 | sg13_lv_nmos | Q | QB | VSS | 0.74 | 0.13 |
+spire_dcvspg has two pass stacks in parallel on each side, each with its own middle node, and loads of 0.36/0.13:
 
-spire_pl1_1 contains X1 (spire_dcvspg) and X2 (spire_pg1), joined by the internal net CLKB.
+| device | type | drain | gate | source | W/L (um) |
+| --- | --- | --- | --- | --- | --- |
+| MP1, MN1 | sg13_lv_pmos, sg13_lv_nmos | DB | D | VDD, VSS | 1.12/0.13, 0.74/0.13 |
+| MP2, MN2 | sg13_lv_pmos, sg13_lv_nmos | DT | DB | VDD, VSS | 1.12/0.13, 0.74/0.13 |
+| M1 | sg13_lv_pmos | QQ | QB | VDD | 0.36/0.13 |
+| M2 | sg13_lv_pmos | QB | QQ | VDD | 0.36/0.13 |
+| M3, M3B | sg13_lv_nmos | QQ | CLK | n1, n1b | 0.74/0.13 |
+| M4, M4B | sg13_lv_nmos | n1, n1b | CLKB | DT | 0.74/0.13 |
+| M5, M5B | sg13_lv_nmos | QB | CLK | n2, n2b | 0.74/0.13 |
+| M6, M6B | sg13_lv_nmos | n2, n2b | CLKB | DB | 0.74/0.13 |
+| K1 | sg13_lv_nmos | QQ | QB | VSS | 0.74/0.13 |
+| K2 | sg13_lv_nmos | QB | QQ | VSS | 0.74/0.13 |
+| MP3, MN3 | sg13_lv_pmos, sg13_lv_nmos | Q | QB | VDD, VSS | 1.12/0.13, 0.74/0.13 |
 
-MNB was lengthened because the NMOS of this kit conducts more at a low gate drive when it is longer, which keeps C2 low and CLKB near VVDD under clocking. M1 and M2 were lengthened to weaken the load that the pass stacks must overcome. A scratch search over spire_pg1 sizes inside the layout rules, which is not kept in the repository, found no sizing in which CLKB under 4 ns clocking is lower at the end of the clock-high phase than at the rising edge, at either corner.
+spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 20.16 um (42 sites) wide and 101.61 um2 in area, against 13.92 um and 70.16 um2 for the first sizing.
 
-### Testbenches
+## Limits
 
-The benches are in benches/first_sizing/ and run on the xschem netlists in build/spice/.
+The generator modes are: clocked (an edge 4 ns after the last one, at the block's period), gap (50 ns after the last edge), stop_low (the first edge after 1 ms with CLK low) and stop_high (the first edge after 1 ms with CLK high, then CLK falling and rising 2 ns later).
 
-| deck | circuit | corner |
+| limit | value | where it is judged |
 | --- | --- | --- |
-| pl1_capture_typ.cir | spire_pl1_1, final sizes | typ_1p20V_25C (mos_tt, 1.2 V, 25 C) |
-| pl1_capture_slow.cir | spire_pl1_1, final sizes | slow_1p08V_125C (mos_ss, 1.08 V, 125 C) |
-| pl1_start_typ.cir | spire_pl1_1, starting sizes | typ_1p20V_25C |
-| pl1_start_slow.cir | spire_pl1_1, starting sizes | slow_1p08V_125C |
-| pg1_stop_typ.cir | spire_pg1 alone, CLKB unloaded | typ_1p20V_25C |
+| CLKB's high level under clocking, typical corner | at least 0.15 V below VDD | swing bench, locked row clkb_high |
+| CLKB's low level under clocking, every corner | within 0.05 V of VSS | swing bench, locked row clkb_low |
+| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing reference | energy bench, locked row swing_saving |
+| window minimum, each corner and mode | the write need with M4, M4B, M6 and M6B 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
+| window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
+| window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
+| capture | both values at every measured edge in every mode | window bench, row capture |
 
-The four spire_pl1_1 decks share pl1_capture.inc. D is driven through two sg13g2_inv_1 from the kit, and Q carries 5 fF. CLK is an ideal source with 50 ps edges, a 4 ns period and 2.0 ns between its 50% crossings. The rising edges are at 1 ns (the first after the DC operating point), 5 ns, 9 ns and 13 ns, and D changes in the middle of each clock-low phase so that the edges capture 1, 0 and 1. Capture passes when Q is above 90% of VDD (or below 10%) just before the next edge. Held passes when Q stays within the same limit from 1.5 ns after each edge until the next one, which covers the D change. The starting-size decks read spire_pl1_1_start.spice, which xschem wrote from the schematics before the three lengths were changed. Each run is 17 ns long with a maximum step of 10 ps.
+At the other corners CLKB's high level is recorded and the write need rules.
 
-pg1_stop_typ.cir clocks spire_pg1 for 25 cycles at 4 ns, holds CLK low from 99 ns to 1.1 ms, and then applies one 2 ns pulse. Two idle pulse sources place a breakpoint every 10 ps over the clocked cycles and over the last pulse, so those parts run with a 10 ps maximum step while the stop runs at coarse steps. Without them the coarse steps changed the window at the first edge by several hundred picoseconds.
+The write need is the least window with which the latch writes both values. The mismatch offsets come from the kit's mismatch model, where sigma(Vth) is delvto_mm divided by the square root of W L m in um2, with delvto_mm 0.0039 V um for sg13_lv_nmos and 0.0022 V um for sg13_lv_pmos. That gives 56.6 mV for a 0.74/0.13 pass device and 45.8 mV for a 0.36/0.13 load at 4.5 sigma.
 
-The figures are defined as follows.
+The shortest register-to-register path is clock-to-Q plus one spire_a222oi_1. Until that cell exists its delay is estimated by the kit's sg13g2_a22oi_1, which has one PMOS fewer in series and is therefore faster, so the estimate errs towards a shorter bound. The 20 ps skew is the budget that the block's clock tree must meet.
 
-| figure | definition |
+## Results
+
+The figures come from the swing, window and energy benches of `make test` on the extracted netlist (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER).
+
+CLKB levels (swing bench):
+
+| corner | high level, clocked | high level, 50 ns gap | after stop low | after stop high | low level, clocked |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 1.040 V (0.160 V below VDD) | 1.044 V | 1.091 V | 1.037 V | 26 uV |
+| slow_1p08V_125C | 0.935 V | 0.943 V | 1.058 V | 0.932 V | 56 uV |
+| slow_1p08V_m40C | 0.930 V | 0.933 V | 0.863 V | 0.925 V | 29 uV |
+
+Window and its bounds (window bench, ps):
+
+| corner | mode | window | minimum (write need) | maximum (race bound) | fastest clock-to-Q | slowest clock-to-Q |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | clocked | 242.2 | 130.5 | 159.9 | 125.9 | 214.2 |
+| typ_1p20V_25C | gap | 242.5 | 130.5 | 160.5 | 126.5 | 212.8 |
+| typ_1p20V_25C | stop_low | 247.2 | 114.2 | 152.9 | 118.9 | 201.4 |
+| typ_1p20V_25C | stop_high | 241.9 | 130.5 | 160.4 | 126.4 | 214.7 |
+| slow_1p08V_125C | clocked | 386.0 | 216.5 | 267.9 | 206.4 | 352.2 |
+| slow_1p08V_125C | gap | 387.1 | 214.2 | 267.7 | 206.2 | 347.6 |
+| slow_1p08V_125C | stop_low | 408.2 | 151.4 | 238.0 | 176.5 | 302.9 |
+| slow_1p08V_125C | stop_high | 385.6 | 218.8 | 268.7 | 207.2 | 353.0 |
+| slow_1p08V_m40C | clocked | 340.4 | 279.3 | 286.1 | 226.4 | 400.7 |
+| slow_1p08V_m40C | gap | 340.9 | 279.3 | 287.2 | 227.5 | 397.9 |
+| slow_1p08V_m40C | stop_low | 327.6 | 504.7 | 353.7 | 294.0 | 494.6 |
+| slow_1p08V_m40C | stop_high | 339.9 | 281.6 | 287.1 | 227.4 | 403.0 |
+
+The a22oi estimate is 54.0 ps (typical), 81.5 ps (125 C) and 79.7 ps (-40 C). Every measured edge captured its value. A 50 ns gap moves the window by at most 0.37% and clock-to-Q by at most 1.31%.
+
+| row | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | verdict |
+| --- | --- | --- | --- | --- |
+| clkb_high (margin, V) | 0.160 | recorded: 0.145 | recorded: 0.150 | met |
+| clkb_low (V) | 26 uV | 56 uV | 29 uV | met |
+| window_write (ps) | 111.3 | 166.7 | -177.8 | missed at -40 C after a stop with CLK low |
+| window_race (ps) | -94.3 | -170.2 | -54.3 | missed at every corner |
+| window_gap, cq_gap (%) | 0.18, 0.66 | 0.37, 1.31 | 0.16, 0.70 | met |
+| capture (edges) | 0 | 0 | 0 | met |
+| swing_saving (%) | -78.8 | recorded: -82.2 | recorded: -83.3 | missed |
+
+Energy per cycle (energy bench) is 51.1 fJ against 28.6 fJ for the reference at the typical corner, 41.0 fJ against 22.5 fJ at 125 C and 40.6 fJ against 22.2 fJ at -40 C. The register is extracted and the reference is a schematic, which favours the reference by the register's wiring. Run on its schematic netlist (`signoff sim signoff/spire.toml energy --schematic`), the register draws 38.5 fJ, still 35% above the reference. Leakage at the typical corner is 2.13 nW with CLK low and 1.51 nW with CLK high, against 0.51 nW and 0.48 nW for the reference.
+
+The three missed rows stay open in signoff/pending with these values.
+
+- The race bound is missed because the chain's delay changes less between corners than the latch's write need and clock-to-Q do. The chain is sized for the write need at the slow process at -40 C, so at the typical corner the window is 112 ps longer than its write need and 82 ps longer than the race bound allows. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
+- The write need is missed only at the first edge after a long stop with CLK low at -40 C, where CLKB has sunk to 0.86 V. Both values are still captured without mismatch, but not with the 4.5 sigma offsets. A reservoir with no gate leakage (a MIM or thick-oxide capacitor) would hold the clocked level through a stop.
+- The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB, and the 0.16 V drop saves only about 13% of CLKB's own energy.
+
+## Slow corners compared
+
+slow_1p08V_125C limits the race bound. The window is longest there (386 ps clocked) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-170 ps). It also limits the high level's spread over history, since leakage raises CLKB to 1.06 V during a stop.
+
+slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (279 ps against 217 ps at 125 C), the slowest clock-to-Q is longest (401 ps), and after a stop with CLK low the level sinks to 0.86 V and the write need grows to 505 ps. Energy is almost the same at the two slow corners.
+
+## Gating study
+
+The chosen generator came out of a comparison of six gatings on schematic netlists, each driving the chosen core through one CLKB net and each with the chain sizes above wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no capacitors, and single pass devices M3 to M6. It is kept as the schematics cells/spire_ref_pg1, cells/spire_ref_dcvspg and cells/spire_ref_pl1_1, and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
+
+| variant | gating |
 | --- | --- |
-| CLKB at rise | CLKB 10 ps before the rising CLK edge starts |
-| CLKB at fall | CLKB 10 ps before the falling CLK edge starts |
-| CLKB lowest in high | minimum of CLKB while CLK is high |
-| window | from CLK rising through VDD/2 to CLKB falling through VDD/2 |
-| clock-to-Q | from CLK rising through VDD/2 to Q crossing VDD/2 |
+| (a) | the article's diode-connected PMOS header (1.12/0.13) and NMOS footer (0.74/0.13), shared by all three stages |
+| (b) | diode-connected header alone, all three stages |
+| (c) | diode-connected header on the last stage only |
+| (d) | NMOS pull-up in the last stage in place of MPC (drain VDD, gate C1, source CLKB, 0.74/0.13) |
+| (e) | as (b), with 1 MOhm from the virtual VDD to VSS |
+| (f) | the chosen capacitor-held rail |
 
-When CLKB stays above VDD/2 for the whole clock-high phase, the window is closed by CLK falling through VDD/2 and is reported as the clock-high time. When CLKB is already below VDD/2 at the edge, no window is reported. VDD/2 is an optimistic threshold for the CLKB-gated devices. In pl1_start_slow.cir, CLKB stayed at 0.605 V (above 0.54 V) through the clock-high phase after 9 ns, and the 0 was still not written.
+Every variant was run at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and the slow process at 25 C (slow_1p08V_125C with `--at temp=25`), under 4 ns clocking (clocked_V.cir, edges 10 and 11), at the first edge after 1 ms with CLK low (stoplow_V.cir) and after 1 ms with CLK high (stophigh_V.cir), and for energy (energy_V.cir). The decks are benches in signoff/study.toml and run with `signoff sim signoff/study.toml DECK --schematic`. benches/study/collect.py gathers all 112 runs into benches/study/results.md, where every figure names its deck and corner. The tables below are taken from that file.
 
-The decks are run from the repository root, one run folder each:
+The study decks measure as the benches do, with these differences. The high level is CLKB 10 ps before the rising edge. The write need is searched with an ideal CLKB that falls in 50 ps, on a bracket of 0 to 1.9 ns with 8 halvings (7.4 ps). Energy is averaged over 16 cycles after 8, with 5 fF on Q. Leakage is the VDD power over the last 10 us of each stop, holding a 0 and holding a 1.
 
-```sh
-make schematics
-repo=$(pwd)
-for deck in pl1_capture_typ pl1_capture_slow pl1_start_typ pl1_start_slow pg1_stop_typ; do
-  run=build/first_sizing/$deck
-  mkdir -p $run && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
-  (cd $run && PDK=ihp-sg13g2 ngspice -b $repo/benches/first_sizing/$deck.cir > $deck.log 2>&1)
-done
-```
+Under clocking (runs clocked_V and energy_V at each corner). "low at edge" means that CLKB is already below VDD/2 at the rising edge, "open" that it never falls through VDD/2 while CLK is high, so the register is a level latch, and "none in 1.9 ns" that the core does not write within the bracket.
 
-`make schematics` writes the netlists that both these decks and the lvs check read. They are written with `top_is_subckt` and without xschem's `lvs_netlist` form, which names the devices as M instances of the kit's subcircuits and which ngspice rejects.
+| variant | corner | high level (V) | low level (V) | window (ps) | write need (ps) | write margin (ps) | captured, with offsets | energy (fJ) | saving (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| (a) | typ | 0.321 | 0.461 | low at edge | level below VDD/2 | none | no, no | 24.56 | 15.2 |
+| (a) | slow 125 C | 0.311 | 0.364 | low at edge | level below VDD/2 | none | no, no | 11.78 | 48.3 |
+| (a) | slow 25 C | 0.770 | 0.815 | open | none in 1.9 ns | none | yes, yes | 14.61 | 35.0 |
+| (a) | slow -40 C | 0.657 | 0.730 | open | none in 1.9 ns | none | no, no | 49.86 | -122.2 |
+| (b) | typ | 0.799 | 0.000 | 557 | 1581 | -1024 | yes, no | 30.82 | -6.5 |
+| (b) | slow 125 C | 0.483 | 0.002 | low at edge | level below VDD/2 | none | no, no | 37.63 | -65.0 |
+| (b) | slow 25 C | -0.001 | 0.000 | low at edge | level below VDD/2 | none | no, no | 9.79 | 56.4 |
+| (b) | slow -40 C | 0.000 | 0.000 | low at edge | level below VDD/2 | none | no, no | 8.25 | 63.3 |
+| (c) | typ | 0.838 | 0.000 | 149 | 356 | -207 | yes, no | 34.82 | -20.2 |
+| (c) | slow 125 C | 0.685 | 0.000 | 223 | none in 1.9 ns | none | no, no | 29.37 | -28.8 |
+| (c) | slow 25 C | 0.252 | 0.000 | low at edge | level below VDD/2 | none | no, no | 18.27 | 18.7 |
+| (c) | slow -40 C | -0.007 | 0.000 | low at edge | level below VDD/2 | none | no, no | 16.68 | 25.7 |
+| (d) | typ | 0.776 | 0.000 | 122 | none in 1.9 ns | none | no, no | 36.47 | -25.9 |
+| (d) | slow 125 C | 0.678 | 0.000 | 185 | none in 1.9 ns | none | no, no | 27.80 | -21.9 |
+| (d) | slow 25 C | 0.607 | 0.000 | 166 | none in 1.9 ns | none | no, no | 24.01 | -6.9 |
+| (d) | slow -40 C | 0.582 | 0.000 | 49 | none in 1.9 ns | none | no, no | 22.18 | 1.2 |
+| (e) | typ | 0.770 | 0.000 | 597 | none in 1.9 ns | none | yes, no | 36.10 | -24.7 |
+| (e) | slow 125 C | 0.399 | 0.008 | low at edge | level below VDD/2 | none | no, no | 37.86 | -66.0 |
+| (e) | slow 25 C | 0.001 | 0.000 | low at edge | level below VDD/2 | none | no, no | 11.51 | 48.8 |
+| (e) | slow -40 C | 0.001 | -0.000 | low at edge | level below VDD/2 | none | no, no | 10.18 | 54.7 |
+| (f) | typ | 1.058 | 0.000 | 177 | 104 | 73 | yes, yes | 38.86 | -34.2 |
+| (f) | slow 125 C | 0.954 | 0.000 | 273 | 156 | 117 | yes, yes | 30.49 | -33.7 |
+| (f) | slow 25 C | 0.952 | 0.000 | 257 | 163 | 93 | yes, yes | 30.14 | -34.1 |
+| (f) | slow -40 C | 0.951 | 0.000 | 243 | 186 | 57 | yes, yes | 30.11 | -34.2 |
+| reference | typ | 1.200 | 0.000 | 158 | 119 | 39 | yes, yes | 28.96 |  |
+| reference | slow 125 C | 1.080 | 0.000 | 244 | 171 | 73 | yes, yes | 22.81 |  |
+| reference | slow 25 C | 1.080 | 0.000 | 231 | 171 | 60 | yes, yes | 22.47 |  |
+| reference | slow -40 C | 1.080 | 0.000 | 218 | 178 | 40 | yes, yes | 22.44 |  |
 
-### Results
+At the first edge after a stop (runs stoplow_V and stophigh_V): CLKB's high level and the write margin in ps, "none" where there is no window or no write within the bracket.
 
-Capture and clock-to-Q of spire_pl1_1:
+| variant | typ, stop low | typ, stop high | slow 125 C, stop low | slow 125 C, stop high | slow 25 C, stop low | slow 25 C, stop high | slow -40 C, stop low | slow -40 C, stop high |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| (a) | 1.145 V, none | 0.154 V, none | 1.059 V, none | 0.064 V, none | 1.006 V, none | 0.031 V, none | 0.914 V, none | 0.032 V, none |
+| (b) | 1.141 V, 291 | 0.801 V, -550 | 1.052 V, 419 | 0.571 V, none | 1.003 V, 731 | -0.046 V, none | 0.909 V, 1739 | 0.000 V, none |
+| (c) | 1.151 V, 88 | 0.837 V, -207 | 1.068 V, 155 | 0.699 V, none | 1.014 V, 117 | 0.331 V, none | 0.918 V, 4 | 0.078 V, none |
+| (d) | 1.022 V, 30 | 0.772 V, none | 0.943 V, 60 | 0.674 V, none | 0.900 V, -8 | 0.606 V, none | 0.827 V, -522 | 0.568 V, none |
+| (e) | 0.789 V, none | 0.768 V, none | 0.687 V, none | 0.394 V, none | 0.606 V, none | 0.001 V, none | 0.563 V, none | -0.001 V, none |
+| (f) | 1.090 V, 83 | 1.055 V, 73 | 1.057 V, 169 | 0.950 V, 117 | 0.948 V, 85 | 0.946 V, 86 | 0.861 V, -149 | 0.946 V, 49 |
+| reference | 1.200 V, 39 | 1.200 V, 39 | 1.080 V, 73 | 1.080 V, 73 | 1.080 V, 60 | 1.080 V, 61 | 1.080 V, 40 | 1.080 V, 41 |
 
-| run | corner | sizes | capture 1, 0, 1 | held | clock-to-Q, Q rising at 5 ns | Q falling at 9 ns | Q rising at 13 ns |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| pl1_capture_typ.cir | typ_1p20V_25C | final | pass | pass | 456 ps | 341 ps | 249 ps |
-| pl1_capture_slow.cir | slow_1p08V_125C | final | pass | pass | 325 ps | 532 ps | 433 ps |
-| pl1_start_typ.cir | typ_1p20V_25C | starting | fail | fail | Q never rises | | |
-| pl1_start_slow.cir | slow_1p08V_125C | starting | fail | fail | 1106 ps | Q never falls | |
+The chosen design and the reference at the first edge after a stop:
 
-CLKB and window of spire_pl1_1, at the first edge after the DC start (1 ns) and after three clock cycles (13 ns):
-
-| run | corner | edge | CLKB at rise | CLKB at fall | CLKB lowest in high | window |
+| variant | corner | stop | window (ps) | write need (ps) | captured, with offsets | leakage holding 0, 1 (nW) |
 | --- | --- | --- | --- | --- | --- | --- |
-| pl1_capture_typ.cir | typ_1p20V_25C | 1 ns | 1.136 V | 0.982 V | 0.983 V | 2.00 ns, closed by CLK |
-| pl1_capture_typ.cir | typ_1p20V_25C | 13 ns | 0.815 V | 0.907 V | 0.816 V | 2.00 ns, closed by CLK |
-| pl1_capture_slow.cir | slow_1p08V_125C | 1 ns | 1.050 V | 1.008 V | 1.008 V | 2.00 ns, closed by CLK |
-| pl1_capture_slow.cir | slow_1p08V_125C | 13 ns | 0.755 V | 0.812 V | 0.755 V | 2.00 ns, closed by CLK |
-| pl1_start_typ.cir | typ_1p20V_25C | 13 ns | 0.348 V | 0.436 V | 0.348 V | none |
-| pl1_start_slow.cir | slow_1p08V_125C | 13 ns | 0.467 V | 0.539 V | 0.467 V | none |
+| (f) | typ | low | 179 | 96 | yes, yes | 0.91, 0.90 |
+| (f) | typ | high | 177 | 104 | yes, yes | 1.34, 1.32 |
+| (f) | slow 125 C | low | 288 | 119 | yes, yes | 2.25, 1.91 |
+| (f) | slow 125 C | high | 273 | 156 | yes, yes | 2.52, 2.18 |
+| (f) | slow 25 C | low | 255 | 171 | yes, yes | 0.09, 0.09 |
+| (f) | slow 25 C | high | 256 | 171 | yes, yes | 0.16, 0.16 |
+| (f) | slow -40 C | low | 230 | 379 | yes, no | 0.04, 0.04 |
+| (f) | slow -40 C | high | 242 | 193 | yes, yes | 0.09, 0.10 |
+| reference | typ | low | 158 | 119 | yes, yes | 0.35, 0.34 |
+| reference | typ | high | 158 | 119 | yes, yes | 0.38, 0.36 |
+| reference | slow 125 C | low | 244 | 171 | yes, yes | 1.82, 1.48 |
+| reference | slow 125 C | high | 244 | 171 | yes, yes | 2.05, 1.71 |
+| reference | slow 25 C | low | 231 | 171 | yes, yes | 0.03, 0.03 |
+| reference | slow 25 C | high | 231 | 171 | yes, yes | 0.03, 0.03 |
+| reference | slow -40 C | low | 219 | 178 | yes, yes | 0.01, 0.02 |
+| reference | slow -40 C | high | 219 | 178 | yes, yes | 0.01, 0.01 |
 
-spire_pg1 alone, pg1_stop_typ.cir at typ_1p20V_25C:
+## Choice
 
-| mode | CLKB at rise | CLKB at fall | CLKB lowest in high | CLKB over the cycle | VVDD at rise | VVSS at rise | window |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| first edge after the DC start | 1.143 V | 0.543 V | 0.543 V | 0.167 to 1.382 V | 1.143 V | 0.094 V | 1.77 ns, closed by CLKB |
-| 25th clocked edge (97 ns) | 0.791 V | 0.940 V | 0.794 V | 0.737 to 0.946 V | 0.838 V | 0.376 V | 2.00 ns, closed by CLK |
-| first edge after the 1 ms stop | 1.143 V | 0.543 V | 0.544 V | 0.167 to 1.382 V | 1.143 V | 0.094 V | 1.77 ns, closed by CLKB |
+Only (f) writes both values with the mismatch offsets under clocking at all four points, and it keeps CLKB's low level at VSS. The reasons for each rejection are these.
 
-The 1.382 V maximum is a coupling spike on CLKB at the rising CLK edge. The lowest value, 0.167 V, is reached about 1.7 ns after CLK has fallen.
+- The article's header and footer (a) hold CLKB's low level 0.36 V to 0.82 V above VSS at every point, so the window never closes at the slow process and never opens at the typical corner and at 125 C. The footer fails the low-level limit wherever it is used.
+- A diode-connected header on every stage (b, e) or on the last stage (c) lets the chain stall at the slow process at 25 C and -40 C, where CLKB is below VDD/2 before every edge. At the typical corner their high level (0.77 V to 0.84 V) needs from 356 ps to more than 1.9 ns to write, against windows of 149 ps to 597 ps. A DC load (e) draws 0.6 uW to 0.95 uW.
+- The NMOS pull-up (d) holds CLKB one NMOS threshold below VDD (0.58 V to 0.78 V under clocking), where the core does not write within 1.9 ns, and at -40 C its window shrinks to 49 ps.
+- The reservoir (f) sets the level by charge sharing, 1.06 V at the typical corner and 0.95 V at the slow process at every temperature, and its full-swing delay stages keep the window the same after a gap or a stop (177 ps to 179 ps at the typical corner).
 
-Virtual rails during the stop, which starts at 99 ns (pg1_stop_typ.cir):
+The article's gated header and footer are therefore not kept anywhere. The core was resized with (f): a second pass stack on each side, because with single stacks and a CLKB of 0.95 V the write at the slow process does not fit the window, and loads of 0.36/0.13, so that QB rises fast enough to finish a write of 0 after the window closes. The header became two fingers of 1.00/0.13 and the PMOS reservoir three gates, because with one 0.50/0.13 header and two PMOS gates the level after a stop with CLK low at -40 C was 0.83 V and no value was captured even without mismatch (window bench on the extracted netlist of that version and the first study run of stoplow_f, neither kept). MPB became 0.50/0.45 to cover the write need at -40 C under clocking.
 
-| time into the stop | VVDD | VVSS |
+None of the variants meets the energy row. The saving of (a) to (e) at some points belongs to chains that have stalled or never close the window, not to working registers. (f) draws 34% more than the reference at every corner, because its second pass stacks double the gate load on CLK and CLKB.
+
+## Hand checks
+
+Each figure that signoff does not simulate again was checked once against a calculation or an independent deck.
+
+CLKB's levels (typical corner). The capacitances are the gate capacitances that ngspice reports for the kit's devices in inversion (cgg plus both overlaps) and the wiring of the extracted netlist. VV holds 3 x 4.98 fF (MCN) + 3 x 7.05 fF (MCP) + 3.77 fF of wiring, about 39.9 fF. CLKB carries 4 x 1.49 fF (pass gates) + 2 x 1.46 fF (MH gates) + 0.6 fF of drains + 3.50 fF of wiring, about 13.0 fF. If VV alone charged CLKB from 0 V, the level would be 1.2 x 39.9 / 52.9 = 0.905 V. If MH first brought CLKB to VDD less its threshold (|Vth| = 0.41 V at typ) with VV still at VDD, it would be (39.9 x 1.2 + 13.0 x 0.79) / 52.9 = 1.099 V. The swing bench's 1.040 V lies between the two, and a level that was twice as far from VDD (0.88 V) or half as far (1.12 V) would not. The low level is 0 V, because MNC has a full gate drive and there is no footer. The bench gives 26 uV.
+
+Window (typical corner). Each stage delay is C VDD / (2 Ieff), with Ieff the mean of the drain current at (Vgs, Vds) = (VDD, VDD/2) and (VDD/2, VDD) from ngspice operating points: 62.9 uA for a 0.36/0.13 NMOS and 16.8 uA for the 0.50/0.45 PMOS. C1 carries 5.2 fF and falls through MNA in 49.6 ps. C2 carries 3.6 fF and rises through MPB in 128.6 ps. CLKB carries 13.0 fF and falls from 1.04 V to 0.6 V through MNC in 90.8 ps. The sum, 269 ps, is 11% above the window bench's 242 ps.
+
+Energy (typical corner, schematic netlists). The energy bench on the schematic netlist gives 38.5 fJ for spire_pl1_1 and 28.6 fJ for the reference. The study decks energy_f.cir and energy_ref.cir, written apart from the bench, give 38.86 fJ and 28.96 fJ with 5 fF on Q instead of 2 fF. Both count the CLK pin's charge; the first study runs, integrated with the trapezoidal rule, counted about 4 fJ more on that pin in both registers, because the rectified ringing of the pin current counted as charge, and both energy decks now integrate with the gear method.
+
+Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give a high level of 1.058 V (bench 1.040 V), a window of 177 ps (bench 242 ps), a write need of 104 ps (bench 130.5 ps) and clock-to-Q of 109 ps for a 1 and 176 ps for a 0 (bench fastest 125.9 ps, slowest 214.2 ps). After a stop with CLK low at -40 C they give 0.861 V (bench 0.863 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
+
+## Benches
+
+The three benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl, sharing benches/bench.tcl and benches/history.tcl). signoff runs each once a corner on the extracted netlist. Each writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name.
+
+| bench | decks and runs a corner | what it prints |
 | --- | --- | --- |
-| 1 us | 1.083 V | 0.149 V |
-| 10 us | 1.140 V | 0.097 V |
-| 100 us | 1.143 V | 0.094 V |
+| swing | swing.sp, 1 run of 4 ms | CLKB's high and low levels in each mode |
+| window | window.sp (the same history), writeneed_low.sp, writeneed_high.sp and 8 steps, a22oi.sp: 12 runs | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures |
+| energy | energy.sp, 1 run of 481 ns | energy per cycle of the register and the reference, saving, leakage with CLK low and high |
 
-### Findings
+The history run clocks the register at 4 ns for 12 edges, leaves two 50 ns gaps, stops CLK low for 1 ms twice and high for 1 ms twice, and changes D before each measured edge so that every mode writes a 1 and a 0. A pulse source places a breakpoint every 10 ps around every edge, so those parts run at a 10 ps step and the stops run at steps of up to 2 us. The study's check of this (stoplow_f at the typical corner with the breakpoints 5 ps apart) moved the first-edge window by 0.02 ps.
 
-With the starting sizes, the chain cannot follow a 4 ns clock. Under clocking the virtual rails close in and the second and third stages run near threshold. CLKB sinks below VDD/2 within three cycles at both corners, and the pass stacks can no longer write.
+The write need is searched in one deck per step, which holds one copy of the register for each mode, cut from its generator so that an ideal CLKB at that mode's lowest measured high level drives the latch. The cut takes the extracted netlist apart by connectivity: devices that touch a net of X2 keep the generator's CLKB, and every other device sees the ideal one. Gate offset sources make the CLKB-gated devices weak and the load PMOS strong. Both ends of the bracket (5 ps and 600 ps) are simulated first, and a copy whose low end already writes or whose high end does not write gets no figure and fails the bench. Eight halvings then resolve 2.3 ps.
 
-With the final sizes, both data values are captured at both corners and Q holds through the clock-low phase. The capture does not come from a pulse, however. CLKB stays near VVDD under clocking and never falls through VDD/2 while CLK is high, so the latch is transparent for the whole clock-high phase. This is true at the first edge after the DC start as well, because in spire_pl1_1 the latch's CLKB-gated gates slow CLKB further than in the unloaded spire_pg1 bench. The register therefore behaves as a level latch with a 2.0 ns window, far above the shortest register-to-register path. This sizing is a starting point for the gating study and is not fit for characterisation as a register.
+The energy deck runs the extracted register and the reference schematic side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
 
-pg1_stop_typ.cir confirms the review case for the diode-connected header and footer. After a long stop the virtual rails return to their DC levels, 57 mV below VDD and 94 mV above VSS, against 362 mV and 376 mV under clocking. They are within 3 mV of the stopped levels 10 us into the stop. The first edge after a stop therefore sees nearly full levels and a different window from the clocked edges.
+The benches make 42 ngspice runs in all at three corners (`make test` prints the count). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches.
+
+## First sizing
+
+The first sizing of spire_pg1 ran all three stages between a diode-connected PMOS header and a diode-connected NMOS footer. Its runs are kept in benches/first_sizing on the netlists it had (spire_pl1_1_first.spice, spire_pg1_first.spice and spire_pl1_1_start.spice). Under 4 ns clocking the virtual rails closed to about 0.46 V apart, CLKB never fell through VDD/2 while CLK was high at either corner, and spire_pl1_1 captured as a level latch with a 2 ns window. After 1 ms stopped the rails recovered to 57 mV below VDD and 94 mV above VSS, against 362 mV and 376 mV under clocking (pg1_stop_typ.cir). These runs led to the gating study.
