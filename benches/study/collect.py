@@ -18,6 +18,7 @@ VARIANTS = [
     ("d", "NMOS pull-up, last stage"),
     ("e", "diode header, all stages, 1 MOhm load"),
     ("f", "capacitor-held rail (chosen)"),
+    ("g", "rail held by an ideal capacitor"),
     ("ref", "full-swing reference"),
 ]
 

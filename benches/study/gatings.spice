@@ -120,6 +120,19 @@ XMCN VSS VV VSS VSS sg13_lv_nmos w=0.74u l=0.5u ng=1 m=3
 XMCP VV VSS VV VDD sg13_lv_pmos w=1.12u l=0.5u ng=1 m=3
 .ends
 
+* the chosen rail with an ideal reservoir in place of the MOS capacitors, as a bound for one
+* that does not leak through its dielectric (a MIM or thick-oxide capacitor)
+.subckt study_pg_g CLK CLKB VDD VSS
+XMPA C1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNA C1 CLK VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMPB C2 C1 VDD VDD sg13_lv_pmos w=0.5u l=0.45u ng=1 m=1
+XMNB C2 C1 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMH VV CLKB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=2
+XMPC CLKB C2 VV VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNC CLKB C2 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+CV VV VSS 36f
+.ends
+
 * registers: each variant drives one core through one CLKB net
 .subckt study_pl_a D CLK Q VDD VSS dvn=0 dvp=0
 XG CLK CLKB VDD VSS study_pg_a
@@ -148,6 +161,11 @@ XC D CLK CLKB Q VDD VSS study_core dvn={dvn} dvp={dvp}
 
 .subckt study_pl_f D CLK Q VDD VSS dvn=0 dvp=0
 XG CLK CLKB VDD VSS study_pg_f
+XC D CLK CLKB Q VDD VSS study_core dvn={dvn} dvp={dvp}
+.ends
+
+.subckt study_pl_g D CLK Q VDD VSS dvn=0 dvp=0
+XG CLK CLKB VDD VSS study_pg_g
 XC D CLK CLKB Q VDD VSS study_core dvn={dvn} dvp={dvp}
 .ends
 

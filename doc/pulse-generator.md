@@ -122,7 +122,7 @@ Energy per cycle (energy bench) is 51.1 fJ against 28.6 fJ for the reference at 
 The three missed rows stay open in signoff/pending with these values.
 
 - The race bound is missed because the chain's delay changes less between corners than the latch's write need and clock-to-Q do. The chain is sized for the write need at the slow process at -40 C, so at the typical corner the window is 112 ps longer than its write need and 82 ps longer than the race bound allows. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The write need is missed only at the first edge after a long stop with CLK low at -40 C, where CLKB has sunk to 0.86 V. Both values are still captured without mismatch, but not with the 4.5 sigma offsets. A reservoir with no gate leakage (a MIM or thick-oxide capacitor) would hold the clocked level through a stop.
+- The write need is missed only at the first edge after a long stop with CLK low at -40 C, where CLKB has sunk to 0.86 V. Both values are still captured without mismatch, but not with the 4.5 sigma offsets. With an ideal reservoir in place of the MOS capacitors (study variant g, stoplow_g at slow_1p08V_m40C, schematic) CLKB holds 0.936 V through the stop and the write margin is 39 ps, so a reservoir that does not leak through its dielectric, such as a MIM capacitor, would close this row.
 - The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB, and the 0.16 V drop saves only about 13% of CLKB's own energy.
 
 ## Slow corners compared
@@ -143,8 +143,9 @@ The chosen generator came out of a comparison of six gatings on schematic netlis
 | (d) | NMOS pull-up in the last stage in place of MPC (drain VDD, gate C1, source CLKB, 0.74/0.13) |
 | (e) | as (b), with 1 MOhm from the virtual VDD to VSS |
 | (f) | the chosen capacitor-held rail |
+| (g) | (f) with an ideal 36 fF capacitor from VV to VSS in place of MCN and MCP, run only under clocking and after a stop with CLK low, as a bound for a reservoir that does not leak through its dielectric |
 
-Every variant was run at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and the slow process at 25 C (slow_1p08V_125C with `--at temp=25`), under 4 ns clocking (clocked_V.cir, edges 10 and 11), at the first edge after 1 ms with CLK low (stoplow_V.cir) and after 1 ms with CLK high (stophigh_V.cir), and for energy (energy_V.cir). The decks are benches in signoff/study.toml and run with `signoff sim signoff/study.toml DECK --schematic`. benches/study/collect.py gathers all 112 runs into benches/study/results.md, where every figure names its deck and corner. The tables below are taken from that file.
+Every variant was run at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and the slow process at 25 C (slow_1p08V_125C with `--at temp=25`), under 4 ns clocking (clocked_V.cir, edges 10 and 11), at the first edge after 1 ms with CLK low (stoplow_V.cir) and after 1 ms with CLK high (stophigh_V.cir), and for energy (energy_V.cir). The decks are benches in signoff/study.toml and run with `signoff sim signoff/study.toml DECK --schematic`. benches/study/collect.py gathers all 120 runs into benches/study/results.md, where every figure names its deck and corner. The tables below are taken from that file.
 
 The study decks measure as the benches do, with these differences. The high level is CLKB 10 ps before the rising edge. The write need is searched with an ideal CLKB that falls in 50 ps, on a bracket of 0 to 1.9 ns with 8 halvings (7.4 ps). Energy is averaged over 16 cycles after 8, with 5 fF on Q. Leakage is the VDD power over the last 10 us of each stop, holding a 0 and holding a 1.
 
