@@ -52,9 +52,10 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOUR
 build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
-# tests of the benches' own measurement code, on recorded and synthetic waveforms
+# tests of the benches' and the study's own measurement code, on recorded and synthetic waveforms and logs
 check-benches:
 	tclsh tests/benches.test
+	python3 -m unittest tests/test_collect.py
 
 test:
 	rm -rf build
