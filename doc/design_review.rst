@@ -92,7 +92,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - C3
      - The article's gating leaves too little headroom at 1.2 V. With both header and footer diode-connected, the chain runs between virtual rails about 0.46 V apart under clocking, and in the first sizing of spire_pl1_1 CLKB never falls through VDD/2 while CLK is high at either corner (benches/first_sizing, both corners). The register then captures as a level latch with a 2 ns window.
      - high
-     - The study ran the article's header and footer and four other gatings at four process and temperature points (benches/study). The diode footer holds CLKB's low level 0.3 V to 0.8 V above VSS at every point, and every diode-gated chain stalls or never closes the window at the slow process at 25 C or -40 C. The chosen generator closes the window at every corner: 242 ps typical, 386 ps slow at 125 C and 340 ps slow at -40 C under clocking, with CLKB's low level below 0.1 mV.
+     - The study ran the article's header and footer and four other gatings at four process and temperature points (benches/study). The diode footer holds CLKB's low level 0.36 V to 0.82 V above VSS at every point under clocking, and every diode-gated chain stalls or never closes the window at the slow process at 25 C or -40 C. The chosen generator closes the window at every corner: 242 ps typical, 386 ps slow at 125 C and 340 ps slow at -40 C under clocking, with CLKB's low level below 0.1 mV.
      - Window bench (``window_write``, ``window_race``, ``capture``) and swing bench (``clkb_low``). signoff logic stays open for want of Liberty (``spire:logic``).
    * - A1
      - A diode footer keeps the window open. With the header direct and a diode footer, CLKB's low level is 0.39 V typical and 0.49 V slow, so spire_pl1_1 is a level latch.
