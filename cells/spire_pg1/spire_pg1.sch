@@ -120,37 +120,15 @@ N 230 100 190 100 {lab=C2}
 C {lab_pin.sym} 190 100 0 0 {name=l31 sig_type=std_logic lab=C2}
 N 270 100 340 100 {lab=VSS}
 C {lab_pin.sym} 340 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MCP
-l=0.5u
-w=1.12u
-ng=1
-m=3
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 620 -430 620 -460 {lab=VV}
-C {lab_pin.sym} 620 -460 0 1 {name=l33 sig_type=std_logic lab=VV}
-N 620 -370 620 -340 {lab=VV}
-C {lab_pin.sym} 620 -340 0 1 {name=l34 sig_type=std_logic lab=VV}
-N 580 -400 540 -400 {lab=VSS}
-C {lab_pin.sym} 540 -400 0 0 {name=l35 sig_type=std_logic lab=VSS}
-N 620 -400 690 -400 {lab=VDD}
-C {lab_pin.sym} 690 -400 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MCN
-l=0.5u
-w=0.74u
-ng=1
-m=3
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 620 -130 620 -160 {lab=VSS}
-C {lab_pin.sym} 620 -160 0 1 {name=l37 sig_type=std_logic lab=VSS}
-N 620 -70 620 -40 {lab=VSS}
-C {lab_pin.sym} 620 -40 0 1 {name=l38 sig_type=std_logic lab=VSS}
-N 580 -100 540 -100 {lab=VV}
-C {lab_pin.sym} 540 -100 0 0 {name=l39 sig_type=std_logic lab=VV}
-N 620 -100 690 -100 {lab=VSS}
-C {lab_pin.sym} 690 -100 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 620 -250 0 0 {name=CV
+model=cap_cmim
+w=7.55e-6
+l=3.63e-6
+m=1
+spiceprefix=X}
+N 620 -280 620 -320 {lab=VV}
+C {lab_pin.sym} 620 -320 0 1 {name=l33 sig_type=std_logic lab=VV}
+N 620 -220 620 -180 {lab=VSS}
+C {lab_pin.sym} 620 -180 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {header} 210 -530 0 0 0.4 0.4 {}
 T {reservoir} 560 -530 0 0 0.4 0.4 {}

@@ -4,9 +4,10 @@ namespace eval spire_pg1 {
     variable wp 0.50
     variable lmiddle 0.45
     variable wheader 1.00
-    variable wcapn 0.74
-    variable wcapp 1.12
-    variable lcap 0.50
+    # cap_cmim at 1.5 fF/um2 and 0.04 fF/um of edge: 7.55 x 3.63 is 42.0 fF, which keeps CLKB's clocked
+    # high level where the MOS reservoir had it (36 fF lowered it by 20 mV and the -40 C write margin to 15 ps)
+    variable mim_width 7.55
+    variable mim_length 3.63
     variable columns {}
 }
 
@@ -15,15 +16,10 @@ proc spire_pg1::draw {} {
     variable wp
     variable lmiddle
     variable wheader
-    variable wcapn
-    variable wcapp
-    variable lcap
     template::start spire_pg1
     template::gap_rows
 
     # the header is wider than the last stage, so the two get strips of their own
-    # the PMOS reservoir starts one gate left of the NMOS one, and the PMOS row is empty over the last NMOS
-    # gate, so VV rises there in Metal1 over the 0.50 gate, which leaves M1.b to the straps on either side
     set plan [list \
         {c1 s in in} \
         [list a g both both $wn $wp] \
@@ -39,17 +35,7 @@ proc spire_pg1::draw {} {
         {split2 b} \
         {vv s out out} \
         [list c g in in $wn $wp] \
-        {clkb s in in} \
-        {split3 b} \
-        {capa s - out} \
-        [list mca g - in 0 $wcapp $lcap $lcap] \
-        {cap0 s in out} \
-        [list mc1 g out in $wcapn $wcapp $lcap $lcap] \
-        {cap1 s in out} \
-        [list mc2 g out in $wcapn $wcapp $lcap $lcap] \
-        {cap2 s in out} \
-        [list mc3 g out - $wcapn 0 $lcap $lcap] \
-        {cap3 s in -}]
+        {clkb s in in}]
     set x [template::columns 0 $plan]
 
     # supplies
@@ -58,9 +44,6 @@ proc spire_pg1::draw {} {
     template::tie [dict get $x head] p out $wheader
     template::tie [dict get $x head2] p in $wheader
     template::tie [dict get $x vv] n out $wn
-    foreach key {cap0 cap1 cap2 cap3} {
-        template::tie [dict get $x $key] n in $wcapn
-    }
 
     # stage outputs and inputs
     set nmid [template::row_mid n $wn]
@@ -88,26 +71,64 @@ proc spire_pg1::draw {} {
     template::via $h2 $pgate v
     template::wire2 $h2 $pgate $h2 $ngate [dict get $x clkb] $ngate
 
-    # VV along the top gap to the PMOS reservoir, and down over the last NMOS gate
-    set last [dict get $x mc3]
+    # VV joins the header and the last stage in the top gap
     set hv [dict get $x hv]
     template::wire $hv [template::row_mid p $wheader] $hv $pin_row
     template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row
-    template::wire $hv $pin_row $last $pin_row
-    foreach key {capa cap0 cap1 cap2} {
-        set column [dict get $x $key]
-        template::wire $column [template::row_mid p $wcapp] $column $pin_row
-    }
-    template::wire [dict get $x mc1] $clock_row $last $clock_row $last $pin_row
+    template::wire $hv $pin_row [dict get $x vv] $pin_row
 
-    # PMOS reservoir gates to VSS on the ptap band
-    foreach key {mca mc1 mc2} {
-        template::band_tie [dict get $x $key] $pgate p
-    }
+    reservoir [dict get $x sup] $hv
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
     variable columns
     set columns $x
+}
+
+# stacked vias from a Metal1 strap up to Metal5, one via a layer
+proc spire_pg1::stack {x y} {
+    template::paint_box metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    foreach metal {metal2 metal3 metal4 metal5} {
+        template::paint_box $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach cut {via1 via2 via3 via4} {
+        template::paint_box $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# MIM reservoir from VV (top plate, TopMetal1) to VSS (bottom plate, Metal5), held over the latch core
+# to the left. Every plate keeps half its own spacing rule from the cell edges, so that abutted and
+# flipped rows stay legal: Metal5 0.105 (M5.b), MIM 0.705 (MIM.c inside it) and TopMetal1 0.82 (TM1.b).
+proc spire_pg1::reservoir {ground_x vv_x} {
+    variable mim_width
+    variable mim_length
+    set height $template::height
+    set ground_y 1.0
+    set vv_y 4.0
+
+    # Via4 stays 0.81 clear of the MIM (MIM.i in Magic's rules)
+    set right [expr {$ground_x - 0.1 - 0.81}]
+    set left [expr {$right - $mim_width}]
+    set bottom [expr {($height - $mim_length) / 2.0}]
+    set top [expr {$bottom + $mim_length}]
+    set tv_y [expr {$top - 0.2 - 0.82}]
+    if {$bottom < 0.705 - 1e-9} {
+        error "MIM of $mim_length um does not fit the cell height"
+    }
+
+    # bottom plate, with its tab over the VSS stack
+    stack $ground_x $ground_y
+    template::paint_box metal5 [expr {$left - 0.6}] 0.105 [expr {$ground_x + 0.15}] [expr {$height - 0.105}]
+
+    # capacitor and its Vmim array, inset as the kit's generator does it
+    template::paint_box mimcap $left $bottom $right $top
+    template::paint_box mimcc [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+
+    # top plate out to TopVia1 on a Metal5 island over the VV stack
+    stack $vv_x $vv_y
+    template::paint_box metal5 [expr {$vv_x - 0.31}] [expr {$tv_y - 0.31}] [expr {$vv_x + 0.31}] [expr {$vv_y + 0.2}]
+    template::paint_box via5 [expr {$vv_x - 0.31}] [expr {$tv_y - 0.31}] [expr {$vv_x + 0.31}] [expr {$tv_y + 0.31}]
+    template::paint_box metal6 [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+    template::paint_box metal6 [expr {$right - 0.2}] [expr {$tv_y - 0.82}] [expr {$vv_x + 0.63}] [expr {$tv_y + 0.82}]
 }
 
 if {$::env(CELL) eq "spire_pg1"} {

@@ -84,3 +84,17 @@ No pin lies on a cell side or under a rail. In an MX row the pins fall to the bo
 ## Not yet measured
 
 The sensitive-pair spacing of the latch's storage nodes and the H-placement balance of spire_pl4_1 are not stated yet. They come with the rings deck and the balance bench, both listed in signoff/pending.
+
+## MIM capacitors
+
+A MIM capacitor (cap_cmim) sits above the devices, between a Metal5 bottom plate and a TopMetal1 top plate, and reaches Metal1 through stacks of Via1 to Via4 and a TopVia1. Its clearances from the cell edges are half of the spacing rules, so two abutted cells meet every rule between them.
+
+| item | value | rule |
+| --- | --- | --- |
+| Metal5 bottom plate | 0.105 from every cell edge | M5.b 0.21 |
+| MIM | 0.6 inside the bottom plate, so 0.705 from every cell edge | MIM.c 0.6, MIM.b 0.6 |
+| TopMetal1 top plate | 0.82 from every cell edge | TM1.b 1.64 |
+| Via4 | 0.81 from the MIM | MIM.i |
+| Vmim array | 0.2 inside the MIM | MIM.d |
+
+The plates, the stacks and the TopMetal1 strap are written to the LEF as obstructions on Metal3 to TopMetal1, and the bottom plate as part of the VSS pin.
