@@ -82,8 +82,8 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - C1
      - With a diode-connected header and footer the swing of the generator is reduced only while the clock runs. After a long stop the virtual rails recharge through leakage, so the first edge sees nearly full levels and a different window. The schematic run benches/first_sizing/pg1_stop_typ.cir (typical corner) shows it: after 1 ms stopped, the header drops 57 mV and the footer 94 mV, against 362 mV and 376 mV under 4 ns clocking.
      - high
-     - The generator study (pulse generator page, Gating study) replaced the gated rails. Only the last stage is reduced, from a rail held by MOS capacitors and recharged by a header gated by CLKB, so the level is set by charge sharing and barely depends on history while the clock runs: the 50 ns gap moves the window by 0.2% to 0.4% and clock-to-Q by 0.7% to 1.3% on the extracted netlist. After 1 ms with CLK low the level still drifts by leakage, up to 1.09 V at the typical corner and down to 0.86 V at the slow process at -40 C, where the first edge captures both values but misses its write need with mismatch.
-     - Swing bench (first-edge levels recorded), window bench gap and capture rows. The cold first edge stays open as ``spire:spec:window_write``.
+     - The generator study (pulse generator page, Gating study) replaced the gated rails. Only the last stage is reduced, from a rail held by a MIM capacitor and recharged by a header gated by CLKB, so the level is set by charge sharing and the window by full-swing stages. On the extracted netlist a 50 ns gap moves the window by 0.2% to 0.4% and clock-to-Q by 0.7% to 1.3%. After 1 ms with CLK low the level rises by leakage, to 1.17 V at the typical corner and 0.94 V at the slow process at -40 C, and the first edge meets its write need with mismatch at every corner. A reservoir of MOS gate capacitors sank to 0.86 V there instead, because it leaks through its oxide.
+     - Swing bench (first-edge levels recorded) and window bench rows ``window_write``, ``window_gap``, ``cq_gap`` and ``capture``.
    * - C2
      - The planned run counts exceed the CI budget of 60 minutes on 2 cores. Counted from runs timed on this machine (benches/budget, both corners), the plan as written needs 37.9 core-minutes of characterisation against its slot of 25 and 48.1 of critical charge against a benches slot of 25, mostly for spire_pl4_1 and the 7 by 7 tables and gates that the slots left out.
      - high
@@ -92,7 +92,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - C3
      - The article's gating leaves too little headroom at 1.2 V. With both header and footer diode-connected, the chain runs between virtual rails about 0.46 V apart under clocking, and in the first sizing of spire_pl1_1 CLKB never falls through VDD/2 while CLK is high at either corner (benches/first_sizing, both corners). The register then captures as a level latch with a 2 ns window.
      - high
-     - The study ran the article's header and footer and four other gatings at four process and temperature points (benches/study). The diode footer holds CLKB's low level 0.36 V to 0.82 V above VSS at every point under clocking, and every diode-gated chain stalls or never closes the window at the slow process at 25 C or -40 C. The chosen generator closes the window at every corner: 242 ps typical, 386 ps slow at 125 C and 340 ps slow at -40 C under clocking, with CLKB's low level below 0.1 mV.
+     - The study ran the article's header and footer and four other gatings at four process and temperature points (benches/study). The diode footer holds CLKB's low level 0.36 V to 0.82 V above VSS at every point under clocking, and every diode-gated chain stalls or never closes the window at the slow process at 25 C or -40 C. The chosen generator closes the window at every corner: 245 ps typical, 391 ps slow at 125 C and 345 ps slow at -40 C under clocking, with CLKB's low level below 0.1 mV.
      - Window bench (``window_write``, ``window_race``, ``capture``) and swing bench (``clkb_low``). signoff logic stays open for want of Liberty (``spire:logic``).
    * - A1
      - A diode footer keeps the window open. With the header direct and a diode footer, CLKB's low level is 0.39 V typical and 0.49 V slow, so spire_pl1_1 is a level latch.
@@ -107,7 +107,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - A3
      - Reduced swing had no number, so a full-swing generator could pass.
      - medium
-     - CLKB's high level is at least 0.15 V below VDD under clocking at the typical corner (locked row clkb_high). The chosen design gives 0.160 V on the extracted netlist.
+     - CLKB's high level is at least 0.15 V below VDD under clocking at the typical corner (locked row clkb_high). The chosen design gives 0.164 V on the extracted netlist.
      - Swing bench, row ``clkb_high``.
    * - A4
      - Metal2 inside the cells blocks vertical routing.
@@ -132,12 +132,12 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - A8
      - The latch's write need was not in the plan, and neither the full-swing nor the first low-swing chain wrote.
      - high
-     - The core has two pass stacks per side and 0.36/0.13 loads, and the chain was sized against the write need at every corner.
+     - The core has two pass stacks per side and 0.36/0.13 loads, and the chain and the 42 fF MIM reservoir were sized against the write need at every corner and mode. The least margin is 55.6 ps, at the slow process at -40 C.
      - Window bench row ``window_write``.
    * - A9
      - The window cannot meet its write need under clocking and its race bound at the first edge.
      - high
-     - No new rule. The chosen window meets its write need in every clocked mode, but exceeds the race bound by 94 ps (typical), 170 ps (slow, 125 C) and 54 ps (slow, -40 C), because the chain's delay changes less between corners than the write need.
+     - No new rule. The chosen window meets its write need in every clocked mode, but exceeds the race bound by 113 ps (typical), 180 ps (slow, 125 C) and 57 ps (slow, -40 C), because the chain's delay changes less between corners than the write need.
      - Window bench row ``window_race``, open as ``spire:spec:window_race``.
    * - A10
      - The slow cold corner had no budget.
@@ -147,7 +147,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
    * - A11
      - The 3% rule for gaps of 4 ns to 50 ns may need a DC load.
      - high
-     - The rule stands. The capacitor-held rail meets it without a DC load: 0.4% on the window and 1.3% on clock-to-Q at worst.
+     - The rule stands. The capacitor-held rail meets it without a DC load: 0.36% on the window and 1.30% on clock-to-Q at worst.
      - Window bench rows ``window_gap`` and ``cq_gap``.
    * - A12
      - The window's margin was left open.

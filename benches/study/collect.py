@@ -17,8 +17,9 @@ VARIANTS = [
     ("c", "diode header, last stage"),
     ("d", "NMOS pull-up, last stage"),
     ("e", "diode header, all stages, 1 MOhm load"),
-    ("f", "capacitor-held rail (chosen)"),
+    ("f", "rail held by MOS capacitors"),
     ("g", "rail held by an ideal capacitor"),
+    ("h", "rail held by a MIM capacitor (chosen)"),
     ("ref", "full-swing reference"),
 ]
 

@@ -133,6 +133,18 @@ XMNC CLKB C2 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 CV VV VSS 36f
 .ends
 
+* the chosen rail held by a MIM capacitor between Metal5 and TopMetal1
+.subckt study_pg_h CLK CLKB VDD VSS
+XMPA C1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNA C1 CLK VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMPB C2 C1 VDD VDD sg13_lv_pmos w=0.5u l=0.45u ng=1 m=1
+XMNB C2 C1 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XMH VV CLKB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=2
+XMPC CLKB C2 VV VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNC CLKB C2 VSS VSS sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+XCV VV VSS cap_cmim w=7.55e-6 l=3.63e-6 m=1
+.ends
+
 * registers: each variant drives one core through one CLKB net
 .subckt study_pl_a D CLK Q VDD VSS dvn=0 dvp=0
 XG CLK CLKB VDD VSS study_pg_a
@@ -166,6 +178,11 @@ XC D CLK CLKB Q VDD VSS study_core dvn={dvn} dvp={dvp}
 
 .subckt study_pl_g D CLK Q VDD VSS dvn=0 dvp=0
 XG CLK CLKB VDD VSS study_pg_g
+XC D CLK CLKB Q VDD VSS study_core dvn={dvn} dvp={dvp}
+.ends
+
+.subckt study_pl_h D CLK Q VDD VSS dvn=0 dvp=0
+XG CLK CLKB VDD VSS study_pg_h
 XC D CLK CLKB Q VDD VSS study_core dvn={dvn} dvp={dvp}
 .ends
 

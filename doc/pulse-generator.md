@@ -1,6 +1,6 @@
 # Pulse generator
 
-spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by MOS capacitors and recharged by a header MH whose gate is CLKB.
+spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a MIM capacitor and recharged by a header MH whose gate is CLKB.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -14,7 +14,7 @@ On the rising clock edge C1 falls, C2 rises and CLKB falls through MNC. Every st
 
 On the falling clock edge C2 falls and MPC joins CLKB to VV. While CLKB is low, MH is fully on and holds VV at VDD. As CLKB rises, MH turns off, and above about VDD less one PMOS threshold CLKB is charged only by the charge stored on VV. CLKB's high level is therefore set by charge sharing between the reservoir and the CLKB load, a ratio of capacitances that changes little with temperature (0.93 V at the slow process at both 125 C and -40 C). While CLK is high after the window, CLKB is low again and MH refills VV.
 
-While CLK is stopped low, VV and CLKB float at the high level, held only by the subthreshold current of MH against the gate tunnelling current of the reservoir capacitors and the leakage of MNC. After 1 ms the level has moved up at the typical corner and at 125 C and down at -40 C, where tunnelling wins (see Results).
+While CLK is stopped low, VV and CLKB float at the high level. The subthreshold current of MH raises them and the leakage of MNC and of the gates on CLKB lowers them. The MIM capacitor does not leak through its dielectric, so after 1 ms the level has risen at every corner (see Results).
 
 There is no footer. MNC pulls CLKB to VSS, so the CLKB-gated pass devices are off when the window closes.
 
@@ -33,10 +33,12 @@ spire_pg1:
 | MH | sg13_lv_pmos | VV | CLKB | VDD | 1.00/0.13 | 2 |
 | MPC | sg13_lv_pmos | CLKB | C2 | VV | 0.50/0.13 | 1 |
 | MNC | sg13_lv_nmos | CLKB | C2 | VSS | 0.36/0.13 | 1 |
-| MCN | sg13_lv_nmos | VSS | VV | VSS | 0.74/0.50 | 3 |
-| MCP | sg13_lv_pmos | VV | VSS | VV | 1.12/0.50 | 3 |
 
-MPB is long so that the window covers the write need at the slow process. MCN is an NMOS gate capacitor in inversion. MCP is a PMOS gate capacitor whose channel sits at VV with its gate on VSS, so it is inverted too.
+| capacitor | type | top plate | bottom plate | W x L (um) | value |
+| --- | --- | --- | --- | --- | --- |
+| CV | cap_cmim | VV | VSS | 7.55 x 3.63 | 42.0 fF |
+
+MPB is long so that the window covers the write need at the slow process. CV lies between Metal5 and TopMetal1 over the latch core. The kit's model gives it 1.5 fF/um2 and 0.04 fF/um of edge.
 
 spire_dcvspg has two pass stacks in parallel on each side, each with its own middle node, and loads of 0.36/0.13:
 
@@ -54,7 +56,7 @@ spire_dcvspg has two pass stacks in parallel on each side, each with its own mid
 | K2 | sg13_lv_nmos | QB | QQ | VSS | 0.74/0.13 |
 | MP3, MN3 | sg13_lv_pmos, sg13_lv_nmos | Q | QB | VDD, VSS | 1.12/0.13, 0.74/0.13 |
 
-spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 20.16 um (42 sites) wide and 101.61 um2 in area, against 13.92 um and 70.16 um2 for the first sizing.
+spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 16.32 um (34 sites) wide and 82.25 um2 in area, against 13.92 um and 70.16 um2 for the first sizing.
 
 ## Limits
 
@@ -76,64 +78,65 @@ The write need is the least window with which the latch writes both values. The 
 
 The shortest register-to-register path is clock-to-Q plus one spire_a222oi_1. Until that cell exists its delay is estimated by the kit's sg13g2_a22oi_1, which has one PMOS fewer in series and is therefore faster, so the estimate errs towards a shorter bound. The 20 ps skew is the budget that the block's clock tree must meet.
 
+The corners run CV at the typical value of the kit's capacitor model. Its process spread is not simulated, and stays open in signoff/pending.
+
 ## Results
 
-The figures come from the swing, window and energy benches of `make test` on the extracted netlist (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER).
+The figures come from the swing, window and energy benches on the extracted netlist (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER).
 
 CLKB levels (swing bench):
 
 | corner | high level, clocked | high level, 50 ns gap | after stop low | after stop high | low level, clocked |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 1.040 V (0.160 V below VDD) | 1.044 V | 1.091 V | 1.037 V | 26 uV |
-| slow_1p08V_125C | 0.935 V | 0.943 V | 1.058 V | 0.932 V | 56 uV |
-| slow_1p08V_m40C | 0.930 V | 0.933 V | 0.863 V | 0.925 V | 29 uV |
+| typ_1p20V_25C | 1.036 V (0.164 V below VDD) | 1.041 V | 1.166 V | 1.033 V | 26 uV |
+| slow_1p08V_125C | 0.934 V | 0.942 V | 1.073 V | 0.931 V | 56 uV |
+| slow_1p08V_m40C | 0.928 V | 0.931 V | 0.936 V | 0.924 V | 29 uV |
 
 Window and its bounds (window bench, ps):
 
 | corner | mode | window | minimum (write need) | maximum (race bound) | fastest clock-to-Q | slowest clock-to-Q |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | clocked | 242.2 | 130.5 | 159.9 | 125.9 | 214.2 |
-| typ_1p20V_25C | gap | 242.5 | 130.5 | 160.5 | 126.5 | 212.8 |
-| typ_1p20V_25C | stop_low | 247.2 | 114.2 | 152.9 | 118.9 | 201.4 |
-| typ_1p20V_25C | stop_high | 241.9 | 130.5 | 160.4 | 126.4 | 214.7 |
-| slow_1p08V_125C | clocked | 386.0 | 216.5 | 267.9 | 206.4 | 352.2 |
-| slow_1p08V_125C | gap | 387.1 | 214.2 | 267.7 | 206.2 | 347.6 |
-| slow_1p08V_125C | stop_low | 408.2 | 151.4 | 238.0 | 176.5 | 302.9 |
-| slow_1p08V_125C | stop_high | 385.6 | 218.8 | 268.7 | 207.2 | 353.0 |
-| slow_1p08V_m40C | clocked | 340.4 | 279.3 | 286.1 | 226.4 | 400.7 |
-| slow_1p08V_m40C | gap | 340.9 | 279.3 | 287.2 | 227.5 | 397.9 |
-| slow_1p08V_m40C | stop_low | 327.6 | 504.7 | 353.7 | 294.0 | 494.6 |
-| slow_1p08V_m40C | stop_high | 339.9 | 281.6 | 287.1 | 227.4 | 403.0 |
+| typ_1p20V_25C | clocked | 245.3 | 132.8 | 161.8 | 127.7 | 216.8 |
+| typ_1p20V_25C | gap | 245.7 | 132.8 | 162.3 | 128.2 | 215.3 |
+| typ_1p20V_25C | stop_low | 258.8 | 100.3 | 146.1 | 112.1 | 188.3 |
+| typ_1p20V_25C | stop_high | 245.1 | 132.8 | 162.2 | 128.2 | 217.3 |
+| slow_1p08V_125C | clocked | 391.3 | 221.2 | 271.6 | 210.0 | 355.7 |
+| slow_1p08V_125C | gap | 392.7 | 216.5 | 270.3 | 208.6 | 351.0 |
+| slow_1p08V_125C | stop_low | 417.3 | 149.1 | 237.3 | 175.6 | 301.1 |
+| slow_1p08V_125C | stop_high | 391.2 | 221.2 | 271.3 | 209.7 | 356.4 |
+| slow_1p08V_m40C | clocked | 345.1 | 283.9 | 288.4 | 228.6 | 405.5 |
+| slow_1p08V_m40C | gap | 345.6 | 283.9 | 290.9 | 231.0 | 402.6 |
+| slow_1p08V_m40C | stop_low | 345.6 | 272.3 | 290.2 | 230.4 | 401.7 |
+| slow_1p08V_m40C | stop_high | 344.6 | 288.6 | 290.7 | 230.9 | 407.7 |
 
-The a22oi estimate is 54.0 ps (typical), 81.5 ps (125 C) and 79.7 ps (-40 C). Every measured edge captured its value. A 50 ns gap moves the window by at most 0.37% and clock-to-Q by at most 1.31%.
+The a22oi estimate is 54.1 ps (typical), 81.6 ps (125 C) and 79.8 ps (-40 C). Every measured edge captured its value. A 50 ns gap moves the window by at most 0.36% and clock-to-Q by at most 1.30%.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | verdict |
 | --- | --- | --- | --- | --- |
-| clkb_high (margin, V) | 0.160 | recorded: 0.145 | recorded: 0.150 | met |
+| clkb_high (margin, V) | 0.164 | recorded: 0.146 | recorded: 0.152 | met |
 | clkb_low (V) | 26 uV | 56 uV | 29 uV | met |
-| window_write (ps) | 111.3 | 166.7 | -177.8 | missed at -40 C after a stop with CLK low |
-| window_race (ps) | -94.3 | -170.2 | -54.3 | missed at every corner |
-| window_gap, cq_gap (%) | 0.18, 0.66 | 0.37, 1.31 | 0.16, 0.70 | met |
+| window_write (ps) | 112.2 | 169.7 | 55.6 | met |
+| window_race (ps) | -112.7 | -180.1 | -56.6 | missed at every corner |
+| window_gap, cq_gap (%) | 0.20, 0.70 | 0.36, 1.30 | 0.18, 1.07 | met |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%) | -78.8 | recorded: -82.2 | recorded: -83.3 | missed |
+| swing_saving (%) | -80.9 | recorded: -84.5 | recorded: -85.6 | missed |
 
-Energy per cycle (energy bench) is 51.1 fJ against 28.6 fJ for the reference at the typical corner, 41.0 fJ against 22.5 fJ at 125 C and 40.6 fJ against 22.2 fJ at -40 C. The register is extracted and the reference is a schematic, which favours the reference by the register's wiring. Run on its schematic netlist (`signoff sim signoff/spire.toml energy --schematic`), the register draws 38.5 fJ, still 35% above the reference. Leakage at the typical corner is 2.13 nW with CLK low and 1.51 nW with CLK high, against 0.51 nW and 0.48 nW for the reference.
+Energy per cycle (energy bench) is 51.7 fJ against 28.6 fJ for the reference at the typical corner, 41.5 fJ against 22.5 fJ at 125 C and 41.1 fJ against 22.2 fJ at -40 C. The register is extracted and the reference is a schematic, which favours the reference by the register's wiring. Run on its schematic netlist (`signoff sim signoff/spire.toml energy --schematic`), the register draws 38.5 fJ, still 35% above the reference. Leakage at the typical corner is 2.47 nW with CLK low and 0.63 nW with CLK high, against 0.51 nW and 0.48 nW for the reference.
 
-The three missed rows stay open in signoff/pending with these values.
+The two missed rows stay open in signoff/pending with these values.
 
-- The race bound is missed because the chain's delay changes less between corners than the latch's write need and clock-to-Q do. The chain is sized for the write need at the slow process at -40 C, so at the typical corner the window is 112 ps longer than its write need and 82 ps longer than the race bound allows. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The write need is missed only at the first edge after a long stop with CLK low at -40 C, where CLKB has sunk to 0.86 V. Both values are still captured without mismatch, but not with the 4.5 sigma offsets. With an ideal reservoir in place of the MOS capacitors (study variant g, stoplow_g at slow_1p08V_m40C, schematic) CLKB holds 0.936 V through the stop and the write margin is 39 ps, so a reservoir that does not leak through its dielectric, such as a MIM capacitor, would close this row.
-- The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB, and the 0.16 V drop saves only about 13% of CLKB's own energy.
+- The race bound is missed because the chain's delay changes less between corners than the latch's write need and clock-to-Q do. The chain is sized for the write need at the slow process at -40 C, so at the typical corner the window is 113 ps longer than its write need and 84 ps longer than the race bound allows. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
+- The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB, and the 0.16 V drop saves only about 14% of CLKB's own energy.
 
 ## Slow corners compared
 
-slow_1p08V_125C limits the race bound. The window is longest there (386 ps clocked) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-170 ps). It also limits the high level's spread over history, since leakage raises CLKB to 1.06 V during a stop.
+slow_1p08V_125C limits the race bound. The window is longest there (391 ps clocked) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-180 ps). Leakage also raises CLKB most during a stop there, to 1.07 V.
 
-slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (279 ps against 217 ps at 125 C), the slowest clock-to-Q is longest (401 ps), and after a stop with CLK low the level sinks to 0.86 V and the write need grows to 505 ps. Energy is almost the same at the two slow corners.
+slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (284 ps against 221 ps at 125 C), so the write margin is least (55.6 ps), and the slowest clock-to-Q is longest (408 ps). Energy is almost the same at the two slow corners.
 
 ## Gating study
 
-The chosen generator came out of a comparison of six gatings on schematic netlists, each driving the chosen core through one CLKB net and each with the chain sizes above wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no capacitors, and single pass devices M3 to M6. It is kept as the schematics cells/spire_ref_pg1, cells/spire_ref_dcvspg and cells/spire_ref_pl1_1, and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
+The chosen generator came out of a comparison of gatings on schematic netlists, each driving the chosen core through one CLKB net and each with the chain sizes above wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no reservoir, and single pass devices M3 to M6. It is kept as the schematics cells/spire_ref_pg1, cells/spire_ref_dcvspg and cells/spire_ref_pl1_1, and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
 
 | variant | gating |
 | --- | --- |
@@ -142,10 +145,11 @@ The chosen generator came out of a comparison of six gatings on schematic netlis
 | (c) | diode-connected header on the last stage only |
 | (d) | NMOS pull-up in the last stage in place of MPC (drain VDD, gate C1, source CLKB, 0.74/0.13) |
 | (e) | as (b), with 1 MOhm from the virtual VDD to VSS |
-| (f) | the chosen capacitor-held rail |
-| (g) | (f) with an ideal 36 fF capacitor from VV to VSS in place of MCN and MCP, run only under clocking and after a stop with CLK low, as a bound for a reservoir that does not leak through its dielectric |
+| (f) | the rail held by MOS gate capacitors (sg13_lv_nmos 0.74/0.50 m=3 with its gate on VV, and sg13_lv_pmos 1.12/0.50 m=3 with its channel on VV) |
+| (g) | (f) with an ideal 36 fF capacitor in place of the MOS capacitors, run only under clocking and after a stop with CLK low |
+| (h) | the chosen rail held by the MIM capacitor CV |
 
-Every variant was run at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and the slow process at 25 C (slow_1p08V_125C with `--at temp=25`), under 4 ns clocking (clocked_V.cir, edges 10 and 11), at the first edge after 1 ms with CLK low (stoplow_V.cir) and after 1 ms with CLK high (stophigh_V.cir), and for energy (energy_V.cir). The decks are benches in signoff/study.toml and run with `signoff sim signoff/study.toml DECK --schematic`. benches/study/collect.py gathers all 120 runs into benches/study/results.md, where every figure names its deck and corner. The tables below are taken from that file.
+Every variant was run at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and the slow process at 25 C (slow_1p08V_125C with `--at temp=25`), under 4 ns clocking (clocked_V.cir, edges 10 and 11), at the first edge after 1 ms with CLK low (stoplow_V.cir) and after 1 ms with CLK high (stophigh_V.cir), and for energy (energy_V.cir). The decks are benches in signoff/study.toml and run with `signoff sim signoff/study.toml DECK --schematic`. benches/study/collect.py gathers the 136 runs into benches/study/results.md, where every figure names its deck and corner. The tables below are taken from that file.
 
 The study decks measure as the benches do, with these differences. The high level is CLKB 10 ps before the rising edge. The write need is searched with an ideal CLKB that falls in 50 ps, on a bracket of 0 to 1.9 ns with 8 halvings (7.4 ps). Energy is averaged over 16 cycles after 8, with 5 fF on Q. Leakage is the VDD power over the last 10 us of each stop, holding a 0 and holding a 1.
 
@@ -177,6 +181,14 @@ Under clocking (runs clocked_V and energy_V at each corner). "low at edge" means
 | (f) | slow 125 C | 0.954 | 0.000 | 273 | 156 | 117 | yes, yes | 30.49 | -33.7 |
 | (f) | slow 25 C | 0.952 | 0.000 | 257 | 163 | 93 | yes, yes | 30.14 | -34.1 |
 | (f) | slow -40 C | 0.951 | 0.000 | 243 | 186 | 57 | yes, yes | 30.11 | -34.2 |
+| (g) | typ | 1.046 | 0.000 | 176 | 104 | 72 | yes, yes | not run | not run |
+| (g) | slow 125 C | 0.946 | 0.000 | 272 | 156 | 116 | yes, yes | not run | not run |
+| (g) | slow 25 C | 0.943 | 0.000 | 256 | 171 | 85 | yes, yes | not run | not run |
+| (g) | slow -40 C | 0.941 | 0.000 | 241 | 193 | 48 | yes, yes | not run | not run |
+| (h) | typ | 1.061 | 0.000 | 177 | 96 | 81 | yes, yes | 38.87 | -34.2 |
+| (h) | slow 125 C | 0.959 | 0.000 | 274 | 148 | 126 | yes, yes | 30.52 | -33.8 |
+| (h) | slow 25 C | 0.957 | 0.000 | 258 | 163 | 94 | yes, yes | 30.17 | -34.3 |
+| (h) | slow -40 C | 0.955 | 0.000 | 243 | 178 | 65 | yes, yes | 30.14 | -34.3 |
 | reference | typ | 1.200 | 0.000 | 158 | 119 | 39 | yes, yes | 28.96 |  |
 | reference | slow 125 C | 1.080 | 0.000 | 244 | 171 | 73 | yes, yes | 22.81 |  |
 | reference | slow 25 C | 1.080 | 0.000 | 231 | 171 | 60 | yes, yes | 22.47 |  |
@@ -192,20 +204,22 @@ At the first edge after a stop (runs stoplow_V and stophigh_V): CLKB's high leve
 | (d) | 1.022 V, 30 | 0.772 V, none | 0.943 V, 60 | 0.674 V, none | 0.900 V, -8 | 0.606 V, none | 0.827 V, -522 | 0.568 V, none |
 | (e) | 0.789 V, none | 0.768 V, none | 0.687 V, none | 0.394 V, none | 0.606 V, none | 0.001 V, none | 0.563 V, none | -0.001 V, none |
 | (f) | 1.090 V, 83 | 1.055 V, 73 | 1.057 V, 169 | 0.950 V, 117 | 0.948 V, 85 | 0.946 V, 86 | 0.861 V, -149 | 0.946 V, 49 |
+| (g) | 1.165 V, 104 | not run | 1.073 V, 172 | not run | 1.029 V, 140 | not run | 0.936 V, 39 | not run |
+| (h) | 1.165 V, 104 | 1.057 V, 73 | 1.073 V, 172 | 0.956 V, 118 | 1.029 V, 140 | 0.952 V, 94 | 0.941 V, 47 | 0.950 V, 58 |
 | reference | 1.200 V, 39 | 1.200 V, 39 | 1.080 V, 73 | 1.080 V, 73 | 1.080 V, 60 | 1.080 V, 61 | 1.080 V, 40 | 1.080 V, 41 |
 
 The chosen design and the reference at the first edge after a stop:
 
 | variant | corner | stop | window (ps) | write need (ps) | captured, with offsets | leakage holding 0, 1 (nW) |
 | --- | --- | --- | --- | --- | --- | --- |
-| (f) | typ | low | 179 | 96 | yes, yes | 0.91, 0.90 |
-| (f) | typ | high | 177 | 104 | yes, yes | 1.34, 1.32 |
-| (f) | slow 125 C | low | 288 | 119 | yes, yes | 2.25, 1.91 |
-| (f) | slow 125 C | high | 273 | 156 | yes, yes | 2.52, 2.18 |
-| (f) | slow 25 C | low | 255 | 171 | yes, yes | 0.09, 0.09 |
-| (f) | slow 25 C | high | 256 | 171 | yes, yes | 0.16, 0.16 |
-| (f) | slow -40 C | low | 230 | 379 | yes, no | 0.04, 0.04 |
-| (f) | slow -40 C | high | 242 | 193 | yes, yes | 0.09, 0.10 |
+| (h) | typ | low | 186 | 82 | yes, yes | 0.40, 0.39 |
+| (h) | typ | high | 177 | 104 | yes, yes | 0.45, 0.44 |
+| (h) | slow 125 C | low | 291 | 119 | yes, yes | 2.06, 1.72 |
+| (h) | slow 125 C | high | 274 | 156 | yes, yes | 2.30, 1.97 |
+| (h) | slow 25 C | low | 266 | 126 | yes, yes | 0.03, 0.03 |
+| (h) | slow 25 C | high | 257 | 163 | yes, yes | 0.04, 0.04 |
+| (h) | slow -40 C | low | 240 | 193 | yes, yes | 0.01, 0.01 |
+| (h) | slow -40 C | high | 243 | 186 | yes, yes | 0.02, 0.02 |
 | reference | typ | low | 158 | 119 | yes, yes | 0.35, 0.34 |
 | reference | typ | high | 158 | 119 | yes, yes | 0.38, 0.36 |
 | reference | slow 125 C | low | 244 | 171 | yes, yes | 1.82, 1.48 |
@@ -217,28 +231,29 @@ The chosen design and the reference at the first edge after a stop:
 
 ## Choice
 
-Only (f) writes both values with the mismatch offsets under clocking at all four points, and it keeps CLKB's low level at VSS. The reasons for each rejection are these.
+Only the reservoir designs (f, g, h) write both values with the mismatch offsets under clocking at all four points, and they keep CLKB's low level at VSS. The reasons for each rejection are these.
 
-- The article's header and footer (a) hold CLKB's low level 0.36 V to 0.82 V above VSS at every point, so the window never closes at the slow process and never opens at the typical corner and at 125 C. The footer fails the low-level limit wherever it is used.
+- The article's header and footer (a) hold CLKB's low level 0.36 V to 0.82 V above VSS under clocking, so the window never closes at the slow process and never opens at the typical corner and at 125 C. The footer fails the low-level limit wherever it is used.
 - A diode-connected header on every stage (b, e) or on the last stage (c) lets the chain stall at the slow process at 25 C and -40 C, where CLKB is below VDD/2 before every edge. At the typical corner their high level (0.77 V to 0.84 V) needs from 356 ps to more than 1.9 ns to write, against windows of 149 ps to 597 ps. A DC load (e) draws 0.6 uW to 0.95 uW.
 - The NMOS pull-up (d) holds CLKB one NMOS threshold below VDD (0.58 V to 0.78 V under clocking), where the core does not write within 1.9 ns, and at -40 C its window shrinks to 49 ps.
-- The reservoir (f) sets the level by charge sharing, 1.06 V at the typical corner and 0.95 V at the slow process at every temperature, and its full-swing delay stages keep the window the same after a gap or a stop (177 ps to 179 ps at the typical corner).
+- The MOS gate capacitors of (f) leak through their oxide. During a stop with CLK low at -40 C this gate current outweighs MH's subthreshold current and VV sinks to 0.86 V, where the write margin with the offsets is -149 ps (stoplow_f). An ideal capacitor (g) holds 0.94 V there.
+- The MIM capacitor (h) does not leak, so it holds the level through a stop. It sets the level by charge sharing, 1.06 V at the typical corner and 0.96 V at the slow process at every temperature, and the full-swing delay stages keep the window the same after a gap or a stop (177 ps to 186 ps at the typical corner). It also frees the six capacitor columns, so spire_pl1_1 is 3.84 um narrower than with (f).
 
-The article's gated header and footer are therefore not kept anywhere. The core was resized with (f): a second pass stack on each side, because with single stacks and a CLKB of 0.95 V the write at the slow process does not fit the window, and loads of 0.36/0.13, so that QB rises fast enough to finish a write of 0 after the window closes. The header became two fingers of 1.00/0.13 and the PMOS reservoir three gates, because with one 0.50/0.13 header and two PMOS gates the level after a stop with CLK low at -40 C was 0.83 V and no value was captured even without mismatch (window bench on the extracted netlist of that version and the first study run of stoplow_f, neither kept). MPB became 0.50/0.45 to cover the write need at -40 C under clocking.
+The article's gated header and footer are therefore not kept anywhere. The core was resized with the reservoir: a second pass stack on each side, because with single stacks and a CLKB of 0.95 V the write at the slow process does not fit the window, and loads of 0.36/0.13, so that QB rises fast enough to finish a write of 0 after the window closes. MH has two fingers of 1.00/0.13, because a single 0.50/0.13 header let VV sink further during a stop (0.83 V at -40 C with the MOS reservoir, window bench on that version's extracted netlist, not kept). MPB is 0.50/0.45 to cover the write need at -40 C under clocking. CV is 42 fF, because 36 fF left 15 ps of write margin at -40 C on the extracted netlist (window bench in the trial of that size, not kept).
 
-None of the variants meets the energy row. The saving of (a) to (e) at some points belongs to chains that have stalled or never close the window, not to working registers. (f) draws 34% more than the reference at every corner, because its second pass stacks double the gate load on CLK and CLKB.
+None of the variants meets the energy row. The saving of (a) to (e) at some points belongs to chains that have stalled or never close the window, not to working registers. The reservoir designs draw 34% more than the reference at every corner, because their second pass stacks double the gate load on CLK and CLKB.
 
 ## Hand checks
 
 Each figure that signoff does not simulate again was checked once against a calculation or an independent deck.
 
-CLKB's levels (typical corner). The capacitances are the gate capacitances that ngspice reports for the kit's devices in inversion (cgg plus both overlaps) and the wiring of the extracted netlist. VV holds 3 x 4.98 fF (MCN) + 3 x 7.05 fF (MCP) + 3.77 fF of wiring, about 39.9 fF. CLKB carries 4 x 1.49 fF (pass gates) + 2 x 1.46 fF (MH gates) + 0.6 fF of drains + 3.50 fF of wiring, about 13.0 fF. If VV alone charged CLKB from 0 V, the level would be 1.2 x 39.9 / 52.9 = 0.905 V. If MH first brought CLKB to VDD less its threshold (|Vth| = 0.41 V at typ) with VV still at VDD, it would be (39.9 x 1.2 + 13.0 x 0.79) / 52.9 = 1.099 V. The swing bench's 1.040 V lies between the two, and a level that was twice as far from VDD (0.88 V) or half as far (1.12 V) would not. The low level is 0 V, because MNC has a full gate drive and there is no footer. The bench gives 26 uV.
+CLKB's levels (typical corner). The capacitances are the gate capacitances that ngspice reports for the kit's devices (cgg plus both overlaps), CV's model value and the wiring of the extracted netlist. VV holds 42.0 fF (CV) + 2.59 fF of wiring, about 44.6 fF. CLKB carries 4 x 1.49 fF (pass gates) + 2 x 1.46 fF (MH gates) + 0.6 fF of drains + 3.75 fF of wiring, about 13.2 fF. If VV alone charged CLKB from 0 V, the level would be 1.2 x 44.6 / 57.8 = 0.926 V. If MH first brought CLKB to VDD less its threshold (|Vth| = 0.41 V at typ) with VV still at VDD, it would be (44.6 x 1.2 + 13.2 x 0.79) / 57.8 = 1.106 V. The swing bench's 1.036 V lies between the two, and a level that was twice as far from VDD (0.87 V) or half as far (1.12 V) would not. The low level is 0 V, because MNC has a full gate drive and there is no footer. The bench gives 26 uV.
 
-Window (typical corner). Each stage delay is C VDD / (2 Ieff), with Ieff the mean of the drain current at (Vgs, Vds) = (VDD, VDD/2) and (VDD/2, VDD) from ngspice operating points: 62.9 uA for a 0.36/0.13 NMOS and 16.8 uA for the 0.50/0.45 PMOS. C1 carries 5.2 fF and falls through MNA in 49.6 ps. C2 carries 3.6 fF and rises through MPB in 128.6 ps. CLKB carries 13.0 fF and falls from 1.04 V to 0.6 V through MNC in 90.8 ps. The sum, 269 ps, is 11% above the window bench's 242 ps.
+Window (typical corner). Each stage delay is C VDD / (2 Ieff), with Ieff the mean of the drain current at (Vgs, Vds) = (VDD, VDD/2) and (VDD/2, VDD) from ngspice operating points: 62.9 uA for a 0.36/0.13 NMOS and 16.8 uA for the 0.50/0.45 PMOS. C1 carries 5.3 fF and falls through MNA in 50 ps. C2 carries 3.7 fF and rises through MPB in 130 ps. CLKB carries 13.2 fF and falls from 1.04 V to 0.6 V through MNC in 92 ps. The sum, 272 ps, is 11% above the window bench's 245 ps.
 
-Energy (typical corner, schematic netlists). The energy bench on the schematic netlist gives 38.5 fJ for spire_pl1_1 and 28.6 fJ for the reference. The study decks energy_f.cir and energy_ref.cir, written apart from the bench, give 38.86 fJ and 28.96 fJ with 5 fF on Q instead of 2 fF. Both count the CLK pin's charge; the first study runs, integrated with the trapezoidal rule, counted about 4 fJ more on that pin in both registers, because the rectified ringing of the pin current counted as charge, and both energy decks now integrate with the gear method.
+Energy (typical corner, schematic netlists). The energy bench on the schematic netlist gives 38.5 fJ for spire_pl1_1 and 28.6 fJ for the reference. The study decks energy_h.cir and energy_ref.cir, written apart from the bench, give 38.87 fJ and 28.96 fJ with 5 fF on Q instead of 2 fF. The first study runs, integrated with the trapezoidal rule, counted about 4 fJ more on the CLK pin in both registers, because the rectified ringing of the pin current counted as charge. Both energy decks now integrate with the gear method.
 
-Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give a high level of 1.058 V (bench 1.040 V), a window of 177 ps (bench 242 ps), a write need of 104 ps (bench 130.5 ps) and clock-to-Q of 109 ps for a 1 and 176 ps for a 0 (bench fastest 125.9 ps, slowest 214.2 ps). After a stop with CLK low at -40 C they give 0.861 V (bench 0.863 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
+Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give for (h) a high level of 1.061 V (bench 1.036 V), a window of 177 ps (bench 245 ps), a write need of 96 ps (bench 132.8 ps) and clock-to-Q of 108 ps for a 1 and 175 ps for a 0 (bench fastest 127.7 ps, slowest 216.8 ps). After a stop with CLK low at -40 C they give 0.941 V (bench 0.936 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
 
 ## Benches
 
@@ -256,7 +271,7 @@ The write need is searched in one deck per step, which holds one copy of the reg
 
 The energy deck runs the extracted register and the reference schematic side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
 
-The benches make 42 ngspice runs in all at three corners (`make test` prints the count). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches.
+The benches make 42 ngspice runs in all at three corners (`make test` prints the count). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
 
 ## First sizing
 

@@ -15,8 +15,9 @@ Unit: V.
 | (c) diode header, last stage | 0.838 (clocked_c typ) | 1.151 (stoplow_c typ) | 0.837 (stophigh_c typ) | 0.685 (clocked_c ss125) | 1.068 (stoplow_c ss125) | 0.699 (stophigh_c ss125) | 0.252 (clocked_c ss25) | 1.014 (stoplow_c ss25) | 0.331 (stophigh_c ss25) | -0.007 (clocked_c ssm40) | 0.918 (stoplow_c ssm40) | 0.078 (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | 0.776 (clocked_d typ) | 1.022 (stoplow_d typ) | 0.772 (stophigh_d typ) | 0.678 (clocked_d ss125) | 0.943 (stoplow_d ss125) | 0.674 (stophigh_d ss125) | 0.607 (clocked_d ss25) | 0.900 (stoplow_d ss25) | 0.606 (stophigh_d ss25) | 0.582 (clocked_d ssm40) | 0.827 (stoplow_d ssm40) | 0.568 (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 0.770 (clocked_e typ) | 0.789 (stoplow_e typ) | 0.768 (stophigh_e typ) | 0.399 (clocked_e ss125) | 0.687 (stoplow_e ss125) | 0.394 (stophigh_e ss125) | 0.001 (clocked_e ss25) | 0.606 (stoplow_e ss25) | 0.001 (stophigh_e ss25) | 0.001 (clocked_e ssm40) | 0.563 (stoplow_e ssm40) | -0.001 (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 1.058 (clocked_f typ) | 1.090 (stoplow_f typ) | 1.055 (stophigh_f typ) | 0.954 (clocked_f ss125) | 1.057 (stoplow_f ss125) | 0.950 (stophigh_f ss125) | 0.952 (clocked_f ss25) | 0.948 (stoplow_f ss25) | 0.946 (stophigh_f ss25) | 0.951 (clocked_f ssm40) | 0.861 (stoplow_f ssm40) | 0.946 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 1.058 (clocked_f typ) | 1.090 (stoplow_f typ) | 1.055 (stophigh_f typ) | 0.954 (clocked_f ss125) | 1.057 (stoplow_f ss125) | 0.950 (stophigh_f ss125) | 0.952 (clocked_f ss25) | 0.948 (stoplow_f ss25) | 0.946 (stophigh_f ss25) | 0.951 (clocked_f ssm40) | 0.861 (stoplow_f ssm40) | 0.946 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 1.046 (clocked_g typ) | 1.165 (stoplow_g typ) | not run | 0.946 (clocked_g ss125) | 1.073 (stoplow_g ss125) | not run | 0.943 (clocked_g ss25) | 1.029 (stoplow_g ss25) | not run | 0.941 (clocked_g ssm40) | 0.936 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 1.061 (clocked_h typ) | 1.165 (stoplow_h typ) | 1.057 (stophigh_h typ) | 0.959 (clocked_h ss125) | 1.073 (stoplow_h ss125) | 0.956 (stophigh_h ss125) | 0.957 (clocked_h ss25) | 1.029 (stoplow_h ss25) | 0.952 (stophigh_h ss25) | 0.955 (clocked_h ssm40) | 0.941 (stoplow_h ssm40) | 0.950 (stophigh_h ssm40) |
 | full-swing reference | 1.200 (clocked_ref typ) | 1.200 (stoplow_ref typ) | 1.200 (stophigh_ref typ) | 1.080 (clocked_ref ss125) | 1.080 (stoplow_ref ss125) | 1.080 (stophigh_ref ss125) | 1.080 (clocked_ref ss25) | 1.080 (stoplow_ref ss25) | 1.080 (stophigh_ref ss25) | 1.080 (clocked_ref ssm40) | 1.080 (stoplow_ref ssm40) | 1.080 (stophigh_ref ssm40) |
 
 ## CLKB low level
@@ -30,8 +31,9 @@ Unit: V.
 | (c) diode header, last stage | 0.000 (clocked_c typ) | 0.000 (stoplow_c typ) | 0.000 (stophigh_c typ) | 0.000 (clocked_c ss125) | 0.000 (stoplow_c ss125) | 0.000 (stophigh_c ss125) | 0.000 (clocked_c ss25) | 0.000 (stoplow_c ss25) | 0.000 (stophigh_c ss25) | 0.000 (clocked_c ssm40) | 0.000 (stoplow_c ssm40) | 0.000 (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | 0.000 (clocked_d typ) | 0.000 (stoplow_d typ) | 0.000 (stophigh_d typ) | 0.000 (clocked_d ss125) | 0.000 (stoplow_d ss125) | 0.000 (stophigh_d ss125) | 0.000 (clocked_d ss25) | 0.000 (stoplow_d ss25) | 0.000 (stophigh_d ss25) | 0.000 (clocked_d ssm40) | 0.000 (stoplow_d ssm40) | 0.000 (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 0.000 (clocked_e typ) | 0.000 (stoplow_e typ) | 0.000 (stophigh_e typ) | 0.008 (clocked_e ss125) | 0.005 (stoplow_e ss125) | 0.010 (stophigh_e ss125) | 0.000 (clocked_e ss25) | 0.638 (stoplow_e ss25) | 0.000 (stophigh_e ss25) | -0.000 (clocked_e ssm40) | 0.573 (stoplow_e ssm40) | -0.000 (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 0.000 (clocked_f typ) | 0.000 (stoplow_f typ) | 0.000 (stophigh_f typ) | 0.000 (clocked_f ss125) | 0.000 (stoplow_f ss125) | 0.000 (stophigh_f ss125) | 0.000 (clocked_f ss25) | 0.000 (stoplow_f ss25) | 0.000 (stophigh_f ss25) | 0.000 (clocked_f ssm40) | 0.000 (stoplow_f ssm40) | 0.000 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 0.000 (clocked_f typ) | 0.000 (stoplow_f typ) | 0.000 (stophigh_f typ) | 0.000 (clocked_f ss125) | 0.000 (stoplow_f ss125) | 0.000 (stophigh_f ss125) | 0.000 (clocked_f ss25) | 0.000 (stoplow_f ss25) | 0.000 (stophigh_f ss25) | 0.000 (clocked_f ssm40) | 0.000 (stoplow_f ssm40) | 0.000 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 0.000 (clocked_g typ) | 0.000 (stoplow_g typ) | not run | 0.000 (clocked_g ss125) | 0.000 (stoplow_g ss125) | not run | 0.000 (clocked_g ss25) | 0.000 (stoplow_g ss25) | not run | 0.000 (clocked_g ssm40) | 0.000 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 0.000 (clocked_h typ) | 0.000 (stoplow_h typ) | 0.000 (stophigh_h typ) | 0.000 (clocked_h ss125) | 0.000 (stoplow_h ss125) | 0.000 (stophigh_h ss125) | 0.000 (clocked_h ss25) | 0.000 (stoplow_h ss25) | 0.000 (stophigh_h ss25) | 0.000 (clocked_h ssm40) | 0.000 (stoplow_h ssm40) | 0.000 (stophigh_h ssm40) |
 | full-swing reference | 0.000 (clocked_ref typ) | 0.000 (stoplow_ref typ) | 0.000 (stophigh_ref typ) | 0.000 (clocked_ref ss125) | 0.000 (stoplow_ref ss125) | 0.000 (stophigh_ref ss125) | 0.000 (clocked_ref ss25) | 0.000 (stoplow_ref ss25) | 0.000 (stophigh_ref ss25) | 0.000 (clocked_ref ssm40) | 0.000 (stoplow_ref ssm40) | 0.000 (stophigh_ref ssm40) |
 
 ## Window
@@ -47,8 +49,9 @@ The shorter of the two windows in the run. 'stays open' means CLKB never falls t
 | (c) diode header, last stage | 149 (clocked_c typ) | 170 (stoplow_c typ) | 149 (stophigh_c typ) | 223 (clocked_c ss125) | 274 (stoplow_c ss125) | 225 (stophigh_c ss125) | none, low at edge (clocked_c ss25) | 251 (stoplow_c ss25) | none, low at edge (stophigh_c ss25) | none, low at edge (clocked_c ssm40) | 227 (stoplow_c ssm40) | none, low at edge (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | 122 (clocked_d typ) | 142 (stoplow_d typ) | 124 (stophigh_d typ) | 185 (clocked_d ss125) | 223 (stoplow_d ss125) | 188 (stophigh_d ss125) | 166 (clocked_d ss25) | 208 (stoplow_d ss25) | 168 (stophigh_d ss25) | 49 (clocked_d ssm40) | 183 (stoplow_d ssm40) | none, low at edge (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 597 (clocked_e typ) | 614 (stoplow_e typ) | 598 (stophigh_e typ) | none, low at edge (clocked_e ss125) | 1155 (stoplow_e ss125) | none, low at edge (stophigh_e ss125) | none, low at edge (clocked_e ss25) | stays open (stoplow_e ss25) | none, low at edge (stophigh_e ss25) | none, low at edge (clocked_e ssm40) | 1982 (stoplow_e ssm40) | none, low at edge (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 177 (clocked_f typ) | 179 (stoplow_f typ) | 177 (stophigh_f typ) | 273 (clocked_f ss125) | 288 (stoplow_f ss125) | 273 (stophigh_f ss125) | 257 (clocked_f ss25) | 255 (stoplow_f ss25) | 256 (stophigh_f ss25) | 243 (clocked_f ssm40) | 230 (stoplow_f ssm40) | 242 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 177 (clocked_f typ) | 179 (stoplow_f typ) | 177 (stophigh_f typ) | 273 (clocked_f ss125) | 288 (stoplow_f ss125) | 273 (stophigh_f ss125) | 257 (clocked_f ss25) | 255 (stoplow_f ss25) | 256 (stophigh_f ss25) | 243 (clocked_f ssm40) | 230 (stoplow_f ssm40) | 242 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 176 (clocked_g typ) | 186 (stoplow_g typ) | not run | 272 (clocked_g ss125) | 291 (stoplow_g ss125) | not run | 256 (clocked_g ss25) | 266 (stoplow_g ss25) | not run | 241 (clocked_g ssm40) | 240 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 177 (clocked_h typ) | 186 (stoplow_h typ) | 177 (stophigh_h typ) | 274 (clocked_h ss125) | 291 (stoplow_h ss125) | 274 (stophigh_h ss125) | 258 (clocked_h ss25) | 266 (stoplow_h ss25) | 257 (stophigh_h ss25) | 243 (clocked_h ssm40) | 240 (stoplow_h ssm40) | 243 (stophigh_h ssm40) |
 | full-swing reference | 158 (clocked_ref typ) | 158 (stoplow_ref typ) | 158 (stophigh_ref typ) | 244 (clocked_ref ss125) | 244 (stoplow_ref ss125) | 244 (stophigh_ref ss125) | 231 (clocked_ref ss25) | 231 (stoplow_ref ss25) | 231 (stophigh_ref ss25) | 218 (clocked_ref ssm40) | 219 (stoplow_ref ssm40) | 219 (stophigh_ref ssm40) |
 
 ## Clock-to-Q of a 1
@@ -62,8 +65,9 @@ Unit: ps.
 | (c) diode header, last stage | 167 (clocked_c typ) | not captured (clocked_c ss125) | not captured (clocked_c ss25) | not captured (clocked_c ssm40) |
 | (d) NMOS pull-up, last stage | not captured (clocked_d typ) | not captured (clocked_d ss125) | not captured (clocked_d ss25) | not captured (clocked_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 405 (clocked_e typ) | not captured (clocked_e ss125) | not captured (clocked_e ss25) | not captured (clocked_e ssm40) |
-| (f) capacitor-held rail (chosen) | 109 (clocked_f typ) | 171 (clocked_f ss125) | 174 (clocked_f ss25) | 180 (clocked_f ssm40) |
+| (f) rail held by MOS capacitors | 109 (clocked_f typ) | 171 (clocked_f ss125) | 174 (clocked_f ss25) | 180 (clocked_f ssm40) |
 | (g) rail held by an ideal capacitor | 110 (clocked_g typ) | 173 (clocked_g ss125) | 177 (clocked_g ss25) | 184 (clocked_g ssm40) |
+| (h) rail held by a MIM capacitor (chosen) | 108 (clocked_h typ) | 170 (clocked_h ss125) | 173 (clocked_h ss25) | 179 (clocked_h ssm40) |
 | full-swing reference | 127 (clocked_ref typ) | 198 (clocked_ref ss125) | 192 (clocked_ref ss25) | 195 (clocked_ref ssm40) |
 
 ## Clock-to-Q of a 0
@@ -77,8 +81,9 @@ Unit: ps.
 | (c) diode header, last stage | 258 (clocked_c typ) | not captured (clocked_c ss125) | not captured (clocked_c ss25) | not captured (clocked_c ssm40) |
 | (d) NMOS pull-up, last stage | not captured (clocked_d typ) | not captured (clocked_d ss125) | not captured (clocked_d ss25) | not captured (clocked_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 434 (clocked_e typ) | not captured (clocked_e ss125) | not captured (clocked_e ss25) | not captured (clocked_e ssm40) |
-| (f) capacitor-held rail (chosen) | 176 (clocked_f typ) | 279 (clocked_f ss125) | 296 (clocked_f ss25) | 309 (clocked_f ssm40) |
+| (f) rail held by MOS capacitors | 176 (clocked_f typ) | 279 (clocked_f ss125) | 296 (clocked_f ss25) | 309 (clocked_f ssm40) |
 | (g) rail held by an ideal capacitor | 178 (clocked_g typ) | 282 (clocked_g ss125) | 300 (clocked_g ss25) | 314 (clocked_g ssm40) |
+| (h) rail held by a MIM capacitor (chosen) | 175 (clocked_h typ) | 277 (clocked_h ss125) | 294 (clocked_h ss25) | 307 (clocked_h ssm40) |
 | full-swing reference | 172 (clocked_ref typ) | 272 (clocked_ref ss125) | 277 (clocked_ref ss25) | 285 (clocked_ref ssm40) |
 
 ## Both values captured
@@ -90,8 +95,9 @@ Unit: ps.
 | (c) diode header, last stage | yes (clocked_c typ) | yes (stoplow_c typ) | yes (stophigh_c typ) | no (clocked_c ss125) | yes (stoplow_c ss125) | yes (stophigh_c ss125) | no (clocked_c ss25) | yes (stoplow_c ss25) | yes (stophigh_c ss25) | no (clocked_c ssm40) | yes (stoplow_c ssm40) | yes (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | no (clocked_d typ) | yes (stoplow_d typ) | yes (stophigh_d typ) | no (clocked_d ss125) | yes (stoplow_d ss125) | yes (stophigh_d ss125) | no (clocked_d ss25) | yes (stoplow_d ss25) | yes (stophigh_d ss25) | no (clocked_d ssm40) | no (stoplow_d ssm40) | no (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | yes (clocked_e typ) | yes (stoplow_e typ) | yes (stophigh_e typ) | no (clocked_e ss125) | no (stoplow_e ss125) | no (stophigh_e ss125) | no (clocked_e ss25) | no (stoplow_e ss25) | no (stophigh_e ss25) | no (clocked_e ssm40) | no (stoplow_e ssm40) | no (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | yes (clocked_f typ) | yes (stoplow_f typ) | yes (stophigh_f typ) | yes (clocked_f ss125) | yes (stoplow_f ss125) | yes (stophigh_f ss125) | yes (clocked_f ss25) | yes (stoplow_f ss25) | yes (stophigh_f ss25) | yes (clocked_f ssm40) | yes (stoplow_f ssm40) | yes (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | yes (clocked_f typ) | yes (stoplow_f typ) | yes (stophigh_f typ) | yes (clocked_f ss125) | yes (stoplow_f ss125) | yes (stophigh_f ss125) | yes (clocked_f ss25) | yes (stoplow_f ss25) | yes (stophigh_f ss25) | yes (clocked_f ssm40) | yes (stoplow_f ssm40) | yes (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | yes (clocked_g typ) | yes (stoplow_g typ) | not run | yes (clocked_g ss125) | yes (stoplow_g ss125) | not run | yes (clocked_g ss25) | yes (stoplow_g ss25) | not run | yes (clocked_g ssm40) | yes (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | yes (clocked_h typ) | yes (stoplow_h typ) | yes (stophigh_h typ) | yes (clocked_h ss125) | yes (stoplow_h ss125) | yes (stophigh_h ss125) | yes (clocked_h ss25) | yes (stoplow_h ss25) | yes (stophigh_h ss25) | yes (clocked_h ssm40) | yes (stoplow_h ssm40) | yes (stophigh_h ssm40) |
 | full-swing reference | yes (clocked_ref typ) | yes (stoplow_ref typ) | yes (stophigh_ref typ) | yes (clocked_ref ss125) | yes (stoplow_ref ss125) | yes (stophigh_ref ss125) | yes (clocked_ref ss25) | yes (stoplow_ref ss25) | yes (stophigh_ref ss25) | yes (clocked_ref ssm40) | yes (stoplow_ref ssm40) | yes (stophigh_ref ssm40) |
 
 ## Both values captured with the mismatch offsets
@@ -105,8 +111,9 @@ CLKB-gated pass devices 4.5 sigma weak, load PMOS 4.5 sigma strong.
 | (c) diode header, last stage | no (clocked_c typ) | yes (stoplow_c typ) | yes (stophigh_c typ) | no (clocked_c ss125) | yes (stoplow_c ss125) | yes (stophigh_c ss125) | no (clocked_c ss25) | yes (stoplow_c ss25) | yes (stophigh_c ss25) | no (clocked_c ssm40) | yes (stoplow_c ssm40) | yes (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | no (clocked_d typ) | yes (stoplow_d typ) | yes (stophigh_d typ) | no (clocked_d ss125) | no (stoplow_d ss125) | no (stophigh_d ss125) | no (clocked_d ss25) | yes (stoplow_d ss25) | yes (stophigh_d ss25) | no (clocked_d ssm40) | no (stoplow_d ssm40) | no (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | no (clocked_e typ) | no (stoplow_e typ) | no (stophigh_e typ) | no (clocked_e ss125) | no (stoplow_e ss125) | no (stophigh_e ss125) | no (clocked_e ss25) | no (stoplow_e ss25) | no (stophigh_e ss25) | no (clocked_e ssm40) | no (stoplow_e ssm40) | no (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | yes (clocked_f typ) | yes (stoplow_f typ) | yes (stophigh_f typ) | yes (clocked_f ss125) | yes (stoplow_f ss125) | yes (stophigh_f ss125) | yes (clocked_f ss25) | yes (stoplow_f ss25) | yes (stophigh_f ss25) | yes (clocked_f ssm40) | no (stoplow_f ssm40) | yes (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | yes (clocked_f typ) | yes (stoplow_f typ) | yes (stophigh_f typ) | yes (clocked_f ss125) | yes (stoplow_f ss125) | yes (stophigh_f ss125) | yes (clocked_f ss25) | yes (stoplow_f ss25) | yes (stophigh_f ss25) | yes (clocked_f ssm40) | no (stoplow_f ssm40) | yes (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | yes (clocked_g typ) | yes (stoplow_g typ) | not run | yes (clocked_g ss125) | yes (stoplow_g ss125) | not run | yes (clocked_g ss25) | yes (stoplow_g ss25) | not run | yes (clocked_g ssm40) | yes (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | yes (clocked_h typ) | yes (stoplow_h typ) | yes (stophigh_h typ) | yes (clocked_h ss125) | yes (stoplow_h ss125) | yes (stophigh_h ss125) | yes (clocked_h ss25) | yes (stoplow_h ss25) | yes (stophigh_h ss25) | yes (clocked_h ssm40) | yes (stoplow_h ssm40) | yes (stophigh_h ssm40) |
 | full-swing reference | yes (clocked_ref typ) | yes (stoplow_ref typ) | yes (stophigh_ref typ) | yes (clocked_ref ss125) | yes (stoplow_ref ss125) | yes (stophigh_ref ss125) | yes (clocked_ref ss25) | yes (stoplow_ref ss25) | yes (stophigh_ref ss25) | yes (clocked_ref ssm40) | yes (stoplow_ref ssm40) | yes (stophigh_ref ssm40) |
 
 ## State held through the stop
@@ -118,8 +125,9 @@ CLKB-gated pass devices 4.5 sigma weak, load PMOS 4.5 sigma strong.
 | (c) diode header, last stage | yes (stoplow_c typ) | yes (stophigh_c typ) | no (stoplow_c ss125) | no (stophigh_c ss125) | no (stoplow_c ss25) | no (stophigh_c ss25) | no (stoplow_c ssm40) | no (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | no (stoplow_d typ) | no (stophigh_d typ) | no (stoplow_d ss125) | no (stophigh_d ss125) | no (stoplow_d ss25) | no (stophigh_d ss25) | no (stoplow_d ssm40) | no (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | yes (stoplow_e typ) | yes (stophigh_e typ) | yes (stoplow_e ss125) | yes (stophigh_e ss125) | no (stoplow_e ss25) | no (stophigh_e ss25) | no (stoplow_e ssm40) | no (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | yes (stoplow_f typ) | yes (stophigh_f typ) | yes (stoplow_f ss125) | yes (stophigh_f ss125) | yes (stoplow_f ss25) | yes (stophigh_f ss25) | yes (stoplow_f ssm40) | yes (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | yes (stoplow_f typ) | yes (stophigh_f typ) | yes (stoplow_f ss125) | yes (stophigh_f ss125) | yes (stoplow_f ss25) | yes (stophigh_f ss25) | yes (stoplow_f ssm40) | yes (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | yes (stoplow_g typ) | not run | yes (stoplow_g ss125) | not run | yes (stoplow_g ss25) | not run | yes (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | yes (stoplow_h typ) | yes (stophigh_h typ) | yes (stoplow_h ss125) | yes (stophigh_h ss125) | yes (stoplow_h ss25) | yes (stophigh_h ss25) | yes (stoplow_h ssm40) | yes (stophigh_h ssm40) |
 | full-swing reference | yes (stoplow_ref typ) | yes (stophigh_ref typ) | yes (stoplow_ref ss125) | yes (stophigh_ref ss125) | yes (stoplow_ref ss25) | yes (stophigh_ref ss25) | yes (stoplow_ref ssm40) | yes (stophigh_ref ssm40) |
 
 ## Write need
@@ -135,8 +143,9 @@ Least window that writes both values with the offsets, with an ideal CLKB at the
 | (c) diode header, last stage | 356 (clocked_c typ) | 82 (stoplow_c typ) | 356 (stophigh_c typ) | no write in 1.9 ns (clocked_c ss125) | 119 (stoplow_c ss125) | no write in 1.9 ns (stophigh_c ss125) | high level below VDD/2 (clocked_c ss25) | 134 (stoplow_c ss25) | high level below VDD/2 (stophigh_c ss25) | high level below VDD/2 (clocked_c ssm40) | 223 (stoplow_c ssm40) | high level below VDD/2 (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | no write in 1.9 ns (clocked_d typ) | 111 (stoplow_d typ) | no write in 1.9 ns (stophigh_d typ) | no write in 1.9 ns (clocked_d ss125) | 163 (stoplow_d ss125) | no write in 1.9 ns (stophigh_d ss125) | no write in 1.9 ns (clocked_d ss25) | 215 (stoplow_d ss25) | no write in 1.9 ns (stophigh_d ss25) | no write in 1.9 ns (clocked_d ssm40) | 705 (stoplow_d ssm40) | no write in 1.9 ns (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | no write in 1.9 ns (clocked_e typ) | no write in 1.9 ns (stoplow_e typ) | no write in 1.9 ns (stophigh_e typ) | high level below VDD/2 (clocked_e ss125) | no write in 1.9 ns (stoplow_e ss125) | high level below VDD/2 (stophigh_e ss125) | high level below VDD/2 (clocked_e ss25) | no write in 1.9 ns (stoplow_e ss25) | high level below VDD/2 (stophigh_e ss25) | high level below VDD/2 (clocked_e ssm40) | no write in 1.9 ns (stoplow_e ssm40) | high level below VDD/2 (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 104 (clocked_f typ) | 96 (stoplow_f typ) | 104 (stophigh_f typ) | 156 (clocked_f ss125) | 119 (stoplow_f ss125) | 156 (stophigh_f ss125) | 163 (clocked_f ss25) | 171 (stoplow_f ss25) | 171 (stophigh_f ss25) | 186 (clocked_f ssm40) | 379 (stoplow_f ssm40) | 193 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 104 (clocked_f typ) | 96 (stoplow_f typ) | 104 (stophigh_f typ) | 156 (clocked_f ss125) | 119 (stoplow_f ss125) | 156 (stophigh_f ss125) | 163 (clocked_f ss25) | 171 (stoplow_f ss25) | 171 (stophigh_f ss25) | 186 (clocked_f ssm40) | 379 (stoplow_f ssm40) | 193 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 104 (clocked_g typ) | 82 (stoplow_g typ) | not run | 156 (clocked_g ss125) | 119 (stoplow_g ss125) | not run | 171 (clocked_g ss25) | 126 (stoplow_g ss25) | not run | 193 (clocked_g ssm40) | 200 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 96 (clocked_h typ) | 82 (stoplow_h typ) | 104 (stophigh_h typ) | 148 (clocked_h ss125) | 119 (stoplow_h ss125) | 156 (stophigh_h ss125) | 163 (clocked_h ss25) | 126 (stoplow_h ss25) | 163 (stophigh_h ss25) | 178 (clocked_h ssm40) | 193 (stoplow_h ssm40) | 186 (stophigh_h ssm40) |
 | full-swing reference | 119 (clocked_ref typ) | 119 (stoplow_ref typ) | 119 (stophigh_ref typ) | 171 (clocked_ref ss125) | 171 (stoplow_ref ss125) | 171 (stophigh_ref ss125) | 171 (clocked_ref ss25) | 171 (stoplow_ref ss25) | 171 (stophigh_ref ss25) | 178 (clocked_ref ssm40) | 178 (stoplow_ref ssm40) | 178 (stophigh_ref ssm40) |
 
 ## Write margin
@@ -150,8 +159,9 @@ Unit: ps.
 | (c) diode header, last stage | -207 (clocked_c typ) | 88 (stoplow_c typ) | -207 (stophigh_c typ) | none, no write in 1.9 ns (clocked_c ss125) | 155 (stoplow_c ss125) | none, no write in 1.9 ns (stophigh_c ss125) | no margin, window none, low at edge (clocked_c ss25) | 117 (stoplow_c ss25) | no margin, window none, low at edge (stophigh_c ss25) | no margin, window none, low at edge (clocked_c ssm40) | 4 (stoplow_c ssm40) | no margin, window none, low at edge (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | none, no write in 1.9 ns (clocked_d typ) | 30 (stoplow_d typ) | none, no write in 1.9 ns (stophigh_d typ) | none, no write in 1.9 ns (clocked_d ss125) | 60 (stoplow_d ss125) | none, no write in 1.9 ns (stophigh_d ss125) | none, no write in 1.9 ns (clocked_d ss25) | -8 (stoplow_d ss25) | none, no write in 1.9 ns (stophigh_d ss25) | none, no write in 1.9 ns (clocked_d ssm40) | -522 (stoplow_d ssm40) | no margin, window none, low at edge (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | none, no write in 1.9 ns (clocked_e typ) | none, no write in 1.9 ns (stoplow_e typ) | none, no write in 1.9 ns (stophigh_e typ) | no margin, window none, low at edge (clocked_e ss125) | none, no write in 1.9 ns (stoplow_e ss125) | no margin, window none, low at edge (stophigh_e ss125) | no margin, window none, low at edge (clocked_e ss25) | no margin, window stays open (stoplow_e ss25) | no margin, window none, low at edge (stophigh_e ss25) | no margin, window none, low at edge (clocked_e ssm40) | none, no write in 1.9 ns (stoplow_e ssm40) | no margin, window none, low at edge (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 73 (clocked_f typ) | 83 (stoplow_f typ) | 73 (stophigh_f typ) | 117 (clocked_f ss125) | 169 (stoplow_f ss125) | 117 (stophigh_f ss125) | 93 (clocked_f ss25) | 85 (stoplow_f ss25) | 86 (stophigh_f ss25) | 57 (clocked_f ssm40) | -149 (stoplow_f ssm40) | 49 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 73 (clocked_f typ) | 83 (stoplow_f typ) | 73 (stophigh_f typ) | 117 (clocked_f ss125) | 169 (stoplow_f ss125) | 117 (stophigh_f ss125) | 93 (clocked_f ss25) | 85 (stoplow_f ss25) | 86 (stophigh_f ss25) | 57 (clocked_f ssm40) | -149 (stoplow_f ssm40) | 49 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 72 (clocked_g typ) | 104 (stoplow_g typ) | not run | 116 (clocked_g ss125) | 172 (stoplow_g ss125) | not run | 85 (clocked_g ss25) | 140 (stoplow_g ss25) | not run | 48 (clocked_g ssm40) | 39 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 81 (clocked_h typ) | 104 (stoplow_h typ) | 73 (stophigh_h typ) | 126 (clocked_h ss125) | 172 (stoplow_h ss125) | 118 (stophigh_h ss125) | 94 (clocked_h ss25) | 140 (stoplow_h ss25) | 94 (stophigh_h ss25) | 65 (clocked_h ssm40) | 47 (stoplow_h ssm40) | 58 (stophigh_h ssm40) |
 | full-swing reference | 39 (clocked_ref typ) | 39 (stoplow_ref typ) | 39 (stophigh_ref typ) | 73 (clocked_ref ss125) | 73 (stoplow_ref ss125) | 73 (stophigh_ref ss125) | 60 (clocked_ref ss25) | 60 (stoplow_ref ss25) | 61 (stophigh_ref ss25) | 40 (clocked_ref ssm40) | 40 (stoplow_ref ssm40) | 41 (stophigh_ref ssm40) |
 
 ## Energy per cycle at 250 MHz, D activity 0.25
@@ -165,8 +175,9 @@ Unit: fJ.
 | (c) diode header, last stage | 34.82 (energy_c typ) | 29.37 (energy_c ss125) | 18.27 (energy_c ss25) | 16.68 (energy_c ssm40) |
 | (d) NMOS pull-up, last stage | 36.47 (energy_d typ) | 27.80 (energy_d ss125) | 24.01 (energy_d ss25) | 22.18 (energy_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 36.10 (energy_e typ) | 37.86 (energy_e ss125) | 11.51 (energy_e ss25) | 10.18 (energy_e ssm40) |
-| (f) capacitor-held rail (chosen) | 38.86 (energy_f typ) | 30.49 (energy_f ss125) | 30.14 (energy_f ss25) | 30.11 (energy_f ssm40) |
+| (f) rail held by MOS capacitors | 38.86 (energy_f typ) | 30.49 (energy_f ss125) | 30.14 (energy_f ss25) | 30.11 (energy_f ssm40) |
 | (g) rail held by an ideal capacitor | not run | not run | not run | not run |
+| (h) rail held by a MIM capacitor (chosen) | 38.87 (energy_h typ) | 30.52 (energy_h ss125) | 30.17 (energy_h ss25) | 30.14 (energy_h ssm40) |
 | full-swing reference | 28.96 (energy_ref typ) | 22.81 (energy_ref ss125) | 22.47 (energy_ref ss25) | 22.44 (energy_ref ssm40) |
 
 ## Energy saving against the reference
@@ -180,8 +191,9 @@ Unit: %.
 | (c) diode header, last stage | -20.2 (energy_c typ, energy_ref typ) | -28.8 (energy_c ss125, energy_ref ss125) | 18.7 (energy_c ss25, energy_ref ss25) | 25.7 (energy_c ssm40, energy_ref ssm40) |
 | (d) NMOS pull-up, last stage | -25.9 (energy_d typ, energy_ref typ) | -21.9 (energy_d ss125, energy_ref ss125) | -6.9 (energy_d ss25, energy_ref ss25) | 1.2 (energy_d ssm40, energy_ref ssm40) |
 | (e) diode header, all stages, 1 MOhm load | -24.7 (energy_e typ, energy_ref typ) | -66.0 (energy_e ss125, energy_ref ss125) | 48.8 (energy_e ss25, energy_ref ss25) | 54.7 (energy_e ssm40, energy_ref ssm40) |
-| (f) capacitor-held rail (chosen) | -34.2 (energy_f typ, energy_ref typ) | -33.7 (energy_f ss125, energy_ref ss125) | -34.1 (energy_f ss25, energy_ref ss25) | -34.2 (energy_f ssm40, energy_ref ssm40) |
+| (f) rail held by MOS capacitors | -34.2 (energy_f typ, energy_ref typ) | -33.7 (energy_f ss125, energy_ref ss125) | -34.1 (energy_f ss25, energy_ref ss25) | -34.2 (energy_f ssm40, energy_ref ssm40) |
 | (g) rail held by an ideal capacitor | not run | not run | not run | not run |
+| (h) rail held by a MIM capacitor (chosen) | -34.2 (energy_h typ, energy_ref typ) | -33.8 (energy_h ss125, energy_ref ss125) | -34.3 (energy_h ss25, energy_ref ss25) | -34.3 (energy_h ssm40, energy_ref ssm40) |
 
 ## Leakage holding a 0
 
@@ -194,8 +206,9 @@ Unit: nW, VDD supply power.
 | (c) diode header, last stage | 0.40 (stoplow_c typ) | 0.40 (stophigh_c typ) | 1.24 (stoplow_c ss125) | 1.42 (stophigh_c ss125) | 0.03 (stoplow_c ss25) | 0.03 (stophigh_c ss25) | 0.01 (stoplow_c ssm40) | 0.01 (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | 0.26 (stoplow_d typ) | 0.29 (stophigh_d typ) | 1.23 (stoplow_d ss125) | 1.40 (stophigh_d ss125) | 0.02 (stoplow_d ss25) | 0.03 (stophigh_d ss25) | 0.01 (stoplow_d ssm40) | 0.01 (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 946.63 (stoplow_e typ) | 946.63 (stophigh_e typ) | 744.12 (stoplow_e ss125) | 744.21 (stophigh_e ss125) | 654.68 (stoplow_e ss25) | 654.67 (stophigh_e ss25) | 607.87 (stoplow_e ssm40) | 607.87 (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 0.91 (stoplow_f typ) | 1.34 (stophigh_f typ) | 2.25 (stoplow_f ss125) | 2.52 (stophigh_f ss125) | 0.09 (stoplow_f ss25) | 0.16 (stophigh_f ss25) | 0.04 (stoplow_f ssm40) | 0.09 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 0.91 (stoplow_f typ) | 1.34 (stophigh_f typ) | 2.25 (stoplow_f ss125) | 2.52 (stophigh_f ss125) | 0.09 (stoplow_f ss25) | 0.16 (stophigh_f ss25) | 0.04 (stoplow_f ssm40) | 0.09 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 0.40 (stoplow_g typ) | not run | 2.06 (stoplow_g ss125) | not run | 0.03 (stoplow_g ss25) | not run | 0.01 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 0.40 (stoplow_h typ) | 0.45 (stophigh_h typ) | 2.06 (stoplow_h ss125) | 2.30 (stophigh_h ss125) | 0.03 (stoplow_h ss25) | 0.04 (stophigh_h ss25) | 0.01 (stoplow_h ssm40) | 0.02 (stophigh_h ssm40) |
 | full-swing reference | 0.35 (stoplow_ref typ) | 0.38 (stophigh_ref typ) | 1.82 (stoplow_ref ss125) | 2.05 (stophigh_ref ss125) | 0.03 (stoplow_ref ss25) | 0.03 (stophigh_ref ss25) | 0.01 (stoplow_ref ssm40) | 0.01 (stophigh_ref ssm40) |
 
 ## Leakage holding a 1
@@ -209,6 +222,7 @@ Unit: nW, VDD supply power.
 | (c) diode header, last stage | 0.38 (stoplow_c typ) | 0.39 (stophigh_c typ) | 1.59 (stoplow_c ss125) | 1.76 (stophigh_c ss125) | 0.03 (stoplow_c ss25) | 0.03 (stophigh_c ss25) | 0.01 (stoplow_c ssm40) | 0.01 (stophigh_c ssm40) |
 | (d) NMOS pull-up, last stage | 0.32 (stoplow_d typ) | 0.36 (stophigh_d typ) | 1.58 (stoplow_d ss125) | 1.74 (stophigh_d ss125) | 0.03 (stoplow_d ss25) | 0.03 (stophigh_d ss25) | 0.01 (stoplow_d ssm40) | 0.01 (stophigh_d ssm40) |
 | (e) diode header, all stages, 1 MOhm load | 946.61 (stoplow_e typ) | 946.62 (stophigh_e typ) | 743.78 (stoplow_e ss125) | 743.87 (stophigh_e ss125) | 654.68 (stoplow_e ss25) | 654.68 (stophigh_e ss25) | 607.88 (stoplow_e ssm40) | 607.87 (stophigh_e ssm40) |
-| (f) capacitor-held rail (chosen) | 0.90 (stoplow_f typ) | 1.32 (stophigh_f typ) | 1.91 (stoplow_f ss125) | 2.18 (stophigh_f ss125) | 0.09 (stoplow_f ss25) | 0.16 (stophigh_f ss25) | 0.04 (stoplow_f ssm40) | 0.10 (stophigh_f ssm40) |
+| (f) rail held by MOS capacitors | 0.90 (stoplow_f typ) | 1.32 (stophigh_f typ) | 1.91 (stoplow_f ss125) | 2.18 (stophigh_f ss125) | 0.09 (stoplow_f ss25) | 0.16 (stophigh_f ss25) | 0.04 (stoplow_f ssm40) | 0.10 (stophigh_f ssm40) |
 | (g) rail held by an ideal capacitor | 0.39 (stoplow_g typ) | not run | 1.72 (stoplow_g ss125) | not run | 0.03 (stoplow_g ss25) | not run | 0.01 (stoplow_g ssm40) | not run |
+| (h) rail held by a MIM capacitor (chosen) | 0.39 (stoplow_h typ) | 0.44 (stophigh_h typ) | 1.72 (stoplow_h ss125) | 1.97 (stophigh_h ss125) | 0.03 (stoplow_h ss25) | 0.04 (stophigh_h ss25) | 0.01 (stoplow_h ssm40) | 0.02 (stophigh_h ssm40) |
 | full-swing reference | 0.34 (stoplow_ref typ) | 0.36 (stophigh_ref typ) | 1.48 (stoplow_ref ss125) | 1.71 (stophigh_ref ss125) | 0.03 (stoplow_ref ss25) | 0.03 (stophigh_ref ss25) | 0.02 (stoplow_ref ssm40) | 0.01 (stophigh_ref ssm40) |
