@@ -292,3 +292,19 @@ proc bench::micron {text} {
     }
     return $number
 }
+
+# entry point of a command bench: checks the argument count and turns an error into exit status 1
+proc bench::main {script name arguments command} {
+    global argv argv0
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[llength $argv] != [llength $arguments]} {
+        puts stderr "usage: tclsh benches/$name.tcl [join $arguments { }]"
+        exit 2
+    }
+    if {[catch {{*}$command {*}$argv} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

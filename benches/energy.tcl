@@ -12,7 +12,7 @@ namespace eval energy {
     variable toggle_delay_ns 3
 }
 
-proc energy::deck {cell reference reference_cell vsup bits output} {
+proc energy::deck {cell reference reference_cell vsup output} {
     variable period_ns
     variable warm_cycles
     variable cycles
@@ -44,12 +44,8 @@ proc energy::deck {cell reference reference_cell vsup bits output} {
 
     foreach instance {dut ref} name [list $cell $reference_cell] {
         lappend lines "Vvdd_$instance vdd_$instance 0 $vsup" "Vclk_$instance clk_$instance 0 PWL([join $clock { }])"
-        set pins "d_$instance clk_$instance q_$instance"
-        if {$bits > 1} {
-            error "energy bench of $bits bits is not written yet"
-        }
         lappend lines "Vd_$instance d_$instance 0 PWL([join $data { }])"
-        lappend lines "X$instance $pins vdd_$instance 0 $name" "Cq_$instance q_$instance 0 2f"
+        lappend lines "X$instance d_$instance clk_$instance q_$instance vdd_$instance 0 $name" "Cq_$instance q_$instance 0 2f"
     }
     set fine_to [expr {$total * $period_ns + 1}]
     lappend lines "Vtick tick 0 PULSE(0 1 0 10p 10p 10p 40p [expr {$fine_to * 25}])" "Rtick tick 0 1k"
@@ -58,7 +54,7 @@ proc energy::deck {cell reference reference_cell vsup bits output} {
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "tran 10p ${end}n 0 1n"
     lappend lines "wrdata $output i(vvdd_dut) i(vclk_dut) i(vd_dut) i(vvdd_ref) i(vclk_ref) i(vd_ref)"
     lappend lines ".endc" ".end"
-    return [list "[join $lines \n]\n" $stop_low $high_from $end]
+    return [list "[join $lines \n]\n" $high_from $end]
 }
 
 # energy of one instance over the measured cycles (J a cycle); sources deliver negative current
@@ -91,7 +87,7 @@ proc energy::leakage {table instance vsup from to high_pins} {
     return [expr {-$vsup * $charge / ($to - $from)}]
 }
 
-proc energy::report {table vsup stop_low high_from end} {
+proc energy::report {table vsup high_from end} {
     variable period_ns
     variable warm_cycles
     variable cycles
@@ -120,20 +116,11 @@ proc energy::run {cell reference reference_cell} {
         error "reference netlist $reference does not exist; make schematics writes it"
     }
     bench::spiceinit $folder
-    lassign [deck $cell [file normalize $reference] $reference_cell $vsup 1 energy.txt] text stop_low high_from end
+    lassign [deck $cell [file normalize $reference] $reference_cell $vsup energy.txt] text high_from end
     bench::write_text [file join $folder energy.sp] $text
     bench::ngspice $folder energy.sp
-    report [bench::read_table [file join $folder energy.txt]] $vsup $stop_low $high_from $end
+    report [bench::read_table [file join $folder energy.txt]] $vsup $high_from $end
     bench::figure ngspice_runs $bench::runs
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh benches/energy.tcl CELL REFERENCE_NETLIST REFERENCE_CELL"
-        exit 2
-    }
-    if {[catch {energy::run {*}$argv} message]} {
-        puts stderr "energy: $message"
-        exit 1
-    }
-}
+bench::main [info script] energy {CELL REFERENCE_NETLIST REFERENCE_CELL} energy::run

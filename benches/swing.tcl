@@ -43,13 +43,4 @@ proc swing::report {edges vsup} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/swing.tcl CELL"
-        exit 2
-    }
-    if {[catch {swing::run [lindex $argv 0]} message]} {
-        puts stderr "swing: $message"
-        exit 1
-    }
-}
+bench::main [info script] swing {CELL} swing::run

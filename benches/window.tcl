@@ -341,13 +341,4 @@ proc window::run {cell} {
     bench::figure ngspice_runs $bench::runs
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/window.tcl CELL"
-        exit 2
-    }
-    if {[catch {window::run [lindex $argv 0]} message]} {
-        puts stderr "window: $message"
-        exit 1
-    }
-}
+bench::main [info script] window {CELL} window::run

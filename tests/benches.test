@@ -341,7 +341,7 @@ test energy-1 {supply charge and the charge that a pin draws make the energy of 
 test energy-2 {a reference that uses more gives a positive saving} -body {
     set table [make_table {i(vvdd_dut) {0 -0.9e-3 500e-9 -0.9e-3} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
         i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
-    set result [figures {energy::report $table 1.2 81 281 481}]
+    set result [figures {energy::report $table 1.2 281 481}]
     format %.2f [dict get $result swing_saving_pct]
 } -result 10.00
 
@@ -350,22 +350,22 @@ test energy-3 {a saving of 4.9% is printed as such, in both orders of the two re
         i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
     set b [make_table {i(vvdd_dut) {0 -1e-3 500e-9 -1e-3} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
         i(vvdd_ref) {0 -0.951e-3 500e-9 -0.951e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
-    list [format %.2f [dict get [figures {energy::report $a 1.2 81 281 481}] swing_saving_pct]] \
-        [format %.2f [dict get [figures {energy::report $b 1.2 81 281 481}] swing_saving_pct]]
+    list [format %.2f [dict get [figures {energy::report $a 1.2 281 481}] swing_saving_pct]] \
+        [format %.2f [dict get [figures {energy::report $b 1.2 281 481}] swing_saving_pct]]
 } -result {4.90 -5.15}
 
 test energy-5 {leakage with CLK held high counts the clock pin's current as well as the supply's} -body {
     # 10 nA returns into VDD while the clock pin delivers 15 nA, so 5 nA is drawn in all
     set table [make_table {i(vvdd_dut) {0 -1e-3 400e-9 -1e-3 400.001e-9 10e-9 500e-9 10e-9} i(vclk_dut) {0 0 400e-9 0 400.001e-9 -15e-9 500e-9 -15e-9} i(vd_dut) {0 0 500e-9 0}
         i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
-    set result [figures {energy::report $table 1.2 81 281 481}]
+    set result [figures {energy::report $table 1.2 281 481}]
     format %.2f [dict get $result leakage_clk_high_nw]
 } -result 6.00
 
 test energy-4 {a register that draws nothing fails} -body {
     set table [make_table {i(vvdd_dut) {0 0 500e-9 0} i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}
         i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
-    figures {energy::report $table 1.2 81 281 481}
+    figures {energy::report $table 1.2 281 481}
 } -returnCodes error -match glob -result {energy per cycle is not positive*}
 
 set failed $::tcltest::numTests(Failed)
