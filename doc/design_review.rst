@@ -73,7 +73,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The retention test could not see a missing keeper. With K1 removed and D equal to the stored bit, QQ stayed at 26 mV for 1 ms. With D at the complement, the node flipped after 20 us to 60 us at the slow corner.
      - high
      - Retention holds D at the complement of the stored bit, at both clock levels, in both states and for every bit.
-     - Retention bench and its locked row (``bench:retention``, ``spire:spec:retention``). Keeper cut in both views (``fault:keeper_node_cut_both_views``).
+     - Retention bench (benches/retention.tcl) and its locked row, at every corner on the extracted netlist, with D at the complement in both states and at both clock levels. Planted faults keeper_node_cut, caught by lvs, and keeper_node_cut_both_views, caught by the retention row (doc/retention.md).
    * - R13
      - The critical charge search failed at its limits. With CLK low no strike on the generator can write, so a fixed bisection returned its upper bound as a figure. Choosing the strike polarity by logic level struck n+ only nodes from VDD. seegen with its default tperiod injected nothing and reported no error.
      - high

@@ -8,6 +8,10 @@ source [file join $root benches history.tcl]
 source [file join $root benches swing.tcl]
 source [file join $root benches window.tcl]
 source [file join $root benches energy.tcl]
+source [file join $root benches register.tcl]
+source [file join $root benches retention.tcl]
+source [file join $root benches disturb.tcl]
+source [file join $root benches hand keeper_leak.tcl]
 
 # piecewise-linear waveforms sampled on the union of their corners
 proc pwl_value {points t} {
@@ -367,6 +371,157 @@ test energy-4 {a register that draws nothing fails} -body {
         i(vvdd_ref) {0 -1e-3 500e-9 -1e-3} i(vclk_ref) {0 0 500e-9 0} i(vd_ref) {0 0 500e-9 0}}]
     figures {energy::report $table 1.2 281 481}
 } -returnCodes error -match glob -result {energy per cycle is not positive*}
+
+
+# holds of the retention and disturb benches
+
+# two short cases, CLK low with 0 stored and CLK high with 1 stored, for one or two bits
+proc short_schedule {} {
+    return [register::schedule {{low 0 1 0 100} {high 1 2 40 100}}]
+}
+
+# Q of each bit sits at its stored level and, in the hold of case `peaks` names, makes one
+# triangular excursion of the given % of VDD towards the other rail, peaking mid-hold
+proc synthetic_holds {schedule bits vsup peaks} {
+    set waves {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set points {}
+        set n 0
+        foreach case [dict get $schedule cases] {
+            incr n
+            set stored [expr {[dict get $case value] ^ ($bit % 2)}]
+            set level [expr {$stored * $vsup}]
+            set towards [expr {$stored ? -1 : 1}]
+            set from [expr {[dict get $case first] * 1e-9}]
+            set start [expr {[dict get $case start] * 1e-9}]
+            set end [expr {[dict get $case end] * 1e-9}]
+            set peak 0.0
+            if {[dict exists $peaks "$bit $n"]} {
+                set peak [dict get $peaks "$bit $n"]
+            }
+            lappend points [expr {$from + 1e-12}] $level $start $level \
+                [expr {0.5 * ($start + $end)}] [expr {$level + $towards * $peak / 100.0 * $vsup}] $end $level
+        }
+        lappend points [expr {[dict get $schedule stop] * 1e-9}] [lindex $points end]
+        lappend waves v(q$bit) [linsert $points 0 0 [lindex $points 1]]
+    }
+    return [make_table $waves]
+}
+
+proc bit_pairs {count} {
+    set pairs {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend pairs [list D$bit Q$bit]
+    }
+    return $pairs
+}
+
+test register-1 {ports of a one-bit register and of a four-bit one on a continued line are read} -body {
+    list [register::bits ".subckt spire_pl1_1 D CLK Q VDD VSS\n.ends" spire_pl1_1] \
+        [lindex [register::bits "* x\n.subckt spire_pl4_1 D0 D1 D2 D3 CLK\n+ Q0 Q1 Q2 Q3 VDD VSS" spire_pl4_1] 1]
+} -result {{{D CLK Q VDD VSS} {{D Q}}} {{D0 Q0} {D1 Q1} {D2 Q2} {D3 Q3}}}
+
+test register-2 {a netlist without the cell fails} -body {
+    register::bits ".subckt spire_pl1_10 D CLK Q VDD VSS" spire_pl1_1
+} -returnCodes error -result {the netlist has no .subckt spire_pl1_1}
+
+test register-3 {a data input without its output fails} -body {
+    register::bits ".subckt spire_pl2_1 D0 D1 CLK Q0 VDD VSS" spire_pl2_1
+} -returnCodes error -match glob -result {*has D1 but no Q1}
+
+test register-3b {an output without its data input fails} -body {
+    register::bits ".subckt spire_pl2_1 D0 CLK Q0 Q1 VDD VSS" spire_pl2_1
+} -returnCodes error -match glob -result {*has Q1 but no D1}
+
+test register-4 {a port of another kind fails} -body {
+    register::bits ".subckt spire_pl1_1 D CLK Q QN VDD VSS" spire_pl1_1
+} -returnCodes error -match glob -result {*has port QN, which is not D, Q, CLK, VDD or VSS}
+
+test register-5 {a case without a D change or at a third clock level fails} -body {
+    list [catch {register::schedule {{low 0 0 0 100}}} a] [catch {register::schedule {{middle 0 1 0 100}}} b] $b
+} -result {1 1 {clock level 'middle' is neither low nor high}}
+
+test register-6 {even bits store the case's value and odd bits its complement; D changes only where it must} -body {
+    set schedule [short_schedule]
+    list [register::data_changes $schedule 0] [register::data_changes $schedule 1]
+} -result {{{0 0} {24.0 1} {147.0 0} {187.0 1}} {{0 1} {24.0 0} {147.0 1} {187.0 0}}}
+
+test register-7 {the CLK-high case keeps CLK high from its last edge until after its hold} -body {
+    set case [lindex [dict get [short_schedule] cases] 1]
+    list [dict get $case start] [dict get $case end] [lrange [dict get [short_schedule] clock] end-1 end]
+} -result {147.0 247.0 {{146.0 1} {248.0 0}}}
+
+test retention-1 {an excursion of 49.9% of VDD is no upset and one of 50.1% is} -body {
+    set schedule [short_schedule]
+    set under [synthetic_holds $schedule 1 1.08 {{0 1} 49.9}]
+    set over [synthetic_holds $schedule 1 1.08 {{0 2} 50.1}]
+    set a [figures {register::report [register::holds $under [bit_pairs 1] $schedule 1.08]}]
+    set b [figures {register::report [register::holds $over [bit_pairs 1] $schedule 1.08]}]
+    list [dict get $a upsets] [dict get $a q_excursion_pct] [dict get $b upsets] [dict get $b q_excursion_pct]
+} -result {0 49.9 1 50.1}
+
+test retention-2 {the largest excursion is reported whichever bit and case has it} -body {
+    set schedule [short_schedule]
+    set a [synthetic_holds $schedule 2 1.2 {{0 1} 10.0 {1 2} 20.0}]
+    set b [synthetic_holds $schedule 2 1.2 {{0 1} 20.0 {1 2} 10.0}]
+    list [dict get [figures {register::report [register::holds $a [bit_pairs 2] $schedule 1.2]}] q_excursion_pct] \
+        [dict get [figures {register::report [register::holds $b [bit_pairs 2] $schedule 1.2]}] q_excursion_pct]
+} -result {20 20}
+
+test retention-3 {the note names the hold with the largest excursion, in both orders} -body {
+    set schedule [short_schedule]
+    set a [synthetic_holds $schedule 2 1.2 {{0 1} 10.0 {1 2} 20.0}]
+    set b [synthetic_holds $schedule 2 1.2 {{0 1} 20.0 {1 2} 10.0}]
+    set na [captured {register::report [register::holds $a [bit_pairs 2] $schedule 1.2]}]
+    set nb [captured {register::report [register::holds $b [bit_pairs 2] $schedule 1.2]}]
+    list [regexp {excursion of Q from its stored level: bit 1, case 2} $na] \
+        [regexp {excursion of Q from its stored level: bit 0, case 1} $nb]
+} -result {1 1}
+
+test retention-4 {a value that was never written stops the bench, since the hold tells nothing} -body {
+    set schedule [short_schedule]
+    set table [synthetic_holds $schedule 1 1.2 {}]
+    # Q stuck low through the CLK-high case, whose stored value is 1
+    dict set table v(q0) [lmap t [dict get $table time] {expr {0.0}}]
+    register::holds $table [bit_pairs 1] $schedule 1.2
+} -returnCodes error -match glob -result {bit 0, case 2 (CLK high, stored 1): Q is 0.000 V when D first changes*}
+
+test retention-5 {a missing table from ngspice fails} -body {
+    register::measure [file join $cases no_such_retention.txt] [bit_pairs 1] [short_schedule] 1.2
+} -returnCodes error -match glob -result {*no_such_retention.txt does not exist}
+
+test retention-6 {a garbled table from ngspice fails} -body {
+    register::measure [file join $cases table_garbled.txt] [bit_pairs 1] [short_schedule] 1.2
+} -returnCodes error -match glob -result {*is not a number}
+
+test retention-7 {a table without the bit's output fails} -body {
+    register::measure [file join $cases table_ramp.txt] [bit_pairs 1] [short_schedule] 1.2
+} -returnCodes error -match glob -result {no column v(q0)*}
+
+test disturb-1 {the deck drives every D, loads every Q and breaks the step at each D change} -body {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+    set schedule [register::schedule $disturb::cases]
+    set text [register::deck title spire_pl2_1 {D0 D1 CLK Q0 Q1 VDD VSS} [bit_pairs 2] $schedule 1.2 {v(q0) v(q1)} out.txt]
+    list [regexp -all -line {^Vd[01] } $text] [regexp -all -line {^Cload_q[01] } $text] \
+        [regexp -all -line {^Vtick} $text] [regexp -line {^Xdut d0 d1 clk q0 q1 vdd vss spire_pl2_1$} $text]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+} -result {2 2 40 1}
+
+test keeper_leak-1 {the leakage sweep's measures are printed as figures} -body {
+    set log "trip_v              =  4.889333e-01\nleak_0_na = 3.375e-01\nleak_100mv_na = 0.1329\nleak_200mv_na = 0.1101\nleak_300mv_na = 0.1025\nus_per_ff_to_trip = 3.542\n"
+    dict get [figures {keeper_leak::report $log}] us_per_ff_to_trip
+} -result 3.542
+
+test keeper_leak-2 {a failed or missing measure stops with the deck's name} -body {
+    list [catch {keeper_leak::report "trip_v = failed\n"} a] $a \
+        [catch {keeper_leak::report "trip_v = 0.49\nleak_0_na = 0.3\n"} b] $b
+} -result {1 {keeper_leak.sp: no measure trip_v in its log} 1 {keeper_leak.sp: no measure leak_100mv_na in its log}}
+
+test keeper_leak-3 {a process corner that the kit does not name fails before any run} -body {
+    keeper_leak::run nokit 1.08 125
+} -returnCodes error -match glob -result {usage: tclsh benches/hand/keeper_leak.tcl PROCESS VDD TEMP*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

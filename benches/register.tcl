@@ -1,0 +1,236 @@
+# register holds with the clock stopped, for the retention and disturb benches
+namespace eval register {
+    variable period_ns 4
+    variable high_ns 2
+    variable edges 6
+    variable slew_ps 50
+    variable tick_ps 20
+    variable span_ns 0.3
+}
+
+# data and output ports of the cell's .subckt line in the extracted netlist: {{D Q} ...}
+proc register::bits {netlist cell} {
+    set line ""
+    regsub -all {\n\+} $netlist " " netlist
+    foreach candidate [split $netlist \n] {
+        if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s" $candidate]} {
+            set line $candidate
+            break
+        }
+    }
+    if {$line eq ""} {
+        error "the netlist has no .subckt $cell"
+    }
+    set ports [lrange [regexp -all -inline {\S+} $line] 2 end]
+    foreach needed {CLK VDD VSS} {
+        if {[lsearch -exact $ports $needed] < 0} {
+            error ".subckt $cell has no port $needed (ports: $ports)"
+        }
+    }
+    set data {}
+    foreach port $ports {
+        if {[regexp {^D([0-9]*)$} $port -> index]} {
+            set q Q$index
+            if {[lsearch -exact $ports $q] < 0} {
+                error ".subckt $cell has $port but no $q"
+            }
+            lappend data [list $port $q]
+        } elseif {[regexp {^Q([0-9]*)$} $port -> index]} {
+            if {[lsearch -exact $ports D$index] < 0} {
+                error ".subckt $cell has $port but no D$index"
+            }
+        } elseif {$port ni {CLK VDD VSS}} {
+            error ".subckt $cell has port $port, which is not D, Q, CLK, VDD or VSS"
+        }
+    }
+    if {[llength $data] == 0} {
+        error ".subckt $cell has no D port"
+    }
+    return [list $ports $data]
+}
+
+# times in ns of cases {level value changes step hold}: six edges write the value, CLK stops
+# at the level, and D then changes `changes` times, `step` apart, first to the complement.
+# Even bits store the value and odd bits its complement, so neighbours hold opposite bits.
+proc register::schedule {cases} {
+    variable period_ns
+    variable high_ns
+    variable edges
+    set t 1.0
+    set clock {{0 0}}
+    set result {}
+    foreach case $cases {
+        lassign $case level value changes step hold
+        if {$level ni {low high}} {
+            error "clock level '$level' is neither low nor high"
+        }
+        if {$value ni {0 1} || ![string is integer -strict $changes] || $changes < 1 || $hold <= ($changes - 1) * $step} {
+            error "case '$case' needs a value of 0 or 1, at least one D change and a hold past the last one"
+        }
+        set written [expr {$t - 0.5 * ($period_ns - $high_ns)}]
+        for {set k 0} {$k < $edges} {incr k} {
+            set rise [expr {$t + $k * $period_ns}]
+            lappend clock [list $rise 1]
+            if {$k < $edges - 1 || $level eq "low"} {
+                lappend clock [list [expr {$rise + $high_ns}] 0]
+            }
+        }
+        set last [expr {$t + ($edges - 1) * $period_ns}]
+        # half a clock-low phase after CLK falls, or half a high phase after the last edge
+        set start [expr {$level eq "low" ? $last + $high_ns + 0.5 * ($period_ns - $high_ns) : $last + 0.5 * $high_ns}]
+        set end [expr {$start + $hold}]
+        set toggles {}
+        for {set k 0} {$k < $changes} {incr k} {
+            lappend toggles [expr {$start + $k * $step}]
+        }
+        lappend result [dict create level $level value $value written $written first [expr {max(0.0, $t - 2.0)}] \
+            start $start end $end toggles $toggles]
+        # a whole clock-low phase before the next case's first edge
+        if {$level eq "high"} {
+            lappend clock [list [expr {$end + 0.5 * ($period_ns - $high_ns)}] 0]
+            set t [expr {$end + 1.5 * ($period_ns - $high_ns)}]
+        } else {
+            set t [expr {$end + $period_ns - $high_ns}]
+        }
+    }
+    return [dict create cases $result clock $clock stop [expr {$t + 1.0}]]
+}
+
+# D changes of bit i over the schedule
+proc register::data_changes {schedule bit} {
+    set flip [expr {$bit % 2}]
+    set changes [list [list 0 [expr {[dict get [lindex [dict get $schedule cases] 0] value] ^ $flip}]]]
+    foreach case [dict get $schedule cases] {
+        set stored [expr {[dict get $case value] ^ $flip}]
+        if {[lindex $changes end 1] != $stored} {
+            lappend changes [list [dict get $case written] $stored]
+        }
+        set level $stored
+        foreach time [dict get $case toggles] {
+            set level [expr {1 - $level}]
+            lappend changes [list $time $level]
+        }
+    }
+    return $changes
+}
+
+proc register::pwl {changes vsup} {
+    variable slew_ps
+    set points [list 0 [expr {[lindex $changes 0 1] * $vsup}]]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time level
+        lappend points [format %.6fn $time] [lindex $points end]
+        lappend points [format %.6fn [expr {$time + $slew_ps / 1000.0}]] [expr {$level * $vsup}]
+    }
+    return "PWL([join $points { }])"
+}
+
+# breakpoints every tick for a short span from each D change, where Q's excursion peaks; the
+# step is left to ngspice elsewhere, so a 1 ms hold costs few points (a run without these spans
+# read the disturb peaks about a quarter low)
+proc register::spans {schedule} {
+    variable span_ns
+    set spans {}
+    foreach case [dict get $schedule cases] {
+        foreach time [dict get $case toggles] {
+            lappend spans [list [expr {$time - 0.02}] [expr {$time - 0.02 + $span_ns}]]
+        }
+    }
+    return $spans
+}
+
+proc register::deck {title cell ports bits schedule vsup probes output} {
+    variable tick_ps
+    set lines [list $title]
+    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"
+    lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
+    lappend lines "Vclk clk 0 [pwl [dict get $schedule clock] $vsup]"
+    set bit 0
+    foreach pair $bits {
+        lassign $pair d q
+        set node [string tolower $d]
+        lappend lines "V$node $node 0 [pwl [data_changes $schedule $bit] $vsup]"
+        lappend lines "Cload_[string tolower $q] [string tolower $q] vss 2f"
+        incr bit
+    }
+    lappend lines "Xdut [string tolower [join $ports { }]] $cell"
+    set k 0
+    foreach span [spans $schedule] {
+        lassign $span from to
+        set count [expr {int(($to - $from) * 1000 / $tick_ps) + 1}]
+        lappend lines "Vtick$k tick$k 0 PULSE(0 1 [format %.6fn $from] 5p 5p 5p ${tick_ps}p $count)" "Rtick$k tick$k 0 1k"
+        incr k
+    }
+    set stop [dict get $schedule stop]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
+    lappend lines "tran 10p [format %.6fn $stop] 0 2u"
+    lappend lines "wrdata $output [join $probes { }]"
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# writes and runs a hold deck in the bench's folder; returns the ports and bits and the table's path
+proc register::run {cell name title schedule vsup} {
+    set folder [bench::env SIGNOFF_DIR]
+    lassign [bits [bench::read_text [bench::env SIGNOFF_NETLIST]] $cell] ports bits
+    set probes {v(clk)}
+    foreach pair $bits {
+        lappend probes "v([string tolower [lindex $pair 0]])" "v([string tolower [lindex $pair 1]])"
+    }
+    bench::write_text [file join $folder $name.sp] [deck "$cell $title" $cell $ports $bits $schedule $vsup $probes $name.txt]
+    bench::ngspice $folder $name.sp
+    return [list $bits [file join $folder $name.txt]]
+}
+
+# reads the run's table and prints the figures of its holds
+proc register::measure {path bits schedule vsup} {
+    report [holds [bench::read_table $path] $bits $schedule $vsup]
+}
+
+# Q of every bit over every hold: one dict a bit and case with its excursion from the stored
+# level in % of VDD, whether it crossed half swing, and when it first did
+proc register::holds {table bits schedule vsup} {
+    set half [expr {$vsup / 2.0}]
+    set result {}
+    set bit 0
+    foreach pair $bits {
+        set q "v([string tolower [lindex $pair 1]])"
+        set n 0
+        foreach case [dict get $schedule cases] {
+            incr n
+            set stored [expr {[dict get $case value] ^ ($bit % 2)}]
+            set level [expr {$stored * $vsup}]
+            set start [expr {[dict get $case start] * 1e-9}]
+            set end [expr {[dict get $case end] * 1e-9}]
+            set label "bit $bit, case $n (CLK [dict get $case level], stored $stored)"
+            set before [bench::value_at $table $q $start]
+            if {abs($before - $level) > 0.1 * $vsup} {
+                error "$label: Q is [format %.3f $before] V when D first changes, so the value was not written and the hold tells nothing"
+            }
+            set far [bench::extreme $table $q $start $end [expr {$stored ? "min" : "max"}]]
+            set excursion [expr {100.0 * abs($far - $level) / $vsup}]
+            set crossed [bench::crossing $table $q $half [expr {$stored ? "fall" : "rise"}] $start $end]
+            lappend result [dict create label $label excursion $excursion \
+                upset [expr {$crossed ne ""}] after [expr {$crossed eq "" ? "" : $crossed - $start}]]
+        }
+        incr bit
+    }
+    return $result
+}
+
+# prints the count of upsets and the worst excursion, naming the hold that had it
+proc register::report {holds} {
+    set pairs {}
+    set upsets 0
+    foreach hold $holds {
+        lappend pairs [dict get $hold label] [dict get $hold excursion]
+        if {[dict get $hold upset]} {
+            incr upsets
+            bench::note "upset: [dict get $hold label], Q crossed half swing [format %.4g [expr {[dict get $hold after] * 1e6}]] us after D changed"
+        }
+    }
+    lassign [bench::worst max $pairs] where worst
+    bench::note "largest excursion of Q from its stored level: $where"
+    bench::figure upsets $upsets
+    bench::figure q_excursion_pct $worst
+}

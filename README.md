@@ -17,6 +17,6 @@ The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngsp
 
 ## State
 
-spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. spire_pl1_1 is a pulsed latch: its generator closes the window at every corner, and the own swing, window and energy benches run on its extracted netlist at the three corners. Two of their rows are not met yet (the race bound of the window and the energy saving against the full-swing reference), and doc/pulse-generator.md gives the figures and reasons. The other cells, the Liberty files, the remaining benches, the block and the planted faults are not built yet. Every open item is listed with its reason in signoff/pending.
+spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. spire_pl1_1 is a pulsed latch whose generator closes the window at every corner. The own swing, window, energy, retention and disturb benches run on its extracted netlist at the three corners. Two of their rows are not met yet (the race bound of the window and the energy saving against the full-swing reference), and doc/pulse-generator.md gives the figures and reasons. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). The other cells, the Liberty files, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
 
 `make check-benches` runs the tests of the benches' own measurement code and of the study's collector, which `make test` runs first. The gating study of doc/pulse-generator.md is run apart from `make test`, with `signoff sim signoff/study.toml` as that page describes.

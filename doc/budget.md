@@ -149,4 +149,4 @@ The fix is made at the cause and eases no limit. Each ngspice stage is budgeted 
 - A preset state (.ic) starts the generator in its stopped mode. Tables from preset runs are valid because the stopped and clocked modes must already agree within the arcs tolerance.
 - alter cannot change device sizes, .ic values or temperature. Those need alterparam and reset or a new process.
 - A seeded bracket whose end check fails falls back to the full bracket at a cost of 8 more runs. The characteriser must print the number of fallbacks with its run count.
-- The 10 ps maximum step is for runs of a few nanoseconds. A 1 ms retention or stop run at that step would take 10^8 timepoints, 13 to 24 hours at the measured 0.47 to 0.85 ms a timepoint, so such runs must use breakpoints at the edges and a free step between them.
+- The 10 ps maximum step is for runs of a few nanoseconds. A 1 ms retention or stop run at that step would take 10^8 timepoints, 13 to 24 hours at the measured 0.47 to 0.85 ms a timepoint, so such runs must use breakpoints at the edges and a free step between them. The swing, window and retention benches do so.
