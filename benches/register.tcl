@@ -49,6 +49,17 @@ proc register::bits {netlist cell} {
     return [list $ports $data]
 }
 
+# both stored values at each clock level, in the order given
+proc register::cases {levels changes step hold} {
+    set cases {}
+    foreach level $levels {
+        foreach value {0 1} {
+            lappend cases [list $level $value $changes $step $hold]
+        }
+    }
+    return $cases
+}
+
 # times in ns of cases {level value changes step hold}: six edges write the value, CLK stops
 # at the level, and D then changes `changes` times, `step` apart, first to the complement.
 # Even bits store the value and odd bits its complement, so neighbours hold opposite bits.
@@ -185,6 +196,16 @@ proc register::run {cell name title schedule vsup} {
 # reads the run's table and prints the figures of its holds
 proc register::measure {path bits schedule vsup} {
     report [holds [bench::read_table $path] $bits $schedule $vsup]
+}
+
+# one bench: its cases in one deck on the extracted netlist, and their figures
+proc register::bench {cell name title cases} {
+    set vsup [bench::env SIGNOFF_VDD]
+    bench::spiceinit [bench::env SIGNOFF_DIR]
+    set schedule [schedule $cases]
+    lassign [run $cell $name $title $schedule $vsup] bits path
+    measure $path $bits $schedule $vsup
+    bench::figure ngspice_runs $bench::runs
 }
 
 # Q of every bit over every hold: one dict a bit and case with its excursion from the stored
