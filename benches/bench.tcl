@@ -60,6 +60,18 @@ proc bench::ngspice {folder deck} {
     return $text
 }
 
+# piecewise-linear source from {time_ns level} changes, each a ramp of slew_ps from the time given
+proc bench::pwl {changes vsup slew_ps} {
+    set points [list 0 [expr {[lindex $changes 0 1] * $vsup}]]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time level
+        set previous [lindex $points end]
+        lappend points "${time}n" $previous
+        lappend points "[format %.6f [expr {$time + $slew_ps / 1000.0}]]n" [expr {$level * $vsup}]
+    }
+    return "PWL([join $points { }])"
+}
+
 # table written by wrdata with wr_singlescale and wr_vecnames: one header of names, then numbers
 proc bench::read_table {path} {
     set text [read_text $path]

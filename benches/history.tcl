@@ -22,18 +22,6 @@ namespace eval history {
     variable slew_ps 50
 }
 
-proc history::pwl {changes vsup} {
-    variable slew_ps
-    set points [list 0 [expr {[lindex $changes 0 1] * $vsup}]]
-    foreach change [lrange $changes 1 end] {
-        lassign $change time level
-        set previous [lindex $points end]
-        lappend points "${time}n" $previous
-        lappend points "[format %.6f [expr {$time + $slew_ps / 1000.0}]]n" [expr {$level * $vsup}]
-    }
-    return "PWL([join $points { }])"
-}
-
 proc history::clock_changes {} {
     variable edges
     set changes {{0 0}}
@@ -49,11 +37,12 @@ proc history::deck {title header netlist cell vsup probes output} {
     variable data
     variable fine
     variable stop_ns
+    variable slew_ps
     set lines [list $title]
     lappend lines ".include $header" ".include $netlist"
     lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
-    lappend lines "Vclk clk 0 [pwl [clock_changes] $vsup]"
-    lappend lines "Vd d 0 [pwl $data $vsup]"
+    lappend lines "Vclk clk 0 [bench::pwl [clock_changes] $vsup $slew_ps]"
+    lappend lines "Vd d 0 [bench::pwl $data $vsup $slew_ps]"
     lappend lines "Xdut d clk q vdd vss $cell" "Cq q vss 2f"
     set k 0
     foreach span $fine {

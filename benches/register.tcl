@@ -94,7 +94,7 @@ proc register::schedule {cases} {
         for {set k 0} {$k < $changes} {incr k} {
             lappend toggles [expr {$start + $k * $step}]
         }
-        lappend result [dict create level $level value $value written $written first [expr {max(0.0, $t - 2.0)}] \
+        lappend result [dict create level $level value $value written $written \
             start $start end $end toggles $toggles]
         # a whole clock-low phase before the next case's first edge
         if {$level eq "high"} {
@@ -125,17 +125,6 @@ proc register::data_changes {schedule bit} {
     return $changes
 }
 
-proc register::pwl {changes vsup} {
-    variable slew_ps
-    set points [list 0 [expr {[lindex $changes 0 1] * $vsup}]]
-    foreach change [lrange $changes 1 end] {
-        lassign $change time level
-        lappend points [format %.6fn $time] [lindex $points end]
-        lappend points [format %.6fn [expr {$time + $slew_ps / 1000.0}]] [expr {$level * $vsup}]
-    }
-    return "PWL([join $points { }])"
-}
-
 # breakpoints every tick for a short span from each D change, where Q's excursion peaks; the
 # step is left to ngspice elsewhere, so a 1 ms hold costs few points (a run without these spans
 # read the disturb peaks about a quarter low)
@@ -152,15 +141,16 @@ proc register::spans {schedule} {
 
 proc register::deck {title cell ports bits schedule vsup probes output} {
     variable tick_ps
+    variable slew_ps
     set lines [list $title]
     lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"
     lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
-    lappend lines "Vclk clk 0 [pwl [dict get $schedule clock] $vsup]"
+    lappend lines "Vclk clk 0 [bench::pwl [dict get $schedule clock] $vsup $slew_ps]"
     set bit 0
     foreach pair $bits {
         lassign $pair d q
         set node [string tolower $d]
-        lappend lines "V$node $node 0 [pwl [data_changes $schedule $bit] $vsup]"
+        lappend lines "V$node $node 0 [bench::pwl [data_changes $schedule $bit] $vsup $slew_ps]"
         lappend lines "Cload_[string tolower $q] [string tolower $q] vss 2f"
         incr bit
     }

@@ -392,7 +392,7 @@ proc synthetic_holds {schedule bits vsup peaks} {
             set stored [expr {[dict get $case value] ^ ($bit % 2)}]
             set level [expr {$stored * $vsup}]
             set towards [expr {$stored ? -1 : 1}]
-            set from [expr {[dict get $case first] * 1e-9}]
+            set from [expr {[dict get $case written] * 1e-9}]
             set start [expr {[dict get $case start] * 1e-9}]
             set end [expr {[dict get $case end] * 1e-9}]
             set peak 0.0
