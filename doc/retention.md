@@ -40,6 +40,8 @@ From `signoff sim signoff/spire.toml retention` and `signoff sim signoff/spire.t
 
 In every case the largest excursion is the coupling kick at D's change. Nothing drifts over the millisecond.
 
+The disturb figure was checked once against a second simulation. The bench's deck at typ_1p20V_25C was run again up to 127 ns with a maximum step of 2 ps, and ngspice's own `meas` took the largest and least Q in the two CLK-high holds (a scratch run, not kept). It gave 0.1524% with 0 stored and 0.1398% with 1 stored, against 0.1522% and 0.1399% from the bench, and the peak came 86 ps after D's change, inside the span of fine breakpoints.
+
 ## Planted faults
 
 Two faults of the architecture cut the wire from the keeper K1 to QQ. In the layout the cut removes the lower part of the Metal1 wire that joins K1's drain, M1's drain and QQ's via, so K1's drain is left on its own. signoff applies each patch to a copy of the project and rebuilds it.
