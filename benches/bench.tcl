@@ -72,6 +72,19 @@ proc bench::pwl {changes vsup slew_ps} {
     return "PWL([join $points { }])"
 }
 
+# pulse sources whose edges are breakpoints, one every tick over each {from_ns to_ns} span
+proc bench::ticks {spans tick_ps edge_ps} {
+    set lines {}
+    set k 0
+    foreach span $spans {
+        lassign $span from to
+        set count [expr {int(($to - $from) * 1000 / $tick_ps) + 1}]
+        lappend lines "Vtick$k tick$k 0 PULSE(0 1 ${from}n ${edge_ps}p ${edge_ps}p ${edge_ps}p ${tick_ps}p $count)" "Rtick$k tick$k 0 1k"
+        incr k
+    }
+    return $lines
+}
+
 # table written by wrdata with wr_singlescale and wr_vecnames: one header of names, then numbers
 proc bench::read_table {path} {
     set text [read_text $path]

@@ -44,13 +44,7 @@ proc history::deck {title header netlist cell vsup probes output} {
     lappend lines "Vclk clk 0 [bench::pwl [clock_changes] $vsup $slew_ps]"
     lappend lines "Vd d 0 [bench::pwl $data $vsup $slew_ps]"
     lappend lines "Xdut d clk q vdd vss $cell" "Cq q vss 2f"
-    set k 0
-    foreach span $fine {
-        lassign $span from to
-        set count [expr {int(($to - $from) * 1000 / 40) + 1}]
-        lappend lines "Vtick$k tick$k 0 PULSE(0 1 ${from}n 10p 10p 10p 40p $count)" "Rtick$k tick$k 0 1k"
-        incr k
-    }
+    lappend lines {*}[bench::ticks $fine 40 10]
     # 15 digits keep picoseconds readable at 4 ms
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
     lappend lines "tran 10p ${stop_ns}n 0 2u"

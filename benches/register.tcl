@@ -155,13 +155,7 @@ proc register::deck {title cell ports bits schedule vsup probes output} {
         incr bit
     }
     lappend lines "Xdut [string tolower [join $ports { }]] $cell"
-    set k 0
-    foreach span [spans $schedule] {
-        lassign $span from to
-        set count [expr {int(($to - $from) * 1000 / $tick_ps) + 1}]
-        lappend lines "Vtick$k tick$k 0 PULSE(0 1 [format %.6fn $from] 5p 5p 5p ${tick_ps}p $count)" "Rtick$k tick$k 0 1k"
-        incr k
-    }
+    lappend lines {*}[bench::ticks [spans $schedule] $tick_ps 5]
     set stop [dict get $schedule stop]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
     lappend lines "tran 10p [format %.6fn $stop] 0 2u"
