@@ -19,11 +19,11 @@ LAYOUT_SOURCES := layout/template.tcl layout/build.tcl
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-.PHONY: all schematics layout lef-update check-benches test clean
+.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: schematics layout
+all: schematics layout char
 
 schematics: $(NETLISTED:%=build/spice/%.spice)
 
@@ -52,6 +52,32 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOUR
 build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
+# netlists that sign-off simulates, extracted by signoff itself, and the kit register that the compare bench runs
+EXTRACTED := $(filter-out spire_tap,$(CELLS)) sg13g2_dfrbp_1
+
+extract: schematics layout
+	@mkdir -p build/extracted build/logs
+	signoff extract signoff/spire.toml $(EXTRACTED) >build/logs/extract.log 2>&1 \
+		|| { tail -n 30 build/logs/extract.log; exit 1; }
+
+# Liberty at every corner of the locked limits from the extracted netlists, then Verilog from the typical one
+CHAR_CELLS := $(filter-out spire_tap,$(CELLS))
+
+char: extract
+	tclsh char/char.tcl lib signoff/spire.limits.toml build/lib "$(CHAR_CELLS)" all
+	@mkdir -p build/verilog
+	tclsh char/verilog.tcl build/lib/spire_typ_1p20V_25C.lib build/verilog
+
+lib-update:
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# tests of the characteriser, the Verilog generator and the compare bench
+check-char:
+	tclsh tests/char.test
+	tclsh tests/verilog.test
+	tclsh tests/compare.test
+
 # tests of the benches' and the study's own measurement code, on recorded and synthetic waveforms and logs
 check-benches:
 	tclsh tests/benches.test
@@ -59,9 +85,10 @@ check-benches:
 
 test:
 	rm -rf build
-	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches)
+	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches check-char)
 	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
 	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS)")
+	@$(call stage,characterisation,$(MAKE) --no-print-directory char CELLS="$(TOP_CELLS)")
 	@$(call stage,signoff,$(SIGNOFF); status=$$?; sh benches/runs.sh build/signoff/spire; (exit $$status))
 
 clean:

@@ -1,0 +1,7 @@
+library (spire_case) {
+  time_unit : "1ns";
+  cell (spire_tap) {
+    area : 5.0;
+  }
+  }
+}

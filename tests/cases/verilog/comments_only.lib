@@ -1,0 +1,1 @@
+/* the characteriser stopped before the library group */

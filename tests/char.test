@@ -1,0 +1,359 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+source [file join $root char char.tcl]
+
+# table of straight segments through {time_ns value} corners, sampled every picosecond
+proc segments {name corners {until ""}} {
+    if {$until eq ""} {
+        set until [lindex $corners end-1]
+    }
+    set times {}
+    set values {}
+    set count [expr {int(round($until * 1000))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i / 1000.0}]
+        lappend times $t
+        lappend values [piecewise $corners $t]
+    }
+    return [list time $times $name $values]
+}
+
+proc piecewise {corners t} {
+    set previous_t [lindex $corners 0]
+    set previous_v [lindex $corners 1]
+    foreach {pt pv} $corners {
+        if {$pt >= $t} {
+            if {$pt == $previous_t} {
+                return $pv
+            }
+            return [expr {$previous_v + ($pv - $previous_v) * ($t - $previous_t) / ($pt - $previous_t)}]
+        }
+        set previous_t $pt
+        set previous_v $pv
+    }
+    return $previous_v
+}
+
+# clock rising through 0.6 V at 1.0 ns and Q rising through 0.6 V at 1.0 + delay
+proc capture_table {delay} {
+    set clock [segments clk {0 0 0.99 0 1.01 1.2 3 1.2}]
+    set q [segments q [list 0 0 [expr {0.99 + $delay}] 0 [expr {1.01 + $delay}] 1.2 3 1.2]]
+    return [dict merge $clock $q]
+}
+
+# Q rises to 1.2 V by 1.2 ns, then dips to the given level at 1.6 ns and recovers
+proc hold_table {dip} {
+    return [segments q [list 0 0 1.1 0 1.2 1.2 1.5 1.2 1.6 $dip 1.7 1.2 3 1.2]]
+}
+
+# fake ngspice for the session tests: echoes tags, and writes its table as $FAKE_TABLE says
+proc fake_ngspice {folder} {
+    set path [file join $folder ngspice]
+    set script {#!/usr/bin/env tclsh
+while {[gets stdin line] >= 0} {
+    if {[regexp {^echo (.*)$} $line -> tag]} {
+        puts $tag
+    } elseif {[regexp {^wrdata (\S+)} $line -> name]} {
+        switch -- $::env(FAKE_TABLE) {
+            good {
+                set file [open $name w]
+                puts $file "time v(q)"
+                puts $file "0 0"
+                puts $file "1e-09 1.2"
+                puts $file "2e-09 1.2"
+                close $file
+            }
+            garbled {
+                set file [open $name w]
+                puts $file "time v(q)"
+                puts $file "0 0"
+                puts $file "1e-09 nan"
+                puts $file "2e-09 1.2"
+                close $file
+            }
+            error {
+                puts "Error: no such vector v(q)"
+            }
+        }
+    } elseif {$line eq "quit"} {
+        exit 0
+    }
+    flush stdout
+}
+}
+    set file [open $path w]
+    puts -nonewline $file $script
+    close $file
+    file attributes $path -permissions 0755
+}
+
+proc fake_session {mode} {
+    set folder [makeDirectory fake_[clock microseconds]]
+    fake_ngspice $folder
+    set ::env(PATH) "$folder:$::env(PATH)"
+    set ::env(FAKE_TABLE) $mode
+    set ::env(PDK_ROOT) $folder
+    close [open [file join $folder deck.sp] w]
+    return [char::open_session $folder deck.sp]
+}
+
+proc restore_path {} {
+    set ::env(PATH) [join [lrange [split $::env(PATH) :] 1 end] :]
+}
+
+# push-out of 10% of a 100 ps reference
+test pushout-1 {a capture 9.9% late passes} -body {
+    char::capture_passes [capture_table 0.1099] clk q 1.2 1 0 3 0.1
+} -result 1
+
+test pushout-2 {a capture 10.1% late fails} -body {
+    char::capture_passes [capture_table 0.1101] clk q 1.2 1 0 3 0.1
+} -result 0
+
+test pushout-3 {a trial in which Q never switches fails without an error} -body {
+    set table [dict merge [segments clk {0 0 0.99 0 1.01 1.2 3 1.2}] [segments q {0 0 3 0}]]
+    char::capture_passes $table clk q 1.2 1 0 3 0.1
+} -result 0
+
+test pushout-4 {a capture that falls back before the run ends fails} -body {
+    set table [dict merge [segments clk {0 0 0.99 0 1.01 1.2 3 1.2}] [segments q {0 0 1.04 0 1.06 1.2 2 1.2 2.1 0 3 0}]]
+    char::capture_passes $table clk q 1.2 1 0 3 0.1
+} -result 0
+
+test pushout-5 {a clock that never rises is an error, not a failed trial} -body {
+    set table [dict merge [segments clk {0 0 3 0}] [segments q {0 0 3 0}]]
+    char::capture_passes $table clk q 1.2 1 0 3 0.1
+} -returnCodes error -match glob -result {the clock does not rise*}
+
+# excursion towards the new value after the capture
+test excursion-1 {a dip to 50.1% of the swing passes} -body {
+    char::hold_passes [hold_table 0.6012] q 1.2 1 0 3
+} -result 1
+
+test excursion-2 {a dip to 49.9% of the swing fails} -body {
+    char::hold_passes [hold_table 0.5988] q 1.2 1 0 3
+} -result 0
+
+test excursion-3 {Q that never reaches the captured value fails} -body {
+    char::hold_passes [segments q {0 0 3 0}] q 1.2 1 0 3
+} -result 0
+
+test excursion-4 {Q that ends away from the captured rail fails} -body {
+    char::hold_passes [segments q {0 0 1.1 0 1.2 1.2 2 1.2 2.9 0.7 3 0.7}] q 1.2 1 0 3
+} -result 0
+
+test excursion-5 {a captured 0 held through a small bump passes} -body {
+    char::hold_passes [segments q {0 1.2 1.1 1.2 1.2 0 1.5 0 1.6 0.5 1.7 0 3 0}] q 1.2 0 0 3
+} -result 1
+
+# worst of unequal values
+test worst-1 {the larger value is picked when it comes first} -body {
+    char::worst {D0 0.2 D1 0.1}
+} -result 0.2
+
+test worst-2 {the larger value is picked when it comes last} -body {
+    char::worst {D0 0.1 D1 0.2}
+} -result 0.2
+
+test worst-3 {a value that is not a number is an error} -body {
+    char::worst {D0 0.1 D1 {}}
+} -returnCodes error -match glob -result {value of D1 is*}
+
+test mean-1 {mean of unequal values in either order} -body {
+    list [char::mean {a 1.0 b 3.0}] [char::mean {a 3.0 b 1.0}]
+} -result {2.0 2.0}
+
+# bisection with both ends simulated first
+proc threshold_trial {threshold values} {
+    set verdicts {}
+    foreach value $values {
+        lappend verdicts [expr {$value >= $threshold}]
+    }
+    return $verdicts
+}
+
+test search-1 {the passing end of the final bracket is returned, after 10 trials} -body {
+    set ::trials 0
+    proc counted {threshold values} {
+        incr ::trials
+        threshold_trial $threshold $values
+    }
+    set value [lindex [char::search deck.sp setup {0.0 1.0} {{D Q}} {counted 0.3}] 0]
+    list [expr {$value >= 0.3 && $value - 0.3 < 1.0 / 256}] $::trials
+} -result {1 10}
+
+test search-2 {bits are searched on their own brackets in the same trials} -body {
+    proc split_trial {values} {
+        list [expr {[lindex $values 0] >= 0.25}] [expr {[lindex $values 1] >= 0.75}]
+    }
+    lmap value [char::search deck.sp hold {0.0 1.0} {{D0 Q0} {D1 Q1}} split_trial] {format %.4f $value}
+} -result {0.2500 0.7500}
+
+test search-3 {both ends passing stops with the deck's name} -body {
+    char::search build/char/x/hold_rise.sp hold {0.0 1.0} {{D Q}} {threshold_trial -1}
+} -returnCodes error -match glob -result {build/char/x/hold_rise.sp: hold of D passes at both ends*}
+
+test search-4 {both ends failing stops with the deck's name} -body {
+    char::search build/char/x/setup_fall.sp setup {0.0 1.0} {{D Q}} {threshold_trial 2}
+} -returnCodes error -match glob -result {build/char/x/setup_fall.sp: setup of D fails at both ends*}
+
+test search-5 {a bracket that passes only at its low end stops with the deck's name} -body {
+    proc inverted {values} {
+        lmap value $values {expr {$value < 0.5}}
+    }
+    char::search width.sp width {0.0 1.0} {{CLK CLK}} inverted
+} -returnCodes error -match glob -result {width.sp: width of CLK passes at 0.0 ns and fails at 1.0 ns*}
+
+test search-6 {one bit missing its bracket stops the search of all} -body {
+    proc one_bad {values} {
+        list [expr {[lindex $values 0] >= 0.5}] 0
+    }
+    char::search deck.sp setup {0.0 1.0} {{D0 Q0} {D1 Q1}} one_bad
+} -returnCodes error -match glob -result {deck.sp: setup of D1 fails at both ends*}
+
+# source waveforms
+test points-1 {separate ramps keep their corners} -body {
+    char::points 0 {{1.0 0.1 1.2} {3.0 0.1 0}}
+} -result {0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.2 3.000000e-09 1.2 3.100000e-09 0}
+
+test points-2 {a pulse shorter than its ramp becomes a triangle at the ramps' crossing} -body {
+    char::points 0 {{1.0 1.0 1.2} {1.5 1.0 0}}
+} -result {0.000000e+00 0 1.000000e-09 0 1.750000e-09 0.9 2.500000e-09 0}
+
+test points-3 {a change that starts before the previous one is an error} -body {
+    char::points 0 {{1.0 0.1 1.2} {0.5 0.1 0}}
+} -returnCodes error -match glob -result {*does not meet*}
+
+test ramp-1 {a straight ramp holds the 20% to 80% slew in 60% of its length} -body {
+    format %.4f [char::ramp 0.06]
+} -result 0.1000
+
+# measures
+test delay-1 {clock-to-Q is from the clock's 50% to Q's 50%} -body {
+    format %.4f [char::clock_to_q [capture_table 0.15] clk q 1.2 rise 0 3]
+} -result 0.1500
+
+test delay-2 {Q that does not move gives no delay} -body {
+    char::clock_to_q [dict merge [segments clk {0 0 0.99 0 1.01 1.2 3 1.2}] [segments q {0 0 3 0}]] clk q 1.2 rise 0 3
+} -result {}
+
+test slew-1 {output slew from 20% to 80%} -body {
+    format %.4f [char::transition [segments q {0 0 1.0 0 1.1 1.2 3 1.2}] q 1.2 rise 0 3]
+} -result 0.0600
+
+test slew-2 {falling output slew from 80% to 20%} -body {
+    format %.4f [char::transition [segments q {0 1.2 1.0 1.2 1.2 0 3 0}] q 1.2 fall 0 3]
+} -result 0.1200
+
+test energy-1 {supply energy of a 1 mA pulse of 1 ns at 1.2 V is 1.2 pJ} -body {
+    set table [segments i(vvdd) {0 0 1.0 0 1.001 -0.001 2.0 -0.001 2.001 0 3 0}]
+    format %.4f [expr {[char::supply_energy $table vvdd 1.2 0 3] * 1e12}]
+} -result 1.2000
+
+# inputs
+test corners-1 {corners of the locked limits} -body {
+    dict get [char::corners [file join $root signoff spire.limits.toml]] slow_1p08V_m40C
+} -result {process ss vdd 1.08 temp -40}
+
+test corners-2 {a corner without a temperature is refused} -body {
+    char::corners [file join $cases no_temp.toml]
+} -returnCodes error -match glob -result {*no_temp.toml: a corner has no temp}
+
+test corners-3 {a garbled line is refused with its number} -body {
+    char::corners [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*garbled.toml: line 4 is not a key and value*}
+
+test corners-4 {a file without corners is refused} -body {
+    char::corners [file join $cases no_corner.toml]
+} -returnCodes error -match glob -result {*has no \[\[corner\]\]}
+
+test corners-5 {a missing file is refused} -body {
+    char::corners [file join $cases nokit.toml]
+} -returnCodes error -match glob -result {*nokit.toml does not exist}
+
+test nets-1 {inner nets are every device terminal but the ports} -body {
+    char::nets [bench::read_text [file join $cases register.spice]] reg
+} -result {a b clkb}
+
+test nets-2 {a device line of an unknown kind is refused} -body {
+    char::nets ".subckt reg D CLK Q VDD VSS\nL1 a b 1n\n.ends" reg
+} -returnCodes error -match glob -result {netlist line of reg not understood*}
+
+test nets-3 {a missing subcircuit is refused} -body {
+    char::nets [bench::read_text [file join $cases register.spice]] other
+} -returnCodes error -match glob -result {*no devices in .subckt other}
+
+test area-1 {area from the LEF size} -body {
+    format %.4f [char::area [file join $root lef spire_pl1_1.lef] spire_pl1_1]
+} -result 82.2528
+
+test area-2 {a LEF without the macro is refused} -body {
+    char::area [file join $root lef spire_tap.lef] spire_pl1_1
+} -returnCodes error -match glob -result {*has no SIZE for spire_pl1_1}
+
+test liberty-1 {a table value that is not a number is refused} -body {
+    char::numbers {0.1 {} 0.3}
+} -returnCodes error -match glob -result {table value '' is not a number}
+
+# ngspice sessions against a fake ngspice in pipe mode
+test session-1 {a table written by ngspice is read back in ns} -body {
+    set session [fake_session good]
+    set table [char::transient session 2 {v(q)}]
+    char::close_session session
+    restore_path
+    bench::column $table time
+} -result {0.0 1.0 2}
+
+test session-2 {a garbled table stops with the deck's name} -body {
+    set session [fake_session garbled]
+    set deck [dict get $session deck]
+    set status [catch {char::transient session 2 {v(q)}} message]
+    char::close_session session
+    restore_path
+    list $status [string match "$deck:*is not a number" $message]
+} -result {1 1}
+
+test session-3 {a table that ngspice did not write stops with the deck's name} -body {
+    set session [fake_session missing]
+    set deck [dict get $session deck]
+    set status [catch {char::transient session 2 {v(q)}} message]
+    char::close_session session
+    restore_path
+    list $status [string match "$deck:*does not exist" $message]
+} -result {1 1}
+
+test session-4 {an ngspice error stops with the deck's name} -body {
+    set session [fake_session error]
+    set deck [dict get $session deck]
+    set status [catch {char::transient session 2 {v(q)}} message]
+    char::close_session session
+    restore_path
+    list $status [string match "$deck: ngspice reported 'Error: no such vector*" $message]
+} -result {1 1}
+
+test session-5 {a run that ends short of its stop time is refused} -body {
+    set session [fake_session good]
+    set deck [dict get $session deck]
+    set status [catch {char::transient session 3 {v(q)}} message]
+    char::close_session session
+    restore_path
+    list $status [string match "$deck: the run ended at 2.0 ns, not at 3 ns" $message]
+} -result {1 1}
+
+test result-1 {a job folder without a result is an error} -body {
+    char::read_result [makeDirectory empty_job]
+} -returnCodes error -match glob -result {*left no result.tcl}
+
+test result-2 {a garbled result is an error} -body {
+    set folder [makeDirectory garbled_job]
+    makeFile "result \{" result.tcl $folder
+    char::read_result $folder
+} -returnCodes error -match glob -result {*result.tcl is not a result}
+
+cleanupTests
+if {$::tcltest::numTests(Failed) > 0} {
+    exit 1
+}
