@@ -1,0 +1,547 @@
+# the register and the kit's reset flip-flop on the same bench, both extracted
+source [file join [file dirname [file normalize [info script]]] .. char char.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] energy.tcl]
+
+namespace eval compare {
+    # 20% to 80% clock slew and the load of the kit's table point
+    variable slew_ps 18.6
+    variable load_ff 23.4
+
+    variable period_ns 4
+    variable high_ns 2
+    variable warm_cycles 4
+    variable cycles 8
+    variable activities {0 0.25 0.5 1}
+    variable energy_load_ff 2
+
+    # each measured edge follows a rising edge by one period, because the register's pulse
+    # generator reaches its clocked levels only after an edge
+    variable cq_edges {1 5 9 13}
+    variable cq_data {{0 0} {7.5 1} {11.5 0}}
+    variable cq_rise_edge 9
+    variable cq_fall_edge 13
+
+    # clock pin charge is counted until 0.4 ns after the ramp, while the cell's clock inverter
+    # switches, as the characteriser counts it; the ramp alone, which gives the kit's Liberty pin
+    # capacitance on its schematic (2.75 fF against 2.80 fF), goes in a note
+    variable settle_ns 0.4
+
+    # ports of the kit's flip-flop that the register does not have
+    variable ties {RESET_B high Q_N open}
+
+    # states are written by three edges and then held for 1 ms; the extracted register's
+    # leakage was still falling 10 us after the last edge, and 50 ns read it 4 times high
+    variable states {{low 0} {low 1} {high 0} {high 1}}
+    variable state_edges {1 5 9}
+    variable leakage_stop_us 1000
+    variable leakage_span_us 50
+
+    variable max_step_ps 100
+    variable values {}
+}
+
+# prints a figure and keeps it for the ratios
+proc compare::figure {name value} {
+    variable values
+    bench::figure $name $value
+    dict set values $name $value
+}
+
+proc compare::value {name} {
+    variable values
+    if {![dict exists $values $name]} {
+        error "no figure $name was measured"
+    }
+    return [dict get $values $name]
+}
+
+proc compare::ramp_ps {} {
+    variable slew_ps
+    return [expr {$slew_ps / 0.6}]
+}
+
+proc compare::label {activity} {
+    return a[expr {round($activity * 100)}]
+}
+
+# short name for figures: spire_pl1_1 -> pl1, sg13g2_dfrbp_1 -> dfrbp
+proc compare::prefix {cell} {
+    if {![regexp {^[a-z0-9]+_(.+)_[0-9]+$} $cell -> name]} {
+        error "cell name $cell is not LIBRARY_NAME_DRIVE"
+    }
+    return $name
+}
+
+proc compare::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# the value of largest magnitude, with its sign
+proc compare::largest_magnitude {values} {
+    set result ""
+    foreach value $values {
+        if {$result eq "" || abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+proc compare::ports {netlist cell} {
+    regsub -all {\n\+} $netlist " " netlist
+    foreach line [split $netlist \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $tokens 0] .subckt] && [lindex $tokens 1] eq $cell} {
+            set ports [lrange $tokens 2 end]
+            foreach needed {D CLK Q VDD VSS} {
+                if {$needed ni $ports} {
+                    error ".subckt $cell has no port $needed (ports: $ports)"
+                }
+            }
+            return $ports
+        }
+    }
+    error "the netlist has no .subckt $cell"
+}
+
+# nets of one instance; RESET_B is tied to the instance's own supply, so its current is counted there
+proc compare::nets {ports instance} {
+    set nets {}
+    foreach port $ports {
+        switch -- $port {
+            D { lappend nets d_$instance }
+            CLK { lappend nets clk_$instance }
+            Q { lappend nets q_$instance }
+            Q_N { lappend nets qn_$instance }
+            RESET_B - VDD { lappend nets vdd_$instance }
+            VSS { lappend nets 0 }
+            default { error "port $port is none that the bench drives (D CLK Q Q_N RESET_B VDD VSS)" }
+        }
+    }
+    return $nets
+}
+
+proc compare::clock_changes {rises last_level} {
+    variable high_ns
+    set changes {{0 0}}
+    foreach rise [lrange $rises 0 end-1] {
+        lappend changes [list $rise 1] [list [expr {$rise + $high_ns}] 0]
+    }
+    lappend changes [list [lindex $rises end] 1]
+    if {$last_level eq "low"} {
+        lappend changes [list [expr {[lindex $rises end] + $high_ns}] 0]
+    }
+    return $changes
+}
+
+# cycles in which D changes: one in every 1/activity, the same pattern through warm-up and measurement
+proc compare::toggled {activity total} {
+    variable cycles
+    if {$activity == 0} {
+        return {}
+    }
+    set every [expr {1.0 / $activity}]
+    if {abs($every - round($every)) > 1e-9 || $cycles % round($every)} {
+        error "activity $activity does not repeat within $cycles cycles"
+    }
+    set every [expr {round($every)}]
+    set result {}
+    for {set k 0} {$k < $total} {incr k} {
+        if {($k + 1) % $every == 0} {
+            lappend result $k
+        }
+    }
+    return $result
+}
+
+# instances of the clocked run: {name clock data load}, times in ns
+proc compare::experiments {} {
+    variable cq_edges
+    variable cq_data
+    variable load_ff
+    variable period_ns
+    variable warm_cycles
+    variable cycles
+    variable activities
+    variable energy_load_ff
+    set result [list [list cq [clock_changes $cq_edges low] $cq_data $load_ff]]
+
+    set total [expr {$warm_cycles + $cycles}]
+    set rises {}
+    for {set k 0} {$k < $total} {incr k} {
+        lappend rises [expr {1 + $k * $period_ns}]
+    }
+    foreach activity $activities {
+        set data {{0 0}}
+        set level 0
+        foreach k [toggled $activity $total] {
+            set level [expr {1 - $level}]
+            lappend data [list [expr {1 + $k * $period_ns + 0.75 * $period_ns}] $level]
+        }
+        lappend result [list [label $activity] [clock_changes $rises low] $data $energy_load_ff]
+    }
+    return $result
+}
+
+# instances of the leakage run, one a state, with D equal to the stored value
+proc compare::state_experiments {} {
+    variable states
+    variable state_edges
+    variable energy_load_ff
+    set result {}
+    foreach state $states {
+        lassign $state level value
+        lappend result [list $level$value [clock_changes $state_edges $level] [list [list 0 $value]] $energy_load_ff]
+    }
+    return $result
+}
+
+# energy window: whole cycles from half a nanosecond before the first measured rise
+proc compare::energy_window {} {
+    variable period_ns
+    variable warm_cycles
+    variable cycles
+    set from [expr {0.5 + $warm_cycles * $period_ns}]
+    return [list $from [expr {$from + $cycles * $period_ns}]]
+}
+
+proc compare::stop_ns {} {
+    return [expr {[lindex [energy_window] 1] + 0.5}]
+}
+
+proc compare::probes {experiments} {
+    set probes {}
+    foreach experiment $experiments {
+        set name [lindex $experiment 0]
+        if {$name eq "cq"} {
+            lappend probes v(clk_cq) v(q_cq)
+        } else {
+            lappend probes v(q_$name) i(vvdd_$name) i(vclk_$name) i(vd_$name)
+        }
+    }
+    return $probes
+}
+
+proc compare::instances {cell ports experiments vsup} {
+    set lines {}
+    foreach experiment $experiments {
+        lassign $experiment name clock data load
+        lappend lines "Vvdd_$name vdd_$name 0 $vsup"
+        lappend lines "Vclk_$name clk_$name 0 [bench::pwl $clock $vsup [ramp_ps]]"
+        lappend lines "Vd_$name d_$name 0 [bench::pwl $data $vsup [ramp_ps]]"
+        lappend lines "X$name [join [nets $ports $name] { }] $cell" "Cq_$name q_$name 0 ${load}f"
+    }
+    return $lines
+}
+
+# leakage circuit, run by the clocked deck after its own run
+proc compare::leakage_deck {cell ports includes vsup} {
+    set lines [list "$cell states held for leakage"]
+    foreach include $includes {
+        lappend lines ".include $include"
+    }
+    lappend lines {*}[instances $cell $ports [state_experiments] $vsup]
+    lappend lines ".option method=gear" ".end"
+    return "[join $lines \n]\n"
+}
+
+# NAME.sp writes NAME.txt, then loads NAME_leakage.sp and writes NAME_leakage.txt
+proc compare::deck {cell ports includes vsup name} {
+    variable max_step_ps
+    variable leakage_stop_us
+    set lines [list "$cell on the compare bench"]
+    foreach include $includes {
+        lappend lines ".include $include"
+    }
+    lappend lines {*}[instances $cell $ports [experiments] $vsup]
+    # gear with tight truncation control: at the default tolerances the supply charge came out
+    # 2 to 6% low and the kit cell's clock-to-Q 5% high, against a run at a 1 ps step
+    lappend lines ".option method=gear reltol=1e-4 trtol=1"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
+    lappend lines "tran 10p [stop_ns]n 0 ${max_step_ps}p"
+    lappend lines "wrdata $name.txt [join [probes [experiments]] { }]"
+    lappend lines "source ${name}_leakage.sp"
+    lappend lines "tran 10p ${leakage_stop_us}u 0 1u"
+    lappend lines "wrdata ${name}_leakage.txt [join [probes [state_experiments]] { }]"
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# clock-to-Q (s) of one edge, from CLK's half swing to Q's, with Q's crossing due before CLK falls
+proc compare::clock_to_q {table instance vsup edge_ns sense} {
+    variable high_ns
+    set half [expr {$vsup / 2.0}]
+    set edge [expr {$edge_ns * 1e-9}]
+    set clock_mid [bench::crossing $table v(clk_$instance) $half rise [expr {$edge - 0.1e-9}] [expr {$edge + 0.5e-9}]]
+    if {$clock_mid eq ""} {
+        error "CLK of $instance does not rise through half swing at $edge_ns ns"
+    }
+    set before [bench::value_at $table v(q_$instance) $edge]
+    set from_level [expr {$sense eq "rise" ? 0.0 : $vsup}]
+    if {abs($before - $from_level) > 0.1 * $vsup} {
+        error "Q of $instance is [format %.3f $before] V at the edge at $edge_ns ns, so it cannot $sense there"
+    }
+    set switched [bench::crossing $table v(q_$instance) $half $sense $clock_mid [expr {$edge + $high_ns * 1e-9}]]
+    if {$switched eq ""} {
+        error "Q of $instance does not $sense through half swing within $high_ns ns of the edge at $edge_ns ns"
+    }
+    return [expr {$switched - $clock_mid}]
+}
+
+# Q must follow D at every rising edge of the energy window
+proc compare::check_capture {table instance vsup data} {
+    variable period_ns
+    variable high_ns
+    lassign [energy_window] from to
+    for {set rise [expr {$from + 0.5}]} {$rise < $to} {set rise [expr {$rise + $period_ns}]} {
+        set level 0
+        foreach change $data {
+            if {[lindex $change 0] < $rise} {
+                set level [lindex $change 1]
+            }
+        }
+        set q [bench::value_at $table v(q_$instance) [expr {($rise + $high_ns - 0.1) * 1e-9}]]
+        if {abs($q - $level * $vsup) > 0.1 * $vsup} {
+            error "Q of $instance is [format %.3f $q] V after the edge at $rise ns, not $level"
+        }
+    }
+}
+
+# energy per cycle (J) of one instance, counted as the energy bench counts it
+proc compare::energy {table instance vsup} {
+    variable cycles
+    lassign [energy_window] from to
+    return [energy::per_cycle $table $instance $vsup [expr {$from * 1e-9}] [expr {$to * 1e-9}] $cycles]
+}
+
+# clock pin capacitance (F) on the first measured rise and the fall after it: charge drawn or
+# returned over `span_ns` from the start of the ramp, divided by the swing
+proc compare::pin_capacitance {table instance vsup span_ns} {
+    variable high_ns
+    lassign [energy_window] from
+    set rise [expr {$from + 0.5}]
+    set fall [expr {$rise + $high_ns}]
+    set drawn [expr {-[bench::integral $table i(vclk_$instance) [expr {$rise * 1e-9}] [expr {($rise + $span_ns) * 1e-9}]]}]
+    set returned [bench::integral $table i(vclk_$instance) [expr {$fall * 1e-9}] [expr {($fall + $span_ns) * 1e-9}]]
+    if {$drawn <= 0 || $returned <= 0} {
+        error "CLK of $instance draws [format %.4g $drawn] C on its rise and returns [format %.4g $returned] C on its fall"
+    }
+    return [list [expr {$drawn / $vsup}] [expr {$returned / $vsup}]]
+}
+
+# static power (W) of one state over the last span of the run, from VDD and any input held high
+proc compare::leakage {table state vsup} {
+    variable leakage_span_us
+    lassign $state level value
+    set instance $level$value
+    set stop [lindex [bench::column $table time] end]
+    set q [bench::value_at $table v(q_$instance) $stop]
+    if {abs($q - $value * $vsup) > 0.1 * $vsup} {
+        error "Q of $instance is [format %.3f $q] V at the end of the run, not $value"
+    }
+    set high {}
+    if {$level eq "high"} {
+        lappend high clk
+    }
+    if {$value} {
+        lappend high d
+    }
+    return [energy::leakage $table $instance $vsup [expr {$stop - $leakage_span_us * 1e-6}] $stop $high]
+}
+
+proc compare::report {table held prefix vsup} {
+    variable settle_ns
+    variable cq_rise_edge
+    variable cq_fall_edge
+    variable activities
+    variable states
+    set rise [expr {[clock_to_q $table cq $vsup $cq_rise_edge rise] * 1e12}]
+    set fall [expr {[clock_to_q $table cq $vsup $cq_fall_edge fall] * 1e12}]
+    delays $prefix $rise $fall
+
+    foreach experiment [experiments] {
+        lassign $experiment name clock data
+        if {[regexp {^a[0-9]+$} $name]} {
+            check_capture $table $name $vsup $data
+        }
+    }
+    foreach activity $activities {
+        set name [label $activity]
+        compare::figure ${prefix}_energy_${name}_fj [expr {[energy $table $name $vsup] * 1e15}]
+    }
+
+    lassign [pin_capacitance $table [label 0] $vsup [expr {[ramp_ps] / 1000.0}]] on_rise on_fall
+    set settled [mean [pin_capacitance $table [label 0] $vsup [expr {[ramp_ps] / 1000.0 + $settle_ns}]]]
+    bench::note "$prefix CLK charge over swing during the ramps alone: [format %.4g [expr {$on_rise * 1e15}]] fF on the rise, [format %.4g [expr {$on_fall * 1e15}]] fF on the fall"
+    compare::figure ${prefix}_clk_cap_ff [expr {$settled * 1e15}]
+
+    set powers {}
+    set words {}
+    foreach state $states {
+        set power [leakage $held $state $vsup]
+        lappend powers $power
+        lappend words "CLK [lindex $state 0] Q [lindex $state 1] [format %.4g [expr {$power * 1e9}]]"
+    }
+    bench::note "$prefix leakage in nW: [join $words {, }]"
+    compare::figure ${prefix}_leakage_nw [expr {[mean $powers] * 1e9}]
+    return [list $rise $fall]
+}
+
+proc compare::delays {prefix rise fall} {
+    compare::figure ${prefix}_cq_rise_ps $rise
+    compare::figure ${prefix}_cq_fall_ps $fall
+    compare::figure ${prefix}_cq_ps [expr {max($rise, $fall)}]
+}
+
+# SIZE of one macro in a LEF file (um2)
+proc compare::lef_area {path macro} {
+    set text [bench::read_text $path]
+    set start [regexp -indices -line -inline "^\\s*MACRO\\s+[string map {. \\.} $macro]\\s*$" $text]
+    if {$start eq ""} {
+        error "$path has no MACRO $macro"
+    }
+    set body [string range $text [lindex $start 0 1] end]
+    set end [regexp -indices -line -inline "^\\s*END\\s+[string map {. \\.} $macro]\\s*$" $body]
+    if {$end ne ""} {
+        set body [string range $body 0 [lindex $end 0 0]]
+    }
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "MACRO $macro in $path has no SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+# one delay table of a Liberty file, which must be in ns and pF
+proc compare::liberty_table {path cell pin related table} {
+    set library [liberty::read_file $path]
+    if {[liberty::time_unit $library] != 1.0 || [liberty::capacitance_unit $library] != 1.0} {
+        error "$path is not in ns and pF"
+    }
+    if {[catch {liberty::cell $library $cell} node]} {
+        error "$path has no cell $cell"
+    }
+    if {[catch {liberty::pin $node $pin} group]} {
+        error "cell $cell in $path has no pin $pin"
+    }
+    foreach timing [liberty::timings $group] {
+        if {[liberty::related_pin $timing] eq $related && [liberty::timing_type $timing] eq "rising_edge"} {
+            set found [liberty::table $timing $table]
+            if {$found ne ""} {
+                return $found
+            }
+        }
+    }
+    error "no $table of pin $pin of $cell related to $related in $path"
+}
+
+# value at a point of the table's grid; no interpolation
+proc compare::table_point {table first second} {
+    set row [grid_index [dict get $table index_1] $first index_1]
+    set column [grid_index [dict get $table index_2] $second index_2]
+    return [lindex [dict get $table values] $row $column]
+}
+
+proc compare::grid_index {points value name} {
+    set k 0
+    foreach point $points {
+        if {abs($point - $value) <= 1e-9 * max(abs($value), 1e-12)} {
+            return $k
+        }
+        incr k
+    }
+    error "$value is no point of $name ($points)"
+}
+
+# difference of the measured clock-to-Q from the kit's Liberty at the same slew and load
+proc compare::against_kit {prefix cell rise fall corner} {
+    variable slew_ps
+    variable load_ff
+    set path [file join [bench::env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib]
+    if {![file exists $path]} {
+        bench::note "the kit ships no Liberty for $corner, so $cell is not compared with its table here"
+        return
+    }
+    set differences {}
+    foreach table {cell_rise cell_fall} measured [list $rise $fall] {
+        set kit [expr {[table_point [liberty_table $path $cell Q CLK $table] [expr {$slew_ps / 1000.0}] [expr {$load_ff / 1000.0}]] * 1000.0}]
+        bench::note "kit $table at $slew_ps ps and $load_ff fF: [format %.4g $kit] ps"
+        lappend differences [expr {100.0 * ($measured - $kit) / $kit}]
+    }
+    compare::figure ${prefix}_cq_vs_kit_pct [largest_magnitude $differences]
+}
+
+# one ngspice process a cell: the clocked run and the leakage run; returns both tables
+proc compare::simulate {folder cell includes vsup} {
+    set name [prefix $cell]
+    set ports [ports [bench::read_text [lindex $includes end]] $cell]
+    bench::write_text [file join $folder ${name}_leakage.sp] [leakage_deck $cell $ports $includes $vsup]
+    bench::write_text [file join $folder $name.sp] [deck $cell $ports $includes $vsup $name]
+    bench::ngspice $folder $name.sp
+    return [list [bench::read_table [file join $folder $name.txt]] [bench::read_table [file join $folder ${name}_leakage.txt]]]
+}
+
+proc compare::run {cell kit_netlist kit_cell} {
+    if {![file exists $kit_netlist]} {
+        error "kit netlist $kit_netlist does not exist; signoff extract signoff/spire.toml $kit_cell writes it"
+    }
+    set kit_netlist [file normalize $kit_netlist]
+    set folder [bench::env SIGNOFF_DIR]
+    set vsup [bench::env SIGNOFF_VDD]
+    set corner [bench::env SIGNOFF_CORNER]
+    set header [bench::env SIGNOFF_HEADER]
+    set kit_lef [file join [bench::env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    bench::spiceinit $folder
+
+    set point [dict create process [bench::env SIGNOFF_PROCESS] vdd $vsup temp [bench::env SIGNOFF_TEMP] header [list ".include $header"]]
+    variable ties
+    foreach name [list $cell $kit_cell] netlist [list [bench::env SIGNOFF_NETLIST] $kit_netlist] \
+            lef [list [file join lef $cell.lef] $kit_lef] tied [list {} $ties] {
+        lassign [simulate $folder $name [list $header $netlist] $vsup] table held
+        set delays($name) [report $table $held [prefix $name] $vsup]
+        compare::figure [prefix $name]_area_um2 [lef_area $lef $name]
+        constraints [prefix $name] $name $netlist $corner $point [file join $folder char_[prefix $name]] $tied
+    }
+    against_kit [prefix $kit_cell] $kit_cell {*}$delays($kit_cell) $corner
+    ratios [prefix $cell] [prefix $kit_cell]
+    compare::figure ngspice_runs [expr {$bench::runs + $char::runs}]
+}
+
+# setup and hold by the characteriser's definitions at the bench's point, and D-to-Q from them
+proc compare::constraints {prefix cell netlist corner point folder ties} {
+    variable slew_ps
+    variable load_ff
+    set slew [expr {$slew_ps / 1000.0}]
+    set result [char::point $cell $netlist $corner $point $folder $slew $slew [expr {$load_ff / 1000.0}] $ties]
+    bench::note "$prefix clock-to-Q from a preset state, a second run: [format %.4g [expr {[dict get $result cq_rise] * 1e3}]] ps rising, [format %.4g [expr {[dict get $result cq_fall] * 1e3}]] ps falling"
+    foreach kind {setup hold} {
+        set rise [expr {[dict get $result ${kind}_rise] * 1e3}]
+        set fall [expr {[dict get $result ${kind}_fall] * 1e3}]
+        bench::note "$prefix $kind: [format %.4g $rise] ps with D rising, [format %.4g $fall] ps with D falling"
+        compare::figure ${prefix}_${kind}_ps [expr {max($rise, $fall)}]
+    }
+    compare::figure ${prefix}_d_to_q_ps [expr {[value ${prefix}_cq_ps] + [value ${prefix}_setup_ps]}]
+}
+
+# the register against the kit's flip-flop: ratios of costs, and the hold that it adds
+proc compare::ratios {own kit} {
+    variable activities
+    set names {cq_ps d_to_q_ps clk_cap_ff leakage_nw area_um2}
+    foreach activity $activities {
+        lappend names energy_[label $activity]_fj
+    }
+    foreach name $names {
+        set reference [value ${kit}_$name]
+        if {$reference <= 0} {
+            error "${kit}_$name is $reference, so no ratio can be taken"
+        }
+        compare::figure [regsub {_(ps|ff|nw|um2|fj)$} $name ""]_ratio [expr {[value ${own}_$name] / $reference}]
+    }
+    compare::figure hold_added_ps [expr {[value ${own}_hold_ps] - [value ${kit}_hold_ps]}]
+}
+
+bench::main [info script] compare {CELL KIT_NETLIST KIT_CELL} compare::run
