@@ -23,7 +23,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - Hold found from clock-to-Q push-out is far too short. With D returning 0.5 ns after the edge inside a 2 ns window, Q switches on time and then switches back, so push-out accepts 0.5 ns while the arcs check fails at that hold. A trial in which Q never switched failed its measurement and stopped the characteriser.
      - high
      - Hold is the earliest D change after which Q ends the cycle at the captured value and never crosses half swing towards the new one. A trial in which Q does not switch is a failed trial of the search, not an error.
-     - signoff arcs on every register (``spire:arcs``). Characteriser tests (``char:characteriser``).
+     - signoff arcs on spire_pl1_1 at three corners, whose hold items run the cell 5% past and 30% short of the table. The characteriser's tests in tests/char.test: excursion-1 to excursion-5 (a dip to 50.1% and to 49.9% of the swing, a Q that never switches, one that ends off its rail) and pushout-3 (a trial that never switches fails without an error).
    * - R3
      - Tap legs cut in half at the cell edge are illegal. A 0.15 um half leg carries 0.08 um contacts and 0.08 um of Metal1, which breaks Cnt.a, M1.a and pSD.a at every row end and beside every cell in the tap placement of signoff.
      - high
@@ -43,12 +43,12 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The CI budget held only on 8 cores. Work of 45 minutes on 8 cores takes 150 to 170 minutes on 2 cores.
      - high
      - ``make test`` is held to 100 core-minutes, with a slot for each stage, and is timed with ``taskset -c 0,1 make test``.
-     - Stage wall times printed by ``make test`` and the CI run. Run counts come with the ngspice stages (``char:characteriser``).
+     - Stage wall times printed by ``make test`` and the CI run. The characterisation stage prints its ngspice run count and each job's runs and seconds.
    * - R7
      - Characterisation needed too many runs. One deck per measurement and a bisection per bit gave about 9,600 register runs and 7,300 gate runs, or 157 core-minutes.
      - high
      - Each table is swept in one ngspice process with alterparam, all bits of a register are searched in one deck, constraint tables are 3 by 3 and every search has 8 steps. The estimate is 25 core-minutes.
-     - Run counts of the characterisation stage (``char:characteriser``).
+     - The characterisation stage of ``make test``. char/char.tcl drives one ngspice process a job in pipe mode and changes points by alter, and every run starts from a state that one reference run a corner reaches 4 ns after a clock edge. spire_pl1_1 takes about 1,480 runs in 27 processes at three corners, 3.4 to 4.2 core-minutes (doc/datasheet.md).
    * - R8
      - Critical charge as one deck bench is too slow. 64 nodes in two states at two clock levels with 10 steps, run one after another, take 16 to 32 minutes a corner, close to the time-out of signoff.
      - medium
@@ -88,7 +88,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The planned run counts exceed the CI budget of 60 minutes on 2 cores. Counted from runs timed on this machine (benches/budget, both corners), the plan as written needs 37.9 core-minutes of characterisation against its slot of 25 and 48.1 of critical charge against a benches slot of 25, mostly for spire_pl4_1 and the 7 by 7 tables and gates that the slots left out.
      - high
      - Each ngspice stage is budgeted from its run count and prints it. Points that change only element values are changed by alter, searches start from a neighbour's result in a narrow bracket whose ends are checked, and constraint and strike runs start from a preset state and last 2 ns and 1 ns. The recount needs 16.6 and 11.6 core-minutes. The figures and assumptions are in the CI budget page (doc/budget.md).
-     - Stage wall times and run counts printed by ``make test`` and the CI run, once the ngspice stages exist (``char:characteriser``, ``bench:qcrit``). The case stays listed as ``review:run_budget``.
+     - Stage wall times and run counts printed by ``make test`` and the CI run. Characterisation starts every run from a preset state and changes points by alter, but each search keeps both end checks and 8 steps over its whole bracket rather than a seeded one. The critical charge bench is not built, so the case stays listed as ``review:run_budget`` (``bench:qcrit``).
    * - C3
      - The article's gating leaves too little headroom at 1.2 V. With both header and footer diode-connected, the chain runs between virtual rails about 0.46 V apart under clocking, and in the first sizing of spire_pl1_1 CLKB never falls through VDD/2 while CLK is high at either corner (benches/first_sizing, both corners). The register then captures as a level latch with a 2 ns window.
      - high
@@ -128,7 +128,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - A search whose bracket misses the answer reports the bracket's end.
      - medium
      - Both ends of every bracket are simulated first. A bracket that does not hold the answer gives no figure and fails the bench with the deck's name.
-     - Window bench search and its tests (tests/benches.test, search-1 to search-4). The characteriser's own search and tests are open (``char:characteriser``).
+     - Window bench search and its tests (tests/benches.test, search-1 to search-4). The characteriser's search (char::search) and its tests in tests/char.test: search-3 and search-4 (both ends pass, both ends fail), search-5 (only the low end passes) and search-6 (one bit of two misses its bracket), each stopping with the deck's name.
    * - A8
      - The latch's write need was not in the plan, and neither the full-swing nor the first low-swing chain wrote.
      - high
@@ -143,7 +143,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The slow cold corner had no budget.
      - high
      - Characterisation gets 30 core-minutes for three corners and signoff gives up 5.
-     - Stage times of ``make test`` and the bench run counts (``ngspice_runs`` of each bench).
+     - Stage times of ``make test`` and the bench run counts (``ngspice_runs`` of each bench). spire_pl1_1 is characterised at all three corners in one stage, and its Liberty for slow_1p08V_m40C passes logic, liberty and arcs like the others.
    * - A11
      - The 3% rule for gaps of 4 ns to 50 ns may need a DC load.
      - high
