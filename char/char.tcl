@@ -14,19 +14,20 @@ namespace eval char {
     variable slew_share 0.6
 
     # every measured edge follows a sharp rising edge 4 ns earlier; runs start from the state
-    # that a reference run reaches at preset_ns, and the measured edge starts lead_ns later
+    # that a reference run reaches at preset_ns, and the measured edge starts lead_ns later.
+    # The lead leaves room for the slowest D ramp at the earliest setup of the bracket.
     variable edge_slew 0.0186
     variable prior_rise 0.3
-    variable prior_fall 2.3
-    variable data_change 1.3
-    variable preset_ns 3.0
-    variable lead_ns 1.3
+    variable prior_fall 1.3
+    variable data_change 1.1
+    variable preset_ns 2.6
+    variable lead_ns 1.7
 
     # searches: both ends first, then halvings; setup by push-out, widths by the same rule
     variable steps 8
     variable pushout 0.10
     variable constraint_load 0.001
-    variable brackets {setup {-0.9 0.5} hold {-0.3 1.0} width_high 1.0 width_low 1.9}
+    variable brackets {setup {-0.8 0.8} hold {-0.3 1.0} width_high 1.0 width_low 1.9}
 
     # the options and step limit of the sign-off's own arcs runs; searches leave trtol at its default,
     # which halves their steps and moved no verdict by more than a search step in the comparison runs
@@ -324,7 +325,8 @@ proc char::transient {sessionName stop_ns vectors} {
     variable max_step_ns
     variable runs
     set step [expr {min(0.01, $stop_ns / 200.0)}]
-    command session [format "tran %.4gn %.10gn 0 %.4gn" $step $stop_ns $max_step_ns]
+    set largest [expr {max($max_step_ns, $stop_ns / 60.0)}]
+    command session [format "tran %.4gn %.10gn 0 %.4gn" $step $stop_ns $largest]
     incr runs
     set name "run$runs.txt"
     set path [file join [dict get $session folder] $name]
@@ -1284,7 +1286,16 @@ proc char::characterise {limits out cells corner_names} {
         puts "wrote [file join $out $name.lib]"
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts "characterisation: $runs ngspice runs in $sessions processes on $workers workers, [format %.1f $seconds] s wall"
+    puts "characterisation: $runs ngspice runs in $sessions processes on $workers workers, [format %.1f $seconds] s wall, [format %.1f [children_seconds]] s of processor time"
+}
+
+# processor time of the finished workers and their ngspice runs, from /proc
+proc char::children_seconds {} {
+    set fields [split [lindex [split [bench::read_text /proc/self/stat] ")"] end]]
+    set fields [lrange [regexp -all -inline {\S+} [join $fields " "]] 0 end]
+    # fields after the command name start at the state, field 3 of proc(5)
+    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
+    return [expr {$ticks / double([exec getconf CLK_TCK])}]
 }
 
 proc char::main {arguments} {

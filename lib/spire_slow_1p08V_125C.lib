@@ -61,7 +61,7 @@ library (spire_slow_1p08V_125C) {
     cell_leakage_power : 1.77756;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 1.58532;
+      value : 1.58531;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
@@ -69,7 +69,7 @@ library (spire_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 2.06165;
+      value : 2.06164;
     }
     leakage_power () {
       when : "!CLK&D&Q";
@@ -77,11 +77,11 @@ library (spire_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 1.8361;
+      value : 1.83609;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 1.97023;
+      value : 1.97024;
     }
     leakage_power () {
       when : "CLK&D&!Q";
@@ -98,9 +98,9 @@ library (spire_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00883767;
-      rise_capacitance : 0.00883465;
-      fall_capacitance : 0.00884069;
+      capacitance : 0.00883497;
+      rise_capacitance : 0.00882851;
+      fall_capacitance : 0.00884144;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -112,7 +112,7 @@ library (spire_slow_1p08V_125C) {
         }
         fall_constraint (width_3) {
           values ( \
-            "0.381068, 0.38125, 0.425651" \
+            "0.381068, 0.38125, 0.416927" \
           );
         }
       }
@@ -120,12 +120,12 @@ library (spire_slow_1p08V_125C) {
         when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
-            "0.0156251, 0.0155538, 0.0154689, 0.0154019, 0.0153455, 0.0153152, 0.0153214" \
+            "0.0156179, 0.0155467, 0.0154676, 0.0153924, 0.0153384, 0.0153064, 0.0153136" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0065228, 0.00646945, 0.00640182, 0.00633348, 0.00626432, 0.00620406, 0.00619518" \
+            "0.00652321, 0.00646956, 0.00640205, 0.00633379, 0.00626471, 0.00620445, 0.00619459" \
           );
         }
       }
@@ -136,7 +136,7 @@ library (spire_slow_1p08V_125C) {
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0065228, 0.00646945, 0.00640182, 0.00633348, 0.00626432, 0.00620406, 0.00619518" \
+            "0.00652321, 0.00646956, 0.00640205, 0.00633379, 0.00626471, 0.00620445, 0.00619459" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (spire_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00385578;
-      rise_capacitance : 0.00385573;
-      fall_capacitance : 0.00385582;
+      capacitance : 0.00385487;
+      rise_capacitance : 0.00385476;
+      fall_capacitance : 0.00385498;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0898438, 0.0460937, -0.0414063", \
-            "0.188281, 0.15, 0.0625", \
-            "0.467187, 0.407031, 0.308594" \
+            "0.0875, 0.04375, -0.0375", \
+            "0.1875, 0.15, 0.0625", \
+            "0.46875, 0.40625, 0.30625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.144531, 0.100781, 0.01875", \
-            "0.242969, 0.199219, 0.117188", \
-            "0.407031, 0.363281, 0.292187" \
+            "0.14375, 0.1, 0.01875", \
+            "0.24375, 0.19375, 0.11875", \
+            "0.40625, 0.3625, 0.29375" \
           );
         }
       }
@@ -179,7 +179,7 @@ library (spire_slow_1p08V_125C) {
         fall_constraint (constraint_3x3) {
           values ( \
             "0.192578, 0.243359, 0.344922", \
-            "0.223047, 0.26875, 0.365234", \
+            "0.223047, 0.263672, 0.365234", \
             "0.43125, 0.461719, 0.553125" \
           );
         }
@@ -187,12 +187,12 @@ library (spire_slow_1p08V_125C) {
       internal_power () {
         rise_power (data_energy_3) {
           values ( \
-            "0.00751466, 0.00709239, 0.00757137" \
+            "0.00751524, 0.00709328, 0.00757388" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0123806, 0.0120332, 0.0124422" \
+            "0.0123808, 0.0120341, 0.0124428" \
           );
         }
       }
@@ -207,46 +207,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.196383, 0.325583, 0.394242, 0.504855, 0.691001, 1.00182, 1.51963", \
-            "0.203161, 0.332467, 0.401101, 0.511654, 0.697778, 1.00867, 1.52641", \
-            "0.21518, 0.344456, 0.413109, 0.523653, 0.709736, 1.02047, 1.53834", \
-            "0.231764, 0.360936, 0.429567, 0.540066, 0.72615, 1.03711, 1.55478", \
-            "0.255542, 0.384392, 0.453051, 0.563565, 0.749646, 1.0606, 1.57833", \
-            "0.293577, 0.421708, 0.490319, 0.600915, 0.787076, 1.09791, 1.61585", \
-            "0.349555, 0.476924, 0.545482, 0.656167, 0.842485, 1.15335, 1.67141" \
+            "0.196244, 0.325418, 0.394067, 0.504684, 0.69083, 1.00169, 1.52047", \
+            "0.203022, 0.332266, 0.400931, 0.511498, 0.6976, 1.00836, 1.52672", \
+            "0.215039, 0.344296, 0.412937, 0.523466, 0.709538, 1.02024, 1.53859", \
+            "0.23163, 0.360739, 0.429394, 0.539909, 0.725978, 1.03667, 1.55486", \
+            "0.255394, 0.38421, 0.452862, 0.563372, 0.749447, 1.06018, 1.5784", \
+            "0.293429, 0.421511, 0.490133, 0.600716, 0.786875, 1.09769, 1.61589", \
+            "0.34939, 0.476736, 0.545292, 0.655972, 0.842291, 1.15318, 1.67131" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0564907, 0.178394, 0.266331, 0.420836, 0.687482, 1.13473, 1.87454", \
-            "0.0564834, 0.178417, 0.266313, 0.420994, 0.687517, 1.1342, 1.87462", \
-            "0.0564148, 0.178493, 0.266312, 0.421034, 0.687003, 1.1347, 1.8747", \
-            "0.056263, 0.178661, 0.266341, 0.420928, 0.687176, 1.13343, 1.87471", \
-            "0.055951, 0.178689, 0.266356, 0.420589, 0.687294, 1.13374, 1.87533", \
-            "0.0554307, 0.178686, 0.266322, 0.420854, 0.687282, 1.13463, 1.87486", \
-            "0.0569802, 0.178379, 0.266221, 0.420835, 0.687454, 1.13466, 1.87491" \
+            "0.0564574, 0.178374, 0.266311, 0.420945, 0.686964, 1.13453, 1.87722", \
+            "0.056451, 0.178458, 0.266313, 0.421083, 0.687498, 1.13463, 1.87843", \
+            "0.0563844, 0.178467, 0.266308, 0.420759, 0.687053, 1.13453, 1.87844", \
+            "0.0562055, 0.178497, 0.266316, 0.420903, 0.687165, 1.13441, 1.87842", \
+            "0.0558838, 0.178542, 0.266339, 0.420844, 0.687269, 1.13442, 1.87841", \
+            "0.0554262, 0.178564, 0.266291, 0.42082, 0.687263, 1.13451, 1.87796", \
+            "0.0569823, 0.178386, 0.266153, 0.420974, 0.687473, 1.13456, 1.8783" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.34382, 0.482082, 0.550321, 0.652416, 0.814585, 1.08031, 1.52112", \
-            "0.350499, 0.488626, 0.556913, 0.659097, 0.821287, 1.08697, 1.52787", \
-            "0.36291, 0.50096, 0.569303, 0.671565, 0.83382, 1.0995, 1.5404", \
-            "0.380071, 0.517953, 0.586321, 0.688661, 0.85098, 1.11678, 1.55758", \
-            "0.403889, 0.541667, 0.610095, 0.712525, 0.874817, 1.14066, 1.58146", \
-            "0.440916, 0.578701, 0.647147, 0.749551, 0.911885, 1.17759, 1.61851", \
-            "0.494806, 0.633041, 0.701342, 0.803535, 0.965692, 1.2313, 1.67224" \
+            "0.343746, 0.482015, 0.550252, 0.652356, 0.814524, 1.08026, 1.52184", \
+            "0.350404, 0.488571, 0.556857, 0.659036, 0.821213, 1.08675, 1.52821", \
+            "0.362941, 0.500916, 0.569263, 0.671519, 0.833725, 1.09935, 1.54073", \
+            "0.38002, 0.517906, 0.58629, 0.688641, 0.85085, 1.11658, 1.55781", \
+            "0.403831, 0.541654, 0.610065, 0.712502, 0.874841, 1.14049, 1.58174", \
+            "0.440866, 0.578683, 0.647114, 0.749523, 0.91186, 1.17745, 1.61862", \
+            "0.494751, 0.632988, 0.701306, 0.803491, 0.96568, 1.23123, 1.67233" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0715723, 0.181228, 0.251014, 0.368724, 0.571567, 0.921738, 1.50908", \
-            "0.0714573, 0.181333, 0.251051, 0.368991, 0.571898, 0.921266, 1.50908", \
-            "0.071358, 0.181307, 0.251238, 0.369036, 0.572638, 0.921498, 1.50916", \
-            "0.0711919, 0.181331, 0.251466, 0.369125, 0.571934, 0.922025, 1.50918", \
-            "0.0711409, 0.181286, 0.251435, 0.369009, 0.572868, 0.92189, 1.50846", \
-            "0.0711135, 0.18128, 0.251607, 0.369549, 0.572457, 0.921539, 1.5092", \
-            "0.0714467, 0.181297, 0.251197, 0.369039, 0.57218, 0.921144, 1.50914" \
+            "0.0715635, 0.181228, 0.251056, 0.368794, 0.57221, 0.921729, 1.51119", \
+            "0.0714738, 0.181277, 0.251039, 0.368853, 0.572425, 0.922078, 1.51217", \
+            "0.0713195, 0.181304, 0.251266, 0.368726, 0.572276, 0.922191, 1.51227", \
+            "0.0712435, 0.18131, 0.251456, 0.369351, 0.572462, 0.922275, 1.51242", \
+            "0.0710073, 0.181351, 0.251567, 0.369525, 0.572425, 0.922315, 1.51246", \
+            "0.0711338, 0.181356, 0.251602, 0.369361, 0.572436, 0.92222, 1.51268", \
+            "0.0713862, 0.181218, 0.251129, 0.368961, 0.572144, 0.922177, 1.51277" \
           );
         }
       }
@@ -254,24 +254,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0368833, 0.0374503, 0.0375694, 0.0376535, 0.0377639, 0.0378652, 0.0378292", \
-            "0.0367152, 0.0372829, 0.0373982, 0.0374817, 0.0375907, 0.0376901, 0.0376543", \
-            "0.036727, 0.0372807, 0.0373975, 0.0374862, 0.0375916, 0.0376942, 0.037659", \
-            "0.0370303, 0.0375647, 0.0376778, 0.037766, 0.0378761, 0.0379814, 0.0379486", \
-            "0.0377057, 0.0381968, 0.0383155, 0.0384105, 0.0385295, 0.0386367, 0.038606", \
-            "0.0389658, 0.0394041, 0.0395257, 0.0396224, 0.0397533, 0.0398736, 0.0398552", \
-            "0.0409529, 0.0413374, 0.0414525, 0.0415564, 0.0417036, 0.0418329, 0.0418319" \
+            "0.0368232, 0.0373889, 0.0375078, 0.0375943, 0.0377042, 0.0378218, 0.0379326", \
+            "0.0366533, 0.0372166, 0.0373355, 0.0374242, 0.0375315, 0.0376529, 0.0377497", \
+            "0.0366661, 0.0372179, 0.0373355, 0.0374265, 0.0375292, 0.0376535, 0.0377523", \
+            "0.0369689, 0.0374955, 0.0376147, 0.0377014, 0.0378156, 0.0379435, 0.0380436", \
+            "0.0376427, 0.0381363, 0.0382507, 0.0383435, 0.0384643, 0.0385975, 0.0387047", \
+            "0.0389019, 0.0393406, 0.0394577, 0.0395624, 0.0396909, 0.0398344, 0.0399603", \
+            "0.0408899, 0.0412716, 0.0413867, 0.0414979, 0.0416408, 0.0417973, 0.0419374" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0365092, 0.0366415, 0.0366737, 0.0367063, 0.0367453, 0.0367889, 0.0368285", \
-            "0.0363622, 0.0364913, 0.0365214, 0.036555, 0.0365942, 0.0366381, 0.0366792", \
-            "0.0364657, 0.03659, 0.0366204, 0.036655, 0.0366951, 0.0367405, 0.0367828", \
-            "0.0368864, 0.0370125, 0.0370388, 0.0370722, 0.037113, 0.0371592, 0.0372023", \
-            "0.0376725, 0.0377904, 0.0378213, 0.0378549, 0.0378941, 0.0379396, 0.0379839", \
-            "0.0390238, 0.0391402, 0.0391782, 0.0392053, 0.0392428, 0.0392873, 0.0393321", \
-            "0.0410721, 0.0412068, 0.0412435, 0.0412698, 0.0413057, 0.0413464, 0.0413912" \
+            "0.0364747, 0.0366046, 0.0366369, 0.0366696, 0.0367089, 0.0367505, 0.036793", \
+            "0.0363259, 0.0364522, 0.036484, 0.0365188, 0.0365573, 0.0366007, 0.0366425", \
+            "0.0364311, 0.0365529, 0.0365838, 0.0366202, 0.0366589, 0.0367026, 0.0367459", \
+            "0.0368529, 0.0369708, 0.0370025, 0.0370355, 0.0370777, 0.0371226, 0.0371665", \
+            "0.0376378, 0.0377587, 0.0377847, 0.0378184, 0.0378595, 0.0379037, 0.037948", \
+            "0.0389895, 0.0391072, 0.03914, 0.0391723, 0.0392095, 0.0392541, 0.0392992", \
+            "0.0410383, 0.04117, 0.0412078, 0.0412374, 0.0412725, 0.0413119, 0.0413571" \
           );
         }
       }

@@ -58,38 +58,38 @@ library (spire_slow_1p08V_m40C) {
   }
   cell (spire_pl1_1) {
     area : 82.2528;
-    cell_leakage_power : 0.0169602;
+    cell_leakage_power : 0.0169611;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0123426;
+      value : 0.0123427;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0130265;
+      value : 0.0130267;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0123633;
+      value : 0.0123631;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0130056;
+      value : 0.0130072;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0208957;
+      value : 0.020898;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0215755;
+      value : 0.021576;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.020914;
+      value : 0.0209185;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0215583;
+      value : 0.0215563;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,9 +98,9 @@ library (spire_slow_1p08V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00887073;
-      rise_capacitance : 0.00886797;
-      fall_capacitance : 0.00887349;
+      capacitance : 0.00886701;
+      rise_capacitance : 0.00886207;
+      fall_capacitance : 0.00887196;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -112,7 +112,7 @@ library (spire_slow_1p08V_m40C) {
         }
         fall_constraint (width_3) {
           values ( \
-            "0.388551, 0.39707, 0.477995" \
+            "0.388551, 0.39707, 0.469271" \
           );
         }
       }
@@ -120,12 +120,12 @@ library (spire_slow_1p08V_m40C) {
         when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
-            "0.0158168, 0.0157535, 0.0156767, 0.0156019, 0.0155377, 0.0154829, 0.0154463" \
+            "0.0158235, 0.0157585, 0.0156803, 0.0156093, 0.0155414, 0.0154828, 0.0154442" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00613361, 0.00608434, 0.00601753, 0.00595039, 0.00587435, 0.00578448, 0.0057112" \
+            "0.00613321, 0.00608479, 0.00601902, 0.00595014, 0.00587475, 0.00578488, 0.00571283" \
           );
         }
       }
@@ -136,7 +136,7 @@ library (spire_slow_1p08V_m40C) {
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00613361, 0.00608434, 0.00601753, 0.00595039, 0.00587435, 0.00578448, 0.0057112" \
+            "0.00613321, 0.00608479, 0.00601902, 0.00595014, 0.00587475, 0.00578488, 0.00571283" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00386869;
-      rise_capacitance : 0.00386853;
-      fall_capacitance : 0.00386884;
+      capacitance : 0.00386823;
+      rise_capacitance : 0.00386809;
+      fall_capacitance : 0.00386837;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.084375, 0.0296875, -0.0851563", \
-            "0.199219, 0.15, 0.0296875", \
-            "0.489063, 0.423437, 0.303125" \
+            "0.08125, 0.025, -0.0875", \
+            "0.2, 0.15, 0.03125", \
+            "0.49375, 0.425, 0.30625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.128125, 0.0734375, -0.0304688", \
-            "0.242969, 0.188281, 0.084375", \
-            "0.461719, 0.407031, 0.308594" \
+            "0.13125, 0.06875, -0.03125", \
+            "0.24375, 0.1875, 0.08125", \
+            "0.4625, 0.40625, 0.3125" \
           );
         }
       }
@@ -187,12 +187,12 @@ library (spire_slow_1p08V_m40C) {
       internal_power () {
         rise_power (data_energy_3) {
           values ( \
-            "0.00720529, 0.00667635, 0.00648088" \
+            "0.00720615, 0.0066769, 0.006482" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.012065, 0.0116304, 0.0114508" \
+            "0.0120644, 0.0116302, 0.0114517" \
           );
         }
       }
@@ -207,46 +207,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.21809, 0.340228, 0.408549, 0.515232, 0.693539, 0.99107, 1.48668", \
-            "0.226366, 0.348466, 0.416621, 0.523271, 0.701528, 0.998872, 1.49454", \
-            "0.240904, 0.362862, 0.430826, 0.537449, 0.715703, 1.01302, 1.50876", \
-            "0.260296, 0.382048, 0.449753, 0.556331, 0.73471, 1.0322, 1.5278", \
-            "0.287294, 0.408746, 0.476152, 0.582709, 0.761076, 1.05863, 1.55432", \
-            "0.329387, 0.450412, 0.5176, 0.624114, 0.802589, 1.10035, 1.59604", \
-            "0.392496, 0.512847, 0.579982, 0.686503, 0.865065, 1.16288, 1.65867" \
+            "0.218203, 0.340389, 0.408699, 0.515408, 0.693676, 0.991212, 1.48778", \
+            "0.22648, 0.348598, 0.416762, 0.523417, 0.701665, 0.999174, 1.49502", \
+            "0.241003, 0.362992, 0.430938, 0.537568, 0.715893, 1.01333, 1.50972", \
+            "0.260394, 0.382146, 0.449867, 0.556449, 0.734813, 1.03209, 1.52898", \
+            "0.287374, 0.408816, 0.476243, 0.582798, 0.761198, 1.05874, 1.55532", \
+            "0.329446, 0.45047, 0.51768, 0.624173, 0.802686, 1.10042, 1.59676", \
+            "0.392514, 0.512864, 0.580023, 0.686547, 0.865087, 1.1629, 1.65929" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0496328, 0.172988, 0.256917, 0.401048, 0.649152, 1.06842, 1.76636", \
-            "0.049788, 0.17262, 0.256531, 0.401003, 0.649576, 1.06856, 1.7663", \
-            "0.0498418, 0.172114, 0.255987, 0.400761, 0.649255, 1.06867, 1.76585", \
-            "0.0499156, 0.171548, 0.255486, 0.400354, 0.649283, 1.06818, 1.76642", \
-            "0.0499029, 0.171136, 0.254907, 0.39985, 0.6492, 1.06833, 1.76644", \
-            "0.0498718, 0.170699, 0.254442, 0.399629, 0.64907, 1.06814, 1.76662", \
-            "0.0493234, 0.170504, 0.254338, 0.399564, 0.649088, 1.06826, 1.76664" \
+            "0.049639, 0.173066, 0.256959, 0.401511, 0.649064, 1.06897, 1.76848", \
+            "0.0497288, 0.172656, 0.256536, 0.401064, 0.649556, 1.0688, 1.76855", \
+            "0.049829, 0.172125, 0.255998, 0.400856, 0.648894, 1.06911, 1.76819", \
+            "0.0499209, 0.171601, 0.255477, 0.400318, 0.648818, 1.06882, 1.76778", \
+            "0.0499025, 0.171166, 0.25488, 0.400117, 0.649147, 1.0691, 1.76819", \
+            "0.0498242, 0.170761, 0.254456, 0.399609, 0.648718, 1.06887, 1.7685", \
+            "0.0493515, 0.170491, 0.254358, 0.399631, 0.649077, 1.06862, 1.76858" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.39088, 0.518902, 0.580383, 0.674025, 0.825324, 1.07509, 1.48995", \
-            "0.39871, 0.526857, 0.588387, 0.68209, 0.83347, 1.08321, 1.49786", \
-            "0.413444, 0.541724, 0.603317, 0.697069, 0.848467, 1.09809, 1.51294", \
-            "0.433425, 0.561765, 0.623435, 0.717217, 0.868596, 1.11847, 1.53311", \
-            "0.460685, 0.589246, 0.650998, 0.744834, 0.896308, 1.14611, 1.56078", \
-            "0.502742, 0.631421, 0.693287, 0.787192, 0.938665, 1.18854, 1.60322", \
-            "0.56475, 0.693504, 0.755356, 0.849233, 1.00066, 1.25054, 1.66523" \
+            "0.390614, 0.518666, 0.580146, 0.673843, 0.825111, 1.07494, 1.49041", \
+            "0.398475, 0.526623, 0.588162, 0.681867, 0.833252, 1.08281, 1.49788", \
+            "0.413214, 0.5415, 0.603098, 0.696859, 0.848184, 1.09818, 1.51337", \
+            "0.433189, 0.56155, 0.623219, 0.717009, 0.868443, 1.11817, 1.53377", \
+            "0.460504, 0.589035, 0.650798, 0.744659, 0.896051, 1.14602, 1.56137", \
+            "0.50248, 0.631207, 0.693082, 0.786988, 0.938379, 1.18839, 1.60348", \
+            "0.564532, 0.693294, 0.755157, 0.849043, 1.00049, 1.25044, 1.66559" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0658049, 0.163368, 0.226955, 0.336507, 0.527262, 0.853291, 1.39947", \
-            "0.0657694, 0.163584, 0.227186, 0.336658, 0.527689, 0.854073, 1.39996", \
-            "0.0657149, 0.163785, 0.227293, 0.336847, 0.527729, 0.854002, 1.39991", \
-            "0.065595, 0.164058, 0.227544, 0.3369, 0.527601, 0.854037, 1.39997", \
-            "0.0655269, 0.164277, 0.227786, 0.337169, 0.527963, 0.854152, 1.39998", \
-            "0.0653312, 0.164617, 0.228128, 0.337345, 0.528054, 0.853855, 1.39988", \
-            "0.0654492, 0.164516, 0.22807, 0.337308, 0.527874, 0.853907, 1.39984" \
+            "0.0658349, 0.1634, 0.226994, 0.336356, 0.527316, 0.854138, 1.40164", \
+            "0.065718, 0.163601, 0.227168, 0.33668, 0.5277, 0.854022, 1.40213", \
+            "0.0657061, 0.1638, 0.227325, 0.336863, 0.527484, 0.854178, 1.40261", \
+            "0.0656013, 0.163951, 0.227563, 0.336926, 0.52768, 0.853716, 1.40246", \
+            "0.0654275, 0.164324, 0.227812, 0.337067, 0.527685, 0.854189, 1.40263", \
+            "0.0654171, 0.164594, 0.228184, 0.33737, 0.527772, 0.853972, 1.4022", \
+            "0.0654364, 0.164528, 0.228087, 0.337291, 0.528043, 0.8535, 1.40251" \
           );
         }
       }
@@ -254,24 +254,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0370566, 0.037652, 0.0377448, 0.0378604, 0.0379691, 0.0380795, 0.0380693", \
-            "0.0368034, 0.0374034, 0.0375024, 0.0376141, 0.0377289, 0.0378336, 0.037817", \
-            "0.0366911, 0.0372925, 0.0373913, 0.0375018, 0.0376113, 0.0377165, 0.0377007", \
-            "0.036816, 0.0374036, 0.0375018, 0.0376081, 0.0377249, 0.0378355, 0.037817", \
-            "0.0372425, 0.037803, 0.0378891, 0.0380024, 0.0381248, 0.0382366, 0.0382227", \
-            "0.0381187, 0.038635, 0.0387261, 0.0388423, 0.0389723, 0.0390908, 0.0390883", \
-            "0.0395422, 0.0400261, 0.0401165, 0.0402376, 0.0403791, 0.04051, 0.0405213" \
+            "0.0370434, 0.0376331, 0.0377324, 0.0378476, 0.0379564, 0.0380984, 0.0382036", \
+            "0.0367919, 0.0373902, 0.0374883, 0.0376012, 0.0377158, 0.0378496, 0.0379644", \
+            "0.0366775, 0.03728, 0.037375, 0.0374871, 0.0375935, 0.0377368, 0.0378423", \
+            "0.0368011, 0.0373873, 0.0374837, 0.0375931, 0.0377104, 0.0378499, 0.0379573", \
+            "0.0372251, 0.0377833, 0.0378726, 0.0379852, 0.038103, 0.0382554, 0.0383653", \
+            "0.0381007, 0.0386181, 0.0387097, 0.0388245, 0.0389491, 0.0390927, 0.0392232", \
+            "0.0395232, 0.0400088, 0.0401002, 0.0402212, 0.0403617, 0.0405157, 0.0406722" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0361745, 0.0364472, 0.0364624, 0.0364811, 0.036507, 0.0365366, 0.0365632", \
-            "0.0359347, 0.0362066, 0.0362249, 0.0362426, 0.0362706, 0.0362991, 0.0363274", \
-            "0.0359113, 0.0361823, 0.0361991, 0.0362158, 0.0362421, 0.0362735, 0.0363034", \
-            "0.0361585, 0.0364264, 0.0364456, 0.0364583, 0.0364874, 0.0365208, 0.0365519", \
-            "0.0367022, 0.03697, 0.0369845, 0.036999, 0.0370285, 0.0370591, 0.0370919", \
-            "0.0376849, 0.0379554, 0.0379744, 0.037989, 0.0380123, 0.038045, 0.0380768", \
-            "0.0392232, 0.039502, 0.0395239, 0.0395369, 0.0395574, 0.0395869, 0.039619" \
+            "0.0361311, 0.0363995, 0.0364195, 0.0364392, 0.0364639, 0.0364932, 0.0365217", \
+            "0.0358946, 0.0361641, 0.0361821, 0.0361999, 0.0362286, 0.0362568, 0.036286", \
+            "0.0358703, 0.036141, 0.0361555, 0.0361735, 0.0361999, 0.0362309, 0.0362612", \
+            "0.0361175, 0.0363844, 0.0364016, 0.0364165, 0.0364464, 0.0364777, 0.0365102", \
+            "0.0366601, 0.0369267, 0.0369429, 0.0369572, 0.0369839, 0.0370202, 0.0370514", \
+            "0.0376437, 0.0379152, 0.0379339, 0.0379478, 0.0379716, 0.0380025, 0.0380356", \
+            "0.0391828, 0.0394626, 0.039486, 0.0394979, 0.0395182, 0.0395498, 0.0395788" \
           );
         }
       }

@@ -58,38 +58,38 @@ library (spire_typ_1p20V_25C) {
   }
   cell (spire_pl1_1) {
     area : 82.2528;
-    cell_leakage_power : 0.409027;
+    cell_leakage_power : 0.409026;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.343728;
+      value : 0.343731;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.371995;
+      value : 0.371988;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.413025;
+      value : 0.413026;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.3027;
+      value : 0.302697;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.44576;
+      value : 0.445756;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.474629;
+      value : 0.47463;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.515659;
+      value : 0.515661;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.404719;
+      value : 0.404722;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,9 +98,9 @@ library (spire_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00902963;
-      rise_capacitance : 0.00902526;
-      fall_capacitance : 0.009034;
+      capacitance : 0.00902865;
+      rise_capacitance : 0.00902187;
+      fall_capacitance : 0.00903544;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -120,12 +120,12 @@ library (spire_typ_1p20V_25C) {
         when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
-            "0.0194777, 0.019361, 0.0192446, 0.0191734, 0.0191589, 0.0192148, 0.0193545" \
+            "0.019477, 0.0193639, 0.0192461, 0.0191746, 0.019159, 0.019211, 0.0193511" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00815667, 0.00806459, 0.00796018, 0.00787109, 0.00782418, 0.00786215, 0.00793569" \
+            "0.00815706, 0.00806432, 0.00796066, 0.00787203, 0.00782489, 0.00786254, 0.00793598" \
           );
         }
       }
@@ -136,7 +136,7 @@ library (spire_typ_1p20V_25C) {
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00815667, 0.00806459, 0.00796018, 0.00787109, 0.00782418, 0.00786215, 0.00793569" \
+            "0.00815706, 0.00806432, 0.00796066, 0.00787203, 0.00782489, 0.00786254, 0.00793598" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (spire_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.003973;
-      rise_capacitance : 0.00397278;
-      fall_capacitance : 0.00397321;
+      capacitance : 0.00397362;
+      rise_capacitance : 0.00397344;
+      fall_capacitance : 0.0039738;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0570312, 0.0132812, -0.0523438", \
-            "0.155469, 0.111719, 0.0460937", \
-            "0.472656, 0.374219, 0.286719" \
+            "0.05625, 0.01875, -0.05", \
+            "0.15625, 0.1125, 0.04375", \
+            "0.475, 0.375, 0.2875" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.084375, 0.0460937, -0.0195313", \
-            "0.171875, 0.133594, 0.0734375", \
-            "0.292187, 0.259375, 0.221094" \
+            "0.0875, 0.04375, -0.01875", \
+            "0.16875, 0.13125, 0.075", \
+            "0.29375, 0.2625, 0.21875" \
           );
         }
       }
@@ -173,13 +173,13 @@ library (spire_typ_1p20V_25C) {
           values ( \
             "0.116406, 0.167187, 0.248437", \
             "0.101172, 0.151953, 0.228125", \
-            "0.172266, 0.243359, 0.334766" \
+            "0.167187, 0.238281, 0.334766" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "0.116406, 0.167187, 0.258594", \
-            "0.167187, 0.207813, 0.304297", \
+            "0.167187, 0.207813, 0.309375", \
             "0.344922, 0.380469, 0.497266" \
           );
         }
@@ -187,12 +187,12 @@ library (spire_typ_1p20V_25C) {
       internal_power () {
         rise_power (data_energy_3) {
           values ( \
-            "0.00906669, 0.00880904, 0.0104901" \
+            "0.00906671, 0.00880974, 0.0104906" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.015215, 0.0150726, 0.0167103" \
+            "0.0152152, 0.0150729, 0.0167109" \
           );
         }
       }
@@ -207,46 +207,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.118455, 0.200356, 0.244052, 0.314654, 0.433516, 0.631933, 0.962679", \
-            "0.125467, 0.207379, 0.25108, 0.321655, 0.44051, 0.638882, 0.96972", \
-            "0.137907, 0.219685, 0.263407, 0.333981, 0.452798, 0.651173, 0.981901", \
-            "0.155438, 0.23686, 0.280588, 0.351161, 0.470044, 0.668499, 0.999329", \
-            "0.180279, 0.261043, 0.304724, 0.375355, 0.494299, 0.692742, 1.02355", \
-            "0.216483, 0.297236, 0.34084, 0.411568, 0.530619, 0.729245, 1.06006", \
-            "0.264295, 0.346457, 0.390084, 0.461003, 0.580181, 0.77879, 1.10974" \
+            "0.118481, 0.200381, 0.244077, 0.314688, 0.433542, 0.631999, 0.962737", \
+            "0.125485, 0.2074, 0.251108, 0.321693, 0.440536, 0.63885, 0.96938", \
+            "0.137927, 0.219709, 0.263432, 0.333995, 0.452843, 0.651226, 0.982201", \
+            "0.155447, 0.236879, 0.280584, 0.35118, 0.47005, 0.66849, 0.999327", \
+            "0.180275, 0.261042, 0.304714, 0.37535, 0.494306, 0.692834, 1.02361", \
+            "0.216478, 0.297228, 0.340832, 0.411548, 0.530593, 0.72924, 1.06022", \
+            "0.264274, 0.346445, 0.390059, 0.460983, 0.580161, 0.778768, 1.10994" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0352626, 0.113945, 0.171151, 0.271519, 0.443807, 0.733346, 1.2141", \
-            "0.0352264, 0.113965, 0.171184, 0.271469, 0.443928, 0.733001, 1.21442", \
-            "0.0350128, 0.114058, 0.171171, 0.271574, 0.443959, 0.73324, 1.2138", \
-            "0.0347575, 0.114067, 0.171171, 0.271583, 0.443678, 0.733287, 1.21425", \
-            "0.034497, 0.113838, 0.1711, 0.271484, 0.443968, 0.733236, 1.21384", \
-            "0.03646, 0.113843, 0.171101, 0.271585, 0.44415, 0.733294, 1.21414", \
-            "0.0392808, 0.115144, 0.172053, 0.272169, 0.444307, 0.733503, 1.21442" \
+            "0.035256, 0.113944, 0.171145, 0.271539, 0.443855, 0.733318, 1.21459", \
+            "0.0351736, 0.113981, 0.17118, 0.271535, 0.443766, 0.733212, 1.21334", \
+            "0.0350138, 0.114007, 0.171189, 0.271626, 0.443739, 0.73328, 1.21482", \
+            "0.0347539, 0.113989, 0.17116, 0.271545, 0.44369, 0.733283, 1.21458", \
+            "0.0344585, 0.113866, 0.171107, 0.271447, 0.443915, 0.733308, 1.21429", \
+            "0.0364579, 0.113839, 0.171097, 0.271782, 0.443955, 0.733207, 1.21478", \
+            "0.0392015, 0.115185, 0.172034, 0.272067, 0.444521, 0.733506, 1.21476" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.206515, 0.292069, 0.333958, 0.396068, 0.493624, 0.652695, 0.916462", \
-            "0.213746, 0.29923, 0.341149, 0.403316, 0.500883, 0.659973, 0.92357", \
-            "0.226582, 0.311991, 0.353924, 0.416148, 0.513799, 0.672888, 0.936727", \
-            "0.243887, 0.32926, 0.3712, 0.433462, 0.531084, 0.690212, 0.953939", \
-            "0.267485, 0.352965, 0.394892, 0.457085, 0.554713, 0.7138, 0.977623", \
-            "0.302478, 0.388356, 0.430172, 0.492127, 0.589606, 0.748542, 1.01234", \
-            "0.351279, 0.437632, 0.47912, 0.54061, 0.637763, 0.796728, 1.0602" \
+            "0.206394, 0.291939, 0.333834, 0.39595, 0.493512, 0.652542, 0.916442", \
+            "0.213639, 0.299115, 0.341033, 0.403198, 0.500772, 0.659898, 0.923769", \
+            "0.22648, 0.31188, 0.353818, 0.41605, 0.513671, 0.672787, 0.936486", \
+            "0.24379, 0.329153, 0.371104, 0.433365, 0.530989, 0.690125, 0.953976", \
+            "0.267387, 0.35287, 0.394797, 0.456991, 0.554589, 0.713678, 0.977569", \
+            "0.302388, 0.388262, 0.430081, 0.49203, 0.58948, 0.748418, 1.01226", \
+            "0.351194, 0.437552, 0.47903, 0.540534, 0.637731, 0.796648, 1.06015" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0436843, 0.111545, 0.153936, 0.224545, 0.346388, 0.556282, 0.911743", \
-            "0.0435539, 0.111584, 0.153978, 0.224473, 0.346596, 0.555758, 0.911246", \
-            "0.0435208, 0.111563, 0.154014, 0.224869, 0.346503, 0.55636, 0.912124", \
-            "0.0434459, 0.111569, 0.154114, 0.22486, 0.34667, 0.556384, 0.911524", \
-            "0.0435075, 0.111543, 0.15394, 0.224717, 0.346536, 0.556338, 0.912071", \
-            "0.0438996, 0.111533, 0.1537, 0.224124, 0.345894, 0.556043, 0.911589", \
-            "0.0438666, 0.1112, 0.152959, 0.22318, 0.345383, 0.555865, 0.910509" \
+            "0.0436778, 0.111585, 0.153935, 0.224576, 0.346365, 0.556217, 0.910868", \
+            "0.0436076, 0.111583, 0.153978, 0.224699, 0.346528, 0.556284, 0.911551", \
+            "0.0435192, 0.111554, 0.154078, 0.224807, 0.34653, 0.556374, 0.910622", \
+            "0.0434585, 0.111575, 0.154075, 0.224929, 0.346688, 0.556399, 0.910875", \
+            "0.0435069, 0.111536, 0.154048, 0.224709, 0.346693, 0.556336, 0.910853", \
+            "0.0439001, 0.111535, 0.153669, 0.224257, 0.346258, 0.555941, 0.910418", \
+            "0.0438523, 0.111228, 0.153017, 0.223394, 0.345322, 0.555868, 0.911" \
           );
         }
       }
@@ -254,24 +254,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0461403, 0.046745, 0.0468813, 0.0469773, 0.0470922, 0.0472196, 0.0473423", \
-            "0.0460795, 0.0466745, 0.0468144, 0.0469078, 0.0470208, 0.0471528, 0.0472728", \
-            "0.0465474, 0.0471074, 0.0472422, 0.0473408, 0.047456, 0.0475939, 0.0477218", \
-            "0.0476412, 0.0481428, 0.0482821, 0.0483945, 0.0485204, 0.0486625, 0.0487994", \
-            "0.0494214, 0.0498512, 0.0499852, 0.0501038, 0.0502463, 0.0504065, 0.0505541", \
-            "0.0522953, 0.0526296, 0.0527524, 0.0528807, 0.0530379, 0.0532147, 0.0533714", \
-            "0.0565158, 0.0567285, 0.0568364, 0.0569614, 0.0571332, 0.0573293, 0.0575039" \
+            "0.0461144, 0.0467169, 0.0468543, 0.0469521, 0.0470661, 0.0471863, 0.0473303", \
+            "0.0460514, 0.0466451, 0.0467862, 0.046882, 0.0469939, 0.0471138, 0.0472474", \
+            "0.0465178, 0.0470772, 0.0472127, 0.0473157, 0.0474316, 0.0475621, 0.0476923", \
+            "0.0476107, 0.0481158, 0.0482513, 0.0483603, 0.0484905, 0.048629, 0.0487779", \
+            "0.0493911, 0.0498213, 0.0499549, 0.0500732, 0.0502184, 0.0503732, 0.0505299", \
+            "0.0522657, 0.0526001, 0.0527224, 0.0528531, 0.053009, 0.0531804, 0.0533431", \
+            "0.0564856, 0.0567014, 0.0568025, 0.056933, 0.0571063, 0.0572929, 0.0574717" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0453409, 0.0453688, 0.0453908, 0.0454148, 0.0454474, 0.0454872, 0.0455268", \
-            "0.0453816, 0.045409, 0.045431, 0.0454532, 0.0454863, 0.0455276, 0.0455693", \
-            "0.046038, 0.0460626, 0.0460803, 0.0461029, 0.0461388, 0.0461809, 0.0462222", \
-            "0.047281, 0.0473051, 0.047326, 0.0473503, 0.0473782, 0.0474194, 0.047467", \
-            "0.0491427, 0.0491784, 0.0491998, 0.0492215, 0.0492485, 0.0492876, 0.0493308", \
-            "0.0520451, 0.0521071, 0.0521283, 0.0521466, 0.052169, 0.0522054, 0.0522451", \
-            "0.056199, 0.0563077, 0.0563368, 0.0563491, 0.0563712, 0.0564039, 0.056438" \
+            "0.045287, 0.0453157, 0.0453362, 0.0453612, 0.0453938, 0.0454289, 0.0454735", \
+            "0.0453277, 0.0453545, 0.045377, 0.045401, 0.0454326, 0.0454717, 0.0455161", \
+            "0.0459847, 0.0460078, 0.0460262, 0.046052, 0.0460834, 0.0461282, 0.04617", \
+            "0.0472289, 0.0472558, 0.0472751, 0.0472961, 0.047327, 0.0473681, 0.0474113", \
+            "0.0490924, 0.0491276, 0.0491482, 0.0491709, 0.0491964, 0.0492368, 0.0492803", \
+            "0.0519965, 0.0520585, 0.0520794, 0.0520993, 0.0521213, 0.0521548, 0.0521965", \
+            "0.0561502, 0.0562607, 0.0562843, 0.0563061, 0.0563232, 0.0563541, 0.0563884" \
           );
         }
       }

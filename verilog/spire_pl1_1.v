@@ -25,7 +25,7 @@ module spire_pl1_1 (Q, CLK, D);
 
 	specify
 		(posedge CLK => (Q +: D)) = (0.200, 0.292);
-		$setuphold(posedge CLK, D, 0.084, 0.116, notifier);
+		$setuphold(posedge CLK, D, 0.087, 0.116, notifier);
 		$width(posedge CLK, 0.111, 0, notifier);
 		$width(negedge CLK, 0.239, 0, notifier);
 	endspecify
