@@ -29,8 +29,8 @@ namespace eval char {
     variable constraint_load 0.001
     variable brackets {setup {-0.8 0.8} hold {-0.3 1.0} width_high 1.0 width_low 1.9}
 
-    # the options and step limit of the sign-off's own arcs runs; searches leave trtol at its default,
-    # which halves their steps and moved no verdict by more than a search step in the comparison runs
+    # the options and step limit of the sign-off's own arcs runs. Searches leave trtol at its default,
+    # which halves their steps; against the tighter setting, 7 of 42 points compared moved by one step.
     variable options "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
     variable search_options "noinit klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1.2e-09"
     variable leakage_options "noinit klu abstol=1e-15 vntol=1e-7 itl1=1000"
@@ -174,7 +174,7 @@ proc char::nets {netlist cell} {
     return [lsort $nets]
 }
 
-# times of a straight ramp that starts at t and has a 20% to 80% slew
+# length of a straight ramp whose 20% to 80% part takes the slew
 proc char::ramp {slew} {
     variable slew_share
     return [expr {$slew / $slew_share}]
@@ -216,10 +216,6 @@ proc char::points {start changes} {
         lappend points [format %.6e [expr {$time * 1e-9}]] [format %.6g $value]
     }
     return $points
-}
-
-proc char::instance_nodes {instance bit} {
-    return [list d_${instance}_$bit q_${instance}_$bit]
 }
 
 # deck of instances on the extracted cell; each has its own supply, clock and data sources
@@ -439,7 +435,7 @@ proc char::charge {table source from to} {
 }
 
 # bisection on one bracket per bit; trial takes a list of values and returns a list of verdicts.
-# The passing end of the final bracket is the result, so the figure is never optimistic.
+# The result is the passing end of the final bracket, a value at which the last trial passed.
 proc char::search {deck what bracket bits trial} {
     variable steps
     lassign $bracket low high
@@ -488,9 +484,8 @@ proc char::worst {values} {
     return [lindex [bench::worst max $values] 1]
 }
 
-# the register and the corner of a job, with its run folder and preset states
-# ties name ports outside D, Q and CLK, such as a kit flip-flop's reset and inverted output:
-# {RESET_B high Q_N open}
+# the register and the corner of a job, with its run folder and preset states. Ties name the ports
+# other than D, Q and CLK, such as a kit flip-flop's reset and inverted output: {RESET_B high Q_N open}
 proc char::context {cell netlist_path corner_name corner folder {ties {}}} {
     set text [bench::read_text $netlist_path]
     set bare $text
@@ -541,7 +536,7 @@ proc char::new_deck {contextName name instances states {options ""} {start ic}} 
     return [open_session $folder $deck]
 }
 
-# clock of one instance: optional sharp earlier edges, then edges of the given slew at the given starts
+# source points from {start_ns slew_ns level} edges, levels as shares of the supply
 proc char::clock_points {vsup edges} {
     set changes {}
     foreach edge $edges {
