@@ -910,51 +910,55 @@ proc char::pin_tables {contextName} {
         }
     }
 
-    # data edges with the clock low
-    foreach slew $data_slews {
-        set ramp [ramp $slew]
-        set back [expr {$lead_ns + $high_ns}]
-        set stop [expr {$back + $ramp + 1.0}]
-        set vectors {}
-        foreach instance {a b} level {0 1} {
-            set_source session vclk_$instance [clock_points $vsup {}]
-            for {set k 0} {$k < $count} {incr k} {
-                set_source session vd_${instance}_$k [data_points $vsup $level [list [list $lead_ns $slew [expr {!$level}]] [list $back $slew $level]]]
-                lappend vectors i(vd_${instance}_$k)
+    # data edges with the clock low, then high after a capture of D equal to Q: with the clock
+    # high the CLKB-gated pass devices are off, so D's buffer drives less of the pass stack
+    foreach clock {low high} {
+        foreach slew $data_slews {
+            set ramp [ramp $slew]
+            set back [expr {$lead_ns + $high_ns}]
+            set stop [expr {$back + $ramp + 1.0}]
+            set vectors {}
+            foreach instance {a b} level {0 1} {
+                set edges [expr {$clock eq "high" ? [list [list [expr {$lead_ns - 1.2}] $edge_slew 1]] : {}}]
+                set_source session vclk_$instance [clock_points $vsup $edges]
+                for {set k 0} {$k < $count} {incr k} {
+                    set_source session vd_${instance}_$k [data_points $vsup $level [list [list $lead_ns $slew [expr {!$level}]] [list $back $slew $level]]]
+                    lappend vectors i(vd_${instance}_$k)
+                }
+                lappend vectors i(vvdd_$instance)
             }
-            lappend vectors i(vvdd_$instance)
-        }
-        set table [transient session $stop $vectors]
-        set rises {}
-        set falls {}
-        set rise_caps {}
-        set fall_caps {}
-        foreach instance {a b} level {0 1} {
-            set first [edge_energy $table vvdd_$instance $vsup [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]]
-            set second [edge_energy $table vvdd_$instance $vsup [expr {$back - 0.05}] $stop]
-            set first_charge 0.0
-            set second_charge 0.0
-            for {set k 0} {$k < $count} {incr k} {
-                set first_charge [expr {$first_charge + [charge $table vd_${instance}_$k [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]] / $count}]
-                set second_charge [expr {$second_charge + [charge $table vd_${instance}_$k [expr {$back - 0.05}] $stop] / $count}]
+            set table [transient session $stop $vectors]
+            set rises {}
+            set falls {}
+            set rise_caps {}
+            set fall_caps {}
+            foreach instance {a b} level {0 1} {
+                set first [edge_energy $table vvdd_$instance $vsup [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]]
+                set second [edge_energy $table vvdd_$instance $vsup [expr {$back - 0.05}] $stop]
+                set first_charge 0.0
+                set second_charge 0.0
+                for {set k 0} {$k < $count} {incr k} {
+                    set first_charge [expr {$first_charge + [charge $table vd_${instance}_$k [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]] / $count}]
+                    set second_charge [expr {$second_charge + [charge $table vd_${instance}_$k [expr {$back - 0.05}] $stop] / $count}]
+                }
+                if {$level == 0} {
+                    lappend rises $instance [expr {$first / $count}]
+                    lappend falls $instance [expr {$second / $count}]
+                    lappend rise_caps $instance [expr {$first_charge / $vsup}]
+                    lappend fall_caps $instance [expr {-$second_charge / $vsup}]
+                } else {
+                    lappend falls $instance [expr {$first / $count}]
+                    lappend rises $instance [expr {$second / $count}]
+                    lappend fall_caps $instance [expr {-$first_charge / $vsup}]
+                    lappend rise_caps $instance [expr {$second_charge / $vsup}]
+                }
             }
-            if {$level == 0} {
-                lappend rises $instance [expr {$first / $count}]
-                lappend falls $instance [expr {$second / $count}]
-                lappend rise_caps $instance [expr {$first_charge / $vsup}]
-                lappend fall_caps $instance [expr {-$second_charge / $vsup}]
-            } else {
-                lappend falls $instance [expr {$first / $count}]
-                lappend rises $instance [expr {$second / $count}]
-                lappend fall_caps $instance [expr {-$first_charge / $vsup}]
-                lappend rise_caps $instance [expr {$second_charge / $vsup}]
+            dict lappend result data_rise_clock_$clock [expr {[mean $rises] * 1e12}]
+            dict lappend result data_fall_clock_$clock [expr {[mean $falls] * 1e12}]
+            if {$clock eq "low" && $slew == [lindex $data_slews 0]} {
+                dict set result data_rise_cap [expr {[mean $rise_caps] * 1e12}]
+                dict set result data_fall_cap [expr {[mean $fall_caps] * 1e12}]
             }
-        }
-        dict lappend result data_rise [expr {[mean $rises] * 1e12}]
-        dict lappend result data_fall [expr {[mean $falls] * 1e12}]
-        if {$slew == [lindex $data_slews 0]} {
-            dict set result data_rise_cap [expr {[mean $rise_caps] * 1e12}]
-            dict set result data_fall_cap [expr {[mean $fall_caps] * 1e12}]
         }
     }
 

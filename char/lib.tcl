@@ -170,9 +170,12 @@ proc char::register_cell_text {cell area tables} {
             [table_text 8 rise_constraint constraint_3x3 [dict get $tables ${kind}_rise]] \
             [table_text 8 fall_constraint constraint_3x3 [dict get $tables ${kind}_fall]] "      \}"
     }
-    lappend lines "      internal_power () \{" \
-        [table_text 8 rise_power data_energy_3 [list [dict get $pins data_rise]]] \
-        [table_text 8 fall_power data_energy_3 [list [dict get $pins data_fall]]] "      \}" "    \}"
+    foreach clock {low high} when {!CLK CLK} {
+        lappend lines "      internal_power () \{" "        when : \"$when\";" \
+            [table_text 8 rise_power data_energy_3 [list [dict get $pins data_rise_clock_$clock]]] \
+            [table_text 8 fall_power data_energy_3 [list [dict get $pins data_fall_clock_$clock]]] "      \}"
+    }
+    lappend lines "    \}"
 
     # output pin
     set columns [llength $loads]

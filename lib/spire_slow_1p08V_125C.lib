@@ -185,6 +185,7 @@ library (spire_slow_1p08V_125C) {
         }
       }
       internal_power () {
+        when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
             "0.00751524, 0.00709328, 0.00757388" \
@@ -193,6 +194,19 @@ library (spire_slow_1p08V_125C) {
         fall_power (data_energy_3) {
           values ( \
             "0.0123808, 0.0120341, 0.0124428" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.0059912, 0.00562972, 0.00616476" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.0109221, 0.010584, 0.0110968" \
           );
         }
       }

@@ -185,6 +185,7 @@ library (spire_slow_1p08V_m40C) {
         }
       }
       internal_power () {
+        when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
             "0.00720615, 0.0066769, 0.006482" \
@@ -193,6 +194,19 @@ library (spire_slow_1p08V_m40C) {
         fall_power (data_energy_3) {
           values ( \
             "0.0120644, 0.0116302, 0.0114517" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.00593315, 0.00546033, 0.00530803" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.0109068, 0.0104538, 0.0103064" \
           );
         }
       }

@@ -185,6 +185,7 @@ library (spire_typ_1p20V_25C) {
         }
       }
       internal_power () {
+        when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
             "0.00906671, 0.00880974, 0.0104906" \
@@ -193,6 +194,19 @@ library (spire_typ_1p20V_25C) {
         fall_power (data_energy_3) {
           values ( \
             "0.0152152, 0.0150729, 0.0167109" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.0070449, 0.00687709, 0.00862633" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.0133136, 0.013228, 0.0150241" \
           );
         }
       }

@@ -27,7 +27,7 @@ lib/spire_typ_1p20V_25C.lib, lib/spire_slow_1p08V_125C.lib and lib/spire_slow_1p
 | clock-to-Q delay and transition, Q's internal energy (7 by 7) | CLK transition 0.0186, 0.04, 0.075, 0.12, 0.18, 0.27, 0.4 ns | load 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
 | setup and hold on D (3 by 3) | D transition 0.0186, 0.25, 0.8 ns | CLK transition 0.0186, 0.15, 0.4 ns |
 | minimum pulse width on CLK, high and low (3) | CLK transition 0.0186, 0.15, 0.4 ns | |
-| CLK internal energy (7) and D internal energy (3) | that pin's transition | |
+| CLK internal energy (7), and D internal energy with CLK low and high (3) | that pin's transition | |
 
 Delays are taken from 50% to 50% and transitions from 20% to 80%, with inputs driven by straight ramps. Every measured clock edge follows a sharp rising edge 4 ns earlier, so that the generator is at its clocked levels. Each run starts from the state that one reference run of its corner reaches 2.6 ns into that sequence, set by `.ic` on every net, and the measured edge starts 1.7 ns later. In a probe run at typ_1p20V_25C with a 5 fF load, clock-to-Q from the preset state matched that of the whole sequence to 0.002 ps.
 
@@ -70,7 +70,7 @@ Q falls later than it rises because the new value reaches QB through the 0.36 um
 
 ### Agreement with signoff
 
-signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy is 24.28 fJ in the typical Liberty against 20.54 fJ in signoff's run (18% high, inside the factor of 1.35 that arcs allows). The characteriser averages D's energy over a stored 0 and a stored 1, and signoff takes one state.
+signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high.
 
 ## Comparison with sg13g2_dfrbp_1
 
