@@ -92,20 +92,13 @@ proc compare::largest_magnitude {values} {
 }
 
 proc compare::ports {netlist cell} {
-    regsub -all {\n\+} $netlist " " netlist
-    foreach line [split $netlist \n] {
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $tokens 0] .subckt] && [lindex $tokens 1] eq $cell} {
-            set ports [lrange $tokens 2 end]
-            foreach needed {D CLK Q VDD VSS} {
-                if {$needed ni $ports} {
-                    error ".subckt $cell has no port $needed (ports: $ports)"
-                }
-            }
-            return $ports
+    set ports [char::ports $netlist $cell]
+    foreach needed {D CLK Q VDD VSS} {
+        if {$needed ni $ports} {
+            error ".subckt $cell has no port $needed (ports: $ports)"
         }
     }
-    error "the netlist has no .subckt $cell"
+    return $ports
 }
 
 # nets of one instance; RESET_B is tied to the instance's own supply, so its current is counted there
@@ -397,25 +390,6 @@ proc compare::delays {prefix rise fall} {
     compare::figure ${prefix}_cq_ps [expr {max($rise, $fall)}]
 }
 
-# SIZE of one macro in a LEF file (um2)
-proc compare::lef_area {path macro} {
-    set text [bench::read_text $path]
-    set start [regexp -indices -line -inline "^\\s*MACRO\\s+[string map {. \\.} $macro]\\s*$" $text]
-    if {$start eq ""} {
-        error "$path has no MACRO $macro"
-    }
-    set body [string range $text [lindex $start 0 1] end]
-    set end [regexp -indices -line -inline "^\\s*END\\s+[string map {. \\.} $macro]\\s*$" $body]
-    if {$end ne ""} {
-        set body [string range $body 0 [lindex $end 0 0]]
-    }
-    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "MACRO $macro in $path has no SIZE"
-    }
-    return [expr {$width * $height}]
-}
-
 # one delay table of a Liberty file, which must be in ns and pF
 proc compare::liberty_table {path cell pin related table} {
     set library [liberty::read_file $path]
@@ -503,7 +477,7 @@ proc compare::run {cell kit_netlist kit_cell} {
             lef [list [file join lef $cell.lef] $kit_lef] tied [list {} $ties] {
         lassign [simulate $folder $name [list $header $netlist] $vsup] table held
         set delays($name) [report $table $held [prefix $name] $vsup]
-        compare::figure [prefix $name]_area_um2 [lef_area $lef $name]
+        compare::figure [prefix $name]_area_um2 [char::area $lef $name]
         constraints [prefix $name] $name $netlist $corner $point [file join $folder char_[prefix $name]] $tied
     }
     against_kit [prefix $kit_cell] $kit_cell {*}$delays($kit_cell) $corner

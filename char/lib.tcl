@@ -31,10 +31,21 @@ proc char::grid_rows {values columns} {
     return $rows
 }
 
-proc char::area {lef cell} {
-    set text [bench::read_text $lef]
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        error "$lef has no SIZE for $cell"
+# SIZE of one macro in a LEF file (um2)
+proc char::area {path macro} {
+    set text [bench::read_text $path]
+    set start [regexp -indices -line -inline "^\\s*MACRO\\s+[string map {. \\.} $macro]\\s*$" $text]
+    if {$start eq ""} {
+        error "$path has no MACRO $macro"
+    }
+    set body [string range $text [lindex $start 0 1] end]
+    set end [regexp -indices -line -inline "^\\s*END\\s+[string map {. \\.} $macro]\\s*$" $body]
+    if {$end ne ""} {
+        set body [string range $body 0 [lindex $end 0 0]]
+    }
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        error "MACRO $macro in $path has no SIZE"
     }
     return [expr {$width * $height}]
 }

@@ -292,7 +292,7 @@ test area-1 {area from the LEF size} -body {
 
 test area-2 {a LEF without the macro is refused} -body {
     char::area [file join $root lef spire_tap.lef] spire_pl1_1
-} -returnCodes error -match glob -result {*has no SIZE for spire_pl1_1}
+} -returnCodes error -match glob -result {*spire_tap.lef has no MACRO spire_pl1_1}
 
 test liberty-1 {a table value that is not a number is refused} -body {
     char::numbers {0.1 {} 0.3}

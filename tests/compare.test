@@ -271,11 +271,11 @@ test netlist-2 {a netlist without the cell fails} -body {
 } -returnCodes error -result {the netlist has no .subckt spire_pl1_1}
 
 test area-1 {the area is the SIZE of the macro named, not of its neighbours} -body {
-    format %.4f [compare::lef_area [file join $cases cells.lef] sg13g2_dfrbp_1]
+    format %.4f [char::area [file join $cases cells.lef] sg13g2_dfrbp_1]
 } -result 52.6176
 
 test area-2 {a macro without SIZE fails} -body {
-    compare::lef_area [file join $cases cells.lef] sg13g2_tiehi
+    char::area [file join $cases cells.lef] sg13g2_tiehi
 } -returnCodes error -match glob -result {MACRO sg13g2_tiehi in *cells.lef has no SIZE}
 
 set failed $::tcltest::numTests(Failed)
