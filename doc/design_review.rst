@@ -48,7 +48,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - Characterisation needed too many runs. One deck per measurement and a bisection per bit gave about 9,600 register runs and 7,300 gate runs, or 157 core-minutes.
      - high
      - Each table is swept in one ngspice process with alterparam, all bits of a register are searched in one deck, constraint tables are 3 by 3 and every search has 8 steps. The estimate is 25 core-minutes.
-     - The characterisation stage of ``make test``. char/char.tcl drives one ngspice process a job in pipe mode and changes points by alter, and every run starts from a state that one reference run a corner reaches 4 ns after a clock edge. spire_pl1_1 takes about 1,480 runs in 27 processes at three corners, 3.4 to 4.2 core-minutes (doc/datasheet.md).
+     - The characterisation stage of ``make test``. char/char.tcl drives one ngspice process a job in pipe mode and changes points by alter, and every run starts from a state that one reference run a corner reaches 4 ns after a clock edge. spire_pl1_1 took 1491 runs in 27 processes at three corners, 134 s on two cores and 4.4 core-minutes of processor time, in the CI run of the datasheet (doc/datasheet.md).
    * - R8
      - Critical charge as one deck bench is too slow. 64 nodes in two states at two clock levels with 10 steps, run one after another, take 16 to 32 minutes a corner, close to the time-out of signoff.
      - medium

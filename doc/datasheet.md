@@ -41,20 +41,20 @@ The searches run with ngspice's default trtol, and the delay, energy and capacit
 
 ### Characterisation runs
 
-The characterisation stage of `make test` on a clean clone (2026-12-20, `taskset -c 0,1`, 2 workers) made 1482 ngspice runs in 27 processes in 132.8 s of wall time. The jobs took 268 s of one core in all, or 4.5 core-minutes for the three corners.
+The characterisation stage of `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main (2026-12-20, 2 workers) made 1491 ngspice runs in 27 processes in 134.1 s of wall time and 265.6 s of processor time, or 4.4 core-minutes for the three corners.
 
 | job, per corner | runs | seconds, typ / slow 125 C / slow -40 C |
 | --- | --- | --- |
-| preset state | 1 | 2.6 / 2.8 / 2.8 |
-| delay, transition and Q energy | 49 | 24.1 / 23.5 / 23.2 |
-| setup, D rising and falling | 93 each | 10.2 and 10.4 / 9.4 and 11.2 / 10.0 and 9.5 |
-| hold, D rising and falling | 90 each | 10.0 and 11.4 / 10.0 and 10.0 / 11.0 and 10.7 |
-| pulse widths | 66 | 11.4 / 10.6 / 11.9 |
-| pins, energy and leakage | 12 | 9.4 / 8.5 / 9.1 |
+| preset state | 1 | 3.4 / 2.3 / 2.3 |
+| delay, transition and Q energy | 49 | 22.0 / 21.0 / 27.1 |
+| setup, D rising and falling | 93 each | 8.8 and 10.1 / 8.4 and 9.9 / 11.3 and 12.4 |
+| hold, D rising and falling | 90 each | 10.3 and 10.0 / 9.6 and 8.1 / 11.9 and 11.5 |
+| pulse widths | 66 | 10.4 / 9.2 / 12.6 |
+| pins, energy and leakage | 15 | 10.0 / 10.1 / 12.9 |
 
 ### Figures from the Liberty files
 
-At a CLK transition of 18.6 ps and, for delays, a load of 23.4 fF, from the Liberty files that the characterisation run above wrote:
+At a CLK transition of 18.6 ps and, for delays, a load of 23.4 fF, from the committed Liberty files, which the run above rebuilt within signoff's 1%:
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C |
 | --- | --- | --- | --- |
