@@ -58,7 +58,7 @@ proc compare::value {name} {
 
 proc compare::ramp_ps {} {
     variable slew_ps
-    return [expr {$slew_ps / 0.6}]
+    return [char::ramp $slew_ps]
 }
 
 proc compare::label {activity} {

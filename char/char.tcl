@@ -38,6 +38,9 @@ namespace eval char {
 
     variable runs 0
     variable sessions 0
+
+    # workers run this file again, wherever it was sourced from
+    variable script [file normalize [info script]]
 }
 
 source [file join $here lib.tcl]
@@ -1185,6 +1188,7 @@ proc char::schedule {items workers} {
 }
 
 proc char::launch {workers} {
+    variable script
     variable pending
     variable running
     variable done
@@ -1201,7 +1205,7 @@ proc char::launch {workers} {
             lappend waiting $item
             continue
         }
-        set channel [open "|[list [info nameofexecutable] [file normalize [info script]] job {*}$arguments] 2>@1" r]
+        set channel [open "|[list [info nameofexecutable] $script job {*}$arguments] 2>@1" r]
         fconfigure $channel -blocking 0
         dict set running $channel [list $key ""]
         fileevent $channel readable [list char::collect $channel]
@@ -1290,9 +1294,11 @@ proc char::characterise {limits out cells corner_names} {
 
 # processor time of the finished workers and their ngspice runs, from /proc
 proc char::children_seconds {} {
-    set fields [split [lindex [split [bench::read_text /proc/self/stat] ")"] end]]
-    set fields [lrange [regexp -all -inline {\S+} [join $fields " "]] 0 end]
-    # fields after the command name start at the state, field 3 of proc(5)
+    # cutime and cstime, fields 16 and 17 of proc(5), counted from the state after the name
+    if {![regexp {\)\s+(.*)$} [bench::read_text /proc/self/stat] -> rest]} {
+        error "/proc/self/stat is not understood"
+    }
+    set fields [regexp -all -inline {\S+} $rest]
     set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
     return [expr {$ticks / double([exec getconf CLK_TCK])}]
 }
