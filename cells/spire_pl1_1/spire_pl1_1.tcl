@@ -1,35 +1,36 @@
 # one-bit pulsed latch: the latch core on the left, its generator on the right
-source cells/spire_dcvspg/spire_dcvspg.tcl
-source cells/spire_pg1/spire_pg1.tcl
-spire_dcvspg::draw
-spire_pg1::draw
-set core $spire_dcvspg::columns
-set generator $spire_pg1::columns
+namespace eval spire_pl1_1 {}
 
-set margin $template::device_margin
-set core_x $margin
-set generator_x [expr {$core_x + [dict get $core end] + 0.21}]
-set width [expr {ceil(($generator_x + [dict get $generator end] + $margin) / $template::site - 1e-6) * $template::site}]
+proc spire_pl1_1::draw {name core_cell generator_cell {class CORE}} {
+    foreach cell [list $core_cell $generator_cell] {
+        uplevel #0 [list source cells/$cell/$cell.tcl]
+        ::${cell}::draw
+    }
+    set core [set ::${core_cell}::columns]
+    set generator [set ::${generator_cell}::columns]
 
-template::start spire_pl1_1
-template::gap_rows
-template::frame $width
-template::place spire_dcvspg $core_x
-template::place spire_pg1 $generator_x
+    set margin $template::device_margin
+    set core_x $margin
+    set generator_x [expr {$core_x + [dict get $core end] + 0.21}]
+    set width [expr {ceil(($generator_x + [dict get $generator end] + $margin) / $template::site - 1e-6) * $template::site}]
 
-proc core {key} {
-    return [expr {$::core_x + [dict get $::core $key]}]
+    template::start $name
+    template::gap_rows
+    template::frame $width
+    template::place $core_cell $core_x
+    template::place $generator_cell $generator_x
+
+    # clock into the generator, window clock back to the pass stacks
+    template::wire [expr {$core_x + [dict get $core m5]}] $clock_row [expr {$generator_x + [dict get $generator a]}] $clock_row
+    template::wire2 [expr {$core_x + [dict get $core m6]}] $ngate [expr {$generator_x + [dict get $generator clkb]}] $ngate
+
+    template::pin_bar D [expr {$core_x + [dict get $core mn1]}] input
+    template::pin_bar Q [expr {$core_x + [dict get $core q]}] output
+    template::pin_bar CLK [expr {$generator_x + [dict get $generator a]}] input
+
+    template::finish $name $width $class
 }
-proc generator {key} {
-    return [expr {$::generator_x + [dict get $::generator $key]}]
+
+if {$::env(CELL) eq "spire_pl1_1"} {
+    spire_pl1_1::draw spire_pl1_1 spire_dcvspg spire_pg1
 }
-
-# clock into the generator, window clock back to the pass stacks
-template::wire [core m5] $clock_row [generator a] $clock_row
-template::wire2 [core m6] $ngate [generator clkb] $ngate
-
-template::pin_bar D [core mn1] input
-template::pin_bar Q [core q] output
-template::pin_bar CLK [generator a] input
-
-template::finish spire_pl1_1 $width
