@@ -24,7 +24,7 @@ LAYOUT_SOURCES := layout/template.tcl layout/build.tcl
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char test clean
+.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char check-breakdown test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -90,10 +90,15 @@ check-benches:
 	tclsh tests/benches.test
 	python3 -m unittest tests/test_collect.py
 
+# the breakdown bench's last-stage branch against a second simulation with that stage on its own supply
+check-breakdown: schematics
+	tclsh benches/hand/last_stage.tcl typ_1p20V_25C
+
 test:
 	rm -rf build
 	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches check-char)
 	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
+	@$(call stage,breakdown-check,$(MAKE) --no-print-directory check-breakdown)
 	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS) $(REFERENCE_CELLS)")
 	@$(call stage,characterisation,$(MAKE) --no-print-directory char CELLS="$(TOP_CELLS) $(REFERENCE_CELLS)")
 	@$(call stage,signoff,$(SIGNOFF); status=$$?; sh benches/runs.sh build/signoff/spire; (exit $$status))

@@ -12,7 +12,8 @@ namespace eval energy {
     variable toggle_delay_ns 3
 }
 
-proc energy::deck {cell reference reference_cell vsup output} {
+# the deck runs the two registers from separate supplies; probes are more vectors to write
+proc energy::deck {includes cell reference_cell vsup output {probes {}}} {
     variable period_ns
     variable warm_cycles
     variable cycles
@@ -21,7 +22,10 @@ proc energy::deck {cell reference reference_cell vsup output} {
     set total [expr {$warm_cycles + $cycles}]
     set stop_low [expr {$total * $period_ns + 1}]
     set lines [list "$cell and $reference_cell at 250 MHz"]
-    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]" ".include $reference"
+    lappend lines ".include [bench::env SIGNOFF_HEADER]"
+    foreach include $includes {
+        lappend lines ".include $include"
+    }
 
     # clock: cycles from 1 ns, then stopped low for 200 ns and high for 200 ns
     set clock [list 0 0]
@@ -52,7 +56,7 @@ proc energy::deck {cell reference reference_cell vsup output} {
     # gear integration, because the trapezoidal rule rings on the supply currents once the clock stops
     lappend lines ".option method=gear"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "tran 10p ${end}n 0 1n"
-    lappend lines "wrdata $output i(vvdd_dut) i(vclk_dut) i(vd_dut) i(vvdd_ref) i(vclk_ref) i(vd_ref)"
+    lappend lines "wrdata $output [join [concat {i(vvdd_dut) i(vclk_dut) i(vd_dut) i(vvdd_ref) i(vclk_ref) i(vd_ref)} $probes] { }]"
     lappend lines ".endc" ".end"
     return [list "[join $lines \n]\n" $high_from $end]
 }
@@ -62,10 +66,16 @@ proc energy::per_cycle {table instance vsup from to cycles} {
     set supply [expr {-$vsup * [bench::integral $table i(vvdd_$instance) $from $to]}]
     set pins 0.0
     foreach source [list vclk_$instance vd_$instance] {
-        set drawn [negated $table i($source)]
-        set pins [expr {$pins + $vsup * [bench::integral $drawn i($source) $from $to positive]}]
+        set pins [expr {$pins + [pin $table $source $vsup $from $to 1]}]
     }
     return [expr {($supply + $pins) / $cycles}]
+}
+
+# VDD times the charge that an input source delivers while it rises, a cycle; an ideal
+# source takes back what it delivered when it falls
+proc energy::pin {table source vsup from to cycles} {
+    set drawn [negated $table i($source)]
+    return [expr {$vsup * [bench::integral $drawn i($source) $from $to positive] / $cycles}]
 }
 
 proc energy::negated {table name} {
@@ -116,7 +126,8 @@ proc energy::run {cell reference reference_cell} {
         error "reference netlist $reference does not exist; make schematics writes it"
     }
     bench::spiceinit $folder
-    lassign [deck $cell [file normalize $reference] $reference_cell $vsup energy.txt] text high_from end
+    set includes [list [bench::env SIGNOFF_NETLIST] [file normalize $reference]]
+    lassign [deck $includes $cell $reference_cell $vsup energy.txt] text high_from end
     bench::write_text [file join $folder energy.sp] $text
     bench::ngspice $folder energy.sp
     report [bench::read_table [file join $folder energy.txt]] $vsup $high_from $end

@@ -8,10 +8,12 @@ source [file join $root benches history.tcl]
 source [file join $root benches swing.tcl]
 source [file join $root benches window.tcl]
 source [file join $root benches energy.tcl]
+source [file join $root benches breakdown.tcl]
 source [file join $root benches register.tcl]
 source [file join $root benches retention.tcl]
 source [file join $root benches disturb.tcl]
 source [file join $root benches hand keeper_leak.tcl]
+source [file join $root benches hand last_stage.tcl]
 
 # piecewise-linear waveforms sampled on the union of their corners
 proc pwl_value {points t} {
@@ -372,6 +374,206 @@ test energy-4 {a register that draws nothing fails} -body {
     figures {energy::report $table 1.2 281 481}
 } -returnCodes error -match glob -result {energy per cycle is not positive*}
 
+# energy breakdown
+
+set breakdown_cases [file join $cases breakdown]
+
+# a register as prepare returns it, one branch of unit width per name and group
+proc hand_register {cell instance branches {pull_ups {}}} {
+    set list {}
+    foreach {name group} $branches {
+        lappend list [dict create name $name group $group width 1.0 pull_up [expr {$name in $pull_ups}]]
+    }
+    return [dict create cell $cell instance $instance branches $list wiring 0 pull_ups $pull_ups]
+}
+
+# a current that flows through the clocked cycles only, so that no static part is taken off
+proc clocked {current} {
+    return [list 0 $current 100e-9 $current 100.1e-9 0 500e-9 0]
+}
+
+# the energy deck's sources of one instance and its split branches
+proc split_waves {instance supply branches} {
+    set idle {0 0 500e-9 0}
+    set waves [list i(vvdd_$instance) [clocked [expr {-$supply}]] i(vclk_$instance) $idle i(vd_$instance) $idle]
+    foreach {name current} $branches {
+        lappend waves i(v.x$instance.vbr_$name) [clocked $current]
+    }
+    return $waves
+}
+
+proc hand_registers {} {
+    return [list [hand_register reg dut {xa chain xb core}] [hand_register ref_reg ref {xa chain}]]
+}
+
+proc spec_max {figure} {
+    set text [bench::read_text [file join $::root signoff spire.toml]]
+    if {![regexp "figure = \"$figure\"\\s+max = (\\S+)" $text -> limit]} {
+        error "no signoff row with a max for $figure"
+    }
+    return $limit
+}
+
+proc split_lines {register} {
+    return [split [string trim [dict get $register text]] \n]
+}
+
+test breakdown-1 {branches 1.9% short of the total pass the signoff row and 2.1% short fail it} -body {
+    set limit [spec_max breakdown.sum_error_pct]
+    set results {}
+    foreach short {0.019 0.021} {
+        set dut [split_waves dut 1e-6 [list xa 0.5e-6 xb [expr {(0.5 - $short) * 1e-6}]]]
+        set table [make_table [concat $dut [split_waves ref 1e-6 {xa 1e-6}]]]
+        set error [dict get [figures {breakdown::report $table [hand_registers] 1.2 281 481}] sum_error_pct]
+        lappend results [format %.2f $error] [expr {$error <= $limit}]
+    }
+    set results
+} -result {1.90 1 2.10 0}
+
+test breakdown-2 {the larger error of the two registers is printed, whichever has it} -body {
+    set results {}
+    foreach {own reference} {0.985e-6 0.995e-6 0.995e-6 0.985e-6} {
+        set table [make_table [concat [split_waves dut 1e-6 [list xa 0.5e-6 xb [expr {$own - 0.5e-6}]]] \
+            [split_waves ref 1e-6 [list xa $reference]]]]
+        set text [captured {breakdown::report $table [hand_registers] 1.2 281 481}]
+        regexp -line {^sum_error_pct = (\S+)$} $text -> error
+        regexp -line {furthest from the total: (\S+)$} $text -> cell
+        lappend results [format %.2f $error] $cell
+    }
+    set results
+} -result {1.50 reg 1.50 ref_reg}
+
+test breakdown-3 {the largest group is picked whichever comes first, pins and static part apart} -body {
+    set parts {chain 2e-15 last_stage 1e-15 buffer 0.5e-15 core 0.2e-15 output 0.1e-15 wiring 3e-15 static 4e-15 clock_pin 5e-15 data_pin 0.0}
+    set swapped [dict replace $parts chain 0.1e-15 output 2e-15]
+    list [breakdown::largest $parts] [breakdown::largest $swapped]
+} -result {{chain 2e-15} {output 2e-15}}
+
+test breakdown-4 {a steady current is counted as static, the mean of the two stops, and not in its group} -body {
+    # 1.1 uA while clocked, then 0.1 uA with CLK low and 0.3 uA with CLK high
+    set waves {i(vvdd_dut) {0 -1.1e-6 100e-9 -1.1e-6 100.1e-9 -0.1e-6 300e-9 -0.1e-6 300.1e-9 -0.3e-6 500e-9 -0.3e-6}
+        i(v.xdut.vbr_xa) {0 1.1e-6 100e-9 1.1e-6 100.1e-9 0.1e-6 300e-9 0.1e-6 300.1e-9 0.3e-6 500e-9 0.3e-6}
+        i(vclk_dut) {0 0 500e-9 0} i(vd_dut) {0 0 500e-9 0}}
+    set table [make_table [concat $waves [split_waves ref 1e-6 {xa 1e-6}]]]
+    set registers [list [hand_register reg dut {xa chain}] [hand_register ref_reg ref {xa chain}]]
+    set result [figures {breakdown::report $table $registers 1.2 281 481}]
+    list [format %.2f [dict get $result chain_fj]] [format %.2f [dict get $result static_fj]] \
+        [format %.2f [dict get $result sum_error_pct]]
+} -result {4.32 0.96 0.00}
+
+test breakdown-5 {the capacitors on VDD count as wiring and in the sum} -body {
+    set register [hand_register reg dut {xa chain}]
+    dict set register wiring 1
+    set table [make_table [concat [split_waves dut 1e-6 {xa 0.8e-6 wiring 0.2e-6}] [split_waves ref 1e-6 {xa 1e-6}]]]
+    set result [figures {breakdown::report $table [list $register [hand_register ref_reg ref {xa chain}]] 1.2 281 481}]
+    list [format %.2f [dict get $result wiring_fj]] [format %.2f [dict get $result sum_error_pct]]
+} -result {0.96 0.00}
+
+test breakdown-6 {a netlist equal to its schematic passes the width check} -body {
+    set register [breakdown::prepare [file join $breakdown_cases flat.spice] [file join $breakdown_cases schematic.spice] reg dut]
+    breakdown::widths [dict get $register branches]
+} -result {chain 0.5 last_stage 2.5 buffer 2.24 core 0.72 output 2.0}
+
+test breakdown-7 {a netlist without one PMOS of the schematic fails, naming its group} -body {
+    breakdown::prepare [file join $breakdown_cases flat_missing.spice] [file join $breakdown_cases schematic.spice] reg dut
+} -returnCodes error -result {reg: group buffer draws through 1.120 um of gate in the netlist against 2.240 um in the schematic, so a device is missing or extra}
+
+test breakdown-8 {a device 1.5% wider than in the schematic fails and one 0.5% wider passes} -body {
+    set schematic [file join $breakdown_cases schematic.spice]
+    list [catch {breakdown::prepare [file join $breakdown_cases flat_wide.spice] $schematic reg dut} message] \
+        [string match {reg: group output draws through 2.030 um*} $message] \
+        [catch {breakdown::prepare [file join $breakdown_cases flat_near.spice] $schematic reg dut}]
+} -result {1 1 0}
+
+test breakdown-9 {a missing table fails the report} -body {
+    figures {breakdown::report [bench::read_table [file join $cases no_such_breakdown.txt]] [hand_registers] 1.2 281 481}
+} -returnCodes error -match glob -result {*no_such_breakdown.txt does not exist}
+
+test breakdown-10 {an empty table fails the report} -body {
+    figures {breakdown::report [bench::read_table [file join $cases table_empty.txt]] [hand_registers] 1.2 281 481}
+} -returnCodes error -match glob -result {*table_empty.txt: no data}
+
+test breakdown-11 {a garbled table fails the report} -body {
+    figures {breakdown::report [bench::read_table [file join $cases table_garbled.txt]] [hand_registers] 1.2 281 481}
+} -returnCodes error -match glob -result {*'x.5e+00' is not a number}
+
+test breakdown-12 {a table without the branch currents fails the report} -body {
+    figures {breakdown::report [bench::read_table [file join $cases table_ramp.txt]] [hand_registers] 1.2 281 481}
+} -returnCodes error -match glob -result {no column i(v.xdut.vbr_xa)*}
+
+test breakdown-13 {the schematic and the flat netlist give the same groups and widths} -body {
+    set schematic [breakdown::subckts [bench::read_text [file join $breakdown_cases schematic.spice]]]
+    set flat [breakdown::subckts [bench::read_text [file join $breakdown_cases flat.spice]]]
+    set a [breakdown::widths [breakdown::branches [breakdown::flatten $schematic reg]]]
+    set b [breakdown::widths [breakdown::branches [breakdown::flatten $flat reg]]]
+    list [expr {$a eq $b}] [dict keys $a]
+} -result {1 {chain last_stage buffer core output}}
+
+test breakdown-14 {continuation lines are joined to the line before, across a comment} -body {
+    breakdown::subckts ".subckt reg D CLK\n+ Q VDD VSS\nX0 x1_qq x1_qb VDD VDD sg13_lv_pmos\n* finger 1\n+ w=0.36u l=0.13u\n.ends"
+} -result {reg {ports {d clk q vdd vss} body {{X0 x1_qq x1_qb VDD VDD sg13_lv_pmos w=0.36u l=0.13u}}}}
+
+test breakdown-15 {a PMOS on VDD whose drain is in no group fails, naming the device} -body {
+    set text ".subckt reg D CLK Q VDD VSS\nX0 n7 D VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends"
+    breakdown::branches [breakdown::flatten [breakdown::subckts $text] reg]
+} -returnCodes error -result {device x0 (drain n7, source vdd) belongs to no group}
+
+test breakdown-16 {a resistor on VDD fails} -body {
+    set text ".subckt reg D CLK Q VDD VSS\nR1 VDD x1_qq 10\nX0 x1_qq x1_qb VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends"
+    breakdown::branches [breakdown::flatten [breakdown::subckts $text] reg]
+} -returnCodes error -match glob -result {resistor r1 touches vdd*}
+
+test breakdown-17 {a missing subcircuit fails, the cell or one that an instance calls} -body {
+    set schematic [file join $breakdown_cases schematic.spice]
+    set text ".subckt reg D CLK Q VDD VSS\nX1 D CLK CLKB Q VDD VSS latch\n.ends"
+    list [catch {breakdown::prepare [file join $breakdown_cases flat.spice] $schematic other dut} a] $a \
+        [catch {breakdown::branches [breakdown::flatten [breakdown::subckts $text] reg]} b] $b
+} -result {1 {the netlist has no subcircuit other} 1 {device x1 (latch) on vdd is not a transistor}}
+
+test breakdown-18 {a .subckt without .ends fails, at the end of the file or before the next .subckt} -body {
+    list [catch {breakdown::subckts ".subckt reg D CLK Q VDD VSS\nX0 q d VDD VDD sg13_lv_pmos w=1u"} a] $a \
+        [catch {breakdown::subckts ".subckt reg D CLK Q VDD VSS\n.subckt latch D Q VDD VSS\n.ends"} b] $b
+} -result {1 {subcircuit reg has no .ends} 1 {subcircuit reg has no .ends before the next .subckt}}
+
+test breakdown-19 {the split subcircuit leaves VDD only on its 0 V sources, one a device and one for the wiring} -body {
+    set register [breakdown::prepare [file join $breakdown_cases flat.spice] [file join $breakdown_cases schematic.spice] reg dut]
+    set on_vdd {}
+    set sources {}
+    foreach line [lrange [split_lines $register] 1 end-1] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string match vbr_* [lindex $tokens 0]]} {
+            lappend sources $line
+        } elseif {"vdd" in $tokens} {
+            lappend on_vdd [lindex $tokens 0]
+        }
+    }
+    set devices [lmap branch [dict get $register branches] {dict get $branch name}]
+    list $on_vdd [llength $devices] [expr {[lsort [lmap device $devices {format "vbr_$device vdd vdd_$device 0"}]] eq [lsort [lrange $sources 0 end-1]]}] \
+        [lindex $sources end] [lsearch -all -inline -glob [split_lines $register] "c* vdd_wiring*"]
+} -result {{} 9 1 {vbr_wiring vdd vdd_wiring 0} {{cw0 clk vdd_wiring 5.2e-16} {cw1 vdd_wiring x1_qq 5.2e-16}}}
+
+test breakdown-20 {the last-stage pull-up reaches CLKB through its own source, and no capacitor on VDD means no wiring source} -body {
+    set flat [breakdown::prepare [file join $breakdown_cases flat.spice] [file join $breakdown_cases schematic.spice] reg dut]
+    set schematic [breakdown::prepare [file join $breakdown_cases schematic.spice] [file join $breakdown_cases schematic.spice] reg dut]
+    list [dict get $flat pull_ups] [lsearch -inline -glob [split_lines $flat] "x0 *"] [lsearch -inline -glob [split_lines $flat] vclkb_*] \
+        [dict get $schematic pull_ups] [dict get $schematic wiring] [lsearch -glob [split_lines $schematic] vbr_wiring*] \
+        [lrange [dict get $schematic probes] end-1 end]
+} -result {x0 {x0 clkb_x0 x2_c1 x2_vv vdd_x0 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u pre_layout=0} {vclkb_x0 clkb_x0 clkb 0} xx2_xmpc 0 -1 {i(v.xdut.vbr_xx2_xmpc) i(v.xdut.vclkb_xx2_xmpc)}}
+
+test breakdown-21 {CLKB's share is the net charge of the pull-up, not the charge that it delivers} -body {
+    # 1 uA into CLKB for 2 ns and 0.5 uA back for 2 ns, every cycle
+    set points {0 0}
+    for {set start 1000} {$start < 81000} {incr start 4000} {
+        foreach {ps current} {1 1e-6 2000 1e-6 2001 -0.5e-6 4000 -0.5e-6} {
+            lappend points [expr {($start + $ps) * 1e-12}] $current
+        }
+    }
+    lappend points 81.001e-9 0 500e-9 0
+    set table [make_table [concat [split_waves dut 1e-6 {xpc 1e-6}] [list i(v.xdut.vclkb_xpc) $points]]]
+    set result [breakdown::measure $table [hand_register reg dut {xpc last_stage} xpc] 1.2 281 481]
+    format %.3f [expr {[dict get $result clkb] * 1e15}]
+} -result 1.200
+
 
 # holds of the retention and disturb benches
 
@@ -522,6 +724,37 @@ test keeper_leak-2 {a failed or missing measure stops with the deck's name} -bod
 test keeper_leak-3 {a process corner that the kit does not name fails before any run} -body {
     keeper_leak::run nokit 1.08 125
 } -returnCodes error -match glob -result {usage: tclsh benches/hand/keeper_leak.tcl PROCESS VDD TEMP*}
+
+# second simulation of the breakdown
+
+test last_stage-1 {a branch 4.9% from its own supply passes and one 5.1% from it fails, in both senses} -body {
+    set results {}
+    foreach branch {1.049 1.051 0.951 0.949} {
+        lappend results [catch {captured {last_stage::judge $branch 1.0}}]
+    }
+    set results
+} -result {0 1 0 1}
+
+test last_stage-2 {the reference's pull-up moves to VLAST, which the generator and the register pass up} -body {
+    set text [last_stage::own_supply [bench::read_text [file join $breakdown_cases reference_schematic.spice]]]
+    list [regexp -line {^XMPC CLKB C2 VLAST VLAST sg13_lv_pmos } $text] \
+        [regexp -line {^\.subckt spire_ref_pg1 CLK CLKB VDD VSS VLAST$} $text] \
+        [regexp -line {^X2 CLK CLKB VDD VSS VLAST spire_ref_pg1$} $text] \
+        [regexp -line {^\.subckt spire_ref_pl1_1_own D CLK Q VDD VSS VLAST$} $text] \
+        [regexp -all -line {VDD VDD sg13_lv_pmos} $text]
+} -result {1 1 1 1 7}
+
+test last_stage-3 {a netlist without the pull-up, or with two of it, fails} -body {
+    set text [bench::read_text [file join $breakdown_cases reference_schematic.spice]]
+    set without [regsub -line {^XMPC .*$} $text ""]
+    set twice [regsub -line {^(XMPC .*)$} $text "\\1\n\\1"]
+    list [catch {last_stage::own_supply $without} a] $a [catch {last_stage::own_supply $twice} b]
+} -result {1 {the reference's schematic netlist has not exactly one line 'XMPC CLKB C2 VDD VDD ...'} 1}
+
+test last_stage-4 {a log without the figure, or a supply that delivered nothing, fails} -body {
+    list [catch {last_stage::figure "rest_fj = 17.6\n" last_stage_fj last_stage.sp} a] $a \
+        [catch {last_stage::judge 4.2 0} b] $b
+} -result {1 {last_stage.sp printed no last_stage_fj} 1 {the last stage's own supply delivered no energy ('0' fJ)}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
