@@ -57,7 +57,11 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOUR
 build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 build/gds/spire_ref_pl1_1.gds build/lef/spire_ref_pl1_1.lef build/mag/spire_ref_pl1_1.mag: \
-	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(REFERENCE_SUB_CELLS),cells/$(cell)/$(cell).tcl)
+	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(SUB_CELLS) $(REFERENCE_SUB_CELLS),cells/$(cell)/$(cell).tcl)
+
+# the reference's sub-cells are drawn by the register's sub-cell procedures
+build/gds/spire_ref_dcvspg.gds build/lef/spire_ref_dcvspg.lef build/mag/spire_ref_dcvspg.mag: cells/spire_dcvspg/spire_dcvspg.tcl
+build/gds/spire_ref_pg1.gds build/lef/spire_ref_pg1.lef build/mag/spire_ref_pg1.mag: cells/spire_pg1/spire_pg1.tcl
 
 # netlists that sign-off simulates, extracted by signoff itself, and the kit register that the compare bench runs
 EXTRACTED := $(filter-out spire_tap,$(CELLS)) sg13g2_dfrbp_1

@@ -9,48 +9,76 @@ namespace eval spire_dcvspg {
 }
 
 proc spire_dcvspg::draw {} {
+    variable columns
+    set columns [core spire_dcvspg 2]
+}
+
+# the core with one or two pass stacks a side; returns its columns
+proc spire_dcvspg::core {name stacks} {
     variable wn
     variable wp
     variable wload
     variable wkeep
     variable jumper
-    template::start spire_dcvspg
+    template::start $name
     template::gap_rows
 
-    # each stack pair shares its storage node in the middle, so the outer ends are joined over the empty PMOS row
-    set plan [list \
+    set keeper [list \
         {qq_keep s in in} \
         [list k1 g in in $wkeep $wload] \
         {vss2 s out out} \
         [list k2 g in in $wkeep $wload] \
         {qb_keep s in in} \
-        {split1 b} \
-        {dt_outer s in -} \
-        [list m4 g in - $wn 0] \
-        {n1 u + -} \
-        [list m3 g out - $wn 0] \
-        {qq s in -} \
-        [list m3b g out - $wn 0] \
-        {n1b u + -} \
-        [list m4b g in - $wn 0] \
+        {split1 b}]
+    set buffer [list \
         {dt s in in} \
         [list mn2 g in in $wn $wp] \
         {vss1 s in in} \
         [list mn1 g in both $wn $wp] \
-        {db s in in} \
-        [list m6b g in - $wn 0] \
-        {n2b u + -} \
-        [list m5b g out - $wn 0] \
-        {qb s in -} \
-        [list m5 g out - $wn 0] \
-        {n2 u + -} \
-        [list m6 g in - $wn 0] \
-        {db_outer s in -} \
+        {db s in in}]
+    set output [list \
         {split2 b} \
         {vss3 s in in} \
         [list mn3 g in in $wn $wp] \
         {q s in both}]
-    set x [template::columns 0 $plan]
+
+    # each stack pair shares its storage node in the middle, so the outer ends are joined over the empty PMOS row
+    if {$stacks == 2} {
+        set qq_side [list \
+            {dt_outer s in -} \
+            [list m4 g in - $wn 0] \
+            {n1 u + -} \
+            [list m3 g out - $wn 0] \
+            {qq s in -} \
+            [list m3b g out - $wn 0] \
+            {n1b u + -} \
+            [list m4b g in - $wn 0]]
+        set qb_side [list \
+            [list m6b g in - $wn 0] \
+            {n2b u + -} \
+            [list m5b g out - $wn 0] \
+            {qb s in -} \
+            [list m5 g out - $wn 0] \
+            {n2 u + -} \
+            [list m6 g in - $wn 0] \
+            {db_outer s in -}]
+        set clkb_gates {m4 m4b m6b m6}
+    } elseif {$stacks == 1} {
+        set qq_side [list \
+            {qq s in -} \
+            [list m3 g out - $wn 0] \
+            {n1 u + -} \
+            [list m4 g in - $wn 0]]
+        set qb_side [list \
+            [list m6 g in - $wn 0] \
+            {n2 u + -} \
+            [list m5 g out - $wn 0] \
+            {qb s in -}]
+        set clkb_gates {m4 m6}
+    } else {
+        error "$name: a core has one or two pass stacks a side, not $stacks"
+    }
+    set x [template::columns 0 [concat $keeper $qq_side $buffer $qb_side $output]]
 
     # supplies
     foreach key {vss1 vss3} {
@@ -74,13 +102,15 @@ proc spire_dcvspg::draw {} {
     }
 
     # outer stack ends to the buffer drains
-    foreach {outer inner} {dt_outer dt db_outer db} {
-        template::wire [dict get $x $outer] $nmid [dict get $x $outer] $jumper [dict get $x $inner] $jumper
+    if {$stacks == 2} {
+        foreach {outer inner} {dt_outer dt db_outer db} {
+            template::wire [dict get $x $outer] $nmid [dict get $x $outer] $jumper [dict get $x $inner] $jumper
+        }
     }
 
     # clock pair
     template::wire [dict get $x m3] $clock_row [dict get $x m5] $clock_row
-    foreach key {m4 m4b m6b m6} {
+    foreach key $clkb_gates {
         template::via [dict get $x $key] $ngate v 0.44
     }
     template::wire2 [dict get $x m4] $ngate [dict get $x m6] $ngate
@@ -112,8 +142,7 @@ proc spire_dcvspg::draw {} {
     template::wire [dict get $x q] [template::row_mid p $wp] [dict get $x q] $pin_row
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
-    variable columns
-    set columns $x
+    return $x
 }
 
 if {$::env(CELL) eq "spire_dcvspg"} {

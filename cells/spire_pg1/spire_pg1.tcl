@@ -12,38 +12,58 @@ namespace eval spire_pg1 {
 }
 
 proc spire_pg1::draw {} {
+    variable columns
+    set columns [chain spire_pg1 1]
+}
+
+# the chain with the last stage on the held rail VV (header 1) or on VDD (header 0); returns its columns
+proc spire_pg1::chain {name header} {
     variable wn
     variable wp
     variable lmiddle
     variable wheader
-    template::start spire_pg1
+    template::start $name
     template::gap_rows
 
-    # the header is wider than the last stage, so the two get strips of their own
-    set plan [list \
+    set stages [list \
         {c1 s in in} \
         [list a g both both $wn $wp] \
         {sup s in in} \
         [list b g in in $wn $wp 0.13 $lmiddle] \
         {c2 s in in} \
-        {split1 b} \
-        {head s - out} \
-        [list h g - in 0 $wheader] \
-        {hv s - out} \
-        [list h2 g - in 0 $wheader] \
-        {head2 s - in} \
-        {split2 b} \
-        {vv s out out} \
-        [list c g in in $wn $wp] \
-        {clkb s in in}]
-    set x [template::columns 0 $plan]
+        {split1 b}]
+
+    # the header is wider than the last stage, so the two get strips of their own
+    if {$header} {
+        set last [list \
+            {head s - out} \
+            [list h g - in 0 $wheader] \
+            {hv s - out} \
+            [list h2 g - in 0 $wheader] \
+            {head2 s - in} \
+            {split2 b} \
+            {vv s out out} \
+            [list c g in in $wn $wp] \
+            {clkb s in in}]
+    } else {
+        set last [list \
+            {sup2 s out out} \
+            [list c g in in $wn $wp] \
+            {clkb s in in}]
+    }
+    set x [template::columns 0 [concat $stages $last]]
 
     # supplies
     template::tie [dict get $x sup] n in $wn
     template::tie [dict get $x sup] p in $wp
-    template::tie [dict get $x head] p out $wheader
-    template::tie [dict get $x head2] p in $wheader
-    template::tie [dict get $x vv] n out $wn
+    if {$header} {
+        template::tie [dict get $x head] p out $wheader
+        template::tie [dict get $x head2] p in $wheader
+        template::tie [dict get $x vv] n out $wn
+    } else {
+        template::tie [dict get $x sup2] n out $wn
+        template::tie [dict get $x sup2] p out $wp
+    }
 
     # stage outputs and inputs
     set nmid [template::row_mid n $wn]
@@ -64,24 +84,27 @@ proc spire_pg1::draw {} {
     }
     template::wire2 [dict get $x c1] $channel [dict get $x b] $channel
 
-    # CLKB out on metal2 and back to both header gates
-    set h2 [dict get $x h2]
-    template::wire [dict get $x h] $pgate $h2 $pgate
-    template::via [dict get $x clkb] $ngate v
-    template::via $h2 $pgate v
-    template::wire2 $h2 $pgate $h2 $ngate [dict get $x clkb] $ngate
+    # CLKB out on metal2, and back to both header gates
+    if {!$header} {
+        template::via [dict get $x clkb] $ngate v
+    } else {
+        set h2 [dict get $x h2]
+        template::wire [dict get $x h] $pgate $h2 $pgate
+        template::via [dict get $x clkb] $ngate v
+        template::via $h2 $pgate v
+        template::wire2 $h2 $pgate $h2 $ngate [dict get $x clkb] $ngate
 
-    # VV joins the header and the last stage in the top gap
-    set hv [dict get $x hv]
-    template::wire $hv [template::row_mid p $wheader] $hv $pin_row
-    template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row
-    template::wire $hv $pin_row [dict get $x vv] $pin_row
+        # VV joins the header and the last stage in the top gap
+        set hv [dict get $x hv]
+        template::wire $hv [template::row_mid p $wheader] $hv $pin_row
+        template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row
+        template::wire $hv $pin_row [dict get $x vv] $pin_row
 
-    reservoir [dict get $x sup] $hv
+        reservoir [dict get $x sup] $hv
+    }
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
-    variable columns
-    set columns $x
+    return $x
 }
 
 # stacked vias from a Metal1 strap up to Metal5, one via a layer

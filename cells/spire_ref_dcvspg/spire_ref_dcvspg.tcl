@@ -1,104 +1,13 @@
 # full-swing reference core: spire_dcvspg with one pass stack a side
+source cells/spire_dcvspg/spire_dcvspg.tcl
+
 namespace eval spire_ref_dcvspg {
-    variable wn 0.74
-    variable wp 1.12
-    variable wload 0.36
-    variable wkeep 0.74
     variable columns {}
 }
 
 proc spire_ref_dcvspg::draw {} {
-    variable wn
-    variable wp
-    variable wload
-    variable wkeep
-    template::start spire_ref_dcvspg
-    template::gap_rows
-
-    # keeper and load pair, then one NMOS strip from QQ through the input buffer to QB
-    set plan [list \
-        {qq_keep s in in} \
-        [list k1 g in in $wkeep $wload] \
-        {vss2 s out out} \
-        [list k2 g in in $wkeep $wload] \
-        {qb_keep s in in} \
-        {split1 b} \
-        {qq s in -} \
-        [list m3 g out - $wn 0] \
-        {n1 u + -} \
-        [list m4 g in - $wn 0] \
-        {dt s in in} \
-        [list mn2 g in in $wn $wp] \
-        {vss1 s in in} \
-        [list mn1 g in both $wn $wp] \
-        {db s in in} \
-        [list m6 g in - $wn 0] \
-        {n2 u + -} \
-        [list m5 g out - $wn 0] \
-        {qb s in -} \
-        {split2 b} \
-        {vss3 s in in} \
-        [list mn3 g in in $wn $wp] \
-        {q s in both}]
-    set x [template::columns 0 $plan]
-
-    # supplies
-    foreach key {vss1 vss3} {
-        template::tie [dict get $x $key] n in $wn
-        template::tie [dict get $x $key] p in $wp
-    }
-    template::tie [dict get $x vss2] n out $wkeep
-    template::tie [dict get $x vss2] p out $wload
-
-    # drains through the bands
-    set nmid [template::row_mid n $wn]
-    foreach {key width} [list dt $wp db $wp qq_keep $wload qb_keep $wload q $wp] {
-        set column [dict get $x $key]
-        template::wire $column $nmid $column [template::row_mid p $width]
-    }
-
-    # gates through the bands
-    foreach key {mn2 mn1 k1 k2 mn3} {
-        set column [dict get $x $key]
-        template::wire $column $ngate $column $pgate
-    }
-
-    # clock pair
-    template::wire [dict get $x m3] $clock_row [dict get $x m5] $clock_row
-    foreach key {m4 m6} {
-        template::via [dict get $x $key] $ngate v 0.44
-    }
-    template::wire2 [dict get $x m4] $ngate [dict get $x m6] $ngate
-
-    # DB to the second input inverter
-    template::via [dict get $x db] $channel
-    template::via [dict get $x mn2] $channel
-    template::wire2 [dict get $x mn2] $channel [dict get $x db] $channel
-
-    # QQ to the keeper and the K2 and M2 gates
-    set qq [dict get $x qq]
-    template::wire $qq $nmid $qq $pgate
-    foreach key {qq qq_keep k2} {
-        template::via [dict get $x $key] $pgate v
-    }
-    template::wire2 [dict get $x qq_keep] $pgate $qq $pgate
-
-    # QB to the keeper and the K1, M1 and output gates
-    set qb [dict get $x qb]
-    template::wire $qb $nmid $qb 3.6
-    template::wire [dict get $x k1] $pgate [dict get $x k1] 3.6
-    foreach key {qb k1 qb_keep} {
-        template::via [dict get $x $key] 3.6 v
-    }
-    template::via [dict get $x mn3] $channel
-    template::wire2 [dict get $x k1] 3.6 [dict get $x mn3] 3.6 [dict get $x mn3] $channel
-
-    # Q up to its pin
-    template::wire [dict get $x q] [template::row_mid p $wp] [dict get $x q] $pin_row
-
-    template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
     variable columns
-    set columns $x
+    set columns [spire_dcvspg::core spire_ref_dcvspg 1]
 }
 
 if {$::env(CELL) eq "spire_ref_dcvspg"} {
