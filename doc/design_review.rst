@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs. Rows A1 to A13 come from the review of the plan as changed after the first cell, and each names the bench, test or open entry that covers it now.
+The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs. Rows A1 to A13 come from the review of the plan as changed after the first cell, and rows B0 to B5 from the review of the register's redesign and the block's power grid, which followed a routed probe of spire_pl1_1 and its energy against sg13g2_dfrbp_1. Each names the bench, test or open entry that covers it now, or the issue that will.
 
 Where the covering test is not built yet, the row gives the key of its entry in signoff/pending, which stays open until the test exists and passes.
 
@@ -159,3 +159,33 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - medium
      - A locked row: energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, at least 5% below the full-swing reference. The chosen design misses it by far, because its second pass stack doubles the CLK and CLKB gate load.
      - Energy bench, row ``swing_saving``, open as ``spire:spec:swing_saving``.
+   * - B0
+     - The reservoir meets the block's power grid and signal layers. A probe of 16 spire_pl1_1 routed with the kit platform's TopMetal1 straps (2.2 um at a 75.6 um pitch) put two straps over the TopMetal1 plates of five registers, 29.6 um2 of overlap and each a short from a supply to VV. The VSS pin holds a 9.2 um by 4.8 um Metal5 plate over every register, and Metal5 is a signal layer of the platform.
+     - high
+     - No row cell draws above Metal2. The reservoir moves into the device layers or the mechanism changes.
+     - Not met yet: spire_pl1_1 still holds its MIM reservoir and its via stacks, open as ``review:mim_block_layers``. The issue "The register redesigned within Metal2, on its energy breakdown" removes them, and the routed block with the platform's straps (``spire:routed``) shows the result.
+   * - B1
+     - The platform's Metal1 follow-pins are 0.44 um wide against the template's 0.26 um rails, so the input pin bars and the lower gate contacts sit 0.09 um from power Metal1 against M1.b's 0.18 um along every row.
+     - high
+     - The block's follow-pins are 0.26 um wide, the template's rail width. The TopMetal1 and TopMetal2 straps and their pitch stay as the platform sets them.
+     - Routed DRC of the block (``spire:routed``, ``block:smu``), from the issue "A routed block of the registers, with fill and tie, and the pin-access bench".
+   * - B2
+     - The 5% saving cannot come from CLKB's swing. In the full-swing reference schematic CLKB takes 4.23 fJ of 28.96 fJ a cycle (typical, 250 MHz, D activity 0.25). An ideal free supply 0.164 V below VDD on its last stage saves 0.9%, and 5% would need CLKB 0.41 V lower, where single pass devices do not write at the slow corner.
+     - high
+     - The locked row stands, and the study reports the best saving it measures with the mechanism that gives it. The full-swing reference is drawn on the template and extracted like the register, so both sides carry their wiring.
+     - spire_ref_pl1_1 passes drc, lvs and pex (pulse generator page, Full-swing reference). The energy bench compares both extracted registers: -26.2% at the typical corner, open as ``spire:spec:swing_saving``, where the schematic reference had given -80.9%. The breakdown bench gives CLKB's share as 6.85 fJ of the extracted reference's 41.02 fJ, and ``make check-breakdown`` holds the reference's last stage on the schematic netlists (4.21 fJ) against a supply of its own (4.23 fJ).
+   * - B3
+     - The benches' slot is spent by the one-bit register. signoff's spec check of spire_pl1_1 alone took 491 s at three corners, 8 to 16 core-minutes against a slot of 25 that must also hold critical charge. By transistor count spire_pl2_1 and spire_pl4_1 cost 1.7 and 3.2 times as much.
+     - high
+     - Each bench counts its runs per register and corner and is budgeted from them. The 1 ms stop histories are shared, write-need brackets are seeded from the neighbouring corner, all bits of a register run in one deck, and make test is timed on two cores before the slots are fixed.
+     - Every own bench prints ``ngspice_runs``, and ``make test`` prints each stage's wall time and the benches' run count (doc/budget.md, Measured stages). Shared histories, seeded brackets and per-register decks come with the issue "spire_pl2_1 on a shared generator, with several-finger devices and the benches' budget".
+   * - B4
+     - An energy breakdown by net counts CLKB's charge twice. The header refills VV from VDD and CLKB draws the same charge from VV, about 13.7 fC or 16 fJ a cycle, so a table with both CLKB and VV sums to about 68 fJ against a total of 51.7 fJ.
+     - medium
+     - The breakdown is taken by supply branch, each device or source that draws from VDD, CLK or D, which sums to the total, and CLKB's share is given inside its branch.
+     - Breakdown bench (benches/breakdown.tcl) and its row ``breakdown_sum``, met at every corner. CLKB's share (12.30 fJ at the typical corner) lies inside the last stage (12.29 fJ, MH's current from VDD) and is not added to the sum. Tests breakdown-1 to breakdown-21 in tests/benches.test, among them branches 2.1% short of the total, which fail the row.
+   * - B5
+     - A reservoir in the device layers is costly. The thin-oxide one was refuted by the study. A thick-oxide sg13_hv_nmos gives about 4.85 fF/um2 typical, so 42 fF needs about 9.1 um2 of gate, and with the TGO spacing to the template's thin-oxide taps spire_pl1_1 grows from 16.32 um to about 22 um.
+     - medium
+     - The reservoir scales with CLKB's load, so single pass devices halve it. The study carries area beside energy for every candidate.
+     - The redesign study of the issue "The register redesigned within Metal2, on its energy breakdown", whose aims the breakdown sets: the chain, the clock pin and the last stage take 79% of the register's energy at the typical corner (pulse generator page, Energy breakdown).

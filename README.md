@@ -6,7 +6,7 @@ spire-latch is a radiation-hardened standard-cell library for the IHP SG13G2 pro
 
 | command | result |
 | --- | --- |
-| `make` | builds the library: schematic netlists, layouts and LEF in build/ |
+| `make` | builds the library and the full-swing reference: schematic netlists, layouts and LEF in build/ |
 | `make char` | extracts the registers with `signoff extract` and characterises them at every corner of the locked limits into build/lib, then writes the Verilog models into build/verilog |
 | `make lib-update` | copies the built Liberty and Verilog into lib/ and verilog/ |
 | `make test` | removes build/, rebuilds everything from source and runs `signoff run signoff/spire.toml`; it fails when sign-off fails |
@@ -19,6 +19,8 @@ The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngsp
 
 ## State
 
-spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. spire_pl1_1 is a pulsed latch whose generator closes the window at every corner. Its Liberty files at the three corners come from the characteriser in char/, and its Verilog model is written from the typical Liberty. signoff's logic, liberty and arcs checks pass on them, and doc/datasheet.md compares the register with the kit's sg13g2_dfrbp_1. The own swing, window, energy, retention and disturb benches run on its extracted netlist at the three corners. Two of their rows are not met yet (the race bound of the window and the energy saving against the full-swing reference), and doc/pulse-generator.md gives the figures and reasons. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). The other cells, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
+spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS. spire_pl1_1 is a pulsed latch whose generator closes the window at every corner. Its Liberty files at the three corners come from the characteriser in char/, and its Verilog model is written from the typical Liberty. signoff's logic, liberty and arcs checks pass on them, and doc/datasheet.md compares the register with the kit's sg13g2_dfrbp_1. The own swing, window, energy, energy breakdown, retention and disturb benches run on its extracted netlist at the three corners. Two of their rows are not met yet (the race bound of the window and the energy saving against the full-swing reference), and doc/pulse-generator.md gives the figures and reasons. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). The other cells, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
 
-`make check-benches` runs the tests of the benches' own measurement code and of the study's collector, and `make check-char` those of the characteriser, the Verilog generator and the compare bench. `make test` runs both first. The gating study of doc/pulse-generator.md is run apart from `make test`, with `signoff sim signoff/study.toml` as that page describes.
+spire_ref_pl1_1, the full-swing reference of the energy rows, is drawn on the same template and passes signoff's drc, lvs, pex, lef and original checks, so both registers are compared extracted. It serves the benches only: its LEF is CLASS BLOCK and it has no Liberty (doc/pulse-generator.md, Full-swing reference).
+
+`make check-benches` runs the tests of the benches' own measurement code and of the study's collector, and `make check-char` those of the characteriser, the Verilog generator and the compare bench. `make check-breakdown` holds the breakdown bench's last-stage branch against a second simulation with that stage on a supply of its own. `make test` runs all three. The gating study of doc/pulse-generator.md is run apart from `make test`, with `signoff sim signoff/study.toml` as that page describes.

@@ -66,7 +66,8 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | --- | --- | --- |
 | CLKB's high level under clocking, typical corner | at least 0.15 V below VDD | swing bench, locked row clkb_high |
 | CLKB's low level under clocking, every corner | within 0.05 V of VSS | swing bench, locked row clkb_low |
-| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing reference | energy bench, locked row swing_saving |
+| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing reference, both extracted | energy bench, locked row swing_saving |
+| energy breakdown, every corner | the supply branches, pins and static part within 2% of the energy bench's total, for the register and for its reference | breakdown bench, row breakdown_sum |
 | window minimum, each corner and mode | the write need with M4, M4B, M6 and M6B 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
@@ -119,14 +120,15 @@ The a22oi estimate is 54.1 ps (typical), 81.6 ps (125 C) and 79.8 ps (-40 C). Ev
 | window_race (ps) | -112.7 | -180.1 | -56.6 | missed at every corner |
 | window_gap, cq_gap (%) | 0.20, 0.70 | 0.36, 1.30 | 0.18, 1.07 | met |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%) | -80.9 | recorded: -84.5 | recorded: -85.6 | missed |
+| swing_saving (%) | -26.2 | recorded: -25.8 | recorded: -26.4 | missed |
+| breakdown_sum (%) | 1.6e-13 | 1.2e-13 | 6.0e-13 | met |
 
-Energy per cycle (energy bench) is 51.7 fJ against 28.6 fJ for the reference at the typical corner, 41.5 fJ against 22.5 fJ at 125 C and 41.1 fJ against 22.2 fJ at -40 C. The register is extracted and the reference is a schematic, which favours the reference by the register's wiring. Run on its schematic netlist (`signoff sim signoff/spire.toml energy --schematic`), the register draws 38.5 fJ, still 35% above the reference. Leakage at the typical corner is 2.47 nW with CLK low and 0.63 nW with CLK high, against 0.51 nW and 0.48 nW for the reference.
+Energy per cycle (energy bench, both registers extracted) is 51.7 fJ against 41.0 fJ for the reference at the typical corner, 41.5 fJ against 33.0 fJ at 125 C and 41.1 fJ against 32.5 fJ at -40 C, so the register spends 26% more at every corner. Until the reference was drawn, the bench compared the extracted register with the reference's schematic netlist (28.6 fJ typical, 22.5 fJ at 125 C and 22.2 fJ at -40 C) and read -80.9%, -84.5% and -85.6% (CI run of commit 634e2fc). Schematic against schematic the two spend 38.5 fJ and 28.6 fJ (-34.7%, the breakdown bench on the schematic netlists in the `make check-breakdown` run below), so the wiring adds 13.2 fJ to the register and 12.4 fJ to the reference. Leakage at the typical corner is 2.47 nW with CLK low and 0.63 nW with CLK high, against 0.43 nW and 0.43 nW for the reference.
 
 The two missed rows stay open in signoff/pending with these values.
 
 - The race bound is missed because the chain's delay changes less between corners than the latch's write need and clock-to-Q do. The chain is sized for the write need at the slow process at -40 C, so at the typical corner the window is 113 ps longer than its write need and 84 ps longer than the race bound allows. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB, and the 0.16 V drop saves only about 14% of CLKB's own energy.
+- The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB and the header's gates add to CLKB's, while the 0.16 V drop saves only about 14% of CLKB's own energy. The energy breakdown below puts the difference in the last stage and on the clock pin.
 
 ## Slow corners compared
 
@@ -134,9 +136,52 @@ slow_1p08V_125C limits the race bound. The window is longest there (391 ps clock
 
 slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (284 ps against 221 ps at 125 C), so the write margin is least (55.6 ps), and the slowest clock-to-Q is longest (408 ps). Energy is almost the same at the two slow corners.
 
+## Full-swing reference
+
+The energy rows hold the register against spire_ref_pl1_1, the same register with single pass stacks (M3 to M6) and its last stage on VDD (no MH, no CV). Its core and generator are drawn by the procedures that draw spire_dcvspg and spire_pg1, with one pass stack a side and without the header and the reservoir, and placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is 12.48 um (26 sites) wide, 62.90 um2 against 82.25 um2, and signoff's drc, lvs, pex, lef and original checks pass on it like on the library cells.
+
+spire_ref_pl1_1 serves the benches and is not a library cell. Its LEF is CLASS BLOCK, so no row and no block flow takes it, and it has a behavioural Verilog model (cells/spire_ref_pl1_1/spire_ref_pl1_1.v) for signoff's logic check but no Liberty. A characterisation of it with the library's tables failed at typ_1p20V_25C: with a 0.4 ns clock slew its setup, hold and pulse-width searches found no capture at either end of their brackets, because CLKB falls before the slow clock edge has opened the CLK-gated devices (char/char.tcl run by hand on this machine, not kept). spire_pl1_1's longer window captures at that slew. The energy benches drive both registers with 50 ps clock edges, where the reference works at every corner.
+
+## Energy breakdown
+
+The breakdown bench takes each register's energy a cycle apart by supply branch, at 250 MHz with D changing in one cycle in four, on the energy bench's own deck. Every device that draws from VDD gets a 0 V source in series with its VDD terminals, the wiring capacitors on VDD get one more, and the CLK and D sources are branches of their own. The devices are grouped by their drain and source nets, and the static part of each branch (its mean current over the last 50 ns of each stop, times the period) is taken out of its group and given apart.
+
+| group | devices (spire_pl1_1) | devices (spire_ref_pl1_1) |
+| --- | --- | --- |
+| chain | MPA, MPB | MPA, MPB |
+| last stage | MH (2 fingers), MPC's bulk | MPC |
+| data buffer | MP1, MP2 | MP1, MP2 |
+| latch core | M1, M2 | M1, M2 |
+| output | MP3 | MP3 |
+
+CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
+
+Energy a cycle in fJ (CI run of commit e8340f3, `signoff run signoff/spire.toml`, bench breakdown):
+
+| branch | typ_1p20V_25C, spire_pl1_1 | reference | slow_1p08V_125C, spire_pl1_1 | reference | slow_1p08V_m40C, spire_pl1_1 | reference |
+| --- | --- | --- | --- | --- | --- | --- |
+| chain | 15.37 | 14.56 | 12.40 | 11.76 | 12.24 | 11.60 |
+| last stage | 12.29 | 6.85 | 9.80 | 5.56 | 9.76 | 5.61 |
+| of which CLKB | 12.30 | 6.85 | 9.81 | 5.56 | 9.76 | 5.61 |
+| data buffer | 4.98 | 4.51 | 4.05 | 3.62 | 3.82 | 3.39 |
+| latch core | 4.02 | 3.54 | 3.21 | 2.83 | 3.28 | 2.74 |
+| output | 0.96 | 0.95 | 0.79 | 0.77 | 0.76 | 0.75 |
+| clock pin | 13.25 | 9.74 | 10.52 | 7.75 | 10.56 | 7.76 |
+| data pin | 0.87 | 0.86 | 0.69 | 0.68 | 0.68 | 0.67 |
+| wiring on VDD | 0.001 | 0.001 | -0.000 | -0.000 | -0.000 | -0.000 |
+| static | 0.006 | 0.002 | 0.016 | 0.007 | 0.001 | 0.000 |
+| sum | 51.74 | 41.02 | 41.47 | 32.98 | 41.10 | 32.51 |
+| energy bench's total | 51.74 | 41.02 | 41.47 | 32.98 | 41.10 | 32.51 |
+
+The total is computed by the energy bench's procedure from the top-level sources of the same run, and the sum meets it to 1e-12 %. The energy bench's own run gives the same figures to within 0.05% (41.49 fJ against 41.47 fJ at 125 C).
+
+The register spends 10.7 fJ more than its reference at the typical corner. The last stage accounts for 5.4 fJ of it, because CLKB carries four pass gates, the two header gates and 3.75 fF of wiring against two pass gates and 2.14 fF. The clock pin accounts for 3.5 fJ, because CLK drives the four CLK-gated pass devices against two. The chain adds 0.8 fJ, because C2's wire crosses the header and carries 1.70 fF against 1.11 fF. The data buffer and the core add 0.5 fJ each, because DT and DB carry the sources, and QQ and QB the drains, of twice as many pass devices, with 1.8 fF and 0.7 fF more wiring (extracted netlists). The slow corners share out the difference in the same way.
+
+Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) the register spends 51.6 fJ against 35.4 fJ with D changing in one cycle in four, and 40.5 fJ against 26.8 fJ with D still. 13.8 fJ of the 16.3 fJ difference is therefore spent with D still, on the clock. The register's chain, last stage and clock pin alone take 40.9 fJ, more than the whole kit flip-flop, while its data buffer, core, output and data pin take 10.8 fJ. The reference is 16% above sg13g2_dfrbp_1 too, so the chain and the clock pin load, which both registers share, are where a redesign must look first. The chain is the largest branch of both registers. MPA charges C1, which carries the gate of the long MPB (0.50/0.45), and MPB charges C2.
+
 ## Gating study
 
-The chosen generator came out of a comparison of gatings on schematic netlists, each driving the chosen core through one CLKB net and each with the chain sizes above wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no reservoir, and single pass devices M3 to M6. It is kept as the schematics cells/spire_ref_pg1, cells/spire_ref_dcvspg and cells/spire_ref_pl1_1, and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
+The chosen generator came out of a comparison of gatings on schematic netlists, each driving the chosen core through one CLKB net and each with the chain sizes above wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no reservoir, and single pass devices M3 to M6. It is drawn as cells/spire_ref_pg1, cells/spire_ref_dcvspg and cells/spire_ref_pl1_1 (Full-swing reference, below), and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
 
 | variant | gating |
 | --- | --- |
@@ -253,25 +298,30 @@ Window (typical corner). Each stage delay is C VDD / (2 Ieff), with Ieff the mea
 
 Energy (typical corner, schematic netlists). The energy bench on the schematic netlist gives 38.5 fJ for spire_pl1_1 and 28.6 fJ for the reference. The study decks energy_h.cir and energy_ref.cir, written apart from the bench, give 38.87 fJ and 28.96 fJ with 5 fF on Q instead of 2 fF. The first study runs, integrated with the trapezoidal rule, counted about 4 fJ more on the CLK pin in both registers, because the rectified ringing of the pin current counted as charge. Both energy decks now integrate with the gear method.
 
+CLKB's share (typical corner, extracted). CLKB's charge is its capacitance times its swing from 0 V to the swing bench's 1.036 V, and the device capacitances are from ngspice operating points of single devices with the kit's models. The wiring on CLKB in the extracted netlist is 3.75 fF, which takes 3.88 fC, and its 0.34 fF to C2, which falls by 1.2 V as CLKB rises, takes 0.41 fC more. The two pass gates whose buffer output is low invert above their 0.46 V threshold: their overlaps (2 x 0.477 fF) over the whole swing and their intrinsic 0.515 fF above the threshold take 2 x 1.28 fC. The two on the high side stay off, 2 x 0.93 fF, 1.93 fC. Each header gate has 1.01 fF of overlap over the swing and 0.584 fF of channel while MH is on, below 0.76 V, which gives 2 x 1.49 fC. The drains of MPC and MNC take 0.62 fC. The sum is 12.4 fC, or 14.9 fJ at 1.2 V, against the bench's 12.30 fJ. The same reckoning for the reference, whose CLKB swings to 1.2 V through 2.14 fF of wiring and two pass gates, gives 7.6 fJ against the bench's 6.85 fJ. The hand figures are 21% and 11% high, because capacitances taken at fixed bias points overstate the charge of devices that are only partly on during the swing. A factor of 2, or the charge taken with its sense swapped, would not agree. The register's CLKB share also agrees within 0.1% with the last-stage branch, which is MH's current from VDD, as it must when VV ends each cycle where it began.
+
+Last stage on its own supply (typical corner, schematic netlists). `make check-breakdown` runs benches/hand/last_stage.tcl, which runs the breakdown bench on the schematic netlists of both registers, and then its own deck (benches/hand/last_stage.cir) with the reference's MPC on a supply of its own. The deck uses pulse sources and ngspice's own integral, not the bench's code. In the CI run of commit e8340f3 the own supply delivered 4.230 fJ a cycle against the bench's last-stage branch of 4.209 fJ (-0.5%), inside the check's 5%. The check fails beyond 5%, and `make test` runs it after the schematics.
+
 Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give for (h) a high level of 1.061 V (bench 1.036 V), a window of 177 ps (bench 245 ps), a write need of 96 ps (bench 132.8 ps) and clock-to-Q of 108 ps for a 1 and 175 ps for a 0 (bench fastest 127.7 ps, slowest 216.8 ps). After a stop with CLK low at -40 C they give 0.941 V (bench 0.936 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
 
 ## Benches
 
-The three benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl, sharing benches/bench.tcl and benches/history.tcl). signoff runs each once a corner on the extracted netlist. Each writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name.
+The four benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl and benches/history.tcl). signoff runs each once a corner on the extracted netlist. Each writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name.
 
 | bench | decks and runs a corner | what it prints |
 | --- | --- | --- |
 | swing | swing.sp, 1 run of 4 ms | CLKB's high and low levels in each mode |
 | window | window.sp (the same history), writeneed_low.sp, writeneed_high.sp and 8 steps, a22oi.sp: 12 runs | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures |
 | energy | energy.sp, 1 run of 481 ns | energy per cycle of the register and the reference, saving, leakage with CLK low and high |
+| breakdown | breakdown.sp, the energy deck on the split netlists, 1 run of 481 ns | energy a cycle of every branch group, CLKB's share, the pins, the static part and the largest group of both registers, and the sum's error against the total |
 
 The history run clocks the register at 4 ns for 12 edges, leaves two 50 ns gaps, stops CLK low for 1 ms twice and high for 1 ms twice, and changes D before each measured edge so that every mode writes a 1 and a 0. A pulse source places a breakpoint every 10 ps around every edge, so those parts run at a 10 ps step and the stops run at steps of up to 2 us. The study's check of this (stoplow_f at the typical corner with the breakpoints 5 ps apart) moved the first-edge window by 0.02 ps.
 
 The write need is searched in one deck per step, which holds one copy of the register for each mode, cut from its generator so that an ideal CLKB at that mode's lowest measured high level drives the latch. The cut takes the extracted netlist apart by connectivity: devices that touch a net of X2 keep the generator's CLKB, and every other device sees the ideal one. Gate offset sources make the CLKB-gated devices weak and the load PMOS strong. Both ends of the bracket (5 ps and 600 ps) are simulated first, and a copy whose low end already writes or whose high end does not write gets no figure and fails the bench. Eight halvings then resolve 2.3 ps.
 
-The energy deck runs the extracted register and the reference schematic side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
+The energy deck runs the extracted register and the extracted reference side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
 
-The benches make 42 ngspice runs in all at three corners (`make test` prints the count). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
+The four benches make 45 ngspice runs in all at three corners (`make test` prints the count of every own bench). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
 
 ## First sizing
 
