@@ -138,6 +138,22 @@ The plan as written changes every point by alterparam and reset and writes the s
 
 Without the seeded brackets the fixed characterisation needs 4352 runs and 18.9 core-minutes. With spire_pl4_1 costed by its own transistor count (64 of 136) instead of the upper bound, the fixed schedule needs 12.0 core-minutes for characterisation and 7.0 for critical charge. With the fast corner added, the fixed counts give 24.8 and 17.3 core-minutes.
 
+## Measured stages
+
+The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 9f1bc3c, with spire_pl1_1, spire_tap and the full-swing reference spire_ref_pl1_1 built:
+
+| stage | wall time (s) | ngspice runs |
+| --- | --- | --- |
+| bench-tests | 4 | none: the tests read recorded and synthetic waveforms and a stand-in for ngspice |
+| schematics | 1 | none |
+| breakdown-check | 24 | 2 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) |
+| layout | 1 | none |
+| characterisation | 78 | 1491 in 27 processes (spire_pl1_1 at three corners, 152.3 s of processor time) |
+| signoff | 353 | own benches 321 in 21 bench runs (compare 270, window 36, swing, energy, breakdown, retention and disturb 3 each); signoff's logic and arcs 15 processes; the fault copies 6 logic processes and 3 retention runs |
+| make test | 461 | |
+
+The whole run took 464 s, about 15.5 core-minutes on the two cores, against the 100 of the budget. The benches' share of the signoff stage is spec's 332 s, of which the compare bench is the largest part by run count. The breakdown bench adds one 481 ns run a corner to the benches, and the reference adds its drawn checks, its extraction and its logic check, but no characterisation, because it has no Liberty.
+
 ## Review case C2
 
 The case holds. The plan's per-run figure is pessimistic on this machine, but the plan's slots were never counted from runs. Counted with the measured costs, the plan as written needs 37.9 core-minutes of characterisation against 25 and 48.1 of critical charge against a benches slot of 25. Most of it is spire_pl4_1, whose four bits make every run 3.5 to 4.8 times as costly as a single flip-flop's, and the 7 by 7 tables and gates that the slots left out.

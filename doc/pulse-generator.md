@@ -140,7 +140,7 @@ slow_1p08V_m40C limits everything that depends on writing. The write need under 
 
 The energy rows hold the register against spire_ref_pl1_1, the same register with single pass stacks (M3 to M6) and its last stage on VDD (no MH, no CV). Its core and generator are drawn by the procedures that draw spire_dcvspg and spire_pg1, with one pass stack a side and without the header and the reservoir, and placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is 12.48 um (26 sites) wide, 62.90 um2 against 82.25 um2, and signoff's drc, lvs, pex, lef and original checks pass on it like on the library cells.
 
-spire_ref_pl1_1 serves the benches and is not a library cell. Its LEF is CLASS BLOCK, so no row and no block flow takes it, and it has a behavioural Verilog model (cells/spire_ref_pl1_1/spire_ref_pl1_1.v) for signoff's logic check but no Liberty. A characterisation of it with the library's tables failed at typ_1p20V_25C: with a 0.4 ns clock slew its setup, hold and pulse-width searches found no capture at either end of their brackets, because CLKB falls before the slow clock edge has opened the CLK-gated devices (char/char.tcl run by hand on this machine, not kept). spire_pl1_1's longer window captures at that slew. The energy benches drive both registers with 50 ps clock edges, where the reference works at every corner.
+spire_ref_pl1_1 serves the benches and is not a library cell. Its LEF is CLASS BLOCK, so no row and no block flow takes it, and it has a behavioural Verilog model (cells/spire_ref_pl1_1/spire_ref_pl1_1.v) for signoff's logic check but no Liberty. A characterisation of it with the library's tables failed at typ_1p20V_25C: with a 0.4 ns clock slew its setup, hold and pulse-width searches found no capture at either end of their brackets, because CLKB falls before the slow clock edge has opened the CLK-gated devices (a scratch run of char/char.tcl with spire_ref_pl1_1 among its cells, not kept). spire_pl1_1's longer window captures at that slew. The energy benches drive both registers with 50 ps clock edges, where the reference works at every corner.
 
 ## Energy breakdown
 
@@ -156,7 +156,7 @@ The breakdown bench takes each register's energy a cycle apart by supply branch,
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle in fJ (CI run of commit e8340f3, `signoff run signoff/spire.toml`, bench breakdown):
+Energy a cycle in fJ (CI run of commit 9f1bc3c, `signoff run signoff/spire.toml`, bench breakdown):
 
 | branch | typ_1p20V_25C, spire_pl1_1 | reference | slow_1p08V_125C, spire_pl1_1 | reference | slow_1p08V_m40C, spire_pl1_1 | reference |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -173,7 +173,7 @@ Energy a cycle in fJ (CI run of commit e8340f3, `signoff run signoff/spire.toml`
 | sum | 51.74 | 41.02 | 41.47 | 32.98 | 41.10 | 32.51 |
 | energy bench's total | 51.74 | 41.02 | 41.47 | 32.98 | 41.10 | 32.51 |
 
-The total is computed by the energy bench's procedure from the top-level sources of the same run, and the sum meets it to 1e-12 %. The energy bench's own run gives the same figures to within 0.05% (41.49 fJ against 41.47 fJ at 125 C).
+The total is computed by the energy bench's procedure from the top-level sources of the same run, and the sum meets it within 1e-12 %. The energy bench's own run gives the same figures to within 0.05% (41.49 fJ against 41.47 fJ at 125 C).
 
 The register spends 10.7 fJ more than its reference at the typical corner. The last stage accounts for 5.4 fJ of it, because CLKB carries four pass gates, the two header gates and 3.75 fF of wiring against two pass gates and 2.14 fF. The clock pin accounts for 3.5 fJ, because CLK drives the four CLK-gated pass devices against two. The chain adds 0.8 fJ, because C2's wire crosses the header and carries 1.70 fF against 1.11 fF. The data buffer and the core add 0.5 fJ each, because DT and DB carry the sources, and QQ and QB the drains, of twice as many pass devices, with 1.8 fF and 0.7 fF more wiring (extracted netlists). The slow corners share out the difference in the same way.
 
@@ -300,7 +300,7 @@ Energy (typical corner, schematic netlists). The energy bench on the schematic n
 
 CLKB's share (typical corner, extracted). CLKB's charge is its capacitance times its swing from 0 V to the swing bench's 1.036 V, and the device capacitances are from ngspice operating points of single devices with the kit's models. The wiring on CLKB in the extracted netlist is 3.75 fF, which takes 3.88 fC, and its 0.34 fF to C2, which falls by 1.2 V as CLKB rises, takes 0.41 fC more. The two pass gates whose buffer output is low invert above their 0.46 V threshold: their overlaps (2 x 0.477 fF) over the whole swing and their intrinsic 0.515 fF above the threshold take 2 x 1.28 fC. The two on the high side stay off, 2 x 0.93 fF, 1.93 fC. Each header gate has 1.01 fF of overlap over the swing and 0.584 fF of channel while MH is on, below 0.76 V, which gives 2 x 1.49 fC. The drains of MPC and MNC take 0.62 fC. The sum is 12.4 fC, or 14.9 fJ at 1.2 V, against the bench's 12.30 fJ. The same reckoning for the reference, whose CLKB swings to 1.2 V through 2.14 fF of wiring and two pass gates, gives 7.6 fJ against the bench's 6.85 fJ. The hand figures are 21% and 11% high, because capacitances taken at fixed bias points overstate the charge of devices that are only partly on during the swing. A factor of 2, or the charge taken with its sense swapped, would not agree. The register's CLKB share also agrees within 0.1% with the last-stage branch, which is MH's current from VDD, as it must when VV ends each cycle where it began.
 
-Last stage on its own supply (typical corner, schematic netlists). `make check-breakdown` runs benches/hand/last_stage.tcl, which runs the breakdown bench on the schematic netlists of both registers, and then its own deck (benches/hand/last_stage.cir) with the reference's MPC on a supply of its own. The deck uses pulse sources and ngspice's own integral, not the bench's code. In the CI run of commit e8340f3 the own supply delivered 4.230 fJ a cycle against the bench's last-stage branch of 4.209 fJ (-0.5%), inside the check's 5%. The check fails beyond 5%, and `make test` runs it after the schematics.
+Last stage on its own supply (typical corner, schematic netlists). `make check-breakdown` runs benches/hand/last_stage.tcl, which runs the breakdown bench on the schematic netlists of both registers, and then its own deck (benches/hand/last_stage.cir) with the reference's MPC on a supply of its own. The deck uses pulse sources and ngspice's own integral, not the bench's code. In the CI run of commit 9f1bc3c the own supply delivered 4.230 fJ a cycle against the bench's last-stage branch of 4.209 fJ (-0.5%), inside the check's 5%. The check fails beyond 5%, and `make test` runs it after the schematics.
 
 Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give for (h) a high level of 1.061 V (bench 1.036 V), a window of 177 ps (bench 245 ps), a write need of 96 ps (bench 132.8 ps) and clock-to-Q of 108 ps for a 1 and 175 ps for a 0 (bench fastest 127.7 ps, slowest 216.8 ps). After a stop with CLK low at -40 C they give 0.941 V (bench 0.936 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
 
