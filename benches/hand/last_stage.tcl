@@ -76,7 +76,7 @@ proc last_stage::run {corner_name} {
     set own [file join $folder deck own_supply.spice]
     bench::write_text $own [own_supply [bench::read_text build/spice/$reference.spice]]
     set lines [split [bench::read_text $deck] \n]
-    set text [join [linsert $lines 1 {*}[char::header $corner] ".include $own"] \n]
+    set text [join [linsert $lines 1 ".include $header" ".include $own"] \n]
     bench::write_text [file join $folder deck last_stage.sp] $text
     bench::spiceinit [file join $folder deck]
     set log [bench::ngspice [file join $folder deck] last_stage.sp]
