@@ -5,7 +5,7 @@ SUB_CELLS := spire_dcvspg spire_pg1
 
 # the full-swing reference that the energy benches hold the register against; not a library cell
 REFERENCE_CELLS := spire_ref_pl1_1
-REFERENCE_SUB_CELLS := spire_ref_dcvspg spire_ref_pg1
+REFERENCE_SUB_CELLS := spire_ref_pg1
 
 CELLS ?= $(TOP_CELLS) $(REFERENCE_CELLS)
 NETLISTED := $(SUB_CELLS) spire_pl1_1 $(REFERENCE_SUB_CELLS) $(REFERENCE_CELLS)
@@ -24,7 +24,7 @@ LAYOUT_SOURCES := layout/template.tcl layout/build.tcl
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char check-breakdown test clean
+.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char check-breakdown check-layout redesign-netlists test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -59,8 +59,7 @@ build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 build/gds/spire_ref_pl1_1.gds build/lef/spire_ref_pl1_1.lef build/mag/spire_ref_pl1_1.mag: \
 	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(SUB_CELLS) $(REFERENCE_SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
-# the reference's sub-cells are drawn by the register's sub-cell procedures
-build/gds/spire_ref_dcvspg.gds build/lef/spire_ref_dcvspg.lef build/mag/spire_ref_dcvspg.mag: cells/spire_dcvspg/spire_dcvspg.tcl
+# the reference's generator is drawn by the register's generator procedure
 build/gds/spire_ref_pg1.gds build/lef/spire_ref_pg1.lef build/mag/spire_ref_pg1.mag: cells/spire_pg1/spire_pg1.tcl
 
 # netlists that sign-off simulates, extracted by signoff itself, and the kit register that the compare bench runs
@@ -94,13 +93,22 @@ check-benches:
 	tclsh tests/benches.test
 	python3 -m unittest tests/test_collect.py
 
+# the template's refusal of layers above Metal2 in row cells, on small cases in Magic
+check-layout:
+	tclsh tests/layout.test
+
+# schematic-level netlists of the redesign study's candidates, for signoff sim signoff/redesign.toml
+redesign-netlists:
+	@mkdir -p build/spice
+	tclsh benches/redesign/candidates.tcl build/spice
+
 # the breakdown bench's last-stage branch against a second simulation with that stage on its own supply
 check-breakdown: schematics
 	tclsh benches/hand/last_stage.tcl typ_1p20V_25C
 
 test:
 	rm -rf build
-	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches check-char)
+	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches check-char check-layout)
 	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
 	@$(call stage,breakdown-check,$(MAKE) --no-print-directory check-breakdown)
 	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS) $(REFERENCE_CELLS)")

@@ -580,4 +580,77 @@ proc template::finish {name width {class CORE}} {
     property LEFsymmetry "X Y"
     pin VSS ground 0 [expr {-$rail_half}] $width $rail_half
     pin VDD power 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
+    if {[lindex $class 0] eq "CORE"} {
+        check_layers $name
+    }
+}
+
+# Metal3 and up belong to the router and the power grid, so a row cell and its sub-cells stop at Metal2
+proc template::check_layers {name} {
+    # metal3 up to the passivation, without the comment plane of markers
+    set planes [tech planes]
+    set upper [lrange $planes [lsearch $planes metal3] [lsearch $planes passiv]]
+
+    # types on the upper planes, and contacts that land on them
+    set file [open [tech filename]]
+    set lines [split [read $file] \n]
+    close $file
+    set plane_of [dict create]
+    set refused {}
+    set section {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        if {$section eq ""} {
+            set section [lindex $words 0]
+            continue
+        }
+        if {[lindex $words 0] eq "end"} {
+            set section {}
+            continue
+        }
+        if {$section eq "types"} {
+            set plane [string trimleft [lindex $words 0] -]
+            set aliases [split [lindex $words 1] ,]
+            foreach alias $aliases {
+                dict set plane_of $alias $plane
+            }
+            if {$plane in $upper} {
+                lappend refused [lindex $aliases 0]
+            }
+        } elseif {$section eq "contact"} {
+            foreach residue [lrange $words 1 end] {
+                if {[dict exists $plane_of $residue] && [dict get $plane_of $residue] in $upper} {
+                    lappend refused [lindex $words 0]
+                }
+            }
+        }
+    }
+
+    # the seal ring's Via2 is kept on the metal2 plane, so the planes alone miss it
+    lappend refused sealvia2
+
+    # the contact section names types by alias, so compare magic's own names
+    set refused [lmap type $refused {tech layers $type}]
+
+    # sub-cells count, so look at a flattened copy
+    set scratch ${name}_flat
+    flatten $scratch
+    load $scratch
+    select top cell
+    select area
+    set found {}
+    foreach type [lindex [what -list] 0] {
+        if {[tech layers $type] in $refused && $type ni $found} {
+            lappend found $type
+        }
+    }
+    select clear
+    load $name
+    cellname delete $scratch -noprompt
+    if {[llength $found] > 0} {
+        error "row cell $name contains layers above Metal2: [join $found {, }]"
+    }
 }
