@@ -57,39 +57,39 @@ library (spire_slow_1p08V_125C) {
     index_1 ("0.0186, 0.15, 0.4");
   }
   cell (spire_pl1_1) {
-    area : 82.2528;
-    cell_leakage_power : 1.77756;
+    area : 130.6368;
+    cell_leakage_power : 1.53319;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 1.58531;
+      value : 1.46534;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 1.71859;
+      value : 1.35899;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 2.06164;
+      value : 1.70207;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 1.24227;
+      value : 1.12228;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 1.83609;
+      value : 1.70644;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 1.97024;
+      value : 1.60197;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 2.31329;
+      value : 1.94505;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 1.49305;
+      value : 1.36338;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,21 +98,21 @@ library (spire_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00883497;
-      rise_capacitance : 0.00882851;
-      fall_capacitance : 0.00884144;
+      capacitance : 0.00644409;
+      rise_capacitance : 0.00643402;
+      fall_capacitance : 0.00645416;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.178873, 0.279297, 0.479167" \
+            "0.301844, 0.393555, 0.578125" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.381068, 0.38125, 0.416927" \
+            "0.321209, 0.333789, 0.434375" \
           );
         }
       }
@@ -120,12 +120,12 @@ library (spire_slow_1p08V_125C) {
         when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
-            "0.0156179, 0.0155467, 0.0154676, 0.0153924, 0.0153384, 0.0153064, 0.0153136" \
+            "0.0120346, 0.0119507, 0.0118427, 0.0117013, 0.0115069, 0.0111301, 0.0101714" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00652321, 0.00646956, 0.00640205, 0.00633379, 0.00626471, 0.00620445, 0.00619459" \
+            "0.00667825, 0.00662903, 0.00657167, 0.00651968, 0.00647065, 0.00643163, 0.00645973" \
           );
         }
       }
@@ -136,7 +136,7 @@ library (spire_slow_1p08V_125C) {
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00652321, 0.00646956, 0.00640205, 0.00633379, 0.00626471, 0.00620445, 0.00619459" \
+            "0.00667825, 0.00662903, 0.00657167, 0.00651968, 0.00647065, 0.00643163, 0.00645973" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (spire_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00385487;
-      rise_capacitance : 0.00385476;
-      fall_capacitance : 0.00385498;
+      capacitance : 0.00388168;
+      rise_capacitance : 0.00388161;
+      fall_capacitance : 0.00388176;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0875, 0.04375, -0.0375", \
-            "0.1875, 0.15, 0.0625", \
-            "0.46875, 0.40625, 0.30625" \
+            "0.05, 0.0125, -0.05625", \
+            "0.15, 0.1125, 0.04375", \
+            "0.375, 0.33125, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.14375, 0.1, 0.01875", \
-            "0.24375, 0.19375, 0.11875", \
-            "0.40625, 0.3625, 0.29375" \
+            "0.0625, 0.01875, -0.06875", \
+            "0.15625, 0.1125, 0.0375", \
+            "0.29375, 0.25625, 0.19375" \
           );
         }
       }
@@ -171,16 +171,16 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.182422, 0.238281, 0.334766", \
-            "0.157031, 0.202734, 0.294141", \
-            "0.228125, 0.273828, 0.380469" \
+            "0.410937, 0.466797, 0.563281", \
+            "0.324609, 0.380469, 0.471875", \
+            "0.304297, 0.344922, 0.416016" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.192578, 0.243359, 0.344922", \
-            "0.223047, 0.263672, 0.365234", \
-            "0.43125, 0.461719, 0.553125" \
+            "0.405859, 0.456641, 0.548047", \
+            "0.365234, 0.416016, 0.507422", \
+            "0.476953, 0.517578, 0.598828" \
           );
         }
       }
@@ -188,12 +188,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00751524, 0.00709328, 0.00757388" \
+            "0.0047725, 0.00439365, 0.0049754" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0123808, 0.0120341, 0.0124428" \
+            "0.0095693, 0.00925017, 0.00978416" \
           );
         }
       }
@@ -201,12 +201,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.0059912, 0.00562972, 0.00616476" \
+            "0.00443223, 0.00410207, 0.00471291" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0109221, 0.010584, 0.0110968" \
+            "0.00931921, 0.00901331, 0.00960341" \
           );
         }
       }
@@ -221,46 +221,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.196244, 0.325418, 0.394067, 0.504684, 0.69083, 1.00169, 1.52047", \
-            "0.203022, 0.332266, 0.400931, 0.511498, 0.6976, 1.00836, 1.52672", \
-            "0.215039, 0.344296, 0.412937, 0.523466, 0.709538, 1.02024, 1.53859", \
-            "0.23163, 0.360739, 0.429394, 0.539909, 0.725978, 1.03667, 1.55486", \
-            "0.255394, 0.38421, 0.452862, 0.563372, 0.749447, 1.06018, 1.5784", \
-            "0.293429, 0.421511, 0.490133, 0.600716, 0.786875, 1.09769, 1.61589", \
-            "0.34939, 0.476736, 0.545292, 0.655972, 0.842291, 1.15318, 1.67131" \
+            "0.28537, 0.435915, 0.512545, 0.629317, 0.817817, 1.12973, 1.64713", \
+            "0.292456, 0.443147, 0.51978, 0.636572, 0.824988, 1.13688, 1.65429", \
+            "0.303764, 0.454559, 0.531226, 0.648043, 0.836392, 1.14826, 1.66568", \
+            "0.318331, 0.469233, 0.545934, 0.662737, 0.851033, 1.16284, 1.6803", \
+            "0.338372, 0.489375, 0.566073, 0.682852, 0.871108, 1.18297, 1.70029", \
+            "0.370122, 0.521035, 0.597709, 0.714513, 0.902742, 1.21459, 1.73194", \
+            "0.41881, 0.569205, 0.64581, 0.762618, 0.950865, 1.26278, 1.78024" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0564574, 0.178374, 0.266311, 0.420945, 0.686964, 1.13453, 1.87722", \
-            "0.056451, 0.178458, 0.266313, 0.421083, 0.687498, 1.13463, 1.87843", \
-            "0.0563844, 0.178467, 0.266308, 0.420759, 0.687053, 1.13453, 1.87844", \
-            "0.0562055, 0.178497, 0.266316, 0.420903, 0.687165, 1.13441, 1.87842", \
-            "0.0558838, 0.178542, 0.266339, 0.420844, 0.687269, 1.13442, 1.87841", \
-            "0.0554262, 0.178564, 0.266291, 0.42082, 0.687263, 1.13451, 1.87796", \
-            "0.0569823, 0.178386, 0.266153, 0.420974, 0.687473, 1.13456, 1.8783" \
+            "0.0749791, 0.203628, 0.291257, 0.440092, 0.698494, 1.13825, 1.87974", \
+            "0.0750451, 0.203776, 0.291179, 0.440135, 0.698492, 1.13742, 1.88005", \
+            "0.0751366, 0.203755, 0.2913, 0.440095, 0.698419, 1.13733, 1.88008", \
+            "0.0751701, 0.203894, 0.291291, 0.440011, 0.698083, 1.13782, 1.87918", \
+            "0.0751747, 0.20405, 0.291452, 0.440012, 0.697995, 1.13746, 1.87969", \
+            "0.0750831, 0.204175, 0.291633, 0.44001, 0.697958, 1.13748, 1.87959", \
+            "0.07492, 0.204241, 0.291675, 0.440019, 0.698048, 1.13708, 1.87952" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.343746, 0.482015, 0.550252, 0.652356, 0.814524, 1.08026, 1.52184", \
-            "0.350404, 0.488571, 0.556857, 0.659036, 0.821213, 1.08675, 1.52821", \
-            "0.362941, 0.500916, 0.569263, 0.671519, 0.833725, 1.09935, 1.54073", \
-            "0.38002, 0.517906, 0.58629, 0.688641, 0.85085, 1.11658, 1.55781", \
-            "0.403831, 0.541654, 0.610065, 0.712502, 0.874841, 1.14049, 1.58174", \
-            "0.440866, 0.578683, 0.647114, 0.749523, 0.91186, 1.17745, 1.61862", \
-            "0.494751, 0.632988, 0.701306, 0.803491, 0.96568, 1.23123, 1.67233" \
+            "0.67108, 0.911074, 1.00904, 1.14138, 1.3303, 1.61409, 2.06337", \
+            "0.677986, 0.918036, 1.01606, 1.14843, 1.33738, 1.62114, 2.07063", \
+            "0.689121, 0.929218, 1.02729, 1.15975, 1.34876, 1.6326, 2.08207", \
+            "0.703511, 0.943725, 1.04195, 1.17443, 1.36347, 1.6473, 2.09681", \
+            "0.723549, 0.963765, 1.06217, 1.19474, 1.38383, 1.66773, 2.11722", \
+            "0.755344, 0.995638, 1.09415, 1.22677, 1.41594, 1.69987, 2.14937", \
+            "0.80352, 1.04381, 1.14233, 1.27497, 1.4641, 1.74803, 2.19739" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0715635, 0.181228, 0.251056, 0.368794, 0.57221, 0.921729, 1.51119", \
-            "0.0714738, 0.181277, 0.251039, 0.368853, 0.572425, 0.922078, 1.51217", \
-            "0.0713195, 0.181304, 0.251266, 0.368726, 0.572276, 0.922191, 1.51227", \
-            "0.0712435, 0.18131, 0.251456, 0.369351, 0.572462, 0.922275, 1.51242", \
-            "0.0710073, 0.181351, 0.251567, 0.369525, 0.572425, 0.922315, 1.51246", \
-            "0.0711338, 0.181356, 0.251602, 0.369361, 0.572436, 0.92222, 1.51268", \
-            "0.0713862, 0.181218, 0.251129, 0.368961, 0.572144, 0.922177, 1.51277" \
+            "0.158432, 0.300171, 0.369784, 0.481456, 0.670065, 0.99686, 1.56322", \
+            "0.158259, 0.300313, 0.369927, 0.481529, 0.6699, 0.995497, 1.56393", \
+            "0.157944, 0.3006, 0.370261, 0.481807, 0.670133, 0.99588, 1.56406", \
+            "0.157444, 0.300819, 0.37058, 0.482104, 0.670768, 0.99653, 1.56301", \
+            "0.157084, 0.301197, 0.37103, 0.482368, 0.670872, 0.996632, 1.56385", \
+            "0.156651, 0.301467, 0.371736, 0.482557, 0.670798, 0.997646, 1.56386", \
+            "0.156697, 0.301391, 0.371338, 0.482561, 0.671124, 0.996051, 1.56298" \
           );
         }
       }
@@ -268,24 +268,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0368232, 0.0373889, 0.0375078, 0.0375943, 0.0377042, 0.0378218, 0.0379326", \
-            "0.0366533, 0.0372166, 0.0373355, 0.0374242, 0.0375315, 0.0376529, 0.0377497", \
-            "0.0366661, 0.0372179, 0.0373355, 0.0374265, 0.0375292, 0.0376535, 0.0377523", \
-            "0.0369689, 0.0374955, 0.0376147, 0.0377014, 0.0378156, 0.0379435, 0.0380436", \
-            "0.0376427, 0.0381363, 0.0382507, 0.0383435, 0.0384643, 0.0385975, 0.0387047", \
-            "0.0389019, 0.0393406, 0.0394577, 0.0395624, 0.0396909, 0.0398344, 0.0399603", \
-            "0.0408899, 0.0412716, 0.0413867, 0.0414979, 0.0416408, 0.0417973, 0.0419374" \
+            "0.0227459, 0.0334444, 0.034057, 0.0341871, 0.0342804, 0.0343256, 0.0344256", \
+            "0.0228103, 0.0333356, 0.0339352, 0.0340696, 0.0341616, 0.0342031, 0.0343123", \
+            "0.0230383, 0.0332798, 0.0338657, 0.03399, 0.0340813, 0.0341182, 0.0342311", \
+            "0.0234535, 0.0333055, 0.0338588, 0.0339841, 0.0340726, 0.034116, 0.0342216", \
+            "0.0241531, 0.0334365, 0.0339539, 0.0340717, 0.0341612, 0.0342099, 0.0343185", \
+            "0.0254083, 0.0337712, 0.0342335, 0.0343463, 0.0344425, 0.0344868, 0.0346086", \
+            "0.0274961, 0.0344245, 0.0348098, 0.0349085, 0.035009, 0.0350673, 0.035189" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0364747, 0.0366046, 0.0366369, 0.0366696, 0.0367089, 0.0367505, 0.036793", \
-            "0.0363259, 0.0364522, 0.036484, 0.0365188, 0.0365573, 0.0366007, 0.0366425", \
-            "0.0364311, 0.0365529, 0.0365838, 0.0366202, 0.0366589, 0.0367026, 0.0367459", \
-            "0.0368529, 0.0369708, 0.0370025, 0.0370355, 0.0370777, 0.0371226, 0.0371665", \
-            "0.0376378, 0.0377587, 0.0377847, 0.0378184, 0.0378595, 0.0379037, 0.037948", \
-            "0.0389895, 0.0391072, 0.03914, 0.0391723, 0.0392095, 0.0392541, 0.0392992", \
-            "0.0410383, 0.04117, 0.0412078, 0.0412374, 0.0412725, 0.0413119, 0.0413571" \
+            "0.0183646, 0.0317623, 0.0328726, 0.0330954, 0.033107, 0.0331016, 0.0331022", \
+            "0.0184128, 0.0316678, 0.0327495, 0.0329656, 0.032976, 0.0329725, 0.0329722", \
+            "0.0186296, 0.0316378, 0.0326725, 0.0328752, 0.0328845, 0.0328815, 0.0328823", \
+            "0.0190584, 0.0317045, 0.0326785, 0.0328658, 0.0328741, 0.0328701, 0.0328726", \
+            "0.019811, 0.0319027, 0.0328023, 0.0329724, 0.0329784, 0.0329762, 0.0329787", \
+            "0.0211961, 0.0323555, 0.0331493, 0.0332973, 0.0333017, 0.0332995, 0.0333009", \
+            "0.0235171, 0.0331484, 0.0338034, 0.0339217, 0.0339248, 0.0339214, 0.033923" \
           );
         }
       }

@@ -57,39 +57,39 @@ library (spire_slow_1p08V_m40C) {
     index_1 ("0.0186, 0.15, 0.4");
   }
   cell (spire_pl1_1) {
-    area : 82.2528;
-    cell_leakage_power : 0.0169611;
+    area : 130.6368;
+    cell_leakage_power : 0.0161187;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0123427;
+      value : 0.0128426;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0130267;
+      value : 0.0135165;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0123631;
+      value : 0.0128517;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0130072;
+      value : 0.0135072;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.020898;
+      value : 0.0187207;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.021576;
+      value : 0.0193951;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0209185;
+      value : 0.0187304;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0215563;
+      value : 0.0193853;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,21 +98,21 @@ library (spire_slow_1p08V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00886701;
-      rise_capacitance : 0.00886207;
-      fall_capacitance : 0.00887196;
+      capacitance : 0.0064632;
+      rise_capacitance : 0.00646301;
+      fall_capacitance : 0.00646339;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.318848, 0.557292" \
+            "0.349445, 0.463867, 0.6875" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.388551, 0.39707, 0.469271" \
+            "0.321209, 0.333789, 0.486719" \
           );
         }
       }
@@ -120,12 +120,12 @@ library (spire_slow_1p08V_m40C) {
         when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
-            "0.0158235, 0.0157585, 0.0156803, 0.0156093, 0.0155414, 0.0154828, 0.0154442" \
+            "0.0122244, 0.0121672, 0.012094, 0.0120157, 0.0119136, 0.0117451, 0.0112876" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00613321, 0.00608479, 0.00601902, 0.00595014, 0.00587475, 0.00578488, 0.00571283" \
+            "0.00643809, 0.00639794, 0.00634594, 0.00629043, 0.00622736, 0.00614776, 0.00607695" \
           );
         }
       }
@@ -136,7 +136,7 @@ library (spire_slow_1p08V_m40C) {
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00613321, 0.00608479, 0.00601902, 0.00595014, 0.00587475, 0.00578488, 0.00571283" \
+            "0.00643809, 0.00639794, 0.00634594, 0.00629043, 0.00622736, 0.00614776, 0.00607695" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00386823;
-      rise_capacitance : 0.00386809;
-      fall_capacitance : 0.00386837;
+      capacitance : 0.00389488;
+      rise_capacitance : 0.0038948;
+      fall_capacitance : 0.00389496;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.08125, 0.025, -0.0875", \
-            "0.2, 0.15, 0.03125", \
-            "0.49375, 0.425, 0.30625" \
+            "0.0375, -0.01875, -0.125", \
+            "0.15625, 0.1, -0.0125", \
+            "0.4, 0.35, 0.24375" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.13125, 0.06875, -0.03125", \
-            "0.24375, 0.1875, 0.08125", \
-            "0.4625, 0.40625, 0.3125" \
+            "0.05625, 0, -0.11875", \
+            "0.16875, 0.1125, 0", \
+            "0.3625, 0.30625, 0.2125" \
           );
         }
       }
@@ -171,16 +171,16 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.162109, 0.223047, 0.344922", \
-            "0.167187, 0.217969, 0.319531", \
-            "0.334766, 0.375391, 0.497266" \
+            "0.344922, 0.405859, 0.527734", \
+            "0.263672, 0.324609, 0.436328", \
+            "0.380469, 0.421094, 0.5125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.1875, 0.243359, 0.365234", \
-            "0.263672, 0.314453, 0.43125", \
-            "0.542969, 0.583594, 0.690234" \
+            "0.360156, 0.421094, 0.537891", \
+            "0.385547, 0.436328, 0.542969", \
+            "0.619141, 0.669922, 0.766406" \
           );
         }
       }
@@ -188,12 +188,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00720615, 0.0066769, 0.006482" \
+            "0.00463326, 0.00411424, 0.00396225" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0120644, 0.0116302, 0.0114517" \
+            "0.00944118, 0.008996, 0.00885478" \
           );
         }
       }
@@ -201,12 +201,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00593315, 0.00546033, 0.00530803" \
+            "0.00413989, 0.00366118, 0.00352492" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0109068, 0.0104538, 0.0103064" \
+            "0.00904151, 0.00859084, 0.00846518" \
           );
         }
       }
@@ -221,46 +221,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.218203, 0.340389, 0.408699, 0.515408, 0.693676, 0.991212, 1.48778", \
-            "0.22648, 0.348598, 0.416762, 0.523417, 0.701665, 0.999174, 1.49502", \
-            "0.241003, 0.362992, 0.430938, 0.537568, 0.715893, 1.01333, 1.50972", \
-            "0.260394, 0.382146, 0.449867, 0.556449, 0.734813, 1.03209, 1.52898", \
-            "0.287374, 0.408816, 0.476243, 0.582798, 0.761198, 1.05874, 1.55532", \
-            "0.329446, 0.45047, 0.51768, 0.624173, 0.802686, 1.10042, 1.59676", \
-            "0.392514, 0.512864, 0.580023, 0.686547, 0.865087, 1.1629, 1.65929" \
+            "0.348038, 0.488027, 0.56764, 0.695014, 0.876506, 1.17214, 1.66628", \
+            "0.357145, 0.497162, 0.576501, 0.703441, 0.88496, 1.18066, 1.67485", \
+            "0.371686, 0.511826, 0.590547, 0.716771, 0.898313, 1.19414, 1.68837", \
+            "0.390146, 0.530414, 0.608431, 0.733678, 0.915261, 1.21116, 1.70542", \
+            "0.415096, 0.555581, 0.632687, 0.756734, 0.938447, 1.23449, 1.72893", \
+            "0.453617, 0.594419, 0.670585, 0.793199, 0.974966, 1.27124, 1.76572", \
+            "0.510988, 0.651881, 0.727506, 0.84925, 1.03098, 1.32746, 1.8221" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.049639, 0.173066, 0.256959, 0.401511, 0.649064, 1.06897, 1.76848", \
-            "0.0497288, 0.172656, 0.256536, 0.401064, 0.649556, 1.0688, 1.76855", \
-            "0.049829, 0.172125, 0.255998, 0.400856, 0.648894, 1.06911, 1.76819", \
-            "0.0499209, 0.171601, 0.255477, 0.400318, 0.648818, 1.06882, 1.76778", \
-            "0.0499025, 0.171166, 0.25488, 0.400117, 0.649147, 1.0691, 1.76819", \
-            "0.0498242, 0.170761, 0.254456, 0.399609, 0.648718, 1.06887, 1.7685", \
-            "0.0493515, 0.170491, 0.254358, 0.399631, 0.649077, 1.06862, 1.76858" \
+            "0.068088, 0.203161, 0.301936, 0.441797, 0.676036, 1.07426, 1.76936", \
+            "0.0682233, 0.202671, 0.301038, 0.440795, 0.675556, 1.0749, 1.76865", \
+            "0.0684438, 0.201679, 0.29937, 0.439396, 0.674553, 1.07522, 1.768", \
+            "0.0687163, 0.20043, 0.297172, 0.437598, 0.673238, 1.07483, 1.76944", \
+            "0.0691947, 0.198977, 0.294569, 0.435352, 0.672226, 1.07424, 1.76889", \
+            "0.0696646, 0.197447, 0.291821, 0.432535, 0.670628, 1.07344, 1.76817", \
+            "0.0699012, 0.196677, 0.290179, 0.4312, 0.669517, 1.07335, 1.76885" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.390614, 0.518666, 0.580146, 0.673843, 0.825111, 1.07494, 1.49041", \
-            "0.398475, 0.526623, 0.588162, 0.681867, 0.833252, 1.08281, 1.49788", \
-            "0.413214, 0.5415, 0.603098, 0.696859, 0.848184, 1.09818, 1.51337", \
-            "0.433189, 0.56155, 0.623219, 0.717009, 0.868443, 1.11817, 1.53377", \
-            "0.460504, 0.589035, 0.650798, 0.744659, 0.896051, 1.14602, 1.56137", \
-            "0.50248, 0.631207, 0.693082, 0.786988, 0.938379, 1.18839, 1.60348", \
-            "0.564532, 0.693294, 0.755157, 0.849043, 1.00049, 1.25044, 1.66559" \
+            "0.725513, 0.911565, 0.990309, 1.10091, 1.26559, 1.52277, 1.94095", \
+            "0.734352, 0.920359, 0.999137, 1.10974, 1.2744, 1.53164, 1.94967", \
+            "0.748444, 0.93458, 1.01336, 1.12392, 1.28862, 1.54588, 1.96379", \
+            "0.7665, 0.952709, 1.03148, 1.14208, 1.30681, 1.56401, 1.98216", \
+            "0.79117, 0.977514, 1.05629, 1.1669, 1.33164, 1.58881, 2.00698", \
+            "0.829822, 1.0164, 1.09524, 1.20582, 1.37056, 1.62772, 2.04565", \
+            "0.888049, 1.07475, 1.15359, 1.26421, 1.42892, 1.68609, 2.10426" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0658349, 0.1634, 0.226994, 0.336356, 0.527316, 0.854138, 1.40164", \
-            "0.065718, 0.163601, 0.227168, 0.33668, 0.5277, 0.854022, 1.40213", \
-            "0.0657061, 0.1638, 0.227325, 0.336863, 0.527484, 0.854178, 1.40261", \
-            "0.0656013, 0.163951, 0.227563, 0.336926, 0.52768, 0.853716, 1.40246", \
-            "0.0654275, 0.164324, 0.227812, 0.337067, 0.527685, 0.854189, 1.40263", \
-            "0.0654171, 0.164594, 0.228184, 0.33737, 0.527772, 0.853972, 1.4022", \
-            "0.0654364, 0.164528, 0.228087, 0.337291, 0.528043, 0.8535, 1.40251" \
+            "0.117909, 0.227563, 0.293158, 0.39967, 0.580553, 0.893388, 1.43096", \
+            "0.117916, 0.227639, 0.293278, 0.399678, 0.580545, 0.893449, 1.43164", \
+            "0.118103, 0.227632, 0.293089, 0.399527, 0.580778, 0.893177, 1.4317", \
+            "0.118232, 0.227838, 0.292999, 0.399761, 0.580755, 0.893373, 1.43104", \
+            "0.118375, 0.227803, 0.29346, 0.399586, 0.580646, 0.893476, 1.43092", \
+            "0.118646, 0.227909, 0.2936, 0.399877, 0.580623, 0.89375, 1.43181", \
+            "0.118789, 0.227847, 0.293563, 0.399919, 0.580977, 0.893585, 1.4316" \
           );
         }
       }
@@ -268,24 +268,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0370434, 0.0376331, 0.0377324, 0.0378476, 0.0379564, 0.0380984, 0.0382036", \
-            "0.0367919, 0.0373902, 0.0374883, 0.0376012, 0.0377158, 0.0378496, 0.0379644", \
-            "0.0366775, 0.03728, 0.037375, 0.0374871, 0.0375935, 0.0377368, 0.0378423", \
-            "0.0368011, 0.0373873, 0.0374837, 0.0375931, 0.0377104, 0.0378499, 0.0379573", \
-            "0.0372251, 0.0377833, 0.0378726, 0.0379852, 0.038103, 0.0382554, 0.0383653", \
-            "0.0381007, 0.0386181, 0.0387097, 0.0388245, 0.0389491, 0.0390927, 0.0392232", \
-            "0.0395232, 0.0400088, 0.0401002, 0.0402212, 0.0403617, 0.0405157, 0.0406722" \
+            "0.029207, 0.0345271, 0.0347336, 0.0348905, 0.0350087, 0.0351312, 0.0353226", \
+            "0.0291942, 0.0344017, 0.0346072, 0.034767, 0.034883, 0.0350051, 0.0351948", \
+            "0.0292771, 0.0343026, 0.0345018, 0.034661, 0.0347823, 0.0348987, 0.0350867", \
+            "0.0294705, 0.0342632, 0.034454, 0.0346144, 0.0347364, 0.0348535, 0.0350393", \
+            "0.0298053, 0.0343129, 0.0344888, 0.0346507, 0.0347648, 0.0348857, 0.0350704", \
+            "0.0304363, 0.0345341, 0.034691, 0.0348445, 0.0349636, 0.0350845, 0.0352754", \
+            "0.0315622, 0.0350321, 0.0351672, 0.0353159, 0.0354329, 0.0355655, 0.0357639" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0361311, 0.0363995, 0.0364195, 0.0364392, 0.0364639, 0.0364932, 0.0365217", \
-            "0.0358946, 0.0361641, 0.0361821, 0.0361999, 0.0362286, 0.0362568, 0.036286", \
-            "0.0358703, 0.036141, 0.0361555, 0.0361735, 0.0361999, 0.0362309, 0.0362612", \
-            "0.0361175, 0.0363844, 0.0364016, 0.0364165, 0.0364464, 0.0364777, 0.0365102", \
-            "0.0366601, 0.0369267, 0.0369429, 0.0369572, 0.0369839, 0.0370202, 0.0370514", \
-            "0.0376437, 0.0379152, 0.0379339, 0.0379478, 0.0379716, 0.0380025, 0.0380356", \
-            "0.0391828, 0.0394626, 0.039486, 0.0394979, 0.0395182, 0.0395498, 0.0395788" \
+            "0.0248382, 0.0333957, 0.033723, 0.0337814, 0.0337995, 0.0338059, 0.0338102", \
+            "0.0248557, 0.033271, 0.0335875, 0.0336449, 0.0336621, 0.033669, 0.0336734", \
+            "0.025006, 0.0331726, 0.0334742, 0.033527, 0.033544, 0.0335512, 0.033557", \
+            "0.0253164, 0.0331429, 0.0334254, 0.0334753, 0.0334922, 0.033499, 0.0335054", \
+            "0.0258359, 0.0332211, 0.0334797, 0.0335269, 0.0335416, 0.0335493, 0.0335579", \
+            "0.0267833, 0.0335115, 0.0337411, 0.0337848, 0.033799, 0.0338062, 0.0338142", \
+            "0.0283671, 0.03412, 0.0343138, 0.0343567, 0.0343707, 0.0343762, 0.0343845" \
           );
         }
       }

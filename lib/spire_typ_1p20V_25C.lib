@@ -57,39 +57,39 @@ library (spire_typ_1p20V_25C) {
     index_1 ("0.0186, 0.15, 0.4");
   }
   cell (spire_pl1_1) {
-    area : 82.2528;
-    cell_leakage_power : 0.409026;
+    area : 130.6368;
+    cell_leakage_power : 0.345526;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.343731;
+      value : 0.308517;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.371988;
+      value : 0.301885;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.413026;
+      value : 0.34292;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.302697;
+      value : 0.267483;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.445756;
+      value : 0.388891;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.47463;
+      value : 0.382807;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.515661;
+      value : 0.423845;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.404722;
+      value : 0.347857;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,21 +98,21 @@ library (spire_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00902865;
-      rise_capacitance : 0.00902187;
-      fall_capacitance : 0.00903544;
+      capacitance : 0.00656438;
+      rise_capacitance : 0.00656257;
+      fall_capacitance : 0.00656619;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.111437, 0.213379, 0.380208" \
+            "0.18284, 0.274902, 0.432292" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.238902, 0.246777, 0.294792" \
+            "0.20149, 0.223047, 0.31224" \
           );
         }
       }
@@ -120,12 +120,12 @@ library (spire_typ_1p20V_25C) {
         when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
-            "0.019477, 0.0193639, 0.0192461, 0.0191746, 0.019159, 0.019211, 0.0193511" \
+            "0.0152196, 0.0151246, 0.0150344, 0.0149696, 0.0149491, 0.014965, 0.0150297" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00815706, 0.00806432, 0.00796066, 0.00787203, 0.00782489, 0.00786254, 0.00793598" \
+            "0.00830778, 0.00821858, 0.00812479, 0.00804035, 0.00796979, 0.0079336, 0.00795935" \
           );
         }
       }
@@ -136,7 +136,7 @@ library (spire_typ_1p20V_25C) {
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.00815706, 0.00806432, 0.00796066, 0.00787203, 0.00782489, 0.00786254, 0.00793598" \
+            "0.00830778, 0.00821858, 0.00812479, 0.00804035, 0.00796979, 0.0079336, 0.00795935" \
           );
         }
       }
@@ -144,25 +144,25 @@ library (spire_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00397362;
-      rise_capacitance : 0.00397344;
-      fall_capacitance : 0.0039738;
+      capacitance : 0.00399995;
+      rise_capacitance : 0.00399985;
+      fall_capacitance : 0.00400006;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05625, 0.01875, -0.05", \
-            "0.15625, 0.1125, 0.04375", \
-            "0.475, 0.375, 0.2875" \
+            "0.0375, 0, -0.05", \
+            "0.13125, 0.09375, 0.0375", \
+            "0.39375, 0.30625, 0.23125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0875, 0.04375, -0.01875", \
-            "0.16875, 0.13125, 0.075", \
-            "0.29375, 0.2625, 0.21875" \
+            "0.04375, 0, -0.06875", \
+            "0.11875, 0.0875, 0.025", \
+            "0.21875, 0.1875, 0.1375" \
           );
         }
       }
@@ -171,16 +171,16 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.116406, 0.167187, 0.248437", \
-            "0.101172, 0.151953, 0.228125", \
-            "0.167187, 0.238281, 0.334766" \
+            "0.248437, 0.299219, 0.380469", \
+            "0.1875, 0.233203, 0.309375", \
+            "0.217969, 0.248437, 0.304297" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.116406, 0.167187, 0.258594", \
-            "0.167187, 0.207813, 0.309375", \
-            "0.344922, 0.380469, 0.497266" \
+            "0.243359, 0.294141, 0.370312", \
+            "0.228125, 0.273828, 0.355078", \
+            "0.35, 0.385547, 0.461719" \
           );
         }
       }
@@ -188,12 +188,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00906671, 0.00880974, 0.0104906" \
+            "0.00568739, 0.00554978, 0.00740141" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0152152, 0.0150729, 0.0167109" \
+            "0.0117677, 0.0117397, 0.013593" \
           );
         }
       }
@@ -201,12 +201,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.0070449, 0.00687709, 0.00862633" \
+            "0.00468586, 0.00461298, 0.00651001" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0133136, 0.013228, 0.0150241" \
+            "0.0108735, 0.0108963, 0.0128473" \
           );
         }
       }
@@ -221,46 +221,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.118481, 0.200381, 0.244077, 0.314688, 0.433542, 0.631999, 0.962737", \
-            "0.125485, 0.2074, 0.251108, 0.321693, 0.440536, 0.63885, 0.96938", \
-            "0.137927, 0.219709, 0.263432, 0.333995, 0.452843, 0.651226, 0.982201", \
-            "0.155447, 0.236879, 0.280584, 0.35118, 0.47005, 0.66849, 0.999327", \
-            "0.180275, 0.261042, 0.304714, 0.37535, 0.494306, 0.692834, 1.02361", \
-            "0.216478, 0.297228, 0.340832, 0.411548, 0.530593, 0.72924, 1.06022", \
-            "0.264274, 0.346445, 0.390059, 0.460983, 0.580161, 0.778768, 1.10994" \
+            "0.166861, 0.261229, 0.309647, 0.383511, 0.503508, 0.702642, 1.03292", \
+            "0.173719, 0.268165, 0.31659, 0.39047, 0.510421, 0.709542, 1.03976", \
+            "0.184826, 0.27935, 0.327769, 0.40168, 0.521593, 0.7207, 1.05094", \
+            "0.199699, 0.294198, 0.342615, 0.416539, 0.536437, 0.735552, 1.06582", \
+            "0.22073, 0.315025, 0.363429, 0.437353, 0.557254, 0.756397, 1.0867", \
+            "0.253913, 0.347753, 0.396074, 0.469928, 0.589916, 0.789116, 1.11941", \
+            "0.299334, 0.394769, 0.44296, 0.516701, 0.636858, 0.836098, 1.16648" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.035256, 0.113944, 0.171145, 0.271539, 0.443855, 0.733318, 1.21459", \
-            "0.0351736, 0.113981, 0.17118, 0.271535, 0.443766, 0.733212, 1.21334", \
-            "0.0350138, 0.114007, 0.171189, 0.271626, 0.443739, 0.73328, 1.21482", \
-            "0.0347539, 0.113989, 0.17116, 0.271545, 0.44369, 0.733283, 1.21458", \
-            "0.0344585, 0.113866, 0.171107, 0.271447, 0.443915, 0.733308, 1.21429", \
-            "0.0364579, 0.113839, 0.171097, 0.271782, 0.443955, 0.733207, 1.21478", \
-            "0.0392015, 0.115185, 0.172034, 0.272067, 0.444521, 0.733506, 1.21476" \
+            "0.0452294, 0.128832, 0.185306, 0.282086, 0.449853, 0.735156, 1.2143", \
+            "0.0452817, 0.129116, 0.185351, 0.282087, 0.449933, 0.734889, 1.21481", \
+            "0.0452825, 0.128978, 0.185439, 0.282061, 0.449796, 0.734617, 1.21483", \
+            "0.0453384, 0.129227, 0.185475, 0.282077, 0.449708, 0.734862, 1.21467", \
+            "0.0451693, 0.129253, 0.18559, 0.282092, 0.449902, 0.734715, 1.21463", \
+            "0.0454594, 0.12912, 0.185527, 0.28206, 0.449814, 0.734821, 1.21481", \
+            "0.0495582, 0.130191, 0.185838, 0.282334, 0.450203, 0.735505, 1.21453" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.206394, 0.291939, 0.333834, 0.39595, 0.493512, 0.652542, 0.916442", \
-            "0.213639, 0.299115, 0.341033, 0.403198, 0.500772, 0.659898, 0.923769", \
-            "0.22648, 0.31188, 0.353818, 0.41605, 0.513671, 0.672787, 0.936486", \
-            "0.24379, 0.329153, 0.371104, 0.433365, 0.530989, 0.690125, 0.953976", \
-            "0.267387, 0.35287, 0.394797, 0.456991, 0.554589, 0.713678, 0.977569", \
-            "0.302388, 0.388262, 0.430081, 0.49203, 0.58948, 0.748418, 1.01226", \
-            "0.351194, 0.437552, 0.47903, 0.540534, 0.637731, 0.796648, 1.06015" \
+            "0.402248, 0.550734, 0.611625, 0.693278, 0.809028, 0.981269, 1.25169", \
+            "0.408977, 0.557527, 0.618491, 0.700169, 0.815954, 0.988196, 1.25859", \
+            "0.419921, 0.568571, 0.629576, 0.711369, 0.827192, 0.999455, 1.26987", \
+            "0.434693, 0.583401, 0.644467, 0.726337, 0.842185, 1.01447, 1.28487", \
+            "0.455478, 0.604204, 0.665282, 0.747197, 0.86304, 1.03534, 1.30574", \
+            "0.487582, 0.636226, 0.697297, 0.779068, 0.894882, 1.06715, 1.33756", \
+            "0.533661, 0.682053, 0.742823, 0.824402, 0.940045, 1.11221, 1.38263" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0436778, 0.111585, 0.153935, 0.224576, 0.346365, 0.556217, 0.910868", \
-            "0.0436076, 0.111583, 0.153978, 0.224699, 0.346528, 0.556284, 0.911551", \
-            "0.0435192, 0.111554, 0.154078, 0.224807, 0.34653, 0.556374, 0.910622", \
-            "0.0434585, 0.111575, 0.154075, 0.224929, 0.346688, 0.556399, 0.910875", \
-            "0.0435069, 0.111536, 0.154048, 0.224709, 0.346693, 0.556336, 0.910853", \
-            "0.0439001, 0.111535, 0.153669, 0.224257, 0.346258, 0.555941, 0.910418", \
-            "0.0438523, 0.111228, 0.153017, 0.223394, 0.345322, 0.555868, 0.911" \
+            "0.0970218, 0.186736, 0.229386, 0.297271, 0.411417, 0.606703, 0.946836", \
+            "0.0968691, 0.18688, 0.229531, 0.297406, 0.41127, 0.606814, 0.94815", \
+            "0.096544, 0.187089, 0.229912, 0.297613, 0.411559, 0.607096, 0.948158", \
+            "0.0963195, 0.187274, 0.230129, 0.297662, 0.411677, 0.606879, 0.948256", \
+            "0.0962534, 0.187352, 0.230273, 0.297743, 0.411741, 0.607094, 0.948277", \
+            "0.0965319, 0.187097, 0.229869, 0.297654, 0.411566, 0.606875, 0.948188", \
+            "0.0974279, 0.186328, 0.228904, 0.296858, 0.4109, 0.607077, 0.946342" \
           );
         }
       }
@@ -268,24 +268,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0461144, 0.0467169, 0.0468543, 0.0469521, 0.0470661, 0.0471863, 0.0473303", \
-            "0.0460514, 0.0466451, 0.0467862, 0.046882, 0.0469939, 0.0471138, 0.0472474", \
-            "0.0465178, 0.0470772, 0.0472127, 0.0473157, 0.0474316, 0.0475621, 0.0476923", \
-            "0.0476107, 0.0481158, 0.0482513, 0.0483603, 0.0484905, 0.048629, 0.0487779", \
-            "0.0493911, 0.0498213, 0.0499549, 0.0500732, 0.0502184, 0.0503732, 0.0505299", \
-            "0.0522657, 0.0526001, 0.0527224, 0.0528531, 0.053009, 0.0531804, 0.0533431", \
-            "0.0564856, 0.0567014, 0.0568025, 0.056933, 0.0571063, 0.0572929, 0.0574717" \
+            "0.0411121, 0.0424342, 0.0426052, 0.0426891, 0.0428069, 0.0428831, 0.0429987", \
+            "0.0410436, 0.0423305, 0.0425018, 0.0425859, 0.0426987, 0.0427748, 0.04288", \
+            "0.0411443, 0.0423663, 0.042534, 0.0426176, 0.0427347, 0.0428029, 0.042912", \
+            "0.0414643, 0.0425913, 0.0427499, 0.0428331, 0.0429519, 0.0430322, 0.0431341", \
+            "0.0421009, 0.0430775, 0.0432297, 0.0433091, 0.0434312, 0.0435141, 0.043632", \
+            "0.0432659, 0.043993, 0.0441291, 0.0442022, 0.044336, 0.0444322, 0.0445589", \
+            "0.0450411, 0.0454394, 0.045539, 0.0456043, 0.0457393, 0.0458557, 0.0460026" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.045287, 0.0453157, 0.0453362, 0.0453612, 0.0453938, 0.0454289, 0.0454735", \
-            "0.0453277, 0.0453545, 0.045377, 0.045401, 0.0454326, 0.0454717, 0.0455161", \
-            "0.0459847, 0.0460078, 0.0460262, 0.046052, 0.0460834, 0.0461282, 0.04617", \
-            "0.0472289, 0.0472558, 0.0472751, 0.0472961, 0.047327, 0.0473681, 0.0474113", \
-            "0.0490924, 0.0491276, 0.0491482, 0.0491709, 0.0491964, 0.0492368, 0.0492803", \
-            "0.0519965, 0.0520585, 0.0520794, 0.0520993, 0.0521213, 0.0521548, 0.0521965", \
-            "0.0561502, 0.0562607, 0.0562843, 0.0563061, 0.0563232, 0.0563541, 0.0563884" \
+            "0.0401066, 0.0413683, 0.0413423, 0.0412979, 0.0412613, 0.0412336, 0.0412208", \
+            "0.0400705, 0.0412546, 0.0412262, 0.0411804, 0.0411445, 0.0411183, 0.0411053", \
+            "0.0402263, 0.0412834, 0.0412512, 0.0412038, 0.0411672, 0.041143, 0.0411305", \
+            "0.0406286, 0.0415264, 0.0414895, 0.041444, 0.0414061, 0.0413831, 0.0413717", \
+            "0.0413634, 0.0420549, 0.0420149, 0.041969, 0.0419315, 0.0419066, 0.041897", \
+            "0.0426009, 0.042992, 0.0429512, 0.0429074, 0.0428702, 0.0428427, 0.0428316", \
+            "0.0444391, 0.0444668, 0.0444216, 0.0443802, 0.0443418, 0.0443113, 0.0442967" \
           );
         }
       }

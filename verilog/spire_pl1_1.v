@@ -24,10 +24,10 @@ module spire_pl1_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.200, 0.292);
-		$setuphold(posedge CLK, D, 0.087, 0.116, notifier);
-		$width(posedge CLK, 0.111, 0, notifier);
-		$width(negedge CLK, 0.239, 0, notifier);
+		(posedge CLK => (Q +: D)) = (0.261, 0.551);
+		$setuphold(posedge CLK, D, 0.044, 0.248, notifier);
+		$width(posedge CLK, 0.183, 0, notifier);
+		$width(negedge CLK, 0.201, 0, notifier);
 	endspecify
 
 endmodule

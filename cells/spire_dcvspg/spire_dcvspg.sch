@@ -75,7 +75,7 @@ C {lab_pin.sym} -410 100 0 0 {name=l21 sig_type=std_logic lab=DB}
 N -330 100 -260 100 {lab=VSS}
 C {lab_pin.sym} -260 100 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 -200 0 0 {name=M1
-l=0.13u
+l=0.50u
 w=0.36u
 ng=1
 m=1
@@ -91,7 +91,7 @@ C {lab_pin.sym} -110 -200 0 0 {name=l25 sig_type=std_logic lab=QB}
 N -30 -200 40 -200 {lab=VDD}
 C {lab_pin.sym} 40 -200 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=M2
-l=0.13u
+l=0.50u
 w=0.36u
 ng=1
 m=1
@@ -234,73 +234,8 @@ N 530 100 490 100 {lab=QB}
 C {lab_pin.sym} 490 100 0 0 {name=l61 sig_type=std_logic lab=QB}
 N 570 100 640 100 {lab=VSS}
 C {lab_pin.sym} 640 100 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 750 0 0 {name=M3B
-l=0.13u
-w=0.74u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N -30 720 -30 690 {lab=QQ}
-C {lab_pin.sym} -30 690 0 1 {name=l63 sig_type=std_logic lab=QQ}
-N -30 780 -30 810 {lab=n1b}
-C {lab_pin.sym} -30 810 0 1 {name=l64 sig_type=std_logic lab=n1b}
-N -70 750 -110 750 {lab=CLK}
-C {lab_pin.sym} -110 750 0 0 {name=l65 sig_type=std_logic lab=CLK}
-N -30 750 40 750 {lab=VSS}
-C {lab_pin.sym} 40 750 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 950 0 0 {name=M4B
-l=0.13u
-w=0.74u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N -30 920 -30 890 {lab=n1b}
-C {lab_pin.sym} -30 890 0 1 {name=l67 sig_type=std_logic lab=n1b}
-N -30 980 -30 1010 {lab=DT}
-C {lab_pin.sym} -30 1010 0 1 {name=l68 sig_type=std_logic lab=DT}
-N -70 950 -110 950 {lab=CLKB}
-C {lab_pin.sym} -110 950 0 0 {name=l69 sig_type=std_logic lab=CLKB}
-N -30 950 40 950 {lab=VSS}
-C {lab_pin.sym} 40 950 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 750 0 0 {name=M5B
-l=0.13u
-w=0.74u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 270 720 270 690 {lab=QB}
-C {lab_pin.sym} 270 690 0 1 {name=l71 sig_type=std_logic lab=QB}
-N 270 780 270 810 {lab=n2b}
-C {lab_pin.sym} 270 810 0 1 {name=l72 sig_type=std_logic lab=n2b}
-N 230 750 190 750 {lab=CLK}
-C {lab_pin.sym} 190 750 0 0 {name=l73 sig_type=std_logic lab=CLK}
-N 270 750 340 750 {lab=VSS}
-C {lab_pin.sym} 340 750 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 950 0 0 {name=M6B
-l=0.13u
-w=0.74u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 270 920 270 890 {lab=n2b}
-C {lab_pin.sym} 270 890 0 1 {name=l75 sig_type=std_logic lab=n2b}
-N 270 980 270 1010 {lab=DB}
-C {lab_pin.sym} 270 1010 0 1 {name=l76 sig_type=std_logic lab=DB}
-N 230 950 190 950 {lab=CLKB}
-C {lab_pin.sym} 190 950 0 0 {name=l77 sig_type=std_logic lab=CLKB}
-N 270 950 340 950 {lab=VSS}
-C {lab_pin.sym} 340 950 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {input buffer} -640 -330 0 0 0.4 0.4 {}
 T {load} -90 -330 0 0 0.4 0.4 {}
 T {pass stacks} -90 -80 0 0 0.4 0.4 {}
 T {keeper} -90 380 0 0 0.4 0.4 {}
-T {second pass stacks} -90 630 0 0 0.4 0.4 {}
 T {output} 510 -330 0 0 0.4 0.4 {}

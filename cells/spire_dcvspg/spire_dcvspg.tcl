@@ -1,33 +1,33 @@
-# latch core: keeper and load, doubled pass stacks around the input buffer, output inverter
+# latch core: keeper and load, pass stacks around the input buffer, output inverter
 namespace eval spire_dcvspg {
     variable wn 0.74
     variable wp 1.12
     variable wload 0.36
+    variable lload 0.50
     variable wkeep 0.74
-    variable jumper 4.125
     variable columns {}
 }
 
 proc spire_dcvspg::draw {} {
     variable columns
-    set columns [core spire_dcvspg 2]
+    set columns [core spire_dcvspg]
 }
 
-# the core with one or two pass stacks a side; returns its columns
-proc spire_dcvspg::core {name stacks} {
+# returns the core's columns
+proc spire_dcvspg::core {name} {
     variable wn
     variable wp
     variable wload
+    variable lload
     variable wkeep
-    variable jumper
     template::start $name
     template::gap_rows
 
     set keeper [list \
         {qq_keep s in in} \
-        [list k1 g in in $wkeep $wload] \
+        [list k1 g in in $wkeep $wload 0.13 $lload] \
         {vss2 s out out} \
-        [list k2 g in in $wkeep $wload] \
+        [list k2 g in in $wkeep $wload 0.13 $lload] \
         {qb_keep s in in} \
         {split1 b}]
     set buffer [list \
@@ -42,42 +42,16 @@ proc spire_dcvspg::core {name stacks} {
         [list mn3 g in in $wn $wp] \
         {q s in both}]
 
-    # each stack pair shares its storage node in the middle, so the outer ends are joined over the empty PMOS row
-    if {$stacks == 2} {
-        set qq_side [list \
-            {dt_outer s in -} \
-            [list m4 g in - $wn 0] \
-            {n1 u + -} \
-            [list m3 g out - $wn 0] \
-            {qq s in -} \
-            [list m3b g out - $wn 0] \
-            {n1b u + -} \
-            [list m4b g in - $wn 0]]
-        set qb_side [list \
-            [list m6b g in - $wn 0] \
-            {n2b u + -} \
-            [list m5b g out - $wn 0] \
-            {qb s in -} \
-            [list m5 g out - $wn 0] \
-            {n2 u + -} \
-            [list m6 g in - $wn 0] \
-            {db_outer s in -}]
-        set clkb_gates {m4 m4b m6b m6}
-    } elseif {$stacks == 1} {
-        set qq_side [list \
-            {qq s in -} \
-            [list m3 g out - $wn 0] \
-            {n1 u + -} \
-            [list m4 g in - $wn 0]]
-        set qb_side [list \
-            [list m6 g in - $wn 0] \
-            {n2 u + -} \
-            [list m5 g out - $wn 0] \
-            {qb s in -}]
-        set clkb_gates {m4 m6}
-    } else {
-        error "$name: a core has one or two pass stacks a side, not $stacks"
-    }
+    set qq_side [list \
+        {qq s in -} \
+        [list m3 g out - $wn 0] \
+        {n1 u + -} \
+        [list m4 g in - $wn 0]]
+    set qb_side [list \
+        [list m6 g in - $wn 0] \
+        {n2 u + -} \
+        [list m5 g out - $wn 0] \
+        {qb s in -}]
     set x [template::columns 0 [concat $keeper $qq_side $buffer $qb_side $output]]
 
     # supplies
@@ -101,16 +75,9 @@ proc spire_dcvspg::core {name stacks} {
         template::wire $column $ngate $column $pgate
     }
 
-    # outer stack ends to the buffer drains
-    if {$stacks == 2} {
-        foreach {outer inner} {dt_outer dt db_outer db} {
-            template::wire [dict get $x $outer] $nmid [dict get $x $outer] $jumper [dict get $x $inner] $jumper
-        }
-    }
-
     # clock pair
     template::wire [dict get $x m3] $clock_row [dict get $x m5] $clock_row
-    foreach key $clkb_gates {
+    foreach key {m4 m6} {
         template::via [dict get $x $key] $ngate v 0.44
     }
     template::wire2 [dict get $x m4] $ngate [dict get $x m6] $ngate

@@ -41,8 +41,8 @@ C {lab_pin.sym} -410 100 0 0 {name=l11 sig_type=std_logic lab=CLK}
 N -330 100 -260 100 {lab=VSS}
 C {lab_pin.sym} -260 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 -100 0 0 {name=MPB
-l=0.45u
-w=0.5u
+l=1.0u
+w=0.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,9 +74,9 @@ N -30 100 40 100 {lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=MH
 l=0.13u
-w=1.0u
+w=0.36u
 ng=1
-m=2
+m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -90,7 +90,7 @@ N 270 -400 340 -400 {lab=VDD}
 C {lab_pin.sym} 340 -400 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -100 0 0 {name=MPC
 l=0.13u
-w=0.5u
+w=0.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -120,15 +120,21 @@ N 230 100 190 100 {lab=C2}
 C {lab_pin.sym} 190 100 0 0 {name=l31 sig_type=std_logic lab=C2}
 N 270 100 340 100 {lab=VSS}
 C {lab_pin.sym} 340 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 620 -250 0 0 {name=CV
-model=cap_cmim
-w=7.55e-6
-l=3.63e-6
-m=1
-spiceprefix=X}
-N 620 -280 620 -320 {lab=VV}
-C {lab_pin.sym} 620 -320 0 1 {name=l33 sig_type=std_logic lab=VV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -250 0 0 {name=CV
+l=4.2u
+w=0.545u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 620 -280 620 -320 {lab=VSS}
+C {lab_pin.sym} 620 -320 0 1 {name=l33 sig_type=std_logic lab=VSS}
 N 620 -220 620 -180 {lab=VSS}
 C {lab_pin.sym} 620 -180 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 580 -250 540 -250 {lab=VV}
+C {lab_pin.sym} 540 -250 0 0 {name=l35 sig_type=std_logic lab=VV}
+N 620 -250 690 -250 {lab=VSS}
+C {lab_pin.sym} 690 -250 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {header} 210 -530 0 0 0.4 0.4 {}
 T {reservoir} 560 -530 0 0 0.4 0.4 {}

@@ -2,12 +2,13 @@
 namespace eval spire_pg1 {
     variable wn 0.36
     variable wp 0.50
-    variable lmiddle 0.45
-    variable wheader 1.00
-    # cap_cmim at 1.5 fF/um2 and 0.04 fF/um of edge: 7.55 x 3.63 is 42.0 fF, which keeps CLKB's clocked
-    # high level where the MOS reservoir had it (36 fF lowered it by 20 mV and the -40 C write margin to 15 ps)
-    variable mim_width 7.55
-    variable mim_length 3.63
+    variable wmiddle 0.36
+    variable lmiddle 1.00
+    variable wlast 0.36
+    variable wheader 0.36
+    # thick-oxide reservoir on VV: gate length and number of gates
+    variable reservoir_length 4.20
+    variable reservoir_gates 2
     variable columns {}
 }
 
@@ -20,35 +21,41 @@ proc spire_pg1::draw {} {
 proc spire_pg1::chain {name header} {
     variable wn
     variable wp
+    variable wmiddle
     variable lmiddle
+    variable wlast
     variable wheader
+    variable reservoir_length
+    variable reservoir_gates
     template::start $name
     template::gap_rows
 
+    # the second stage has a strip of its own, because a narrow PMOS lifts its drain contacts
+    # too near the CLK pin bar over the first
     set stages [list \
         {c1 s in in} \
         [list a g both both $wn $wp] \
         {sup s in in} \
-        [list b g in in $wn $wp 0.13 $lmiddle] \
+        {split0 b} \
+        {sup_b s in in} \
+        [list b g in in $wn $wmiddle 0.13 $lmiddle] \
         {c2 s in in} \
         {split1 b}]
 
-    # the header is wider than the last stage, so the two get strips of their own
+    # the header follows the last stage, so that C2 runs only to the neighbouring column
     if {$header} {
         set last [list \
-            {head s - out} \
-            [list h g - in 0 $wheader] \
-            {hv s - out} \
-            [list h2 g - in 0 $wheader] \
-            {head2 s - in} \
-            {split2 b} \
             {vv s out out} \
-            [list c g in in $wn $wp] \
-            {clkb s in in}]
+            [list c g in in $wn $wlast] \
+            {clkb s in in} \
+            {split2 b} \
+            {hv s - out} \
+            [list h g - in 0 $wheader] \
+            {head s - in}]
     } else {
         set last [list \
             {sup2 s out out} \
-            [list c g in in $wn $wp] \
+            [list c g in in $wn $wlast] \
             {clkb s in in}]
     }
     set x [template::columns 0 [concat $stages $last]]
@@ -56,13 +63,15 @@ proc spire_pg1::chain {name header} {
     # supplies
     template::tie [dict get $x sup] n in $wn
     template::tie [dict get $x sup] p in $wp
+    template::tie [dict get $x sup_b] n in $wn
+    template::tie [dict get $x sup_b] p in $wmiddle
     if {$header} {
-        template::tie [dict get $x head] p out $wheader
-        template::tie [dict get $x head2] p in $wheader
+        # the header ties to the ntap band, which keeps the top gap free for VV
+        template::tie [dict get $x head] p in $wheader
         template::tie [dict get $x vv] n out $wn
     } else {
         template::tie [dict get $x sup2] n out $wn
-        template::tie [dict get $x sup2] p out $wp
+        template::tie [dict get $x sup2] p out $wlast
     }
 
     # stage outputs and inputs
@@ -84,15 +93,17 @@ proc spire_pg1::chain {name header} {
     }
     template::wire2 [dict get $x c1] $channel [dict get $x b] $channel
 
-    # CLKB out on metal2, and back to both header gates
+    # CLKB out on metal2, and back to the header gate
     if {!$header} {
         template::via [dict get $x clkb] $ngate v
     } else {
-        set h2 [dict get $x h2]
-        template::wire [dict get $x h] $pgate $h2 $pgate
+        set h [dict get $x h]
         template::via [dict get $x clkb] $ngate v
-        template::via $h2 $pgate v
-        template::wire2 $h2 $pgate $h2 $ngate [dict get $x clkb] $ngate
+        template::via $h $pgate v
+        template::wire2 $h $pgate $h $ngate [dict get $x clkb] $ngate
+
+        # the header's gate contact alone is below M1.d, so its Metal1 runs up over the gate
+        template::wire $h $pgate $h [expr {$pgate + 0.3}]
 
         # VV joins the header and the last stage in the top gap
         set hv [dict get $x hv]
@@ -100,58 +111,120 @@ proc spire_pg1::chain {name header} {
         template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row
         template::wire $hv $pin_row [dict get $x vv] $pin_row
 
-        reservoir [dict get $x sup] $hv
+        # reservoir after the header, VV over the header and down to the reservoir's gate strap
+        set reservoir [hv_reservoir [expr {[dict get $x end] + [hv_clear]}] $reservoir_length $reservoir_gates]
+        dict set x end [dict get $reservoir right]
+        set vv_x [dict get $reservoir vv_x]
+        template::wire $hv $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
     }
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
     return $x
 }
 
-# stacked vias from a Metal1 strap up to Metal5, one via a layer
-proc spire_pg1::stack {x y} {
-    template::paint_box metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    foreach metal {metal2 metal3 metal4 metal5} {
-        template::paint_box $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    foreach cut {via1 via2 via3 via4} {
-        template::paint_box $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+# Clearance from the reservoir's ThickGateOx to thin Activ. Tap legs and tap strips are thin Activ
+# reaching 0.15 past the cell edges, and a flipped neighbour beyond an edge brings its own oxide,
+# so the oxide keeps TGO.b to the tap and half of TGO.e to the edge. One grid step is added to the
+# half, because Magic closes a gap of exactly 0.86 between two oxides when it writes a hierarchy.
+proc spire_pg1::hv_clear {} {
+    # TGO.b
+    set thin_space 0.27
+    # TGO.e
+    set thick_space 0.86
+    set edge [expr {$thick_space / 2.0 + 0.005}]
+    return [template::grid [expr {max($thin_space, $edge - $template::leg_half)}]]
 }
 
-# MIM reservoir from VV (top plate, TopMetal1) to VSS (bottom plate, Metal5), held over the latch core
-# to the left. Every plate keeps half its own spacing rule from the cell edges, so that abutted and
-# flipped rows stay legal: Metal5 0.105 (M5.b), MIM 0.705 (MIM.c inside it) and TopMetal1 0.82 (TM1.b).
-proc spire_pg1::reservoir {ground_x vv_x} {
-    variable mim_width
-    variable mim_length
-    set height $template::height
-    set ground_y 1.0
-    set vv_y 4.0
+# Thick-oxide MOS reservoir (sg13_hv_nmos) in the NMOS row, from x0 rightwards: every gate on VV,
+# source, drain and substrate on VSS. Thin Activ, tap legs included, may come up to x0 - left_clear
+# and start again at right. Returns right, left_clear, vv_x and vv_y (a point on the VV strap), the
+# gate and contact column centres, the oxide rectangle, w, l, m and the gate area.
+proc spire_pg1::hv_reservoir {x0 length gates} {
+    # Cnt.a
+    set cont $template::cont
+    set half [expr {$cont / 2.0}]
+    # Cnt.c
+    set cont_diff $template::cont_diff
+    # Cnt.f
+    set cont_gate $template::cont_gate
+    # Gat.c
+    set poly_ext $template::poly_ext
+    # Cnt.d
+    set pad_half $template::pad_half
 
-    # Via4 stays 0.81 clear of the MIM (MIM.i in Magic's rules)
-    set right [expr {$ground_x - 0.1 - 0.81}]
-    set left [expr {$right - $mim_width}]
-    set bottom [expr {($height - $mim_length) / 2.0}]
-    set top [expr {$bottom + $mim_length}]
-    set tv_y [expr {$top - 0.2 - 0.82}]
-    if {$bottom < 0.705 - 1e-9} {
-        error "MIM of $mim_length um does not fit the cell height"
+    # Gat.a3
+    set lmin 0.45
+    # TGO.a
+    set over_activ 0.27
+    # TGO.b
+    set thin_space 0.27
+
+    if {$gates < 1 || $length < $lmin - 1e-9} {
+        error "hv reservoir needs at least one gate of at least $lmin um, not $gates of $length"
+    }
+    if {abs([template::grid $length] - $length) > 1e-9} {
+        error "gate length $length is off the 5 nm grid"
+    }
+    set clear [hv_clear]
+
+    # Magic grows ThickGateOx 0.27 around hv Activ by itself. The oxide keeps the same clearance from
+    # the VSS strip as from a leg, and TGO.b from the ptap band, which leaves 0.545 of channel width.
+    set bottom [template::grid [expr {$template::strip_half + $clear}]]
+    set top [template::grid [expr {$template::ptap_bottom - $thin_space}]]
+    set y1 [template::grid [expr {$bottom + $over_activ}]]
+    set y2 [template::grid [expr {$top - $over_activ}]]
+    set mid [template::grid [expr {($y1 + $y2) / 2.0}]]
+    set pad [template::gate_pad n top]
+
+    # contact columns and gates
+    set left [template::grid [expr {$x0 + $over_activ}]]
+    set column [template::grid [expr {$left + $cont_diff + $half}]]
+    set columns [list $column]
+    set edges {}
+    set centres {}
+    for {set i 0} {$i < $gates} {incr i} {
+        set gx1 [template::grid [expr {$column + $half + $cont_gate}]]
+        set gx2 [template::grid [expr {$gx1 + $length}]]
+        lappend edges [list $gx1 $gx2]
+        lappend centres [template::grid [expr {($gx1 + $gx2) / 2.0}]]
+        set column [template::grid [expr {$gx2 + $cont_gate + $half}]]
+        lappend columns $column
+    }
+    set right [template::grid [expr {$column + $half + $cont_diff}]]
+    set oxide_right [template::grid [expr {$right + $over_activ}]]
+
+    # device
+    template::paint_box hvndiff $left $y1 $right $y2
+    foreach edge $edges centre $centres {
+        lassign $edge gx1 gx2
+        template::paint_box hvnfet $gx1 $y1 $gx2 $y2
+        template::paint_box poly $gx1 [expr {$y1 - $poly_ext}] $gx2 $y1
+        template::paint_box poly $gx1 $y2 $gx2 [expr {$pad + $pad_half}]
+        template::poly_contact $centre $pad
     }
 
-    # bottom plate, with its tab over the VSS stack
-    stack $ground_x $ground_y
-    template::paint_box metal5 [expr {$left - 0.6}] 0.105 [expr {$ground_x + 0.15}] [expr {$height - 0.105}]
+    # source and drain columns straight down to the VSS rail
+    foreach column $columns {
+        template::diffusion_contacts hvndc $column $y1 $y2
+        template::wire $column $mid $column 0
+    }
 
-    # capacitor and its Vmim array, inset as the kit's generator does it
-    template::paint_box mimcap $left $bottom $right $top
-    template::paint_box mimcc [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+    # VV strap along the top gap, as long as the device so that one gate still meets M1.d
+    template::wire [lindex $columns 0] $pad [lindex $columns end] $pad
 
-    # top plate out to TopVia1 on a Metal5 island over the VV stack
-    stack $vv_x $vv_y
-    template::paint_box metal5 [expr {$vv_x - 0.31}] [expr {$tv_y - 0.31}] [expr {$vv_x + 0.31}] [expr {$vv_y + 0.2}]
-    template::paint_box via5 [expr {$vv_x - 0.31}] [expr {$tv_y - 0.31}] [expr {$vv_x + 0.31}] [expr {$tv_y + 0.31}]
-    template::paint_box metal6 [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
-    template::paint_box metal6 [expr {$right - 0.2}] [expr {$tv_y - 0.82}] [expr {$vv_x + 0.63}] [expr {$tv_y + 0.82}]
+    set width [template::grid [expr {$y2 - $y1}]]
+    return [dict create \
+        right [template::grid [expr {$oxide_right + $clear}]] \
+        left_clear $clear \
+        vv_x [lindex $centres [expr {$gates / 2}]] \
+        vv_y $pad \
+        gates $centres \
+        columns $columns \
+        oxide [list [template::grid $x0] $bottom $oxide_right $top] \
+        w $width \
+        l $length \
+        m $gates \
+        area [expr {round($width * $length * $gates * 1e4) / 1e4}]]
 }
 
 if {$::env(CELL) eq "spire_pg1"} {

@@ -41,8 +41,8 @@ C {lab_pin.sym} -410 100 0 0 {name=l19 sig_type=std_logic lab=CLK}
 N -330 100 -260 100 {lab=VSS}
 C {lab_pin.sym} -260 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 -100 0 0 {name=MPB
-l=0.45u
-w=0.5u
+l=1.0u
+w=0.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,7 +74,7 @@ N -30 100 40 100 {lab=VSS}
 C {lab_pin.sym} 40 100 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -100 0 0 {name=MPC
 l=0.13u
-w=0.5u
+w=0.36u
 ng=1
 m=1
 model=sg13_lv_pmos

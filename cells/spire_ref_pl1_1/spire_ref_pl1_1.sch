@@ -9,7 +9,7 @@ C {ipin.sym} -900 -360 0 0 {name=p2 lab=CLK}
 C {opin.sym} -840 -320 0 0 {name=p3 lab=Q}
 C {iopin.sym} -840 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -840 -240 0 0 {name=p5 lab=VSS}
-C {spire_ref_dcvspg/spire_ref_dcvspg.sym} 0 0 0 0 {name=X1}
+C {spire_dcvspg/spire_dcvspg.sym} 0 0 0 0 {name=X1}
 N -80 -40 -120 -40 {lab=D}
 C {lab_pin.sym} -120 -40 0 0 {name=l6 sig_type=std_logic lab=D}
 N -80 0 -120 0 {lab=CLK}
