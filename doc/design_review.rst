@@ -163,7 +163,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The reservoir meets the block's power grid and signal layers. A probe of 16 spire_pl1_1 routed with the kit platform's TopMetal1 straps (2.2 um at a 75.6 um pitch) put two straps over the TopMetal1 plates of five registers, 29.6 um2 of overlap and each a short from a supply to VV. The VSS pin holds a 9.2 um by 4.8 um Metal5 plate over every register, and Metal5 is a signal layer of the platform.
      - high
      - No row cell draws above Metal2. The reservoir moves into the device layers or the mechanism changes.
-     - Not met yet: spire_pl1_1 still holds its MIM reservoir and its via stacks, open as ``review:mim_block_layers``. The issue "The register redesigned within Metal2, on its energy breakdown" removes them, and the routed block with the platform's straps (``spire:routed``) shows the result.
+     - The reservoir is a thick-oxide MOS capacitor in the NMOS row, and lef/spire_pl1_1.lef holds GatPoly, Metal1 and Metal2 only. template::finish refuses any layer above Metal2 in a row cell, with its test in tests/layout.test. The routed block with the platform's straps (``spire:routed``) is still to come.
    * - B1
      - The platform's Metal1 follow-pins are 0.44 um wide against the template's 0.26 um rails, so the input pin bars and the lower gate contacts sit 0.09 um from power Metal1 against M1.b's 0.18 um along every row.
      - high
@@ -188,4 +188,4 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - A reservoir in the device layers is costly. The thin-oxide one was refuted by the study. A thick-oxide sg13_hv_nmos gives about 4.85 fF/um2 typical, so 42 fF needs about 9.1 um2 of gate, and with the TGO spacing to the template's thin-oxide taps spire_pl1_1 grows from 16.32 um to about 22 um.
      - medium
      - The reservoir scales with CLKB's load, so single pass devices halve it. The study carries area beside energy for every candidate.
-     - The redesign study of the issue "The register redesigned within Metal2, on its energy breakdown", whose aims the breakdown sets: the chain, the clock pin and the last stage take 79% of the register's energy at the typical corner (pulse generator page, Energy breakdown).
+     - The redesign study (pulse generator page, Redesign within Metal2). The kit's rules leave the thick-oxide device 0.545 um of channel in the NMOS row, so its 21.5 fF take 10.6 um and spire_pl1_1 grew to 25.92 um, even with single pass devices. Larger reservoirs raised CLKB's typical level above the locked row's limit.

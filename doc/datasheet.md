@@ -6,8 +6,8 @@ spire_pl1_1 is a one-bit positive-edge register for the IHP SG13G2 process at 1.
 
 | pin | direction | function | capacitance, typ_1p20V_25C | limit |
 | --- | --- | --- | --- | --- |
-| D | input | data, taken on the rising edge of CLK | 3.97 fF | transition at most 0.8 ns |
-| CLK | input | clock, rising edge | 9.03 fF | transition at most 0.4 ns |
+| D | input | data, taken on the rising edge of CLK | 4.00 fF | transition at most 0.8 ns |
+| CLK | input | clock, rising edge | 6.56 fF | transition at most 0.4 ns |
 | Q | output | stored bit | | load at most 0.3 pF |
 | VDD | supply | 1.2 V, on the upper Metal1 rail | | |
 | VSS | ground | on the lower Metal1 rail | | |
@@ -41,7 +41,7 @@ The searches run with ngspice's default trtol, and the delay, energy and capacit
 
 ### Characterisation runs
 
-The characterisation stage of `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main (2026-12-20, 2 workers) made 1491 ngspice runs in 27 processes in 134.1 s of wall time and 265.6 s of processor time, or 4.4 core-minutes for the three corners.
+`make char` on the redesigned register (8 workers) made 1491 ngspice runs in 27 processes in 29.0 s of wall time and 151.3 s of processor time, or 2.5 core-minutes for the three corners. The job counts per corner are those of the table below, which gives the seconds of the earlier two-worker CI run of the design with the MIM capacitor.
 
 | job, per corner | runs | seconds, typ / slow 125 C / slow -40 C |
 | --- | --- | --- |
@@ -54,62 +54,65 @@ The characterisation stage of `CI=true taskset -c 0,1 bash .ci/run` on a clean c
 
 ### Figures from the Liberty files
 
-At a CLK transition of 18.6 ps and, for delays, a load of 23.4 fF, from the committed Liberty files, which the run above rebuilt within signoff's 1%:
+At a CLK transition of 18.6 ps and, for delays, a load of 23.4 fF, from the committed Liberty files:
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C |
 | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling | 200.4 / 291.9 ps | 325.4 / 482.0 ps | 340.4 / 518.7 ps |
-| Q transition, rising / falling | 113.9 / 111.6 ps | 178.4 / 181.2 ps | 173.1 / 163.4 ps |
-| setup, D rising / falling (D 18.6 ps) | 56.2 / 87.5 ps | 87.5 / 143.8 ps | 81.2 / 131.2 ps |
-| hold, D rising / falling (D 18.6 ps) | 116.4 / 116.4 ps | 182.4 / 192.6 ps | 162.1 / 187.5 ps |
-| minimum pulse width, high / low | 111.4 / 238.9 ps | 178.9 / 381.1 ps | 198.7 / 388.6 ps |
-| CLK / D capacitance | 9.03 / 3.97 fF | 8.83 / 3.85 fF | 8.87 / 3.87 fF |
-| leakage, mean of eight states | 0.409 nW | 1.778 nW | 0.017 nW |
+| clock-to-Q, Q rising / falling | 261.2 / 550.7 ps | 435.9 / 911.1 ps | 488.0 / 911.6 ps |
+| Q transition, rising / falling | 128.8 / 186.7 ps | 203.6 / 300.2 ps | 203.2 / 227.6 ps |
+| setup, D rising / falling (D 18.6 ps) | 37.5 / 43.8 ps | 50.0 / 62.5 ps | 37.5 / 56.2 ps |
+| hold, D rising / falling (D 18.6 ps) | 248.4 / 243.4 ps | 410.9 / 405.9 ps | 344.9 / 360.2 ps |
+| minimum pulse width, high / low | 182.8 / 201.5 ps | 301.8 / 321.2 ps | 349.4 / 321.2 ps |
+| CLK / D capacitance | 6.56 / 4.00 fF | 6.44 / 3.88 fF | 6.46 / 3.90 fF |
+| leakage, mean of eight states | 0.346 nW | 1.533 nW | 0.016 nW |
 
-Q falls later than it rises because the new value reaches QB through the 0.36 um load PMOS when a 0 is written, and through the NMOS pass stack when a 1 is written.
+Q falls much later than it rises because the new value reaches QB through the 0.36/0.50 load PMOS when a 0 is written, and through the NMOS pass stack when a 1 is written. The long load halves the write need of a single pass stack at a CLKB of 0.90 V, and its price is this clock-to-Q.
 
 ### Agreement with signoff
 
-signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high.
+signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items); the per-arc deviations above were not tabulated again.
 
 ## Comparison with sg13g2_dfrbp_1
 
-The compare bench (benches/compare.tcl) runs spire_pl1_1 and the kit's sg13g2_dfrbp_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and Q_N open. The figures below are from one run of `signoff sim signoff/spire.toml compare` on 2026-12-20, after the Liberty files above were written.
+The compare bench (benches/compare.tcl) runs spire_pl1_1 and the kit's sg13g2_dfrbp_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and Q_N open. The figures below are from the compare bench of one run of `signoff run signoff/spire.toml` on the redesigned register, after the Liberty files above were written.
 
 Clock-to-Q is taken at 18.6 ps and 23.4 fF. Setup and hold come from the characteriser's searches at 18.6 ps on both pins, the larger of D rising and falling, and D-to-Q is clock-to-Q plus setup. Energy per cycle is at 250 MHz with a 2 fF load, counted as the energy bench counts it (VDD plus the charge that CLK and D deliver, static current included), with D changing in the stated share of cycles. Clock pin capacitance is the charge drawn over each clock edge and the 0.4 ns after it, over the swing. Leakage is the mean of CLK low and high with Q at 0 and 1 and D equal to Q, after 1 ms held.
 
 | figure | spire_pl1_1 typ | sg13g2_dfrbp_1 typ | spire_pl1_1 slow 125 C | sg13g2_dfrbp_1 slow 125 C | spire_pl1_1 slow -40 C | sg13g2_dfrbp_1 slow -40 C |
 | --- | --- | --- | --- | --- | --- | --- |
-| clock-to-Q, rising / falling (ps) | 200.7 / 291.0 | 225.3 / 213.8 | 328.0 / 478.1 | 354.7 / 345.6 | 339.4 / 516.5 | 361.7 / 347.4 |
-| setup (ps) | 87.5 | 168.8 | 143.8 | 287.5 | 131.2 | 287.5 |
-| hold (ps) | 116.4 | -81.6 | 192.6 | -132.4 | 187.5 | -142.6 |
-| D-to-Q (ps) | 378.5 | 394.1 | 621.9 | 642.2 | 647.7 | 649.2 |
-| energy at D activity 0 (fJ a cycle) | 40.54 | 26.76 | 32.38 | 21.52 | 32.20 | 21.65 |
-| energy at D activity 0.25 (fJ a cycle) | 51.61 | 35.36 | 41.34 | 28.49 | 40.96 | 28.54 |
-| energy at D activity 0.5 (fJ a cycle) | 62.63 | 43.93 | 50.21 | 35.40 | 49.64 | 35.39 |
-| energy at D activity 1 (fJ a cycle) | 84.60 | 61.04 | 67.90 | 49.22 | 67.00 | 49.08 |
-| clock pin capacitance (fF) | 8.98 | 3.28 | 8.71 | 3.17 | 8.78 | 3.20 |
-| leakage (nW) | 0.374 | 0.521 | 1.539 | 2.628 | 0.0169 | 0.0208 |
-| area (um2) | 82.25 | 52.62 | 82.25 | 52.62 | 82.25 | 52.62 |
+| clock-to-Q, rising / falling (ps) | 261.3 / 544.4 | 225.3 / 213.8 | 438.1 / 902.2 | 354.7 / 345.6 | 487.2 / 892.2 | 361.7 / 347.4 |
+| setup (ps) | 43.8 | 168.8 | 62.5 | 287.5 | 56.2 | 287.5 |
+| hold (ps) | 248.4 | -81.6 | 410.9 | -132.4 | 360.2 | -142.6 |
+| D-to-Q (ps) | 588.1 | 394.1 | 964.7 | 642.2 | 948.4 | 649.2 |
+| energy at D activity 0 (fJ a cycle) | 32.91 | 26.76 | 26.31 | 21.52 | 26.12 | 21.65 |
+| energy at D activity 0.25 (fJ a cycle) | 43.10 | 35.36 | 34.52 | 28.49 | 34.30 | 28.54 |
+| energy at D activity 0.5 (fJ a cycle) | 53.29 | 43.93 | 42.71 | 35.40 | 42.43 | 35.39 |
+| energy at D activity 1 (fJ a cycle) | 73.62 | 61.04 | 59.06 | 49.22 | 58.67 | 49.08 |
+| clock pin capacitance (fF) | 6.52 | 3.28 | 6.28 | 3.17 | 6.33 | 3.20 |
+| leakage (nW) | 0.328 | 0.521 | 1.414 | 2.628 | 0.0161 | 0.0208 |
+| area (um2) | 130.64 | 52.62 | 130.64 | 52.62 | 130.64 | 52.62 |
 
 The same runs print the ratios of spire_pl1_1 to sg13g2_dfrbp_1, which the stretch rows of signoff/spire.toml record against a bound of 1.
 
 | ratio | typ | slow 125 C | slow -40 C |
 | --- | --- | --- | --- |
-| clock-to-Q | 1.29 | 1.35 | 1.43 |
-| D-to-Q | 0.96 | 0.97 | 1.00 |
-| energy at activity 0 / 0.25 / 0.5 / 1 | 1.52 / 1.46 / 1.43 / 1.39 | 1.50 / 1.45 / 1.42 / 1.38 | 1.49 / 1.44 / 1.40 / 1.37 |
-| clock pin capacitance | 2.74 | 2.75 | 2.74 |
-| leakage | 0.72 | 0.59 | 0.81 |
-| area | 1.56 | 1.56 | 1.56 |
-| hold added (ps) | 198 | 325 | 330 |
+| clock-to-Q | 2.42 | 2.54 | 2.47 |
+| D-to-Q | 1.49 | 1.50 | 1.46 |
+| energy at activity 0 / 0.25 / 0.5 / 1 | 1.23 / 1.22 / 1.21 / 1.21 | 1.22 / 1.21 / 1.21 / 1.20 | 1.21 / 1.20 / 1.20 / 1.20 |
+| clock pin capacitance | 1.99 | 1.98 | 1.98 |
+| leakage | 0.63 | 0.54 | 0.78 |
+| area | 2.48 | 2.48 | 2.48 |
+| hold added (ps) | 330 | 543 | 503 |
 
-spire_pl1_1 is as quick or slightly quicker from D to Q and leaks less, but it is slower from the clock, uses 37% to 52% more energy a cycle, loads the clock 2.7 times as much and holds D 200 ps to 330 ps longer. The energy and clock load come from the doubled pass stacks and the generator of a register that shares it with no other bit. spire_pl2_1 and spire_pl4_1, which share one generator among two and four latches, are where the saving is expected.
+Against the design with the MIM capacitor (energy at activity 0.25 of 1.46, 1.45 and 1.44 times the kit's, clock pin 2.74 times, area 1.56 times, clock-to-Q 1.29 to 1.43 times), the redesigned register spends 16% to 17% less and loads the clock a quarter less, but it is 59% larger and much slower from the clock, and it holds D longer. The area is the thick-oxide reservoir's, and the clock-to-Q and hold are the price of single pass stacks at a CLKB of 0.90 V (Pulse generator, Redesign within Metal2). At activity 0.25 it still spends 1.20 to 1.22 times the kit flip-flop's energy, and its chain, last stage and clock pin take 33.2 fJ of its 43.2 fJ at the typical corner. spire_pl2_1 and spire_pl4_1, which share one generator among two and four latches, are where the saving is expected.
 
 ### Checks of the bench
+
+These checks were made on the design with the MIM capacitor and not repeated on the redesign, except where a line says so.
+
 
 - The kit's Liberty gives sg13g2_dfrbp_1 a clock-to-Q of 248.6 ps rising and 223.7 ps falling at this point at typ_1p20V_25C, and 385.3 ps and 354.3 ps at slow_1p08V_125C. The bench's larger value lies 9.4% and 7.9% below them, inside the 10% of the row kit_cq. The kit ships no Liberty for slow_1p08V_m40C.
 - The characteriser's own clock-to-Q runs at the same point, which start from a preset state, gave 200.4 / 291.9 ps (spire_pl1_1) and 225.4 / 213.4 ps (sg13g2_dfrbp_1) at typ_1p20V_25C, against the bench's 200.7 / 291.0 ps and 225.3 / 213.8 ps. Over the three corners the two differ by 3.9 ps (0.8%) at most, for spire_pl1_1's falling Q at slow_1p08V_125C.
 - The leakage of the four states after 1 ms held equals the characteriser's operating points of the same states (0.3742 nW at typ_1p20V_25C, both ways).
-- The energy at activity 0.25 is 51.61 fJ against the energy bench's 51.74 fJ for the same register at typ_1p20V_25C.
+- The energy at activity 0.25 is 51.61 fJ against the energy bench's 51.74 fJ for the same register at typ_1p20V_25C. On the redesign it is 43.10 fJ against the energy bench's 43.22 fJ, in the same signoff run.
 - Clock pin capacitance over the clock ramps alone was checked with a second simulation that drove CLK through 20 kOhm and 40 kOhm and took C from the delay to 50%: 7.92 fF and 7.94 fF against the bench's 7.66 fF (spire_pl1_1), and 2.36 fF and 2.37 fF against 2.38 fF (sg13g2_dfrbp_1). The figure in the table also counts the 0.4 ns after the ramp and agrees with the Liberty (8.98 fF against 9.03 fF).

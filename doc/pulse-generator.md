@@ -1,20 +1,20 @@
 # Pulse generator
 
-spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a MIM capacitor and recharged by a header MH whose gate is CLKB.
+spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a thick-oxide MOS capacitor in the device layers and recharged by a header MH whose gate is CLKB. Nothing in the cell is drawn above Metal2.
 
 | port | direction | function |
 | --- | --- | --- |
 | CLK | input | full-swing clock |
-| CLKB | output | reduced-swing, delayed inverted clock to the CLKB-gated pass devices (M4, M4B, M6, M6B) |
+| CLKB | output | reduced-swing, delayed inverted clock to the CLKB-gated pass devices (M4, M6) |
 | VDD, VSS | supply | |
 
 ## Operation
 
-On the rising clock edge C1 falls, C2 rises and CLKB falls through MNC. Every stage of the chain switches rail to rail, so the window depends on the devices and their loads and not on the time since the last edge.
+On the rising clock edge C1 falls, C2 rises through the long MPB and CLKB falls through MNC. Every stage of the chain switches rail to rail, so the window depends on the devices and their loads and not on the time since the last edge.
 
-On the falling clock edge C2 falls and MPC joins CLKB to VV. While CLKB is low, MH is fully on and holds VV at VDD. As CLKB rises, MH turns off, and above about VDD less one PMOS threshold CLKB is charged only by the charge stored on VV. CLKB's high level is therefore set by charge sharing between the reservoir and the CLKB load, a ratio of capacitances that changes little with temperature (0.93 V at the slow process at both 125 C and -40 C). While CLK is high after the window, CLKB is low again and MH refills VV.
+On the falling clock edge C2 falls and MPC joins CLKB to VV. While CLKB is low, MH is fully on and holds VV at VDD. As CLKB rises, MH turns off, and above about VDD less one PMOS threshold CLKB is charged only by the charge stored on VV. CLKB's high level is therefore set by charge sharing between the reservoir and the CLKB load, a ratio of capacitances that changes little with temperature (0.90 V at the slow process at both 125 C and -40 C). While CLK is high after the window, CLKB is low again and MH refills VV.
 
-While CLK is stopped low, VV and CLKB float at the high level. The subthreshold current of MH raises them and the leakage of MNC and of the gates on CLKB lowers them. The MIM capacitor does not leak through its dielectric, so after 1 ms the level has risen at every corner (see Results).
+While CLK is stopped low, VV and CLKB float at the high level. The subthreshold current of MH raises them and the leakage of MNC and of the gates on CLKB lowers them. The thick-oxide capacitor draws no gate current in the kit's model, so after 1 ms the level has risen at every corner (see Results). A thin-oxide capacitor of the same area draws about 1.4 nA at -40 C and 1.2 V, which is why the first study's MOS reservoir lost its level during a stop.
 
 There is no footer. MNC pulls CLKB to VSS, so the CLKB-gated pass devices are off when the window closes.
 
@@ -28,35 +28,32 @@ spire_pg1:
 | --- | --- | --- | --- | --- | --- | --- |
 | MPA | sg13_lv_pmos | C1 | CLK | VDD | 0.50/0.13 | 1 |
 | MNA | sg13_lv_nmos | C1 | CLK | VSS | 0.36/0.13 | 1 |
-| MPB | sg13_lv_pmos | C2 | C1 | VDD | 0.50/0.45 | 1 |
+| MPB | sg13_lv_pmos | C2 | C1 | VDD | 0.36/1.00 | 1 |
 | MNB | sg13_lv_nmos | C2 | C1 | VSS | 0.36/0.13 | 1 |
-| MH | sg13_lv_pmos | VV | CLKB | VDD | 1.00/0.13 | 2 |
-| MPC | sg13_lv_pmos | CLKB | C2 | VV | 0.50/0.13 | 1 |
+| MPC | sg13_lv_pmos | CLKB | C2 | VV | 0.36/0.13 | 1 |
 | MNC | sg13_lv_nmos | CLKB | C2 | VSS | 0.36/0.13 | 1 |
+| MH | sg13_lv_pmos | VV | CLKB | VDD | 0.36/0.13 | 1 |
+| CV | sg13_hv_nmos | VSS | VV | VSS | 0.545/4.20 | 2 |
 
-| capacitor | type | top plate | bottom plate | W x L (um) | value |
-| --- | --- | --- | --- | --- | --- |
-| CV | cap_cmim | VV | VSS | 7.55 x 3.63 | 42.0 fF |
+MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row after the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
 
-MPB is long so that the window covers the write need at the slow process. CV lies between Metal5 and TopMetal1 over the latch core. The kit's model gives it 1.5 fF/um2 and 0.04 fF/um of edge.
-
-spire_dcvspg has two pass stacks in parallel on each side, each with its own middle node, and loads of 0.36/0.13:
+spire_dcvspg has one pass stack a side, and loads of 0.36/0.50:
 
 | device | type | drain | gate | source | W/L (um) |
 | --- | --- | --- | --- | --- | --- |
 | MP1, MN1 | sg13_lv_pmos, sg13_lv_nmos | DB | D | VDD, VSS | 1.12/0.13, 0.74/0.13 |
 | MP2, MN2 | sg13_lv_pmos, sg13_lv_nmos | DT | DB | VDD, VSS | 1.12/0.13, 0.74/0.13 |
-| M1 | sg13_lv_pmos | QQ | QB | VDD | 0.36/0.13 |
-| M2 | sg13_lv_pmos | QB | QQ | VDD | 0.36/0.13 |
-| M3, M3B | sg13_lv_nmos | QQ | CLK | n1, n1b | 0.74/0.13 |
-| M4, M4B | sg13_lv_nmos | n1, n1b | CLKB | DT | 0.74/0.13 |
-| M5, M5B | sg13_lv_nmos | QB | CLK | n2, n2b | 0.74/0.13 |
-| M6, M6B | sg13_lv_nmos | n2, n2b | CLKB | DB | 0.74/0.13 |
+| M1 | sg13_lv_pmos | QQ | QB | VDD | 0.36/0.50 |
+| M2 | sg13_lv_pmos | QB | QQ | VDD | 0.36/0.50 |
+| M3 | sg13_lv_nmos | QQ | CLK | n1 | 0.74/0.13 |
+| M4 | sg13_lv_nmos | n1 | CLKB | DT | 0.74/0.13 |
+| M5 | sg13_lv_nmos | QB | CLK | n2 | 0.74/0.13 |
+| M6 | sg13_lv_nmos | n2 | CLKB | DB | 0.74/0.13 |
 | K1 | sg13_lv_nmos | QQ | QB | VSS | 0.74/0.13 |
 | K2 | sg13_lv_nmos | QB | QQ | VSS | 0.74/0.13 |
 | MP3, MN3 | sg13_lv_pmos, sg13_lv_nmos | Q | QB | VDD, VSS | 1.12/0.13, 0.74/0.13 |
 
-spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 16.32 um (34 sites) wide and 82.25 um2 in area, against 13.92 um and 70.16 um2 for the first sizing.
+spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 25.92 um (54 sites) wide and 130.64 um2 in area, against 16.32 um and 82.25 um2 for the design with the MIM capacitor, which held its reservoir over the latch core between Metal5 and TopMetal1.
 
 ## Limits
 
@@ -68,18 +65,18 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | CLKB's low level under clocking, every corner | within 0.05 V of VSS | swing bench, locked row clkb_low |
 | energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing reference, both extracted | energy bench, locked row swing_saving |
 | energy breakdown, every corner | the supply branches, pins and static part within 2% of the energy bench's total, for the register and for its reference | breakdown bench, row breakdown_sum |
-| window minimum, each corner and mode | the write need with M4, M4B, M6 and M6B 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
+| window minimum, each corner and mode | the write need with M4 and M6 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
 | capture | both values at every measured edge in every mode | window bench, row capture |
 
 At the other corners CLKB's high level is recorded and the write need rules.
 
-The write need is the least window with which the latch writes both values. The mismatch offsets come from the kit's mismatch model, where sigma(Vth) is delvto_mm divided by the square root of W L m in um2, with delvto_mm 0.0039 V um for sg13_lv_nmos and 0.0022 V um for sg13_lv_pmos. That gives 56.6 mV for a 0.74/0.13 pass device and 45.8 mV for a 0.36/0.13 load at 4.5 sigma.
+The write need is the least window with which the latch writes both values. The mismatch offsets come from the kit's mismatch model, where sigma(Vth) is delvto_mm divided by the square root of W L m in um2, with delvto_mm 0.0039 V um for sg13_lv_nmos and 0.0022 V um for sg13_lv_pmos. That gives 56.6 mV for a 0.74/0.13 pass device and 23.3 mV for a 0.36/0.50 load at 4.5 sigma.
 
 The shortest register-to-register path is clock-to-Q plus one spire_a222oi_1. Until that cell exists its delay is estimated by the kit's sg13g2_a22oi_1, which has one PMOS fewer in series and is therefore faster, so the estimate errs towards a shorter bound. The 20 ps skew is the budget that the block's clock tree must meet.
 
-The corners run CV at the typical value of the kit's capacitor model. Its process spread is not simulated, and stays open in signoff/pending.
+CV is a MOS device, so its process spread follows the kit's MOS corners (cornerMOShv.lib, mos_ss at both slow corners), which the benches run.
 
 ## Results
 
@@ -89,58 +86,55 @@ CLKB levels (swing bench):
 
 | corner | high level, clocked | high level, 50 ns gap | after stop low | after stop high | low level, clocked |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 1.036 V (0.164 V below VDD) | 1.041 V | 1.166 V | 1.033 V | 26 uV |
-| slow_1p08V_125C | 0.934 V | 0.942 V | 1.073 V | 0.931 V | 56 uV |
-| slow_1p08V_m40C | 0.928 V | 0.931 V | 0.936 V | 0.924 V | 29 uV |
+| typ_1p20V_25C | 1.006 V (0.194 V below VDD) | 1.012 V | 1.140 V | 1.003 V | 16 uV |
+| slow_1p08V_125C | 0.900 V | 0.907 V | 1.051 V | 0.897 V | 59 uV |
+| slow_1p08V_m40C | 0.900 V | 0.904 V | 0.907 V | 0.896 V | 20 uV |
 
 Window and its bounds (window bench, ps):
 
 | corner | mode | window | minimum (write need) | maximum (race bound) | fastest clock-to-Q | slowest clock-to-Q |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | clocked | 245.3 | 132.8 | 161.8 | 127.7 | 216.8 |
-| typ_1p20V_25C | gap | 245.7 | 132.8 | 162.3 | 128.2 | 215.3 |
-| typ_1p20V_25C | stop_low | 258.8 | 100.3 | 146.1 | 112.1 | 188.3 |
-| typ_1p20V_25C | stop_high | 245.1 | 132.8 | 162.2 | 128.2 | 217.3 |
-| slow_1p08V_125C | clocked | 391.3 | 221.2 | 271.6 | 210.0 | 355.7 |
-| slow_1p08V_125C | gap | 392.7 | 216.5 | 270.3 | 208.6 | 351.0 |
-| slow_1p08V_125C | stop_low | 417.3 | 149.1 | 237.3 | 175.6 | 301.1 |
-| slow_1p08V_125C | stop_high | 391.2 | 221.2 | 271.3 | 209.7 | 356.4 |
-| slow_1p08V_m40C | clocked | 345.1 | 283.9 | 288.4 | 228.6 | 405.5 |
-| slow_1p08V_m40C | gap | 345.6 | 283.9 | 290.9 | 231.0 | 402.6 |
-| slow_1p08V_m40C | stop_low | 345.6 | 272.3 | 290.2 | 230.4 | 401.7 |
-| slow_1p08V_m40C | stop_high | 344.6 | 288.6 | 290.7 | 230.9 | 407.7 |
+| typ_1p20V_25C | clocked | 396.8 | 204.9 | 210.4 | 176.5 | 415.1 |
+| typ_1p20V_25C | stop_low | 413.2 | 151.4 | 183.2 | 149.3 | 343.7 |
+| typ_1p20V_25C | stop_high | 396.5 | 207.2 | 210.9 | 177.0 | 416.6 |
+| slow_1p08V_125C | clocked | 649.4 | 358.3 | 361.8 | 300.4 | 692.1 |
+| slow_1p08V_125C | stop_low | 683.1 | 230.4 | 297.4 | 236.0 | 550.8 |
+| slow_1p08V_125C | stop_high | 648.9 | 360.6 | 362.6 | 301.2 | 694.8 |
+| slow_1p08V_m40C | clocked | 542.3 | 500.1 | 418.4 | 358.8 | 735.3 |
+| slow_1p08V_m40C | stop_low | 542.6 | 479.1 | 417.6 | 358.0 | 729.4 |
+| slow_1p08V_m40C | stop_high | 541.7 | 502.4 | 419.2 | 359.6 | 740.6 |
 
-The a22oi estimate is 54.1 ps (typical), 81.6 ps (125 C) and 79.8 ps (-40 C). Every measured edge captured its value. A 50 ns gap moves the window by at most 0.36% and clock-to-Q by at most 1.30%.
+The gap mode, an edge 50 ns after the last one, moves the window by at most 0.21% and clock-to-Q by at most 1.23%, so its rows are left out of the table. The a22oi estimate is 53.9 ps (typical), 81.4 ps (125 C) and 79.6 ps (-40 C). Every measured edge captured its value.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | verdict |
 | --- | --- | --- | --- | --- |
-| clkb_high (margin, V) | 0.164 | recorded: 0.146 | recorded: 0.152 | met |
-| clkb_low (V) | 26 uV | 56 uV | 29 uV | met |
-| window_write (ps) | 112.2 | 169.7 | 55.6 | met |
-| window_race (ps) | -112.7 | -180.1 | -56.6 | missed at every corner |
-| window_gap, cq_gap (%) | 0.20, 0.70 | 0.36, 1.30 | 0.18, 1.07 | met |
+| clkb_high (margin, V) | 0.194 | recorded: 0.180 | recorded: 0.180 | met |
+| clkb_low (V) | 16 uV | 59 uV | 20 uV | met |
+| window_write (ps) | 188.4 | 287.3 | 35.8 | met |
+| window_race (ps) | -230.0 | -385.7 | -125.0 | missed at every corner |
+| window_gap, cq_gap (%) | 0.15, 0.87 | 0.21, 1.23 | 0.12, 0.89 | met |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%) | -26.2 | recorded: -25.8 | recorded: -26.4 | missed |
-| breakdown_sum (%) | 1.6e-13 | 1.2e-13 | 6.0e-13 | met |
+| swing_saving (%) | -0.5 | recorded: -0.6 | recorded: -1.3 | missed |
+| breakdown_sum (%) | 8.8e-14 | 6.9e-13 | 1.7e-13 | met |
 
-Energy per cycle (energy bench, both registers extracted) is 51.7 fJ against 41.0 fJ for the reference at the typical corner, 41.5 fJ against 33.0 fJ at 125 C and 41.1 fJ against 32.5 fJ at -40 C, so the register spends 26% more at every corner. Until the reference was drawn, the bench compared the extracted register with the reference's schematic netlist (28.6 fJ typical, 22.5 fJ at 125 C and 22.2 fJ at -40 C) and read -80.9%, -84.5% and -85.6% (CI run of commit 634e2fc). Schematic against schematic the two spend 38.5 fJ and 28.6 fJ (-34.7%, the breakdown bench on the schematic netlists in the `make check-breakdown` run below), so the wiring adds 13.2 fJ to the register and 12.4 fJ to the reference. Leakage at the typical corner is 2.47 nW with CLK low and 0.63 nW with CLK high, against 0.43 nW and 0.43 nW for the reference.
+Energy per cycle (energy bench, both registers extracted) is 43.2 fJ against 43.0 fJ for the reference at the typical corner, 34.6 fJ against 34.4 fJ at 125 C and 34.4 fJ against 33.9 fJ at -40 C. The design with the MIM capacitor spent 51.7 fJ, 41.5 fJ and 41.1 fJ (CI run of commit 9f1bc3c).
 
 The two missed rows stay open in signoff/pending with these values.
 
-- The race bound is missed because the chain's delay changes less between corners than the latch's write need and clock-to-Q do. The chain is sized for the write need at the slow process at -40 C, so at the typical corner the window is 113 ps longer than its write need and 84 ps longer than the race bound allows. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The energy saving is missed because the second pass stack on each side doubles the gate load on CLK and CLKB and the header's gates add to CLKB's, while the 0.16 V drop saves only about 14% of CLKB's own energy. The energy breakdown below puts the difference in the last stage and on the clock pin.
+- The race bound is missed because the window follows the chain's delay, while the write need of a single pass stack at a CLKB of 0.90 V grows much faster as the die cools. The chain is sized for the write need at slow_1p08V_m40C, so at the typical corner and at 125 C the window is 1.9 and 1.8 times its write need. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
+- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, and the latch core spends more at the lower level (Energy breakdown).
 
 ## Slow corners compared
 
-slow_1p08V_125C limits the race bound. The window is longest there (391 ps clocked) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-180 ps). Leakage also raises CLKB most during a stop there, to 1.07 V.
+slow_1p08V_125C limits the race bound. The window is longest there (649 ps clocked) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-386 ps). Leakage also raises CLKB most during a stop there, to 1.05 V.
 
-slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (284 ps against 221 ps at 125 C), so the write margin is least (55.6 ps), and the slowest clock-to-Q is longest (408 ps). Energy is almost the same at the two slow corners.
+slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (500 ps against 358 ps at 125 C), so the write margin is least (35.8 ps), and the slowest clock-to-Q is longest (741 ps). Energy is almost the same at the two slow corners.
 
 ## Full-swing reference
 
-The energy rows hold the register against spire_ref_pl1_1, the same register with single pass stacks (M3 to M6) and its last stage on VDD (no MH, no CV). Its core and generator are drawn by the procedures that draw spire_dcvspg and spire_pg1, with one pass stack a side and without the header and the reservoir, and placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is 12.48 um (26 sites) wide, 62.90 um2 against 82.25 um2, and signoff's drc, lvs, pex, lef and original checks pass on it like on the library cells.
+The energy rows hold the register against spire_ref_pl1_1, the same register with its last stage on VDD (no MH, no CV). Its core is spire_dcvspg itself, and its generator is drawn by the procedure that draws spire_pg1, without the header and the reservoir, and placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is 14.40 um (30 sites) wide, 72.58 um2 against 130.64 um2, and signoff's drc, lvs, pex, lef and original checks pass on it like on the library cells.
 
-spire_ref_pl1_1 serves the benches and is not a library cell. Its LEF is CLASS BLOCK, so no row and no block flow takes it, and it has a behavioural Verilog model (cells/spire_ref_pl1_1/spire_ref_pl1_1.v) for signoff's logic check but no Liberty. A characterisation of it with the library's tables failed at typ_1p20V_25C: with a 0.4 ns clock slew its setup, hold and pulse-width searches found no capture at either end of their brackets, because CLKB falls before the slow clock edge has opened the CLK-gated devices (a scratch run of char/char.tcl with spire_ref_pl1_1 among its cells, not kept). spire_pl1_1's longer window captures at that slew. The energy benches drive both registers with 50 ps clock edges, where the reference works at every corner.
+spire_ref_pl1_1 serves the benches and is not a library cell. Its LEF is CLASS BLOCK, so no row and no block flow takes it, and it has a behavioural Verilog model (cells/spire_ref_pl1_1/spire_ref_pl1_1.v) for signoff's logic check but no Liberty. A characterisation of the earlier reference with the library's tables failed at typ_1p20V_25C: with a 0.4 ns clock slew its setup, hold and pulse-width searches found no capture at either end of their brackets, because CLKB fell before the slow clock edge had opened the CLK-gated devices (a scratch run of char/char.tcl with spire_ref_pl1_1 among its cells, not kept). It was not characterised again after the redesign. The energy benches drive both registers with 50 ps clock edges, where the reference works at every corner.
 
 ## Energy breakdown
 
@@ -149,39 +143,86 @@ The breakdown bench takes each register's energy a cycle apart by supply branch,
 | group | devices (spire_pl1_1) | devices (spire_ref_pl1_1) |
 | --- | --- | --- |
 | chain | MPA, MPB | MPA, MPB |
-| last stage | MH (2 fingers), MPC's bulk | MPC |
+| last stage | MH, MPC's bulk | MPC |
 | data buffer | MP1, MP2 | MP1, MP2 |
 | latch core | M1, M2 | M1, M2 |
 | output | MP3 | MP3 |
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle in fJ (CI run of commit 9f1bc3c, `signoff run signoff/spire.toml`, bench breakdown):
+Energy a cycle in fJ (`signoff run signoff/spire.toml` on the redesigned register, bench breakdown):
 
 | branch | typ_1p20V_25C, spire_pl1_1 | reference | slow_1p08V_125C, spire_pl1_1 | reference | slow_1p08V_m40C, spire_pl1_1 | reference |
 | --- | --- | --- | --- | --- | --- | --- |
-| chain | 15.37 | 14.56 | 12.40 | 11.76 | 12.24 | 11.60 |
-| last stage | 12.29 | 6.85 | 9.80 | 5.56 | 9.76 | 5.61 |
-| of which CLKB | 12.30 | 6.85 | 9.81 | 5.56 | 9.76 | 5.61 |
-| data buffer | 4.98 | 4.51 | 4.05 | 3.62 | 3.82 | 3.39 |
-| latch core | 4.02 | 3.54 | 3.21 | 2.83 | 3.28 | 2.74 |
-| output | 0.96 | 0.95 | 0.79 | 0.77 | 0.76 | 0.75 |
-| clock pin | 13.25 | 9.74 | 10.52 | 7.75 | 10.56 | 7.76 |
-| data pin | 0.87 | 0.86 | 0.69 | 0.68 | 0.68 | 0.67 |
-| wiring on VDD | 0.001 | 0.001 | -0.000 | -0.000 | -0.000 | -0.000 |
-| static | 0.006 | 0.002 | 0.016 | 0.007 | 0.001 | 0.000 |
-| sum | 51.74 | 41.02 | 41.47 | 32.98 | 41.10 | 32.51 |
-| energy bench's total | 51.74 | 41.02 | 41.47 | 32.98 | 41.10 | 32.51 |
+| chain | 16.51 | 16.63 | 13.19 | 13.29 | 12.91 | 13.01 |
+| last stage | 7.02 | 6.93 | 5.64 | 5.59 | 5.70 | 5.62 |
+| of which CLKB | 7.02 | 6.93 | 5.65 | 5.59 | 5.70 | 5.62 |
+| data buffer | 4.49 | 4.82 | 3.62 | 3.84 | 3.43 | 3.56 |
+| latch core | 3.66 | 3.00 | 2.97 | 2.43 | 3.25 | 2.58 |
+| output | 1.08 | 1.05 | 0.85 | 0.84 | 0.74 | 0.75 |
+| clock pin | 9.63 | 9.70 | 7.66 | 7.71 | 7.68 | 7.74 |
+| data pin | 0.83 | 0.86 | 0.66 | 0.68 | 0.65 | 0.67 |
+| static | 0.003 | 0.002 | 0.010 | 0.007 | 0.000 | 0.000 |
+| sum | 43.22 | 42.99 | 34.60 | 34.39 | 34.37 | 33.94 |
 
-The total is computed by the energy bench's procedure from the top-level sources of the same run, and the sum meets it within 1e-12 %. The energy bench's own run gives the same figures to within 0.05% (41.49 fJ against 41.47 fJ at 125 C).
+The wiring on VDD draws less than 0.002 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
 
-The register spends 10.7 fJ more than its reference at the typical corner. The last stage accounts for 5.4 fJ of it, because CLKB carries four pass gates, the two header gates and 3.75 fF of wiring against two pass gates and 2.14 fF. The clock pin accounts for 3.5 fJ, because CLK drives the four CLK-gated pass devices against two. The chain adds 0.8 fJ, because C2's wire crosses the header and carries 1.70 fF against 1.11 fF. The data buffer and the core add 0.5 fJ each, because DT and DB carry the sources, and QQ and QB the drains, of twice as many pass devices, with 1.8 fF and 0.7 fF more wiring (extracted netlists). The slow corners share out the difference in the same way.
+The register spends 0.2 fJ more than its reference at the typical corner. Its last stage saves nothing, because the header's gate adds to CLKB about what the 0.19 V lower level takes off. Its latch core spends 0.66 fJ more, because at the lower level the pass stack fights the loads for longer, and its data buffer 0.33 fJ less. The design with the MIM capacitor spent 51.74 fJ against 41.02 fJ (CI run of commit 9f1bc3c): its doubled pass stacks put 5.4 fJ more on the last stage and 3.5 fJ more on the clock pin.
 
-Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) the register spends 51.6 fJ against 35.4 fJ with D changing in one cycle in four, and 40.5 fJ against 26.8 fJ with D still. 13.8 fJ of the 16.3 fJ difference is therefore spent with D still, on the clock. The register's chain, last stage and clock pin alone take 40.9 fJ, more than the whole kit flip-flop, while its data buffer, core, output and data pin take 10.8 fJ. The reference is 16% above sg13g2_dfrbp_1 too, so the chain and the clock pin load, which both registers share, are where a redesign must look first. The chain is the largest branch of both registers. MPA charges C1, which carries the gate of the long MPB (0.50/0.45), and MPB charges C2.
+Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) the register spends 43.1 fJ against 35.4 fJ with D changing in one cycle in four, and 32.9 fJ against 26.8 fJ with D still. The chain is the largest branch of both registers, 16.5 fJ. MPA charges C1, which carries the gate of the long MPB (0.36/1.00), and MPB charges C2. The chain, the last stage and the clock pin together take 33.2 fJ, and they are what keeps the register 1.20 to 1.22 times above the kit flip-flop at every corner.
 
-## Gating study
+## Redesign within Metal2
 
-The chosen generator came out of a comparison of gatings on schematic netlists, each driving the chosen core through one CLKB net and each with the chain sizes above wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no reservoir, and single pass devices M3 to M6. It is drawn as cells/spire_ref_pg1, cells/spire_ref_dcvspg and cells/spire_ref_pl1_1 (Full-swing reference, below), and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
+The design with the MIM capacitor could not go into a block. Its reservoir lay between Metal5 and TopMetal1, where the kit platform's power straps run, and it spent 1.46 times the energy of sg13g2_dfrbp_1 (design review B0 and B2). The redesign keeps the charge-sharing generator, because it is the only mechanism of the first study that writes at every corner and holds its level through a stop, and it moves the reservoir into the device layers. The candidates were aimed at the largest branches of the breakdown: the doubled pass stacks on CLK and CLKB, the header's gate on CLKB and the long MPB on C1.
+
+benches/redesign/candidates.tcl writes each candidate as a flat schematic-level netlist with the extracted register's net names, beside its own full-swing reference, into build/spice. The project's own swing, window and breakdown benches ran on them at the three corners and in the four generator modes, with `signoff sim signoff/redesign.toml BENCH_CANDIDATE --schematic`. The thick-oxide reservoirs of the candidates are sg13_hv_nmos gate capacitors, VV on the gate and VSS on source, drain and bulk. Candidate p1 adds sg13_hv_pmos devices with their gate on VSS and their channel on VV in the PMOS row.
+
+| candidate | pass stacks | loads M1, M2 | MH | reservoir | MPA, MPB, MPC |
+| --- | --- | --- | --- | --- | --- |
+| mim (before) | two a side | 0.36/0.13 | 2 x 1.00/0.13 | cap_cmim 7.55 x 3.63 | 0.50/0.13, 0.50/0.45, 0.50/0.13 |
+| hv42 | two a side | 0.36/0.13 | 2 x 1.00/0.13 | hv 3 x 0.74/2.90 | as mim |
+| single | one a side | 0.36/0.13 | 1.00/0.13 | hv 2 x 0.74/2.00 | as mim |
+| single_weak | one a side | 0.36/0.30 | 1.00/0.13 | hv 2 x 0.74/2.00 | as mim |
+| f6 | one a side | 0.36/0.50 | 0.50/0.13 | hv 6 x 0.74/2.00 | 0.50/0.13, 0.50/0.70, 0.50/0.13 |
+| c5 | one a side | 0.36/0.50 | 0.50/0.13 | hv 5 x 0.74/2.00 | 0.36/0.13, 0.36/0.50, 0.36/0.13 |
+| c6b | one a side | 0.36/0.50 | 0.50/0.13 | hv 6 x 0.74/2.00 | 0.36/0.13, 0.36/0.58, 0.36/0.13 |
+| m1 | one a side | 0.36/0.50 | 0.36/0.13 | hv 2 x 0.545/3.60 | 0.36/0.13, 0.36/0.90, 0.36/0.13 |
+| m2 | one a side | 0.36/0.50 | 0.36/0.13 | hv 2 x 0.545/3.60 | 0.36/0.13, 0.36/1.00, 0.36/0.13 |
+| p1 | one a side | 0.36/0.50 | 0.36/0.13 | hv 2 x 0.545/1.60 and hv PMOS 2 x 0.925/1.60 | 0.36/0.13, 0.36/0.90, 0.36/0.13 |
+| chosen | one a side | 0.36/0.50 | 0.36/0.13 | hv 2 x 0.545/4.20 | 0.50/0.13, 0.36/1.00, 0.36/0.13 |
+
+The data buffer, keepers and output inverter keep their sizes in every candidate. A smaller buffer (0.36/0.50 and 0.50/0.74) was tried in two more candidates and lost captures, at every corner in one and at slow_1p08V_m40C in the other. Eight more candidates swept the reservoir (3 or 4 gates of 0.74/2.00), the loads' length (0.30 or 0.50) and MPB's length (0.45 or 0.70) with single stacks. With MPB at 0.50/0.45 none wrote at slow_1p08V_m40C, and with 0.50/0.70 the write margin there ranged from -71 ps to -10 ps.
+
+Schematic netlists, figures by corner (typical / 125 C / -40 C). Energy is a cycle at 250 MHz with D changing in one cycle in four, from the breakdown bench, whose total is the energy bench's. The clock pin capacitance is the clock pin's energy over VDD squared at the typical corner.
+
+| candidate | energy (fJ) | own reference (fJ) | chain, last stage, buffer, core, output at typ (fJ) | CLK pin (fF) | CLKB high (V) | write margin (ps) | race margin (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| mim (before) | 38.52 / 30.18 / 29.83 | 28.60 / 22.48 / 22.15 | 10.74, 10.21, 3.88, 3.17, 0.73 | 6.24 | 1.063 / 0.961 / 0.957 | 79.1 / 122.3 / 44.9 | -67.0 / -100.7 / -27.5 |
+| hv42 | 38.30 / 29.97 / 29.65 | 28.60 / 22.48 / 22.15 | 10.69, 9.95, 3.82, 3.31, 0.73 | 6.24 | 1.026 / 0.922 / 0.917 | 64.2 / 88.3 / -7.1 | -67.0 / -100.6 / -12.0 |
+| single | 39.26 / 29.31 / 25.95 | 28.60 / 22.48 / 22.15 | 10.61, 5.62, 5.68, 7.80, 2.70 | 4.20 | 0.977 / 0.878 / 0.874 | no capture at any corner | no capture |
+| single_weak | 30.20 / 28.00 / 26.35 | 28.64 / 22.52 / 22.27 | 10.62, 5.54, 3.45, 3.20, 0.80 | 4.04 | 0.977 / 0.878 / 0.874 | -34.2 / no capture / no capture | -19.7 / - / - |
+| f6 | 31.72 / 24.81 / 24.45 | 31.05 / 24.31 / 23.92 | 12.87, 4.93, 3.85, 2.65, 0.85 | 4.03 | 1.101 / 0.988 / 0.990 | 83.4 / 129.9 / 24.5 | -70.9 / -109.1 / -29.6 |
+| c5 | 27.39 / 21.48 / 21.26 | 26.74 / 20.98 / 20.68 | 9.08, 4.72, 3.77, 2.75, 0.85 | 3.77 | 1.092 / 0.981 / 0.982 | 35.8 / 54.5 / -39.0 | -25.1 / -36.9 / 26.7 |
+| c6b | 27.89 / 21.86 / 21.58 | 27.18 / 21.31 / 21.00 | 9.58, 4.76, 3.83, 2.66, 0.85 | 3.77 | not run | 60.0 / 93.5 / 2.4 | -44.1 / -68.1 / -0.8 |
+| m1 | 29.20 / 22.84 / 22.58 | 29.01 / 22.69 / 22.32 | 11.39, 4.15, 3.74, 2.88, 0.86 | 3.76 | 1.019 / 0.914 / 0.915 | 97.2 / 141.9 / -9.3 | -118.2 / -191.1 / -41.5 |
+| m2 | not run | not run | not run | not run | 1.019 / 0.914 / 0.915 | 121.0 / 181.5 / 23.3 | -142.8 / -232.3 / -70.6 |
+| p1 | not run | not run | not run | not run | 1.074 / 0.965 / 0.962 | 123.2 / 194.2 / 48.7 | -118.6 / -191.9 / -77.0 |
+| chosen | 30.46 / 23.84 / 23.56 | 30.25 / 23.66 / 23.28 | 12.25, 4.22, 3.77, 2.82, 0.85 | 4.02 | 1.038 / 0.931 / 0.933 | 131.3 / 202.6 / 43.7 | -144.2 / -234.6 / -88.1 |
+
+The reservoir's area follows from its gate area, because the kit's rules leave the thick-oxide device 0.545 um of channel in the NMOS row (Devices). The procedure that draws it takes 1.41 um plus the gate length and 0.38 um for each gate. At 0.545 um the reservoirs of hv42, f6 and c6b (6.4 to 8.9 um2 of gate) would take 14 to 19 um of cell width on top of the 14.40 um of the full-swing reference, c5 about 16 um, m1 and m2 9.4 um and the chosen one 10.6 um. The design with the MIM capacitor was 16.32 um wide, because its reservoir lay over the core.
+
+The choice follows from four findings.
+
+- Single pass stacks halve the gate load on CLK and on CLKB. With the chain trimmed (MPB 0.36 wide, MPC 0.36) the register drops from 38.5 fJ to 27 to 30 fJ on schematic netlists, and its clock pin from 6.2 fF to 3.8 fF. Single stacks against the old loads (single) do not write at any corner, so the loads became 0.36/0.50, which also lengthens the slowest clock-to-Q.
+- CLKB's high level is held between two limits. The locked row needs it at least 0.15 V below VDD at the typical corner, and a single pass stack needs it as high as possible at slow_1p08V_m40C. Because the header lifts CLKB more where thresholds are low, the typical level moves further than the cold one. The larger reservoirs (f6, c5 and p1) leave less than 0.15 V at the typical corner. The chosen 2 x 0.545/4.20 (about 21.5 fF) keeps 0.19 V after extraction.
+- At that level the write need at slow_1p08V_m40C is about 500 ps extracted, and the chain's window must cover it, which sets MPB at 0.36/1.00. The window then runs 1.8 to 1.9 times its write need at the other corners, so the race bound is missed by more than before.
+- The PMOS-row reservoir of p1 gives more capacitance per um of width but is strongly biased at the top of VV's range (about 6.5 fF/um2 at 1.2 V and under 1 fF/um2 at 0.8 V when cold), so it raises the typical level far more than the cold one. It was drawn and passed the kit's DRC and LVS in a scratch cell, but not taken.
+
+The chosen design was then drawn and extracted. Its figures are in Results: the window writes with 35.8 ps of margin at slow_1p08V_m40C and the register spends 43.2 fJ a cycle at the typical corner, against 51.7 fJ before and 35.4 fJ for sg13g2_dfrbp_1. Its reservoir makes the cell 58% wider than the design with the MIM capacitor. The design review's estimate for a thick-oxide reservoir of 42 fF was about 22 um (B5).
+
+## First gating study
+
+The generator with the MIM capacitor came out of a comparison of gatings on schematic netlists, each driving that design's core (two pass stacks a side, loads 0.36/0.13) through one CLKB net and each with that design's chain (MPA 0.50/0.13, MPB 0.50/0.45, MPC 0.50/0.13, MH two fingers of 1.00/0.13) wherever it has the device. The variants are subcircuits in benches/study/gatings.spice. The reference is the full-swing register that the energy row compares against: the same register with MPC on VDD, no MH and no reservoir, and single pass devices M3 to M6. It was drawn then with a core of its own, and it meets its own write need at every corner and mode with the mismatch offsets, so it is sized to the same window limits.
 
 | variant | gating |
 | --- | --- |
@@ -274,7 +315,7 @@ The chosen design and the reference at the first edge after a stop:
 | reference | slow -40 C | low | 219 | 178 | yes, yes | 0.01, 0.02 |
 | reference | slow -40 C | high | 219 | 178 | yes, yes | 0.01, 0.01 |
 
-## Choice
+## First choice
 
 Only the reservoir designs (f, g, h) write both values with the mismatch offsets under clocking at all four points, and they keep CLKB's low level at VSS. The reasons for each rejection are these.
 
@@ -290,9 +331,11 @@ None of the variants meets the energy row. The saving of (a) to (e) at some poin
 
 ## Hand checks
 
-Each figure that signoff does not simulate again was checked once against a calculation or an independent deck.
+Each figure that signoff does not simulate again was checked once against a calculation or an independent deck. The checks below were made on the design with the MIM capacitor, except the first, which was made on the redesign. The benches' code did not change with the redesign.
 
-CLKB's levels (typical corner). The capacitances are the gate capacitances that ngspice reports for the kit's devices (cgg plus both overlaps), CV's model value and the wiring of the extracted netlist. VV holds 42.0 fF (CV) + 2.59 fF of wiring, about 44.6 fF. CLKB carries 4 x 1.49 fF (pass gates) + 2 x 1.46 fF (MH gates) + 0.6 fF of drains + 3.75 fF of wiring, about 13.2 fF. If VV alone charged CLKB from 0 V, the level would be 1.2 x 44.6 / 57.8 = 0.926 V. If MH first brought CLKB to VDD less its threshold (|Vth| = 0.41 V at typ) with VV still at VDD, it would be (44.6 x 1.2 + 13.2 x 0.79) / 57.8 = 1.106 V. The swing bench's 1.036 V lies between the two, and a level that was twice as far from VDD (0.87 V) or half as far (1.12 V) would not. The low level is 0 V, because MNC has a full gate drive and there is no footer. The bench gives 26 uV.
+CLKB's level on the redesign (typical corner). VV holds the two thick-oxide gates, 2 x 0.545 x 4.20 = 4.58 um2 at about 4.7 fF/um2 (an AC run of the device alone, 4.69 fF/um2 near 1 V), or 21.5 fF, and 7.1 fF of wiring from the extracted netlist, about 28.6 fF. CLKB carries two pass gates (2 x 1.49 fF), MH's gate (about 0.55 fF), the drains of MPC and MNC (about 0.35 fF) and 2.7 fF of wiring, about 6.6 fF. If VV alone charged CLKB from 0 V, the level would be 1.2 x 28.6 / 35.2 = 0.975 V. If MH first brought CLKB to VDD less its threshold (0.79 V) with VV still at VDD, it would be (28.6 x 1.2 + 6.6 x 0.79) / 35.2 = 1.123 V. The swing bench's 1.006 V lies between the two, and a level twice as far from VDD (0.81 V) or half as far (1.10 V) would not fit them as well.
+
+CLKB's levels on the design with the MIM capacitor (typical corner). The capacitances are the gate capacitances that ngspice reports for the kit's devices (cgg plus both overlaps), CV's model value and the wiring of the extracted netlist. VV holds 42.0 fF (CV) + 2.59 fF of wiring, about 44.6 fF. CLKB carries 4 x 1.49 fF (pass gates) + 2 x 1.46 fF (MH gates) + 0.6 fF of drains + 3.75 fF of wiring, about 13.2 fF. If VV alone charged CLKB from 0 V, the level would be 1.2 x 44.6 / 57.8 = 0.926 V. If MH first brought CLKB to VDD less its threshold (|Vth| = 0.41 V at typ) with VV still at VDD, it would be (44.6 x 1.2 + 13.2 x 0.79) / 57.8 = 1.106 V. The swing bench's 1.036 V lies between the two, and a level that was twice as far from VDD (0.87 V) or half as far (1.12 V) would not. The low level is 0 V, because MNC has a full gate drive and there is no footer. The bench gives 26 uV.
 
 Window (typical corner). Each stage delay is C VDD / (2 Ieff), with Ieff the mean of the drain current at (Vgs, Vds) = (VDD, VDD/2) and (VDD/2, VDD) from ngspice operating points: 62.9 uA for a 0.36/0.13 NMOS and 16.8 uA for the 0.50/0.45 PMOS. C1 carries 5.3 fF and falls through MNA in 50 ps. C2 carries 3.7 fF and rises through MPB in 130 ps. CLKB carries 13.2 fF and falls from 1.04 V to 0.6 V through MNC in 92 ps. The sum, 272 ps, is 11% above the window bench's 245 ps.
 

@@ -85,16 +85,22 @@ No pin lies on a cell side or under a rail. In an MX row the pins fall to the bo
 
 The sensitive-pair spacing of the latch's storage nodes and the H-placement balance of spire_pl4_1 are not stated yet. They come with the rings deck and the balance bench, both listed in signoff/pending.
 
-## MIM capacitors
+## Layers
 
-A MIM capacitor (cap_cmim) sits above the devices, between a Metal5 bottom plate and a TopMetal1 top plate, and reaches Metal1 through stacks of Via1 to Via4 and a TopVia1. Its clearances from the cell edges are half of the spacing rules, so two abutted cells meet every rule between them.
+A row cell draws devices, Metal1 and Metal2 only, because a block routes its signals on Metal2 to Metal5 and the kit's platform lays its power straps on TopMetal1 and TopMetal2. template::finish refuses a CORE cell that holds any layer of Magic's planes from metal3 up to the passivation, Via2 and the seal ring's Via2 included, in its own paint or in a placed sub-cell, and names the cell and the layers. tests/layout.test holds the check to small cases (`make check-layout`).
+
+## Thick-oxide reservoir
+
+The generator's reservoir is an sg13_hv_nmos capacitor in the NMOS row. Magic grows ThickGateOx 0.27 around its Activ.
 
 | item | value | rule |
 | --- | --- | --- |
-| Metal5 bottom plate | 0.105 from every cell edge | M5.b 0.21 |
-| MIM | 0.6 inside the bottom plate, so 0.705 from every cell edge | MIM.c 0.6, MIM.b 0.6 |
-| TopMetal1 top plate | 0.82 from every cell edge | TM1.b 1.64 |
-| Via4 | 0.81 from the MIM | MIM.i |
-| Vmim array | 0.2 inside the MIM | MIM.d |
+| ThickGateOx past hv Activ | 0.27 on every side | TGO.a |
+| ThickGateOx to thin Activ (VSS strip, ptap band, tap legs, devices) | at least 0.27 | TGO.b |
+| ThickGateOx to a cell edge | at least 0.435 | TGO.e 0.86 to a flipped or abutted neighbour's oxide, plus one 5 nm grid step, because Magic merges two oxides exactly 0.86 apart when it writes a hierarchy |
+| hv channel | y = 0.705 to 1.25, 0.545 wide | the three rows above |
+| hv gate length | at least 0.45 | Gat.a3 |
+| ThickGateOx over the gate along Activ | 0.34 or more, given by the end contact columns | TGO.c |
+| extent | 1.41 plus the gate length and 0.38 for each gate | Cnt.a, Cnt.c, Cnt.f and the rows above |
 
-The plates, the stacks and the TopMetal1 strap are written to the LEF as obstructions on Metal3 to TopMetal1, and the bottom plate as part of the VSS pin.
+The gates are contacted in the gap at y = 1.57 and joined there by the VV strap. The source and drain columns run straight down to the VSS rail.
