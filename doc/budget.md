@@ -140,19 +140,19 @@ Without the seeded brackets the fixed characterisation needs 4352 runs and 18.9 
 
 ## Measured stages
 
-The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 9f1bc3c, with spire_pl1_1, spire_tap and the full-swing reference spire_ref_pl1_1 built:
+The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 5148724, with the redesigned spire_pl1_1, spire_tap and the full-swing reference spire_ref_pl1_1 built:
 
 | stage | wall time (s) | ngspice runs |
 | --- | --- | --- |
-| bench-tests | 4 | none: the tests read recorded and synthetic waveforms and a stand-in for ngspice |
-| schematics | 1 | none |
-| breakdown-check | 24 | 2 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) |
+| bench-tests | 8 | none: the tests read recorded and synthetic waveforms and a stand-in for ngspice; the layout tests run Magic on five small cases |
+| schematics | 0 | none |
+| breakdown-check | 35 | 2 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) |
 | layout | 1 | none |
-| characterisation | 78 | 1491 in 27 processes (spire_pl1_1 at three corners, 152.3 s of processor time) |
-| signoff | 353 | own benches 321 in 21 bench runs (compare 270, window 36, swing, energy, breakdown, retention and disturb 3 each); signoff's logic and arcs 15 processes; the fault copies 6 logic processes and 3 retention runs |
-| make test | 461 | |
+| characterisation | 88 | 1491 in 27 processes (spire_pl1_1 at three corners, 167.8 s of processor time) |
+| signoff | 296 | own benches 324 in 24 bench runs (compare 270, window 36, swing, energy, breakdown, retention and disturb 3 each, and 3 retention runs of a fault copy); signoff's logic and arcs processes and the fault copies' logic runs besides |
+| make test | 428 | |
 
-The whole run took 464 s, about 15.5 core-minutes on the two cores, against the 100 of the budget. The benches' share of the signoff stage is spec's 332 s, of which the compare bench is the largest part by run count. The breakdown bench adds one 481 ns run a corner to the benches, and the reference adds its drawn checks, its extraction and its logic check, but no characterisation, because it has no Liberty.
+The whole run took 432 s, about 14.4 core-minutes on the two cores, against the 100 of the budget. The earlier register with the MIM capacitor took 464 s (commit 9f1bc3c). The benches' share of the signoff stage is spec's 272 s, of which the compare bench is the largest part by run count.
 
 ## Review case C2
 
