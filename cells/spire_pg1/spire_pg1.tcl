@@ -136,9 +136,8 @@ proc spire_pg1::hv_clear {} {
 }
 
 # Thick-oxide MOS reservoir (sg13_hv_nmos) in the NMOS row, from x0 rightwards: every gate on VV,
-# source, drain and substrate on VSS. Thin Activ, tap legs included, may come up to x0 - left_clear
-# and start again at right. Returns right, left_clear, vv_x and vv_y (a point on the VV strap), the
-# gate and contact column centres, the oxide rectangle, w, l, m and the gate area.
+# source, drain and substrate on VSS. Thin Activ, tap legs included, may come up to x0 - hv_clear
+# and start again at right. Returns right, and vv_x and vv_y, a point on the VV strap.
 proc spire_pg1::hv_reservoir {x0 length gates} {
     # Cnt.a
     set cont $template::cont
@@ -212,19 +211,10 @@ proc spire_pg1::hv_reservoir {x0 length gates} {
     # VV strap along the top gap, as long as the device so that one gate still meets M1.d
     template::wire [lindex $columns 0] $pad [lindex $columns end] $pad
 
-    set width [template::grid [expr {$y2 - $y1}]]
     return [dict create \
         right [template::grid [expr {$oxide_right + $clear}]] \
-        left_clear $clear \
         vv_x [lindex $centres [expr {$gates / 2}]] \
-        vv_y $pad \
-        gates $centres \
-        columns $columns \
-        oxide [list [template::grid $x0] $bottom $oxide_right $top] \
-        w $width \
-        l $length \
-        m $gates \
-        area [expr {round($width * $length * $gates * 1e4) / 1e4}]]
+        vv_y $pad]
 }
 
 if {$::env(CELL) eq "spire_pg1"} {
