@@ -191,7 +191,7 @@ benches/redesign/candidates.tcl writes each candidate as a flat schematic-level 
 | p1 | one a side | 0.36/0.50 | 0.36/0.13 | hv 2 x 0.545/1.60 and hv PMOS 2 x 0.925/1.60 | 0.36/0.13, 0.36/0.90, 0.36/0.13 |
 | chosen | one a side | 0.36/0.50 | 0.36/0.13 | hv 2 x 0.545/4.20 | 0.50/0.13, 0.36/1.00, 0.36/0.13 |
 
-The data buffer, keepers and output inverter keep their sizes in every candidate. A smaller buffer (0.36/0.50 and 0.50/0.74) was tried in two more candidates and lost captures, at every corner in one and at slow_1p08V_m40C in the other. Eight more candidates swept the reservoir (3 or 4 gates of 0.74/2.00), the loads' length (0.30 or 0.50) and MPB's length (0.45 or 0.70) with single stacks. With MPB at 0.50/0.45 none wrote at slow_1p08V_m40C, and with 0.50/0.70 the write margin there ranged from -71 ps to -10 ps.
+The data buffer, keepers and output inverter keep their sizes in every candidate. A smaller buffer (NMOS and PMOS widths of 0.36 and 0.50 um in the first inverter, 0.50 and 0.74 um in the second) was tried in three more candidates. One lost captures at every corner, one at slow_1p08V_m40C, and the third missed the write need there by 72.8 ps, because DT and DB must sink the pass stack's current. Eight more candidates swept the reservoir (3 or 4 gates of 0.74/2.00), the loads' length (0.30 or 0.50) and MPB's length (0.45 or 0.70) with single stacks. With MPB at 0.50/0.45 none wrote at slow_1p08V_m40C, and with 0.50/0.70 the write margin there ranged from -71 ps to -10 ps.
 
 Schematic netlists, figures by corner (typical / 125 C / -40 C). Energy is a cycle at 250 MHz with D changing in one cycle in four, from the breakdown bench, whose total is the energy bench's. The clock pin capacitance is the clock pin's energy over VDD squared at the typical corner.
 
