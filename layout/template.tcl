@@ -589,7 +589,12 @@ proc template::finish {name width {class CORE}} {
 proc template::check_layers {name} {
     # metal3 up to the passivation, without the comment plane of markers
     set planes [tech planes]
-    set upper [lrange $planes [lsearch $planes metal3] [lsearch $planes passiv]]
+    set first [lsearch $planes metal3]
+    set last [lsearch $planes passiv]
+    if {$first < 0 || $last < $first} {
+        error "the layer check of $name found no metal3 to passiv planes in the tech: $planes"
+    }
+    set upper [lrange $planes $first $last]
 
     # types on the upper planes, and contacts that land on them
     set file [open [tech filename]]
@@ -634,6 +639,9 @@ proc template::check_layers {name} {
 
     # the contact section names types by alias, so compare magic's own names
     set refused [lmap type $refused {tech layers $type}]
+    if {[tech layers metal3] ni $refused || [tech layers via2] ni $refused} {
+        error "the layer check of $name read no metal3 or via2 from [tech filename]"
+    }
 
     # sub-cells count, so look at a flattened copy
     set scratch ${name}_flat

@@ -105,17 +105,14 @@ proc spire_pg1::chain {name header} {
         # the header's gate contact alone is below M1.d, so its Metal1 runs up over the gate
         template::wire $h $pgate $h [expr {$pgate + 0.3}]
 
-        # VV joins the header and the last stage in the top gap
-        set hv [dict get $x hv]
-        template::wire $hv [template::row_mid p $wheader] $hv $pin_row
-        template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row
-        template::wire $hv $pin_row [dict get $x vv] $pin_row
-
-        # reservoir after the header, VV over the header and down to the reservoir's gate strap
+        # reservoir after the header; VV joins the last stage, the header and the reservoir's gate
+        # strap along the top gap
         set reservoir [hv_reservoir [expr {[dict get $x end] + [hv_clear]}] $reservoir_length $reservoir_gates]
         dict set x end [dict get $reservoir right]
+        set hv [dict get $x hv]
         set vv_x [dict get $reservoir vv_x]
-        template::wire $hv $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
+        template::wire $hv [template::row_mid p $wheader] $hv $pin_row
+        template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
     }
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
