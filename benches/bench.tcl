@@ -40,6 +40,26 @@ proc bench::spiceinit {folder} {
     write_text [file join $folder .spiceinit] "[join $lines \n]\n"
 }
 
+# netlist of each register of a bench: the first is signoff's own, the others are the extracted
+# netlists that make extract writes; returns {cell path ...}
+proc bench::netlists {cells} {
+    if {[llength $cells] == 0} {
+        error "no register given"
+    }
+    set result [list [lindex $cells 0] [file normalize [env SIGNOFF_NETLIST]]]
+    foreach cell [lrange $cells 1 end] {
+        if {[dict exists $result $cell]} {
+            error "register $cell is given twice"
+        }
+        set path [file join build extracted $cell.spice]
+        if {![file exists $path]} {
+            error "$path does not exist; make extract writes it"
+        }
+        lappend result $cell [file normalize $path]
+    }
+    return $result
+}
+
 # runs one deck in its folder and fails with the deck's name on any ngspice error
 proc bench::ngspice {folder deck} {
     variable runs

@@ -1,4 +1,4 @@
-# the register and the kit's reset flip-flop on the same bench, both extracted
+# the registers and the kit's flip-flops on the same bench, all extracted
 source [file join [file dirname [file normalize [info script]]] .. char char.tcl]
 source [file join [file dirname [file normalize [info script]]] .. char liberty.tcl]
 source [file join [file dirname [file normalize [info script]]] energy.tcl]
@@ -94,21 +94,53 @@ proc compare::ports {netlist cell} {
     return $ports
 }
 
-# nets of one instance; RESET_B is tied to the instance's own supply, so its current is counted there
-proc compare::nets {ports instance} {
+# nets of one instance; a port tied high goes to the instance's own supply, so its current is counted there
+proc compare::nets {ports instance ties} {
     set nets {}
     foreach port $ports {
         switch -- $port {
             D { lappend nets d_$instance }
             CLK { lappend nets clk_$instance }
             Q { lappend nets q_$instance }
-            Q_N { lappend nets qn_$instance }
-            RESET_B - VDD { lappend nets vdd_$instance }
+            VDD { lappend nets vdd_$instance }
             VSS { lappend nets 0 }
-            default { error "port $port is none that the bench drives (D CLK Q Q_N RESET_B VDD VSS)" }
+            default {
+                if {![dict exists $ties $port]} {
+                    error "port $port is none that the bench drives (D CLK Q VDD VSS) and has no tie"
+                }
+                switch -- [dict get $ties $port] {
+                    high { lappend nets vdd_$instance }
+                    low { lappend nets 0 }
+                    open { lappend nets open_${instance}_$port }
+                    default { error "port $port is tied to '[dict get $ties $port]', not high, low or open" }
+                }
+            }
         }
     }
     return $nets
+}
+
+# the ties of each kit cell, {cell ties ...}: each cell takes those of the ties that name its own
+# ports. A tie that names a port of no kit cell fails, because it would otherwise be dropped unseen.
+proc compare::kit_ties {ties ports} {
+    set result [dict create]
+    set used {}
+    dict for {cell names} $ports {
+        set own [dict create]
+        dict for {port tie} $ties {
+            if {$port in $names} {
+                dict set own $port $tie
+                lappend used $port
+            }
+        }
+        dict set result $cell $own
+    }
+    dict for {port tie} $ties {
+        if {$port ni $used} {
+            error "the kit tie of $port ($tie) names a port of none of [join [dict keys $ports] {, }]"
+        }
+    }
+    return $result
 }
 
 proc compare::clock_changes {rises last_level} {
@@ -212,38 +244,38 @@ proc compare::probes {experiments} {
     return $probes
 }
 
-proc compare::instances {cell ports experiments vsup} {
+proc compare::instances {cell ports ties experiments vsup} {
     set lines {}
     foreach experiment $experiments {
         lassign $experiment name clock data load
         lappend lines "Vvdd_$name vdd_$name 0 $vsup"
         lappend lines "Vclk_$name clk_$name 0 [bench::pwl $clock $vsup [ramp_ps]]"
         lappend lines "Vd_$name d_$name 0 [bench::pwl $data $vsup [ramp_ps]]"
-        lappend lines "X$name [join [nets $ports $name] { }] $cell" "Cq_$name q_$name 0 ${load}f"
+        lappend lines "X$name [join [nets $ports $name $ties] { }] $cell" "Cq_$name q_$name 0 ${load}f"
     }
     return $lines
 }
 
 # leakage circuit, run by the clocked deck after its own run
-proc compare::leakage_deck {cell ports includes vsup} {
+proc compare::leakage_deck {cell ports ties includes vsup} {
     set lines [list "$cell states held for leakage"]
     foreach include $includes {
         lappend lines ".include $include"
     }
-    lappend lines {*}[instances $cell $ports [state_experiments] $vsup]
+    lappend lines {*}[instances $cell $ports $ties [state_experiments] $vsup]
     lappend lines ".option method=gear" ".end"
     return "[join $lines \n]\n"
 }
 
 # NAME.sp writes NAME.txt, then loads NAME_leakage.sp and writes NAME_leakage.txt
-proc compare::deck {cell ports includes vsup name} {
+proc compare::deck {cell ports ties includes vsup name} {
     variable max_step_ps
     variable leakage_stop_us
     set lines [list "$cell on the compare bench"]
     foreach include $includes {
         lappend lines ".include $include"
     }
-    lappend lines {*}[instances $cell $ports [experiments] $vsup]
+    lappend lines {*}[instances $cell $ports $ties [experiments] $vsup]
     # gear with tight truncation control: at the default tolerances the supply charge came out
     # 2 to 6% low and the kit cell's clock-to-Q 5% high, against a run at a 1 ps step
     lappend lines ".option method=gear reltol=1e-4 trtol=1"
@@ -436,45 +468,122 @@ proc compare::against_kit {prefix cell rise fall corner} {
     set differences {}
     foreach table {cell_rise cell_fall} measured [list $rise $fall] {
         set kit [expr {[table_point [liberty_table $path $cell Q CLK $table] [expr {$slew_ps / 1000.0}] [expr {$load_ff / 1000.0}]] * 1000.0}]
-        bench::note "kit $table at $slew_ps ps and $load_ff fF: [format %.4g $kit] ps"
+        bench::note "kit $table of $cell at $slew_ps ps and $load_ff fF: [format %.4g $kit] ps"
         lappend differences [expr {100.0 * ($measured - $kit) / $kit}]
     }
     compare::figure ${prefix}_cq_vs_kit_pct [largest_magnitude $differences]
 }
 
 # one ngspice process a cell: the clocked run and the leakage run; returns both tables
-proc compare::simulate {folder cell includes vsup} {
+proc compare::simulate {folder cell ties includes vsup} {
     set name [prefix $cell]
     set ports [ports [bench::read_text [lindex $includes end]] $cell]
-    bench::write_text [file join $folder ${name}_leakage.sp] [leakage_deck $cell $ports $includes $vsup]
-    bench::write_text [file join $folder $name.sp] [deck $cell $ports $includes $vsup $name]
+    bench::write_text [file join $folder ${name}_leakage.sp] [leakage_deck $cell $ports $ties $includes $vsup]
+    bench::write_text [file join $folder $name.sp] [deck $cell $ports $ties $includes $vsup $name]
     bench::ngspice $folder $name.sp
     return [list [bench::read_table [file join $folder $name.txt]] [bench::read_table [file join $folder ${name}_leakage.txt]]]
 }
 
-proc compare::run {cell kit_netlist kit_cell} {
-    if {![file exists $kit_netlist]} {
-        error "kit netlist $kit_netlist does not exist; signoff extract signoff/spire.toml $kit_cell writes it"
-    }
-    set kit_netlist [file normalize $kit_netlist]
-    set folder [bench::env SIGNOFF_DIR]
-    set vsup [bench::env SIGNOFF_VDD]
-    set corner [bench::env SIGNOFF_CORNER]
-    set header [bench::env SIGNOFF_HEADER]
-    set kit_lef [file join [bench::env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-    bench::spiceinit $folder
+proc compare::usage {reason} {
+    error "usage: tclsh benches/compare.tcl 'REGISTER ...' KIT_NETLIST KIT_CELL ?KIT_NETLIST KIT_CELL ...? ($reason)"
+}
 
-    set point [dict create process [bench::env SIGNOFF_PROCESS] vdd $vsup temp [bench::env SIGNOFF_TEMP] header [list ".include $header"]]
-    foreach name [list $cell $kit_cell] netlist [list [bench::env SIGNOFF_NETLIST] $kit_netlist] \
-            lef [list [file join lef $cell.lef] $kit_lef] tied [list {} $bench::kit_ties] {
-        lassign [simulate $folder $name [list $header $netlist] $vsup] table held
-        set delays($name) [report $table $held [prefix $name] $vsup]
-        compare::figure [prefix $name]_area_um2 [char::area $lef $name]
-        constraints [prefix $name] $name $netlist $corner $point [file join $folder char_[prefix $name]] $tied
+# the command line: the registers, the first being the entry's cell, then kit netlist and cell
+# pairs, the first pair being the flip-flop that the ratios are taken against
+proc compare::arguments {arguments} {
+    if {[llength $arguments] < 3 || [llength $arguments] % 2 == 0} {
+        usage "[llength $arguments] arguments, not a register list and kit netlist and cell pairs"
     }
-    against_kit [prefix $kit_cell] $kit_cell {*}$delays($kit_cell) $corner
-    ratios [prefix $cell] [prefix $kit_cell]
-    compare::figure ngspice_runs [expr {$bench::runs + $char::runs}]
+    set registers [lindex $arguments 0]
+    if {[catch {llength $registers} count]} {
+        usage "register list '$registers' is not a list"
+    }
+    if {$count == 0} {
+        usage "no register given"
+    }
+    set kits [lrange $arguments 1 end]
+    set cells $registers
+    foreach {netlist cell} $kits {
+        lappend cells $cell
+    }
+    set prefixes [dict create]
+    foreach cell $cells {
+        set prefix [prefix $cell]
+        if {[dict exists $prefixes $prefix]} {
+            if {[dict get $prefixes $prefix] eq $cell} {
+                usage "$cell is given twice"
+            }
+            usage "$cell and [dict get $prefixes $prefix] would print under one prefix, $prefix"
+        }
+        dict set prefixes $prefix $cell
+    }
+    return [list $registers $kits]
+}
+
+proc compare::runs {} {
+    return [expr {$bench::runs + $char::runs}]
+}
+
+# every cell of the bench as {cell netlist area ties}, checked before any run
+proc compare::cells {registers kits kit_lef} {
+    set kit_ports [dict create]
+    foreach {netlist cell} $kits {
+        if {![file exists $netlist]} {
+            error "kit netlist $netlist does not exist; signoff extract signoff/spire.toml $cell writes it"
+        }
+        dict set kit_ports $cell [ports [bench::read_text $netlist] $cell]
+    }
+    set ties [kit_ties $bench::kit_ties $kit_ports]
+
+    set result {}
+    foreach {cell netlist} [bench::netlists $registers] {
+        nets [ports [bench::read_text $netlist] $cell] check {}
+        lappend result [list $cell $netlist [char::area [file join lef $cell.lef] $cell] {}]
+    }
+    foreach {netlist cell} $kits {
+        nets [dict get $kit_ports $cell] check [dict get $ties $cell]
+        lappend result [list $cell [file normalize $netlist] [char::area $kit_lef $cell] [dict get $ties $cell]]
+    }
+    return $result
+}
+
+# the figures of one cell; returns its clock-to-Q, rising and falling
+proc compare::measure {setting cell netlist area ties} {
+    dict with setting {}
+    lassign [simulate $folder $cell $ties [list $header $netlist] $vsup] table held
+    set delays [report $table $held [prefix $cell] $vsup]
+    compare::figure [prefix $cell]_area_um2 $area
+    constraints [prefix $cell] $cell $netlist $corner $point [file join $folder char_[prefix $cell]] $ties
+    return $delays
+}
+
+proc compare::run {registers kits} {
+    set header [bench::env SIGNOFF_HEADER]
+    set vsup [bench::env SIGNOFF_VDD]
+    set setting [dict create folder [bench::env SIGNOFF_DIR] corner [bench::env SIGNOFF_CORNER] header $header vsup $vsup \
+        point [dict create process [bench::env SIGNOFF_PROCESS] vdd $vsup temp [bench::env SIGNOFF_TEMP] header [list ".include $header"]]]
+    set kit_lef [file join [bench::env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set cells [cells $registers $kits $kit_lef]
+    bench::spiceinit [dict get $setting folder]
+
+    # each cell once, registers first; every kit cell against the kit's own Liberty
+    foreach entry $cells {
+        lassign $entry cell netlist area ties
+        set before [runs]
+        set delays [measure $setting $cell $netlist $area $ties]
+        if {$cell ni $registers} {
+            against_kit [prefix $cell] $cell {*}$delays [dict get $setting corner]
+        }
+        compare::figure [prefix $cell]_ngspice_runs [expr {[runs] - $before}]
+    }
+
+    # the ratios of every register under one set of names, against the first kit cell only
+    set kit [lindex $kits 1]
+    foreach cell $registers {
+        bench::note "$cell against $kit"
+        ratios [prefix $cell] [prefix $kit]
+    }
+    compare::figure ngspice_runs [runs]
 }
 
 # setup and hold by the characteriser's definitions at the bench's point, and D-to-Q from them
@@ -505,9 +614,18 @@ proc compare::ratios {own kit} {
         if {$reference <= 0} {
             error "${kit}_$name is $reference, so no ratio can be taken"
         }
-        compare::figure [regsub {_(ps|ff|nw|um2|fj)$} $name ""]_ratio [expr {[value ${own}_$name] / $reference}]
+        compare::figure [regsub {_(ps|ff|nw|um2|fj)$} $name ""]_ratio [expr {double([value ${own}_$name]) / $reference}]
     }
     compare::figure hold_added_ps [expr {[value ${own}_hold_ps] - [value ${kit}_hold_ps]}]
 }
 
-bench::main [info script] compare {CELL KIT_NETLIST KIT_CELL} compare::run
+proc compare::main {arguments} {
+    run {*}[arguments $arguments]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {compare::main $argv} message]} {
+        puts stderr "compare: $message"
+        exit 1
+    }
+}

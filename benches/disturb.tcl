@@ -8,9 +8,9 @@ namespace eval disturb {
     variable cases [register::cases {high low} 10 $register::period_ns [expr {10 * $register::period_ns}]]
 }
 
-proc disturb::run {cell} {
+proc disturb::run {args} {
     variable cases
-    register::bench $cell disturb "D toggling outside the window" $cases
+    register::bench $args disturb "D toggling outside the window" $cases
 }
 
-bench::main [info script] disturb {CELL} disturb::run
+register::main [info script] disturb {CELL ?CELL ...?} disturb::run

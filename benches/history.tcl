@@ -12,6 +12,10 @@ namespace eval history {
     lappend edges {3000163 1000000 start} {4000165 2 stop_high}
     variable stop_ns 4000170
 
+    # CLK low time after the last edge, over which that edge is measured and after which a
+    # shortened history stops (ns)
+    variable tail_ns 3
+
     # data changes (ns), each half a clock-low phase or a stop away from any edge
     variable data {{0 0} {39 1} {43 0} {70 1} {120 0} {500000 1} {1500000 0} {2500000 1} {3500000 0}}
 
@@ -22,8 +26,71 @@ namespace eval history {
     variable slew_ps 50
 }
 
-proc history::clock_changes {} {
+# the history from its start to the last edge of the given modes ("all" for every mode): its edges,
+# data changes, fine spans and stop time (ns). The modes must be the first measured ones, so that a
+# register without state through a stop runs clocked and gap alone, about 150 ns instead of 4 ms.
+proc history::part {modes} {
     variable edges
+    variable data
+    variable fine
+    variable stop_ns
+    variable tail_ns
+    set measured {}
+    foreach edge $edges {
+        set mode [lindex $edge 2]
+        if {$mode ne "start" && $mode ni $measured} {
+            lappend measured $mode
+        }
+    }
+    if {$modes eq "all"} {
+        set modes $measured
+    }
+    if {[llength $modes] == 0} {
+        error "no mode given for the history"
+    }
+    foreach mode $modes {
+        if {$mode ni $measured} {
+            error "the history has no mode '$mode' (modes: [join $measured {, }])"
+        }
+    }
+
+    set last 0
+    for {set i 0} {$i < [llength $edges]} {incr i} {
+        if {[lindex $edges $i 2] in $modes} {
+            set last $i
+        }
+    }
+    set kept [lrange $edges 0 $last]
+    foreach edge $kept {
+        set mode [lindex $edge 2]
+        if {$mode ne "start" && $mode ni $modes} {
+            error "mode $mode comes before the last edge of [join $modes {, }], so the history cannot end there"
+        }
+    }
+    if {$last == [llength $edges] - 1} {
+        set stop $stop_ns
+    } else {
+        lassign [lindex $kept end] time high
+        set stop [expr {$time + $high + $tail_ns}]
+    }
+
+    set changes {}
+    foreach change $data {
+        if {[lindex $change 0] < $stop} {
+            lappend changes $change
+        }
+    }
+    set spans {}
+    foreach span $fine {
+        lassign $span from to
+        if {$from < $stop} {
+            lappend spans [list $from [expr {min($to, $stop)}]]
+        }
+    }
+    return [dict create modes $modes edges $kept data $changes fine $spans stop $stop]
+}
+
+proc history::clock_changes {edges} {
     set changes {{0 0}}
     foreach edge $edges {
         lassign $edge time high
@@ -33,50 +100,58 @@ proc history::clock_changes {} {
 }
 
 # netlist of the history run; probes are listed so that the caller can read them back
-proc history::deck {title header netlist cell vsup probes output} {
-    variable data
-    variable fine
-    variable stop_ns
+proc history::deck {part title header netlist cell vsup probes output} {
     variable slew_ps
     set lines [list $title]
     lappend lines ".include $header" ".include $netlist"
     lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
-    lappend lines "Vclk clk 0 [bench::pwl [clock_changes] $vsup $slew_ps]"
-    lappend lines "Vd d 0 [bench::pwl $data $vsup $slew_ps]"
+    lappend lines "Vclk clk 0 [bench::pwl [clock_changes [dict get $part edges]] $vsup $slew_ps]"
+    lappend lines "Vd d 0 [bench::pwl [dict get $part data] $vsup $slew_ps]"
     lappend lines "Xdut d clk q vdd vss $cell" "Cq q vss 2f"
-    lappend lines {*}[bench::ticks $fine 40 10]
+    lappend lines {*}[bench::ticks [dict get $part fine] 40 10]
     # 15 digits keep picoseconds readable at 4 ms
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
-    lappend lines "tran 10p ${stop_ns}n 0 2u"
+    lappend lines "tran 10p [dict get $part stop]n 0 2u"
     lappend lines "wrdata $output [join $probes { }]"
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# writes and runs the history deck NAME.sp in the bench's folder and returns its measured edges
-proc history::run {cell name title vsup} {
-    set folder [bench::env SIGNOFF_DIR]
+# writes and runs the history deck NAME.sp and returns its measured edges; by default the whole
+# history on signoff's netlist in signoff's folder
+proc history::run {cell name title vsup {modes all} {netlist ""} {folder ""}} {
+    if {$netlist eq ""} {
+        set netlist [bench::env SIGNOFF_NETLIST]
+    }
+    if {$folder eq ""} {
+        set folder [bench::env SIGNOFF_DIR]
+    }
+    set part [part $modes]
     set probes {v(clk) v(d) v(q) v(xdut.clkb)}
-    set text [deck "$cell $title" [bench::env SIGNOFF_HEADER] [bench::env SIGNOFF_NETLIST] $cell $vsup $probes $name.txt]
+    set text [deck $part "$cell $title" [bench::env SIGNOFF_HEADER] $netlist $cell $vsup $probes $name.txt]
     bench::write_text [file join $folder $name.sp] $text
     bench::ngspice $folder $name.sp
-    return [edges [bench::read_table [file join $folder $name.txt]] $vsup v(xdut.clkb) v(q)]
+    return [edges [bench::read_table [file join $folder $name.txt]] $vsup v(xdut.clkb) v(q) $part]
 }
 
 # figures of each measured edge: CLKB before the edge and before CLK falls, window, clock-to-Q
-proc history::edges {table vsup clkb q} {
-    variable edges
+proc history::edges {table vsup clkb q {part ""}} {
     variable slew_ps
+    variable tail_ns
+    if {$part eq ""} {
+        set part [part all]
+    }
+    set edges [dict get $part edges]
     set half [expr {$vsup / 2.0}]
     set result {}
     set stored 0
     set count [llength $edges]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $edges $i] time high mode
-        set value [data_at $time]
+        set value [data_at [dict get $part data] $time]
         set rise [expr {$time * 1e-9}]
         set fall [expr {($time + $high) * 1e-9}]
-        set next [expr {$i + 1 < $count ? [lindex $edges [expr {$i + 1}] 0] * 1e-9 : $fall + 3e-9}]
+        set next [expr {$i + 1 < $count ? [lindex $edges [expr {$i + 1}] 0] * 1e-9 : $fall + $tail_ns * 1e-9}]
         set clock_mid [expr {$rise + $slew_ps * 0.5e-12}]
         set before_rise [bench::value_at $table $clkb [expr {$rise - 10e-12}]]
         set before_fall [bench::value_at $table $clkb [expr {$fall - 10e-12}]]
@@ -104,10 +179,9 @@ proc history::edges {table vsup clkb q} {
     return $result
 }
 
-proc history::data_at {time} {
-    variable data
+proc history::data_at {changes time} {
     set level ""
-    foreach change $data {
+    foreach change $changes {
         if {[lindex $change 0] < $time} {
             set level [lindex $change 1]
         }

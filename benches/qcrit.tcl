@@ -1,4 +1,4 @@
-# critical charge of every node with a drain of a register and of the kit flip-flop beside it
+# critical charge of every node with a drain of the registers and of the kit flip-flop beside them
 # (architecture: Critical charge). Each node is struck by a double-exponential current by its
 # diffusion: an n+ drain is discharged into its substrate and a p+ drain is charged from its
 # NWell. The search is a bisection on a logarithmic bracket; strike runs start from a preset
@@ -660,49 +660,110 @@ proc qcrit::generator_ratio {prefix rows storage} {
     bench::figure generator_to_storage [expr {$value / $storage}]
 }
 
-proc qcrit::run_bench {cell classes_text kit_netlist kit_cell kit_classes_text} {
+# the figures of the kit once, then those of each register, every register against the kit under
+# the same names; returns the first register's lowest storage charge and its row
+proc qcrit::summary {register_rows kit_cell kit_rows} {
+    set kit [bench::prefix $kit_cell]
+    table $kit_cell $kit_rows
+    lassign [report $kit $kit_rows] kit_storage
+    set first {}
+    foreach {cell rows} $register_rows {
+        set prefix [bench::prefix $cell]
+        table $cell $rows
+        bench::note "$cell against $kit_cell"
+        lassign [report $prefix $rows] storage row
+        generator_ratio $prefix $rows $storage
+        bench::figure storage_vs_kit [expr {$storage / $kit_storage}]
+        if {$first eq ""} {
+            set first [list $storage $row]
+        }
+    }
+    return $first
+}
+
+# the seegen job on one strike of a register, found by its node and diffusion
+proc qcrit::seegen_item {cell netlist classes_text strikes row folder} {
+    lassign $row node class kind state level
+    set index [lsearch -exact [lmap strike $strikes {list [dict get $strike node] [dict get $strike kind]}] [list $node $kind]]
+    if {$index < 0} {
+        error "no $kind+ strike on $node among the strikes of $cell"
+    }
+    set group [string index $level 0]$state
+    return [list $cell/seegen "" [list seegen $cell $netlist {} $classes_text $folder $group $index]]
+}
+
+proc qcrit::usage {reason} {
+    error "usage: tclsh benches/qcrit.tcl CELL CLASSES ?CELL CLASSES ...? KIT_NETLIST KIT_CELL KIT_CLASSES ($reason)"
+}
+
+# the command line: register and class pairs, the first register being the entry's cell, then the
+# kit's netlist, cell and classes; returns {registers kit_netlist kit_cell kit_classes}
+proc qcrit::arguments {arguments} {
+    if {[llength $arguments] < 5 || [llength $arguments] % 2 == 0} {
+        usage "[llength $arguments] arguments, not register and class pairs and the kit's three"
+    }
+    set registers [lrange $arguments 0 end-3]
+    lassign [lrange $arguments end-2 end] kit_netlist kit_cell kit_classes
+    set prefixes [dict create]
+    foreach {cell classes} [concat $registers [list $kit_cell $kit_classes]] {
+        set prefix [bench::prefix $cell]
+        if {[dict exists $prefixes $prefix]} {
+            if {[dict get $prefixes $prefix] eq $cell} {
+                usage "$cell is given twice"
+            }
+            usage "$cell and [dict get $prefixes $prefix] would print under one prefix, $prefix"
+        }
+        dict set prefixes $prefix $cell
+    }
+    return [list $registers $kit_netlist $kit_cell $kit_classes]
+}
+
+proc qcrit::run_bench {registers kit_netlist kit_cell kit_classes_text} {
     set start [clock milliseconds]
     if {![file exists $kit_netlist]} {
         error "kit netlist $kit_netlist does not exist; signoff extract signoff/spire.toml $kit_cell writes it"
     }
-    set own [bench::prefix $cell]
-    set kit [bench::prefix $kit_cell]
     set folder [bench::env SIGNOFF_DIR]
-    set netlist [file normalize [bench::env SIGNOFF_NETLIST]]
     set kit_netlist [file normalize $kit_netlist]
+    set netlists [bench::netlists [dict keys $registers]]
     set workers [exec nproc]
-    lassign [items $cell $netlist {} $classes_text [file join $folder own] $workers] strikes own_items
-    lassign [items $kit_cell $kit_netlist $bench::kit_ties $kit_classes_text [file join $folder kit] $workers] - kit_items
-    char::schedule [concat $own_items $kit_items] $workers $qcrit::script
-    lassign [rows $own_items] own_rows own_runs
-    lassign [rows $kit_items] kit_rows kit_runs
 
-    table $cell $own_rows
-    table $kit_cell $kit_rows
-    lassign [report $own $own_rows] own_storage own_row
-    lassign [report $kit $kit_rows] kit_storage
-    generator_ratio $own $own_rows $own_storage
-    bench::figure storage_vs_kit [expr {$own_storage / $kit_storage}]
-
-    # the second simulation: seegen on the register's lowest storage strike
-    lassign $own_row node class kind state level
-    set index ""
-    set i 0
-    foreach strike $strikes {
-        if {[dict get $strike node] eq $node && [dict get $strike kind] eq $kind} {
-            set index $i
-        }
-        incr i
+    # every strike of every register and of the kit in one schedule; the node lists are checked
+    # here, before any run
+    set plans [dict create]
+    set all {}
+    foreach {cell classes_text} $registers {
+        set netlist [dict get $netlists $cell]
+        lassign [items $cell $netlist {} $classes_text [file join $folder [bench::prefix $cell]] $workers] strikes cell_items
+        dict set plans $cell [dict create netlist $netlist classes $classes_text strikes $strikes items $cell_items]
+        lappend all {*}$cell_items
     }
-    set group [string index $level 0]$state
-    set see_folder [file join $folder own seegen]
-    char::schedule [list [list $cell/seegen "" [list seegen $cell $netlist {} $classes_text $see_folder $group $index]]] 1 $qcrit::script
+    lassign [items $kit_cell $kit_netlist $bench::kit_ties $kit_classes_text [file join $folder kit] $workers] - kit_items
+    char::schedule [concat $all $kit_items] $workers $qcrit::script
+
+    set register_rows {}
+    set counts [dict create]
+    foreach {cell classes_text} $registers {
+        lassign [rows [dict get $plans $cell items]] cell_rows cell_runs
+        lappend register_rows $cell $cell_rows
+        dict set counts $cell $cell_runs
+    }
+    lassign [rows $kit_items] kit_rows kit_runs
+    lassign [summary $register_rows $kit_cell $kit_rows] own_storage own_row
+
+    # the second simulation: seegen on the first register's lowest storage strike
+    set cell [lindex $registers 0]
+    set plan [dict get $plans $cell]
+    set see_folder [file join $folder [bench::prefix $cell] seegen]
+    set item [seegen_item $cell [dict get $plan netlist] [dict get $plan classes] [dict get $plan strikes] $own_row $see_folder]
+    char::schedule [list $item] 1 $qcrit::script
     set see [char::read_result $see_folder]
+    dict incr counts $cell [dict get $see runs]
     set see_value [dict get $see result]
     if {$see_value eq "above"} {
-        error "the seegen strike on $node did not upset at the upper end of the bracket, where the exp strike upset at [format_charge $own_storage] fC"
+        error "the seegen strike on [lindex $own_row 0] of $cell did not upset at the upper end of the bracket, where the exp strike upset at [format_charge $own_storage] fC"
     }
-    bench::note "seegen on the same strike ([describe $own_row]): [format_charge $see_value] fC"
+    bench::note "seegen on the same strike of $cell ([describe $own_row]): [format_charge $see_value] fC"
     bench::figure seegen_agreement_pct [expr {100.0 * abs($see_value - $own_storage) / $own_storage}]
 
     set log [charge_run $folder $own_storage]
@@ -712,8 +773,14 @@ proc qcrit::run_bench {cell classes_text kit_netlist kit_cell kit_classes_text} 
         bench::figure $figure [expr {100.0 * abs($measured - $own_storage) / $own_storage}]
     }
 
-    set runs [expr {$own_runs + $kit_runs + [dict get $see runs] + 1}]
-    bench::figure ngspice_runs $runs
+    # the first register's count takes its seegen search; the charge deck is in the total only
+    set total 1
+    dict set counts $kit_cell $kit_runs
+    dict for {cell count} $counts {
+        bench::figure [bench::prefix $cell]_ngspice_runs $count
+        incr total $count
+    }
+    bench::figure ngspice_runs $total
     bench::note "[format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s wall, [format %.1f [char::children_seconds]] s of processor time in the workers and their ngspice runs, $workers workers"
 }
 
@@ -729,10 +796,7 @@ proc qcrit::main {arguments} {
         job {*}[lrange $arguments 1 end]
         return
     }
-    if {[llength $arguments] != 5} {
-        error "usage: tclsh benches/qcrit.tcl CELL CLASSES KIT_NETLIST KIT_CELL KIT_CLASSES"
-    }
-    run_bench {*}$arguments
+    run_bench {*}[arguments $arguments]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq $qcrit::script} {

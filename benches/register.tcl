@@ -1,4 +1,5 @@
-# register holds with the clock stopped, for the retention and disturb benches
+# registers of a bench given on its command line, and their holds with the clock stopped for the
+# retention and disturb benches
 namespace eval register {
     variable period_ns 4
     variable high_ns 2
@@ -6,6 +7,92 @@ namespace eval register {
     variable slew_ps 50
     variable tick_ps 20
     variable span_ns 0.3
+}
+
+# registers of the command line, NAME or NAME:TAG with a tag that the bench takes, each with its
+# netlist from bench::netlists: one dict a register, in the order given
+proc register::registers {words tags} {
+    if {[llength $words] == 0} {
+        error "no register given"
+    }
+    set cells {}
+    set tagged [dict create]
+    set prefixes [dict create]
+    foreach word $words {
+        set cell $word
+        set tag ""
+        set colon [string first : $word]
+        if {$colon >= 0} {
+            set cell [string range $word 0 [expr {$colon - 1}]]
+            set tag [string range $word [expr {$colon + 1}] end]
+        }
+        if {[string trim $cell] eq ""} {
+            error "register '$word' has no name"
+        }
+        if {$colon >= 0 && $tag ni $tags} {
+            set taken [expr {[llength $tags] ? "the bench takes [join $tags {, }]" : "the bench takes no tag"}]
+            error "register '$word' has the tag '$tag'; $taken"
+        }
+        if {[dict exists $tagged $cell]} {
+            error "register $cell is given twice"
+        }
+        # the prefix names the register's figures and folder
+        set prefix [bench::prefix $cell]
+        if {[dict exists $prefixes $prefix]} {
+            error "registers [dict get $prefixes $prefix] and $cell have the same prefix $prefix"
+        }
+        dict set prefixes $prefix $cell
+        lappend cells $cell
+        dict set tagged $cell $tag
+    }
+    set result {}
+    foreach {cell netlist} [bench::netlists $cells] {
+        lappend result [dict create cell $cell tag [dict get $tagged $cell] netlist $netlist prefix [bench::prefix $cell]]
+    }
+    return $result
+}
+
+# runs a bench's command on each register in turn, in a folder of its own named by its prefix:
+# a note naming it, its figures and its own count of ngspice runs. A register that fails does
+# not stop the next one, and the bench fails at the end, naming every register that failed.
+proc register::each {registers command} {
+    set failures {}
+    foreach register $registers {
+        set cell [dict get $register cell]
+        bench::note "register $cell"
+        set before $bench::runs
+        set status [catch {
+            set folder [file join [bench::env SIGNOFF_DIR] [dict get $register prefix]]
+            file mkdir $folder
+            bench::spiceinit $folder
+            {*}$command [dict set register folder $folder]
+        } message]
+        if {$status} {
+            bench::note "$cell failed: $message"
+            lappend failures "$cell: $message"
+        }
+        bench::figure [dict get $register prefix]_ngspice_runs [expr {$bench::runs - $before}]
+    }
+    bench::figure ngspice_runs $bench::runs
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+}
+
+# entry point of a bench that takes one or more registers; bench::main checks a fixed count
+proc register::main {script name usage command} {
+    global argv argv0
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[llength $argv] == 0} {
+        puts stderr "usage: tclsh benches/$name.tcl $usage"
+        exit 2
+    }
+    if {[catch {{*}$command {*}$argv} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
 }
 
 # data and output ports of the cell's .subckt line in the extracted netlist: {{D Q} ...}
@@ -139,11 +226,11 @@ proc register::spans {schedule} {
     return $spans
 }
 
-proc register::deck {title cell ports bits schedule vsup probes output} {
+proc register::deck {title cell netlist ports bits schedule vsup probes output} {
     variable tick_ps
     variable slew_ps
     set lines [list $title]
-    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]"
+    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include $netlist"
     lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0"
     lappend lines "Vclk clk 0 [bench::pwl [dict get $schedule clock] $vsup $slew_ps]"
     set bit 0
@@ -164,15 +251,17 @@ proc register::deck {title cell ports bits schedule vsup probes output} {
     return "[join $lines \n]\n"
 }
 
-# writes and runs a hold deck in the bench's folder; returns the ports and bits and the table's path
-proc register::run {cell name title schedule vsup} {
-    set folder [bench::env SIGNOFF_DIR]
-    lassign [bits [bench::read_text [bench::env SIGNOFF_NETLIST]] $cell] ports bits
+# writes and runs a hold deck in the register's folder; returns the ports and bits and the table's path
+proc register::run {register name title schedule vsup} {
+    set cell [dict get $register cell]
+    set netlist [dict get $register netlist]
+    set folder [dict get $register folder]
+    lassign [bits [bench::read_text $netlist] $cell] ports bits
     set probes {v(clk)}
     foreach pair $bits {
         lappend probes "v([string tolower [lindex $pair 0]])" "v([string tolower [lindex $pair 1]])"
     }
-    bench::write_text [file join $folder $name.sp] [deck "$cell $title" $cell $ports $bits $schedule $vsup $probes $name.txt]
+    bench::write_text [file join $folder $name.sp] [deck "$cell $title" $cell $netlist $ports $bits $schedule $vsup $probes $name.txt]
     bench::ngspice $folder $name.sp
     return [list $bits [file join $folder $name.txt]]
 }
@@ -182,14 +271,17 @@ proc register::measure {path bits schedule vsup} {
     report [holds [bench::read_table $path] $bits $schedule $vsup]
 }
 
-# one bench: its cases in one deck on the extracted netlist, and their figures
-proc register::bench {cell name title cases} {
+# one bench: its cases in one deck for each register, each on its own netlist, and their figures
+proc register::bench {words name title cases} {
+    set registers [registers $words {}]
     set vsup [bench::env SIGNOFF_VDD]
-    bench::spiceinit [bench::env SIGNOFF_DIR]
     set schedule [schedule $cases]
-    lassign [run $cell $name $title $schedule $vsup] bits path
+    each $registers [list register::hold $name $title $schedule $vsup]
+}
+
+proc register::hold {name title schedule vsup register} {
+    lassign [run $register $name $title $schedule $vsup] bits path
     measure $path $bits $schedule $vsup
-    bench::figure ngspice_runs $bench::runs
 }
 
 # Q of every bit over every hold: one dict a bit and case with its excursion from the stored

@@ -8,9 +8,9 @@ namespace eval retention {
     variable cases [register::cases {low high} 1 0 1000000]
 }
 
-proc retention::run {cell} {
+proc retention::run {args} {
     variable cases
-    register::bench $cell retention "retention for 1 ms" $cases
+    register::bench $args retention "retention for 1 ms" $cases
 }
 
-bench::main [info script] retention {CELL} retention::run
+register::main [info script] retention {CELL ?CELL ...?} retention::run

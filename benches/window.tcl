@@ -1,10 +1,15 @@
-# window of a register against its write need and its race bound, in every generator mode
+# window of each register against its write need and its race bound, in every generator mode
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 source [file join $here history.tcl]
+source [file join $here register.tcl]
 
 namespace eval window {
     variable modes {clocked gap stop_low stop_high}
+    variable stop_modes {stop_low stop_high}
+
+    # a register tagged clocked keeps no state through a stop, so it runs these modes alone
+    variable clocked_modes {clocked gap}
 
     # the block's clock skew budget and the mismatch corner of the write need
     variable skew_ps 20
@@ -198,9 +203,9 @@ proc window::ngspice_trial {folder cell vsup levels name windows} {
 }
 
 # fastest arc of the kit's a22oi into one register's D pin, standing in for spire_a222oi_1
-proc window::a22oi_delay {folder cell vsup} {
+proc window::a22oi_deck {cell netlist vsup} {
     set lines [list "sg13g2_a22oi_1 into the D pin of $cell"]
-    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]" ".include sg13g2_stdcell.spice"
+    lappend lines ".include [bench::env SIGNOFF_HEADER]" ".include $netlist" ".include sg13g2_stdcell.spice"
     lappend lines "Vvdd vdd 0 $vsup" "Vvss vss 0 0" "Vclk clk 0 0"
     lappend lines "Va1 a1 0 PWL(0 0 1n 0 1.05n $vsup 3n $vsup 3.05n 0)" "Va2 a2 0 $vsup"
     lappend lines "Vb1 b1 0 PWL(0 0 5n 0 5.05n $vsup 7n $vsup 7.05n 0)" "Vb2 b2 0 $vsup"
@@ -212,7 +217,11 @@ proc window::a22oi_delay {folder cell vsup} {
         lappend lines "meas tran $name trig v($input) val=$half $in_sense=1 td=$at targ v(y) val=$half $sense=1 td=$at"
     }
     lappend lines ".endc" ".end"
-    bench::write_text [file join $folder a22oi.sp] "[join $lines \n]\n"
+    return "[join $lines \n]\n"
+}
+
+proc window::a22oi_delay {folder cell netlist vsup} {
+    bench::write_text [file join $folder a22oi.sp] [a22oi_deck $cell $netlist $vsup]
     set log [bench::ngspice $folder a22oi.sp]
     set delays {}
     foreach name {a_fall a_rise b_fall b_rise} {
@@ -224,10 +233,13 @@ proc window::a22oi_delay {folder cell vsup} {
     return [lindex [bench::worst min $delays] 1]
 }
 
-# the bench's figures from the measured edges (s), write needs (ps) and gate delay (s)
-proc window::report {edges needs gate_delay} {
-    variable modes
+# one register's figures from its measured edges (s), the write needs of its modes (ps) and the
+# gate delay (s)
+proc window::report {edges needs gate_delay modes} {
     variable skew_ps
+    if {[llength $needs] != [llength $modes]} {
+        error "[llength $needs] write needs for the [llength $modes] modes [join $modes {, }]"
+    }
     set failures 0
     set missing 0
     foreach edge [history::select $edges all] {
@@ -252,6 +264,8 @@ proc window::report {edges needs gate_delay} {
     set write_margins {}
     set race_margins {}
     set unknown {}
+    set fastest_of [dict create]
+    set longest_of [dict create]
     foreach mode $modes need $needs {
         set widths {}
         set delays {}
@@ -264,6 +278,8 @@ proc window::report {edges needs gate_delay} {
         set shortest [lindex [bench::worst min $widths] 1]
         set longest [lindex [bench::worst max $widths] 1]
         set fastest [lindex [bench::worst min $delays] 1]
+        dict set fastest_of $mode $fastest
+        dict set longest_of $mode $longest
         set bound [expr {$fastest + $gate_delay - $skew_ps * 1e-12}]
         bench::figure window_${mode}_ps [expr {$longest * 1e12}]
         bench::figure window_max_${mode}_ps [expr {$bound * 1e12}]
@@ -287,6 +303,13 @@ proc window::report {edges needs gate_delay} {
     bench::note "least race margin in mode $where"
     bench::figure race_margin_ps $margin
 
+    set excess [first_edge_excess $fastest_of $longest_of]
+    if {[llength $excess]} {
+        lassign $excess where value drop growth
+        bench::note "largest first-edge excess in mode $where: clock-to-Q drop [format %.4g $drop] ps, window growth [format %.4g $growth] ps"
+        bench::figure first_edge_excess_ps $value
+    }
+
     # gaps of 4 ns and 50 ns, compared edge by edge for each captured value
     set window_changes {}
     set cq_changes {}
@@ -307,6 +330,33 @@ proc window::report {edges needs gate_delay} {
     }
 }
 
+# the first edge after a stop against a clocked one: the drop of the fastest clock-to-Q plus the
+# growth of the longest window, each term as measured, so a negative one lowers the sum. Returns
+# {mode excess drop growth} in ps for the stop mode with the larger excess, or nothing when the
+# register ran no stop mode.
+proc window::first_edge_excess {fastest longest} {
+    variable stop_modes
+    set excesses {}
+    set terms {}
+    foreach mode $stop_modes {
+        if {![dict exists $fastest $mode]} {
+            continue
+        }
+        if {![dict exists $longest $mode] || ![dict exists $fastest clocked] || ![dict exists $longest clocked]} {
+            error "the first-edge excess of mode $mode needs its longest window and the clocked mode's figures"
+        }
+        set drop [expr {([dict get $fastest clocked] - [dict get $fastest $mode]) * 1e12}]
+        set growth [expr {([dict get $longest $mode] - [dict get $longest clocked]) * 1e12}]
+        dict set terms $mode [list $drop $growth]
+        lappend excesses $mode [expr {$drop + $growth}]
+    }
+    if {[llength $excesses] == 0} {
+        return {}
+    }
+    lassign [bench::worst max $excesses] mode excess
+    return [list $mode $excess {*}[dict get $terms $mode]]
+}
+
 proc window::percent {value reference} {
     if {$value eq "" || $reference eq "" || $reference <= 0} {
         error "no value to compare ('$value' against '$reference')"
@@ -314,31 +364,45 @@ proc window::percent {value reference} {
     return [expr {100.0 * abs($value - $reference) / $reference}]
 }
 
-proc window::run {cell} {
-    variable modes
-    set folder [bench::env SIGNOFF_DIR]
+proc window::run {args} {
+    set registers [register::registers $args clocked]
     set vsup [bench::env SIGNOFF_VDD]
-    bench::spiceinit $folder
+    register::each $registers [list window::measure $vsup]
+}
 
-    # history run with the real generator
-    set edges [history::run $cell window "window in every mode" $vsup]
+# one register: the history run with its real generator, the write need of each of its modes
+# and the gate delay into its D pin
+proc window::measure {vsup register} {
+    variable modes
+    variable clocked_modes
+    set cell [dict get $register cell]
+    set netlist [dict get $register netlist]
+    set folder [dict get $register folder]
+    if {[dict get $register tag] eq "clocked"} {
+        set used $clocked_modes
+        set title "window under clocking"
+    } else {
+        set used $modes
+        set title "window in every mode"
+    }
+    bench::note "modes of $cell: [join $used {, }]"
+    set edges [history::run $cell window $title $vsup $used $netlist $folder]
 
     # write need at the lowest CLKB level of each mode
     set levels {}
-    foreach mode $modes {
+    foreach mode $used {
         set pairs {}
         foreach edge [history::select $edges $mode] {
             lappend pairs "edge [dict get $edge time] ns" [dict get $edge high]
         }
         lappend levels [lindex [bench::worst min $pairs] 1]
     }
-    lassign [cut_netlist [bench::read_text [bench::env SIGNOFF_NETLIST]] $cell clkb x2_ {^x1_q[qb]$}] text weak strong
+    lassign [cut_netlist [bench::read_text $netlist] $cell clkb x2_ {^x1_q[qb]$}] text weak strong
     bench::note "write need with $weak CLKB-gated devices weak and $strong load PMOS strong"
     bench::write_text [file join $folder cut.spice] [string map [list ".subckt $cell " ".subckt ${cell}_cut "] $text]
     set needs [write_needs $cell $vsup $levels [list window::ngspice_trial $folder $cell $vsup $levels]]
 
-    report $edges $needs [a22oi_delay $folder $cell $vsup]
-    bench::figure ngspice_runs $bench::runs
+    report $edges $needs [a22oi_delay $folder $cell $netlist $vsup] $used
 }
 
-bench::main [info script] window {CELL} window::run
+register::main [info script] window {CELL[:clocked] ?CELL[:clocked] ...?} window::run

@@ -133,7 +133,7 @@ test liberty-8 {the difference from the kit is the larger of rise and fall, sign
     kit_tree typ_1p20V_25C
 } -body {
     set text [captured {compare::against_kit dfrbp sg13g2_dfrbp_1 240.0 230.0 typ_1p20V_25C}]
-    list [regexp -all -line {^# kit cell_(rise|fall) at 18.6 ps and 23.4 fF: } $text] \
+    list [regexp -all -line {^# kit cell_(rise|fall) of sg13g2_dfrbp_1 at 18.6 ps and 23.4 fF: } $text] \
         [regexp -line {^dfrbp_cq_vs_kit_pct = (\S+)$} $text -> value] $value
 } -cleanup {
     real_kit
@@ -240,30 +240,30 @@ test leakage-2 {a state that was not written fails} -body {
 test deck-1 {the kit cell's RESET_B is tied to its own supply and Q_N left open} -setup {
     set ports [compare::ports ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n" sg13g2_dfrbp_1]
 } -body {
-    set text [compare::deck sg13g2_dfrbp_1 $ports {header.spice kit.spice} 1.2 dfrbp]
-    list [regexp -line {^Xcq q_cq qn_cq clk_cq d_cq vdd_cq vdd_cq 0 sg13g2_dfrbp_1$} $text] \
+    set text [compare::deck sg13g2_dfrbp_1 $ports $bench::kit_ties {header.spice kit.spice} 1.2 dfrbp]
+    list [regexp -line {^Xcq q_cq open_cq_Q_N clk_cq d_cq vdd_cq vdd_cq 0 sg13g2_dfrbp_1$} $text] \
         [regexp -all -line {^X} $text] [regexp -line {^tran 10p 49.0n 0 100p$} $text] \
         [regexp -line {^source dfrbp_leakage.sp$} $text]
 } -result {1 5 1 1}
 
 test deck-2 {the leakage circuit holds the four states with D equal to Q} -body {
     set ports [compare::ports ".subckt spire_pl1_1 D CLK Q VDD VSS\n.ends\n" spire_pl1_1]
-    set text [compare::leakage_deck spire_pl1_1 $ports {header.spice cells.spice} 1.2]
+    set text [compare::leakage_deck spire_pl1_1 $ports {} {header.spice cells.spice} 1.2]
     list [regexp -all -line {^Xlow[01] d_low[01] clk_low[01] q_low[01] vdd_low[01] 0 spire_pl1_1$} $text] \
         [regexp -all -line {^Xhigh[01] } $text] [regexp -line {^Vd_high1 d_high1 0 PWL\(0 1.2\)$} $text] \
         [regexp -line {^Vclk_high0 .* 9.031000n 1.2\)$} $text]
 } -result {2 2 1 1}
 
-test deck-3 {a port that the bench cannot drive fails} -body {
-    compare::deck cell [compare::ports ".subckt cell D CLK Q SE VDD VSS\n" cell] {} 1.2 cell
-} -returnCodes error -result {port SE is none that the bench drives (D CLK Q Q_N RESET_B VDD VSS)}
+test deck-3 {a port that the bench cannot drive and that has no tie fails} -body {
+    compare::deck cell [compare::ports ".subckt cell D CLK Q SE VDD VSS\n" cell] $bench::kit_ties {} 1.2 cell
+} -returnCodes error -result {port SE is none that the bench drives (D CLK Q VDD VSS) and has no tie}
 
 test deck-4 {activities toggle D in a pattern that repeats within the measured cycles} -body {
     list [compare::toggled 0.25 20] [llength [compare::toggled 1 20]] [compare::toggled 0 20]
 } -result {{3 7 11 15 19} 20 {}}
 
 test netlist-1 {a missing kit netlist stops the bench before any run} -body {
-    compare::run spire_pl1_1 [file join $cases no_such_dfrbp_1.spice] sg13g2_dfrbp_1
+    compare::cells spire_pl1_1 [list [file join $cases no_such_dfrbp_1.spice] sg13g2_dfrbp_1] kit.lef
 } -returnCodes error -match glob -result {kit netlist *no_such_dfrbp_1.spice does not exist; signoff extract*}
 
 test netlist-2 {a netlist without the cell fails} -body {
@@ -277,6 +277,256 @@ test area-1 {the area is the SIZE of the macro named, not of its neighbours} -bo
 test area-2 {a macro without SIZE fails} -body {
     char::area [file join $cases cells.lef] sg13g2_tiehi
 } -returnCodes error -match glob -result {MACRO sg13g2_tiehi in *cells.lef has no SIZE}
+
+# command line
+
+test arguments-1 {the register list and the kit pairs are read in order} -body {
+    compare::arguments {{spire_pl1_1 spire_plf1_1} a.spice sg13g2_dfrbp_1 b.spice sg13g2_dfrbpq_1}
+} -result {{spire_pl1_1 spire_plf1_1} {a.spice sg13g2_dfrbp_1 b.spice sg13g2_dfrbpq_1}}
+
+test arguments-2 {a kit netlist without its cell is refused} -body {
+    compare::arguments {spire_pl1_1 a.spice sg13g2_dfrbp_1 b.spice}
+} -returnCodes error -match glob -result {usage: tclsh benches/compare.tcl *(4 arguments, *}
+
+test arguments-3 {a register list without a kit cell is refused} -body {
+    compare::arguments {spire_pl1_1 a.spice}
+} -returnCodes error -match glob -result {usage: * (2 arguments, *}
+
+test arguments-4 {an empty register list is refused} -body {
+    compare::arguments {{} a.spice sg13g2_dfrbp_1}
+} -returnCodes error -match glob -result {usage: * (no register given)}
+
+test arguments-5 {a register given twice is refused} -body {
+    compare::arguments {{spire_pl1_1 spire_plf1_1 spire_pl1_1} a.spice sg13g2_dfrbp_1}
+} -returnCodes error -match glob -result {usage: * (spire_pl1_1 is given twice)}
+
+test arguments-6 {a kit cell given twice is refused} -body {
+    compare::arguments {spire_pl1_1 a.spice sg13g2_dfrbp_1 b.spice sg13g2_dfrbp_1}
+} -returnCodes error -match glob -result {usage: * (sg13g2_dfrbp_1 is given twice)}
+
+test arguments-7 {two drives of one register would share their figures' names and are refused} -body {
+    compare::arguments {{spire_pl1_1 spire_pl1_2} a.spice sg13g2_dfrbp_1}
+} -returnCodes error -match glob -result {usage: * (spire_pl1_2 and spire_pl1_1 would print under one prefix, pl1)}
+
+test arguments-8 {a garbled register list is refused} -body {
+    compare::arguments [list "spire_pl1_1 \{spire_plf1_1" a.spice sg13g2_dfrbp_1]
+} -returnCodes error -match glob -result {usage: * (register list * is not a list)}
+
+# kit ties
+
+set kit_ports {sg13g2_dfrbp_1 {Q Q_N CLK D RESET_B VDD VSS} sg13g2_dfrbpq_1 {Q CLK D RESET_B VDD VSS}}
+
+test ties-1 {each kit cell takes the ties of the ports that it has} -body {
+    compare::kit_ties $bench::kit_ties $kit_ports
+} -result {sg13g2_dfrbp_1 {RESET_B high Q_N open} sg13g2_dfrbpq_1 {RESET_B high}}
+
+test ties-2 {the cell without Q_N is wired without it, with RESET_B on its own supply} -body {
+    set ties [dict get [compare::kit_ties $bench::kit_ties $kit_ports] sg13g2_dfrbpq_1]
+    set text [compare::deck sg13g2_dfrbpq_1 [dict get $kit_ports sg13g2_dfrbpq_1] $ties {header.spice kit.spice} 1.2 dfrbpq]
+    list [regexp -line {^Xcq q_cq clk_cq d_cq vdd_cq vdd_cq 0 sg13g2_dfrbpq_1$} $text] [regexp {open_} $text]
+} -result {1 0}
+
+test ties-3 {a tie on a port of no kit cell fails} -body {
+    compare::kit_ties {RESET_B high SET_B high Q_N open} $kit_ports
+} -returnCodes error -result {the kit tie of SET_B (high) names a port of none of sg13g2_dfrbp_1, sg13g2_dfrbpq_1}
+
+test ties-4 {the Q_N tie fails when the only kit cell has no Q_N} -body {
+    compare::kit_ties $bench::kit_ties [dict filter $kit_ports key sg13g2_dfrbpq_1]
+} -returnCodes error -result {the kit tie of Q_N (open) names a port of none of sg13g2_dfrbpq_1}
+
+test ties-5 {a tie that is not high, low or open fails} -body {
+    compare::nets {Q CLK D RESET_B VDD VSS} cq {RESET_B up}
+} -returnCodes error -result {port RESET_B is tied to 'up', not high, low or open}
+
+# the whole bench on a tree of case files, with the measurement of each cell stood in for
+
+set stub_figures {
+    pl1 {cq_ps 400 setup_ps 50 d_to_q_ps 450 hold_ps 250 clk_cap_ff 6 leakage_nw 0.3
+        energy_a0_fj 30 energy_a25_fj 40 energy_a50_fj 50 energy_a100_fj 70}
+    plf1 {cq_ps 300 setup_ps 40 d_to_q_ps 340 hold_ps 150 clk_cap_ff 4.5 leakage_nw 0.25
+        energy_a0_fj 27 energy_a25_fj 36 energy_a50_fj 45 energy_a100_fj 63}
+    dfrbp {cq_ps 200 setup_ps 150 d_to_q_ps 350 hold_ps -80 clk_cap_ff 3 leakage_nw 0.5
+        energy_a0_fj 25 energy_a25_fj 32 energy_a50_fj 40 energy_a100_fj 56}
+    dfrbpq {cq_ps 250 setup_ps 120 d_to_q_ps 370 hold_ps -60 clk_cap_ff 2.5 leakage_nw 0.4
+        energy_a0_fj 20 energy_a25_fj 30 energy_a50_fj 35 energy_a100_fj 50}
+}
+
+# prints a cell's figures from the table above and counts 7 runs; clock-to-Q 240 ps rising, 230 ps falling
+proc stub_measure {setting cell netlist area ties} {
+    lappend ::measured [list $cell [file tail $netlist] [format %.4f $area] $ties]
+    set prefix [compare::prefix $cell]
+    dict for {name value} [dict get $::stub_figures $prefix] {
+        compare::figure ${prefix}_$name $value
+    }
+    compare::figure ${prefix}_area_um2 $area
+    incr bench::runs 7
+    return {240.0 230.0}
+}
+
+set run_variables {PDK_ROOT SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_PROCESS SIGNOFF_TEMP}
+
+# a run folder with the registers' netlists and LEF where the bench reads them, and a kit tree
+# with both kit cells in its Liberty and LEF
+proc run_tree {} {
+    set root [file join $::fake_kit run]
+    file mkdir [file join $root build extracted] [file join $root lef] [file join $root signoff]
+    file copy -force [file join $::cases registers.spice] [file join $root build extracted spire_plf1_1.spice]
+    file copy -force [file join $::cases registers.spice] [file join $root spire_pl1_1.spice]
+    foreach cell {spire_pl1_1 spire_plf1_1} {
+        file copy -force [file join $::cases registers.lef] [file join $root lef $cell.lef]
+    }
+    set kit [file join $::fake_kit ihp-sg13g2 libs.ref sg13g2_stdcell]
+    file mkdir [file join $kit lib] [file join $kit lef]
+    file copy -force [file join $::cases kit_pair.lib] [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    file copy -force [file join $::cases kit_pair.lef] [file join $kit lef sg13g2_stdcell.lef]
+
+    set ::saved_env {}
+    foreach name $::run_variables {
+        if {[info exists ::env($name)]} {
+            lappend ::saved_env $name $::env($name)
+        }
+    }
+    array set ::env [list PDK_ROOT $::fake_kit SIGNOFF_DIR [file join $root signoff] \
+        SIGNOFF_NETLIST [file join $root spire_pl1_1.spice] SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C \
+        SIGNOFF_HEADER header.spice SIGNOFF_PROCESS typ SIGNOFF_TEMP 25]
+    set ::saved_pwd [pwd]
+    cd $root
+    rename compare::measure real_measure
+    rename stub_measure compare::measure
+    set ::measured {}
+    set bench::runs 0
+    set char::runs 0
+    return $root
+}
+
+proc leave_run_tree {} {
+    cd $::saved_pwd
+    rename compare::measure stub_measure
+    rename real_measure compare::measure
+    foreach name $::run_variables {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $::saved_env
+    file delete -force $::fake_kit
+}
+
+set kit_pairs [list [file join $cases kits.spice] sg13g2_dfrbp_1 [file join $cases kits.spice] sg13g2_dfrbpq_1]
+
+test run-1 {each cell is measured once, registers first, each with its own netlist, area and ties} -setup {
+    run_tree
+} -body {
+    captured {compare::run {spire_pl1_1 spire_plf1_1} $kit_pairs}
+    set ::measured
+} -cleanup {
+    leave_run_tree
+} -result {{spire_pl1_1 spire_pl1_1.spice 130.6368 {}} {spire_plf1_1 spire_plf1_1.spice 67.7376 {}} {sg13g2_dfrbp_1 kits.spice 52.6176 {RESET_B high Q_N open}} {sg13g2_dfrbpq_1 kits.spice 48.9888 {RESET_B high}}}
+
+test run-2 {the ratios and added hold of each register follow a note naming it, against the first kit cell only} -setup {
+    run_tree
+} -body {
+    set text [captured {compare::run {spire_pl1_1 spire_plf1_1} $kit_pairs}]
+    string range $text [string first "# spire_pl1_1 against" $text] end
+} -cleanup {
+    leave_run_tree
+} -result {# spire_pl1_1 against sg13g2_dfrbp_1
+cq_ratio = 2
+d_to_q_ratio = 1.286
+clk_cap_ratio = 2
+leakage_ratio = 0.6
+area_ratio = 2.483
+energy_a0_ratio = 1.2
+energy_a25_ratio = 1.25
+energy_a50_ratio = 1.25
+energy_a100_ratio = 1.25
+hold_added_ps = 330
+# spire_plf1_1 against sg13g2_dfrbp_1
+cq_ratio = 1.5
+d_to_q_ratio = 0.9714
+clk_cap_ratio = 1.5
+leakage_ratio = 0.5
+area_ratio = 1.287
+energy_a0_ratio = 1.08
+energy_a25_ratio = 1.125
+energy_a50_ratio = 1.125
+energy_a100_ratio = 1.125
+hold_added_ps = 230
+ngspice_runs = 28
+}
+
+test run-3 {the second kit cell prints its own figures, its Liberty difference and its run count, and no ratio} -setup {
+    run_tree
+} -body {
+    set text [captured {compare::run {spire_pl1_1 spire_plf1_1} $kit_pairs}]
+    list [regexp -all -line -inline {^dfrbpq_\w+ = \S+$} $text] [regexp -all -line {_ratio = } $text] \
+        [regexp -all -line {^hold_added_ps = } $text]
+} -cleanup {
+    leave_run_tree
+} -result {{{dfrbpq_cq_ps = 250} {dfrbpq_setup_ps = 120} {dfrbpq_d_to_q_ps = 370} {dfrbpq_hold_ps = -60} {dfrbpq_clk_cap_ff = 2.5} {dfrbpq_leakage_nw = 0.4} {dfrbpq_energy_a0_fj = 20} {dfrbpq_energy_a25_fj = 30} {dfrbpq_energy_a50_fj = 35} {dfrbpq_energy_a100_fj = 50} {dfrbpq_area_um2 = 48.99} {dfrbpq_cq_vs_kit_pct = -7.692} {dfrbpq_ngspice_runs = 7}} 18 2}
+
+test run-4 {every cell's run count follows its figures, and the bench's total comes last} -setup {
+    run_tree
+} -body {
+    set text [captured {compare::run {spire_pl1_1 spire_plf1_1} $kit_pairs}]
+    list [regexp -all -line -inline {^\w*ngspice_runs = \S+$|^\w+_cq_vs_kit_pct = \S+$} $text] \
+        [lindex [split [string trim $text] \n] end]
+} -cleanup {
+    leave_run_tree
+} -result {{{pl1_ngspice_runs = 7} {plf1_ngspice_runs = 7} {dfrbp_cq_vs_kit_pct = -3.469} {dfrbp_ngspice_runs = 7} {dfrbpq_cq_vs_kit_pct = -7.692} {dfrbpq_ngspice_runs = 7} {ngspice_runs = 28}} {ngspice_runs = 28}}
+
+test run-5 {a register without its extracted netlist stops the bench before any run} -setup {
+    file delete [file join [run_tree] build extracted spire_plf1_1.spice]
+} -body {
+    list [catch {captured {compare::run {spire_pl1_1 spire_plf1_1} $kit_pairs}} message] $message $::measured
+} -cleanup {
+    leave_run_tree
+} -result {1 {build/extracted/spire_plf1_1.spice does not exist; make extract writes it} {}}
+
+test run-6 {a register without its LEF stops the bench before any run} -setup {
+    file delete [file join [run_tree] lef spire_plf1_1.lef]
+} -body {
+    list [catch {captured {compare::run {spire_pl1_1 spire_plf1_1} $kit_pairs}} message] $message $::measured
+} -cleanup {
+    leave_run_tree
+} -result {1 {lef/spire_plf1_1.lef does not exist} {}}
+
+test run-7 {a kit tie on a port of no kit cell stops the bench before any run} -setup {
+    run_tree
+    set saved_ties $bench::kit_ties
+    set bench::kit_ties {RESET_B high Q_N open SET_B high}
+} -body {
+    list [catch {captured {compare::run spire_pl1_1 $kit_pairs}} message] $message $::measured
+} -cleanup {
+    set bench::kit_ties $saved_ties
+    leave_run_tree
+} -result {1 {the kit tie of SET_B (high) names a port of none of sg13g2_dfrbp_1, sg13g2_dfrbpq_1} {}}
+
+test run-8 {a kit netlist without its cell stops the bench before any run} -setup {
+    run_tree
+} -body {
+    list [catch {captured {compare::run spire_pl1_1 [list [file join $cases registers.spice] sg13g2_dfrbp_1]}} message] \
+        $message $::measured
+} -cleanup {
+    leave_run_tree
+} -result {1 {the netlist has no .subckt sg13g2_dfrbp_1} {}}
+
+test run-9 {one register against one kit cell prints one set of ratios} -setup {
+    run_tree
+} -body {
+    set text [captured {compare::run spire_pl1_1 [lrange $kit_pairs 0 1]}]
+    list [llength $::measured] [regexp -all -line {^# \S+ against } $text] [regexp -all -line {^cq_ratio = 2$} $text] \
+        [lindex [split [string trim $text] \n] end]
+} -cleanup {
+    leave_run_tree
+} -result {2 1 1 {ngspice_runs = 14}}
+
+test run-10 {a bad command line stops the bench before any run, with a usage message} -setup {
+    run_tree
+} -body {
+    list [catch {captured {compare::main [list {} [file join $cases kits.spice] sg13g2_dfrbp_1]}} message] \
+        [string match {usage: *(no register given)} $message] $::measured
+} -cleanup {
+    leave_run_tree
+} -result {1 1 {}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -275,10 +275,198 @@ test ratio-2 {generator nodes above the bound give the bound's ratio as a lower 
 test bench-1 {a cell name without a drive is refused before any run} -body {
     set saved [array get ::env]
     array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_NETLIST /nonexistent}
-    set status [catch {qcrit::run_bench rd_chosen storage=x1_qq [file join $::cases cell.spice] tiny_reg_1 storage=s} message]
+    set status [catch {qcrit::main [list rd_chosen storage=x1_qq [file join $::cases cell.spice] tiny_reg_1 storage=s]} message]
     array set ::env $saved
     list $status $message
 } -result {1 {cell name rd_chosen is not LIBRARY_NAME_DRIVE}}
+
+# the command line
+test arguments-1 {register and class pairs, then the kit's netlist, cell and classes} -body {
+    qcrit::arguments {spire_pl1_1 storage=a spire_plf1_1 storage=b kit.spice sg13g2_dfrbp_1 storage=c}
+} -result {{spire_pl1_1 storage=a spire_plf1_1 storage=b} kit.spice sg13g2_dfrbp_1 storage=c}
+
+test arguments-2 {fewer than five arguments are refused} -body {
+    qcrit::arguments {spire_pl1_1 kit.spice sg13g2_dfrbp_1 storage=c}
+} -returnCodes error -match glob -result {usage: tclsh benches/qcrit.tcl * (4 arguments, *}
+
+test arguments-3 {a register without its classes is refused} -body {
+    qcrit::arguments {spire_pl1_1 storage=a spire_plf1_1 kit.spice sg13g2_dfrbp_1 storage=c}
+} -returnCodes error -match glob -result {usage: * (6 arguments, *}
+
+test arguments-4 {a register given twice is refused} -body {
+    qcrit::arguments {spire_pl1_1 storage=a spire_pl1_1 storage=b kit.spice sg13g2_dfrbp_1 storage=c}
+} -returnCodes error -match glob -result {usage: * (spire_pl1_1 is given twice)}
+
+test arguments-5 {two drives of one register would share their figures' names and are refused} -body {
+    qcrit::arguments {spire_pl1_1 storage=a spire_pl1_2 storage=b kit.spice sg13g2_dfrbp_1 storage=c}
+} -returnCodes error -match glob -result {usage: * (spire_pl1_2 and spire_pl1_1 would print under one prefix, pl1)}
+
+test arguments-6 {a bad command line stops the bench before anything is read} -body {
+    qcrit::main {spire_pl1_1 storage=a no_such_kit.spice sg13g2_dfrbp_1}
+} -returnCodes error -match glob -result {usage: * (4 arguments, *}
+
+# the figures of two registers; each register is judged on its own, whichever has the lower ratio
+set kit_rows {{net6 storage n 0 high 4.0} {Q output n 1 low 12.0}}
+
+test summary-1 {each register's figures follow a note naming it, the first with the lower generator ratio} -body {
+    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {Q output n 1 low 18.0} {c generator n 0 high 5.0}} \
+        spire_plf1_1 {{s storage n 0 low 8.0} {Q output n 1 low 16.0} {c generator n 0 high 6.0}}] sg13g2_dfrbp_1 $kit_rows}]
+    regexp -all -line -inline {^(?:\w+ = \S+|# \S+ against \S+)$} $text
+} -result {{dfrbp_storage_min_fc = 4} {dfrbp_output_min_fc = 12} {# spire_pl1_1 against sg13g2_dfrbp_1} {pl1_storage_min_fc = 10} {pl1_output_min_fc = 18} {pl1_generator_min_fc = 5} {generator_to_storage = 0.5} {storage_vs_kit = 2.5} {# spire_plf1_1 against sg13g2_dfrbp_1} {plf1_storage_min_fc = 8} {plf1_output_min_fc = 16} {plf1_generator_min_fc = 6} {generator_to_storage = 0.75} {storage_vs_kit = 2}}
+
+test summary-2 {each register's figures follow a note naming it, the second with the lower generator ratio} -body {
+    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {Q output n 1 low 18.0} {c generator n 0 high 8.0}} \
+        spire_plf1_1 {{s storage n 0 low 8.0} {Q output n 1 low 16.0} {c generator n 0 high 3.0}}] sg13g2_dfrbp_1 $kit_rows}]
+    regexp -all -line -inline {^(?:\w+ = \S+|# \S+ against \S+)$} $text
+} -result {{dfrbp_storage_min_fc = 4} {dfrbp_output_min_fc = 12} {# spire_pl1_1 against sg13g2_dfrbp_1} {pl1_storage_min_fc = 10} {pl1_output_min_fc = 18} {pl1_generator_min_fc = 8} {generator_to_storage = 0.8} {storage_vs_kit = 2.5} {# spire_plf1_1 against sg13g2_dfrbp_1} {plf1_storage_min_fc = 8} {plf1_output_min_fc = 16} {plf1_generator_min_fc = 3} {generator_to_storage = 0.375} {storage_vs_kit = 2}}
+
+test summary-3 {the node tables come as notes, the kit's first and then each register's} -body {
+    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {Q output n 1 low 18.0} {c generator n 0 high 8.0}} \
+        spire_plf1_1 {{s storage n 0 low 8.0} {Q output n 1 low 16.0} {c generator n 0 high 3.0}}] sg13g2_dfrbp_1 $kit_rows}]
+    regexp -all -line -inline {^# \S+, critical charge in fC$} $text
+} -result {{# sg13g2_dfrbp_1, critical charge in fC} {# spire_pl1_1, critical charge in fC} {# spire_plf1_1, critical charge in fC}}
+
+test summary-4 {the seegen strike is the first register's lowest storage strike, though the second's is lower} -body {
+    captured {set first [qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {s storage n 1 high 9.0} {Q output n 1 low 18.0} {c generator n 0 high 8.0}} \
+        spire_plf1_1 {{s storage n 0 low 7.0} {Q output n 1 low 16.0} {c generator n 0 high 3.0}}] sg13g2_dfrbp_1 $kit_rows]}
+    set first
+} -result {9.0 {s storage n 1 high 9.0}}
+
+test seegen-1 {the seegen job names the register, its strike's index and the state and clock level of the row} -body {
+    set strikes [qcrit::strikes [case_text pair.spice] tiny_pl_1 [qcrit::parse_classes "storage=s output=Q buffer=a generator=c,vv"] {VDD VSS CLK D}]
+    qcrit::seegen_item tiny_pl_1 pair.spice classes $strikes {s storage n 1 high 9.0} see
+} -result {tiny_pl_1/seegen {} {seegen tiny_pl_1 pair.spice {} classes see h1 6}}
+
+test seegen-2 {a row whose strike is not among the register's strikes fails} -body {
+    set strikes [qcrit::strikes [case_text pair.spice] tiny_plf_1 [qcrit::parse_classes "storage=s output=Q buffer=a generator=c"] {VDD VSS CLK D}]
+    qcrit::seegen_item tiny_plf_1 pair.spice classes $strikes {vv generator p 0 high 9.0} see
+} -returnCodes error -result {no p+ strike on vv among the strikes of tiny_plf_1}
+
+# the whole bench on two small registers and a small kit cell, with the workers and the charge
+# deck stood in for: each job leaves 3 runs and the seegen search 10
+set fake_rows {
+    tiny_pl_1 {{s storage n 0 low 10.0} {s storage n 1 high 9.0} {Q output n 1 low 18.0} {c generator n 0 high 5.0}}
+    tiny_plf_1 {{s storage n 0 low 7.0} {Q output n 1 low 16.0} {c generator n 0 high 6.0}}
+    tiny_reg_1 {{s storage n 0 high 4.0} {Q output n 1 low 12.0}}
+}
+
+proc stub_schedule {items workers runner} {
+    lappend ::schedules [lmap item $items {lindex $item 0}]
+    foreach item $items {
+        set arguments [lindex $item 2]
+        lassign $arguments kind cell
+        set folder [lindex $arguments 5]
+        file mkdir $folder
+        switch -- $kind {
+            preset {set result {}}
+            strike {
+                set result {}
+                if {![dict exists $::handed $cell]} {
+                    set result [dict get $::fake_rows $cell]
+                    dict set ::handed $cell 1
+                }
+            }
+            seegen {
+                lappend ::seegen [lrange $arguments 1 end]
+                set result 9.2
+            }
+        }
+        bench::write_text [file join $folder result.tcl] [list result $result runs [expr {$kind eq "seegen" ? 10 : 3}] sessions 1 seconds 0]
+    }
+}
+
+proc stub_charge_run {folder charge} {
+    return "q_seegen = [expr {-$charge * 1.001e-15}]\nq_exp = [expr {$charge * 1.002e-15}]\n"
+}
+
+set run_variables {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_PROCESS SIGNOFF_TEMP}
+set run_root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] qcrit-run-[pid]]
+
+proc run_tree {} {
+    file mkdir [file join $::run_root build extracted] [file join $::run_root signoff]
+    file copy -force [file join $::cases pair.spice] [file join $::run_root build extracted tiny_plf_1.spice]
+    set ::saved_env {}
+    foreach name $::run_variables {
+        if {[info exists ::env($name)]} {
+            lappend ::saved_env $name $::env($name)
+        }
+    }
+    array set ::env [list SIGNOFF_DIR [file join $::run_root signoff] SIGNOFF_NETLIST [file join $::cases pair.spice] \
+        SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER header.spice SIGNOFF_PROCESS typ SIGNOFF_TEMP 25]
+    set ::saved_pwd [pwd]
+    cd $::run_root
+    rename char::schedule real_schedule
+    rename stub_schedule char::schedule
+    rename qcrit::charge_run real_charge_run
+    rename stub_charge_run qcrit::charge_run
+    set ::schedules {}
+    set ::seegen {}
+    set ::handed {}
+}
+
+proc leave_run_tree {} {
+    cd $::saved_pwd
+    rename char::schedule stub_schedule
+    rename real_schedule char::schedule
+    rename qcrit::charge_run stub_charge_run
+    rename real_charge_run qcrit::charge_run
+    foreach name $::run_variables {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $::saved_env
+    file delete -force $::run_root
+}
+
+set run_arguments [list tiny_pl_1 "storage=s output=Q buffer=a generator=c,vv" tiny_plf_1 "storage=s output=Q buffer=a generator=c" \
+    [file join $cases cell.spice] tiny_reg_1 "storage=s output=Q buffer=a"]
+
+test run-1 {every job of both registers and the kit goes into one schedule, then the seegen job alone} -setup {
+    run_tree
+} -body {
+    captured {qcrit::main $run_arguments}
+    list [llength $::schedules] [lsort -unique [lmap key [lindex $::schedules 0] {lindex [split $key /] 0}]] [lindex $::schedules 1]
+} -cleanup {
+    leave_run_tree
+} -result {2 {tiny_pl_1 tiny_plf_1 tiny_reg_1} tiny_pl_1/seegen}
+
+test run-2 {seegen runs on the first register's lowest storage strike, though the second's is lower} -setup {
+    run_tree
+} -body {
+    set text [captured {qcrit::main $run_arguments}]
+    lassign [lindex $::seegen 0] cell netlist ties classes folder group index
+    list $cell [file tail $netlist] $group $index [regexp -line -inline {^# seegen .*$} $text] \
+        [regexp -line -inline {^seegen_agreement_pct = \S+$} $text]
+} -cleanup {
+    leave_run_tree
+} -result {tiny_pl_1 pair.spice h1 6 {{# seegen on the same strike of tiny_pl_1 (n+ on s, stored 1, CLK high): 9.2 fC}} {{seegen_agreement_pct = 2.222}}}
+
+test run-3 {the figures of each register after a note naming it, the run counts, and the total last} -setup {
+    run_tree
+} -body {
+    set text [captured {qcrit::main $run_arguments}]
+    set lines [regexp -all -line -inline {^(?:\w+ = \S+|# \S+ against \S+)$} $text]
+    list $lines [lindex [split [string trim $text] \n] end-1]
+} -cleanup {
+    leave_run_tree
+} -result {{{reg_storage_min_fc = 4} {reg_output_min_fc = 12} {# tiny_pl_1 against tiny_reg_1} {pl_storage_min_fc = 9} {pl_output_min_fc = 18} {pl_generator_min_fc = 5} {generator_to_storage = 0.5556} {storage_vs_kit = 2.25} {# tiny_plf_1 against tiny_reg_1} {plf_storage_min_fc = 7} {plf_output_min_fc = 16} {plf_generator_min_fc = 6} {generator_to_storage = 0.8571} {storage_vs_kit = 1.75} {seegen_agreement_pct = 2.222} {seegen_charge_error_pct = 0.1} {exp_charge_error_pct = 0.2} {pl_ngspice_runs = 37} {plf_ngspice_runs = 27} {reg_ngspice_runs = 27} {ngspice_runs = 92}} {ngspice_runs = 92}}
+
+test run-4 {a class pattern that names no node of the second register stops the bench before any run} -setup {
+    run_tree
+} -body {
+    set arguments [lreplace $run_arguments 3 3 "storage=s output=Q buffer=a generator=c,vv"]
+    list [catch {captured {qcrit::main $arguments}} message] $message $::schedules
+} -cleanup {
+    leave_run_tree
+} -result {1 {node vv of class generator is not a node with a drain of tiny_plf_1 (nodes: Q a c s)} {}}
+
+test run-5 {a second register without its extracted netlist stops the bench before any run} -setup {
+    run_tree
+    file delete [file join $::run_root build extracted tiny_plf_1.spice]
+} -body {
+    list [catch {captured {qcrit::main $run_arguments}} message] $message $::schedules
+} -cleanup {
+    leave_run_tree
+} -result {1 {build/extracted/tiny_plf_1.spice does not exist; make extract writes it} {}}
 
 # the strike session against a fake ngspice in pipe mode
 proc fake_ngspice {folder mode} {
