@@ -1,14 +1,10 @@
 export PDK := ihp-sg13g2
 
-TOP_CELLS := spire_pl1_1 spire_tap
-SUB_CELLS := spire_dcvspg spire_pg1
+TOP_CELLS := spire_pl1_1 spire_plf1_1 spire_tap
+SUB_CELLS := spire_dcvspg spire_pg1 spire_pgf1
 
-# the full-swing reference that the energy benches hold the register against; not a library cell
-REFERENCE_CELLS := spire_ref_pl1_1
-REFERENCE_SUB_CELLS := spire_ref_pg1
-
-CELLS ?= $(TOP_CELLS) $(REFERENCE_CELLS)
-NETLISTED := $(SUB_CELLS) spire_pl1_1 $(REFERENCE_SUB_CELLS) $(REFERENCE_CELLS)
+CELLS ?= $(TOP_CELLS)
+NETLISTED := $(SUB_CELLS) spire_pl1_1 spire_plf1_1
 JOBS := $(shell nproc)
 
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
@@ -56,14 +52,14 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag: cells/$$*/$$*.tcl $(LAYOUT_SOUR
 # a register draws its sub-cells again in its own run, so it needs their scripts, not their builds
 build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
-build/gds/spire_ref_pl1_1.gds build/lef/spire_ref_pl1_1.lef build/mag/spire_ref_pl1_1.mag: \
-	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(SUB_CELLS) $(REFERENCE_SUB_CELLS),cells/$(cell)/$(cell).tcl)
+build/gds/spire_plf1_1.gds build/lef/spire_plf1_1.lef build/mag/spire_plf1_1.mag: \
+	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
-# the reference's generator is drawn by the register's generator procedure
-build/gds/spire_ref_pg1.gds build/lef/spire_ref_pg1.lef build/mag/spire_ref_pg1.mag: cells/spire_pg1/spire_pg1.tcl
+# the twin's generator is drawn by the register's generator procedure
+build/gds/spire_pgf1.gds build/lef/spire_pgf1.lef build/mag/spire_pgf1.mag: cells/spire_pg1/spire_pg1.tcl
 
-# netlists that sign-off simulates, extracted by signoff itself, and the kit register that the compare bench runs
-EXTRACTED := $(filter-out spire_tap,$(CELLS)) sg13g2_dfrbp_1
+# netlists that sign-off simulates, extracted by signoff itself, and the kit registers that the compare bench runs
+EXTRACTED := $(filter-out spire_tap,$(CELLS)) sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 
 extract: schematics layout
 	@mkdir -p build/extracted build/logs
@@ -71,7 +67,7 @@ extract: schematics layout
 		|| { tail -n 30 build/logs/extract.log; exit 1; }
 
 # Liberty at every corner of the locked limits from the extracted netlists, then Verilog from the typical one
-CHAR_CELLS := $(filter-out spire_tap $(REFERENCE_CELLS),$(CELLS))
+CHAR_CELLS := $(filter-out spire_tap,$(CELLS))
 
 char: extract
 	tclsh char/char.tcl lib signoff/spire.limits.toml build/lib "$(CHAR_CELLS)" all
@@ -112,8 +108,8 @@ test:
 	@$(call stage,bench-tests,$(MAKE) --no-print-directory check-benches check-char check-layout)
 	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
 	@$(call stage,breakdown-check,$(MAKE) --no-print-directory check-breakdown)
-	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS) $(REFERENCE_CELLS)")
-	@$(call stage,characterisation,$(MAKE) --no-print-directory char CELLS="$(TOP_CELLS) $(REFERENCE_CELLS)")
+	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS)")
+	@$(call stage,characterisation,$(MAKE) --no-print-directory char CELLS="$(TOP_CELLS)")
 	@$(call stage,signoff,$(SIGNOFF); status=$$?; sh benches/runs.sh build/signoff/spire; (exit $$status))
 
 clean:

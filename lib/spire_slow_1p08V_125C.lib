@@ -291,6 +291,241 @@ library (spire_slow_1p08V_125C) {
       }
     }
   }
+  cell (spire_plf1_1) {
+    area : 67.7376;
+    cell_leakage_power : 1.5522;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 1.51024;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 1.40577;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 1.74885;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 1.16718;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 1.69862;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 1.59415;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 1.93723;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 1.35556;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00649324;
+      rise_capacitance : 0.00648757;
+      fall_capacitance : 0.00649892;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          values ( \
+            "0.198707, 0.305664, 0.53125" \
+          );
+        }
+        fall_constraint (width_3) {
+          values ( \
+            "0.253867, 0.262598, 0.364583" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D&Q)|(!D&!Q)";
+        rise_power (clock_energy_7) {
+          values ( \
+            "0.0047896, 0.00471958, 0.00464138, 0.00457578, 0.00452923, 0.00450691, 0.00452332" \
+          );
+        }
+        fall_power (clock_energy_7) {
+          values ( \
+            "0.010685, 0.0106247, 0.010557, 0.0104981, 0.0104467, 0.0104151, 0.010428" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D&!Q)|(!D&Q)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (clock_energy_7) {
+          values ( \
+            "0.010685, 0.0106247, 0.010557, 0.0104981, 0.0104467, 0.0104151, 0.010428" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+      capacitance : 0.00388071;
+      rise_capacitance : 0.00388066;
+      fall_capacitance : 0.00388076;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.05, 0, -0.0625", \
+            "0.15, 0.10625, 0.0375", \
+            "0.40625, 0.3375, 0.2625" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.09375, 0.05, -0.01875", \
+            "0.1875, 0.15, 0.0875", \
+            "0.3375, 0.29375, 0.24375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.162109, 0.217969, 0.314453", \
+            "0.167187, 0.212891, 0.289062", \
+            "0.324609, 0.344922, 0.380469" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.177344, 0.233203, 0.334766", \
+            "0.243359, 0.289062, 0.390625", \
+            "0.482031, 0.5125, 0.614062" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.00513405, 0.00476631, 0.00535759" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.00967326, 0.00936907, 0.00991535" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.00400417, 0.00367416, 0.00428761" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.00889715, 0.00859158, 0.00918387" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.212406, 0.35784, 0.455312, 0.596414, 0.786798, 1.09555, 1.611", \
+            "0.220576, 0.365402, 0.462013, 0.602395, 0.792769, 1.10156, 1.61722", \
+            "0.233929, 0.377519, 0.472486, 0.611494, 0.801867, 1.11083, 1.62646", \
+            "0.251518, 0.393616, 0.4866, 0.624014, 0.814304, 1.12344, 1.63923", \
+            "0.275826, 0.416735, 0.508212, 0.644564, 0.83486, 1.14413, 1.65993", \
+            "0.313614, 0.455018, 0.547839, 0.685366, 0.875833, 1.18501, 1.70087", \
+            "0.368826, 0.51772, 0.620993, 0.76805, 0.958994, 1.26756, 1.78289" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0593032, 0.237256, 0.348436, 0.494191, 0.730547, 1.14298, 1.87959", \
+            "0.0593302, 0.235502, 0.346234, 0.492313, 0.72966, 1.14329, 1.87867", \
+            "0.0593134, 0.231895, 0.342021, 0.48902, 0.727754, 1.14378, 1.87834", \
+            "0.0592816, 0.227702, 0.336921, 0.484536, 0.725888, 1.14327, 1.87822", \
+            "0.0592835, 0.224861, 0.333114, 0.481965, 0.724407, 1.14295, 1.8793", \
+            "0.0592656, 0.227665, 0.336841, 0.484552, 0.725887, 1.14301, 1.87758", \
+            "0.0608485, 0.249941, 0.364702, 0.507331, 0.737729, 1.14439, 1.87868" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.599627, 0.830382, 0.926136, 1.05675, 1.2444, 1.52747, 1.97666", \
+            "0.606077, 0.836846, 0.932538, 1.06304, 1.25073, 1.53373, 1.98299", \
+            "0.616143, 0.846513, 0.942133, 1.0727, 1.26041, 1.54334, 1.99259", \
+            "0.629477, 0.859418, 0.954965, 1.08553, 1.27314, 1.55613, 2.00502", \
+            "0.650103, 0.879589, 0.975249, 1.10576, 1.2933, 1.57632, 2.0254", \
+            "0.688659, 0.918524, 1.0141, 1.14448, 1.33209, 1.61506, 2.06399", \
+            "0.761641, 0.99318, 1.08904, 1.21961, 1.40725, 1.69039, 2.1395" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.159723, 0.291748, 0.362252, 0.475802, 0.666576, 0.993855, 1.563", \
+            "0.159303, 0.291619, 0.361887, 0.475696, 0.666325, 0.994042, 1.56216", \
+            "0.158295, 0.291311, 0.361985, 0.475716, 0.666334, 0.994537, 1.56186", \
+            "0.157177, 0.29095, 0.361699, 0.475431, 0.666278, 0.994223, 1.56188", \
+            "0.156374, 0.290455, 0.361622, 0.475446, 0.666326, 0.992959, 1.56266", \
+            "0.156696, 0.290516, 0.361411, 0.475287, 0.666257, 0.993002, 1.56136", \
+            "0.161577, 0.292016, 0.362402, 0.476043, 0.666066, 0.993834, 1.56184" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          values ( \
+            "0.0229755, 0.0252001, 0.0253534, 0.0254443, 0.0255368, 0.0255859, 0.0256799", \
+            "0.0229569, 0.0250873, 0.0252397, 0.025334, 0.0254188, 0.0254752, 0.0255666", \
+            "0.0230665, 0.0250313, 0.0251827, 0.0252741, 0.0253677, 0.0254164, 0.02551", \
+            "0.0232919, 0.0250649, 0.0252127, 0.0253132, 0.0254047, 0.0254596, 0.0255513", \
+            "0.0236552, 0.0252303, 0.0253697, 0.0254734, 0.025577, 0.0256291, 0.0257359", \
+            "0.0242176, 0.0256403, 0.0257745, 0.0258852, 0.0259954, 0.0260604, 0.0261673", \
+            "0.0249059, 0.0264211, 0.0265411, 0.0266432, 0.0267684, 0.0268492, 0.0269639" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "0.0201711, 0.0240052, 0.0244637, 0.0245623, 0.0245597, 0.0245554, 0.0245582", \
+            "0.0201296, 0.0239094, 0.0243527, 0.0244463, 0.0244442, 0.0244402, 0.024443", \
+            "0.0202076, 0.0238786, 0.0242964, 0.024383, 0.02438, 0.0243767, 0.0243805", \
+            "0.0204263, 0.0239524, 0.0243403, 0.0244184, 0.0244141, 0.0244114, 0.0244153", \
+            "0.0208198, 0.0241786, 0.0245347, 0.0246032, 0.0245978, 0.0245952, 0.0245991", \
+            "0.0214514, 0.0246566, 0.0249804, 0.0250406, 0.0250332, 0.0250284, 0.0250323", \
+            "0.0222746, 0.0254771, 0.0257858, 0.0258406, 0.0258311, 0.025824, 0.0258245" \
+          );
+        }
+      }
+    }
+  }
   cell (spire_tap) {
     area : 4.8384;
     dont_touch : true;

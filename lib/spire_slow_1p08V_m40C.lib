@@ -291,6 +291,241 @@ library (spire_slow_1p08V_m40C) {
       }
     }
   }
+  cell (spire_plf1_1) {
+    area : 67.7376;
+    cell_leakage_power : 0.0148379;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 0.0143443;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 0.0150185;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 0.0143538;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 0.0150088;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 0.0146572;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 0.0153316;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 0.0146669;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 0.0153218;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00650881;
+      rise_capacitance : 0.00650729;
+      fall_capacitance : 0.00651033;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          values ( \
+            "0.198707, 0.327637, 0.598958" \
+          );
+        }
+        fall_constraint (width_3) {
+          values ( \
+            "0.26135, 0.270508, 0.425651" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D&Q)|(!D&!Q)";
+        rise_power (clock_energy_7) {
+          values ( \
+            "0.00480126, 0.00474031, 0.00466832, 0.00460056, 0.00454252, 0.00449378, 0.0044581" \
+          );
+        }
+        fall_power (clock_energy_7) {
+          values ( \
+            "0.010669, 0.0106197, 0.0105571, 0.0104976, 0.010436, 0.0103716, 0.0103282" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D&!Q)|(!D&Q)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (clock_energy_7) {
+          values ( \
+            "0.010669, 0.0106197, 0.0105571, 0.0104976, 0.010436, 0.0103716, 0.0103282" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+      capacitance : 0.00389399;
+      rise_capacitance : 0.0038939;
+      fall_capacitance : 0.00389407;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.05, -0.0125, -0.11875", \
+            "0.16875, 0.10625, 0", \
+            "0.45, 0.38125, 0.2625" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.09375, 0.04375, -0.05", \
+            "0.20625, 0.15625, 0.0625", \
+            "0.425, 0.36875, 0.275" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.151953, 0.217969, 0.334766", \
+            "0.197656, 0.248437, 0.344922", \
+            "0.426172, 0.461719, 0.527734" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.172266, 0.233203, 0.360156", \
+            "0.273828, 0.329687, 0.451562", \
+            "0.583594, 0.624219, 0.741016" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.00503289, 0.00452492, 0.00437781" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.00954332, 0.00911352, 0.00898286" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.00399616, 0.00351763, 0.00338367" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.00889972, 0.00844937, 0.0083245" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.219997, 0.388282, 0.524962, 0.670015, 0.843337, 1.13478, 1.62647", \
+            "0.229854, 0.395972, 0.530291, 0.674764, 0.848277, 1.13977, 1.63146", \
+            "0.245992, 0.408035, 0.537835, 0.681047, 0.855111, 1.1469, 1.63863", \
+            "0.26707, 0.424249, 0.548829, 0.690763, 0.865112, 1.15726, 1.64935", \
+            "0.29605, 0.448522, 0.56788, 0.708351, 0.88321, 1.17562, 1.66811", \
+            "0.340805, 0.491981, 0.610338, 0.750643, 0.925678, 1.2182, 1.71074", \
+            "0.407129, 0.571229, 0.704778, 0.849986, 1.02384, 1.3154, 1.80738" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0522374, 0.319445, 0.413904, 0.524399, 0.701986, 1.07424, 1.76805", \
+            "0.0520816, 0.314053, 0.409035, 0.520849, 0.700959, 1.07445, 1.76869", \
+            "0.051812, 0.304162, 0.399965, 0.514209, 0.699399, 1.07308, 1.76876", \
+            "0.051568, 0.292316, 0.389264, 0.506677, 0.696926, 1.07461, 1.76819", \
+            "0.0513446, 0.280959, 0.378731, 0.498917, 0.694377, 1.07459, 1.7682", \
+            "0.0513209, 0.278656, 0.376783, 0.497486, 0.694151, 1.07452, 1.76802", \
+            "0.0520733, 0.312537, 0.408397, 0.520445, 0.70114, 1.07373, 1.76915" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.610371, 0.802395, 0.881414, 0.992326, 1.15712, 1.41447, 1.83277", \
+            "0.617648, 0.809345, 0.888401, 0.999238, 1.16408, 1.42133, 1.83976", \
+            "0.629247, 0.820253, 0.899207, 1.00995, 1.17488, 1.43213, 1.85045", \
+            "0.644567, 0.834733, 0.913655, 1.02443, 1.1893, 1.44658, 1.86491", \
+            "0.667562, 0.856859, 0.935793, 1.0465, 1.21132, 1.46856, 1.88696", \
+            "0.709979, 0.898926, 0.977876, 1.08845, 1.25327, 1.51051, 1.92896", \
+            "0.788651, 0.979577, 1.05853, 1.16923, 1.33407, 1.59133, 2.00921" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.131435, 0.231596, 0.295342, 0.40104, 0.581387, 0.893887, 1.43085", \
+            "0.130538, 0.231453, 0.295118, 0.400981, 0.581374, 0.893816, 1.43058", \
+            "0.129203, 0.230984, 0.295005, 0.400619, 0.581018, 0.893411, 1.43081", \
+            "0.127413, 0.230583, 0.294653, 0.400447, 0.580808, 0.893642, 1.4305", \
+            "0.125562, 0.230034, 0.294436, 0.400488, 0.580582, 0.893739, 1.43074", \
+            "0.124933, 0.229888, 0.294314, 0.400405, 0.580895, 0.893527, 1.43061", \
+            "0.129008, 0.230908, 0.29487, 0.400625, 0.581253, 0.893416, 1.43147" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          values ( \
+            "0.0227254, 0.0247836, 0.0248744, 0.0249692, 0.0250682, 0.025169, 0.025317", \
+            "0.0227897, 0.024653, 0.0247464, 0.0248461, 0.0249465, 0.0250429, 0.0251863", \
+            "0.0229907, 0.0245643, 0.0246603, 0.0247594, 0.0248569, 0.0249548, 0.0251039", \
+            "0.0232693, 0.0245604, 0.0246565, 0.024757, 0.0248564, 0.024957, 0.0251019", \
+            "0.0236362, 0.024678, 0.0247676, 0.0248763, 0.0249795, 0.0250918, 0.0252425", \
+            "0.0241438, 0.0250194, 0.025106, 0.0252226, 0.0253375, 0.0254567, 0.0256144", \
+            "0.024695, 0.0257034, 0.0257893, 0.0259058, 0.0260335, 0.0261586, 0.0263494" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "0.0211958, 0.0239236, 0.0240407, 0.0240753, 0.0240957, 0.0241127, 0.0241296", \
+            "0.0211687, 0.0238019, 0.023913, 0.0239462, 0.0239678, 0.0239858, 0.0240027", \
+            "0.0212485, 0.0237211, 0.0238251, 0.0238562, 0.0238769, 0.0238958, 0.0239132", \
+            "0.0214581, 0.0237393, 0.0238337, 0.0238623, 0.0238836, 0.0239026, 0.0239214", \
+            "0.0218287, 0.0239041, 0.0239893, 0.0240172, 0.0240371, 0.024056, 0.0240752", \
+            "0.0224247, 0.0243072, 0.0243874, 0.0244129, 0.0244311, 0.024448, 0.0244669", \
+            "0.0232183, 0.0250439, 0.0251248, 0.0251524, 0.0251676, 0.0251822, 0.0251969" \
+          );
+        }
+      }
+    }
+  }
   cell (spire_tap) {
     area : 4.8384;
     dont_touch : true;

@@ -291,6 +291,241 @@ library (spire_typ_1p20V_25C) {
       }
     }
   }
+  cell (spire_plf1_1) {
+    area : 67.7376;
+    cell_leakage_power : 0.337631;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 0.319517;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 0.313438;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 0.354472;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 0.278483;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 0.361824;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 0.355744;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 0.396778;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 0.32079;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00661477;
+      rise_capacitance : 0.00661108;
+      fall_capacitance : 0.00661847;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          values ( \
+            "0.127305, 0.235352, 0.473958" \
+          );
+        }
+        fall_constraint (width_3) {
+          values ( \
+            "0.156596, 0.183496, 0.277344" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D&Q)|(!D&!Q)";
+        rise_power (clock_energy_7) {
+          values ( \
+            "0.00581013, 0.0056986, 0.00559086, 0.00553772, 0.00553202, 0.00559386, 0.0057237" \
+          );
+        }
+        fall_power (clock_energy_7) {
+          values ( \
+            "0.0132354, 0.0131409, 0.0130502, 0.01299, 0.0129871, 0.0130442, 0.0131616" \
+          );
+        }
+      }
+      internal_power () {
+        when : "(D&!Q)|(!D&Q)";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (clock_energy_7) {
+          values ( \
+            "0.0132354, 0.0131409, 0.0130502, 0.01299, 0.0129871, 0.0130442, 0.0131616" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+      capacitance : 0.00399992;
+      rise_capacitance : 0.00399991;
+      fall_capacitance : 0.00399994;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.03125, -0.00625, 0.03125", \
+            "0.125, 0.0875, 0.125", \
+            "0.4125, 0.30625, 0.4125" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.0625, 0.025, 0.01875", \
+            "0.1375, 0.10625, 0.1", \
+            "0.28125, 0.21875, 0.20625" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.101172, 0.151953, 0.233203", \
+            "0.131641, 0.162109, 0.228125", \
+            "0.26875, 0.278906, 0.309375" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.111328, 0.162109, 0.319531", \
+            "0.1875, 0.228125, 0.410937", \
+            "0.410937, 0.43125, 0.771484" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.00611536, 0.00599518, 0.00787463" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.0118809, 0.0118769, 0.0137444" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_energy_3) {
+          values ( \
+            "0.0046642, 0.00459301, 0.00649103" \
+          );
+        }
+        fall_power (data_energy_3) {
+          values ( \
+            "0.010852, 0.0108763, 0.0128288" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.130644, 0.221277, 0.280494, 0.36609, 0.487148, 0.684765, 1.01413", \
+            "0.138563, 0.228672, 0.28713, 0.372138, 0.493185, 0.690836, 1.02025", \
+            "0.1518, 0.241039, 0.298343, 0.382521, 0.503518, 0.701303, 1.03077", \
+            "0.169545, 0.258407, 0.315425, 0.399435, 0.520493, 0.718242, 1.04781", \
+            "0.194083, 0.28441, 0.343968, 0.430038, 0.551176, 0.748846, 1.07824", \
+            "0.229982, 0.330469, 0.402887, 0.499651, 0.621388, 0.818276, 1.14714", \
+            "0.274831, 0.425686, 0.552231, 0.679328, 0.801025, 0.994687, 1.32159" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0371429, 0.14504, 0.213298, 0.308727, 0.465473, 0.737848, 1.2138", \
+            "0.0371152, 0.143493, 0.211438, 0.307374, 0.464719, 0.737832, 1.21435", \
+            "0.0371152, 0.141171, 0.208535, 0.304878, 0.463489, 0.737739, 1.2145", \
+            "0.0370945, 0.140626, 0.207914, 0.304366, 0.463126, 0.738049, 1.21449", \
+            "0.0369992, 0.145841, 0.214363, 0.309862, 0.465822, 0.73811, 1.21495", \
+            "0.0393075, 0.173167, 0.247577, 0.336853, 0.479219, 0.739751, 1.21476", \
+            "0.0456823, 0.295558, 0.377482, 0.435892, 0.521646, 0.744663, 1.21494" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.365484, 0.506881, 0.565982, 0.646391, 0.761285, 0.932991, 1.20313", \
+            "0.371829, 0.513008, 0.572102, 0.65253, 0.76741, 0.939112, 1.20922", \
+            "0.382177, 0.52313, 0.582234, 0.66258, 0.777422, 0.949152, 1.2192", \
+            "0.398156, 0.538988, 0.59815, 0.678443, 0.793314, 0.964938, 1.23506", \
+            "0.425801, 0.566989, 0.62621, 0.706525, 0.821339, 0.993043, 1.26321", \
+            "0.483976, 0.627121, 0.686449, 0.76698, 0.881879, 1.05361, 1.32376", \
+            "0.596542, 0.746219, 0.805904, 0.88668, 1.00189, 1.1737, 1.44395" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0957416, 0.179937, 0.223723, 0.293079, 0.408315, 0.605447, 0.945793", \
+            "0.095442, 0.179891, 0.223609, 0.293013, 0.408586, 0.605425, 0.946303", \
+            "0.0947863, 0.179614, 0.223394, 0.293018, 0.408369, 0.60539, 0.946351", \
+            "0.0944624, 0.179518, 0.223296, 0.292947, 0.408429, 0.605105, 0.946348", \
+            "0.0952716, 0.179801, 0.223409, 0.293085, 0.408269, 0.60587, 0.94716", \
+            "0.100962, 0.181677, 0.224762, 0.293934, 0.408815, 0.605429, 0.947013", \
+            "0.120314, 0.18928, 0.22962, 0.296973, 0.410434, 0.606724, 0.945897" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          values ( \
+            "0.0310774, 0.0315701, 0.0317112, 0.0318196, 0.0319327, 0.0320159, 0.0321161", \
+            "0.0309992, 0.0314827, 0.0316248, 0.0317367, 0.0318596, 0.031936, 0.0320279", \
+            "0.0311094, 0.0315677, 0.0317099, 0.0318248, 0.0319475, 0.0320302, 0.0321117", \
+            "0.0314893, 0.0318956, 0.0320351, 0.032155, 0.0322902, 0.0323798, 0.0324698", \
+            "0.0322259, 0.0325548, 0.0326811, 0.0328064, 0.0329502, 0.0330531, 0.0331731", \
+            "0.0336256, 0.0338331, 0.0339279, 0.0340411, 0.0341896, 0.0343122, 0.0344415", \
+            "0.0368974, 0.0363371, 0.0362547, 0.0362667, 0.0363899, 0.0365113, 0.0366489" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "0.0308235, 0.0308091, 0.0307393, 0.0306786, 0.030635, 0.0306067, 0.0305956", \
+            "0.0307727, 0.030721, 0.0306495, 0.0305886, 0.0305446, 0.0305185, 0.030507", \
+            "0.0309125, 0.0308025, 0.0307289, 0.0306676, 0.030624, 0.0305988, 0.0305882", \
+            "0.0313215, 0.0311498, 0.0310757, 0.0310139, 0.0309703, 0.0309439, 0.0309333", \
+            "0.0320295, 0.0318079, 0.0317353, 0.0316734, 0.0316269, 0.0315986, 0.0315863", \
+            "0.033333, 0.0330594, 0.0329833, 0.0329192, 0.0328656, 0.0328318, 0.0328129", \
+            "0.0356428, 0.0352445, 0.035118, 0.0350129, 0.0349279, 0.0348619, 0.0348204" \
+          );
+        }
+      }
+    }
+  }
   cell (spire_tap) {
     area : 4.8384;
     dont_touch : true;

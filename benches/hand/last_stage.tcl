@@ -5,7 +5,7 @@ namespace eval last_stage {
     variable deck [file join [file dirname [file normalize [info script]]] last_stage.cir]
     variable limits signoff/spire.limits.toml
     variable register spire_pl1_1
-    variable reference spire_ref_pl1_1
+    variable reference spire_plf1_1
     variable tolerance_pct 5
 
     # the schematic's last-stage pull-up, and where the deck puts its source and bulk
@@ -27,10 +27,10 @@ proc last_stage::own_supply {text} {
     foreach line [split $text \n] {
         if {[string match "$pull_up *" $line]} {
             set line "$moved[string range $line [string length $pull_up] end]"
-        } elseif {[regexp {^\.subckt\s+spire_ref_pg1\s} $line]} {
+        } elseif {[regexp {^\.subckt\s+spire_pgf1\s} $line]} {
             set line "$line VLAST"
-        } elseif {[regexp {^X2 CLK CLKB VDD VSS spire_ref_pg1$} $line]} {
-            set line "X2 CLK CLKB VDD VSS VLAST spire_ref_pg1"
+        } elseif {[regexp {^X2 CLK CLKB VDD VSS spire_pgf1$} $line]} {
+            set line "X2 CLK CLKB VDD VSS VLAST spire_pgf1"
         } elseif {[regexp "^\\.subckt\\s+$reference\\s" $line]} {
             set line "[string map [list $reference ${reference}_own] $line] VLAST"
         }

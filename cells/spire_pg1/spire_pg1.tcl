@@ -14,15 +14,16 @@ namespace eval spire_pg1 {
 
 proc spire_pg1::draw {} {
     variable columns
-    set columns [chain spire_pg1 1]
+    variable lmiddle
+    set columns [chain spire_pg1 1 $lmiddle]
 }
 
-# the chain with the last stage on the held rail VV (header 1) or on VDD (header 0); returns its columns
-proc spire_pg1::chain {name header} {
+# the chain with the last stage on the held rail VV (header 1) or on VDD (header 0), and MPB of
+# length lmiddle; returns its columns
+proc spire_pg1::chain {name header lmiddle} {
     variable wn
     variable wp
     variable wmiddle
-    variable lmiddle
     variable wlast
     variable wheader
     variable reservoir_length

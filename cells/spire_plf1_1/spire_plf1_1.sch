@@ -22,7 +22,7 @@ N 0 -100 -40 -100 {lab=VDD}
 C {lab_pin.sym} -40 -100 0 0 {name=l10 sig_type=std_logic lab=VDD}
 N 0 100 -40 100 {lab=VSS}
 C {lab_pin.sym} -40 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {spire_ref_pg1/spire_ref_pg1.sym} -400 0 0 0 {name=X2}
+C {spire_pgf1/spire_pgf1.sym} -400 0 0 0 {name=X2}
 N -480 0 -520 0 {lab=CLK}
 C {lab_pin.sym} -520 0 0 0 {name=l12 sig_type=std_logic lab=CLK}
 N -320 0 -280 0 {lab=CLKB}

@@ -1,3 +1,3 @@
-# full-swing reference of spire_pl1_1, drawn like it for the energy benches
+# full-swing twin of spire_pl1_1: the same core and placement, on the full-swing generator
 source cells/spire_pl1_1/spire_pl1_1.tcl
-spire_pl1_1::draw spire_ref_pl1_1 spire_dcvspg spire_ref_pg1 BLOCK
+spire_pl1_1::draw spire_plf1_1 spire_dcvspg spire_pgf1
