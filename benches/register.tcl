@@ -244,6 +244,9 @@ proc register::deck {title cell netlist ports bits schedule vsup probes output} 
     lappend lines "Xdut [string tolower [join $ports { }]] $cell"
     lappend lines {*}[bench::ticks [spans $schedule] $tick_ps 5]
     set stop [dict get $schedule stop]
+    # gear integration, because the trapezoidal rule stops with a timestep too small where a
+    # node left floating (a keeper cut off its storage node) flips slowly during a stop
+    lappend lines ".option method=gear"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
     lappend lines "tran 10p [format %.6fn $stop] 0 2u"
     lappend lines "wrdata $output [join $probes { }]"
