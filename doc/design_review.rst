@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs. Rows A1 to A13 come from the review of the plan as changed after the first cell, and rows B0 to B5 from the review of the register's redesign and the block's power grid, which followed a routed probe of spire_pl1_1 and its energy against sg13g2_dfrbp_1. Each names the bench, test or open entry that covers it now, or the issue that will.
+The architecture was worked through concrete cases before any cell was drawn, at the worst corner and with real loads, and every budget in it was recomputed. Each row below is a case that broke the first plan, with its severity, the change made to the plan and the test or run that now covers it. Rows R1 to R13 come from that review. Rows C1 and C2 come from a second reading of the fixed plan, and C3 from the first sizing runs. Rows A1 to A13 come from the review of the plan as changed after the first cell, and rows B0 to B5 from the review of the register's redesign and the block's power grid, which followed a routed probe of spire_pl1_1 and its energy against sg13g2_dfrbp_1. Rows T1 to T4 are findings C1 to C4 of the review of the full-swing twins, renamed here because this table already has rows C1 to C3. Each names the bench, test or open entry that covers it now, or the issue that will.
 
 Where the covering test is not built yet, the row gives the key of its entry in signoff/pending, which stays open until the test exists and passes.
 
@@ -173,7 +173,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The 5% saving cannot come from CLKB's swing. In the full-swing reference schematic CLKB takes 4.23 fJ of 28.96 fJ a cycle (typical, 250 MHz, D activity 0.25). An ideal free supply 0.164 V below VDD on its last stage saves 0.9%, and 5% would need CLKB 0.41 V lower, where single pass devices do not write at the slow corner.
      - high
      - The locked row stands, and the study reports the best saving it measures with the mechanism that gives it. The full-swing reference is drawn on the template and extracted like the register, so both sides carry their wiring.
-     - spire_ref_pl1_1 passes drc, lvs and pex (pulse generator page, Full-swing reference). The energy bench compares both extracted registers: -26.2% at the typical corner, open as ``spire:spec:swing_saving``, where the schematic reference had given -80.9%. The breakdown bench gives CLKB's share as 6.85 fJ of the extracted reference's 41.02 fJ, and ``make check-breakdown`` holds the reference's last stage on the schematic netlists (4.21 fJ) against a supply of its own (4.23 fJ).
+     - The full-swing twin spire_plf1_1 has replaced the reference and is a library cell (row T1). Before that, spire_ref_pl1_1 passed drc, lvs and pex, and the energy bench compares both extracted registers: -26.2% at the typical corner, open as ``spire:spec:swing_saving``, where the schematic reference had given -80.9%. The breakdown bench gives CLKB's share as 6.85 fJ of the extracted reference's 41.02 fJ, and ``make check-breakdown`` holds the reference's last stage on the schematic netlists (4.21 fJ) against a supply of its own (4.23 fJ).
    * - B3
      - The benches' slot is spent by the one-bit register. signoff's spec check of spire_pl1_1 alone took 491 s at three corners, 8 to 16 core-minutes against a slot of 25 that must also hold critical charge. By transistor count spire_pl2_1 and spire_pl4_1 cost 1.7 and 3.2 times as much.
      - high
@@ -189,3 +189,23 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - medium
      - The reservoir scales with CLKB's load, so single pass devices halve it. The study carries area beside energy for every candidate.
      - The redesign study (pulse generator page, Redesign within Metal2). The kit's rules leave the thick-oxide device 0.545 um of channel in the NMOS row, so its 21.5 fF take 10.6 um and spire_pl1_1 grew to 25.92 um, even with single pass devices. Larger reservoirs raised CLKB's typical level above the locked row's limit.
+   * - T1
+     - The twin's sizing rule leaves the reference free. If no chain meets both the write need and the race bound at some corner, the chain becomes a free choice, and the chain length alone moves the reference's energy by 7.5% (MPB 0.36/1.00 against 0.36/0.30), more than the 5% of the saving row.
+     - high
+     - The twin's chain is the shortest whose window covers its own write need with the mismatch offsets at every corner and mode and that still captures with a 0.4 ns clock edge. It is never lengthened for another aim, and a race miss stands in signoff/pending with its figures.
+     - The sizing study (pulse generator page, Full-swing twin): MPB's length was swept on the extracted twin with the window bench at three corners and the characteriser at a 0.4 ns clock transition. spire_plf1_1 is drawn with the shortest length that passes both, 0.36/0.28. The window bench (rows ``window_write``, ``window_race``, ``capture``) and the characteriser judge it in CI, and the saving row reads against it (``spire:spec:swing_saving``).
+   * - T2
+     - The swing and balance benches do not match their rows. A twin's CLKB reaches VDD, so a swing bench that measured every generator would put 0 V into the locked row ``clkb_high``, and a balance bench on spire_pl4_1 alone leaves the twin's H unmeasured.
+     - medium
+     - The swing bench measures the low-swing generators only, and the balance bench measures both four-bit registers.
+     - The swing bench runs spire_pl1_1 alone. The balance bench comes with the issue "spire_pl4_1 and the equal-length H" (``bench:balance``, ``spire:spec:h_balance``).
+   * - T3
+     - The first edge after a stop races in the block. With CLK stopped low, VV and CLKB creep towards VDD, and at slow_1p08V_125C the fastest clock-to-Q is 236 ps against 300 ps clocked and the window 683 ps against 649 ps, so a register-to-register path loses about 98 ps of hold margin that the clocked Liberty and static timing do not see.
+     - high
+     - The window bench reports each corner's first-edge excess, the drop in fastest clock-to-Q plus the growth of the window against the clocked values, the larger over the stop modes. The block carries the largest excess of its registers as hold uncertainty.
+     - The window bench prints ``first_edge_excess_ps`` for every register with stop modes (tests excess-1 to excess-4 in tests/benches.test). The block's SDC and signoff/smu.toml come with the issue "A routed block of the registers, with fill and tie, and the pin-access bench" (``block:smu``).
+   * - T4
+     - Six registers overrun the benches' slot. spire_pl1_1's benches took 491 s of wall time on 2 cores and, with its reference and critical charge, the spec check took 625 s, so six registers would need about 120 core-minutes against 100.
+     - high
+     - Each bench prints its runs per register and corner, and its slot is set from the counts. The kit flip-flop's compare and critical-charge runs are made once a corner. The twins run the window bench under clocking only. Every bench of a register of several bits runs all its bits in one deck. Time moves only from slots that the counts show to be loose, and no bench or corner is dropped.
+     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and kit cell and ``ngspice_runs`` in all. The compare and qcrit benches take every register in one entry and run sg13g2_dfrbp_1 once a corner, and the window bench runs spire_plf1_1 on a 150 ns history (tests args-1 to args-7, registers-1 and registers-2 in tests/benches.test, arguments-1 to arguments-8 and run-1 to run-10 in tests/compare.test, arguments-1 to arguments-6 and run-1 to run-5 in tests/qcrit.test). The stage times and run counts are in the CI budget page (Measured stages). Decks of several bits come with the issue "spire_pl2_1 on a shared generator, with several-finger devices and the benches' budget".

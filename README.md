@@ -6,7 +6,7 @@ spire-latch is a radiation-hardened standard-cell library for the IHP SG13G2 pro
 
 | command | result |
 | --- | --- |
-| `make` | builds the library and the full-swing reference: schematic netlists, layouts and LEF in build/ |
+| `make` | builds the library: schematic netlists, layouts and LEF in build/ |
 | `make char` | extracts the registers with `signoff extract` and characterises them at every corner of the locked limits into build/lib, then writes the Verilog models into build/verilog |
 | `make lib-update` | copies the built Liberty and Verilog into lib/ and verilog/ |
 | `make test` | removes build/, rebuilds everything from source and runs `signoff run signoff/spire.toml`; it fails when sign-off fails |
@@ -19,8 +19,8 @@ The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngsp
 
 ## State
 
-spire_pl1_1 and spire_tap are drawn and pass the kit's DRC and LVS, with nothing above Metal2. spire_pl1_1 is a pulsed latch whose generator closes the window at every corner, with single pass stacks and a thick-oxide MOS reservoir in the device layers (doc/pulse-generator.md, Redesign within Metal2). Its Liberty files at the three corners come from the characteriser in char/, and its Verilog model is written from the typical Liberty. signoff's logic, liberty and arcs checks pass on them, and doc/datasheet.md compares the register with the kit's sg13g2_dfrbp_1. The own swing, window, energy, energy breakdown, retention, disturb and critical charge benches run on its extracted netlist at the three corners. Three of their rows are not met yet. The race bound of the window and the energy saving against the full-swing reference are explained in doc/pulse-generator.md. The generator's node x2_c2 upsets the bit at about 0.57 times the charge of the weakest storage node, and doc/qcrit.md gives the critical charge of every node beside sg13g2_dfrbp_1's. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). The other cells, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
+spire_pl1_1, spire_plf1_1 and spire_tap are drawn and pass the kit's DRC and LVS, with nothing above Metal2. spire_pl1_1 is a pulsed latch whose generator gives CLKB a reduced high level from a thick-oxide MOS reservoir in the device layers (doc/pulse-generator.md, Redesign within Metal2). spire_plf1_1 is its full-swing twin: the same latch core on spire_pgf1, a chain with its last stage on VDD and the shortest middle stage that covers its own write need and captures with a 0.4 ns clock edge (doc/pulse-generator.md, Full-swing twin). The twin is the reference of the energy saving row and a library cell of its own, 67.74 um2 against spire_pl1_1's 130.64 um2.
 
-spire_ref_pl1_1, the full-swing reference of the energy rows, is drawn on the same template and passes signoff's drc, lvs, pex, lef and original checks, so both registers are compared extracted. It serves the benches only: its LEF is CLASS BLOCK and it has no Liberty (doc/pulse-generator.md, Full-swing reference).
+Both registers have Liberty files at the three corners from the characteriser in char/ and Verilog models written from the typical Liberty. signoff's logic, liberty and arcs checks pass on them, and doc/datasheet.md compares them with the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1. The own swing, window, energy, energy breakdown, retention, disturb, critical charge and compare benches run on their extracted netlists at the three corners, each bench on both registers in one entry. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). Three rows are not met: the window race bound of both registers, the energy saving, which reads against the twin, and the critical charge of the generator node x2_c2 in both registers (doc/qcrit.md). The other cells, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
 
-`make check-benches` runs the tests of the benches' own measurement code, the critical charge bench included, and of the study's collector, and `make check-char` those of the characteriser, the Verilog generator and the compare bench. `make check-breakdown` holds the breakdown bench's last-stage branch against a second simulation with that stage on a supply of its own. `make test` runs all three. The gating study of doc/pulse-generator.md is run apart from `make test`, with `signoff sim signoff/study.toml` as that page describes.
+`make check-benches` runs the tests of the benches' own measurement code, the critical charge bench included, and of the study's collector, and `make check-char` those of the characteriser, the Verilog generator and the compare bench. `make check-breakdown` holds the breakdown bench's last-stage branch against a second simulation with the twin's last stage on a supply of its own. `make test` runs all three. The studies of doc/pulse-generator.md are run apart from `make test`, with `signoff sim` on signoff/study.toml, signoff/redesign.toml and signoff/twin.toml as that page describes.

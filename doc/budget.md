@@ -140,19 +140,29 @@ Without the seeded brackets the fixed characterisation needs 4352 runs and 18.9 
 
 ## Measured stages
 
-The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 5926596, with spire_pl1_1, spire_tap and the full-swing reference spire_ref_pl1_1 built:
+The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 1ef2d43, with spire_pl1_1, its full-swing twin spire_plf1_1 and spire_tap built:
 
 | stage | wall time (s) | ngspice runs |
 | --- | --- | --- |
-| bench-tests | 10 | none: the tests read recorded and synthetic waveforms and a stand-in for ngspice; the layout tests run Magic on five small cases |
-| schematics | 1 | none |
-| breakdown-check | 32 | 2 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) |
+| bench-tests | 8 | none: the tests read recorded and synthetic waveforms and a stand-in for ngspice; the layout tests run Magic on six small cases |
+| schematics | 0 | none |
+| breakdown-check | 33 | 2 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) |
 | layout | 1 | none |
-| characterisation | 88 | 1491 in 27 processes (spire_pl1_1 at three corners, 169.8 s of processor time) |
-| signoff | 392 | own benches 2223 in 27 bench runs (qcrit 1899, compare 270, window 36, swing, energy, breakdown, retention and disturb 3 each, and 3 retention runs of a fault copy); signoff's logic and arcs processes and the fault copies' logic runs besides |
-| make test | 524 | |
+| characterisation | 190 | 2982 in 54 processes (both registers at three corners, 1491 and 27 each, 372.8 s of processor time) |
+| signoff | 745 | own benches 3237 in 24 bench runs, and 6 retention runs of a fault copy; signoff's logic and arcs processes and the fault copies' logic runs besides |
+| make test | 977 | |
 
-The whole run took 528 s, about 17.6 core-minutes on the two cores, against the 100 of the budget. Before the critical charge bench it took 432 s (commit 5148724). The qcrit bench took 160 s of processor time at three corners for spire_pl1_1 and sg13g2_dfrbp_1 (doc/qcrit.md), against the 11.6 core-minutes that the recount gives critical charge at two corners for all three registers.
+The own benches' runs at three corners, and their split by cell:
+
+| bench | runs | by cell |
+| --- | --- | --- |
+| qcrit | 2604 | spire_pl1_1 732, spire_plf1_1 705, sg13g2_dfrbp_1 1164, and 3 seegen charge decks |
+| compare | 540 | 135 for each of spire_pl1_1, spire_plf1_1, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 |
+| window | 72 | 36 for each register |
+| swing, energy, breakdown | 3 each | |
+| retention, disturb | 6 each | 3 for each register |
+
+The whole run took 980 s, about 32.7 core-minutes on the two cores, against the 100 of the budget. With spire_pl1_1 and the reference alone it took 528 s (commit 5926596). Characterisation grew with the second register from 88 s to 190 s, and signoff from 392 s to 745 s. In that run signoff's checks overlap, and its spec check, which holds the own benches, took 722 s. The critical charge bench runs one worker a corner under signoff and took 80 s to 93 s a corner for two registers and the kit. spire_plf1_1 costs about 705 strike runs at three corners and sg13g2_dfrbp_1, struck once a corner, 1164. The twin's window bench runs a 150 ns history instead of 4 ms, and in a scratch run at typ_1p20V_25C beside other work its part of the bench took 37 s against 71 s for spire_pl1_1's.
 
 ## Review case C2
 

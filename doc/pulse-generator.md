@@ -1,6 +1,6 @@
 # Pulse generator
 
-spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a thick-oxide MOS capacitor in the device layers and recharged by a header MH whose gate is CLKB. Nothing in the cell is drawn above Metal2.
+spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a thick-oxide MOS capacitor in the device layers and recharged by a header MH whose gate is CLKB. Nothing in the cell is drawn above Metal2. spire_pgf1, the generator of the full-swing twin spire_plf1_1, is the same chain with its last stage on VDD and a shorter middle stage (Full-swing twin).
 
 | port | direction | function |
 | --- | --- | --- |
@@ -63,14 +63,14 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | --- | --- | --- |
 | CLKB's high level under clocking, typical corner | at least 0.15 V below VDD | swing bench, locked row clkb_high |
 | CLKB's low level under clocking, every corner | within 0.05 V of VSS | swing bench, locked row clkb_low |
-| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing reference, both extracted | energy bench, locked row swing_saving |
-| energy breakdown, every corner | the supply branches, pins and static part within 2% of the energy bench's total, for the register and for its reference | breakdown bench, row breakdown_sum |
+| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing twin spire_plf1_1, both extracted | energy bench, locked row swing_saving |
+| energy breakdown, every corner | the supply branches, pins and static part within 2% of the energy bench's total, for the register and for its twin | breakdown bench, row breakdown_sum |
 | window minimum, each corner and mode | the write need with M4 and M6 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
 | capture | both values at every measured edge in every mode | window bench, row capture |
 
-At the other corners CLKB's high level is recorded and the write need rules.
+At the other corners CLKB's high level is recorded and the write need rules. The window rows hold for spire_plf1_1 too, in the clocked and gap modes only, because its generator keeps no state through a stop. The swing rows judge the low-swing generator alone.
 
 The write need is the least window with which the latch writes both values. The mismatch offsets come from the kit's mismatch model, where sigma(Vth) is delvto_mm divided by the square root of W L m in um2, with delvto_mm 0.0039 V um for sg13_lv_nmos and 0.0022 V um for sg13_lv_pmos. That gives 56.6 mV for a 0.74/0.13 pass device and 23.3 mV for a 0.36/0.50 load at 4.5 sigma.
 
@@ -80,7 +80,7 @@ CV is a MOS device, so its process spread follows the kit's MOS corners (cornerM
 
 ## Results
 
-The figures come from the swing, window and energy benches on the extracted netlist (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER).
+The figures come from the swing, window and energy benches on the extracted netlists in the CI run at commit 1ef2d43 (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER). The twin's figures are in Full-swing twin.
 
 CLKB levels (swing bench):
 
@@ -106,6 +106,8 @@ Window and its bounds (window bench, ps):
 
 The gap mode, an edge 50 ns after the last one, moves the window by at most 0.21% and clock-to-Q by at most 1.23%, so its rows are left out of the table. The a22oi estimate is 53.9 ps (typical), 81.4 ps (125 C) and 79.6 ps (-40 C). Every measured edge captured its value.
 
+The first-edge excess is the drop of the fastest clock-to-Q plus the growth of the longest window at the first edge after a stop, against the clocked mode, the larger of the two stop modes. It is 43.7 ps at typ_1p20V_25C, 98.1 ps at slow_1p08V_125C and 1.1 ps at slow_1p08V_m40C, each after a stop with CLK low. A block carries the largest excess of the registers it places as hold uncertainty.
+
 | row | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | verdict |
 | --- | --- | --- | --- | --- |
 | clkb_high (margin, V) | 0.194 | recorded: 0.180 | recorded: 0.180 | met |
@@ -114,15 +116,15 @@ The gap mode, an edge 50 ns after the last one, moves the window by at most 0.21
 | window_race (ps) | -230.0 | -385.7 | -125.0 | missed at every corner |
 | window_gap, cq_gap (%) | 0.15, 0.87 | 0.21, 1.23 | 0.12, 0.89 | met |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%) | -0.5 | recorded: -0.6 | recorded: -1.3 | missed |
-| breakdown_sum (%) | 8.8e-14 | 6.9e-13 | 1.7e-13 | met |
+| swing_saving (%) | -12.0 | recorded: -11.3 | recorded: -11.4 | missed |
+| breakdown_sum (%) | 4.7e-13 | 8.4e-13 | 2.4e-13 | met |
 
-Energy per cycle (energy bench, both registers extracted) is 43.2 fJ against 43.0 fJ for the reference at the typical corner, 34.6 fJ against 34.4 fJ at 125 C and 34.4 fJ against 33.9 fJ at -40 C. The design with the MIM capacitor spent 51.7 fJ, 41.5 fJ and 41.1 fJ (CI run of commit 9f1bc3c).
+Energy per cycle (energy bench, both registers extracted) is 43.2 fJ against 38.6 fJ for the twin at the typical corner, 34.6 fJ against 31.1 fJ at 125 C and 34.4 fJ against 30.9 fJ at -40 C. The design with the MIM capacitor spent 51.7 fJ, 41.5 fJ and 41.1 fJ (CI run of commit 9f1bc3c).
 
 The two missed rows stay open in signoff/pending with these values.
 
 - The race bound is missed because the window follows the chain's delay, while the write need of a single pass stack at a CLKB of 0.90 V grows much faster as the die cools. The chain is sized for the write need at slow_1p08V_m40C, so at the typical corner and at 125 C the window is 1.9 and 1.8 times its write need. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, and the latch core spends more at the lower level (Energy breakdown).
+- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, and because the reduced level needs a long chain. The twin's chain spends 4.35 fJ less than spire_pl1_1's, and its latch core 0.37 fJ less (Energy breakdown).
 
 ## Slow corners compared
 
@@ -130,17 +132,65 @@ slow_1p08V_125C limits the race bound. The window is longest there (649 ps clock
 
 slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (500 ps against 358 ps at 125 C), so the write margin is least (35.8 ps), and the slowest clock-to-Q is longest (741 ps). Energy is almost the same at the two slow corners.
 
-## Full-swing reference
+## Full-swing twin
 
-The energy rows hold the register against spire_ref_pl1_1, the same register with its last stage on VDD (no MH, no CV). Its core is spire_dcvspg itself, and its generator is drawn by the procedure that draws spire_pg1, without the header and the reservoir, and placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is 14.40 um (30 sites) wide, 72.58 um2 against 130.64 um2, and signoff's drc, lvs, pex, lef and original checks pass on it like on the library cells.
+spire_plf1_1 is spire_pl1_1 with a full-swing generator, spire_pgf1, and the reference of the energy saving row. Its core is spire_dcvspg itself, its generator is drawn by the procedure that draws spire_pg1's chain, with MPC on VDD and without the header and the reservoir, and it is placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is a library cell of CLASS CORE, 13.44 um (28 sites) wide and 67.74 um2 in area, with Liberty at every corner and a Verilog model, and signoff judges it like spire_pl1_1.
 
-spire_ref_pl1_1 serves the benches and is not a library cell. Its LEF is CLASS BLOCK, so no row and no block flow takes it, and it has a behavioural Verilog model (cells/spire_ref_pl1_1/spire_ref_pl1_1.v) for signoff's logic check but no Liberty. A characterisation of the earlier reference with the library's tables failed at typ_1p20V_25C: with a 0.4 ns clock slew its setup, hold and pulse-width searches found no capture at either end of their brackets, because CLKB fell before the slow clock edge had opened the CLK-gated devices (a scratch run of char/char.tcl with spire_ref_pl1_1 among its cells, not kept). It was not characterised again after the redesign. The energy benches drive both registers with 50 ps clock edges, where the reference works at every corner.
+spire_pgf1:
+
+| device | type | drain | gate | source | W/L (um) |
+| --- | --- | --- | --- | --- | --- |
+| MPA | sg13_lv_pmos | C1 | CLK | VDD | 0.50/0.13 |
+| MNA | sg13_lv_nmos | C1 | CLK | VSS | 0.36/0.13 |
+| MPB | sg13_lv_pmos | C2 | C1 | VDD | 0.36/0.28 |
+| MNB | sg13_lv_nmos | C2 | C1 | VSS | 0.36/0.13 |
+| MPC | sg13_lv_pmos | CLKB | C2 | VDD | 0.36/0.13 |
+| MNC | sg13_lv_nmos | CLKB | C2 | VSS | 0.36/0.13 |
+
+### Sizing
+
+The twin's chain is the shortest whose window covers its own write need, with the mismatch offsets of Limits, at every corner and mode and whose register still captures with the library's slowest clock edge, a 0.4 ns transition. It is never lengthened for another aim, so the saving row reads against the cheapest legal full-swing register of the same core. The twin keeps no state through a stop, so its modes are clocked and the 50 ns gap. Only MPB was varied, because it alone sets the delay from C1 to C2 without adding load on CLK or CLKB.
+
+benches/redesign/twins.tcl writes each candidate as the extracted netlist of spire_plf1_1 with MPB's length changed, so every candidate carries the drawn twin's wiring. The window bench ran on each at the three corners and the energy bench at the typical corner, against the extracted spire_pl1_1, with `signoff sim signoff/twin.toml BENCH --schematic`. Capture at a 0.4 ns clock transition is judged by the characteriser, whose setup, hold, pulse-width and delay tables all have a point at that transition, with a ramp whose 20% to 80% part takes 0.4 ns (0.67 ns from rail to rail). `char/char.tcl lib` ran at typ_1p20V_25C on the drawn twins with MPB at 0.36/0.185, 0.36/0.26 and 0.36/0.28 (the last at every corner), and on candidates from the final extraction copied into build/extracted for the run. Those scratch runs stopped after the tables, at the candidate's missing LEF, and were not kept.
+
+Figures by corner (typical / 125 C / -40 C), clocked mode, in ps:
+
+| MPB | window | write need | write margin | race margin | energy at typ (fJ) | characteriser at a 0.4 ns clock transition, typ |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.36/0.15 | 2, 2 and 4 edges not captured | | | | 56.34 | not run |
+| 0.36/0.17 | 143.7 / 228.2 / 223.3 | 139.8 / 218.8 / 228.1 | 3.5 / 9.0 / -5.4 | 30.3 / 59.0 / 77.1 | 38.27 | not run |
+| 0.36/0.18 | 147.2 / 233.6 / 227.0 | 139.8 / 218.8 / 228.1 | 7.0 / 14.4 / -1.8 | 26.7 / 53.2 / 71.3 | 38.23 | not run |
+| 0.36/0.185 | 148.9 / 236.2 / 228.8 | 139.8 / 218.8 / 228.1 | 8.7 / 17.0 / 0.0 | 25.0 / 50.4 / 68.7 | 38.23 | no capture (drawn cell) |
+| 0.36/0.19 | 150.6 / 238.9 / 230.6 | 139.8 / 218.8 / 228.1 | 10.3 / 19.7 / 1.8 | 23.3 / 47.6 / 66.1 | 38.24 | not run |
+| 0.36/0.20 | 153.8 / 244.1 / 234.2 | 139.8 / 218.8 / 228.1 | 13.6 / 24.9 / 5.4 | 20.1 / 42.3 / 61.3 | 38.26 | no capture |
+| 0.36/0.25 | 169.6 / 269.7 / 252.2 | 139.8 / 218.8 / 228.1 | 29.4 / 50.4 / 23.4 | 4.7 / 17.1 / 40.8 | 38.45 | no capture |
+| 0.36/0.27 | 175.7 / 279.8 / 259.5 | 139.8 / 218.8 / 228.1 | 35.5 / 60.5 / 30.7 | -1.3 / 7.2 / 33.4 | 38.55 | no capture |
+| 0.36/0.28 (drawn) | 178.7 / 284.9 / 263.1 | 139.8 / 218.8 / 228.1 | 38.5 / 65.6 / 34.3 | -4.3 / 2.3 / 29.8 | 38.60 | every table, at every corner |
+| 0.36/0.30 | 184.8 / 295.0 / 270.5 | 139.8 / 218.8 / 228.1 | 44.6 / 75.7 / 41.7 | -10.3 / -7.7 / 22.6 | 38.71 | every table |
+
+"No capture" means that at least one search at that transition found no capture at either end of its bracket. At 0.36/0.27 the hold search with D falling and the high pulse-width search failed, and at shorter lengths the setup search with D rising as well. A candidate of 0.36/0.275 passed the characteriser at typ_1p20V_25C, but the template places a gate by its centre on the 5 nm grid, and at MPB's place it draws that length as 0.28, so 0.36/0.28 is the shortest drawn chain that meets both rules.
+
+The write need sets the chain only below 0.36/0.185, and the slow clock edge sets it everywhere above. The window is counted from CLK's midpoint, while the CLK-gated pass devices conduct fully only near the top of the ramp, so a slow edge leaves the pass stack less time to write. This reading was not checked with a separate run. The write need is the same at every length, because it is measured with an ideal CLKB.
+
+### Results
+
+Window bench, CI run at commit 1ef2d43, clocked mode (ps):
+
+| corner | window | write need | race bound | fastest clock-to-Q | slowest clock-to-Q | write margin | race margin |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 178.7 | 139.8 | 174.5 | 140.5 | 379.9 | 38.5 | -4.3 |
+| slow_1p08V_125C | 284.9 | 218.8 | 287.1 | 225.7 | 621.6 | 65.6 | 2.3 |
+| slow_1p08V_m40C | 263.1 | 228.1 | 292.9 | 233.3 | 632.1 | 34.3 | 29.8 |
+
+After a 50 ns gap the window moves by at most 0.12% and clock-to-Q by at most 0.43%, and every measured edge captured its value. The race bound is missed by 4.3 ps at the typical corner, where the slow clock edge asks for a longer chain than the race bound allows (0.36/0.25 meets it by 4.7 ps). It stays open in signoff/pending. The bound takes the kit's sg13g2_a22oi_1 for spire_a222oi_1, which has one more PMOS in series, so it will move when that cell is drawn.
+
+The energy a cycle at 250 MHz and D activity 0.25 is 38.60 fJ against spire_pl1_1's 43.22 fJ at the typical corner, so the saving row reads -12.0% (-11.3% and -11.4% at the slow corners). Against the earlier reference, which carried spire_pl1_1's chain (MPB 0.36/1.00), the row read -0.5%, and against the twin candidate of 0.36/0.185 it would read -13.1%. Chain length alone moves the twin by 0.44 fJ between 0.36/0.17 and 0.36/0.30, because MPB's gate is a small part of C1's load.
 
 ## Energy breakdown
 
 The breakdown bench takes each register's energy a cycle apart by supply branch, at 250 MHz with D changing in one cycle in four, on the energy bench's own deck. Every device that draws from VDD gets a 0 V source in series with its VDD terminals, the wiring capacitors on VDD get one more, and the CLK and D sources are branches of their own. The devices are grouped by their drain and source nets, and the static part of each branch (its mean current over the last 50 ns of each stop, times the period) is taken out of its group and given apart.
 
-| group | devices (spire_pl1_1) | devices (spire_ref_pl1_1) |
+| group | devices (spire_pl1_1) | devices (spire_plf1_1) |
 | --- | --- | --- |
 | chain | MPA, MPB | MPA, MPB |
 | last stage | MH, MPC's bulk | MPC |
@@ -150,32 +200,32 @@ The breakdown bench takes each register's energy a cycle apart by supply branch,
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle in fJ (`signoff run signoff/spire.toml` on the redesigned register, bench breakdown):
+Energy a cycle in fJ (CI run at commit 1ef2d43, bench breakdown):
 
-| branch | typ_1p20V_25C, spire_pl1_1 | reference | slow_1p08V_125C, spire_pl1_1 | reference | slow_1p08V_m40C, spire_pl1_1 | reference |
+| branch | typ_1p20V_25C, spire_pl1_1 | spire_plf1_1 | slow_1p08V_125C, spire_pl1_1 | spire_plf1_1 | slow_1p08V_m40C, spire_pl1_1 | spire_plf1_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| chain | 16.51 | 16.63 | 13.19 | 13.29 | 12.91 | 13.01 |
-| last stage | 7.02 | 6.93 | 5.64 | 5.59 | 5.70 | 5.62 |
-| of which CLKB | 7.02 | 6.93 | 5.65 | 5.59 | 5.70 | 5.62 |
-| data buffer | 4.49 | 4.82 | 3.62 | 3.84 | 3.43 | 3.56 |
-| latch core | 3.66 | 3.00 | 2.97 | 2.43 | 3.25 | 2.58 |
-| output | 1.08 | 1.05 | 0.85 | 0.84 | 0.74 | 0.75 |
-| clock pin | 9.63 | 9.70 | 7.66 | 7.71 | 7.68 | 7.74 |
-| data pin | 0.83 | 0.86 | 0.66 | 0.68 | 0.65 | 0.67 |
+| chain | 16.51 | 12.16 | 13.19 | 9.92 | 12.91 | 9.88 |
+| last stage | 7.02 | 6.87 | 5.64 | 5.57 | 5.70 | 5.60 |
+| of which CLKB | 7.02 | 6.87 | 5.65 | 5.57 | 5.70 | 5.60 |
+| data buffer | 4.49 | 4.60 | 3.62 | 3.69 | 3.43 | 3.45 |
+| latch core | 3.66 | 3.29 | 2.97 | 2.64 | 3.25 | 2.73 |
+| output | 1.08 | 1.09 | 0.85 | 0.86 | 0.74 | 0.75 |
+| clock pin | 9.63 | 9.72 | 7.66 | 7.73 | 7.68 | 7.77 |
+| data pin | 0.83 | 0.86 | 0.66 | 0.68 | 0.65 | 0.68 |
 | static | 0.003 | 0.002 | 0.010 | 0.007 | 0.000 | 0.000 |
-| sum | 43.22 | 42.99 | 34.60 | 34.39 | 34.37 | 33.94 |
+| sum | 43.22 | 38.60 | 34.60 | 31.08 | 34.37 | 30.86 |
 
-The wiring on VDD draws less than 0.002 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
+The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
 
-The register spends 0.2 fJ more than its reference at the typical corner. Its last stage saves nothing, because the header's gate adds to CLKB about what the 0.19 V lower level takes off. Its latch core spends 0.66 fJ more, because at the lower level the pass stack fights the loads for longer, and its data buffer 0.33 fJ less. The design with the MIM capacitor spent 51.74 fJ against 41.02 fJ (CI run of commit 9f1bc3c): its doubled pass stacks put 5.4 fJ more on the last stage and 3.5 fJ more on the clock pin.
+The register spends 4.62 fJ more than its twin at the typical corner, and 4.35 fJ of that is the chain. MPA charges C1, which carries the gate of MPB, 0.36/1.00 in spire_pl1_1 and 0.36/0.28 in the twin, and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at 0.90 V at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.19 V lower level takes off (7.02 fJ against 6.87 fJ), and the latch core spends 0.37 fJ more, because at the lower level the pass stack fights the loads for longer. The design with the MIM capacitor spent 51.74 fJ against 41.02 fJ for the reference of that time (CI run of commit 9f1bc3c).
 
-Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) the register spends 43.1 fJ against 35.4 fJ with D changing in one cycle in four, and 32.9 fJ against 26.8 fJ with D still. The chain is the largest branch of both registers, 16.5 fJ. MPA charges C1, which carries the gate of the long MPB (0.36/1.00), and MPB charges C2. The chain, the last stage and the clock pin together take 33.2 fJ, and they are what keeps the register 1.20 to 1.22 times above the kit flip-flop at every corner.
+Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) spire_pl1_1 spends 43.1 fJ and spire_plf1_1 38.5 fJ against 35.4 fJ with D changing in one cycle in four. The twin's largest branches are the chain (12.2 fJ) and the clock pin (9.7 fJ), which carries the chain's first stage and both CLK-gated pass devices. doc/datasheet.md gives the whole comparison.
 
 ## Redesign within Metal2
 
 The design with the MIM capacitor could not go into a block. Its reservoir lay between Metal5 and TopMetal1, where the kit platform's power straps run, and it spent 1.46 times the energy of sg13g2_dfrbp_1 (design review B0 and B2). The redesign keeps the charge-sharing generator, because it is the only mechanism of the first study that writes at every corner and holds its level through a stop, and it moves the reservoir into the device layers. The candidates were aimed at the largest branches of the breakdown: the doubled pass stacks on CLK and CLKB, the header's gate on CLKB and the long MPB on C1.
 
-benches/redesign/candidates.tcl writes each candidate as a flat schematic-level netlist with the extracted register's net names, beside its own full-swing reference, into build/spice. The project's own swing, window and breakdown benches ran on them at the three corners and in the four generator modes, with `signoff sim signoff/redesign.toml BENCH_CANDIDATE --schematic`. The thick-oxide reservoirs of the candidates are sg13_hv_nmos gate capacitors, VV on the gate and VSS on source, drain and bulk. Candidate p1 adds sg13_hv_pmos devices with their gate on VSS and their channel on VV in the PMOS row.
+benches/redesign/candidates.tcl writes each candidate as a flat schematic-level netlist with the extracted register's net names, beside its own full-swing reference, into build/spice. The project's own swing, window and breakdown benches ran on them at the three corners and in the four generator modes, with `signoff sim signoff/redesign.toml BENCH_CANDIDATE --schematic`. Most candidates are named without a drive suffix (rd_mim, rd_chosen), and the window bench has refused such names since it took several registers, because it names each register's figures and folder by the part between library and drive. Their window entries no longer run as configured. The thick-oxide reservoirs of the candidates are sg13_hv_nmos gate capacitors, VV on the gate and VSS on source, drain and bulk. Candidate p1 adds sg13_hv_pmos devices with their gate on VSS and their channel on VV in the PMOS row.
 
 | candidate | pass stacks | loads M1, M2 | MH | reservoir | MPA, MPB, MPC |
 | --- | --- | --- | --- | --- | --- |
@@ -343,28 +393,28 @@ Energy (typical corner, schematic netlists). The energy bench on the schematic n
 
 CLKB's share (typical corner, extracted). CLKB's charge is its capacitance times its swing from 0 V to the swing bench's 1.036 V, and the device capacitances are from ngspice operating points of single devices with the kit's models. The wiring on CLKB in the extracted netlist is 3.75 fF, which takes 3.88 fC, and its 0.34 fF to C2, which falls by 1.2 V as CLKB rises, takes 0.41 fC more. The two pass gates whose buffer output is low invert above their 0.46 V threshold: their overlaps (2 x 0.477 fF) over the whole swing and their intrinsic 0.515 fF above the threshold take 2 x 1.28 fC. The two on the high side stay off, 2 x 0.93 fF, 1.93 fC. Each header gate has 1.01 fF of overlap over the swing and 0.584 fF of channel while MH is on, below 0.76 V, which gives 2 x 1.49 fC. The drains of MPC and MNC take 0.62 fC. The sum is 12.4 fC, or 14.9 fJ at 1.2 V, against the bench's 12.30 fJ. The same reckoning for the reference, whose CLKB swings to 1.2 V through 2.14 fF of wiring and two pass gates, gives 7.6 fJ against the bench's 6.85 fJ. The hand figures are 21% and 11% high, because capacitances taken at fixed bias points overstate the charge of devices that are only partly on during the swing. A factor of 2, or the charge taken with its sense swapped, would not agree. The register's CLKB share also agrees within 0.1% with the last-stage branch, which is MH's current from VDD, as it must when VV ends each cycle where it began.
 
-Last stage on its own supply (typical corner, schematic netlists). `make check-breakdown` runs benches/hand/last_stage.tcl, which runs the breakdown bench on the schematic netlists of both registers, and then its own deck (benches/hand/last_stage.cir) with the reference's MPC on a supply of its own. The deck uses pulse sources and ngspice's own integral, not the bench's code. In the CI run of commit 9f1bc3c the own supply delivered 4.230 fJ a cycle against the bench's last-stage branch of 4.209 fJ (-0.5%), inside the check's 5%. The check fails beyond 5%, and `make test` runs it after the schematics.
+Last stage on its own supply (typical corner, schematic netlists). `make check-breakdown` runs benches/hand/last_stage.tcl, which runs the breakdown bench on the schematic netlists of both registers, and then its own deck (benches/hand/last_stage.cir) with the twin's MPC on a supply of its own. The deck uses pulse sources and ngspice's own integral, not the bench's code. In the CI run at commit 1ef2d43 the own supply delivered 4.061 fJ a cycle against the bench's last-stage branch of 4.074 fJ (+0.3%), inside the check's 5%. The check fails beyond 5%, and `make test` runs it after the schematics. Before the twin it was run on the reference's last stage (4.230 fJ against 4.209 fJ, CI run of commit 9f1bc3c).
 
 Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give for (h) a high level of 1.061 V (bench 1.036 V), a window of 177 ps (bench 245 ps), a write need of 96 ps (bench 132.8 ps) and clock-to-Q of 108 ps for a 1 and 175 ps for a 0 (bench fastest 127.7 ps, slowest 216.8 ps). After a stop with CLK low at -40 C they give 0.941 V (bench 0.936 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
 
 ## Benches
 
-The four benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl and benches/history.tcl). signoff runs each once a corner on the extracted netlist. Each writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name.
+The four benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl and benches/history.tcl). signoff runs each once a corner on the extracted netlist of the entry's cell, and a bench reads every further register of its command line from build/extracted, which `make extract` writes. The window bench runs each register in a folder of its own (pl1/, plf1/) and prints its figures under the same names, so each row judges both. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name.
 
 | bench | decks and runs a corner | what it prints |
 | --- | --- | --- |
 | swing | swing.sp, 1 run of 4 ms | CLKB's high and low levels in each mode |
-| window | window.sp (the same history), writeneed_low.sp, writeneed_high.sp and 8 steps, a22oi.sp: 12 runs | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures |
-| energy | energy.sp, 1 run of 481 ns | energy per cycle of the register and the reference, saving, leakage with CLK low and high |
+| window | for each register, window.sp (the same history, or its first 150 ns for a register tagged :clocked), writeneed_low.sp, writeneed_high.sp and 8 steps, a22oi.sp: 12 runs | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures and, for a register with stop modes, the first-edge excess |
+| energy | energy.sp, 1 run of 481 ns | energy per cycle of the register and its twin, saving, leakage with CLK low and high |
 | breakdown | breakdown.sp, the energy deck on the split netlists, 1 run of 481 ns | energy a cycle of every branch group, CLKB's share, the pins, the static part and the largest group of both registers, and the sum's error against the total |
 
-The history run clocks the register at 4 ns for 12 edges, leaves two 50 ns gaps, stops CLK low for 1 ms twice and high for 1 ms twice, and changes D before each measured edge so that every mode writes a 1 and a 0. A pulse source places a breakpoint every 10 ps around every edge, so those parts run at a 10 ps step and the stops run at steps of up to 2 us. The study's check of this (stoplow_f at the typical corner with the breakpoints 5 ps apart) moved the first-edge window by 0.02 ps.
+The history run clocks the register at 4 ns for 12 edges, leaves two 50 ns gaps, stops CLK low for 1 ms twice and high for 1 ms twice (a register tagged :clocked stops after the gaps), and changes D before each measured edge so that every mode writes a 1 and a 0. A pulse source places a breakpoint every 10 ps around every edge, so those parts run at a 10 ps step and the stops run at steps of up to 2 us. The study's check of this (stoplow_f at the typical corner with the breakpoints 5 ps apart) moved the first-edge window by 0.02 ps.
 
 The write need is searched in one deck per step, which holds one copy of the register for each mode, cut from its generator so that an ideal CLKB at that mode's lowest measured high level drives the latch. The cut takes the extracted netlist apart by connectivity: devices that touch a net of X2 keep the generator's CLKB, and every other device sees the ideal one. Gate offset sources make the CLKB-gated devices weak and the load PMOS strong. Both ends of the bracket (5 ps and 600 ps) are simulated first, and a copy whose low end already writes or whose high end does not write gets no figure and fails the bench. Eight halvings then resolve 2.3 ps.
 
-The energy deck runs the extracted register and the extracted reference side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
+The energy deck runs the extracted register and its extracted twin side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
 
-The four benches make 45 ngspice runs in all at three corners (`make test` prints the count of every own bench). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
+The four benches make 81 ngspice runs in all at three corners (CI run at commit 1ef2d43): 39 for swing and window on spire_pl1_1, 36 for window on spire_plf1_1 and 6 for energy and breakdown. Every bench prints `PREFIX_ngspice_runs` for each register and `ngspice_runs` in all. Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
 
 ## First sizing
 

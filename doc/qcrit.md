@@ -1,28 +1,52 @@
 # Critical charge
 
-The critical charge of a node is the least charge that, collected at that node, upsets a stored bit. It is measured by the qcrit command bench (benches/qcrit.tcl) at every corner on the netlists that `signoff extract` writes, for spire_pl1_1 and for the kit's sg13g2_dfrbp_1 in the same run, so each table has the kit's figures beside the library's.
+The critical charge of a node is the least charge that, collected at that node, upsets a stored bit. It is measured by the qcrit command bench (benches/qcrit.tcl) at every corner on the netlists that `signoff extract` writes. One entry covers spire_pl1_1, its full-swing twin spire_plf1_1 and the kit's sg13g2_dfrbp_1, so each table has the kit's figures beside the library's. Both registers have the same latch core, spire_dcvspg. spire_plf1_1 has the generator spire_pgf1, whose last stage runs from VDD with no header MH and no reservoir CV. Its MPB is 0.36/0.28, where spire_pg1 has 0.36/1.00 (Pulse generator, Full-swing twin).
 
 ## Method
 
 Every node with a source or drain is struck, except the supplies and the ports that the bench drives (D, CLK, and RESET_B of the kit flip-flop, which is tied high). The strike follows the node's diffusion. An n+ diffusion is discharged into its substrate and a p+ diffusion is charged from its NWell, and a node with both kinds is struck both ways. The current is ngspice's exp source with both delays equal, a rise of 5 ps and a fall of 50 ps, so the injected charge is the peak current times 45 ps. The source is placed inside a copy of the cell's netlist, between the node and the bulk net of its devices.
 
-| class | nodes of spire_pl1_1 | CLK during the strike | stored states |
+| class | nodes | CLK during the strike | stored states |
 | --- | --- | --- | --- |
 | storage | x1_qq, x1_qb | stopped low, and high after the window | 0 and 1 |
 | output | Q | stopped low, and high after the window | 0 and 1 |
 | pass | x1_n1, x1_n2 | high after the window | 0 and 1 |
 | buffer | x1_db, x1_dt | high after the window | 0 and 1 |
-| generator | x2_c1, x2_c2, x2_vv, clkb | high after the window | 0 and 1 |
+| generator | x2_c1, x2_c2, x2_vv (spire_pl1_1 only), clkb | high after the window | 0 and 1 |
 
-The classes are given in the bench's entry in signoff/spire.toml as name patterns, so a register of two or four bits needs only an entry of its own. Every node with a drain must fall in exactly one class, and a pattern that names no such node stops the bench. In a register of several bits, state 0 stores 0101 and state 1 its complement. D is held at the complement of every stored bit in every strike, so a false window writes the wrong value into some bit and shows as an upset. The kit flip-flop's storage nodes are the master latch's net6 and net4 and the slave latch's net5 and net2, read from the kit's schematic netlist. Its other nodes are struck in both states at both clock levels, and Q_N is left open as on the compare bench.
+spire_pgf1 has no virtual rail, so the twin has no node x2_vv and its generator class leaves out the pattern x*_vv. The classes are given as name patterns in the bench's entry in signoff/spire.toml ([[bench]] qcrit). The entry names each register with its classes, then the kit's netlist, cell and classes:
+
+```
+tclsh benches/qcrit.tcl spire_pl1_1 'CLASSES' spire_plf1_1 'CLASSES' build/extracted/sg13g2_dfrbp_1.spice sg13g2_dfrbp_1 'KIT_CLASSES'
+```
+
+A register of two or four bits is added to the same entry with classes of its own. Every node with a drain must fall in exactly one class, and a pattern that names no such node stops the bench. In a register of several bits, state 0 stores 0101 and state 1 its complement. D is held at the complement of every stored bit in every strike, so a false window writes the wrong value into some bit and shows as an upset. The kit flip-flop's storage nodes are the master latch's net6 and net4 and the slave latch's net5 and net2, read from the kit's schematic netlist. Its other nodes are struck in both states at both clock levels, and Q_N is left open as on the compare bench.
 
 The states are reached once a corner by a preset run of 5.3 ns. CLK rises at 0.3 ns and falls at 2.3 ns, and the CLK-high states see a second rise at 3.3 ns. D changes to the complement 1 ns after the edge that stored the bit, beyond every window and hold time of the datasheet. CLK-low states are taken 3 ns after the fall and CLK-high states 2 ns after the rise, and the preset run fails if any node still moves by more than 5% of the supply in its last 0.3 ns. Every strike run starts from that state by `.ic` on every net, with CLK and D held, 2 fF on each Q, and the strike at 0.1 ns. It lasts 1.1 ns with a largest step of 10 ps.
 
-A run is an upset when some Q crosses half the supply away from its stored bit, or ends more than 10% of the supply away from it. A Q that has not settled by the end of the run therefore counts as an upset. The search is a bisection of 8 steps on a logarithmic bracket from 0.5 fC to 100 fC. The upper end runs first, and a strike that does not upset there is reported as above 100 fC, not as a number. The lower end runs next, and an upset there stops the bench with the deck's name. The figure reported is the least charge that upset, the upper end of the last bracket, which is at most 2.1% above the true critical charge. The charge is changed by `alter`, and each state and clock level of a register runs in one ngspice process, so a strike costs one 1.1 ns run after the process has started.
+A run is an upset when some Q crosses half the supply away from its stored bit, or ends more than 10% of the supply away from it. A Q that has not settled by the end of the run therefore counts as an upset. The search is a bisection of 8 steps on a logarithmic bracket from 0.5 fC to 100 fC. The upper end runs first, and a strike that does not upset there is reported as above 100 fC, not as a number. The lower end runs next, and an upset there stops the bench with the deck's name. The figure reported is the least charge that upset, the upper end of the last bracket, which is at most 2.1% above the true critical charge. The charge is changed by `alter`, and each state and clock level of a cell runs in one ngspice process, so a strike costs one 1.1 ns run after the process has started.
+
+### Registers, folders and figures
+
+The kit flip-flop is struck once a corner, however many registers the entry names. The strike jobs of every register and of the kit go into one schedule. Each register runs in a folder named by its prefix (pl1, plf1) and the kit in the folder kit. Each of these folders holds the cell's preset run and a strike folder for each clock level, stored state and worker's share (h00 holds the first share of the CLK-high strikes with 0 stored).
+
+| figure | printed | meaning |
+| --- | --- | --- |
+| `PREFIX_storage_min_fc` | once for each register and for the kit (prefix dfrbp) | lowest critical charge of a storage node |
+| `PREFIX_output_min_fc` | once for each register and for the kit | lowest critical charge of an output node |
+| `PREFIX_generator_min_fc` | once for each register | lowest critical charge of a generator or pass-stack node |
+| `generator_to_storage` | once for each register, unprefixed | the generator figure over the storage figure, read by the row qcrit_generator |
+| `storage_vs_kit` | once for each register, unprefixed | the storage figure over the kit's, read by the row qcrit_vs_kit |
+| `PREFIX_ngspice_runs` | once for each register and for the kit | ngspice runs of that cell |
+| `ngspice_runs` | once | all ngspice runs of the corner |
+
+The rows qcrit_generator and qcrit_vs_kit therefore judge every register. The seegen search and the charge deck below run once a corner, on the first register of the entry. The first register's run count includes its seegen search, and the charge deck is counted only in `ngspice_runs`.
+
+The strikes are spread over as many workers as GNU nproc reports. signoff sets OMP_NUM_THREADS=1, which nproc honours, so under signoff the bench has one worker a corner and the strikes run one after another.
 
 ### Second simulation
 
-The register's lowest storage strike is searched again with ngspice's own single event effect generator (the XSPICE model seegen) in place of the exp source, with the same rise, fall and start, and its charge set by the linear energy transfer (LET) over a collection depth of 1 um. seegen injects nothing with its default tperiod of zero, so tperiod is set to 100 ns, one pulse in the run. The conversion from LET to charge is 10.36 fC for 1 MeV cm2/mg over 1 um of silicon (0.2329 MeV/um at 2.329 g/cm3, 3.6 eV a pair). Before the comparison the bench measures, through a 0 V source in a deck of its own, the charge that seegen and the exp source inject at the critical charge found. Both must match the intended charge within 1%, and the two critical charges must agree within 10%.
+The lowest storage strike of the first register, spire_pl1_1, is searched again with ngspice's own single event effect generator (the XSPICE model seegen) in place of the exp source, with the same rise, fall and start, and its charge set by the linear energy transfer (LET) over a collection depth of 1 um. seegen injects nothing with its default tperiod of zero, so tperiod is set to 100 ns, one pulse in the run. The conversion from LET to charge is 10.36 fC for 1 MeV cm2/mg over 1 um of silicon (0.2329 MeV/um at 2.329 g/cm3, 3.6 eV a pair). Before the comparison the bench measures, through a 0 V source in a deck of its own, the charge that seegen and the exp source inject at the critical charge found. Both must match the intended charge within 1%, and the two critical charges must agree within 10%.
 
 | corner | intended, fC | seegen injects, fC | exp source injects, fC | critical charge with exp, fC | with seegen, fC |
 | --- | --- | --- | --- | --- | --- |
@@ -34,30 +58,38 @@ seegen uses 10.35 fC a unit of LET, 0.13% below the bench's figure, which the 1%
 
 ## Results
 
-From `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 5926596 (build/signoff/spire/spec/qcrit). The signoff stage of `taskset -c 0,1 make test` at commit 6a0888a printed the same figures and tables. Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels.
+The figures and tables are those of the CI run at commit 1ef2d43 (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The ratios are taken from the unrounded figures.
 
-| corner | spire_pl1_1 storage, fC | sg13g2_dfrbp_1 storage, fC | ratio | spire_pl1_1 output, fC | sg13g2_dfrbp_1 output, fC | spire_pl1_1 generator or pass stack, fC | generator over storage |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 10.48 | 10.05 | 1.04 | 18.32 | 17.22 | 6.12 | 0.58 |
-| slow_1p08V_125C | 8.88 | 8.01 | 1.11 | 12.36 | 11.62 | 5.18 | 0.58 |
-| slow_1p08V_m40C | 10.48 | 8.01 | 1.31 | 12.89 | 12.11 | 5.87 | 0.56 |
+| corner | cell | storage, fC | storage over sg13g2_dfrbp_1 | output, fC | generator or pass stack, fC | generator over storage |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | spire_pl1_1 | 10.48 | 1.04 | 18.32 | 6.12 | 0.58 |
+| typ_1p20V_25C | spire_plf1_1 | 10.48 | 1.04 | 18.32 | 8.34 | 0.80 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | 10.05 | | 17.22 | | |
+| slow_1p08V_125C | spire_pl1_1 | 8.88 | 1.11 | 12.36 | 5.18 | 0.58 |
+| slow_1p08V_125C | spire_plf1_1 | 8.88 | 1.11 | 12.36 | 6.78 | 0.76 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | 8.01 | | 11.62 | | |
+| slow_1p08V_m40C | spire_pl1_1 | 10.48 | 1.31 | 12.89 | 5.87 | 0.56 |
+| slow_1p08V_m40C | spire_plf1_1 | 10.48 | 1.31 | 12.89 | 7.52 | 0.72 |
+| slow_1p08V_m40C | sg13g2_dfrbp_1 | 8.01 | | 12.11 | | |
 
 | row | figure | limit | result |
 | --- | --- | --- | --- |
-| qcrit_vs_kit (stretch) | lowest storage-node critical charge of spire_pl1_1 over that of sg13g2_dfrbp_1 | at least 2 | 1.04 to 1.31, missed |
-| qcrit_generator | lowest generator or pass-stack node over lowest storage node | at least 1 | 0.56 to 0.58, open in signoff/pending |
+| qcrit_vs_kit (stretch) | lowest storage-node critical charge of the register over that of sg13g2_dfrbp_1 | at least 2 | 1.04 to 1.31 for both registers, missed |
+| qcrit_generator | lowest generator or pass-stack node over lowest storage node, each register | at least 1 | 0.56 to 0.58 for spire_pl1_1 and 0.72 to 0.80 for spire_plf1_1, open in signoff/pending |
 | qcrit_seegen | agreement of the two critical charges | within 10% | 0% |
 | qcrit_seegen_charge, qcrit_exp_charge | injected charge against intended | within 1% | 0.13% and 0.003% |
 
 ### Storage nodes
 
-The register's lowest storage strike is x1_qb discharged while it is high (0 stored), at both clock levels. A high storage node is held only by its load PMOS (M1 or M2, 0.36/0.50), which is narrow and long so that the pass stack can write against it, while the NMOS keepers hold the low node. The latch is therefore no harder than the kit flip-flop, whose weakest storage strike is the master node net6 with CLK high, and the goal of twice the kit's critical charge is missed at every corner. Raising it needs more capacitance on QQ and QB or a stronger pull-up after the window, and both cost write margin or energy.
+The lowest storage and output figures of the two registers are equal at every corner, and their latch nodes differ only with CLK high, by about one search step. The lowest storage strike of both is x1_qb discharged while it is high (0 stored), at both clock levels. A high storage node is held only by its load PMOS (M1 or M2, 0.36/0.50), which is narrow and long so that the pass stack can write against it, while the NMOS keepers hold the low node. The latch is therefore no harder than the kit flip-flop, whose weakest storage strike is the master node net6 with CLK high, and the goal of twice the kit's critical charge is missed at every corner. Raising it needs more capacitance on QQ and QB or a stronger pull-up after the window, and both cost write margin or energy.
 
 ### Generator node x2_c2
 
-A false window opens when x2_c2 is discharged with CLK high after the window. C2 then falls, MPC pulls CLKB up from VV, both pass devices conduct, and the pass stack writes the complement of the stored bit from D. The strike needs 6.12 fC at the typical corner, 5.18 fC at the slow corner at 125 C and 5.87 fC at -40 C, 0.56 to 0.58 times the lowest storage node. After the window C2 is held high only by MPB (0.36/1.00), the device whose slow rise sets the window, so any charge beyond about C2's own charge at the trip point of the last stage opens the window. Because a false window upsets every bit on the generator, this node decides the register's hardness once spire_pg2 and spire_pg4 serve two and four latches. The row stays open in signoff/pending until it is hardened.
+A false window opens when x2_c2 is discharged with CLK high after the window. C2 then falls, MPC pulls CLKB up (from VV in spire_pg1, from VDD in spire_pgf1), both pass devices conduct, and the pass stack writes the complement of the stored bit from D. In spire_pl1_1 the strike needs 6.12 fC at the typical corner, 5.18 fC at the slow corner at 125 C and 5.87 fC at -40 C, 0.56 to 0.58 times the lowest storage node. After the window C2 is held high only by MPB (0.36/1.00), the device whose slow rise sets the window, so any charge beyond about C2's own charge at the trip point of the last stage opens the window. Because a false window upsets every bit on the generator, this node decides the register's hardness once spire_pg2 and spire_pg4 serve two and four latches.
 
-Two ways to harden it were run on schematic netlists of the drawn design (benches/redesign/candidates.tcl, `make redesign-netlists`, then `signoff sim signoff/redesign.toml qcrit_NAME --schematic` and `window_NAME --schematic`). A PMOS keeper from VDD to C2 with its gate on CLKB is off while CLKB is high, so the window opens as before, and holds C2 once the window has closed. A thick-oxide NMOS load (two sg13_hv_nmos 0.545/2.00, gate on C2) adds capacitance that C2 must lose before it reaches MPC's threshold, with MPB shortened to keep the window.
+spire_plf1_1 has the same weak node. Its lowest generator node is again x2_c2 struck n+ with CLK high after the window, at 8.34, 6.78 and 7.52 fC, which is 0.80, 0.76 and 0.72 times its lowest storage node. These ratios are higher than spire_pl1_1's 0.58, 0.58 and 0.56 but still below 1, so the row qcrit_generator stays open for both registers in signoff/pending. The twin's C2 is held after the window by an MPB of 0.36/0.28, which conducts more than spire_pg1's 0.36/1.00 and may restore C2 faster during a strike. This reading was not checked with a separate run. The twin's strikes on C1 and CLKB need 2% to 17% less charge than spire_pl1_1's but stay above its storage node.
+
+Two ways to harden spire_pg1 were run on schematic netlists of spire_pl1_1 as drawn at commit f7dcc84 (benches/redesign/candidates.tcl, `make redesign-netlists`, then `signoff sim signoff/redesign.toml qcrit_NAME --schematic` and `window_NAME --schematic`). The twin was not part of that study. A PMOS keeper from VDD to C2 with its gate on CLKB is off while CLKB is high, so the window opens as before, and holds C2 once the window has closed. A thick-oxide NMOS load (two sg13_hv_nmos 0.545/2.00, gate on C2) adds capacitance that C2 must lose before it reaches MPC's threshold, with MPB shortened to keep the window.
 
 | candidate | change | generator over storage, typ / 125 C / -40 C | lowest generator or pass node | write margin, ps | clocked window, ps |
 | --- | --- | --- | --- | --- | --- |
@@ -71,21 +103,23 @@ Two ways to harden it were run on schematic netlists of the drawn design (benche
 
 Schematic netlists give lower charges than extracted ones (x1_qb 8.52, 6.93 and 8.17 fC against 10.48, 8.88 and 10.48 fC), but the drawn design's ratio is about the same (0.52 to 0.54 against 0.56 to 0.58). With either fix C2 stops being the weakest node, and the pass-stack node x1_n2 sets the ratio, only two or three search steps above 1. The keeper lengthens the window by about 10% and loads CLKB, whose high level falls by 13 to 16 mV, and after CLK falls MNB must overcome it, so CLKB returns 40 to 90 ps later in a probe of hk1_1. The load on C2 with the shorter MPB (hc2_1) makes the window 3% to 5% longer than the drawn design's and raises every write margin, at the cost of two thick-oxide gates of area. With MPB unchanged (hc1_1) the window doubles and C2 is still rising 2 ns after CLK at 125 C, so the bench's preset run refused that corner. hc2_1 is therefore the candidate to draw and extract before spire_pg2 and spire_pg4 are built. Since x1_n2 then sits within a few percent of the storage node, the register's margin on this row will stay thin until the storage nodes and the pass stack are hardened together.
 
-The other generator nodes are harder than the storage nodes. The pass-stack nodes x1_n1 and x1_n2 are joined to the storage nodes through the CLK-gated device while CLK is high, so their figures follow the storage node's (10.9 fC against 10.5 fC at the typical corner). Strikes on VV and on the data buffer never upset within the bracket.
+The other generator nodes are harder than the storage nodes. The pass-stack nodes x1_n1 and x1_n2 are joined to the storage nodes through the CLK-gated device while CLK is high, so their figures follow the storage node's (10.9 fC for spire_pl1_1 and 10.7 fC for spire_plf1_1, against 10.5 fC at the typical corner). Strikes on VV and on the data buffer upset, if at all, only at the upper end of the bracket (100 fC).
 
 ## Run cost
 
-The bench runs as one process a corner under signoff, which gives it one core. At each corner it starts one preset process for each register, a strike process for each state and clock level group (split over the workers when there are more than one), one seegen process and one charge deck.
+At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each (split over the workers when there are more than one), one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
 
-| corner | ngspice runs | wall, s | processor time, s |
-| --- | --- | --- | --- |
-| typ_1p20V_25C | 639 | 48.0 | 47.8 |
-| slow_1p08V_125C | 612 | 53.8 | 53.6 |
-| slow_1p08V_m40C | 648 | 58.7 | 58.6 |
+| corner | spire_pl1_1 | spire_plf1_1 | sg13g2_dfrbp_1 | ngspice runs in all | wall, s | processor time, s |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 241 | 238 | 397 | 877 | 85.4 | 86.1 |
+| slow_1p08V_125C | 241 | 229 | 370 | 841 | 74.4 | 75.0 |
+| slow_1p08V_m40C | 250 | 238 | 397 | 886 | 77.5 | 78.0 |
 
-The three corners take 1899 runs and 160 s of processor time in that CI run, about 2.7 core-minutes against the 17 that the CI budget page gives critical charge at three corners.
+The three corners take 2604 runs and 239 s of processor time in that CI run, about 4.0 core-minutes. The CI budget page (Recount) gives 17.3 core-minutes to the critical charge of spire_pl1_1, spire_pl2_1 and spire_pl4_1 at three corners.
 
 ## Tables
+
+The bench prints these tables as notes. They are from the CI run at commit 1ef2d43, in fC, and a dash marks a clock level at which the node is not struck.
 
 ### spire_pl1_1 at typ_1p20V_25C
 
@@ -158,6 +192,75 @@ The three corners take 1899 runs and 160 s of processor time in that CI run, abo
 | x2_c2 | generator | n+ into substrate | - | - | 5.87 | 5.99 |
 | x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | above 100 | above 100 |
+
+### spire_plf1_1 at typ_1p20V_25C
+
+| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
+| --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | 23 | 24 |
+| Q | output | n+ into substrate | above 100 | 18.3 | above 100 | 18.3 |
+| Q | output | p+ from NWell | 24 | above 100 | 24 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | above 100 | 13.7 |
+| x1_n2 | pass | n+ into substrate | - | - | 10.7 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | above 100 | 10.9 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | 40.2 | above 100 | 41.1 |
+| x1_qq | storage | n+ into substrate | above 100 | 12.6 | above 100 | 14 |
+| x1_qq | storage | p+ from NWell | 34.8 | above 100 | 36.3 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | 19.1 | 19.5 |
+| x2_c2 | generator | n+ into substrate | - | - | 8.34 | 8.52 |
+| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
+
+### spire_plf1_1 at slow_1p08V_125C
+
+| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
+| --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | 17.6 | 18.7 |
+| Q | output | n+ into substrate | above 100 | 12.4 | above 100 | 12.4 |
+| Q | output | p+ from NWell | 15.2 | above 100 | 15.2 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | above 100 | 12.1 |
+| x1_n2 | pass | n+ into substrate | - | - | 9.06 | above 100 |
+| x1_qb | storage | n+ into substrate | 8.88 | above 100 | 9.25 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | 28.3 | above 100 | 28.9 |
+| x1_qq | storage | n+ into substrate | above 100 | 11.1 | above 100 | 12.4 |
+| x1_qq | storage | p+ from NWell | 24 | above 100 | 25 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | 14.3 | 15.2 |
+| x2_c2 | generator | n+ into substrate | - | - | 6.78 | 6.93 |
+| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
+
+### spire_plf1_1 at slow_1p08V_m40C
+
+| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
+| --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | 18.7 | 19.9 |
+| Q | output | n+ into substrate | above 100 | 12.9 | above 100 | 12.9 |
+| Q | output | p+ from NWell | 16.2 | above 100 | 16.2 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | above 100 | 12.4 |
+| x1_n2 | pass | n+ into substrate | - | - | 10.7 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | above 100 | 10.7 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | 33.4 | above 100 | 34.1 |
+| x1_qq | storage | n+ into substrate | above 100 | 11.6 | above 100 | 12.6 |
+| x1_qq | storage | p+ from NWell | 27.1 | above 100 | 28.3 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | 15.9 | 16.9 |
+| x2_c2 | generator | n+ into substrate | - | - | 7.52 | 7.68 |
+| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
 
 ### sg13g2_dfrbp_1 at typ_1p20V_25C
 
