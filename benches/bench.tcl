@@ -46,11 +46,9 @@ proc bench::netlists {cells} {
     if {[llength $cells] == 0} {
         error "no register given"
     }
+    distinct $cells
     set result [list [lindex $cells 0] [file normalize [env SIGNOFF_NETLIST]]]
     foreach cell [lrange $cells 1 end] {
-        if {[dict exists $result $cell]} {
-            error "register $cell is given twice"
-        }
         set path [file join build extracted $cell.spice]
         if {![file exists $path]} {
             error "$path does not exist; make extract writes it"
@@ -58,6 +56,23 @@ proc bench::netlists {cells} {
         lappend result $cell [file normalize $path]
     }
     return $result
+}
+
+# the cells of one bench, each printing its figures under a prefix of its own: a cell given twice,
+# or two cells that would share a prefix, fail
+proc bench::distinct {cells} {
+    set prefixes [dict create]
+    foreach cell $cells {
+        set prefix [prefix $cell]
+        if {[dict exists $prefixes $prefix]} {
+            set other [dict get $prefixes $prefix]
+            if {$other eq $cell} {
+                error "$cell is given twice"
+            }
+            error "$cell and $other would print under one prefix, $prefix"
+        }
+        dict set prefixes $prefix $cell
+    }
 }
 
 # runs one deck in its folder and fails with the deck's name on any ngspice error

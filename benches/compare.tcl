@@ -506,16 +506,8 @@ proc compare::arguments {arguments} {
     foreach {netlist cell} $kits {
         lappend cells $cell
     }
-    set prefixes [dict create]
-    foreach cell $cells {
-        set prefix [prefix $cell]
-        if {[dict exists $prefixes $prefix]} {
-            if {[dict get $prefixes $prefix] eq $cell} {
-                usage "$cell is given twice"
-            }
-            usage "$cell and [dict get $prefixes $prefix] would print under one prefix, $prefix"
-        }
-        dict set prefixes $prefix $cell
+    if {[catch {bench::distinct $cells} reason]} {
+        usage $reason
     }
     return [list $registers $kits]
 }

@@ -704,16 +704,8 @@ proc qcrit::arguments {arguments} {
     }
     set registers [lrange $arguments 0 end-3]
     lassign [lrange $arguments end-2 end] kit_netlist kit_cell kit_classes
-    set prefixes [dict create]
-    foreach {cell classes} [concat $registers [list $kit_cell $kit_classes]] {
-        set prefix [bench::prefix $cell]
-        if {[dict exists $prefixes $prefix]} {
-            if {[dict get $prefixes $prefix] eq $cell} {
-                usage "$cell is given twice"
-            }
-            usage "$cell and [dict get $prefixes $prefix] would print under one prefix, $prefix"
-        }
-        dict set prefixes $prefix $cell
+    if {[catch {bench::distinct [concat [lmap {cell classes} $registers {set cell}] [list $kit_cell]]} reason]} {
+        usage $reason
     }
     return [list $registers $kit_netlist $kit_cell $kit_classes]
 }

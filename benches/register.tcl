@@ -17,7 +17,6 @@ proc register::registers {words tags} {
     }
     set cells {}
     set tagged [dict create]
-    set prefixes [dict create]
     foreach word $words {
         set cell $word
         set tag ""
@@ -33,18 +32,10 @@ proc register::registers {words tags} {
             set taken [expr {[llength $tags] ? "the bench takes [join $tags {, }]" : "the bench takes no tag"}]
             error "register '$word' has the tag '$tag'; $taken"
         }
-        if {[dict exists $tagged $cell]} {
-            error "register $cell is given twice"
-        }
-        # the prefix names the register's figures and folder
-        set prefix [bench::prefix $cell]
-        if {[dict exists $prefixes $prefix]} {
-            error "registers [dict get $prefixes $prefix] and $cell have the same prefix $prefix"
-        }
-        dict set prefixes $prefix $cell
         lappend cells $cell
         dict set tagged $cell $tag
     }
+    bench::distinct $cells
     set result {}
     foreach {cell netlist} [bench::netlists $cells] {
         lappend result [dict create cell $cell tag [dict get $tagged $cell] netlist $netlist prefix [bench::prefix $cell]]

@@ -278,7 +278,7 @@ test bench-1 {a cell name without a drive is refused before any run} -body {
     set status [catch {qcrit::main [list rd_chosen storage=x1_qq [file join $::cases cell.spice] tiny_reg_1 storage=s]} message]
     array set ::env $saved
     list $status $message
-} -result {1 {cell name rd_chosen is not LIBRARY_NAME_DRIVE}}
+} -result {1 {usage: tclsh benches/qcrit.tcl CELL CLASSES ?CELL CLASSES ...? KIT_NETLIST KIT_CELL KIT_CLASSES (cell name rd_chosen is not LIBRARY_NAME_DRIVE)}}
 
 # the command line
 test arguments-1 {register and class pairs, then the kit's netlist, cell and classes} -body {
