@@ -37,11 +37,13 @@ proc twins::write {netlist folder lengths} {
     set file [open $netlist]
     set text [read $file]
     close $file
-    file mkdir $folder
     foreach length $lengths {
         if {![string is double -strict $length] || $length < 0.13} {
             error "MPB length '$length' is not a number of at least 0.13 um"
         }
+    }
+    file mkdir $folder
+    foreach length $lengths {
         set name rd_tw[format %03d [expr {round($length * 1000)}]]_1
         set file [open [file join $folder $name.spice] w]
         puts $file "* $name, written by benches/redesign/twins.tcl from $netlist"
