@@ -21,7 +21,7 @@ The Liberty function is `ff (IQ, IQN)` with `clocked_on : "CLK"` and `next_state
 | spire_pl1_1 | 25.92 um x 5.04 um (54 sites) | 130.64 um2 |
 | spire_plf1_1 | 13.44 um x 5.04 um (28 sites) | 67.74 um2 |
 
-Both cells sit on the site spire_core, with their rails on the cell edges. spire_pl1_1 is wider by its thick-oxide reservoir (10.6 um) and its longer MPB.
+Both cells sit on the site spire_core, with their rails on the cell edges. spire_pl1_1 is wider by its thick-oxide reservoir (10.6 um), its header and its longer MPB.
 
 The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, not repeated in CI). spire_plf1_1's chain is the shortest that the characteriser can tabulate at a 0.4 ns clock transition, so it has no such reserve: with MPB at 0.36/0.27 the characteriser finds no capture at that transition at typ_1p20V_25C.
 
