@@ -364,13 +364,19 @@ proc bench::micron {text} {
     return $number
 }
 
-# entry point of a command bench: checks the argument count and turns an error into exit status 1
+# entry point of a command bench: checks the argument count and turns an error into exit status 1.
+# Arguments that end in ?NAME ...? take any number of NAME there, none included.
 proc bench::main {script name arguments command} {
     global argv argv0
     if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
         return
     }
-    if {[llength $argv] != [llength $arguments]} {
+    set least [llength $arguments]
+    set repeats [expr {[lindex $arguments end] eq "...?"}]
+    if {$repeats} {
+        incr least -2
+    }
+    if {[llength $argv] < $least || (!$repeats && [llength $argv] > $least)} {
         puts stderr "usage: tclsh benches/$name.tcl [join $arguments { }]"
         exit 2
     }

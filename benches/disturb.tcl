@@ -13,4 +13,4 @@ proc disturb::run {args} {
     register::bench $args disturb "D toggling outside the window" $cases
 }
 
-register::main [info script] disturb {CELL ?CELL ...?} disturb::run
+bench::main [info script] disturb {CELL ?CELL ...?} disturb::run

@@ -70,22 +70,6 @@ proc register::each {registers command} {
     }
 }
 
-# entry point of a bench that takes one or more registers; bench::main checks a fixed count
-proc register::main {script name usage command} {
-    global argv argv0
-    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
-        return
-    }
-    if {[llength $argv] == 0} {
-        puts stderr "usage: tclsh benches/$name.tcl $usage"
-        exit 2
-    }
-    if {[catch {{*}$command {*}$argv} message]} {
-        puts stderr "$name: $message"
-        exit 1
-    }
-}
-
 # data and output ports of the cell's .subckt line in the extracted netlist: {{D Q} ...}
 proc register::bits {netlist cell} {
     set line ""

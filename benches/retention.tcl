@@ -13,4 +13,4 @@ proc retention::run {args} {
     register::bench $args retention "retention for 1 ms" $cases
 }
 
-register::main [info script] retention {CELL ?CELL ...?} retention::run
+bench::main [info script] retention {CELL ?CELL ...?} retention::run

@@ -405,4 +405,4 @@ proc window::measure {vsup register} {
     report $edges $needs [a22oi_delay $folder $cell $netlist $vsup] $used
 }
 
-register::main [info script] window {CELL[:clocked] ?CELL[:clocked] ...?} window::run
+bench::main [info script] window {CELL[:clocked] ?CELL[:clocked] ...?} window::run
