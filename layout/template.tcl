@@ -154,13 +154,20 @@ proc template::contact_column {type x y1 y2} {
     }
 }
 
-# Devices are drawn as columns shared by the NMOS and PMOS rows. A plan is a list of
-# strips {nwidth pwidth elements}; a width of 0 leaves that row empty. Elements are
-# {key s NDIR PDIR}, {key g NSIDE PSIDE ?L?} and {key u}. A direction or side is in
-# (towards the bands), out (towards the rail), both or none. Returns key -> centre.
+# Devices are drawn as columns shared by the NMOS and PMOS rows. A plan is a list of elements,
+# each a key, a kind and named options:
+#   KEY contact ?-n DIR? ?-p DIR?                  diffusion contact; DIR is where its strap goes
+#   KEY gate ?-n SIDE? ?-p SIDE? -w W | -wn W -wp W ?-l L | -ln L -lp L? ?-nf N? ?-inner_n DIR? ?-inner_p DIR?
+#   KEY joint ?-n? ?-p?                            uncontacted diffusion between two gates
+#   KEY break                                      a gap between strips
+# A direction or side is in (towards the bands), out (towards the rail), both or none, and a row
+# that is not named stays empty. A gate of N fingers is drawn as N gates with N - 1 contacts
+# between them (KEY, KEY_contact1, KEY_finger1, ...), its pads joined in Metal1 on every side it
+# has. Returns key -> centre.
 proc template::columns {x0 plan} {
     variable cont
     variable cont_diff
+    set plan [expand $plan]
     set centres [dict create]
     set x $x0
     set count [llength $plan]
@@ -211,8 +218,176 @@ proc template::columns {x0 plan} {
             }
         }
     }
+    join_fingers $plan $centres
     dict set centres end $x
     return $centres
+}
+
+# the plan's named elements as positional ones, {key s NDIR PDIR}, {key g NSIDE PSIDE WN WP LN LP},
+# {key u N P} and {key b}, with fingers spread out
+proc template::expand {plan} {
+    set result {}
+    set keys {}
+    foreach element $plan {
+        set key [lindex $element 0]
+        set kind [lindex $element 1]
+        set words [lrange $element 2 end]
+        if {$key eq "" || $kind eq ""} {
+            error "plan element '$element' has no key or no kind"
+        }
+        switch -- $kind {
+            contact {
+                set options [options $key $words {-n -p} {}]
+                lappend result [list $key s [row $options -n] [row $options -p]]
+            }
+            gate {
+                set options [options $key $words {-n -p -w -wn -wp -l -ln -lp -nf -inner_n -inner_p} {}]
+                lappend result {*}[gate $key $options]
+            }
+            joint {
+                set options [options $key $words {} {-n -p}]
+                set n [expr {[dict exists $options -n] ? "+" : "-"}]
+                set p [expr {[dict exists $options -p] ? "+" : "-"}]
+                if {$n eq "-" && $p eq "-"} {
+                    error "joint $key is in neither row"
+                }
+                lappend result [list $key u $n $p]
+            }
+            break {
+                options $key $words {} {}
+                lappend result [list $key b]
+            }
+            default {
+                error "plan element $key has unknown kind '$kind'"
+            }
+        }
+    }
+    foreach element $result {
+        set key [lindex $element 0]
+        if {$key in $keys} {
+            error "plan has key $key twice"
+        }
+        lappend keys $key
+    }
+    return $result
+}
+
+# options of one element: valued ones take a word each, flags none
+proc template::options {key words valued flags} {
+    set options [dict create]
+    for {set i 0} {$i < [llength $words]} {incr i} {
+        set word [lindex $words $i]
+        if {$word in $flags} {
+            dict set options $word 1
+        } elseif {$word in $valued} {
+            if {$i + 1 >= [llength $words]} {
+                error "option $word of $key has no value"
+            }
+            incr i
+            dict set options $word [lindex $words $i]
+        } else {
+            error "$key has unknown option '$word' (known: [join [concat $valued $flags] {, }])"
+        }
+    }
+    return $options
+}
+
+proc template::row {options name} {
+    if {![dict exists $options $name]} {
+        return -
+    }
+    set value [dict get $options $name]
+    if {$value ni {in out both none}} {
+        error "$name must be in, out, both or none, not '$value'"
+    }
+    return $value
+}
+
+proc template::gate {key options} {
+    set sides [list [row $options -n] [row $options -p]]
+    if {$sides eq {- -}} {
+        error "gate $key is in neither row"
+    }
+    foreach {both one other} {-w -wn -wp -l -ln -lp} {
+        if {[dict exists $options $both] && ([dict exists $options $one] || [dict exists $options $other])} {
+            error "gate $key gives $both with $one or $other"
+        }
+        if {[dict exists $options $both]} {
+            dict set options $one [dict get $options $both]
+            dict set options $other [dict get $options $both]
+        }
+    }
+    set sizes {}
+    foreach side $sides width {-wn -wp} {
+        if {$side eq "-"} {
+            lappend sizes 0
+        } elseif {![dict exists $options $width]} {
+            error "gate $key has no width for its [expr {$width eq "-wn" ? "NMOS" : "PMOS"}] row"
+        } else {
+            lappend sizes [dict get $options $width]
+        }
+    }
+    foreach length {-ln -lp} {
+        lappend sizes [expr {[dict exists $options $length] ? [dict get $options $length] : 0.13}]
+    }
+    foreach value $sizes {
+        if {![string is double -strict $value] || $value < 0} {
+            error "gate $key has a bad size '$value'"
+        }
+    }
+    set fingers [expr {[dict exists $options -nf] ? [dict get $options -nf] : 1}]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "gate $key has a bad finger count '$fingers'"
+    }
+    set inner [list [row $options -inner_n] [row $options -inner_p]]
+    if {$fingers == 1 && $inner ne {- -}} {
+        error "gate $key has one finger and no inner contact"
+    }
+
+    # the inner contacts carry the rows of the gate, and none may strap towards a joined pad row
+    foreach side $sides direction $inner row {NMOS PMOS} {
+        if {$side eq "-" && $direction ne "-"} {
+            error "gate $key has an inner $row contact but no $row row"
+        }
+        if {$side ne "-" && $direction eq "-"} {
+            set direction none
+        }
+        foreach end {in out} {
+            if {$fingers > 1 && $side in [list $end both] && $direction in [list $end both]} {
+                error "gate $key joins its $row fingers on the $end side, where an inner contact straps"
+            }
+        }
+    }
+    set inner [lmap side $sides direction $inner {expr {$side eq "-" ? "-" : ($direction eq "-" ? "none" : $direction)}}]
+
+    set elements [list [concat $key g $sides $sizes]]
+    for {set k 1} {$k < $fingers} {incr k} {
+        lappend elements [concat ${key}_contact$k s $inner]
+        lappend elements [concat ${key}_finger$k g $sides $sizes]
+    }
+    return $elements
+}
+
+# pads of a several-finger gate joined on each side it has
+proc template::join_fingers {plan centres} {
+    foreach element $plan {
+        set key [lindex $element 0]
+        if {[lindex $element 1] ne "g" || ![dict exists $centres ${key}_finger1]} {
+            continue
+        }
+        set last $key
+        for {set k 1} {[dict exists $centres ${key}_finger$k]} {incr k} {
+            set last ${key}_finger$k
+        }
+        foreach kind {n p} side [lrange $element 2 3] {
+            foreach end {in out} pad [expr {$kind eq "n" ? {top bot} : {bot top}}] {
+                if {$side in [list $end both]} {
+                    set y [gate_pad $kind $pad]
+                    wire [dict get $centres $key] $y [dict get $centres $last] $y
+                }
+            }
+        }
+    }
 }
 
 # drawn gate length of one row (0 or 1), or the longer of the two without a row

@@ -59,6 +59,67 @@ test layers-6 {a missing magic is an error} -setup {
     set magic $saved
 } -result {1 1}
 
+# device plans: named options read into the template's columns, without magic
+source [file join $root layout template.tcl]
+
+test plan-1 {named contacts, gates, joints and breaks read as positional elements} -body {
+    template::expand {
+        {vss contact -n in -p out}
+        {m1 gate -n in -p both -wn 0.74 -wp 1.12 -lp 0.50}
+        {mid joint -n}
+        {m2 gate -n out -wn 0.74}
+        {drain contact -n in}
+        {gap break}
+    }
+} -result {{vss s in out} {m1 g in both 0.74 1.12 0.13 0.5} {mid u + -} {m2 g out - 0.74 0 0.13 0.13} {drain s in -} {gap b}}
+
+test plan-2 {a gate of three fingers is spread into gates and inner contacts} -body {
+    template::expand {{m gate -n in -w 0.5 -nf 3 -inner_n out}}
+} -result {{m g in - 0.5 0 0.13 0.13} {m_contact1 s out -} {m_finger1 g in - 0.5 0 0.13 0.13} {m_contact2 s out -} {m_finger2 g in - 0.5 0 0.13 0.13}}
+
+test plan-3 {an inner contact that straps towards the joined pads is refused} -body {
+    template::expand {{m gate -n in -w 0.5 -nf 2 -inner_n in}}
+} -returnCodes error -result {gate m joins its NMOS fingers on the in side, where an inner contact straps}
+
+test plan-4 {an inner contact on a gate of one finger is refused} -body {
+    template::expand {{m gate -n in -w 0.5 -inner_n out}}
+} -returnCodes error -result {gate m has one finger and no inner contact}
+
+test plan-5 {a gate without the width of a row it is in is refused} -body {
+    template::expand {{m gate -n in -p in -wn 0.5}}
+} -returnCodes error -result {gate m has no width for its PMOS row}
+
+test plan-6 {an unknown option is refused with the known ones} -body {
+    template::expand {{c contact -n in -x out}}
+} -returnCodes error -result {c has unknown option '-x' (known: -n, -p)}
+
+test plan-7 {an option without its value is refused} -body {
+    template::expand {{c contact -n}}
+} -returnCodes error -result {option -n of c has no value}
+
+test plan-8 {a bad side, a bad size and a bad finger count are refused} -body {
+    list [catch {template::expand {{c contact -n up}}} one] $one \
+        [catch {template::expand {{m gate -n in -w wide}}} two] $two \
+        [catch {template::expand {{m gate -n in -w 0.5 -nf 0}}} three] $three
+} -result {1 {-n must be in, out, both or none, not 'up'} 1 {gate m has a bad size 'wide'} 1 {gate m has a bad finger count '0'}}
+
+test plan-9 {a key given twice, a fingered key that meets a plain one, and an unknown kind are refused} -body {
+    list [catch {template::expand {{c contact -n in} {c contact -n in}}} one] $one \
+        [catch {template::expand {{m gate -n in -w 0.5 -nf 2} {m_contact1 contact -n in}}} two] $two \
+        [catch {template::expand {{c diode -n in}}} three] $three
+} -result {1 {plan has key c twice} 1 {plan has key m_contact1 twice} 1 {plan element c has unknown kind 'diode'}}
+
+test plan-10 {a gate or joint in neither row and a width given twice are refused} -body {
+    list [catch {template::expand {{m gate -w 0.5}}} one] $one \
+        [catch {template::expand {{j joint}}} two] $two \
+        [catch {template::expand {{m gate -n in -w 0.5 -wn 0.6}}} three] $three
+} -result {1 {gate m is in neither row} 1 {joint j is in neither row} 1 {gate m gives -w with -wn or -wp}}
+
+test layers-7 {a gate of two fingers sharing its drain is drawn, with both fingers placed} -body {
+    lassign [run_case fingers.tcl] code output
+    list $code [line "case passed" $output] [regexp {pair_finger1 [0-9.]+} $output]
+} -result {0 1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

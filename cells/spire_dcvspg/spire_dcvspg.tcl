@@ -24,34 +24,34 @@ proc spire_dcvspg::core {name} {
     template::gap_rows
 
     set keeper [list \
-        {qq_keep s in in} \
-        [list k1 g in in $wkeep $wload 0.13 $lload] \
-        {vss2 s out out} \
-        [list k2 g in in $wkeep $wload 0.13 $lload] \
-        {qb_keep s in in} \
-        {split1 b}]
+        {qq_keep contact -n in -p in} \
+        [list k1 gate -n in -p in -wn $wkeep -wp $wload -lp $lload] \
+        {vss2 contact -n out -p out} \
+        [list k2 gate -n in -p in -wn $wkeep -wp $wload -lp $lload] \
+        {qb_keep contact -n in -p in} \
+        {split1 break}]
     set buffer [list \
-        {dt s in in} \
-        [list mn2 g in in $wn $wp] \
-        {vss1 s in in} \
-        [list mn1 g in both $wn $wp] \
-        {db s in in}]
+        {dt contact -n in -p in} \
+        [list mn2 gate -n in -p in -wn $wn -wp $wp] \
+        {vss1 contact -n in -p in} \
+        [list mn1 gate -n in -p both -wn $wn -wp $wp] \
+        {db contact -n in -p in}]
     set output [list \
-        {split2 b} \
-        {vss3 s in in} \
-        [list mn3 g in in $wn $wp] \
-        {q s in both}]
+        {split2 break} \
+        {vss3 contact -n in -p in} \
+        [list mn3 gate -n in -p in -wn $wn -wp $wp] \
+        {q contact -n in -p both}]
 
     set qq_side [list \
-        {qq s in -} \
-        [list m3 g out - $wn 0] \
-        {n1 u + -} \
-        [list m4 g in - $wn 0]]
+        {qq contact -n in} \
+        [list m3 gate -n out -wn $wn] \
+        {n1 joint -n} \
+        [list m4 gate -n in -wn $wn]]
     set qb_side [list \
-        [list m6 g in - $wn 0] \
-        {n2 u + -} \
-        [list m5 g out - $wn 0] \
-        {qb s in -}]
+        [list m6 gate -n in -wn $wn] \
+        {n2 joint -n} \
+        [list m5 gate -n out -wn $wn] \
+        {qb contact -n in}]
     set x [template::columns 0 [concat $keeper $qq_side $buffer $qb_side $output]]
 
     # supplies

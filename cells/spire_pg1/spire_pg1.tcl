@@ -1,86 +1,97 @@
 # low-swing generator for one latch: three-stage chain, the last stage on a held virtual rail
 namespace eval spire_pg1 {
-    variable wn 0.36
-    variable wp 0.50
-    variable wmiddle 0.36
-    variable lmiddle 1.00
-    variable wlast 0.36
-    variable wheader 0.36
-    # thick-oxide reservoir on VV: gate length and number of gates
-    variable reservoir_length 4.20
-    variable reservoir_gates 2
+    # W/L in um of each stage (a, b, c), of the header on VV and of the C2 keeper, and the
+    # thick-oxide reservoir on VV as a gate length and a number of gates
+    variable sizes {
+        a {0.36 0.50 0.13} b {0.36 0.36 1.00} c {0.36 0.36}
+        header {0.36 0.13}
+        reservoir {4.20 2}
+    }
     variable columns {}
 }
 
 proc spire_pg1::draw {} {
     variable columns
-    variable lmiddle
-    set columns [chain spire_pg1 1 $lmiddle]
+    variable sizes
+    set columns [chain spire_pg1 $sizes]
 }
 
-# the chain with the last stage on the held rail VV (header 1) or on VDD (header 0), and MPB of
-# length lmiddle; returns its columns
-proc spire_pg1::chain {name header lmiddle} {
-    variable wn
-    variable wp
-    variable wmiddle
-    variable wlast
-    variable wheader
-    variable reservoir_length
-    variable reservoir_gates
+# The chain of three stages. Stage sizes are {NMOS width, PMOS width, PMOS length}. With a header,
+# the last stage runs from the held rail VV and a keeper from VDD holds C2 once CLKB has fallen;
+# without one (the full-swing generators) the last stage is on VDD. Returns its columns.
+proc spire_pg1::chain {name sizes} {
+    foreach key {a b c} {
+        lassign [dict get $sizes $key] n($key) p($key) l($key)
+        if {$l($key) eq ""} {
+            set l($key) 0.13
+        }
+    }
+    set header [dict exists $sizes header]
+    set keeper [expr {$header && [dict exists $sizes keeper]}]
     template::start $name
     template::gap_rows
 
     # the second stage has a strip of its own, because a narrow PMOS lifts its drain contacts
     # too near the CLK pin bar over the first
     set stages [list \
-        {c1 s in in} \
-        [list a g both both $wn $wp] \
-        {sup s in in} \
-        {split0 b} \
-        {sup_b s in in} \
-        [list b g in in $wn $wmiddle 0.13 $lmiddle] \
-        {c2 s in in} \
-        {split1 b}]
+        {c1 contact -n in -p in} \
+        [list a gate -n both -p both -wn $n(a) -wp $p(a) -lp $l(a)] \
+        {sup contact -n in -p in} \
+        {split0 break} \
+        {sup_b contact -n in -p in} \
+        [list b gate -n in -p in -wn $n(b) -wp $p(b) -lp $l(b)] \
+        {c2 contact -n in -p in}]
+
+    # C2 keeper beside MPB, sharing its drain
+    if {$keeper} {
+        lassign [dict get $sizes keeper] wkeeper lkeeper
+        lappend stages \
+            [list keeper gate -p in -wp $wkeeper -lp $lkeeper] \
+            {keeper_vdd contact -p out}
+    }
+    lappend stages {split1 break}
 
     # the header follows the last stage, so that C2 runs only to the neighbouring column
     if {$header} {
+        lassign [dict get $sizes header] wheader
         set last [list \
-            {vv s out out} \
-            [list c g in in $wn $wlast] \
-            {clkb s in in} \
-            {split2 b} \
-            {hv s - out} \
-            [list h g - in 0 $wheader] \
-            {head s - in}]
+            {vv contact -n out -p out} \
+            [list c gate -n in -p in -wn $n(c) -wp $p(c) -lp $l(c)] \
+            {clkb contact -n in -p in} \
+            {split2 break} \
+            {hv contact -p out} \
+            [list h gate -p in -wp $wheader] \
+            {head contact -p in}]
     } else {
         set last [list \
-            {sup2 s out out} \
-            [list c g in in $wn $wlast] \
-            {clkb s in in}]
+            {sup2 contact -n out -p out} \
+            [list c gate -n in -p in -wn $n(c) -wp $p(c) -lp $l(c)] \
+            {clkb contact -n in -p in}]
     }
     set x [template::columns 0 [concat $stages $last]]
 
     # supplies
-    template::tie [dict get $x sup] n in $wn
-    template::tie [dict get $x sup] p in $wp
-    template::tie [dict get $x sup_b] n in $wn
-    template::tie [dict get $x sup_b] p in $wmiddle
+    template::tie [dict get $x sup] n in $n(a)
+    template::tie [dict get $x sup] p in $p(a)
+    template::tie [dict get $x sup_b] n in $n(b)
+    template::tie [dict get $x sup_b] p in $p(b)
     if {$header} {
         # the header ties to the ntap band, which keeps the top gap free for VV
         template::tie [dict get $x head] p in $wheader
-        template::tie [dict get $x vv] n out $wn
+        template::tie [dict get $x vv] n out $n(c)
     } else {
-        template::tie [dict get $x sup2] n out $wn
-        template::tie [dict get $x sup2] p out $wlast
+        template::tie [dict get $x sup2] n out $n(c)
+        template::tie [dict get $x sup2] p out $p(c)
+    }
+
+    if {$keeper} {
+        template::tie [dict get $x keeper_vdd] p out $wkeeper
     }
 
     # stage outputs and inputs
-    set nmid [template::row_mid n $wn]
-    set pmid [template::row_mid p $wp]
-    foreach key {c1 c2 clkb} {
+    foreach key {c1 c2 clkb} stage {a b c} {
         set column [dict get $x $key]
-        template::wire $column $nmid $column $pmid
+        template::wire $column [template::row_mid n $n($stage)] $column [template::row_mid p $p($stage)]
     }
     foreach key {a b c} {
         set column [dict get $x $key]
@@ -94,26 +105,28 @@ proc spire_pg1::chain {name header lmiddle} {
     }
     template::wire2 [dict get $x c1] $channel [dict get $x b] $channel
 
-    # CLKB out on metal2, and back to the header gate
-    if {!$header} {
-        template::via [dict get $x clkb] $ngate v
-    } else {
-        set h [dict get $x h]
-        template::via [dict get $x clkb] $ngate v
-        template::via $h $pgate v
-        template::wire2 $h $pgate $h $ngate [dict get $x clkb] $ngate
+    # CLKB out on metal2, and back to the header and keeper gates
+    template::via [dict get $x clkb] $ngate v
+    if {$header} {
+        set clkb [dict get $x clkb]
+        foreach key [expr {$keeper ? {keeper h} : {h}}] {
+            set column [dict get $x $key]
+            template::via $column $pgate v
+            template::wire2 $column $pgate $column $ngate $clkb $ngate
 
-        # the header's gate contact alone is below M1.d, so its Metal1 runs up over the gate
-        template::wire $h $pgate $h [expr {$pgate + 0.3}]
+            # a lone gate contact is below M1.d, so its Metal1 runs up over the gate
+            template::wire $column $pgate $column [expr {$pgate + 0.3}]
+        }
 
         # reservoir after the header; VV joins the last stage, the header and the reservoir's gate
         # strap along the top gap
-        set reservoir [hv_reservoir [expr {[dict get $x end] + [hv_clear]}] $reservoir_length $reservoir_gates]
+        lassign [dict get $sizes reservoir] length gates
+        set reservoir [hv_reservoir [expr {[dict get $x end] + [hv_clear]}] $length $gates]
         dict set x end [dict get $reservoir right]
         set hv [dict get $x hv]
         set vv_x [dict get $reservoir vv_x]
         template::wire $hv [template::row_mid p $wheader] $hv $pin_row
-        template::wire [dict get $x vv] $pmid [dict get $x vv] $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
+        template::wire [dict get $x vv] [template::row_mid p $p(c)] [dict get $x vv] $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
     }
 
     template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]

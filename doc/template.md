@@ -68,6 +68,9 @@ The substrate-tie pSD edges run through every cell to its sides at the same heig
 | strips | 0.21 apart | Act.b |
 | contacts in diffusion | at least 0.09 from the Activ edge | M1.b between a strap's end and the gate contact row |
 | gate contact | poly 0.30 square, Metal1 0.26 x 0.16 | Cnt.d 0.07, M1.c1 |
+| device wider than its row | fingers of at most 0.74 (NMOS) or 1.12 (PMOS), inner contacts shared | the row heights above |
+
+A cell script gives its devices as a plan of named elements (contact, gate, joint and break) with options for the side of each gate contact, the direction of each strap, the widths and lengths and the number of fingers, in the manner of Magic's device generators. A gate of several fingers is drawn as that many gates with a shared contact between each pair, so two fingers in parallel take one contact column less than two separate devices. The fingers' gate contacts are joined in Metal1 along their contact row, and an inner contact may not run its strap towards that row, because the strap would short the join.
 
 ## Wiring and pins
 
