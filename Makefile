@@ -1,10 +1,10 @@
 export PDK := ihp-sg13g2
 
-TOP_CELLS := spire_pl1_1 spire_plf1_1 spire_tap
-SUB_CELLS := spire_dcvspg spire_pg1 spire_pgf1
+TOP_CELLS := spire_pl1_1 spire_plf1_1 spire_pl2_1 spire_plf2_1 spire_tap
+SUB_CELLS := spire_dcvspg spire_pg1 spire_pgf1 spire_pg2 spire_pgf2
 
 CELLS ?= $(TOP_CELLS)
-NETLISTED := $(SUB_CELLS) spire_pl1_1 spire_plf1_1
+NETLISTED := $(SUB_CELLS) $(filter-out spire_tap,$(TOP_CELLS))
 JOBS := $(shell nproc)
 
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
@@ -55,8 +55,13 @@ build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 build/gds/spire_plf1_1.gds build/lef/spire_plf1_1.lef build/mag/spire_plf1_1.mag: \
 	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
-# the twin's generator is drawn by the register's generator procedure
-build/gds/spire_pgf1.gds build/lef/spire_pgf1.lef build/mag/spire_pgf1.mag: cells/spire_pg1/spire_pg1.tcl
+build/gds/spire_pl2_1.gds build/lef/spire_pl2_1.lef build/mag/spire_pl2_1.mag: \
+	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
+build/gds/spire_plf2_1.gds build/lef/spire_plf2_1.lef build/mag/spire_plf2_1.mag: \
+	cells/spire_pl2_1/spire_pl2_1.tcl $(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
+
+# every generator is drawn by spire_pg1's chain procedure
+$(foreach cell,spire_pgf1 spire_pg2 spire_pgf2,build/gds/$(cell).gds build/lef/$(cell).lef build/mag/$(cell).mag): cells/spire_pg1/spire_pg1.tcl
 
 # netlists that sign-off simulates, extracted by signoff itself, and the kit registers that the compare bench runs
 EXTRACTED := $(filter-out spire_tap,$(CELLS)) sg13g2_dfrbp_1 sg13g2_dfrbpq_1

@@ -660,10 +660,10 @@ proc template::band_tie {x y band} {
     paint_box $type [expr {$x - $half}] [expr {$centre - $half}] [expr {$x + $half}] [expr {$centre + $half}]
 }
 
-# pin shape in the top gap over two metal2 tracks, next to x
-proc template::pin_bar {name x use} {
+# pin shape in the top gap over two metal2 tracks, next to x, or moved by some tracks to the right
+proc template::pin_bar {name x use {shift 0}} {
     variable site
-    set k [expr {int(floor(($x - $site / 2.0) / $site))}]
+    set k [expr {int(floor(($x - $site / 2.0) / $site)) + $shift}]
     set left [expr {$site / 2.0 + $k * $site - 0.145}]
     set right [expr {$site / 2.0 + ($k + 1) * $site + 0.145}]
     paint_box metal1 $left 4.52 $right 4.73

@@ -136,5 +136,22 @@ N 580 -250 540 -250 {lab=VV}
 C {lab_pin.sym} 540 -250 0 0 {name=l35 sig_type=std_logic lab=VV}
 N 620 -250 690 -250 {lab=VSS}
 C {lab_pin.sym} 690 -250 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 -400 0 0 {name=MK
+l=0.13u
+w=0.36u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -30 -430 -30 -460 {lab=VDD}
+C {lab_pin.sym} -30 -460 0 1 {name=l37 sig_type=std_logic lab=VDD}
+N -30 -370 -30 -340 {lab=C2}
+C {lab_pin.sym} -30 -340 0 1 {name=l38 sig_type=std_logic lab=C2}
+N -70 -400 -110 -400 {lab=CLKB}
+C {lab_pin.sym} -110 -400 0 0 {name=l39 sig_type=std_logic lab=CLKB}
+N -30 -400 40 -400 {lab=VDD}
+C {lab_pin.sym} 40 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {C2 keeper} -90 -530 0 0 0.4 0.4 {}
 T {header} 210 -530 0 0 0.4 0.4 {}
 T {reservoir} 560 -530 0 0 0.4 0.4 {}

@@ -4,7 +4,7 @@ namespace eval spire_pg1 {
     # thick-oxide reservoir on VV as a gate length and a number of gates
     variable sizes {
         a {0.36 0.50 0.13} b {0.36 0.36 1.00} c {0.36 0.36}
-        header {0.36 0.13}
+        header {0.36 0.13} keeper {0.36 0.13}
         reservoir {4.20 2}
     }
     variable columns {}
