@@ -40,6 +40,7 @@ namespace eval qcrit {
     variable seegen_depth_um 1.0
 
     variable runs 0
+    variable flip_runs 0
     variable script [file normalize [info script]]
 }
 
@@ -233,31 +234,62 @@ proc qcrit::exp_values {charge} {
     return [format "0 %.6e %gn %gp %gn %gp" $peak $strike_ns $rise_ps $strike_ns $fall_ps]
 }
 
-# upset of a strike run: some Q crosses half swing away from its stored bit, or ends more than
-# 10% of the swing away from it; a Q that has not settled by the end counts as upset
-proc qcrit::upset {table bits stored vsup} {
+# class of a strike run: none, glitch or flip. A flip leaves some Q more than 10% of the swing
+# from its stored bit, or a storage node past half swing from the level it started at; a glitch
+# takes some Q past half swing away from its stored bit and back to within 10% of it.
+proc qcrit::classify {table bits stored vsup {storage {}}} {
     set half [expr {$vsup / 2.0}]
+    set band [expr {0.1 * $vsup}]
     set stop [lindex [bench::column $table time] end]
+    set glitch 0
+    set flip 0
     foreach k [lsort -integer [dict keys $bits]] {
         set name [dict get $bits $k]
         set bit [lindex $stored $k]
         set start [lindex [bench::column $table $name] 0]
-        if {abs($start - $bit * $vsup) > 0.1 * $vsup} {
+        if {abs($start - $bit * $vsup) > $band} {
             error "$name starts at $start V, not at the stored bit $bit"
         }
-        if {[bench::crossing $table $name $half [expr {$bit ? "fall" : "rise"}] 0 $stop] ne ""} {
-            return 1
-        }
-        if {abs([bench::value_at $table $name $stop] - $bit * $vsup) > 0.1 * $vsup} {
-            return 1
+        # a Q that has not settled by the end counts as a flip, never as a glitch
+        if {abs([bench::value_at $table $name $stop] - $bit * $vsup) > $band} {
+            set flip 1
+        } elseif {[bench::crossing $table $name $half [expr {$bit ? "fall" : "rise"}] 0 $stop] ne ""} {
+            set glitch 1
         }
     }
-    return 0
+    foreach name $storage {
+        set start [lindex [bench::column $table $name] 0]
+        if {abs($start - $half) < $half - $band} {
+            error "storage node $name starts at $start V, not within 10% of the supply of either rail"
+        }
+        set end [bench::value_at $table $name $stop]
+        if {$start < $half ? $end >= $half : $end <= $half} {
+            set flip 1
+        }
+    }
+    return [expr {$flip ? "flip" : ($glitch ? "glitch" : "none")}]
 }
 
-# bisection on a logarithmic bracket. trial takes a charge and returns 1 for an upset. The
-# upper end runs first: no upset there gives "above". An upset at the lower end is an error.
-# The result is the least charge that upset, the upper end of the final bracket.
+# whether the run at a charge is of one of the classes. A charge that has run before is taken
+# from the record, a dict of charge and class that the searches of one strike share; a new one
+# runs the trial in the frame at the level given.
+proc qcrit::is {classes recordName level trial charge} {
+    upvar 1 $recordName record
+    set key [format %.12g $charge]
+    if {![dict exists $record $key]} {
+        set class [uplevel #$level [list {*}$trial $charge]]
+        if {$class ni {none glitch flip}} {
+            error "the run at $key fC is classed '$class', not none, glitch or flip"
+        }
+        dict set record $key $class
+    }
+    return [expr {[dict get $record $key] in $classes}]
+}
+
+# bisection on a logarithmic bracket. trial takes a charge and returns 1 for an upset, or for a
+# flip where the flip search falls back to the whole bracket. The upper end runs first: no upset
+# there gives "above". An upset at the lower end is an error. The result is the least charge that
+# upset, the upper end of the final bracket.
 proc qcrit::search {deck label trial} {
     variable bracket
     variable steps
@@ -279,13 +311,100 @@ proc qcrit::search {deck label trial} {
     return $high
 }
 
+# the upset and flip figures of one strike and the runs that the flip search added. trial takes
+# a charge and returns the class of the run, and runs in the caller's frame.
+proc qcrit::figures {deck label trial} {
+    set level [expr {[info level] - 1}]
+    set record {}
+    set upset [search $deck $label [list is {glitch flip} record $level $trial]]
+    set before [dict size $record]
+    lassign [flip_seeds $record $upset] flip low high
+    if {$flip eq ""} {
+        set flip [seeded $deck $label [list is flip record $level $trial] $low $high]
+    }
+    return [list $upset $flip [expr {[dict size $record] - $before}]]
+}
+
+# the flip figure from the record of the upset search: {value} where the record decides it, or
+# {"" low high} for the seeded search, low being the greatest charge run below the least that flipped
+proc qcrit::flip_seeds {record upset} {
+    variable bracket
+    if {$upset eq "above"} {
+        return above
+    }
+    set key [format %.12g $upset]
+    if {![dict exists $record $key]} {
+        error "the record has no run at the upset figure, $upset fC"
+    }
+    switch -- [dict get $record $key] {
+        flip {return [list $upset]}
+        glitch {}
+        default {error "the run at the upset figure, $upset fC, is classed '[dict get $record $key]', not glitch or flip"}
+    }
+    set top [format %.12g [lindex $bracket 1]]
+    if {![dict exists $record $top]} {
+        error "the record has no run at the upper end of the bracket, $top fC"
+    }
+    set high ""
+    dict for {charge class} $record {
+        if {$class eq "flip" && $charge > $key && ($high eq "" || $charge < $high)} {
+            set high $charge
+        }
+    }
+    if {$high eq ""} {
+        return above
+    }
+    set low $key
+    dict for {charge class} $record {
+        if {$charge > $low && $charge < $high} {
+            set low $charge
+        }
+    }
+    return [list "" $low $high]
+}
+
+# steps that take a bracket down to the width of the full bracket's last step, on the log scale
+proc qcrit::seeded_steps {low high} {
+    variable bracket
+    variable steps
+    lassign $bracket bottom top
+    set final [expr {log($top / double($bottom)) / pow(2, $steps)}]
+    return [expr {max(0, int(ceil(log(log($high / double($low)) / $final) / log(2) - 1e-9)))}]
+}
+
+# bisection of a seeded bracket to the full search's resolution. Both ends run first, the upper
+# one first; when the upper end does not flip or the lower one does, the full bracket is searched.
+proc qcrit::seeded {deck label trial low high} {
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low <= 0 || $high <= $low} {
+        error "$deck: the seeds of the flip search of $label, '$low' and '$high' fC, are no bracket"
+    }
+    if {![uplevel 1 [list {*}$trial $high]] || [uplevel 1 [list {*}$trial $low]]} {
+        return [uplevel 1 [list qcrit::search $deck $label $trial]]
+    }
+    for {set step [seeded_steps $low $high]} {$step > 0} {incr step -1} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[uplevel 1 [list {*}$trial $middle]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
 # the least critical charge of the rows that pass the filter, with its row; above the bound
-# when none upset. A row is {node class kind state level qcrit}.
-proc qcrit::lowest {rows classes} {
+# when none upset. A row is {node class kind state level upset flip}, and the figure is the
+# least charge that upsets (glitch or flip) or the least that flips.
+proc qcrit::lowest {rows classes {figure upset}} {
+    set column [dict get {upset 5 flip 6} $figure]
     set pairs {}
     set label ""
     foreach row $rows {
-        lassign $row node class kind state level value
+        if {[llength $row] != 7} {
+            error "row '$row' is not {node class kind state level upset flip}"
+        }
+        lassign $row node class kind state level
+        set value [lindex $row $column]
         if {$class ni $classes} {
             continue
         }
@@ -403,8 +522,8 @@ proc qcrit::state_values {table instance outputs nets vsup} {
     return $values
 }
 
-# one transient of a strike session, Q of every bit read back
-proc qcrit::run {sessionName bits} {
+# one transient of a strike session, Q of every bit and the storage nodes read back
+proc qcrit::run {sessionName bits {storage {}}} {
     upvar 1 $sessionName session
     variable stop_ns
     variable max_step_ps
@@ -414,7 +533,7 @@ proc qcrit::run {sessionName bits} {
     set name "run$runs.txt"
     set path [file join [dict get $session folder] $name]
     file delete $path
-    char::command session "wrdata $name [join [dict values $bits] { }]"
+    char::command session "wrdata $name [join [concat [dict values $bits] $storage] { }]"
     set status [catch {char::scaled [bench::read_table $path] $stop_ns} table]
     file delete $path
     if {$status} {
@@ -423,16 +542,16 @@ proc qcrit::run {sessionName bits} {
     return $table
 }
 
-proc qcrit::strike_trial {sessionName source bits stored vsup charge} {
+proc qcrit::strike_trial {sessionName source bits stored vsup storage charge} {
     upvar 1 $sessionName session
     char::command session "alter @$source\[exp\] = \[ [exp_values $charge] \]"
-    return [verdict session $bits $stored $vsup]
+    return [verdict session $bits $stored $vsup $storage]
 }
 
-proc qcrit::verdict {sessionName bits stored vsup} {
+proc qcrit::verdict {sessionName bits stored vsup storage} {
     upvar 1 $sessionName session
-    set table [run session $bits]
-    if {[catch {upset $table $bits $stored $vsup} result]} {
+    set table [run session $bits $storage]
+    if {[catch {classify $table $bits $stored $vsup $storage} result]} {
         error "[dict get $session deck]: $result"
     }
     return $result
@@ -465,21 +584,34 @@ proc qcrit::open_strike {contextName folder name text group} {
     return [list $session $bits $stored $vsup]
 }
 
+# vectors of the storage nodes of the struck instance
+proc qcrit::storage_vectors {strikes} {
+    set vectors {}
+    foreach strike $strikes {
+        if {[dict get $strike class] eq "storage"} {
+            lappend vectors v(xs.[dict get $strike node])
+        }
+    }
+    return [lsort -unique $vectors]
+}
+
 # a worker: the strikes of one group, in one ngspice process from the group's preset state
 proc qcrit::strike_job {cell netlist_path ties classes_text folder group indices} {
     set context [context $cell $netlist_path $ties $folder]
     set strikes [strikes [dict get $context text] $cell [parse_classes $classes_text] [driven $context]]
     set text [strike_netlist [dict get $context text] $cell $strikes $indices]
     lassign [open_strike context $folder strike $text $group] session bits stored vsup
+    set storage [storage_vectors $strikes]
     set deck [dict get $session deck]
     set rows {}
     foreach i $indices {
         set strike [lindex $strikes $i]
         set label "[dict get $strike kind]+ strike on [dict get $strike node] in state $group"
-        set value [search $deck $label [list strike_trial session i.xs.iq$i $bits $stored $vsup]]
+        lassign [figures $deck $label [list strike_trial session i.xs.iq$i $bits $stored $vsup $storage]] value flip extra
+        incr qcrit::flip_runs $extra
         char::command session "alter @i.xs.iq$i\[exp\] = \[ [exp_values 0] \]"
         lappend rows [list [dict get $strike node] [dict get $strike class] [dict get $strike kind] \
-            [string index $group 1] [expr {[string index $group 0] eq "h" ? "high" : "low"}] $value]
+            [string index $group 1] [expr {[string index $group 0] eq "h" ? "high" : "low"}] $value $flip]
     }
     char::close_session session
     return $rows
@@ -532,17 +664,19 @@ proc qcrit::seegen_job {cell netlist_path ties classes_text folder group index} 
         $strike_ns $rise_ps $fall_ps $seegen_depth_um]
     lassign [open_strike context $folder seegen $text $group] session bits stored vsup
     set label "seegen [dict get $strike kind]+ strike on $node in state $group"
-    set value [search [dict get $session deck] $label [list seegen_trial session $bits $stored $vsup]]
+    set trial [list seegen_trial session $bits $stored $vsup [storage_vectors $strikes]]
+    set record {}
+    set value [search [dict get $session deck] $label [list is {glitch flip} record [info level] $trial]]
     char::close_session session
     return $value
 }
 
-proc qcrit::seegen_trial {sessionName bits stored vsup charge} {
+proc qcrit::seegen_trial {sessionName bits stored vsup storage charge} {
     upvar 1 $sessionName session
     variable fc_per_let_um
     variable seegen_depth_um
     char::command session [format "altermod qcrit_see let = %.6g" [expr {$charge / ($fc_per_let_um * $seegen_depth_um)}]]
-    return [verdict session $bits $stored $vsup]
+    return [verdict session $bits $stored $vsup $storage]
 }
 
 # --- jobs and the bench
@@ -563,8 +697,9 @@ proc qcrit::job {kind cell netlist_path ties classes_text folder args} {
         default {error "no job $kind"}
     }
     variable runs
+    variable flip_runs
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    bench::write_text [file join $folder result.tcl] [list result $result runs $runs sessions $char::sessions seconds $seconds]
+    bench::write_text [file join $folder result.tcl] [list result $result runs $runs flip_runs $flip_runs sessions $char::sessions seconds $seconds]
 }
 
 # the strike jobs of one register: each group split so that the workers are all busy
@@ -588,38 +723,60 @@ proc qcrit::items {cell netlist_path ties classes_text folder workers} {
 proc qcrit::rows {items} {
     set rows {}
     set runs 0
+    set flip_runs 0
     foreach item $items {
         lassign [lindex $item 2] kind
-        set result [char::read_result [lindex $item 2 5]]
+        set folder [lindex $item 2 5]
+        set result [char::read_result $folder]
+        if {![dict exists $result flip_runs]} {
+            error "$folder/result.tcl has no count of flip search runs"
+        }
         incr runs [dict get $result runs]
+        incr flip_runs [dict get $result flip_runs]
         if {$kind eq "strike"} {
             lappend rows {*}[dict get $result result]
         }
     }
-    return [list $rows $runs]
+    return [list $rows $runs $flip_runs]
 }
 
 proc qcrit::format_charge {value} {
     return [expr {$value eq "above" ? "above 100" : [format %.3g $value]}]
 }
 
-# the table of one register for the doc, as notes: a row for each node and strike, a column for
-# each stored state and clock level; a dash where the node is not struck in that state
+# the least charge that only glitches Q: the upset figure where the run there was a glitch,
+# none where it already flipped
+proc qcrit::glitch_charge {upset flip} {
+    if {$upset ne "above" && $flip ne "above" && $flip <= $upset} {
+        return none
+    }
+    return [format_charge $upset]
+}
+
+# the table of one register for the doc, as notes: a row for each node and strike, a glitch
+# and a flip column for each stored state and clock level; a dash where the node is not struck
 proc qcrit::table {cell rows} {
     set cells [dict create]
     foreach row $rows {
-        lassign $row node class kind state level value
-        dict set cells [list $node $class $kind] $level$state [format_charge $value]
+        if {[llength $row] != 7} {
+            error "row '$row' is not {node class kind state level upset flip}"
+        }
+        lassign $row node class kind state level upset flip
+        dict set cells [list $node $class $kind] $level$state [list [glitch_charge $upset $flip] [format_charge $flip]]
     }
-    bench::note "$cell, critical charge in fC"
-    bench::note "| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |"
-    bench::note "| --- | --- | --- | --- | --- | --- | --- |"
+    bench::note "$cell, least charge that glitches Q and that flips a bit, in fC"
+    set header "| node | class | strike |"
+    foreach column {"stored 0, CLK low" "stored 1, CLK low" "stored 0, CLK high" "stored 1, CLK high"} {
+        append header " $column, glitch | $column, flip |"
+    }
+    bench::note $header
+    bench::note "| --- | --- | --- |[string repeat { --- |} 8]"
     foreach key [lsort -dictionary -index 0 [dict keys $cells]] {
         lassign $key node class kind
         set line "| $node | $class | [expr {$kind eq "n" ? "n+ into substrate" : "p+ from NWell"}] |"
         foreach column {low0 low1 high0 high1} {
-            set value [expr {[dict exists $cells $key $column] ? [dict get $cells $key $column] : "-"}]
-            append line " $value |"
+            set values [expr {[dict exists $cells $key $column] ? [dict get $cells $key $column] : {- -}}]
+            append line " [join $values { | }] |"
         }
         bench::note $line
     }
@@ -638,12 +795,25 @@ proc qcrit::report {prefix rows} {
     }
     bench::note "$prefix lowest storage node: [describe $row], [format_charge $value] fC"
     bench::figure ${prefix}_storage_min_fc $value
+    flip_figure $prefix storage storage $rows
     lassign [lowest $rows output] output_row output
     bench::note "$prefix lowest output node: [describe $output_row], [format_charge $output] fC"
     if {$output ne "above"} {
         bench::figure ${prefix}_output_min_fc $output
     }
+    flip_figure $prefix output output $rows
     return [list $value $row]
+}
+
+# the least charge that flips a bit, beside the upset figure of the same classes
+proc qcrit::flip_figure {prefix name classes rows} {
+    lassign [lowest $rows $classes flip] row value
+    if {$value eq "above"} {
+        bench::note "$prefix: no $name node flips a bit within the bracket"
+        return
+    }
+    bench::note "$prefix lowest $name flip: [describe $row], [format_charge $value] fC"
+    bench::figure ${prefix}_${name}_flip_min_fc $value
 }
 
 # the generator and pass-stack nodes against the storage nodes; above the bound counts as the bound
@@ -657,6 +827,7 @@ proc qcrit::generator_ratio {prefix rows storage} {
         bench::note "$prefix lowest generator or pass-stack node: [describe $row], [format_charge $value] fC"
         bench::figure ${prefix}_generator_min_fc $value
     }
+    flip_figure $prefix generator {generator pass} $rows
     bench::figure generator_to_storage [expr {$value / $storage}]
 }
 
@@ -735,12 +906,14 @@ proc qcrit::run_bench {registers kit_netlist kit_cell kit_classes_text} {
 
     set register_rows {}
     set counts [dict create]
+    set flip_counts [dict create]
     foreach {cell classes_text} $registers {
-        lassign [rows [dict get $plans $cell items]] cell_rows cell_runs
+        lassign [rows [dict get $plans $cell items]] cell_rows cell_runs cell_flip_runs
         lappend register_rows $cell $cell_rows
         dict set counts $cell $cell_runs
+        dict set flip_counts $cell $cell_flip_runs
     }
-    lassign [rows $kit_items] kit_rows kit_runs
+    lassign [rows $kit_items] kit_rows kit_runs kit_flip_runs
     lassign [summary $register_rows $kit_cell $kit_rows] own_storage own_row
 
     # the second simulation: seegen on the first register's lowest storage strike
@@ -768,8 +941,10 @@ proc qcrit::run_bench {registers kit_netlist kit_cell kit_classes_text} {
     # the first register's count takes its seegen search; the charge deck is in the total only
     set total 1
     dict set counts $kit_cell $kit_runs
+    dict set flip_counts $kit_cell $kit_flip_runs
     dict for {cell count} $counts {
         bench::figure [bench::prefix $cell]_ngspice_runs $count
+        bench::figure [bench::prefix $cell]_flip_search_runs [dict get $flip_counts $cell]
         incr total $count
     }
     bench::figure ngspice_runs $total

@@ -26,6 +26,22 @@ proc threshold_trial {threshold charge} {
     return [expr {$charge >= $threshold}]
 }
 
+# a trial whose run glitches Q from one charge up and flips a bit from another, counting its calls
+proc class_trial {glitch flip charge} {
+    incr ::trials
+    if {$charge >= $flip} {
+        return flip
+    }
+    return [expr {$charge >= $glitch ? "glitch" : "none"}]
+}
+
+# the width of the full search's last step, as a ratio
+set final_ratio [expr {pow(200, 1.0 / 256)}]
+
+proc garbled_trial {charge} {
+    return upset
+}
+
 proc captured {script} {
     rename ::puts ::real_puts
     proc ::puts {args} {
@@ -146,34 +162,143 @@ test charge-5 {a measured charge is read in fC whatever its sign} -body {
     format %.3f [qcrit::measured_charge "q_seegen = -1.0464e-14\n" q_seegen]
 } -result 10.464
 
-# upset of one run, Q stored 0 on a 1.2 V supply
-test upset-1 {Q rising to 49.9% of the swing and back is no upset} -body {
-    qcrit::upset [q_table {0 0 0.2 0.5988 0.4 0 1.1 0}] {0 v(q_s_0)} 0 1.2
-} -result 0
+# class of one run on a 1.2 V supply: half swing is 0.6 V, the 10% band 0.12 V
+test classify-1 {Q stored 0 rising to 49.9% of the swing and back is no upset} -body {
+    qcrit::classify [q_table {0 0 0.2 0.5988 0.4 0 1.1 0}] {0 v(q_s_0)} 0 1.2
+} -result none
 
-test upset-2 {Q rising to 50.1% of the swing and back is an upset} -body {
-    qcrit::upset [q_table {0 0 0.2 0.6012 0.4 0 1.1 0}] {0 v(q_s_0)} 0 1.2
-} -result 1
+test classify-2 {Q stored 0 rising to 50.1% of the swing and back is a glitch} -body {
+    qcrit::classify [q_table {0 0 0.2 0.6012 0.4 0 1.1 0}] {0 v(q_s_0)} 0 1.2
+} -result glitch
 
-test upset-3 {Q ending 9.9% of the swing from its bit is no upset} -body {
-    qcrit::upset [q_table {0 0 0.2 0.1188 1.1 0.1188}] {0 v(q_s_0)} 0 1.2
-} -result 0
+test classify-3 {Q stored 1 falling to 50.1% of the swing and back is no upset} -body {
+    qcrit::classify [q_table {0 1.2 0.2 0.6012 0.4 1.2 1.1 1.2}] {0 v(q_s_0)} 1 1.2
+} -result none
 
-test upset-4 {Q ending 10.1% of the swing from its bit has not settled, and counts as upset} -body {
-    qcrit::upset [q_table {0 0 0.2 0.1212 1.1 0.1212}] {0 v(q_s_0)} 0 1.2
-} -result 1
+test classify-4 {Q stored 1 falling to 49.9% of the swing and back is a glitch} -body {
+    qcrit::classify [q_table {0 1.2 0.2 0.5988 0.4 1.2 1.1 1.2}] {0 v(q_s_0)} 1 1.2
+} -result glitch
 
-test upset-5 {Q stored 1 falling through half swing is an upset} -body {
-    qcrit::upset [q_table {0 1.2 0.2 0.59 0.4 1.2 1.1 1.2}] {0 v(q_s_0)} 1 1.2
-} -result 1
+test classify-5 {Q stored 0 past half swing and back to 9.9% of the swing is a glitch} -body {
+    qcrit::classify [q_table {0 0 0.2 0.9 0.6 0.1188 1.1 0.1188}] {0 v(q_s_0)} 0 1.2
+} -result glitch
 
-test upset-6 {a run that does not start from the stored bit is refused} -body {
-    qcrit::upset [q_table {0 1.2 1.1 1.2}] {0 v(q_s_0)} 0 1.2
+test classify-6 {Q stored 0 past half swing and back to only 10.1% has not settled, a flip and no glitch} -body {
+    qcrit::classify [q_table {0 0 0.2 0.9 0.6 0.1212 1.1 0.1212}] {0 v(q_s_0)} 0 1.2
+} -result flip
+
+test classify-7 {Q stored 1 ending 9.9% of the swing below it without crossing is no upset} -body {
+    qcrit::classify [q_table {0 1.2 0.2 1.0812 1.1 1.0812}] {0 v(q_s_0)} 1 1.2
+} -result none
+
+test classify-8 {Q stored 1 ending 10.1% of the swing below it without crossing has not settled, a flip} -body {
+    qcrit::classify [q_table {0 1.2 0.2 1.0788 1.1 1.0788}] {0 v(q_s_0)} 1 1.2
+} -result flip
+
+test classify-9 {Q stored 0 ending at the complement is a flip} -body {
+    qcrit::classify [q_table {0 0 0.3 1.2 1.1 1.2}] {0 v(q_s_0)} 0 1.2
+} -result flip
+
+test classify-10 {Q stored 1 ending 9.9% and 10.1% of the swing above 0 are both flips} -body {
+    list [qcrit::classify [q_table {0 1.2 0.3 0.1188 1.1 0.1188}] {0 v(q_s_0)} 1 1.2] \
+        [qcrit::classify [q_table {0 1.2 0.3 0.1212 1.1 0.1212}] {0 v(q_s_0)} 1 1.2]
+} -result {flip flip}
+
+test classify-11 {Q on its way back past half swing, 30% of the swing from its bit at the end, is a flip and no glitch} -body {
+    qcrit::classify [q_table {0 0 0.2 0.9 1.1 0.36}] {0 v(q_s_0)} 0 1.2
+} -result flip
+
+# two bits, or Q with the storage nodes: the worse class is taken, whichever comes first
+proc two_bits {first second} {
+    return [dict create time {0 0.2 0.4 1.1} v(q_s_0) [concat 0 $first] v(q_s_1) [concat 1.2 $second]]
+}
+
+test classify-12 {a glitch on bit 0 and a flip on bit 1 is a flip} -body {
+    qcrit::classify [two_bits {0.9 0 0} {0.2 0 0}] {0 v(q_s_0) 1 v(q_s_1)} {0 1} 1.2
+} -result flip
+
+test classify-13 {a flip on bit 0 and a glitch on bit 1 is a flip} -body {
+    qcrit::classify [two_bits {0.9 1.2 1.2} {0.2 1.2 1.2}] {0 v(q_s_0) 1 v(q_s_1)} {0 1} 1.2
+} -result flip
+
+test classify-14 {a glitch on one bit and none on the other is a glitch, in both orders} -body {
+    list [qcrit::classify [two_bits {0.2 0 0} {0.2 1.2 1.2}] {0 v(q_s_0) 1 v(q_s_1)} {0 1} 1.2] \
+        [qcrit::classify [two_bits {0.9 0 0} {1.0 1.2 1.2}] {0 v(q_s_0) 1 v(q_s_1)} {0 1} 1.2]
+} -result {glitch glitch}
+
+# a storage node with Q quiet: Q stored 0 and the node starting high or low
+proc with_node {start end {middle ""}} {
+    set table [q_table {0 0 0.4 0.05 1.1 0}]
+    set middle [expr {$middle eq "" ? $end : $middle}]
+    dict set table v(xs.x1_qb) [list $start $middle $end]
+    return $table
+}
+
+test storage-1 {a storage node that starts high and ends at 49.9% of the swing has flipped} -body {
+    qcrit::classify [with_node 1.2 0.5988] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -result flip
+
+test storage-2 {a storage node that starts high and ends at 50.1% of the swing has not flipped} -body {
+    qcrit::classify [with_node 1.2 0.6012] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -result none
+
+test storage-3 {a storage node that starts low and ends at 50.1% of the swing has flipped} -body {
+    qcrit::classify [with_node 0 0.6012] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -result flip
+
+test storage-4 {a storage node that starts low and ends at 49.9% of the swing has not flipped} -body {
+    qcrit::classify [with_node 0 0.5988] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -result none
+
+test storage-5 {a storage node that crosses half swing and recovers is no flip, and Q past half swing with it is a glitch} -body {
+    set table [q_table {0 0 0.4 0.9 1.1 0}]
+    dict set table v(xs.x1_qb) {1.2 0.1 1.2}
+    list [qcrit::classify [with_node 1.2 1.2 0.1] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)] \
+        [qcrit::classify $table {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)]
+} -result {none glitch}
+
+test storage-6 {a storage node that flips while Q only glitches is a flip} -body {
+    set table [q_table {0 0 0.4 0.9 1.1 0}]
+    dict set table v(xs.x1_qb) {1.2 0.1 0}
+    qcrit::classify $table {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -result flip
+
+test storage-7 {storage nodes starting 9.9% of the supply from either rail are taken} -body {
+    list [qcrit::classify [with_node 0.1188 0.1188] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)] \
+        [qcrit::classify [with_node 1.0812 1.0812] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)]
+} -result {none none}
+
+test storage-8 {a storage node starting 10.1% of the supply above 0 is in no state and stops the run} -body {
+    qcrit::classify [with_node 0.1212 0.1212] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -returnCodes error -result {storage node v(xs.x1_qb) starts at 0.1212 V, not within 10% of the supply of either rail}
+
+test storage-9 {a storage node starting 10.1% of the supply below VDD is in no state and stops the run} -body {
+    qcrit::classify [with_node 1.0788 1.0788] {0 v(q_s_0)} 0 1.2 v(xs.x1_qb)
+} -returnCodes error -match glob -result {storage node v(xs.x1_qb) starts at 1.0788 V, not within 10%*}
+
+test storage-10 {a storage node missing from the table is refused} -body {
+    qcrit::classify [q_table {0 0 1.1 0}] {0 v(q_s_0)} 0 1.2 v(xs.x1_qq)
+} -returnCodes error -match glob -result {no column v(xs.x1_qq) in the table*}
+
+test classify-15 {a run that does not start from the stored bit is refused} -body {
+    qcrit::classify [q_table {0 1.2 1.1 1.2}] {0 v(q_s_0)} 0 1.2
 } -returnCodes error -result {v(q_s_0) starts at 1.2 V, not at the stored bit 0}
 
-test upset-7 {a Q missing from the table is refused} -body {
-    qcrit::upset [q_table {0 0 1.1 0}] {0 v(q_s_1)} 0 1.2
+test classify-16 {a Q missing from the table is refused} -body {
+    qcrit::classify [q_table {0 0 1.1 0}] {0 v(q_s_1)} 0 1.2
 } -returnCodes error -match glob -result {no column v(q_s_1) in the table*}
+
+test classify-17 {a table without a time column is refused} -body {
+    qcrit::classify [dict create v(q_s_0) {0 0}] {0 v(q_s_0)} 0 1.2
+} -returnCodes error -match glob -result {no column time in the table*}
+
+test classify-18 {a garbled table file stops the run with its line} -setup {
+    set path [makeFile "time v(q_s_0)\n0 0\n5e-10 0.01x\n1.1e-09 0\n" garbled_run.txt]
+} -body {
+    qcrit::classify [bench::read_table $path] {0 v(q_s_0)} 0 1.2
+} -cleanup {
+    removeFile garbled_run.txt
+} -returnCodes error -match glob -result {*line 3: '0.01x' is not a number}
 
 # the preset state: Q of h1 stored 1 and one inner net, on a 1.2 V supply, ending at 5.3 ns
 proc preset_table {q_end net_move} {
@@ -198,14 +323,18 @@ test preset-4 {a Q 9.9% of the supply below its stored 1 is taken} -body {
 } -result 1.0812
 
 # the doc's table: a row for each node and strike, a dash where the node is not struck
-test table-1 {each node and strike has one row with its four states} -body {
-    captured {qcrit::table tiny_reg_1 {{s storage n 0 low 9.5} {s storage n 1 low above} {s storage n 0 high 11} {s storage n 1 high above} {c generator p 0 high 6.25} {c generator p 1 high above}}}
-} -result {# tiny_reg_1, critical charge in fC
-# | node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-# | --- | --- | --- | --- | --- | --- | --- |
-# | c | generator | p+ from NWell | - | - | 6.25 | above 100 |
-# | s | storage | n+ into substrate | 9.5 | above 100 | 11 | above 100 |
+test table-1 {each node and strike has one row, a glitch and a flip column for each of its four states} -body {
+    captured {qcrit::table tiny_reg_1 {{s storage n 0 low 9.5 9.5} {s storage n 1 low above above} {s storage n 0 high 11 26.6} {s storage n 1 high 40 above} {c generator p 0 high 6.25 6.25} {c generator p 1 high above above}}}
+} -result {# tiny_reg_1, least charge that glitches Q and that flips a bit, in fC
+# | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+# | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+# | c | generator | p+ from NWell | - | - | - | - | none | 6.25 | above 100 | above 100 |
+# | s | storage | n+ into substrate | none | 9.5 | above 100 | above 100 | 11 | 26.6 | 40 | above 100 |
 }
+
+test table-2 {a row without its flip figure is refused} -body {
+    captured {qcrit::table tiny_reg_1 {{s storage n 0 low 9.5}}}
+} -returnCodes error -result {row 's storage n 0 low 9.5' is not {node class kind state level upset flip}}
 
 # the search
 test search-1 {a node that never upsets is reported above the bound after one run} -body {
@@ -236,41 +365,203 @@ test search-6 {a trial that fails stops the search} -body {
     qcrit::search deck.sp "n+ on s" {error "deck.sp: v(q_s_0) is 'nan', not a number"}
 } -returnCodes error -result {deck.sp: v(q_s_0) is 'nan', not a number}
 
+# the record that the searches of one strike share
+test record-1 {a charge that has run is taken from the record, not run again} -body {
+    set ::trials 0
+    set record {}
+    set level [info level]
+    list [qcrit::is {glitch flip} record $level {class_trial 10 20} 15] [qcrit::is flip record $level {class_trial 10 20} 15] \
+        [qcrit::is flip record $level {class_trial 10 20} 25] $record $::trials
+} -result {1 0 1 {15 glitch 25 flip} 2}
+
+test record-2 {a run classed other than none, glitch or flip stops the search} -body {
+    set record {}
+    qcrit::search deck.sp "n+ on s" [list qcrit::is {glitch flip} record [info level] garbled_trial]
+} -returnCodes error -result {the run at 100 fC is classed 'upset', not none, glitch or flip}
+
+# the flip figure from the upset search's runs
+test seeds-1 {no upset at the upper end gives no flip either} -body {
+    qcrit::flip_seeds {100 none} above
+} -result above
+
+test seeds-2 {a flip at the upset figure makes the two figures one} -body {
+    qcrit::flip_seeds {100 flip 7.07 none 12.5 flip 11 none} 12.5
+} -result 12.5
+
+test seeds-3 {the seeds are the greatest glitch below the least flip, runs in one order} -body {
+    qcrit::flip_seeds {100 flip 7 none 40 flip 20 glitch 30 glitch 10 glitch 35 flip} 10
+} -result {{} 30 35}
+
+test seeds-4 {the seeds are the greatest glitch below the least flip, runs in the other order} -body {
+    qcrit::flip_seeds {35 flip 10 glitch 30 glitch 20 glitch 40 flip 7 none 100 flip} 10
+} -result {{} 30 35}
+
+test seeds-5 {a glitch at the upper end and no flip below it gives no flip figure, with no run} -body {
+    qcrit::flip_seeds {100 glitch 7.07 none 12.5 glitch 11 none} 12.5
+} -result above
+
+test seeds-6 {an upset figure that is not in the record is refused} -body {
+    qcrit::flip_seeds {100 flip 7.07 none} 12.5
+} -returnCodes error -result {the record has no run at the upset figure, 12.5 fC}
+
+test seeds-7 {an upset figure whose run did not upset is refused} -body {
+    qcrit::flip_seeds {100 flip 12.5 none} 12.5
+} -returnCodes error -result {the run at the upset figure, 12.5 fC, is classed 'none', not glitch or flip}
+
+test seeds-8 {a garbled class at the upset figure is refused} -body {
+    qcrit::flip_seeds {100 flip 12.5 glich} 12.5
+} -returnCodes error -result {the run at the upset figure, 12.5 fC, is classed 'glich', not glitch or flip}
+
+test seeds-9 {a record without the upper end is refused} -body {
+    qcrit::flip_seeds {12.5 glitch 40 flip} 12.5
+} -returnCodes error -result {the record has no run at the upper end of the bracket, 100 fC}
+
+# the seeded flip search, against a trial that flips from 30 fC up
+test seeded-1 {the full bracket takes 8 steps, its upper half 7 and a bracket narrower than the last step none} -body {
+    list [qcrit::seeded_steps 0.5 100] [qcrit::seeded_steps [expr {sqrt(50)}] 100] [qcrit::seeded_steps 30 [expr {30 * $final_ratio * 0.999}]]
+} -result {8 7 0}
+
+test seeded-2 {a seeded bracket is bisected to the full search's last step after both ends run} -body {
+    set ::trials 0
+    set value [qcrit::seeded deck.sp "n+ on s" {threshold_trial 30} 20 40]
+    list [expr {$value >= 30 && $value < 30 * $::final_ratio}] $::trials [qcrit::seeded_steps 20 40]
+} -result {1 8 6}
+
+test seeded-3 {an upper end that does not flip falls back to the full bracket} -body {
+    set ::trials 0
+    set value [qcrit::seeded deck.sp "n+ on s" {threshold_trial 30} 10 20]
+    list [expr {$value == [qcrit::search deck.sp "n+ on s" {threshold_trial 30}]}] $::trials
+} -result {1 21}
+
+test seeded-4 {a lower end that flips falls back to the full bracket} -body {
+    set ::trials 0
+    set value [qcrit::seeded deck.sp "n+ on s" {threshold_trial 30} 40 80]
+    list [expr {$value == [qcrit::search deck.sp "n+ on s" {threshold_trial 30}]}] $::trials
+} -result {1 22}
+
+test seeded-5 {a fallback that finds no flip at the upper end of the bracket gives above} -body {
+    qcrit::seeded deck.sp "n+ on s" {threshold_trial 1000} 10 20
+} -result above
+
+test seeded-6 {a trial that fails stops the seeded search} -body {
+    qcrit::seeded deck.sp "n+ on s" {error "deck.sp: v(q_s_0) is 'nan', not a number"} 10 20
+} -returnCodes error -result {deck.sp: v(q_s_0) is 'nan', not a number}
+
+test seeded-7 {seeds in the wrong order are refused before any run} -body {
+    set ::trials 0
+    list [catch {qcrit::seeded deck.sp "n+ on s" {threshold_trial 30} 40 20} message] $message $::trials
+} -result {1 {deck.sp: the seeds of the flip search of n+ on s, '40' and '20' fC, are no bracket} 0}
+
+test seeded-8 {a garbled seed is refused} -body {
+    qcrit::seeded deck.sp "n+ on s" {threshold_trial 30} 20 4O
+} -returnCodes error -result {deck.sp: the seeds of the flip search of n+ on s, '20' and '4O' fC, are no bracket}
+
+# both figures of one strike, with the runs that the flip search added
+test figures-1 {a flip at the upper end of the final upset bracket costs no run more} -body {
+    set ::trials 0
+    lassign [qcrit::figures deck.sp "n+ on s" {class_trial 12.34 12.34}] upset flip extra
+    list [expr {$upset >= 12.34 && $upset < 12.34 * $::final_ratio}] [expr {$flip == $upset}] $extra $::trials
+} -result {1 1 0 10}
+
+test figures-2 {a glitch band below the flip is searched from the seeds the upset runs left, to the full search's point} -body {
+    set ::trials 0
+    lassign [qcrit::figures deck.sp "n+ on s" {class_trial 12.34 30}] upset flip extra
+    set runs [expr {$::trials - 10}]
+    set full [qcrit::search deck.sp "n+ on s" {threshold_trial 30}]
+    list [expr {$upset >= 12.34 && $upset < 12.34 * $::final_ratio}] [format %.6g $flip] [format %.6g $full] $extra $runs
+} -result {1 30.1074 30.1074 6 6}
+
+test figures-3 {a strike that only glitches has no flip figure and no run more} -body {
+    set ::trials 0
+    lassign [qcrit::figures deck.sp "n+ on Q" {class_trial 18.3 1000}] upset flip extra
+    list [format %.4g $upset] $flip $extra $::trials
+} -result {18.32 above 0 10}
+
+test figures-4 {a strike that never upsets has neither figure after one run} -body {
+    set ::trials 0
+    list {*}[qcrit::figures deck.sp "n+ on s" {class_trial 1000 1000}] $::trials
+} -result {above above 0 1}
+
+test figures-5 {a flip that needs the upper end of the bracket is found there} -body {
+    lassign [qcrit::figures deck.sp "n+ on s" {class_trial 12.34 99.99}] upset flip extra
+    list $flip $extra
+} -result {100 6}
+
+test figures-6 {an upset at the lower end of the bracket stops the strike with the deck's name} -body {
+    qcrit::figures run/strike_l0.sp "n+ on s in state l0" {class_trial 0.1 10}
+} -returnCodes error -result {run/strike_l0.sp: n+ on s in state l0 upsets at the lower end of the bracket, 0.5 fC}
+
+test storage-11 {the storage nodes read back are those of the storage class, each once} -body {
+    qcrit::storage_vectors [list [dict create node x1_qq class storage kind n] [dict create node x1_qq class storage kind p] \
+        [dict create node Q class output kind n] [dict create node x1_qb class storage kind n]]
+} -result {v(xs.x1_qb) v(xs.x1_qq)}
+
 # the lowest critical charge
 test lowest-1 {the lowest storage node is picked, lower one first} -body {
-    qcrit::lowest {{a storage n 0 low 9.5} {b storage n 0 low 12.1} {c pass n 0 high 3.0}} storage
-} -result {{a storage n 0 low 9.5} 9.5}
+    qcrit::lowest {{a storage n 0 low 9.5 9.5} {b storage n 0 low 12.1 12.1} {c pass n 0 high 3.0 3.0}} storage
+} -result {{a storage n 0 low 9.5 9.5} 9.5}
 
 test lowest-2 {the lowest storage node is picked, lower one last} -body {
-    qcrit::lowest {{b storage n 0 low 12.1} {c pass n 0 high 3.0} {a storage n 0 low 9.5}} storage
-} -result {{a storage n 0 low 9.5} 9.5}
+    qcrit::lowest {{b storage n 0 low 12.1 12.1} {c pass n 0 high 3.0 3.0} {a storage n 0 low 9.5 9.5}} storage
+} -result {{a storage n 0 low 9.5 9.5} 9.5}
 
 test lowest-3 {a node above the bound is never the lowest of nodes that upset} -body {
-    qcrit::lowest {{a generator n 0 high above} {b pass n 1 high 40.2}} {generator pass}
-} -result {{b pass n 1 high 40.2} 40.2}
+    qcrit::lowest {{a generator n 0 high above above} {b pass n 1 high 40.2 40.2}} {generator pass}
+} -result {{b pass n 1 high 40.2 40.2} 40.2}
 
 test lowest-4 {when no node of the classes upsets, the lowest is above the bound} -body {
-    qcrit::lowest {{a generator n 0 high above} {b pass n 1 high above}} {generator pass}
-} -result {{a generator n 0 high above} above}
+    qcrit::lowest {{a generator n 0 high above above} {b pass n 1 high above above}} {generator pass}
+} -result {{a generator n 0 high above above} above}
 
 test lowest-5 {a class that was never struck is refused} -body {
-    qcrit::lowest {{a storage n 0 low 9.5}} {generator pass}
+    qcrit::lowest {{a storage n 0 low 9.5 9.5}} {generator pass}
 } -returnCodes error -result {no node of class generator or pass was struck}
 
+test lowest-6 {the lowest flip is picked from the flip column, lower one first} -body {
+    qcrit::lowest {{a storage n 0 low 9.5 30.1} {b storage n 1 low 12.1 12.1} {c storage n 0 high 11 above}} storage flip
+} -result {{b storage n 1 low 12.1 12.1} 12.1}
+
+test lowest-7 {the lowest flip is picked from the flip column, lower one last} -body {
+    qcrit::lowest {{c storage n 0 high 11 above} {a storage n 0 low 9.5 30.1} {b storage n 1 low 12.1 12.1}} storage flip
+} -result {{b storage n 1 low 12.1 12.1} 12.1}
+
+test lowest-8 {the upset figure stays the least charge that glitches or flips} -body {
+    qcrit::lowest {{a storage n 0 low 9.5 30.1} {b storage n 1 low 12.1 12.1}} storage
+} -result {{a storage n 0 low 9.5 30.1} 9.5}
+
+test lowest-9 {a row without its flip figure is refused} -body {
+    qcrit::lowest {{a storage n 0 low 9.5 9.5} {b storage n 1 low 12.1}} storage flip
+} -returnCodes error -result {row 'b storage n 1 low 12.1' is not {node class kind state level upset flip}}
+
+test lowest-10 {a garbled flip figure is refused} -body {
+    qcrit::lowest {{a storage n 0 low 9.5 9.5x}} storage flip
+} -returnCodes error -match glob -result {value of * is '9.5x', not a number}
+
 test report-1 {a register whose storage nodes never upset has no critical charge to print} -body {
-    captured {qcrit::report pl1 {{a storage n 0 low above} {q output n 0 low 20}}}
+    captured {qcrit::report pl1 {{a storage n 0 low above above} {q output n 0 low 20 above}}}
 } -returnCodes error -match glob -result {no storage node of pl1 upsets*}
 
+test report-2 {the flip figures follow the upset figures of storage and output nodes} -body {
+    set text [captured {qcrit::report pl1 {{a storage n 0 low 9.5 30.1} {b storage n 1 low 12.1 12.1} {q output n 0 low 20 above}}}]
+    regexp -all -line -inline {^(?:\w+ = \S+|# pl1: .*)$} $text
+} -result {{pl1_storage_min_fc = 9.5} {pl1_storage_flip_min_fc = 12.1} {pl1_output_min_fc = 20} {# pl1: no output node flips a bit within the bracket}}
+
 test ratio-1 {the generator ratio takes the lowest generator or pass node} -body {
-    captured {qcrit::generator_ratio pl1 {{c generator n 0 high 6.0} {n pass n 0 high 5.0} {a storage n 0 low 10}} 10.0}
+    captured {qcrit::generator_ratio pl1 {{c generator n 0 high 6.0 6.0} {n pass n 0 high 5.0 5.0} {a storage n 0 low 10 10}} 10.0}
 } -match glob -result {*pl1_generator_min_fc = 5
+*pl1_generator_flip_min_fc = 5
 generator_to_storage = 0.5
 }
 
 test ratio-2 {generator nodes above the bound give the bound's ratio as a lower bound} -body {
-    captured {qcrit::generator_ratio pl1 {{c generator n 0 high above} {n pass n 0 high above}} 10.0}
-} -match glob -result {*lower bound*generator_to_storage = 10
+    captured {qcrit::generator_ratio pl1 {{c generator n 0 high above above} {n pass n 0 high above above}} 10.0}
+} -match glob -result {*lower bound*no generator node flips*generator_to_storage = 10
 }
+
+test ratio-3 {the generator ratio stays on the upset figure where a glitch comes before the flip} -body {
+    set text [captured {qcrit::generator_ratio pl1 {{c generator n 0 high 6.0 14.0} {n pass n 0 high 8.0 8.0}} 10.0}]
+    regexp -all -line -inline {^\w+ = \S+$} $text
+} -result {{pl1_generator_min_fc = 6} {pl1_generator_flip_min_fc = 8} {generator_to_storage = 0.6}}
 
 test bench-1 {a cell name without a drive is refused before any run} -body {
     set saved [array get ::env]
@@ -306,48 +597,49 @@ test arguments-6 {a bad command line stops the bench before anything is read} -b
 } -returnCodes error -match glob -result {usage: * (4 arguments, *}
 
 # the figures of two registers; each register is judged on its own, whichever has the lower ratio
-set kit_rows {{net6 storage n 0 high 4.0} {Q output n 1 low 12.0}}
+set kit_rows {{net6 storage n 0 high 4.0 4.0} {Q output n 1 low 12.0 above}}
 
 test summary-1 {each register's figures follow a note naming it, the first with the lower generator ratio} -body {
-    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {Q output n 1 low 18.0} {c generator n 0 high 5.0}} \
-        spire_plf1_1 {{s storage n 0 low 8.0} {Q output n 1 low 16.0} {c generator n 0 high 6.0}}] sg13g2_dfrbp_1 $kit_rows}]
+    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0 10.0} {Q output n 1 low 18.0 above} {c generator n 0 high 5.0 5.0}} \
+        spire_plf1_1 {{s storage n 0 low 8.0 11.0} {Q output n 1 low 16.0 above} {c generator n 0 high 6.0 9.0}}] sg13g2_dfrbp_1 $kit_rows}]
     regexp -all -line -inline {^(?:\w+ = \S+|# \S+ against \S+)$} $text
-} -result {{dfrbp_storage_min_fc = 4} {dfrbp_output_min_fc = 12} {# spire_pl1_1 against sg13g2_dfrbp_1} {pl1_storage_min_fc = 10} {pl1_output_min_fc = 18} {pl1_generator_min_fc = 5} {generator_to_storage = 0.5} {storage_vs_kit = 2.5} {# spire_plf1_1 against sg13g2_dfrbp_1} {plf1_storage_min_fc = 8} {plf1_output_min_fc = 16} {plf1_generator_min_fc = 6} {generator_to_storage = 0.75} {storage_vs_kit = 2}}
+} -result {{dfrbp_storage_min_fc = 4} {dfrbp_storage_flip_min_fc = 4} {dfrbp_output_min_fc = 12} {# spire_pl1_1 against sg13g2_dfrbp_1} {pl1_storage_min_fc = 10} {pl1_storage_flip_min_fc = 10} {pl1_output_min_fc = 18} {pl1_generator_min_fc = 5} {pl1_generator_flip_min_fc = 5} {generator_to_storage = 0.5} {storage_vs_kit = 2.5} {# spire_plf1_1 against sg13g2_dfrbp_1} {plf1_storage_min_fc = 8} {plf1_storage_flip_min_fc = 11} {plf1_output_min_fc = 16} {plf1_generator_min_fc = 6} {plf1_generator_flip_min_fc = 9} {generator_to_storage = 0.75} {storage_vs_kit = 2}}
 
 test summary-2 {each register's figures follow a note naming it, the second with the lower generator ratio} -body {
-    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {Q output n 1 low 18.0} {c generator n 0 high 8.0}} \
-        spire_plf1_1 {{s storage n 0 low 8.0} {Q output n 1 low 16.0} {c generator n 0 high 3.0}}] sg13g2_dfrbp_1 $kit_rows}]
+    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0 10.0} {Q output n 1 low 18.0 18.0} {c generator n 0 high 8.0 8.0}} \
+        spire_plf1_1 {{s storage n 0 low 8.0 8.0} {Q output n 1 low 16.0 16.0} {c generator n 0 high 3.0 3.0}}] sg13g2_dfrbp_1 $kit_rows}]
     regexp -all -line -inline {^(?:\w+ = \S+|# \S+ against \S+)$} $text
-} -result {{dfrbp_storage_min_fc = 4} {dfrbp_output_min_fc = 12} {# spire_pl1_1 against sg13g2_dfrbp_1} {pl1_storage_min_fc = 10} {pl1_output_min_fc = 18} {pl1_generator_min_fc = 8} {generator_to_storage = 0.8} {storage_vs_kit = 2.5} {# spire_plf1_1 against sg13g2_dfrbp_1} {plf1_storage_min_fc = 8} {plf1_output_min_fc = 16} {plf1_generator_min_fc = 3} {generator_to_storage = 0.375} {storage_vs_kit = 2}}
+} -result {{dfrbp_storage_min_fc = 4} {dfrbp_storage_flip_min_fc = 4} {dfrbp_output_min_fc = 12} {# spire_pl1_1 against sg13g2_dfrbp_1} {pl1_storage_min_fc = 10} {pl1_storage_flip_min_fc = 10} {pl1_output_min_fc = 18} {pl1_output_flip_min_fc = 18} {pl1_generator_min_fc = 8} {pl1_generator_flip_min_fc = 8} {generator_to_storage = 0.8} {storage_vs_kit = 2.5} {# spire_plf1_1 against sg13g2_dfrbp_1} {plf1_storage_min_fc = 8} {plf1_storage_flip_min_fc = 8} {plf1_output_min_fc = 16} {plf1_output_flip_min_fc = 16} {plf1_generator_min_fc = 3} {plf1_generator_flip_min_fc = 3} {generator_to_storage = 0.375} {storage_vs_kit = 2}}
 
 test summary-3 {the node tables come as notes, the kit's first and then each register's} -body {
-    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {Q output n 1 low 18.0} {c generator n 0 high 8.0}} \
-        spire_plf1_1 {{s storage n 0 low 8.0} {Q output n 1 low 16.0} {c generator n 0 high 3.0}}] sg13g2_dfrbp_1 $kit_rows}]
-    regexp -all -line -inline {^# \S+, critical charge in fC$} $text
-} -result {{# sg13g2_dfrbp_1, critical charge in fC} {# spire_pl1_1, critical charge in fC} {# spire_plf1_1, critical charge in fC}}
+    set text [captured {qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0 10.0} {Q output n 1 low 18.0 18.0} {c generator n 0 high 8.0 8.0}} \
+        spire_plf1_1 {{s storage n 0 low 8.0 8.0} {Q output n 1 low 16.0 16.0} {c generator n 0 high 3.0 3.0}}] sg13g2_dfrbp_1 $kit_rows}]
+    regexp -all -line -inline {^# \S+, least charge .*$} $text
+} -result {{# sg13g2_dfrbp_1, least charge that glitches Q and that flips a bit, in fC} {# spire_pl1_1, least charge that glitches Q and that flips a bit, in fC} {# spire_plf1_1, least charge that glitches Q and that flips a bit, in fC}}
 
 test summary-4 {the seegen strike is the first register's lowest storage strike, though the second's is lower} -body {
-    captured {set first [qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0} {s storage n 1 high 9.0} {Q output n 1 low 18.0} {c generator n 0 high 8.0}} \
-        spire_plf1_1 {{s storage n 0 low 7.0} {Q output n 1 low 16.0} {c generator n 0 high 3.0}}] sg13g2_dfrbp_1 $kit_rows]}
+    captured {set first [qcrit::summary [list spire_pl1_1 {{s storage n 0 low 10.0 10.0} {s storage n 1 high 9.0 9.0} {Q output n 1 low 18.0 18.0} {c generator n 0 high 8.0 8.0}} \
+        spire_plf1_1 {{s storage n 0 low 7.0 7.0} {Q output n 1 low 16.0 16.0} {c generator n 0 high 3.0 3.0}}] sg13g2_dfrbp_1 $kit_rows]}
     set first
-} -result {9.0 {s storage n 1 high 9.0}}
+} -result {9.0 {s storage n 1 high 9.0 9.0}}
 
 test seegen-1 {the seegen job names the register, its strike's index and the state and clock level of the row} -body {
     set strikes [qcrit::strikes [case_text pair.spice] tiny_pl_1 [qcrit::parse_classes "storage=s output=Q buffer=a generator=c,vv"] {VDD VSS CLK D}]
-    qcrit::seegen_item tiny_pl_1 pair.spice classes $strikes {s storage n 1 high 9.0} see
+    qcrit::seegen_item tiny_pl_1 pair.spice classes $strikes {s storage n 1 high 9.0 9.0} see
 } -result {tiny_pl_1/seegen {} {seegen tiny_pl_1 pair.spice {} classes see h1 6}}
 
 test seegen-2 {a row whose strike is not among the register's strikes fails} -body {
     set strikes [qcrit::strikes [case_text pair.spice] tiny_plf_1 [qcrit::parse_classes "storage=s output=Q buffer=a generator=c"] {VDD VSS CLK D}]
-    qcrit::seegen_item tiny_plf_1 pair.spice classes $strikes {vv generator p 0 high 9.0} see
+    qcrit::seegen_item tiny_plf_1 pair.spice classes $strikes {vv generator p 0 high 9.0 9.0} see
 } -returnCodes error -result {no p+ strike on vv among the strikes of tiny_plf_1}
 
 # the whole bench on two small registers and a small kit cell, with the workers and the charge
-# deck stood in for: each job leaves 3 runs and the seegen search 10
+# deck stood in for: each job leaves 3 runs and the seegen search 10, and each strike job 1 run
+# of a flip search among its 3
 set fake_rows {
-    tiny_pl_1 {{s storage n 0 low 10.0} {s storage n 1 high 9.0} {Q output n 1 low 18.0} {c generator n 0 high 5.0}}
-    tiny_plf_1 {{s storage n 0 low 7.0} {Q output n 1 low 16.0} {c generator n 0 high 6.0}}
-    tiny_reg_1 {{s storage n 0 high 4.0} {Q output n 1 low 12.0}}
+    tiny_pl_1 {{s storage n 0 low 10.0 10.0} {s storage n 1 high 9.0 9.0} {Q output n 1 low 18.0 18.0} {c generator n 0 high 5.0 5.0}}
+    tiny_plf_1 {{s storage n 0 low 7.0 7.0} {Q output n 1 low 16.0 above} {c generator n 0 high 6.0 6.0}}
+    tiny_reg_1 {{s storage n 0 high 4.0 4.0} {Q output n 1 low 12.0 above}}
 }
 
 proc stub_schedule {items workers runner} {
@@ -371,7 +663,11 @@ proc stub_schedule {items workers runner} {
                 set result 9.2
             }
         }
-        bench::write_text [file join $folder result.tcl] [list result $result runs [expr {$kind eq "seegen" ? 10 : 3}] sessions 1 seconds 0]
+        set counts [list runs [expr {$kind eq "seegen" ? 10 : 3}] flip_runs [expr {$kind eq "strike" ? 1 : 0}]]
+        if {$::drop_flip_runs && $kind eq "strike"} {
+            dict unset counts flip_runs
+        }
+        bench::write_text [file join $folder result.tcl] [list result $result {*}$counts sessions 1 seconds 0]
     }
 }
 
@@ -402,6 +698,7 @@ proc run_tree {} {
     set ::schedules {}
     set ::seegen {}
     set ::handed {}
+    set ::drop_flip_runs 0
 }
 
 proc leave_run_tree {} {
@@ -448,7 +745,7 @@ test run-3 {the figures of each register after a note naming it, the run counts,
     list $lines [lindex [split [string trim $text] \n] end-1]
 } -cleanup {
     leave_run_tree
-} -result {{{reg_storage_min_fc = 4} {reg_output_min_fc = 12} {# tiny_pl_1 against tiny_reg_1} {pl_storage_min_fc = 9} {pl_output_min_fc = 18} {pl_generator_min_fc = 5} {generator_to_storage = 0.5556} {storage_vs_kit = 2.25} {# tiny_plf_1 against tiny_reg_1} {plf_storage_min_fc = 7} {plf_output_min_fc = 16} {plf_generator_min_fc = 6} {generator_to_storage = 0.8571} {storage_vs_kit = 1.75} {seegen_agreement_pct = 2.222} {seegen_charge_error_pct = 0.1} {exp_charge_error_pct = 0.2} {pl_ngspice_runs = 37} {plf_ngspice_runs = 27} {reg_ngspice_runs = 27} {ngspice_runs = 92}} {ngspice_runs = 92}}
+} -result {{{reg_storage_min_fc = 4} {reg_storage_flip_min_fc = 4} {reg_output_min_fc = 12} {# tiny_pl_1 against tiny_reg_1} {pl_storage_min_fc = 9} {pl_storage_flip_min_fc = 9} {pl_output_min_fc = 18} {pl_output_flip_min_fc = 18} {pl_generator_min_fc = 5} {pl_generator_flip_min_fc = 5} {generator_to_storage = 0.5556} {storage_vs_kit = 2.25} {# tiny_plf_1 against tiny_reg_1} {plf_storage_min_fc = 7} {plf_storage_flip_min_fc = 7} {plf_output_min_fc = 16} {plf_generator_min_fc = 6} {plf_generator_flip_min_fc = 6} {generator_to_storage = 0.8571} {storage_vs_kit = 1.75} {seegen_agreement_pct = 2.222} {seegen_charge_error_pct = 0.1} {exp_charge_error_pct = 0.2} {pl_ngspice_runs = 37} {pl_flip_search_runs = 8} {plf_ngspice_runs = 27} {plf_flip_search_runs = 8} {reg_ngspice_runs = 27} {reg_flip_search_runs = 8} {ngspice_runs = 92}} {ngspice_runs = 92}}
 
 test run-4 {a class pattern that names no node of the second register stops the bench before any run} -setup {
     run_tree
@@ -468,23 +765,35 @@ test run-5 {a second register without its extracted netlist stops the bench befo
     leave_run_tree
 } -result {1 {build/extracted/tiny_plf_1.spice does not exist; make extract writes it} {}}
 
-# the strike session against a fake ngspice in pipe mode
+test run-6 {a strike job that left no count of flip search runs stops the bench} -setup {
+    run_tree
+    set ::drop_flip_runs 1
+} -body {
+    list [catch {captured {qcrit::main $run_arguments}} message] $message
+} -cleanup {
+    leave_run_tree
+} -match glob -result {1 {*/pl/*/result.tcl has no count of flip search runs}}
+
+# the strike session against a fake ngspice in pipe mode: Q stays at 0 and the storage node x1_qb
+# at 1.2 V, or falls to 0 in the mode flip
 proc fake_ngspice {folder mode} {
     set path [file join $folder ngspice]
     set script [string map [list @MODE@ $mode] {#!/usr/bin/env tclsh
 while {[gets stdin line] >= 0} {
     if {[regexp {^echo (.*)$} $line -> tag]} {
         puts $tag
-    } elseif {[regexp {^wrdata (\S+)} $line -> name]} {
+    } elseif {[regexp {^wrdata (\S+) (.*)$} $line -> name vectors]} {
         set file [open $name w]
-        puts $file "time v(q_s_0)"
-        puts $file "0 0"
+        puts $file "time $vectors"
+        set rows {0 {0 1.2} 5e-10 {0.01 0.6} 1.1e-09 {0 1.2}}
         if {"@MODE@" eq "garbled"} {
-            puts $file "5e-10 nan"
-        } else {
-            puts $file "5e-10 0.01"
+            set rows {0 {0 1.2} 5e-10 {nan 0.6} 1.1e-09 {0 1.2}}
+        } elseif {"@MODE@" eq "flip"} {
+            set rows {0 {0 1.2} 5e-10 {0.01 0.6} 1.1e-09 {0 0}}
         }
-        puts $file "1.1e-09 0"
+        foreach {time values} $rows {
+            puts $file "$time [lrange $values 0 [expr {[llength $vectors] - 1}]]"
+        }
         close $file
     } elseif {$line eq "quit"} {
         exit 0
@@ -498,7 +807,7 @@ while {[gets stdin line] >= 0} {
     file attributes $path -permissions 0755
 }
 
-proc fake_strike {mode} {
+proc fake_strike {mode {storage v(xs.x1_qb)}} {
     set folder [makeDirectory fake_[clock microseconds]]
     fake_ngspice $folder $mode
     set ::saved_path $::env(PATH)
@@ -507,7 +816,7 @@ proc fake_strike {mode} {
     close [open [file join $folder strike_l0.sp] w]
     set session [char::open_session $folder strike_l0.sp]
     set deck [dict get $session deck]
-    set status [catch {qcrit::strike_trial session i.xs.iq0 {0 v(q_s_0)} 0 1.2 10} message]
+    set status [catch {qcrit::strike_trial session i.xs.iq0 {0 v(q_s_0)} 0 1.2 $storage 10} message]
     char::close_session session
     set ::env(PATH) $::saved_path
     return [list $status $message $deck]
@@ -515,7 +824,15 @@ proc fake_strike {mode} {
 
 test session-1 {a quiet run from the fake ngspice is no upset} -body {
     lrange [fake_strike good] 0 1
-} -result {0 0}
+} -result {0 none}
+
+test session-3 {a storage node read back from ngspice that ends at the other rail is a flip} -body {
+    lrange [fake_strike flip] 0 1
+} -result {0 flip}
+
+test session-4 {without its storage nodes the same run is no upset, as Q never moves} -body {
+    lrange [fake_strike flip {}] 0 1
+} -result {0 none}
 
 test session-2 {a garbled table from ngspice stops the trial with the deck's name} -body {
     lassign [fake_strike garbled] status message deck

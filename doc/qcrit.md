@@ -24,7 +24,9 @@ A register of two or four bits is added to the same entry with classes of its ow
 
 The states are reached once a corner by a preset run of 5.3 ns. CLK rises at 0.3 ns and falls at 2.3 ns, and the CLK-high states see a second rise at 3.3 ns. D changes to the complement 1 ns after the edge that stored the bit, beyond every window and hold time of the datasheet. CLK-low states are taken 3 ns after the fall and CLK-high states 2 ns after the rise, and the preset run fails if any node still moves by more than 5% of the supply in its last 0.3 ns. Every strike run starts from that state by `.ic` on every net, with CLK and D held, 2 fF on each Q, and the strike at 0.1 ns. It lasts 1.1 ns with a largest step of 10 ps.
 
-A run is an upset when some Q crosses half the supply away from its stored bit, or ends more than 10% of the supply away from it. A Q that has not settled by the end of the run therefore counts as an upset. The search is a bisection of 8 steps on a logarithmic bracket from 0.5 fC to 100 fC. The upper end runs first, and a strike that does not upset there is reported as above 100 fC, not as a number. The lower end runs next, and an upset there stops the bench with the deck's name. The figure reported is the least charge that upset, the upper end of the last bracket, which is at most 2.1% above the true critical charge. The charge is changed by `alter`, and each state and clock level of a cell runs in one ngspice process, so a strike costs one 1.1 ns run after the process has started.
+Each strike run is classed as a flip, a glitch or neither. A run flips when some Q ends more than 10% of the supply away from its stored bit, or when a storage node of the struck cell ends beyond half the supply from the level it started at. A Q that has not settled by the end of the run therefore counts as a flip, never as a glitch, while a latch left unresolved with its storage nodes near half the supply is judged by the side on which each node ends. A run that does not flip glitches when some Q crosses half the supply away from its stored bit. Every storage node must start within 10% of the supply of a rail, or the bench stops. A run that glitches or flips is an upset. The search is a bisection of 8 steps on a logarithmic bracket from 0.5 fC to 100 fC. The upper end runs first, and a strike that does not upset there is reported as above 100 fC, not as a number. The lower end runs next, and an upset there stops the bench with the deck's name. The figure reported is the least charge that upset, the upper end of the last bracket, which is at most 2.1% above the true critical charge. The charge is changed by `alter`, and each state and clock level of a cell runs in one ngspice process, so a strike costs one 1.1 ns run after the process has started.
+
+Two figures are kept for each strike. The upset figure is the least charge that glitches or flips, and every `PREFIX_*_min_fc` figure, ratio and row reads it. The flip figure is the least charge that flips a stored bit, and it is taken from the runs of the upset search wherever they decide it. If the run at the upset figure flipped, the two figures are equal, and if the run at 100 fC did not flip, the flip figure is reported as above 100 fC. Otherwise a seeded flip search is run above the upset figure, from the greatest charge that did not flip up to the least charge that flipped. Both ends of this bracket are checked first, from the runs already made, and it is then bisected on the same logarithmic scale until it is as narrow as the last step of the upset search, so both figures fall on the same grid of charges. If the upper end does not flip or the lower end does, the flip is searched over the whole bracket from 0.5 fC to 100 fC instead. A charge that has run once for a strike is never run again. The tables give, for each stored state and clock level, the least charge that only glitches Q (none where the upset figure already flips) and the least charge that flips a bit.
 
 ### Registers, folders and figures
 
@@ -37,7 +39,9 @@ The kit flip-flop is struck once a corner, however many registers the entry name
 | `PREFIX_generator_min_fc` | once for each register | lowest critical charge of a generator or pass-stack node |
 | `generator_to_storage` | once for each register, unprefixed | the generator figure over the storage figure, read by the row qcrit_generator |
 | `storage_vs_kit` | once for each register, unprefixed | the storage figure over the kit's, read by the row qcrit_vs_kit |
+| `PREFIX_storage_flip_min_fc`, `PREFIX_output_flip_min_fc`, `PREFIX_generator_flip_min_fc` | beside the figure of the same class, when some node of the class flips a bit within the bracket | lowest charge that flips a stored bit |
 | `PREFIX_ngspice_runs` | once for each register and for the kit | ngspice runs of that cell |
+| `PREFIX_flip_search_runs` | once for each register and for the kit | runs of the seeded flip searches, included in `PREFIX_ngspice_runs` |
 | `ngspice_runs` | once | all ngspice runs of the corner |
 
 The rows qcrit_generator and qcrit_vs_kit therefore judge every register. The seegen search and the charge deck below run once a corner, on the first register of the entry. The first register's run count includes its seegen search, and the charge deck is counted only in `ngspice_runs`.
