@@ -23,6 +23,10 @@ namespace eval char {
     variable preset_ns 2.6
     variable lead_ns 1.7
 
+    # every edge's energy is taken over at least this long, because the generator is still
+    # settling 1 ns after the edge, and Q's energy is taken against a quiet edge's
+    variable energy_ns 2.0
+
     # searches: both ends first, then halvings; setup by push-out, widths by the same rule
     variable steps 8
     variable pushout 0.10
@@ -228,8 +232,8 @@ proc char::deck {title header netlist cell ports bits instances vsup presets opt
         lappend lines "vvdd_$instance vdd_$instance 0 $vsup" "vclk_$instance clk_$instance 0 pwl(0 0 1 0)"
         set connections {}
         foreach port $ports {
-            set k [lsearch -index 0 $bits $port]
-            set j [lsearch -index 1 $bits $port]
+            set k [lsearch -exact -index 0 $bits $port]
+            set j [lsearch -exact -index 1 $bits $port]
             if {$port eq "CLK"} {
                 lappend connections clk_$instance
             } elseif {$port eq "VDD"} {
@@ -487,6 +491,11 @@ proc char::worst {values} {
     return [lindex [bench::worst max $values] 1]
 }
 
+# largest first entry of a table of each pin, a list of values or of rows
+proc char::worst_first {tables} {
+    return [worst [dict map {pin table} $tables {lindex $table 0 0}]]
+}
+
 # the register and the corner of a job, with its run folder and preset states. Ties name the ports
 # other than D, Q and CLK, such as a kit flip-flop's reset and inverted output: {RESET_B high Q_N open}
 proc char::context {cell netlist_path corner_name corner folder {ties {}}} {
@@ -603,12 +612,14 @@ proc char::preset {contextName} {
     return [dict get $context presets]
 }
 
-# clock-to-Q, output slew and internal energy over the delay grid, both output edges in each run
+# clock-to-Q and output slew of each bit and the cell's switching energy over the delay grid, both
+# output edges in each run
 proc char::delay_tables {contextName} {
     upvar 1 $contextName context
     variable clock_slews
     variable loads
     variable lead_ns
+    variable energy_ns
     set vsup [dict get $context vsup]
     set bits [dict get $context bits]
     set session [new_deck context delay {r f} {01 10}]
@@ -629,34 +640,31 @@ proc char::delay_tables {contextName} {
                     lappend vectors v(q_${instance}_$k)
                 }
             }
-            set stop [expr {$lead_ns + [ramp $slew] + 1.0 + 30.0 * $load}]
+            set stop [expr {max($lead_ns + [ramp $slew] + 1.0 + 30.0 * $load, $lead_ns - 0.05 + $energy_ns)}]
             set table [transient session $stop $vectors]
             set point "clock slew $slew ns, load $load pF"
-            set measures [dict create]
             foreach instance {r f} sense {rise fall} {
-                set delays {}
-                set slews {}
                 for {set k 0} {$k < [llength $bits]} {incr k} {
+                    set output [lindex $bits $k 1]
                     set q v(q_${instance}_$k)
                     set delay [clock_to_q $table v(clk_r) $q $vsup $sense 0 $stop]
                     set transition [transition $table $q $vsup $sense 0 $stop]
                     if {$delay eq "" || $transition eq ""} {
-                        error "$deck: [lindex $bits $k 1] does not $sense through 20%, 50% and 80% at $point"
+                        error "$deck: $output does not $sense through 20%, 50% and 80% at $point"
                     }
-                    lappend delays [lindex $bits $k 1] $delay
-                    lappend slews [lindex $bits $k 1] $transition
+                    dict update result cell_$sense delays ${sense}_transition slews {
+                        dict lappend delays $output $delay
+                        dict lappend slews $output $transition
+                    }
                 }
-                dict lappend result cell_$sense [worst $delays]
-                dict lappend result ${sense}_transition [worst $slews]
 
-                # energy from the supply less the static current at the end and, on a rise, the load's CV2
-                set from [expr {$lead_ns - 0.05}]
-                set static [expr {-[bench::value_at $table i(vvdd_$instance) $stop]}]
-                set energy [expr {[supply_energy $table vvdd_$instance $vsup $from $stop] - $static * $vsup * ($stop - $from) * 1e-9}]
+                # energy of the whole cell with every bit switching, from the supply less the static
+                # current at the end and, on a rise, the loads' CV2
+                set energy [edge_energy $table vvdd_$instance $vsup [expr {$lead_ns - 0.05}] $stop]
                 if {$sense eq "rise"} {
                     set energy [expr {$energy - [llength $bits] * $load * 1e-12 * $vsup * $vsup}]
                 }
-                dict lappend result energy_$sense [expr {$energy * 1e12 / [llength $bits]}]
+                dict lappend result switching_$sense [expr {$energy * 1e12}]
             }
         }
     }
@@ -691,7 +699,7 @@ proc char::reference_delays {sessionName contextName clock_slew preset_d target 
     return $delays
 }
 
-# setup or hold table for D rising (sense rise) or falling, searched for every bit at once
+# setup or hold table of each D rising (sense rise) or falling, every bit searched at once on its own offset
 proc char::constraint_table {contextName kind sense} {
     upvar 1 $contextName context
     variable data_slews
@@ -711,9 +719,9 @@ proc char::constraint_table {contextName kind sense} {
     for {set k 0} {$k < [llength $bits]} {incr k} {
         set_load session s $k [expr {$constraint_load * 1e-12}]
     }
-    set rows {}
+    set tables [dict create]
     foreach data_slew $data_slews {
-        set row {}
+        set rows [dict create]
         foreach clock_slew $related_slews {
             set clock50 [expr {$lead_ns + [ramp $clock_slew] / 2}]
             if {$kind eq "setup"} {
@@ -728,16 +736,16 @@ proc char::constraint_table {contextName kind sense} {
             }
             set trial [list char::constraint_trial session context $kind $new $captured $clock_slew $data_slew $references $stop]
             set values [search $deck "$kind at D slew $data_slew ns, clock slew $clock_slew ns" [dict get $brackets $kind] $bits $trial]
-            set labelled {}
             foreach bit $bits value $values {
-                lappend labelled [lindex $bit 0] $value
+                dict lappend rows [lindex $bit 0] $value
             }
-            lappend row [worst $labelled]
         }
-        lappend rows $row
+        dict for {data row} $rows {
+            dict lappend tables $data $row
+        }
     }
     close_session session
-    return $rows
+    return $tables
 }
 
 proc char::constraint_trial {sessionName contextName kind new captured clock_slew data_slew references stop values} {
@@ -867,13 +875,14 @@ proc char::pin_tables {contextName} {
     variable data_slews
     variable lead_ns
     variable edge_slew
+    variable energy_ns
     set vsup [dict get $context vsup]
     set bits [dict get $context bits]
     set count [llength $bits]
     set session [new_deck context pins {a b} {00 11}]
     set deck [dict get $session deck]
     set result [dict create]
-    set high_ns 2.0
+    set high_ns $energy_ns
 
     # clock edges with D equal to Q
     foreach slew $clock_slews {
@@ -933,34 +942,40 @@ proc char::pin_tables {contextName} {
             set table [transient session $stop $vectors]
             set rises {}
             set falls {}
-            set rise_caps {}
-            set fall_caps {}
+            set rise_caps [dict create]
+            set fall_caps [dict create]
             foreach instance {a b} level {0 1} {
                 set first [edge_energy $table vvdd_$instance $vsup [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]]
                 set second [edge_energy $table vvdd_$instance $vsup [expr {$back - 0.05}] $stop]
-                set first_charge 0.0
-                set second_charge 0.0
-                for {set k 0} {$k < $count} {incr k} {
-                    set first_charge [expr {$first_charge + [charge $table vd_${instance}_$k [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]] / $count}]
-                    set second_charge [expr {$second_charge + [charge $table vd_${instance}_$k [expr {$back - 0.05}] $stop] / $count}]
-                }
                 if {$level == 0} {
                     lappend rises $instance [expr {$first / $count}]
                     lappend falls $instance [expr {$second / $count}]
-                    lappend rise_caps $instance [expr {$first_charge / $vsup}]
-                    lappend fall_caps $instance [expr {-$second_charge / $vsup}]
                 } else {
                     lappend falls $instance [expr {$first / $count}]
                     lappend rises $instance [expr {$second / $count}]
-                    lappend fall_caps $instance [expr {-$first_charge / $vsup}]
-                    lappend rise_caps $instance [expr {$second_charge / $vsup}]
+                }
+                for {set k 0} {$k < $count} {incr k} {
+                    set data [lindex $bits $k 0]
+                    set first_cap [expr {[charge $table vd_${instance}_$k [expr {$lead_ns - 0.05}] [expr {$back - 0.05}]] / $vsup}]
+                    set second_cap [expr {[charge $table vd_${instance}_$k [expr {$back - 0.05}] $stop] / $vsup}]
+                    if {$level == 0} {
+                        dict lappend rise_caps $data $instance $first_cap
+                        dict lappend fall_caps $data $instance [expr {-$second_cap}]
+                    } else {
+                        dict lappend fall_caps $data $instance [expr {-$first_cap}]
+                        dict lappend rise_caps $data $instance $second_cap
+                    }
                 }
             }
             dict lappend result data_rise_clock_$clock [expr {[mean $rises] * 1e12}]
             dict lappend result data_fall_clock_$clock [expr {[mean $falls] * 1e12}]
             if {$clock eq "low" && $slew == [lindex $data_slews 0]} {
-                dict set result data_rise_cap [expr {[mean $rise_caps] * 1e12}]
-                dict set result data_fall_cap [expr {[mean $fall_caps] * 1e12}]
+                foreach {data pairs} $rise_caps {
+                    dict set result data_rise_cap $data [expr {[mean $pairs] * 1e12}]
+                }
+                foreach {data pairs} $fall_caps {
+                    dict set result data_fall_cap $data [expr {[mean $pairs] * 1e12}]
+                }
             }
         }
     }
@@ -1079,7 +1094,7 @@ proc char::mean {pairs} {
     set sum 0.0
     set count 0
     foreach {label value} $pairs {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "value of $label is '$value', not a number"
         }
         set sum [expr {$sum + $value}]
@@ -1091,8 +1106,8 @@ proc char::mean {pairs} {
     return [expr {$sum / $count}]
 }
 
-# clock-to-Q, setup and hold of a register at one table point, in this process, for benches that
-# put a kit flip-flop beside the registers on the characteriser's own definitions
+# clock-to-Q, setup and hold of a register at one table point, the worst bit of each, in this process,
+# for benches that put a kit flip-flop beside the registers on the characteriser's own definitions
 proc char::point {cell netlist corner_name corner folder clock_slew data_slew load ties} {
     variable clock_slews
     variable loads
@@ -1108,10 +1123,13 @@ proc char::point {cell netlist corner_name corner folder clock_slew data_slew lo
         preset context
         dict set context folder [file join $folder point]
         set delay [delay_tables context]
-        set result [dict create cq_rise [lindex [dict get $delay cell_rise] 0] cq_fall [lindex [dict get $delay cell_fall] 0]]
+        set result [dict create]
+        foreach sense {rise fall} {
+            dict set result cq_$sense [worst_first [dict get $delay cell_$sense]]
+        }
         foreach kind {setup hold} {
             foreach sense {rise fall} {
-                dict set result ${kind}_$sense [lindex [constraint_table context $kind $sense] 0 0]
+                dict set result ${kind}_$sense [worst_first [constraint_table context $kind $sense]]
             }
         }
     } message options]
@@ -1237,22 +1255,23 @@ proc char::collect {channel} {
     dict unset running $channel
 }
 
-proc char::characterise {limits out cells corner_names} {
+proc char::characterise {limits out cells corner_names {lefs lef}} {
     set start [clock milliseconds]
     set corners [corners $limits]
     if {$corner_names eq "all"} {
         set corner_names [dict keys $corners]
     }
-    set items {}
     foreach corner_name $corner_names {
         if {![dict exists $corners $corner_name]} {
             error "$limits has no corner $corner_name"
         }
+    }
+    set facts [cell_facts $cells $lefs]
+
+    set items {}
+    foreach corner_name $corner_names {
         foreach cell $cells {
             set netlist [file join build extracted $cell.spice]
-            if {![file exists $netlist]} {
-                error "$netlist does not exist; signoff extract writes it"
-            }
             set folder [file normalize [file join build char $cell $corner_name]]
             file delete -force $folder
             file mkdir $folder
@@ -1265,6 +1284,30 @@ proc char::characterise {limits out cells corner_names} {
     }
     set workers [exec nproc]
     schedule $items $workers
+    lassign [libraries $corners $out $cells $corner_names $facts] runs sessions
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts "characterisation: $runs ngspice runs in $sessions processes on $workers workers, [format %.1f $seconds] s wall, [format %.1f [children_seconds]] s of processor time"
+}
+
+# areas from the LEF and bits from the extracted netlist, read before any run: {area A bits B} a cell
+proc char::cell_facts {cells lefs} {
+    set facts [dict create]
+    foreach cell [concat $cells spire_tap] {
+        dict set facts $cell area [area [file join $lefs $cell.lef] $cell]
+    }
+    foreach cell $cells {
+        set netlist [file join build extracted $cell.spice]
+        if {![file exists $netlist]} {
+            error "$netlist does not exist; signoff extract writes it"
+        }
+        dict set facts $cell bits [lindex [register::bits [bench::read_text $netlist] $cell] 1]
+    }
+    return $facts
+}
+
+# one Liberty file a corner from the jobs' results in build/char; returns the runs and processes counted
+proc char::libraries {corners out cells corner_names facts} {
+    variable jobs
     set runs 0
     set sessions 0
     file mkdir $out
@@ -1274,25 +1317,28 @@ proc char::characterise {limits out cells corner_names} {
             set folder [file join build char $cell $corner_name]
             set tables [dict create]
             set times {}
-            foreach job [concat preset [set [namespace current]::jobs]] {
+            set cell_runs 0
+            set cell_seconds 0.0
+            foreach job [concat preset $jobs] {
                 set result [read_result [file join $folder $job]]
                 incr runs [dict get $result runs]
                 incr sessions [dict get $result sessions]
+                incr cell_runs [dict get $result runs]
+                set cell_seconds [expr {$cell_seconds + [dict get $result seconds]}]
                 dict set tables $job [dict get $result result]
                 lappend times "$job [dict get $result runs] runs [format %.1f [dict get $result seconds]] s"
             }
-            puts "$cell $corner_name: [join $times {, }]"
-            lappend texts [list $cell [register_cell_text $cell [area [file join lef $cell.lef] $cell] $tables]]
+            puts "$cell $corner_name: [join $times {, }]; $cell_runs runs, [format %.1f $cell_seconds] s of jobs"
+            lappend texts [list $cell [register_cell_text $cell [dict get $facts $cell area] [dict get $facts $cell bits] $tables]]
         }
         foreach cell {spire_tap} {
-            lappend texts [list $cell [physical_cell_text $cell [area [file join lef $cell.lef] $cell]]]
+            lappend texts [list $cell [physical_cell_text $cell [dict get $facts $cell area]]]
         }
         set name spire_$corner_name
         bench::write_text [file join $out $name.lib] [library_text $name [dict get $corners $corner_name] $texts]
         puts "wrote [file join $out $name.lib]"
     }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts "characterisation: $runs ngspice runs in $sessions processes on $workers workers, [format %.1f $seconds] s wall, [format %.1f [children_seconds]] s of processor time"
+    return [list $runs $sessions]
 }
 
 # processor time of the finished workers and their ngspice runs, from /proc
@@ -1310,10 +1356,10 @@ proc char::main {arguments} {
     set command [lindex $arguments 0]
     if {$command eq "job" && [llength $arguments] == 7} {
         job {*}[lrange $arguments 1 end]
-    } elseif {$command eq "lib" && [llength $arguments] == 5} {
+    } elseif {$command eq "lib" && [llength $arguments] in {5 6}} {
         characterise {*}[lrange $arguments 1 end]
     } else {
-        error "usage: tclsh char/char.tcl lib LIMITS OUTDIR CELLS CORNERS|all\n       tclsh char/char.tcl job CELL NETLIST LIMITS CORNER FOLDER JOB"
+        error "usage: tclsh char/char.tcl lib LIMITS OUTDIR CELLS CORNERS|all \[LEFDIR\]\n       tclsh char/char.tcl job CELL NETLIST LIMITS CORNER FOLDER JOB"
     }
 }
 

@@ -390,18 +390,18 @@ proc liberty::function {pin} {
     return [attribute $pin function]
 }
 
-# names, clocked_on, next_state and any other attribute of the ff group
-proc liberty::ff {cell} {
-    set groups [groups $cell ff]
-    if {[llength $groups] == 0} {
-        return {}
-    }
-    set group [lindex $groups 0]
-    set result [dict create names [dict get $group args]]
-    foreach child [dict get $group body] {
-        if {[dict get $child kind] eq "simple"} {
-            dict set result [dict get $child name] [dict get $child value]
+# every ff group of the cell in the order written, each with its names, clocked_on, next_state
+# and any other attribute
+proc liberty::ffs {cell} {
+    set result {}
+    foreach group [groups $cell ff] {
+        set ff [dict create names [dict get $group args]]
+        foreach child [dict get $group body] {
+            if {[dict get $child kind] eq "simple"} {
+                dict set ff [dict get $child name] [dict get $child value]
+            }
         }
+        lappend result $ff
     }
     return $result
 }

@@ -325,9 +325,9 @@ proc verilog::model {library cell source} {
         dict set names $name $name
     }
 
-    set ff [liberty::ff $cell]
-    if {[dict size $ff] > 0} {
-        lassign [flop $library $cell $ff $outputs $inputs $names] body specify notes
+    set ffs [liberty::ffs $cell]
+    if {[llength $ffs] > 0} {
+        lassign [flop $library $cell $ffs $outputs $inputs $names] body specify notes
     } else {
         lassign [gates $library $cell $outputs $names] body specify notes
     }
@@ -405,66 +405,115 @@ proc verilog::gates {library cell outputs names} {
     return [list $body $specify [unique $notes]]
 }
 
-proc verilog::flop {library cell ff outputs inputs names} {
+proc verilog::flop {library cell ffs outputs inputs names} {
     set what "cell [liberty::name $cell]"
-    foreach key [dict keys $ff] {
-        if {$key ni {names clocked_on next_state}} {
-            error "$what: the ff attribute $key cannot be modelled"
+    set count [llength $ffs]
+    set edge ""
+    set clock ""
+    set seen {}
+    set bits {}
+    foreach ff $ffs {
+        foreach key [dict keys $ff] {
+            if {$key ni {names clocked_on next_state}} {
+                error "$what: the ff attribute $key cannot be modelled"
+            }
         }
-    }
-    if {![dict exists $ff clocked_on] || ![dict exists $ff next_state]} {
-        error "$what: the ff group needs clocked_on and next_state"
-    }
+        if {![dict exists $ff clocked_on] || ![dict exists $ff next_state]} {
+            error "$what: the ff group needs clocked_on and next_state"
+        }
 
-    # clock edge
-    set clocked_on [dict get $ff clocked_on]
-    if {[regexp {^\s*!\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $clocked_on -> clock] ||
-            [regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*'\s*$} $clocked_on -> clock]} {
-        set edge negedge
-        set suffix falling
-    } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $clocked_on -> clock]} {
-        set edge posedge
-        set suffix rising
-    } else {
-        error "$what: clocked_on \"$clocked_on\" is not a single pin"
-    }
-    if {$clock ni $inputs} {
-        error "$what: clocked_on names $clock, which is not an input"
-    }
-    set data [expression [dict get $ff next_state] $names]
+        # clock edge, one for every ff group
+        set clocked_on [dict get $ff clocked_on]
+        if {[regexp {^\s*!\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $clocked_on -> pin] ||
+                [regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*'\s*$} $clocked_on -> pin]} {
+            set this negedge
+        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $clocked_on -> pin]} {
+            set this posedge
+        } else {
+            error "$what: clocked_on \"$clocked_on\" is not a single pin"
+        }
+        if {$pin ni $inputs} {
+            error "$what: clocked_on names $pin, which is not an input"
+        }
+        if {$clock ne "" && "$this $pin" ne "$edge $clock"} {
+            error "$what: the ff groups are clocked on $edge $clock and on $this $pin; one clock edge can be modelled"
+        }
+        set edge $this
+        set clock $pin
 
-    # register
+        set ff_names [lrange [dict get $ff names] 0 1]
+        foreach name $ff_names {
+            if {$name in $seen || [dict exists $names $name]} {
+                error "$what: the ff name $name is used twice"
+            }
+            lappend seen $name
+        }
+        set index [llength $bits]
+        set state [expr {$count == 1 ? "state" : "state$index"}]
+        set notifier [expr {$count == 1 ? "notifier" : "notifier$index"}]
+        lappend bits [dict create names $ff_names state $state notifier $notifier \
+            data [expression [dict get $ff next_state] $names] \
+            reads [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $ff next_state]]]
+    }
+    set suffix [expr {$edge eq "posedge" ? "rising" : "falling"}]
+
+    # registers; a register of several bits has a notifier for each bit's own checks and a
+    # shared one for the clock's
     set body {}
-    lappend body "\t// no initial value: the register powers up unknown" "\treg state;" "\treg notifier;" ""
-    lappend body "\talways @($edge $clock)" "\t\tstate <= $data;" ""
-    lappend body "\t// the #0 lets a check that fails at the clock edge act after that edge's capture" \
-        "\talways @(notifier)" "\t\t#0 state <= 1'bx;" ""
+    set states [lmap bit $bits {dict get $bit state}]
+    set notifiers [lmap bit $bits {dict get $bit notifier}]
+    if {$count > 1} {
+        set notifiers [linsert $notifiers 0 notifier]
+    }
+    lappend body "\t// no initial value: the register powers up unknown" "\treg [join $states {, }];" "\treg [join $notifiers {, }];" ""
+    foreach bit $bits {
+        lappend body "\talways @($edge $clock)" "\t\t[dict get $bit state] <= [dict get $bit data];" ""
+    }
+    lappend body "\t// the #0 lets a check that fails at the clock edge act after that edge's capture"
+    foreach bit $bits {
+        set events [lsort -unique [list notifier [dict get $bit notifier]]]
+        lappend body "\talways @([join $events { or }])" "\t\t#0 [dict get $bit state] <= 1'bx;" ""
+    }
 
     # outputs
-    lassign [concat [dict get $ff names] {{} {}}] true_name inverse_name
     set output_names $names
-    if {$true_name ne ""} {
-        dict set output_names $true_name state
-    }
-    if {$inverse_name ne ""} {
-        dict set output_names $inverse_name ~state
+    foreach bit $bits {
+        lassign [concat [dict get $bit names] {{} {}}] true_name inverse_name
+        if {$true_name ne ""} {
+            dict set output_names $true_name [dict get $bit state]
+        }
+        if {$inverse_name ne ""} {
+            dict set output_names $inverse_name ~[dict get $bit state]
+        }
     }
     set paths {}
     set notes {}
     foreach name $outputs {
         set pin [liberty::pin $cell $name]
         set function [liberty::function $pin]
-        set polarity ""
-        if {$function eq $true_name} {
-            lappend body "\tbuf ($name, state);"
-            set polarity +
-        } elseif {$function eq $inverse_name} {
-            lappend body "\tnot ($name, state);"
-            set polarity -
-        } elseif {$function ne ""} {
-            lappend body "\tassign $name = [expression $function $output_names];"
-        } else {
+        if {$function eq ""} {
             error "$what: output $name has no function"
+        }
+        set owner ""
+        set polarity ""
+        foreach bit $bits {
+            lassign [concat [dict get $bit names] {{} {}}] true_name inverse_name
+            if {$function eq $true_name} {
+                set owner $bit
+                set polarity +
+                lappend body "\tbuf ($name, [dict get $bit state]);"
+            } elseif {$function eq $inverse_name} {
+                set owner $bit
+                set polarity -
+                lappend body "\tnot ($name, [dict get $bit state]);"
+            }
+        }
+        if {$owner eq ""} {
+            if {$count > 1} {
+                error "$what: the function of output $name is \"$function\", not the state of one ff group"
+            }
+            set owner [lindex $bits 0]
+            lappend body "\tassign $name = [expression $function $output_names];"
         }
         foreach timing [liberty::timings $pin] {
             set type [liberty::timing_type $timing]
@@ -473,7 +522,7 @@ proc verilog::flop {library cell ff outputs inputs names} {
                 error "$what: the $type arc from $related to $name cannot be modelled"
             }
             lassign [delays $timing $library "the arc from $clock to $name of $what"] values arc_notes
-            lappend paths "($edge $clock => ($name $polarity: $data)) = ([join $values {, }]);"
+            lappend paths "($edge $clock => ($name $polarity: [dict get $owner data])) = ([join $values {, }]);"
             lappend notes {*}$arc_notes
         }
     }
@@ -505,12 +554,20 @@ proc verilog::flop {library cell ff outputs inputs names} {
                 lappend notes "setup_$suffix and hold_$suffix at $note, larger of rise_constraint and fall_constraint"
             }
         }
+        # a pin that feeds one bit of several spoils that bit alone
+        set fed {}
+        foreach bit $bits {
+            if {$name in [dict get $bit reads]} {
+                lappend fed [dict get $bit notifier]
+            }
+        }
+        set notifier [expr {[llength $fed] == 1 ? [lindex $fed 0] : "notifier"}]
         if {$setup ne "" && $hold ne ""} {
-            lappend checks "\$setuphold($edge $clock, $name, $setup, $hold, notifier);"
+            lappend checks "\$setuphold($edge $clock, $name, $setup, $hold, $notifier);"
         } elseif {$setup ne ""} {
-            lappend checks "\$setup($name, $edge $clock, $setup, notifier);"
+            lappend checks "\$setup($name, $edge $clock, $setup, $notifier);"
         } elseif {$hold ne ""} {
-            lappend checks "\$hold($edge $clock, $name, $hold, notifier);"
+            lappend checks "\$hold($edge $clock, $name, $hold, $notifier);"
         }
     }
 

@@ -117,22 +117,10 @@ library (spire_slow_1p08V_125C) {
         }
       }
       internal_power () {
-        when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
             "0.0120346, 0.0119507, 0.0118427, 0.0117013, 0.0115069, 0.0111301, 0.0101714" \
           );
-        }
-        fall_power (clock_energy_7) {
-          values ( \
-            "0.00667825, 0.00662903, 0.00657167, 0.00651968, 0.00647065, 0.00643163, 0.00645973" \
-          );
-        }
-      }
-      internal_power () {
-        when : "(D&!Q)|(!D&Q)";
-        rise_power (scalar) {
-          values ("0");
         }
         fall_power (clock_energy_7) {
           values ( \
@@ -268,24 +256,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0227459, 0.0334444, 0.034057, 0.0341871, 0.0342804, 0.0343256, 0.0344256", \
-            "0.0228103, 0.0333356, 0.0339352, 0.0340696, 0.0341616, 0.0342031, 0.0343123", \
-            "0.0230383, 0.0332798, 0.0338657, 0.03399, 0.0340813, 0.0341182, 0.0342311", \
-            "0.0234535, 0.0333055, 0.0338588, 0.0339841, 0.0340726, 0.034116, 0.0342216", \
-            "0.0241531, 0.0334365, 0.0339539, 0.0340717, 0.0341612, 0.0342099, 0.0343185", \
-            "0.0254083, 0.0337712, 0.0342335, 0.0343463, 0.0344425, 0.0344868, 0.0346086", \
-            "0.0274961, 0.0344245, 0.0348098, 0.0349085, 0.035009, 0.0350673, 0.035189" \
+            "0.0215243, 0.021764, 0.0220224, 0.0221525, 0.0222458, 0.022291, 0.022391", \
+            "0.0214526, 0.0216946, 0.0219845, 0.0221188, 0.0222109, 0.0222524, 0.0223616", \
+            "0.0214202, 0.021663, 0.022023, 0.0221474, 0.0222387, 0.0222755, 0.0223884", \
+            "0.0214583, 0.0217016, 0.0221575, 0.0222828, 0.0223713, 0.0224147, 0.0225203", \
+            "0.021575, 0.0219296, 0.022447, 0.0225648, 0.0226543, 0.0227031, 0.0228117", \
+            "0.0218283, 0.0226411, 0.0231034, 0.0232162, 0.0233124, 0.0233567, 0.0234785", \
+            "0.0222086, 0.0242531, 0.0246384, 0.0247372, 0.0248376, 0.0248959, 0.0250176" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0183646, 0.0317623, 0.0328726, 0.0330954, 0.033107, 0.0331016, 0.0331022", \
-            "0.0184128, 0.0316678, 0.0327495, 0.0329656, 0.032976, 0.0329725, 0.0329722", \
-            "0.0186296, 0.0316378, 0.0326725, 0.0328752, 0.0328845, 0.0328815, 0.0328823", \
-            "0.0190584, 0.0317045, 0.0326785, 0.0328658, 0.0328741, 0.0328701, 0.0328726", \
-            "0.019811, 0.0319027, 0.0328023, 0.0329724, 0.0329784, 0.0329762, 0.0329787", \
-            "0.0211961, 0.0323555, 0.0331493, 0.0332973, 0.0333017, 0.0332995, 0.0333009", \
-            "0.0235171, 0.0331484, 0.0338034, 0.0339217, 0.0339248, 0.0339214, 0.033923" \
+            "0.0211001, 0.0205516, 0.020838, 0.0210608, 0.0210724, 0.021067, 0.0210676", \
+            "0.0209903, 0.020432, 0.0207988, 0.0210148, 0.0210253, 0.0210218, 0.0210215", \
+            "0.0208917, 0.0203103, 0.0208298, 0.0210326, 0.0210418, 0.0210389, 0.0210396", \
+            "0.0208316, 0.0202209, 0.0209772, 0.0211645, 0.0211728, 0.0211688, 0.0211713", \
+            "0.0207939, 0.0203958, 0.0212955, 0.0214655, 0.0214715, 0.0214694, 0.0214718", \
+            "0.0207181, 0.0212254, 0.0220192, 0.0221672, 0.0221716, 0.0221694, 0.0221708", \
+            "0.0202705, 0.022977, 0.023632, 0.0237503, 0.0237535, 0.02375, 0.0237516" \
           );
         }
       }
@@ -352,22 +340,10 @@ library (spire_slow_1p08V_125C) {
         }
       }
       internal_power () {
-        when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
             "0.0047896, 0.00471958, 0.00464138, 0.00457578, 0.00452923, 0.00450691, 0.00452332" \
           );
-        }
-        fall_power (clock_energy_7) {
-          values ( \
-            "0.010685, 0.0106247, 0.010557, 0.0104981, 0.0104467, 0.0104151, 0.010428" \
-          );
-        }
-      }
-      internal_power () {
-        when : "(D&!Q)|(!D&Q)";
-        rise_power (scalar) {
-          values ("0");
         }
         fall_power (clock_energy_7) {
           values ( \
@@ -503,24 +479,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0229755, 0.0252001, 0.0253534, 0.0254443, 0.0255368, 0.0255859, 0.0256799", \
-            "0.0229569, 0.0250873, 0.0252397, 0.025334, 0.0254188, 0.0254752, 0.0255666", \
-            "0.0230665, 0.0250313, 0.0251827, 0.0252741, 0.0253677, 0.0254164, 0.02551", \
-            "0.0232919, 0.0250649, 0.0252127, 0.0253132, 0.0254047, 0.0254596, 0.0255513", \
-            "0.0236552, 0.0252303, 0.0253697, 0.0254734, 0.025577, 0.0256291, 0.0257359", \
-            "0.0242176, 0.0256403, 0.0257745, 0.0258852, 0.0259954, 0.0260604, 0.0261673", \
-            "0.0249059, 0.0264211, 0.0265411, 0.0266432, 0.0267684, 0.0268492, 0.0269639" \
+            "0.0201211, 0.0204542, 0.0205638, 0.0206547, 0.0207472, 0.0207963, 0.0208904", \
+            "0.0200696, 0.020405, 0.0205201, 0.0206144, 0.0206992, 0.0207556, 0.020847", \
+            "0.0200803, 0.0204163, 0.0205413, 0.0206327, 0.0207263, 0.020775, 0.0208686", \
+            "0.0201752, 0.0205, 0.020637, 0.0207374, 0.0208289, 0.0208839, 0.0209756", \
+            "0.0203908, 0.0207011, 0.0208405, 0.0209441, 0.0210478, 0.0210998, 0.0212067", \
+            "0.0208159, 0.0211334, 0.0212676, 0.0213783, 0.0214885, 0.0215535, 0.0216604", \
+            "0.0214063, 0.0218978, 0.0220177, 0.0221198, 0.0222451, 0.0223258, 0.0224406" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0201711, 0.0240052, 0.0244637, 0.0245623, 0.0245597, 0.0245554, 0.0245582", \
-            "0.0201296, 0.0239094, 0.0243527, 0.0244463, 0.0244442, 0.0244402, 0.024443", \
-            "0.0202076, 0.0238786, 0.0242964, 0.024383, 0.02438, 0.0243767, 0.0243805", \
-            "0.0204263, 0.0239524, 0.0243403, 0.0244184, 0.0244141, 0.0244114, 0.0244153", \
-            "0.0208198, 0.0241786, 0.0245347, 0.0246032, 0.0245978, 0.0245952, 0.0245991", \
-            "0.0214514, 0.0246566, 0.0249804, 0.0250406, 0.0250332, 0.0250284, 0.0250323", \
-            "0.0222746, 0.0254771, 0.0257858, 0.0258406, 0.0258311, 0.025824, 0.0258245" \
+            "0.0201708, 0.0195836, 0.0196741, 0.0197727, 0.0197701, 0.0197658, 0.0197686", \
+            "0.0200971, 0.0195054, 0.0196331, 0.0197267, 0.0197246, 0.0197207, 0.0197234", \
+            "0.0200635, 0.0194623, 0.019655, 0.0197416, 0.0197386, 0.0197353, 0.0197391", \
+            "0.0200873, 0.0194705, 0.0197645, 0.0198427, 0.0198383, 0.0198357, 0.0198395", \
+            "0.0201874, 0.0196494, 0.0200055, 0.020074, 0.0200685, 0.0200659, 0.0200699", \
+            "0.020337, 0.0201496, 0.0204735, 0.0205337, 0.0205263, 0.0205215, 0.0205254", \
+            "0.0202078, 0.0209538, 0.0212625, 0.0213173, 0.0213078, 0.0213007, 0.0213011" \
           );
         }
       }

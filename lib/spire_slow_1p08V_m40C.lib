@@ -117,22 +117,10 @@ library (spire_slow_1p08V_m40C) {
         }
       }
       internal_power () {
-        when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
             "0.0122244, 0.0121672, 0.012094, 0.0120157, 0.0119136, 0.0117451, 0.0112876" \
           );
-        }
-        fall_power (clock_energy_7) {
-          values ( \
-            "0.00643809, 0.00639794, 0.00634594, 0.00629043, 0.00622736, 0.00614776, 0.00607695" \
-          );
-        }
-      }
-      internal_power () {
-        when : "(D&!Q)|(!D&Q)";
-        rise_power (scalar) {
-          values ("0");
         }
         fall_power (clock_energy_7) {
           values ( \
@@ -268,24 +256,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.029207, 0.0345271, 0.0347336, 0.0348905, 0.0350087, 0.0351312, 0.0353226", \
-            "0.0291942, 0.0344017, 0.0346072, 0.034767, 0.034883, 0.0350051, 0.0351948", \
-            "0.0292771, 0.0343026, 0.0345018, 0.034661, 0.0347823, 0.0348987, 0.0350867", \
-            "0.0294705, 0.0342632, 0.034454, 0.0346144, 0.0347364, 0.0348535, 0.0350393", \
-            "0.0298053, 0.0343129, 0.0344888, 0.0346507, 0.0347648, 0.0348857, 0.0350704", \
-            "0.0304363, 0.0345341, 0.034691, 0.0348445, 0.0349636, 0.0350845, 0.0352754", \
-            "0.0315622, 0.0350321, 0.0351672, 0.0353159, 0.0354329, 0.0355655, 0.0357639" \
+            "0.0221221, 0.0223956, 0.0225092, 0.0226661, 0.0227843, 0.0229068, 0.0230982", \
+            "0.0220386, 0.0223159, 0.0224401, 0.0225998, 0.0227158, 0.022838, 0.0230276", \
+            "0.021985, 0.0222692, 0.0224078, 0.0225671, 0.0226884, 0.0228048, 0.0229928", \
+            "0.0219814, 0.0222748, 0.0224383, 0.0225987, 0.0227207, 0.0228377, 0.0230235", \
+            "0.0220616, 0.0223993, 0.0225752, 0.0227371, 0.0228512, 0.0229721, 0.0231567", \
+            "0.0222905, 0.022789, 0.0229459, 0.0230994, 0.0232185, 0.0233394, 0.0235303", \
+            "0.0227482, 0.0237446, 0.0238796, 0.0240284, 0.0241453, 0.0242779, 0.0244763" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0248382, 0.0333957, 0.033723, 0.0337814, 0.0337995, 0.0338059, 0.0338102", \
-            "0.0248557, 0.033271, 0.0335875, 0.0336449, 0.0336621, 0.033669, 0.0336734", \
-            "0.025006, 0.0331726, 0.0334742, 0.033527, 0.033544, 0.0335512, 0.033557", \
-            "0.0253164, 0.0331429, 0.0334254, 0.0334753, 0.0334922, 0.033499, 0.0335054", \
-            "0.0258359, 0.0332211, 0.0334797, 0.0335269, 0.0335416, 0.0335493, 0.0335579", \
-            "0.0267833, 0.0335115, 0.0337411, 0.0337848, 0.033799, 0.0338062, 0.0338142", \
-            "0.0283671, 0.03412, 0.0343138, 0.0343567, 0.0343707, 0.0343762, 0.0343845" \
+            "0.0212313, 0.0213962, 0.0214986, 0.021557, 0.0215751, 0.0215815, 0.0215858", \
+            "0.0211386, 0.0213004, 0.0214204, 0.0214777, 0.021495, 0.0215019, 0.0215062", \
+            "0.0210732, 0.0212238, 0.0213802, 0.0214331, 0.02145, 0.0214573, 0.021463", \
+            "0.0210549, 0.0211921, 0.0214097, 0.0214596, 0.0214765, 0.0214832, 0.0214897", \
+            "0.0211168, 0.0213075, 0.0215661, 0.0216132, 0.021628, 0.0216357, 0.0216443", \
+            "0.0212863, 0.0217664, 0.021996, 0.0220397, 0.0220539, 0.0220611, 0.0220691", \
+            "0.021402, 0.0228324, 0.0230263, 0.0230692, 0.0230832, 0.0230886, 0.023097" \
           );
         }
       }
@@ -352,22 +340,10 @@ library (spire_slow_1p08V_m40C) {
         }
       }
       internal_power () {
-        when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
             "0.00480126, 0.00474031, 0.00466832, 0.00460056, 0.00454252, 0.00449378, 0.0044581" \
           );
-        }
-        fall_power (clock_energy_7) {
-          values ( \
-            "0.010669, 0.0106197, 0.0105571, 0.0104976, 0.010436, 0.0103716, 0.0103282" \
-          );
-        }
-      }
-      internal_power () {
-        when : "(D&!Q)|(!D&Q)";
-        rise_power (scalar) {
-          values ("0");
         }
         fall_power (clock_energy_7) {
           values ( \
@@ -503,24 +479,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0227254, 0.0247836, 0.0248744, 0.0249692, 0.0250682, 0.025169, 0.025317", \
-            "0.0227897, 0.024653, 0.0247464, 0.0248461, 0.0249465, 0.0250429, 0.0251863", \
-            "0.0229907, 0.0245643, 0.0246603, 0.0247594, 0.0248569, 0.0249548, 0.0251039", \
-            "0.0232693, 0.0245604, 0.0246565, 0.024757, 0.0248564, 0.024957, 0.0251019", \
-            "0.0236362, 0.024678, 0.0247676, 0.0248763, 0.0249795, 0.0250918, 0.0252425", \
-            "0.0241438, 0.0250194, 0.025106, 0.0252226, 0.0253375, 0.0254567, 0.0256144", \
-            "0.024695, 0.0257034, 0.0257893, 0.0259058, 0.0260335, 0.0261586, 0.0263494" \
+            "0.0195992, 0.0199917, 0.0200732, 0.020168, 0.0202669, 0.0203678, 0.0205157", \
+            "0.0195249, 0.0199205, 0.0200061, 0.0201058, 0.0202062, 0.0203026, 0.020446", \
+            "0.0194998, 0.0199014, 0.019992, 0.0200911, 0.0201886, 0.0202865, 0.0204356", \
+            "0.0195613, 0.0199621, 0.020056, 0.0201564, 0.0202559, 0.0203565, 0.0205013", \
+            "0.0197514, 0.0201355, 0.020225, 0.0203338, 0.020437, 0.0205493, 0.0207", \
+            "0.0201713, 0.0205256, 0.0206122, 0.0207288, 0.0208438, 0.0209629, 0.0211206", \
+            "0.0208651, 0.0212453, 0.0213312, 0.0214477, 0.0215754, 0.0217005, 0.0218913" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0211958, 0.0239236, 0.0240407, 0.0240753, 0.0240957, 0.0241127, 0.0241296", \
-            "0.0211687, 0.0238019, 0.023913, 0.0239462, 0.0239678, 0.0239858, 0.0240027", \
-            "0.0212485, 0.0237211, 0.0238251, 0.0238562, 0.0238769, 0.0238958, 0.0239132", \
-            "0.0214581, 0.0237393, 0.0238337, 0.0238623, 0.0238836, 0.0239026, 0.0239214", \
-            "0.0218287, 0.0239041, 0.0239893, 0.0240172, 0.0240371, 0.024056, 0.0240752", \
-            "0.0224247, 0.0243072, 0.0243874, 0.0244129, 0.0244311, 0.024448, 0.0244669", \
-            "0.0232183, 0.0250439, 0.0251248, 0.0251524, 0.0251676, 0.0251822, 0.0251969" \
+            "0.0190675, 0.0191949, 0.0192395, 0.019274, 0.0192945, 0.0193114, 0.0193284", \
+            "0.0189979, 0.0191238, 0.0191727, 0.0192059, 0.0192275, 0.0192455, 0.0192624", \
+            "0.0189756, 0.0190977, 0.0191568, 0.0191879, 0.0192086, 0.0192275, 0.0192449", \
+            "0.0190429, 0.0191582, 0.0192331, 0.0192618, 0.019283, 0.0193021, 0.0193208", \
+            "0.0192334, 0.0193616, 0.0194468, 0.0194747, 0.0194946, 0.0195135, 0.0195326", \
+            "0.0196093, 0.0198134, 0.0198936, 0.0199191, 0.0199373, 0.0199542, 0.0199731", \
+            "0.0200857, 0.0205858, 0.0206667, 0.0206943, 0.0207095, 0.0207241, 0.0207388" \
           );
         }
       }

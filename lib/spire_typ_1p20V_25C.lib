@@ -117,22 +117,10 @@ library (spire_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
             "0.0152196, 0.0151246, 0.0150344, 0.0149696, 0.0149491, 0.014965, 0.0150297" \
           );
-        }
-        fall_power (clock_energy_7) {
-          values ( \
-            "0.00830778, 0.00821858, 0.00812479, 0.00804035, 0.00796979, 0.0079336, 0.00795935" \
-          );
-        }
-      }
-      internal_power () {
-        when : "(D&!Q)|(!D&Q)";
-        rise_power (scalar) {
-          values ("0");
         }
         fall_power (clock_energy_7) {
           values ( \
@@ -268,24 +256,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0411121, 0.0424342, 0.0426052, 0.0426891, 0.0428069, 0.0428831, 0.0429987", \
-            "0.0410436, 0.0423305, 0.0425018, 0.0425859, 0.0426987, 0.0427748, 0.04288", \
-            "0.0411443, 0.0423663, 0.042534, 0.0426176, 0.0427347, 0.0428029, 0.042912", \
-            "0.0414643, 0.0425913, 0.0427499, 0.0428331, 0.0429519, 0.0430322, 0.0431341", \
-            "0.0421009, 0.0430775, 0.0432297, 0.0433091, 0.0434312, 0.0435141, 0.043632", \
-            "0.0432659, 0.043993, 0.0441291, 0.0442022, 0.044336, 0.0444322, 0.0445589", \
-            "0.0450411, 0.0454394, 0.045539, 0.0456043, 0.0457393, 0.0458557, 0.0460026" \
+            "0.0269572, 0.0272285, 0.0273856, 0.0274695, 0.0275873, 0.0276635, 0.0277791", \
+            "0.0269393, 0.0272176, 0.0273771, 0.0274613, 0.0275741, 0.0276502, 0.0277554", \
+            "0.0270622, 0.0273402, 0.0274997, 0.0275832, 0.0277003, 0.0277685, 0.0278777", \
+            "0.0273574, 0.0276253, 0.0277803, 0.0278635, 0.0279822, 0.0280626, 0.0281645", \
+            "0.0278928, 0.0281284, 0.0282806, 0.02836, 0.028482, 0.028565, 0.0286829", \
+            "0.0288592, 0.029028, 0.029164, 0.0292372, 0.0293709, 0.0294672, 0.0295939", \
+            "0.0303276, 0.0304097, 0.0305093, 0.0305746, 0.0307096, 0.0308261, 0.0309729" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0401066, 0.0413683, 0.0413423, 0.0412979, 0.0412613, 0.0412336, 0.0412208", \
-            "0.0400705, 0.0412546, 0.0412262, 0.0411804, 0.0411445, 0.0411183, 0.0411053", \
-            "0.0402263, 0.0412834, 0.0412512, 0.0412038, 0.0411672, 0.041143, 0.0411305", \
-            "0.0406286, 0.0415264, 0.0414895, 0.041444, 0.0414061, 0.0413831, 0.0413717", \
-            "0.0413634, 0.0420549, 0.0420149, 0.041969, 0.0419315, 0.0419066, 0.041897", \
-            "0.0426009, 0.042992, 0.0429512, 0.0429074, 0.0428702, 0.0428427, 0.0428316", \
-            "0.0444391, 0.0444668, 0.0444216, 0.0443802, 0.0443418, 0.0443113, 0.0442967" \
+            "0.0270489, 0.0261831, 0.0261227, 0.0260783, 0.0260417, 0.026014, 0.0260012", \
+            "0.0270225, 0.026159, 0.0261016, 0.0260558, 0.0260199, 0.0259937, 0.0259807", \
+            "0.0271335, 0.0262693, 0.0262168, 0.0261695, 0.0261329, 0.0261087, 0.0260962", \
+            "0.0274304, 0.0265658, 0.0265199, 0.0264744, 0.0264365, 0.0264135, 0.0264021", \
+            "0.0279613, 0.0271058, 0.0270658, 0.0270199, 0.0269823, 0.0269575, 0.0269479", \
+            "0.0288471, 0.0280269, 0.0279862, 0.0279424, 0.0279052, 0.0278777, 0.0278665", \
+            "0.0301367, 0.0294371, 0.0293919, 0.0293506, 0.0293121, 0.0292816, 0.029267" \
           );
         }
       }
@@ -352,22 +340,10 @@ library (spire_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "(D&Q)|(!D&!Q)";
         rise_power (clock_energy_7) {
           values ( \
             "0.00581013, 0.0056986, 0.00559086, 0.00553772, 0.00553202, 0.00559386, 0.0057237" \
           );
-        }
-        fall_power (clock_energy_7) {
-          values ( \
-            "0.0132354, 0.0131409, 0.0130502, 0.01299, 0.0129871, 0.0130442, 0.0131616" \
-          );
-        }
-      }
-      internal_power () {
-        when : "(D&!Q)|(!D&Q)";
-        rise_power (scalar) {
-          values ("0");
         }
         fall_power (clock_energy_7) {
           values ( \
@@ -503,24 +479,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0310774, 0.0315701, 0.0317112, 0.0318196, 0.0319327, 0.0320159, 0.0321161", \
-            "0.0309992, 0.0314827, 0.0316248, 0.0317367, 0.0318596, 0.031936, 0.0320279", \
-            "0.0311094, 0.0315677, 0.0317099, 0.0318248, 0.0319475, 0.0320302, 0.0321117", \
-            "0.0314893, 0.0318956, 0.0320351, 0.032155, 0.0322902, 0.0323798, 0.0324698", \
-            "0.0322259, 0.0325548, 0.0326811, 0.0328064, 0.0329502, 0.0330531, 0.0331731", \
-            "0.0336256, 0.0338331, 0.0339279, 0.0340411, 0.0341896, 0.0343122, 0.0344415", \
-            "0.0368974, 0.0363371, 0.0362547, 0.0362667, 0.0363899, 0.0365113, 0.0366489" \
+            "0.0254094, 0.0257684, 0.0259011, 0.0260094, 0.0261225, 0.0262058, 0.0263059", \
+            "0.0254328, 0.0257913, 0.0259262, 0.0260381, 0.026161, 0.0262374, 0.0263293", \
+            "0.0256367, 0.0259818, 0.026119, 0.026234, 0.0263566, 0.0264394, 0.0265208", \
+            "0.0260574, 0.0263599, 0.0264973, 0.0266173, 0.0267525, 0.0268421, 0.026932", \
+            "0.026794, 0.0270228, 0.0271491, 0.0272744, 0.0274182, 0.0275211, 0.0276411", \
+            "0.0281505, 0.0282392, 0.0283341, 0.0284472, 0.0285958, 0.0287184, 0.0288476", \
+            "0.0320084, 0.0306134, 0.030531, 0.030543, 0.0306662, 0.0307876, 0.0309252" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0308235, 0.0308091, 0.0307393, 0.0306786, 0.030635, 0.0306067, 0.0305956", \
-            "0.0307727, 0.030721, 0.0306495, 0.0305886, 0.0305446, 0.0305185, 0.030507", \
-            "0.0309125, 0.0308025, 0.0307289, 0.0306676, 0.030624, 0.0305988, 0.0305882", \
-            "0.0313215, 0.0311498, 0.0310757, 0.0310139, 0.0309703, 0.0309439, 0.0309333", \
-            "0.0320295, 0.0318079, 0.0317353, 0.0316734, 0.0316269, 0.0315986, 0.0315863", \
-            "0.033333, 0.0330594, 0.0329833, 0.0329192, 0.0328656, 0.0328318, 0.0328129", \
-            "0.0356428, 0.0352445, 0.035118, 0.0350129, 0.0349279, 0.0348619, 0.0348204" \
+            "0.0259545, 0.0250211, 0.0249292, 0.0248685, 0.0248249, 0.0247966, 0.0247855", \
+            "0.0259721, 0.0250414, 0.0249509, 0.02489, 0.024846, 0.0248199, 0.0248084", \
+            "0.0261521, 0.0252252, 0.025138, 0.0250767, 0.0250331, 0.0250079, 0.0249973", \
+            "0.0265443, 0.0256173, 0.025538, 0.0254762, 0.0254326, 0.0254062, 0.0253955", \
+            "0.0272007, 0.0262759, 0.0262032, 0.0261414, 0.0260948, 0.0260666, 0.0260543", \
+            "0.0284207, 0.0274656, 0.0273895, 0.0273254, 0.0272717, 0.027238, 0.0272191", \
+            "0.0306354, 0.0295208, 0.0293942, 0.0292892, 0.0292042, 0.0291382, 0.0290967" \
           );
         }
       }

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases char]
 source [file join $root char char.tcl]
+source [file join $root char liberty.tcl]
 
 # table of straight segments through {time_ns value} corners, sampled every picosecond
 proc segments {name corners {until ""}} {
@@ -162,9 +163,23 @@ test worst-3 {a value that is not a number is an error} -body {
     char::worst {D0 0.1 D1 {}}
 } -returnCodes error -match glob -result {value of D1 is*}
 
+test worst-4 {the worst bit's first entry is picked in either order of the bits} -body {
+    list [char::worst_first {Q0 {0.2 0.1} Q1 {0.1 0.3}}] [char::worst_first {Q0 {0.1 0.3} Q1 {0.2 0.1}}] \
+        [char::worst_first {D0 {{0.05 0.01} {0.9 0.9}} D1 {{0.03 0.02} {0.9 0.9}}}] \
+        [char::worst_first {D0 {{0.03 0.02} {0.9 0.9}} D1 {{0.05 0.01} {0.9 0.9}}}]
+} -result {0.2 0.2 0.05 0.05}
+
+test worst-5 {a bit whose first entry is not a number is refused} -body {
+    char::worst_first {Q0 {0.2 0.1} Q1 {{} 0.3}}
+} -returnCodes error -match glob -result {value of Q1 is*}
+
 test mean-1 {mean of unequal values in either order} -body {
     list [char::mean {a 1.0 b 3.0}] [char::mean {a 3.0 b 1.0}]
 } -result {2.0 2.0}
+
+test mean-2 {NaN and Inf are refused, although Tcl takes them for numbers} -body {
+    list [catch {char::mean {a 1.0 b NaN}} first] $first [catch {char::mean {a Inf b 1.0}} second] $second
+} -result {1 {value of b is 'NaN', not a number} 1 {value of a is 'Inf', not a number}}
 
 # bisection with both ends simulated first
 proc threshold_trial {threshold values} {
@@ -298,6 +313,210 @@ test area-2 {a LEF without the macro is refused} -body {
 test liberty-1 {a table value that is not a number is refused} -body {
     char::numbers {0.1 {} 0.3}
 } -returnCodes error -match glob -result {table value '' is not a number}
+
+# registers of several bits
+test bits-1 {each D and Q of a two-bit register has its own source and load in a deck} -body {
+    set corner [dict create vdd 1.2 header {}]
+    set context [char::context reg2 [file join $cases register2.spice] typ $corner [makeDirectory reg2]]
+    set text [char::deck reg2 {} net.spice reg2 [dict get $context ports] [dict get $context bits] a 1.2 {} ""]
+    list [dict get $context bits] [regexp -line -inline {^xa .*$} $text] [regexp -all -line -inline {^(?:vd|cl)_a_1 .*$} $text]
+} -result {{{D0 Q0} {D1 Q1}} {{xa d_a_0 d_a_1 clk_a q_a_0 q_a_1 vdd_a 0 reg2}} {{vd_a_1 d_a_1 0 pwl(0 0 1 0)} {cl_a_1 q_a_1 0 1f}}}
+
+test bits-2 {a Q without its D is refused} -body {
+    char::context reg2 [file join $cases register_q_alone.spice] typ [dict create vdd 1.2 header {}] [makeDirectory reg2]
+} -returnCodes error -result {.subckt reg2 has Q1 but no D1}
+
+# job results in the characteriser's own shape; the numbers of each bit differ from the others
+proc register_tables {bits} {
+    set grid [expr {[llength $char::clock_slews] * [llength $char::loads]}]
+    set rows [llength $char::clock_slews]
+    set columns [llength $char::loads]
+    set delay [dict create]
+    set constraints [dict create]
+    set pins [dict create data_rise_cap {} data_fall_cap {}]
+    set k 0
+    foreach bit $bits {
+        lassign $bit data output
+        foreach key {cell_rise rise_transition cell_fall fall_transition} offset {0.1 0.05 0.2 0.04} {
+            dict set delay $key $output [lrepeat $grid [expr {$offset + 0.01 * $k}]]
+        }
+        foreach job {setup_rise setup_fall hold_rise hold_fall} offset {0.03 0.02 0.25 0.24} {
+            set row [lrepeat [llength $char::related_slews] [expr {$offset + 0.001 * $k}]]
+            dict set constraints $job $data [lrepeat [llength $char::data_slews] $row]
+        }
+        dict set pins data_rise_cap $data [expr {0.004 + 0.0001 * $k}]
+        dict set pins data_fall_cap $data [expr {0.0041 + 0.0001 * $k}]
+        incr k
+    }
+    foreach sense {rise fall} base {0.05 0.03} quiet {0.01 0.008} {
+        set switching {}
+        set clock {}
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend clock [expr {$quiet + 0.0001 * $row}]
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend switching [expr {$base * [llength $bits] + 0.001 * $row + 0.0001 * $column}]
+            }
+        }
+        dict set delay switching_$sense $switching
+        dict set pins clock_$sense $clock
+    }
+    set data_energy [lrepeat [llength $char::data_slews] 0.005]
+    dict set pins clock_rise_cap 0.008
+    dict set pins clock_fall_cap 0.0082
+    foreach key {data_rise_clock_low data_fall_clock_low data_rise_clock_high data_fall_clock_high} {
+        dict set pins $key $data_energy
+    }
+    dict set pins leakage {000 0.5 001 0.6 010 0.7 011 0.4 100 0.5 101 0.6 110 0.7 111 0.4}
+    set width [lrepeat [llength $char::related_slews] 0.2]
+    return [dict merge [dict create delay $delay pins $pins width [dict create high $width low $width]] $constraints]
+}
+
+proc register_library {cell bits tables} {
+    set text [char::register_cell_text $cell 100.0 $bits $tables]
+    set library [char::library_text spire_case {process tt vdd 1.2 temp 25} [list [list $cell $text]]]
+    return [liberty::cell [liberty::parse $library case.lib] $cell]
+}
+
+proc first_value {cell pin type table} {
+    foreach timing [liberty::timings [liberty::pin $cell $pin]] {
+        if {[liberty::timing_type $timing] eq $type} {
+            return [lindex [dict get [liberty::table $timing $table] values] 0 0]
+        }
+    }
+}
+
+proc energy_row {cell pin sense row} {
+    set group [lindex [liberty::groups [liberty::pin $cell $pin] internal_power] 0]
+    return [format %.6g [lindex [dict get [liberty::table $group ${sense}_power] values] $row 0]]
+}
+
+set two_bits {{D0 Q0} {D1 Q1}}
+
+test lib-1 {a two-bit register has an ff group and pins of its own for each bit} -body {
+    set cell [register_library spire_pl2_1 $two_bits [register_tables $two_bits]]
+    list [liberty::ffs $cell] [liberty::pins $cell] [lmap pin {Q0 Q1} {liberty::function [liberty::pin $cell $pin]}]
+} -result {{{names {IQ0 IQN0} clocked_on CLK next_state D0} {names {IQ1 IQN1} clocked_on CLK next_state D1}} {CLK D0 D1 Q0 Q1} {IQ0 IQ1}}
+
+test lib-2 {each bit's arcs and checks come from its own tables} -body {
+    set cell [register_library spire_pl2_1 $two_bits [register_tables $two_bits]]
+    list [first_value $cell Q0 rising_edge cell_rise] [first_value $cell Q1 rising_edge cell_rise] \
+        [first_value $cell Q1 rising_edge fall_transition] [first_value $cell D0 setup_rising rise_constraint] \
+        [first_value $cell D1 setup_rising rise_constraint] [first_value $cell D1 hold_rising fall_constraint] \
+        [liberty::attribute [liberty::pin $cell D1] rise_capacitance]
+} -result {0.1 0.11 0.05 0.03 0.031 0.241 0.0041}
+
+# switching of 0.05 per bit plus 0.001 a slew row, less the quiet rising edge of 0.01 plus 0.0001 a row
+test lib-3 {each Q has its share of the switching energy less the quiet rising clock edge} -body {
+    set cell [register_library spire_pl2_1 $two_bits [register_tables $two_bits]]
+    list [energy_row $cell Q0 rise 0] [energy_row $cell Q1 rise 6] [energy_row $cell Q1 fall 6] [energy_row $cell CLK rise 0]
+} -result {0.045 0.0477 0.0277 0.01}
+
+test lib-4 {the same energy split holds for one bit} -body {
+    set cell [register_library spire_pl1_1 {{D Q}} [register_tables {{D Q}}]]
+    list [energy_row $cell Q rise 0] [energy_row $cell Q fall 6]
+} -result {0.04 0.0254}
+
+test lib-5 {leakage states name every bit, and the cell's figure is their mean} -body {
+    set cell [register_library spire_pl2_1 $two_bits [register_tables $two_bits]]
+    set groups [liberty::groups $cell leakage_power]
+    list [llength $groups] [liberty::attribute [lindex $groups 0] when] [liberty::attribute [lindex $groups end] when] \
+        [liberty::attribute $cell cell_leakage_power]
+} -result {8 !CLK&!D0&!Q0&!D1&!Q1 CLK&D0&Q0&D1&Q1 0.55}
+
+test lib-6 {a one-bit register keeps D, Q and ff (IQ, IQN)} -body {
+    set cell [register_library spire_pl1_1 {{D Q}} [register_tables {{D Q}}]]
+    list [liberty::ffs $cell] [liberty::pins $cell] [liberty::attribute [lindex [liberty::groups $cell leakage_power] 2] when]
+} -result {{{names {IQ IQN} clocked_on CLK next_state D}} {CLK D Q} !CLK&D&!Q}
+
+test lib-7 {a delay table without one bit is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables delay cell_fall [dict remove [dict get $tables delay cell_fall] Q1]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the delay cell_fall table has no Q1}
+
+test lib-8 {a hold table without one bit is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables hold_rise [dict remove [dict get $tables hold_rise] D0]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the hold_rise table has no D0}
+
+test lib-9 {a table of a pin that the cell lacks is refused} -body {
+    set tables [register_tables {{D0 Q0} {D1 Q1} {D2 Q2}}]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the delay cell_rise table has Q2, which is no pin of the cell}
+
+test lib-10 {a delay table one value short is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables delay rise_transition Q1 [lrange [dict get $tables delay rise_transition Q1] 1 end]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the rise_transition table of Q1 has 48 values where its axes need 49}
+
+test lib-11 {a value that is not a number is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables delay switching_fall [lreplace [dict get $tables delay switching_fall] 3 3 nan]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the switching_fall table has 'nan', not a number}
+
+test lib-12 {a constraint row one value short is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables setup_fall D1 [lreplace [dict get $tables setup_fall D1] 2 2 {0.1 0.2}]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: row 3 of the setup_fall table of D1 has 2 values where its axes need 3}
+
+test lib-13 {a delay result without the switching energy is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables delay [dict remove [dict get $tables delay] switching_rise]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the delay result has no switching_rise}
+
+test lib-14 {a garbled result is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables width "high \{"
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: no width result}
+
+test lib-15 {a leakage state missing is refused} -body {
+    set tables [register_tables $two_bits]
+    dict set tables pins leakage [dict remove [dict get $tables pins leakage] 101]
+    char::register_cell_text spire_pl2_1 100.0 $two_bits $tables
+} -returnCodes error -result {spire_pl2_1: the leakage states are '000 001 010 011 100 110 111', not 000 001 010 011 100 101 110 111}
+
+# facts read before any run, in a folder laid out as the repository's
+proc facts_folder {netlist} {
+    set folder [makeDirectory facts_[clock microseconds]]
+    file mkdir [file join $folder build extracted] [file join $folder lef]
+    file copy [file join $::cases $netlist] [file join $folder build extracted reg2.spice]
+    foreach cell {reg2 spire_tap} {
+        makeFile "MACRO $cell\n  SIZE 10.0 BY 5.04 ;\nEND $cell\n" $cell.lef [file join $folder lef]
+    }
+    return $folder
+}
+
+proc facts_in {folder lefs} {
+    set here [pwd]
+    cd $folder
+    set status [catch {char::cell_facts reg2 $lefs} result]
+    cd $here
+    return -code $status $result
+}
+
+test facts-1 {areas and bits of a two-bit register} -body {
+    facts_in [facts_folder register2.spice] lef
+} -result {reg2 {area 50.4 bits {{D0 Q0} {D1 Q1}}} spire_tap {area 50.4}}
+
+test facts-2 {a Q without its D stops the characteriser before any run} -body {
+    facts_in [facts_folder register_q_alone.spice] lef
+} -returnCodes error -result {.subckt reg2 has Q1 but no D1}
+
+test facts-3 {a folder without the cell's LEF stops the characteriser before any run} -body {
+    set folder [facts_folder register2.spice]
+    file mkdir [file join $folder scratch]
+    facts_in $folder scratch
+} -returnCodes error -result {scratch/reg2.lef does not exist}
+
+test main-1 {a command line of the wrong length is refused with the usage} -body {
+    char::main {lib signoff/spire.limits.toml build/lib spire_pl2_1}
+} -returnCodes error -match glob -result {usage: tclsh char/char.tcl lib LIMITS OUTDIR CELLS CORNERS|all \[LEFDIR\]*}
 
 # ngspice sessions against a fake ngspice in pipe mode
 test session-1 {a table written by ngspice is read back in ns} -body {

@@ -53,8 +53,8 @@ test reader-1 {a well-formed library gives its cells, pins and the numbers of a 
 
 test reader-2 {the ff group gives its names, clock and next state} -body {
     set library [liberty::read_file [case library.lib]]
-    liberty::ff [liberty::cell $library spire_pl1_1]
-} -result {names {IQ IQN} clocked_on CLK next_state D}
+    liberty::ffs [liberty::cell $library spire_pl1_1]
+} -result {{names {IQ IQN} clocked_on CLK next_state D}}
 
 test reader-3 {a table without its own indices takes them from its template} -body {
     set library [liberty::read_file [case library.lib]]
@@ -194,6 +194,33 @@ test model-9 {a value that rounds to minus zero is printed as zero} -body {
     list [verilog::ns -0.0004 1.0] [verilog::ns 0.1234 1.0] [verilog::ns 123.4 0.001]
 } -result {0.000 0.123 0.123}
 
+test model-10 {a two-bit register gives one path and one check a bit, from its own tables} -body {
+    specify_of [model_of register2.lib spire_pl2_1]
+} -result [read_text [case register2_specify.txt]]
+
+test model-11 {a two-bit register has a state and a notifier a bit, and a shared one for the clock} -body {
+    set text [model_of register2.lib spire_pl2_1]
+    list [regexp -line -inline {^module .*$} $text] [regexp -all -line -inline {^\treg .*$} $text] \
+        [regexp -all -line -inline {^\t\t(?:#0 )?state.*$} $text] [regexp -all -line -inline {^\talways @\(notifier.*$} $text] \
+        [regexp -all -line -inline {^\tbuf .*$} $text]
+} -result {{{module spire_pl2_1 (Q0, Q1, CLK, D0, D1);}} {{	reg state0, state1;} {	reg notifier, notifier0, notifier1;}} {{		state0 <= D0;} {		state1 <= D1;} {		#0 state0 <= 1'bx;} {		#0 state1 <= 1'bx;}} {{	always @(notifier or notifier0)} {	always @(notifier or notifier1)}} {{	buf (Q0, state0);} {	buf (Q1, state1);}}}
+
+test model-12 {ff groups on two clock pins are refused} -body {
+    model_of bad_registers.lib spire_two_clocks
+} -returnCodes error -result {cell spire_two_clocks: the ff groups are clocked on posedge CLK and on posedge CLK2; one clock edge can be modelled}
+
+test model-13 {ff groups on both edges of one clock are refused} -body {
+    model_of bad_registers.lib spire_falling_bit
+} -returnCodes error -result {cell spire_falling_bit: the ff groups are clocked on posedge CLK and on negedge CLK; one clock edge can be modelled}
+
+test model-14 {an output of several bits' states is refused} -body {
+    model_of bad_registers.lib spire_mixed_output
+} -returnCodes error -result {cell spire_mixed_output: the function of output Q is "IQ0&IQ1", not the state of one ff group}
+
+test model-15 {two ff groups of one name are refused} -body {
+    model_of bad_registers.lib spire_same_state
+} -returnCodes error -result {cell spire_same_state: the ff name IQ is used twice}
+
 # command line
 
 test command-1 {two runs give byte-identical files, one a cell} -body {
@@ -252,6 +279,44 @@ endmodule}
     exec iverilog -gspecify -o $compiled $bench {*}[glob -directory $directory spire_*.v] 2>@1
     lrange [split [exec vvp -n $compiled] \n] 0 3
 } -result {{1 0} x x {0 1}}
+
+# a failed check of one D spoils its own bit and a failed width check every bit; the checks
+# are not run by iverilog, so the bench sets the notifiers as a failed check would
+test simulation-2 {a two-bit model keeps the other bit when one D's check fails} -constraints iverilog -body {
+    set directory [file join $scratch simulation2]
+    verilog::generate [case register2.lib] $directory
+    set bench [file join $directory bench.v]
+    set channel [open $bench w]
+    puts $channel {`timescale 1ns/1ps
+module bench;
+	reg CLK = 0, D0 = 1, D1 = 0;
+	wire Q0, Q1;
+	spire_pl2_1 register (Q0, Q1, CLK, D0, D1);
+	initial begin
+		#1 register.notifier = 0; register.notifier0 = 0; register.notifier1 = 0;
+		#9 CLK = 1;
+		#5 $display("%b%b", Q0, Q1);
+		CLK = 0; D0 = 0; D1 = 1;
+		#5 CLK = 1;
+		#5 $display("%b%b", Q0, Q1);
+		CLK = 0;
+		#5 register.notifier0 = 1;
+		#5 $display("%b%b", Q0, Q1);
+		register.notifier1 = 1;
+		#5 $display("%b%b", Q0, Q1);
+		CLK = 1;
+		#5 $display("%b%b", Q0, Q1);
+		CLK = 0;
+		#5 register.notifier = 1;
+		#5 $display("%b%b", Q0, Q1);
+		$finish;
+	end
+endmodule}
+    close $channel
+    set compiled [file join $directory bench.vvp]
+    exec iverilog -gspecify -o $compiled $bench {*}[glob -directory $directory spire_*.v] 2>@1
+    lrange [split [exec vvp -n $compiled] \n] 0 5
+} -result {10 01 x1 xx 01 xx}
 
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)

@@ -42,7 +42,9 @@ Setup is the latest D change for which clock-to-Q stays within 10% of its value 
 
 Setup is positive by this definition. D must cross the cell's two-inverter input buffer before the pass devices open, or clock-to-Q grows by more than 10%. The latch would still capture D later than that, inside the window, but with a longer clock-to-Q.
 
-Internal energy is the energy from VDD less the static current and, for a rising Q, less the load's C·V². The CLK tables hold the energy of clock edges that leave Q alone (`when : "(D&Q)|(!D&!Q)"`), and Q's tables hold that of a rising clock edge that switches Q. Leakage is the operating point of each of the eight states of CLK, D and Q, each started from a run that reached that state.
+Internal energy is the energy from VDD less the static current and, for a rising Q, less the load's C·V², taken over at least 2 ns from 50 ps before the edge because the generator is still settling 1 ns after it. The CLK tables hold the energy of clock edges that leave Q alone, whatever D and Q are. Q's tables hold what a rising clock edge that switches Q adds to that edge's own energy, so a tool that adds up the pins that switch gets the whole edge. Leakage is the operating point of each of the eight states of CLK, D and Q, each started from a run that reached that state.
+
+A register of several bits has an ff group, pins and tables of its own for each bit, numbered as its pins are (`ff (IQ0, IQN0)` with `next_state : "D0"`, and Q0 is IQ0). Every bit is simulated in one deck, each D on its own offset in the setup and hold searches. The delay runs switch every bit at once, and each Q's energy is an equal share of what the switching adds. D's energy is likewise an equal share of the energy of every D moving at once. Leakage is given for the eight states in which every bit has the same D and Q, and the cell's leakage is their mean.
 
 The searches run with ngspice's default trtol, and the delay, energy and capacitance runs with the tolerances of signoff's own arcs runs (trtol 0.15). The setup, hold and width searches of spire_pl1_1 were run once with the tighter tolerances too, at typ_1p20V_25C and slow_1p08V_m40C (42 table points, with the earlier setup bracket of -0.9 ns to 0.5 ns). 7 points moved by one search step, 4 ps to 9 ps, some each way, and the rest matched.
 
