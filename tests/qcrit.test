@@ -675,7 +675,8 @@ proc stub_charge_run {folder charge} {
     return "q_seegen = [expr {-$charge * 1.001e-15}]\nq_exp = [expr {$charge * 1.002e-15}]\n"
 }
 
-set run_variables {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_PROCESS SIGNOFF_TEMP}
+# the bench splits its strikes by nproc, which honours OMP_NUM_THREADS, so the counts are held to eight workers on any machine
+set run_variables {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_PROCESS SIGNOFF_TEMP OMP_NUM_THREADS}
 set run_root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] qcrit-run-[pid]]
 
 proc run_tree {} {
@@ -688,7 +689,8 @@ proc run_tree {} {
         }
     }
     array set ::env [list SIGNOFF_DIR [file join $::run_root signoff] SIGNOFF_NETLIST [file join $::cases pair.spice] \
-        SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER header.spice SIGNOFF_PROCESS typ SIGNOFF_TEMP 25]
+        SIGNOFF_VDD 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_HEADER header.spice SIGNOFF_PROCESS typ SIGNOFF_TEMP 25 \
+        OMP_NUM_THREADS 8]
     set ::saved_pwd [pwd]
     cd $::run_root
     rename char::schedule real_schedule
