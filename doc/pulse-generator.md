@@ -34,8 +34,9 @@ spire_pg1:
 | MNC | sg13_lv_nmos | CLKB | C2 | VSS | 0.36/0.13 | 1 |
 | MH | sg13_lv_pmos | VV | CLKB | VDD | 0.36/0.13 | 1 |
 | CV | sg13_hv_nmos | VSS | VV | VSS | 0.545/4.20 | 2 |
+| MK | sg13_lv_pmos | C2 | CLKB | VDD | 0.36/0.13 | 1 |
 
-MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row after the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
+MK is the C2 keeper. It is off while CLKB is high, so the window opens as before, and it holds C2 high once CLKB has fallen, so a strike that discharges C2 after the window no longer opens a false one (doc/qcrit.md, Generator node x2_c2). MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row after the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
 
 spire_dcvspg has one pass stack a side, and loads of 0.36/0.50:
 
@@ -53,7 +54,7 @@ spire_dcvspg has one pass stack a side, and loads of 0.36/0.50:
 | K2 | sg13_lv_nmos | QB | QQ | VSS | 0.74/0.13 |
 | MP3, MN3 | sg13_lv_pmos, sg13_lv_nmos | Q | QB | VDD, VSS | 1.12/0.13, 0.74/0.13 |
 
-spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 25.92 um (54 sites) wide and 130.64 um2 in area, against 16.32 um and 82.25 um2 for the design with the MIM capacitor, which held its reservoir over the latch core between Metal5 and TopMetal1.
+spire_pl1_1 places X1 (spire_dcvspg) and X2 (spire_pg1) side by side, joined by CLK and CLKB. It is 26.88 um (56 sites) wide and 135.48 um2 in area, against 16.32 um and 82.25 um2 for the design with the MIM capacitor, which held its reservoir over the latch core between Metal5 and TopMetal1. The keeper added 0.96 um.
 
 ## Limits
 
@@ -185,6 +186,37 @@ Window bench, CI run at commit 1ef2d43, clocked mode (ps):
 After a 50 ns gap the window moves by at most 0.12% and clock-to-Q by at most 0.43%, and every measured edge captured its value. The race bound is missed by 4.3 ps at the typical corner, where the slow clock edge asks for a longer chain than the race bound allows (0.36/0.25 meets it by 4.7 ps). It stays open in signoff/pending. The bound takes the kit's sg13g2_a22oi_1 for spire_a222oi_1, which has one more PMOS in series, so it will move when that cell is drawn.
 
 The energy a cycle at 250 MHz and D activity 0.25 is 38.60 fJ against spire_pl1_1's 43.22 fJ at the typical corner, so the saving row reads -12.0% (-11.3% and -11.4% at the slow corners). Against the earlier reference, which carried spire_pl1_1's chain (MPB 0.36/1.00), the row read -0.5%, and against the twin candidate of 0.36/0.185 it would read -13.1%. Chain length alone moves the twin by 0.44 fJ between 0.36/0.17 and 0.36/0.30, because MPB's gate is a small part of C1's load.
+
+## Two-bit generators
+
+spire_pg2 and spire_pgf2 drive the two latches of spire_pl2_1 and spire_plf2_1. Both are drawn by spire_pg1's chain procedure with the second and last stages doubled, because CLKB now carries four pass devices and twice the wiring. The first stage is not doubled, so CLK sees the same generator load as in a one-bit register and its share per bit halves. In spire_pg2 the header, the keeper and the reservoir are doubled too, so that CLKB's high level, which is set by the ratio of reservoir to load, stays where it is in spire_pg1.
+
+| device | spire_pg1 | spire_pg2 | spire_pgf1 | spire_pgf2 |
+| --- | --- | --- | --- | --- |
+| MPA, MNA | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 |
+| MPB | 0.36/1.00 | 0.72/1.05 | 0.36/0.28 | 0.72/0.26 |
+| MNB | 0.36/0.13 | 0.72/0.13 | 0.36/0.13 | 0.72/0.13 |
+| MPC, MNC | 0.36/0.13 each | 0.72/0.13 each | 0.36/0.13 each | 0.72/0.13 each |
+| MH (header) | 0.36/0.13 | 0.72/0.13 | | |
+| MK (C2 keeper) | 0.36/0.13 | 0.72/0.13 | | |
+| CV (reservoir) | 0.545/4.20, m = 2 | 0.545/4.20, m = 4 | | |
+
+Every device fits its row as one finger, so neither two-bit generator uses the template's fingers. spire_pl2_1 places bit 0's latch core, the generator and a mirror image of bit 1's core from left to right, so both output sides face the generator. CLK reaches bit 0 and the generator on Metal1 and crosses the generator to bit 1 on a Metal2 lane. CLKB leaves the generator on the Metal2 lane of the CLKB-gated devices, which runs through both cores. spire_pl2_1 is 44.16 um (92 sites) wide and 222.57 um2 in area, 111.29 um2 a bit against spire_pl1_1's 135.48 um2. spire_plf2_1 is 22.08 um wide and 111.28 um2 in area, 55.64 um2 a bit against spire_plf1_1's 67.74 um2.
+
+### Sizing
+
+MPB was the only device varied, as for the twin. The window bench ran on the extracted register with both data inputs joined (both bits then store the same value, which leaves CLKB's load as drawn), through `signoff sim` on a scratch configuration, and the characteriser ran in the same way on the twin's candidates. The low-swing chain is sized where the window is longest against its write need, at slow_1p08V_m40C. With MPB at 0.72/0.90 the window there was 530.5 ps against a write need of 553.5 ps. At 0.72/1.05 it is 604.5 ps, a write margin of 35.4 ps, about that of spire_pl1_1 (30.8 ps in the same runs).
+
+The twin follows the rule of Full-swing twin. benches/redesign/twins.tcl wrote the candidates from the extracted spire_plf2_1 with its inputs joined (clocked mode, ps, typical / 125 C / -40 C):
+
+| MPB | window | write need | write margin | race margin | characteriser at a 0.4 ns clock transition |
+| --- | --- | --- | --- | --- | --- |
+| 0.72/0.25 | | | | | no capture at typ_1p20V_25C (high pulse width) |
+| 0.72/0.26 (drawn) | 163.1 / 255.2 / 239.4 | 139.8 / 218.8 / 228.1 | 21.0 / 32.8 / 8.5 | 22.4 / 49.3 / 71.5 | every table, at every corner |
+| 0.72/0.27 | 166.0 / 259.8 / 243.1 | 139.8 / 218.8 / 228.1 | 23.9 / 37.4 / 12.0 | 19.6 / 44.8 / 67.5 | not run |
+| 0.72/0.28 | 168.9 / 264.4 / 246.8 | 139.8 / 218.8 / 228.1 | 26.8 / 42.0 / 15.5 | 16.8 / 40.3 / 63.7 | every table at typ_1p20V_25C |
+
+At the same length the two-bit twin's window is about 10 ps shorter than spire_plf1_1's (178.7 ps at 0.36/0.28, typical), and it meets its race bound at every corner. The slow clock edge sets the chain here too, and the write need is met with 8.5 ps to spare at slow_1p08V_m40C.
 
 ## Energy breakdown
 
