@@ -30,6 +30,10 @@ proc bench::write_text {path text} {
 
 # own .spiceinit with the kit's paths spelt out, so that a stray PDK setting cannot pick another kit
 proc bench::spiceinit {folder} {
+    write_text [file join $folder .spiceinit] [spiceinit_text]
+}
+
+proc bench::spiceinit_text {} {
     set kit [file join [env PDK_ROOT] ihp-sg13g2]
     set lines {}
     lappend lines "set num_threads=1"
@@ -37,7 +41,7 @@ proc bench::spiceinit {folder} {
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         lappend lines "osdi '$kit/libs.tech/ngspice/osdi/$model.osdi'"
     }
-    write_text [file join $folder .spiceinit] "[join $lines \n]\n"
+    return "[join $lines \n]\n"
 }
 
 # netlist of each register of a bench: the first is signoff's own, the others are the extracted
@@ -46,7 +50,7 @@ proc bench::netlists {cells} {
     if {[llength $cells] == 0} {
         error "no register given"
     }
-    distinct $cells
+    prefixes $cells
     set result [list [lindex $cells 0] [file normalize [env SIGNOFF_NETLIST]]]
     foreach cell [lrange $cells 1 end] {
         set path [file join build extracted $cell.spice]
@@ -73,6 +77,21 @@ proc bench::distinct {cells} {
         }
         dict set prefixes $prefix $cell
     }
+}
+
+# prefixes of a bench's cells, as distinct requires them. A study candidate whose name has no drive
+# (rd_mim) is taken when it is the bench's only cell, and then prints no prefixed figures.
+proc bench::prefixes {cells} {
+    if {[llength $cells] == 1 && ![regexp {^[a-z0-9]+_(.+)_[0-9]+$} [lindex $cells 0]]} {
+        return [list ""]
+    }
+    distinct $cells
+    return [lmap cell $cells {prefix $cell}]
+}
+
+# hex SHA-256 of a text, from coreutils, because the CI machine has Tcl without tcllib
+proc bench::checksum {text} {
+    return [lindex [exec sha256sum << $text] 0]
 }
 
 # runs one deck in its folder and fails with the deck's name on any ngspice error
@@ -365,7 +384,8 @@ proc bench::micron {text} {
 }
 
 # entry point of a command bench: checks the argument count and turns an error into exit status 1.
-# Arguments that end in ?NAME ...? take any number of NAME there, none included.
+# A list that ends in ...? takes any number of the group that starts at its first ?NAME, none
+# included; a bench checks the count of a group of several names itself.
 proc bench::main {script name arguments command} {
     global argv argv0
     if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
@@ -374,7 +394,7 @@ proc bench::main {script name arguments command} {
     set least [llength $arguments]
     set repeats [expr {[lindex $arguments end] eq "...?"}]
     if {$repeats} {
-        incr least -2
+        set least [lsearch -glob $arguments {\?*}]
     }
     if {[llength $argv] < $least || (!$repeats && [llength $argv] > $least)} {
         puts stderr "usage: tclsh benches/$name.tcl [join $arguments { }]"

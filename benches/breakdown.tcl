@@ -1,17 +1,22 @@
-# energy a cycle of a register and of its full-swing reference, taken apart by supply branch
+# energy a cycle of each register and of its full-swing reference, taken apart by supply branch
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 source [file join $here energy.tcl]
 
 namespace eval breakdown {
-    # a device that draws from VDD belongs to the group of its drain and source nets
+    # a device that draws from VDD belongs to the group of its drain and source nets, matched in
+    # lower case, so every latch core (x1_, x3_, ...) falls in buffer, core and output. The
+    # generator's C2 keeper, on C2 with its gate on CLKB, is taken out of the chain into a group
+    # of its own, which a generator without the keeper leaves empty.
     variable groups {
-        chain {x2_c1 x2_c2}
-        last_stage {x2_vv clkb}
-        buffer {x1_db x1_dt}
-        core {x1_qq x1_qb}
-        output {q}
+        chain {^x2_c[12]$}
+        keeper {}
+        last_stage {^x2_vv$ ^clkb$}
+        buffer {^x[0-9]+_d[bt]$}
+        core {^x[0-9]+_q[qb]$}
+        output {^q[0-9]*$}
     }
+    variable optional {keeper}
     variable supply vdd
     variable window_clock clkb
 
@@ -168,12 +173,18 @@ proc breakdown::parameter {parameters key default} {
 
 proc breakdown::group_of {net} {
     variable groups
-    foreach {group nets} $groups {
-        if {$net in $nets} {
-            return $group
+    set found {}
+    foreach {group patterns} $groups {
+        foreach pattern $patterns {
+            if {[regexp $pattern $net] && $group ni $found} {
+                lappend found $group
+            }
         }
     }
-    return ""
+    if {[llength $found] > 1} {
+        error "net $net is in the groups [join $found {, }]"
+    }
+    return [lindex $found 0]
 }
 
 # each device with a terminal on VDD, its group, and the width it draws through (um)
@@ -212,8 +223,12 @@ proc breakdown::branches {elements} {
         if {[llength $found] != 1} {
             error "device $name (drain $drain, source $source) belongs to [expr {[llength $found] ? "the groups [join $found {, }]" : "no group"}]"
         }
+        set group [lindex $found 0]
+        if {$group eq "chain" && $gate eq $window_clock} {
+            set group keeper
+        }
         set width [expr {[bench::micron [parameter $parameters w 0]] * [parameter $parameters m 1]}]
-        lappend result [dict create name $name group [lindex $found 0] width $width \
+        lappend result [dict create name $name group $group width $width \
             pull_up [expr {$window_clock in [list $drain $source]}]]
     }
     if {[llength $result] == 0} {
@@ -238,8 +253,15 @@ proc breakdown::widths {branches} {
 # a device that the netlist lost, or one that it gained, shows as a group whose width differs from the schematic's
 proc breakdown::compare_widths {netlist schematic what} {
     variable width_tolerance_pct
+    variable optional
     dict for {group expected} $schematic {
         set found [dict get $netlist $group]
+        if {$expected <= 0 && $group in $optional} {
+            if {$found > 0} {
+                error "$what: group $group draws through [format %.3f $found] um of gate in the netlist and none in the schematic, so a device is extra"
+            }
+            continue
+        }
         if {$expected <= 0} {
             error "$what: the schematic has no device in group $group"
         }
@@ -301,7 +323,8 @@ proc breakdown::prepare {netlist schematic cell instance} {
     set branches [branches $elements]
     set expected [branches [flatten [subckts [bench::read_text $schematic]] $cell]]
     compare_widths [widths $branches] [widths $expected] $cell
-    set ports [dict get $subckts [string tolower $cell] ports]
+    # the ports keep their case, by which the energy deck finds each bit's D and Q
+    set ports [lindex [register::bits [bench::read_text $netlist] $cell] 0]
     set split [split_text $elements $branches ${cell}_split $ports]
     set probes {}
     foreach branch $branches {
@@ -358,7 +381,11 @@ proc breakdown::measure {table register vsup high_from end} {
         lappend devices $name $group $drawn $static
     }
     dict set parts clock_pin [energy::pin $table vclk_$instance $vsup $from $to $cycles]
-    dict set parts data_pin [energy::pin $table vd_$instance $vsup $from $to $cycles]
+    set data 0.0
+    foreach source [energy::data_sources $table $instance] {
+        set data [expr {$data + [energy::pin $table $source $vsup $from $to $cycles]}]
+    }
+    dict set parts data_pin $data
 
     # CLKB's share is the net charge that the last stage's pull-up delivers into CLKB, so the
     # charge that C2 couples through its gate in and out again cancels over the cycles
@@ -392,35 +419,38 @@ proc breakdown::error_pct {result} {
     return [expr {100.0 * abs([dict get $result sum] - [dict get $result total]) / [dict get $result total]}]
 }
 
-proc breakdown::report {table registers vsup high_from end} {
+# the figures of one pair, register and reference, under the prefix given; returns the larger
+# error of the two and the cell that has it
+proc breakdown::report {table registers vsup high_from end {prefix ""}} {
     set errors {}
-    foreach register $registers prefix {"" reference_} {
+    foreach register $registers role {"" reference_} {
         set result [measure $table $register $vsup $high_from $end]
         set cell [dict get $register cell]
         foreach {name group drawn static} [dict get $result devices] {
             bench::note "$cell $name ($group): [format %.3f [expr {$drawn * 1e15}]] fJ, static [format %.4f [expr {$static * 1e15}]] fJ"
         }
+        set name $prefix$role
         dict for {part energy} [dict get $result parts] {
-            bench::figure ${prefix}${part}_fj [expr {$energy * 1e15}]
+            bench::figure ${name}${part}_fj [expr {$energy * 1e15}]
         }
-        bench::figure ${prefix}clkb_fj [expr {[dict get $result clkb] * 1e15}]
-        bench::figure ${prefix}total_fj [expr {[dict get $result total] * 1e15}]
-        bench::figure ${prefix}sum_fj [expr {[dict get $result sum] * 1e15}]
+        bench::figure ${name}clkb_fj [expr {[dict get $result clkb] * 1e15}]
+        bench::figure ${name}total_fj [expr {[dict get $result total] * 1e15}]
+        bench::figure ${name}sum_fj [expr {[dict get $result sum] * 1e15}]
         lassign [largest [dict get $result parts]] group energy
         bench::note "largest branch of $cell: $group"
-        bench::figure ${prefix}largest_branch_fj [expr {$energy * 1e15}]
+        bench::figure ${name}largest_branch_fj [expr {$energy * 1e15}]
         lappend errors $cell [error_pct $result]
     }
-    lassign [bench::worst max $errors] where worst
-    bench::note "branches furthest from the total: $where"
-    bench::figure sum_error_pct $worst
+    set worst [bench::worst max $errors]
+    bench::note "branches furthest from the total: [lindex $worst 0]"
+    bench::figure ${prefix}sum_error_pct [lindex $worst 1]
+    return $worst
 }
 
-proc breakdown::run {cell reference reference_cell} {
-    set folder [bench::env SIGNOFF_DIR]
-    set vsup [bench::env SIGNOFF_VDD]
-    set netlist [bench::env SIGNOFF_NETLIST]
-    foreach path [list $reference build/spice/$cell.spice build/spice/$reference_cell.spice] {
+# one pair: the split netlists of both, the energy deck on them, and their figures
+proc breakdown::pair {pair folder vsup name figure_prefix} {
+    dict with pair {}
+    foreach path [list build/spice/$cell.spice build/spice/$reference_cell.spice] {
         if {![file exists $path]} {
             error "$path does not exist; make schematics and make extract write it"
         }
@@ -428,17 +458,54 @@ proc breakdown::run {cell reference reference_cell} {
     set registers [list \
         [prepare $netlist build/spice/$cell.spice $cell dut] \
         [prepare $reference build/spice/$reference_cell.spice $reference_cell ref]]
-    set split [file join $folder split.spice]
+    set split [file join $folder ${name}_split.spice]
     bench::write_text $split "[dict get [lindex $registers 0] text][dict get [lindex $registers 1] text]"
-
-    bench::spiceinit $folder
     set probes [concat [dict get [lindex $registers 0] probes] [dict get [lindex $registers 1] probes]]
-    set includes [list $netlist [file normalize $reference] $split]
-    lassign [energy::deck $includes ${cell}_split ${reference_cell}_split $vsup breakdown.txt $probes] text high_from end
-    bench::write_text [file join $folder breakdown.sp] $text
-    bench::ngspice $folder breakdown.sp
-    report [bench::read_table [file join $folder breakdown.txt]] $registers $vsup $high_from $end
-    bench::figure ngspice_runs $bench::runs
+    lassign [energy::deck [list $netlist $reference $split] ${cell}_split $split ${reference_cell}_split $split $vsup $name.txt $probes] \
+        text high_from end
+    bench::write_text [file join $folder $name.sp] $text
+    bench::ngspice $folder $name.sp
+    return [report [bench::read_table [file join $folder $name.txt]] $registers $vsup $high_from $end $figure_prefix]
 }
 
-bench::main [info script] breakdown {CELL REFERENCE_NETLIST REFERENCE_CELL} breakdown::run
+# each pair in a deck of its own. A lone pair prints its figures under the rows' names; with
+# several, each pair prints under its register's prefix and the sum's error is the largest.
+proc breakdown::run {args} {
+    set pairs [energy::pairs $args breakdown]
+    set folder [bench::env SIGNOFF_DIR]
+    set vsup [bench::env SIGNOFF_VDD]
+    bench::spiceinit $folder
+    set several [expr {[llength $pairs] > 1}]
+    set errors {}
+    set failures {}
+    foreach pair $pairs {
+        set cell [dict get $pair cell]
+        set prefix [dict get $pair prefix]
+        bench::note "register $cell against [dict get $pair reference_cell]"
+        set before $bench::runs
+        set start [clock milliseconds]
+        set status [catch {
+            lassign [pair $pair $folder $vsup [expr {$several ? "${prefix}_breakdown" : "breakdown"}] [expr {$several ? "${prefix}_" : ""}]] where error
+            lappend errors $where $error
+        } message]
+        if {$status} {
+            bench::note "$cell failed: $message"
+            lappend failures "$cell: $message"
+        }
+        bench::note "$cell and [dict get $pair reference_cell]: [register::seconds $start] s wall"
+        if {$prefix ne ""} {
+            bench::figure ${prefix}_ngspice_runs [expr {$bench::runs - $before}]
+        }
+    }
+    if {$several && [llength $failures] == 0} {
+        lassign [bench::worst max $errors] where worst
+        bench::note "branches furthest from the total over every pair: $where"
+        bench::figure sum_error_pct $worst
+    }
+    bench::figure ngspice_runs $bench::runs
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+}
+
+bench::main [info script] breakdown {CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...?} breakdown::run

@@ -45,6 +45,12 @@ proc compare::figure {name value} {
     dict set values $name $value
 }
 
+# a value that the ratios need but that is no figure
+proc compare::keep {name value} {
+    variable values
+    dict set values $name $value
+}
+
 proc compare::value {name} {
     variable values
     if {![dict exists $values $name]} {
@@ -86,22 +92,47 @@ proc compare::largest_magnitude {values} {
 
 proc compare::ports {netlist cell} {
     set ports [char::ports $netlist $cell]
-    foreach needed {D CLK Q VDD VSS} {
+    foreach needed {CLK VDD VSS} {
         if {$needed ni $ports} {
             error ".subckt $cell has no port $needed (ports: $ports)"
         }
     }
+    bits $ports $cell
     return $ports
 }
 
-# nets of one instance; a port tied high goes to the instance's own supply, so its current is counted there
+# data and output ports of each bit, {{D Q} ...}: D with Q, or Dn with Qn
+proc compare::bits {ports {cell ""}} {
+    set bits {}
+    foreach port $ports {
+        if {[regexp {^D([0-9]*)$} $port -> index] && "Q$index" in $ports} {
+            lappend bits [list $port Q$index]
+        }
+    }
+    if {[llength $bits] == 0} {
+        error ".subckt $cell has no D and Q pair (ports: $ports)"
+    }
+    return $bits
+}
+
+# nets of one instance, each bit's D and Q suffixed by its index; a port tied high goes to the
+# instance's own supply, so its current is counted there
 proc compare::nets {ports instance ties} {
+    set bits [bits $ports]
     set nets {}
     foreach port $ports {
+        set d [lsearch -index 0 $bits $port]
+        set q [lsearch -index 1 $bits $port]
+        if {$d >= 0} {
+            lappend nets d_${instance}_$d
+            continue
+        }
+        if {$q >= 0} {
+            lappend nets q_${instance}_$q
+            continue
+        }
         switch -- $port {
-            D { lappend nets d_$instance }
             CLK { lappend nets clk_$instance }
-            Q { lappend nets q_$instance }
             VDD { lappend nets vdd_$instance }
             VSS { lappend nets 0 }
             default {
@@ -231,27 +262,37 @@ proc compare::stop_ns {} {
     return [expr {[lindex [energy_window] 1] + 0.5}]
 }
 
-proc compare::probes {experiments} {
+proc compare::probes {experiments count} {
     set probes {}
     foreach experiment $experiments {
         set name [lindex $experiment 0]
         if {$name eq "cq"} {
-            lappend probes v(clk_cq) v(q_cq)
+            lappend probes v(clk_cq)
         } else {
-            lappend probes v(q_$name) i(vvdd_$name) i(vclk_$name) i(vd_$name)
+            lappend probes i(vvdd_$name) i(vclk_$name)
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lappend probes v(q_${name}_$k)
+            if {$name ne "cq"} {
+                lappend probes i(vd_${name}_$k)
+            }
         }
     }
     return $probes
 }
 
+# every bit of an instance takes the same D, each from a source of its own, and the same load
 proc compare::instances {cell ports ties experiments vsup} {
     set lines {}
+    set count [llength [bits $ports $cell]]
     foreach experiment $experiments {
         lassign $experiment name clock data load
         lappend lines "Vvdd_$name vdd_$name 0 $vsup"
         lappend lines "Vclk_$name clk_$name 0 [bench::pwl $clock $vsup [ramp_ps]]"
-        lappend lines "Vd_$name d_$name 0 [bench::pwl $data $vsup [ramp_ps]]"
-        lappend lines "X$name [join [nets $ports $name $ties] { }] $cell" "Cq_$name q_$name 0 ${load}f"
+        for {set k 0} {$k < $count} {incr k} {
+            lappend lines "Vd_${name}_$k d_${name}_$k 0 [bench::pwl $data $vsup [ramp_ps]]" "Cq_${name}_$k q_${name}_$k 0 ${load}f"
+        }
+        lappend lines "X$name [join [nets $ports $name $ties] { }] $cell"
     }
     return $lines
 }
@@ -281,15 +322,29 @@ proc compare::deck {cell ports ties includes vsup name} {
     lappend lines ".option method=gear reltol=1e-4 trtol=1"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15"
     lappend lines "tran 10p [stop_ns]n 0 ${max_step_ps}p"
-    lappend lines "wrdata $name.txt [join [probes [experiments]] { }]"
+    set count [llength [bits $ports $cell]]
+    lappend lines "wrdata $name.txt [join [probes [experiments] $count] { }]"
     lappend lines "source ${name}_leakage.sp"
     lappend lines "tran 10p ${leakage_stop_us}u 0 1u"
-    lappend lines "wrdata ${name}_leakage.txt [join [probes [state_experiments]] { }]"
+    lappend lines "wrdata ${name}_leakage.txt [join [probes [state_experiments] $count] { }]"
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# clock-to-Q (s) of one edge, from CLK's half swing to Q's, with Q's crossing due before CLK falls
+# the outputs of an instance in the table, by bit: v(q_NAME_0), v(q_NAME_1), ...
+proc compare::outputs {table instance} {
+    set outputs {}
+    for {set k 0} {[dict exists $table v(q_${instance}_$k)]} {incr k} {
+        lappend outputs v(q_${instance}_$k)
+    }
+    if {[llength $outputs] == 0} {
+        error "no Q of $instance in the table (columns: [dict keys $table])"
+    }
+    return $outputs
+}
+
+# clock-to-Q (s) of one edge, from CLK's half swing to Q's, with Q's crossing due before CLK falls;
+# the slowest bit's
 proc compare::clock_to_q {table instance vsup edge_ns sense} {
     variable high_ns
     set half [expr {$vsup / 2.0}]
@@ -298,19 +353,26 @@ proc compare::clock_to_q {table instance vsup edge_ns sense} {
     if {$clock_mid eq ""} {
         error "CLK of $instance does not rise through half swing at $edge_ns ns"
     }
-    set before [bench::value_at $table v(q_$instance) $edge]
-    set from_level [expr {$sense eq "rise" ? 0.0 : $vsup}]
-    if {abs($before - $from_level) > 0.1 * $vsup} {
-        error "Q of $instance is [format %.3f $before] V at the edge at $edge_ns ns, so it cannot $sense there"
+    set delays {}
+    set k 0
+    foreach q [outputs $table $instance] {
+        set label [expr {$k ? "Q$k of $instance" : "Q of $instance"}]
+        set before [bench::value_at $table $q $edge]
+        set from_level [expr {$sense eq "rise" ? 0.0 : $vsup}]
+        if {abs($before - $from_level) > 0.1 * $vsup} {
+            error "$label is [format %.3f $before] V at the edge at $edge_ns ns, so it cannot $sense there"
+        }
+        set switched [bench::crossing $table $q $half $sense $clock_mid [expr {$edge + $high_ns * 1e-9}]]
+        if {$switched eq ""} {
+            error "$label does not $sense through half swing within $high_ns ns of the edge at $edge_ns ns"
+        }
+        lappend delays bit$k [expr {$switched - $clock_mid}]
+        incr k
     }
-    set switched [bench::crossing $table v(q_$instance) $half $sense $clock_mid [expr {$edge + $high_ns * 1e-9}]]
-    if {$switched eq ""} {
-        error "Q of $instance does not $sense through half swing within $high_ns ns of the edge at $edge_ns ns"
-    }
-    return [expr {$switched - $clock_mid}]
+    return [lindex [bench::worst max $delays] 1]
 }
 
-# Q must follow D at every rising edge of the energy window
+# every Q must follow D at every rising edge of the energy window
 proc compare::check_capture {table instance vsup data} {
     variable period_ns
     variable high_ns
@@ -322,18 +384,23 @@ proc compare::check_capture {table instance vsup data} {
                 set level [lindex $change 1]
             }
         }
-        set q [bench::value_at $table v(q_$instance) [expr {($rise + $high_ns - 0.1) * 1e-9}]]
-        if {abs($q - $level * $vsup) > 0.1 * $vsup} {
-            error "Q of $instance is [format %.3f $q] V after the edge at $rise ns, not $level"
+        set k 0
+        foreach output [outputs $table $instance] {
+            set q [bench::value_at $table $output [expr {($rise + $high_ns - 0.1) * 1e-9}]]
+            if {abs($q - $level * $vsup) > 0.1 * $vsup} {
+                error "Q[expr {$k ? $k : ""}] of $instance is [format %.3f $q] V after the edge at $rise ns, not $level"
+            }
+            incr k
         }
     }
 }
 
-# energy per cycle (J) of one instance, counted as the energy bench counts it
+# energy per bit per cycle (J) of one instance, counted as the energy bench counts it
 proc compare::energy {table instance vsup} {
     variable cycles
     lassign [energy_window] from to
-    return [energy::per_cycle $table $instance $vsup [expr {$from * 1e-9}] [expr {$to * 1e-9}] $cycles]
+    set bits [llength [energy::data_sources $table $instance]]
+    return [expr {[energy::per_cycle $table $instance $vsup [expr {$from * 1e-9}] [expr {$to * 1e-9}] $cycles] / $bits}]
 }
 
 # clock pin capacitance (F) on the first measured rise and the fall after it: charge drawn or
@@ -357,16 +424,20 @@ proc compare::leakage {table state vsup} {
     lassign $state level value
     set instance $level$value
     set stop [lindex [bench::column $table time] end]
-    set q [bench::value_at $table v(q_$instance) $stop]
-    if {abs($q - $value * $vsup) > 0.1 * $vsup} {
-        error "Q of $instance is [format %.3f $q] V at the end of the run, not $value"
-    }
     set high {}
-    if {$level eq "high"} {
-        lappend high clk
+    set k 0
+    foreach output [outputs $table $instance] {
+        set q [bench::value_at $table $output $stop]
+        if {abs($q - $value * $vsup) > 0.1 * $vsup} {
+            error "Q[expr {$k ? $k : ""}] of $instance is [format %.3f $q] V at the end of the run, not $value"
+        }
+        if {$value} {
+            lappend high vd_${instance}_$k
+        }
+        incr k
     }
-    if {$value} {
-        lappend high d
+    if {$level eq "high"} {
+        lappend high vclk_$instance
     }
     return [energy::leakage $table $instance $vsup [expr {$stop - $leakage_span_us * 1e-6}] $stop $high]
 }
@@ -380,6 +451,7 @@ proc compare::report {table held prefix vsup} {
     set rise [expr {[clock_to_q $table cq $vsup $cq_rise_edge rise] * 1e12}]
     set fall [expr {[clock_to_q $table cq $vsup $cq_fall_edge fall] * 1e12}]
     delays $prefix $rise $fall
+    keep ${prefix}_bits [llength [outputs $table cq]]
 
     foreach experiment [experiments] {
         lassign $experiment name clock data
@@ -562,10 +634,12 @@ proc compare::run {registers kits} {
     foreach entry $cells {
         lassign $entry cell netlist area ties
         set before [runs]
+        set start [clock milliseconds]
         set delays [measure $setting $cell $netlist $area $ties]
         if {$cell ni $registers} {
             against_kit [prefix $cell] $cell {*}$delays [dict get $setting corner]
         }
+        bench::note "$cell: [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s wall"
         compare::figure [prefix $cell]_ngspice_runs [expr {[runs] - $before}]
     }
 
@@ -594,7 +668,8 @@ proc compare::constraints {prefix cell netlist corner point folder ties} {
     compare::figure ${prefix}_d_to_q_ps [expr {[value ${prefix}_cq_ps] + [value ${prefix}_setup_ps]}]
 }
 
-# the register against the kit's flip-flop: ratios of costs, and the hold that it adds
+# the register against the kit's flip-flop: ratios of costs, and the hold that it adds. Clock pin
+# capacitance, leakage and area are printed for the whole cell and compared per bit, as energy is.
 proc compare::ratios {own kit} {
     variable activities
     set names {cq_ps d_to_q_ps clk_cap_ff leakage_nw area_um2}
@@ -602,11 +677,13 @@ proc compare::ratios {own kit} {
         lappend names energy_[label $activity]_fj
     }
     foreach name $names {
-        set reference [value ${kit}_$name]
+        set per_bit [expr {$name in {clk_cap_ff leakage_nw area_um2}}]
+        set reference [expr {double([value ${kit}_$name]) / ($per_bit ? [value ${kit}_bits] : 1)}]
         if {$reference <= 0} {
-            error "${kit}_$name is $reference, so no ratio can be taken"
+            error "${kit}_$name is [value ${kit}_$name], so no ratio can be taken"
         }
-        compare::figure [regsub {_(ps|ff|nw|um2|fj)$} $name ""]_ratio [expr {double([value ${own}_$name]) / $reference}]
+        set measured [expr {double([value ${own}_$name]) / ($per_bit ? [value ${own}_bits] : 1)}]
+        compare::figure [regsub {_(ps|ff|nw|um2|fj)$} $name ""]_ratio [expr {$measured / $reference}]
     }
     compare::figure hold_added_ps [expr {[value ${own}_hold_ps] - [value ${kit}_hold_ps]}]
 }

@@ -1,6 +1,8 @@
-# energy per bit per cycle at 250 MHz with D activity 0.25, against the full-swing reference register
+# energy per bit per cycle at 250 MHz with D activity 0.25 on every bit, of each register against
+# its full-swing reference register
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
+source [file join $here register.tcl]
 
 namespace eval energy {
     variable period_ns 4
@@ -10,10 +12,40 @@ namespace eval energy {
     # D toggles in the middle of the clock-low phase of one measured cycle in four
     variable toggles {1 5 9 13}
     variable toggle_delay_ns 3
+    variable load_ff 2
 }
 
-# the deck runs the two registers from separate supplies; probes are more vectors to write
-proc energy::deck {includes cell reference_cell vsup output {probes {}}} {
+# instance lines of one register: its own supply and clock, and a data source for each bit, every
+# bit with the same changes, so that D is low in both stops; returns {lines bits}
+proc energy::instance {instance cell netlist vsup clock data} {
+    variable load_ff
+    lassign [register::bits [bench::read_text $netlist] $cell] ports bits
+    set lines [list "Vvdd_$instance vdd_$instance 0 $vsup" "Vclk_$instance clk_$instance 0 PWL([join $clock { }])"]
+    set nets {}
+    foreach port $ports {
+        set d [lsearch -index 0 $bits $port]
+        set q [lsearch -index 1 $bits $port]
+        if {$d >= 0} {
+            lappend lines "Vd_${instance}_$d d_${instance}_$d 0 PWL([join $data { }])"
+            lappend nets d_${instance}_$d
+        } elseif {$q >= 0} {
+            lappend lines "Cq_${instance}_$q q_${instance}_$q 0 ${load_ff}f"
+            lappend nets q_${instance}_$q
+        } else {
+            switch -- $port {
+                CLK { lappend nets clk_$instance }
+                VDD { lappend nets vdd_$instance }
+                VSS { lappend nets 0 }
+            }
+        }
+    }
+    lappend lines "X$instance [join $nets { }] $cell"
+    return [list $lines $bits]
+}
+
+# the deck runs the two registers from separate supplies; probes are more vectors to write.
+# Returns {text high_from end bits}, bits being {dut COUNT ref COUNT}.
+proc energy::deck {includes cell netlist reference_cell reference_netlist vsup output {probes {}}} {
     variable period_ns
     variable warm_cycles
     variable cycles
@@ -46,26 +78,44 @@ proc energy::deck {includes cell reference_cell vsup output {probes {}}} {
     }
     set end [expr {$high_from + 200}]
 
-    foreach instance {dut ref} name [list $cell $reference_cell] {
-        lappend lines "Vvdd_$instance vdd_$instance 0 $vsup" "Vclk_$instance clk_$instance 0 PWL([join $clock { }])"
-        lappend lines "Vd_$instance d_$instance 0 PWL([join $data { }])"
-        lappend lines "X$instance d_$instance clk_$instance q_$instance vdd_$instance 0 $name" "Cq_$instance q_$instance 0 2f"
+    set counts {}
+    set columns {}
+    foreach instance {dut ref} name [list $cell $reference_cell] path [list $netlist $reference_netlist] {
+        lassign [instance $instance $name $path $vsup $clock $data] instance_lines bits
+        lappend lines {*}$instance_lines
+        lappend counts $instance [llength $bits]
+        lappend columns i(vvdd_$instance) i(vclk_$instance)
+        for {set k 0} {$k < [llength $bits]} {incr k} {
+            lappend columns i(vd_${instance}_$k)
+        }
     }
     set fine_to [expr {$total * $period_ns + 1}]
     lappend lines "Vtick tick 0 PULSE(0 1 0 10p 10p 10p 40p [expr {$fine_to * 25}])" "Rtick tick 0 1k"
     # gear integration, because the trapezoidal rule rings on the supply currents once the clock stops
     lappend lines ".option method=gear"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "tran 10p ${end}n 0 1n"
-    lappend lines "wrdata $output [join [concat {i(vvdd_dut) i(vclk_dut) i(vd_dut) i(vvdd_ref) i(vclk_ref) i(vd_ref)} $probes] { }]"
+    lappend lines "wrdata $output [join [concat $columns $probes] { }]"
     lappend lines ".endc" ".end"
-    return [list "[join $lines \n]\n" $high_from $end]
+    return [list "[join $lines \n]\n" $high_from $end $counts]
+}
+
+# data sources of one instance, by the columns that the table holds
+proc energy::data_sources {table instance} {
+    set sources {}
+    for {set k 0} {[dict exists $table i(vd_${instance}_$k)]} {incr k} {
+        lappend sources vd_${instance}_$k
+    }
+    if {[llength $sources] == 0} {
+        error "no data source of $instance in the table (columns: [dict keys $table])"
+    }
+    return $sources
 }
 
 # energy of one instance over the measured cycles (J a cycle); sources deliver negative current
 proc energy::per_cycle {table instance vsup from to cycles} {
     set supply [expr {-$vsup * [bench::integral $table i(vvdd_$instance) $from $to]}]
     set pins 0.0
-    foreach source [list vclk_$instance vd_$instance] {
+    foreach source [concat vclk_$instance [data_sources $table $instance]] {
         set pins [expr {$pins + [pin $table $source $vsup $from $to 1]}]
     }
     return [expr {($supply + $pins) / $cycles}]
@@ -87,51 +137,114 @@ proc energy::negated {table name} {
     return $table
 }
 
-# static power drawn from the supply and from a pin that is held high, whose gate current
-# partly returns through the supply
-proc energy::leakage {table instance vsup from to high_pins} {
+# static power drawn from the supply and from the sources of pins that are held high, whose gate
+# current partly returns through the supply
+proc energy::leakage {table instance vsup from to high_sources} {
     set charge [bench::integral $table i(vvdd_$instance) $from $to]
-    foreach pin $high_pins {
-        set charge [expr {$charge + [bench::integral $table i(v${pin}_$instance) $from $to]}]
+    foreach source $high_sources {
+        set charge [expr {$charge + [bench::integral $table i($source) $from $to]}]
     }
     return [expr {-$vsup * $charge / ($to - $from)}]
 }
 
-proc energy::report {table vsup high_from end} {
+# the figures of one pair per bit, under the prefix given; returns the saving in %
+proc energy::report {table vsup high_from end {bits {dut 1 ref 1}} {prefix ""}} {
     variable period_ns
     variable warm_cycles
     variable cycles
     set from [expr {(0.5 + $warm_cycles * $period_ns) * 1e-9}]
     set to [expr {$from + $cycles * $period_ns * 1e-9}]
-    set own [per_cycle $table dut $vsup $from $to $cycles]
-    set reference [per_cycle $table ref $vsup $from $to $cycles]
+    set own [expr {[per_cycle $table dut $vsup $from $to $cycles] / [dict get $bits dut]}]
+    set reference [expr {[per_cycle $table ref $vsup $from $to $cycles] / [dict get $bits ref]}]
     if {$own <= 0 || $reference <= 0} {
-        error "energy per cycle is not positive (own $own J, reference $reference J)"
+        error "energy per cycle is not positive (own [format %.4g $own] J, reference [format %.4g $reference] J)"
     }
-    bench::figure energy_fj [expr {$own * 1e15}]
-    bench::figure reference_energy_fj [expr {$reference * 1e15}]
-    bench::figure swing_saving_pct [expr {100.0 * ($reference - $own) / $reference}]
-    foreach instance {dut ref} prefix {leakage reference_leakage} {
+    set saving [expr {100.0 * ($reference - $own) / $reference}]
+    bench::figure ${prefix}energy_fj [expr {$own * 1e15}]
+    bench::figure ${prefix}reference_energy_fj [expr {$reference * 1e15}]
+    bench::figure ${prefix}swing_saving_pct $saving
+    foreach instance {dut ref} name {leakage reference_leakage} {
         set low [leakage $table $instance $vsup [expr {($high_from - 50) * 1e-9}] [expr {$high_from * 1e-9}] {}]
-        set high [leakage $table $instance $vsup [expr {($end - 50) * 1e-9}] [expr {$end * 1e-9}] clk]
-        bench::figure ${prefix}_clk_low_nw [expr {$low * 1e9}]
-        bench::figure ${prefix}_clk_high_nw [expr {$high * 1e9}]
+        set high [leakage $table $instance $vsup [expr {($end - 50) * 1e-9}] [expr {$end * 1e-9}] vclk_$instance]
+        bench::figure ${prefix}${name}_clk_low_nw [expr {$low * 1e9 / [dict get $bits $instance]}]
+        bench::figure ${prefix}${name}_clk_high_nw [expr {$high * 1e9 / [dict get $bits $instance]}]
     }
+    return $saving
 }
 
-proc energy::run {cell reference reference_cell} {
+# the command line: CELL REFERENCE_NETLIST REFERENCE_CELL for each pair, the first register being
+# the entry's cell and every other one read from build/extracted; returns one dict a pair
+proc energy::pairs {arguments name} {
+    if {[llength $arguments] == 0 || [llength $arguments] % 3} {
+        error "usage: tclsh benches/$name.tcl CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...? ([llength $arguments] arguments, not sets of three)"
+    }
+    set cells {}
+    set references {}
+    foreach {cell netlist reference} $arguments {
+        lappend cells $cell
+        lappend references $reference $netlist
+    }
+    set prefixes [bench::prefixes $cells]
+    foreach reference [dict keys $references] {
+        if {$reference in $cells} {
+            error "$reference is both a register and a reference"
+        }
+    }
+    if {[dict size $references] < [llength $cells]} {
+        error "a reference register is given twice"
+    }
+    set result {}
+    foreach {cell netlist} [bench::netlists $cells] prefix $prefixes {reference_cell reference} $references {
+        if {![file exists $reference]} {
+            error "reference netlist $reference does not exist"
+        }
+        lappend result [dict create cell $cell netlist $netlist prefix $prefix \
+            reference_cell $reference_cell reference [file normalize $reference]]
+    }
+    return $result
+}
+
+# each pair in a deck of its own. A lone pair prints its figures under the rows' names; with
+# several, each pair prints under its register's prefix and the saving row takes the least.
+proc energy::run {args} {
+    set pairs [pairs $args energy]
     set folder [bench::env SIGNOFF_DIR]
     set vsup [bench::env SIGNOFF_VDD]
-    if {![file exists $reference]} {
-        error "reference netlist $reference does not exist; make schematics writes it"
-    }
     bench::spiceinit $folder
-    set includes [list [bench::env SIGNOFF_NETLIST] [file normalize $reference]]
-    lassign [deck $includes $cell $reference_cell $vsup energy.txt] text high_from end
-    bench::write_text [file join $folder energy.sp] $text
-    bench::ngspice $folder energy.sp
-    report [bench::read_table [file join $folder energy.txt]] $vsup $high_from $end
+    set several [expr {[llength $pairs] > 1}]
+    set savings {}
+    set failures {}
+    foreach pair $pairs {
+        dict with pair {}
+        bench::note "register $cell against $reference_cell"
+        set before $bench::runs
+        set start [clock milliseconds]
+        set name [expr {$several ? "${prefix}_energy" : "energy"}]
+        set status [catch {
+            lassign [deck [list $netlist $reference] $cell $netlist $reference_cell $reference $vsup $name.txt] text high_from end bits
+            bench::write_text [file join $folder $name.sp] $text
+            bench::ngspice $folder $name.sp
+            set table [bench::read_table [file join $folder $name.txt]]
+            lappend savings $cell [report $table $vsup $high_from $end $bits [expr {$several ? "${prefix}_" : ""}]]
+        } message]
+        if {$status} {
+            bench::note "$cell failed: $message"
+            lappend failures "$cell: $message"
+        }
+        bench::note "$cell and [dict get $pair reference_cell]: [register::seconds $start] s wall"
+        if {$prefix ne ""} {
+            bench::figure ${prefix}_ngspice_runs [expr {$bench::runs - $before}]
+        }
+    }
+    if {$several && [llength $failures] == 0} {
+        lassign [bench::worst min $savings] where least
+        bench::note "least saving: $where"
+        bench::figure swing_saving_pct $least
+    }
     bench::figure ngspice_runs $bench::runs
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
 }
 
-bench::main [info script] energy {CELL REFERENCE_NETLIST REFERENCE_CELL} energy::run
+bench::main [info script] energy {CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...?} energy::run

@@ -35,10 +35,10 @@ proc register::registers {words tags} {
         lappend cells $cell
         dict set tagged $cell $tag
     }
-    bench::distinct $cells
+    set prefixes [bench::prefixes $cells]
     set result {}
-    foreach {cell netlist} [bench::netlists $cells] {
-        lappend result [dict create cell $cell tag [dict get $tagged $cell] netlist $netlist prefix [bench::prefix $cell]]
+    foreach {cell netlist} [bench::netlists $cells] prefix $prefixes {
+        lappend result [dict create cell $cell tag [dict get $tagged $cell] netlist $netlist prefix $prefix]
     }
     return $result
 }
@@ -46,28 +46,44 @@ proc register::registers {words tags} {
 # runs a bench's command on each register in turn, in a folder of its own named by its prefix:
 # a note naming it, its figures and its own count of ngspice runs. A register that fails does
 # not stop the next one, and the bench fails at the end, naming every register that failed.
-proc register::each {registers command} {
+# Once every register has passed, summary gets {register result ...} and prints the bench's
+# figures over all of them.
+proc register::each {registers command {summary ""}} {
     set failures {}
+    set results {}
     foreach register $registers {
         set cell [dict get $register cell]
+        set prefix [dict get $register prefix]
         bench::note "register $cell"
         set before $bench::runs
+        set start [clock milliseconds]
         set status [catch {
-            set folder [file join [bench::env SIGNOFF_DIR] [dict get $register prefix]]
+            set folder [file join [bench::env SIGNOFF_DIR] [expr {$prefix eq "" ? $cell : $prefix}]]
             file mkdir $folder
             bench::spiceinit $folder
-            {*}$command [dict set register folder $folder]
+            dict set register folder $folder
+            lappend results $register [{*}$command $register]
         } message]
         if {$status} {
             bench::note "$cell failed: $message"
             lappend failures "$cell: $message"
         }
-        bench::figure [dict get $register prefix]_ngspice_runs [expr {$bench::runs - $before}]
+        bench::note "$cell: [seconds $start] s wall"
+        if {$prefix ne ""} {
+            bench::figure ${prefix}_ngspice_runs [expr {$bench::runs - $before}]
+        }
+    }
+    if {[llength $failures] == 0 && $summary ne "" && [catch {{*}$summary $results} message]} {
+        lappend failures $message
     }
     bench::figure ngspice_runs $bench::runs
     if {[llength $failures]} {
         error [join $failures "; "]
     }
+}
+
+proc register::seconds {start} {
+    return [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 # data and output ports of the cell's .subckt line in the extracted netlist: {{D Q} ...}

@@ -178,12 +178,12 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The benches' slot is spent by the one-bit register. signoff's spec check of spire_pl1_1 alone took 491 s at three corners, 8 to 16 core-minutes against a slot of 25 that must also hold critical charge. By transistor count spire_pl2_1 and spire_pl4_1 cost 1.7 and 3.2 times as much.
      - high
      - Each bench counts its runs per register and corner and is budgeted from them. The 1 ms stop histories are shared, write-need brackets are seeded from the neighbouring corner, all bits of a register run in one deck, and make test is timed on two cores before the slots are fixed.
-     - Every own bench prints ``ngspice_runs``, and ``make test`` prints each stage's wall time and the benches' run count (doc/budget.md, Measured stages). Shared histories, seeded brackets and per-register decks come with the issue "spire_pl2_1 on a shared generator, with several-finger devices and the benches' budget".
+     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and ``ngspice_runs`` in all, ``benches/runs.sh`` lists them by bench, corner and register, and ``make test`` prints each stage's wall time and the benches' run count (doc/budget.md, Measured stages). The swing, window and retention benches share each low-swing register's history through build/history, the window bench seeds its write-need searches from the nearest corner that has run and prints its fall-backs, and every bench runs all bits of a register in one deck. Scratch runs at the typical corner with stand-ins for spire_pl2_1 and spire_plf2_1 are in the CI budget page (Benches by register), which also shows that the seeds gain little on the present registers. The slots are set again once spire_pl2_1 and spire_pl4_1 are drawn.
    * - B4
      - An energy breakdown by net counts CLKB's charge twice. The header refills VV from VDD and CLKB draws the same charge from VV, about 13.7 fC or 16 fJ a cycle, so a table with both CLKB and VV sums to about 68 fJ against a total of 51.7 fJ.
      - medium
      - The breakdown is taken by supply branch, each device or source that draws from VDD, CLK or D, which sums to the total, and CLKB's share is given inside its branch.
-     - Breakdown bench (benches/breakdown.tcl) and its row ``breakdown_sum``, met at every corner. CLKB's share (12.30 fJ at the typical corner) lies inside the last stage (12.29 fJ, MH's current from VDD) and is not added to the sum. Tests breakdown-1 to breakdown-21 in tests/benches.test, among them branches 2.1% short of the total, which fail the row.
+     - Breakdown bench (benches/breakdown.tcl) and its row ``breakdown_sum``, met at every corner. CLKB's share (12.30 fJ at the typical corner) lies inside the last stage (12.29 fJ, MH's current from VDD) and is not added to the sum. Tests breakdown-1 to breakdown-21 and groups-1 to groups-4 in tests/benches.test, among them branches 2.1% short of the total, which fail the row, and the groups of a two-bit register with a C2 keeper.
    * - B5
      - A reservoir in the device layers is costly. The thin-oxide one was refuted by the study. A thick-oxide sg13_hv_nmos gives about 4.85 fF/um2 typical, so 42 fF needs about 9.1 um2 of gate, and with the TGO spacing to the template's thin-oxide taps spire_pl1_1 grows from 16.32 um to about 22 um.
      - medium
@@ -198,14 +198,14 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The swing and balance benches do not match their rows. A twin's CLKB reaches VDD, so a swing bench that measured every generator would put 0 V into the locked row ``clkb_high``, and a balance bench on spire_pl4_1 alone leaves the twin's H unmeasured.
      - medium
      - The swing bench measures the low-swing generators only, and the balance bench measures both four-bit registers.
-     - The swing bench runs spire_pl1_1 alone. The balance bench comes with the issue "spire_pl4_1 and the equal-length H" (``bench:balance``, ``spire:spec:h_balance``).
+     - The swing bench takes the low-swing registers only, spire_pl1_1 today. The balance bench comes with the issue "spire_pl4_1 and the equal-length H" (``bench:balance``, ``spire:spec:h_balance``).
    * - T3
      - The first edge after a stop races in the block. With CLK stopped low, VV and CLKB creep towards VDD, and at slow_1p08V_125C the fastest clock-to-Q is 236 ps against 300 ps clocked and the window 683 ps against 649 ps, so a register-to-register path loses about 98 ps of hold margin that the clocked Liberty and static timing do not see.
      - high
      - The window bench reports each corner's first-edge excess, the drop in fastest clock-to-Q plus the growth of the window against the clocked values, the larger over the stop modes. The block carries the largest excess of its registers as hold uncertainty.
-     - The window bench prints ``first_edge_excess_ps`` for every register with stop modes (tests excess-1 to excess-4 in tests/benches.test). The block's SDC and signoff/smu.toml come with the issue "A routed block of the registers, with fill and tie, and the pin-access bench" (``block:smu``).
+     - The window bench prints ``first_edge_excess_ps`` for every register with stop modes (tests excess-1 to excess-4 in tests/benches.test, and excess-5, which holds the excess of a recorded run at typ_1p20V_25C against a hand calculation from that run's own window and clock-to-Q figures). The block's SDC and signoff/smu.toml come with the issue "A routed block of the registers, with fill and tie, and the pin-access bench" (``block:smu``).
    * - T4
      - Six registers overrun the benches' slot. spire_pl1_1's benches took 491 s of wall time on 2 cores and, with its reference and critical charge, the spec check took 625 s, so six registers would need about 120 core-minutes against 100.
      - high
      - Each bench prints its runs per register and corner, and its slot is set from the counts. The kit flip-flop's compare and critical-charge runs are made once a corner. The twins run the window bench under clocking only. Every bench of a register of several bits runs all its bits in one deck. Time moves only from slots that the counts show to be loose, and no bench or corner is dropped.
-     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and kit cell and ``ngspice_runs`` in all. The compare and qcrit benches take every register in one entry and run sg13g2_dfrbp_1 once a corner, and the window bench runs spire_plf1_1 on a 150 ns history (tests args-1 to args-7, registers-1 and registers-2 in tests/benches.test, arguments-1 to arguments-8 and run-1 to run-10 in tests/compare.test, arguments-1 to arguments-6 and run-1 to run-5 in tests/qcrit.test). The stage times and run counts are in the CI budget page (Measured stages). Decks of several bits come with the issue "spire_pl2_1 on a shared generator, with several-finger devices and the benches' budget".
+     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and kit cell and ``ngspice_runs`` in all. The compare and qcrit benches take every register in one entry and run sg13g2_dfrbp_1 once a corner, and the window bench runs spire_plf1_1 on a 150 ns history (tests args-1 to args-8, registers-1 and registers-2 in tests/benches.test, arguments-1 to arguments-8 and run-1 to run-10 in tests/compare.test, arguments-1 to arguments-6 and run-1 to run-5 in tests/qcrit.test). The swing, energy and breakdown benches take several registers too, and every bench simulates all bits of a register in one deck (tests swing-5 to swing-8, pairs-1 to pairs-8, history-8 to history-11, trial-5 to trial-7 and cut-3 in tests/benches.test, bits-1, deck-5, cq-5 and ratios-1 in tests/compare.test). The stage times and run counts are in the CI budget page (Measured stages, Benches by register).

@@ -94,7 +94,7 @@ proc edge_table {edge_ns after sense} {
     set from [expr {$sense eq "rise" ? 0.0 : 1.2}]
     set to [expr {1.2 - $from}]
     make_table [list v(clk_cq) [list 0 0.0 $edge 0.0 [expr {$edge + $ramp}] 1.2 20e-9 1.2] \
-        v(q_cq) [list 0 $from [expr {$crossing - 10e-12}] $from [expr {$crossing + 10e-12}] $to 20e-9 $to]]
+        v(q_cq_0) [list 0 $from [expr {$crossing - 10e-12}] $from [expr {$crossing + 10e-12}] $to 20e-9 $to]]
 }
 
 # Liberty tables
@@ -171,6 +171,62 @@ test cq-4 {Q already at the new level when CLK rises fails} -body {
     compare::clock_to_q [edge_table 9 0.2 fall] cq 1.2 9 rise
 } -returnCodes error -result {Q of cq is 1.200 V at the edge at 9 ns, so it cannot rise there}
 
+# two bits: Q0 crossing `first` ns and Q1 `second` ns after CLK's midpoint
+proc two_bit_edge {edge_ns first second sense} {
+    set one [edge_table $edge_ns $first $sense]
+    set two [edge_table $edge_ns $second $sense]
+    set times [lsort -real -unique [concat [dict get $one time] [dict get $two time]]]
+    dict create time $times v(clk_cq) [lmap t $times {bench::value_at $one v(clk_cq) $t}] \
+        v(q_cq_0) [lmap t $times {bench::value_at $one v(q_cq_0) $t}] v(q_cq_1) [lmap t $times {bench::value_at $two v(q_cq_0) $t}]
+}
+
+test cq-5 {clock-to-Q of a two-bit register is its slower bit's, whichever bit it is} -body {
+    list [format %.1f [expr {[compare::clock_to_q [two_bit_edge 9 0.2 0.3 rise] cq 1.2 9 rise] * 1e12}]] \
+        [format %.1f [expr {[compare::clock_to_q [two_bit_edge 9 0.3 0.2 rise] cq 1.2 9 rise] * 1e12}]]
+} -result {300.0 300.0}
+
+test cq-6 {a second bit that does not switch fails, naming it} -body {
+    compare::clock_to_q [two_bit_edge 9 0.2 2.5 rise] cq 1.2 9 rise
+} -returnCodes error -result {Q1 of cq does not rise through half swing within 2 ns of the edge at 9 ns}
+
+test bits-1 {the bits of a register are its D and Q pairs, and a cell without one fails} -body {
+    list [compare::bits {D0 D1 CLK Q0 Q1 VDD VSS}] [compare::bits {Q Q_N CLK D RESET_B VDD VSS}] \
+        [catch {compare::ports ".subckt cell D0 CLK Q1 VDD VSS\n" cell} message] $message
+} -result {{{D0 Q0} {D1 Q1}} {{D Q}} 1 {.subckt cell has no D and Q pair (ports: D0 CLK Q1 VDD VSS)}}
+
+test deck-5 {every bit of a two-bit register has its own D source, with the same changes, and its own load} -body {
+    set ports [compare::ports ".subckt spire_pl2_1 D0 D1 CLK Q0 Q1 VDD VSS\n.ends\n" spire_pl2_1]
+    set text [compare::deck spire_pl2_1 $ports {} {header.spice cells.spice} 1.2 pl2]
+    list [regexp -line {^Xa25 d_a25_0 d_a25_1 clk_a25 q_a25_0 q_a25_1 vdd_a25 0 spire_pl2_1$} $text] \
+        [expr {[regexp -line {^Vd_a25_0 d_a25_0 0 (.*)$} $text -> a] && [regexp -line {^Vd_a25_1 d_a25_1 0 (.*)$} $text -> b] && $a eq $b}] \
+        [regexp -all -line {^Cq_a25_[01] q_a25_[01] 0 2f$} $text] \
+        [regexp -line {^wrdata pl2.txt v\(clk_cq\) v\(q_cq_0\) v\(q_cq_1\) i\(vvdd_a0\) i\(vclk_a0\) v\(q_a0_0\) i\(vd_a0_0\) v\(q_a0_1\) i\(vd_a0_1\) } $text]
+} -result {1 1 2 1}
+
+test leakage-3 {every bit of a state must hold its value, and each D held high counts} -body {
+    set table [make_table {v(q_high1_0) {0 1.2 1e-3 1.2} v(q_high1_1) {0 1.2 1e-3 1.2} i(vvdd_high1) {0 -1e-9 1e-3 -1e-9}
+        i(vclk_high1) {0 -0.2e-9 1e-3 -0.2e-9} i(vd_high1_0) {0 -0.1e-9 1e-3 -0.1e-9} i(vd_high1_1) {0 -0.1e-9 1e-3 -0.1e-9}}]
+    set broken $table
+    dict set broken v(q_high1_1) {0.0 0.0}
+    list [format %.3f [expr {[compare::leakage $table {high 1} 1.2] * 1e9}]] [catch {compare::leakage $broken {high 1} 1.2} message] $message
+} -result {1.680 1 {Q1 of high1 is 0.000 V at the end of the run, not 1}}
+
+test ratios-1 {clock pin capacitance, leakage and area are compared per bit, delays and energy as printed} -body {
+    set compare::values {}
+    foreach {name value} {pl2_cq_ps 400 pl2_d_to_q_ps 450 pl2_clk_cap_ff 6 pl2_leakage_nw 1.0 pl2_area_um2 100 pl2_hold_ps 250
+            dfrbp_cq_ps 200 dfrbp_d_to_q_ps 350 dfrbp_clk_cap_ff 3 dfrbp_leakage_nw 0.5 dfrbp_area_um2 50 dfrbp_hold_ps -80} {
+        compare::keep $name $value
+    }
+    foreach activity {a0 a25 a50 a100} {
+        compare::keep pl2_energy_${activity}_fj 30
+        compare::keep dfrbp_energy_${activity}_fj 20
+    }
+    compare::keep pl2_bits 2
+    compare::keep dfrbp_bits 1
+    set result [figures {compare::ratios pl2 dfrbp}]
+    lmap name {cq_ratio clk_cap_ratio leakage_ratio area_ratio energy_a25_ratio} {dict get $result $name}
+} -result {2 1 1 1 1.5}
+
 # larger and mean of unequal values, in both orders
 
 test larger-1 {clock-to-Q is the larger of rise and fall} -body {
@@ -207,11 +263,19 @@ proc energy_table {} {
     }
     lappend clock 100e-9 0
     lappend data 100e-9 0
-    make_table [list i(vvdd_a25) $vdd i(vclk_a25) $clock i(vd_a25) $data]
+    make_table [list i(vvdd_a25) $vdd i(vclk_a25) $clock i(vd_a25_0) $data]
 }
 
 test energy-1 {energy per cycle of a waveform known by hand} -body {
     format %.4f [expr {[compare::energy [energy_table] a25 1.2] * 1e15}]
+} -result 49.5000
+
+test energy-2 {a two-bit register's energy is per bit, and both D sources draw on its pins} -body {
+    set table [energy_table]
+    dict set table i(vd_a25_1) [dict get $table i(vd_a25_0)]
+    dict set table i(vvdd_a25) [lmap value [dict get $table i(vvdd_a25)] {expr {2 * $value}}]
+    dict set table i(vclk_a25) [lmap value [dict get $table i(vclk_a25)] {expr {2 * $value}}]
+    format %.4f [expr {[compare::energy $table a25 1.2] * 1e15}]
 } -result 49.5000
 
 test pin-1 {clock pin capacitance from the charge drawn on a rise and returned on a fall} -body {
@@ -223,15 +287,15 @@ test pin-2 {charge past the span is left out} -body {
 } -result {0.4167 0.5000}
 
 test leakage-1 {static power counts VDD and the inputs held high} -body {
-    set table [make_table {v(q_high1) {0 1.2 1e-3 1.2} i(vvdd_high1) {0 -1e-9 1e-3 -1e-9}
-        i(vclk_high1) {0 -0.2e-9 1e-3 -0.2e-9} i(vd_high1) {0 -0.1e-9 1e-3 -0.1e-9}
-        v(q_low0) {0 0 1e-3 0} i(vvdd_low0) {0 -1e-9 1e-3 -1e-9}}]
+    set table [make_table {v(q_high1_0) {0 1.2 1e-3 1.2} i(vvdd_high1) {0 -1e-9 1e-3 -1e-9}
+        i(vclk_high1) {0 -0.2e-9 1e-3 -0.2e-9} i(vd_high1_0) {0 -0.1e-9 1e-3 -0.1e-9}
+        v(q_low0_0) {0 0 1e-3 0} i(vvdd_low0) {0 -1e-9 1e-3 -1e-9}}]
     list [format %.3f [expr {[compare::leakage $table {high 1} 1.2] * 1e9}]] \
         [format %.3f [expr {[compare::leakage $table {low 0} 1.2] * 1e9}]]
 } -result {1.560 1.200}
 
 test leakage-2 {a state that was not written fails} -body {
-    set table [make_table {v(q_low1) {0 0 1e-3 0} i(vvdd_low1) {0 -1e-9 1e-3 -1e-9}}]
+    set table [make_table {v(q_low1_0) {0 0 1e-3 0} i(vvdd_low1) {0 -1e-9 1e-3 -1e-9}}]
     compare::leakage $table {low 1} 1.2
 } -returnCodes error -result {Q of low1 is 0.000 V at the end of the run, not 1}
 
@@ -241,7 +305,7 @@ test deck-1 {the kit cell's RESET_B is tied to its own supply and Q_N left open}
     set ports [compare::ports ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n" sg13g2_dfrbp_1]
 } -body {
     set text [compare::deck sg13g2_dfrbp_1 $ports $bench::kit_ties {header.spice kit.spice} 1.2 dfrbp]
-    list [regexp -line {^Xcq q_cq open_cq_Q_N clk_cq d_cq vdd_cq vdd_cq 0 sg13g2_dfrbp_1$} $text] \
+    list [regexp -line {^Xcq q_cq_0 open_cq_Q_N clk_cq d_cq_0 vdd_cq vdd_cq 0 sg13g2_dfrbp_1$} $text] \
         [regexp -all -line {^X} $text] [regexp -line {^tran 10p 49.0n 0 100p$} $text] \
         [regexp -line {^source dfrbp_leakage.sp$} $text]
 } -result {1 5 1 1}
@@ -249,8 +313,8 @@ test deck-1 {the kit cell's RESET_B is tied to its own supply and Q_N left open}
 test deck-2 {the leakage circuit holds the four states with D equal to Q} -body {
     set ports [compare::ports ".subckt spire_pl1_1 D CLK Q VDD VSS\n.ends\n" spire_pl1_1]
     set text [compare::leakage_deck spire_pl1_1 $ports {} {header.spice cells.spice} 1.2]
-    list [regexp -all -line {^Xlow[01] d_low[01] clk_low[01] q_low[01] vdd_low[01] 0 spire_pl1_1$} $text] \
-        [regexp -all -line {^Xhigh[01] } $text] [regexp -line {^Vd_high1 d_high1 0 PWL\(0 1.2\)$} $text] \
+    list [regexp -all -line {^Xlow[01] d_low[01]_0 clk_low[01] q_low[01]_0 vdd_low[01] 0 spire_pl1_1$} $text] \
+        [regexp -all -line {^Xhigh[01] } $text] [regexp -line {^Vd_high1_0 d_high1_0 0 PWL\(0 1.2\)$} $text] \
         [regexp -line {^Vclk_high0 .* 9.031000n 1.2\)$} $text]
 } -result {2 2 1 1}
 
@@ -323,7 +387,7 @@ test ties-1 {each kit cell takes the ties of the ports that it has} -body {
 test ties-2 {the cell without Q_N is wired without it, with RESET_B on its own supply} -body {
     set ties [dict get [compare::kit_ties $bench::kit_ties $kit_ports] sg13g2_dfrbpq_1]
     set text [compare::deck sg13g2_dfrbpq_1 [dict get $kit_ports sg13g2_dfrbpq_1] $ties {header.spice kit.spice} 1.2 dfrbpq]
-    list [regexp -line {^Xcq q_cq clk_cq d_cq vdd_cq vdd_cq 0 sg13g2_dfrbpq_1$} $text] [regexp {open_} $text]
+    list [regexp -line {^Xcq q_cq_0 clk_cq d_cq_0 vdd_cq vdd_cq 0 sg13g2_dfrbpq_1$} $text] [regexp {open_} $text]
 } -result {1 0}
 
 test ties-3 {a tie on a port of no kit cell fails} -body {
@@ -359,6 +423,7 @@ proc stub_measure {setting cell netlist area ties} {
         compare::figure ${prefix}_$name $value
     }
     compare::figure ${prefix}_area_um2 $area
+    compare::keep ${prefix}_bits 1
     incr bench::runs 7
     return {240.0 230.0}
 }

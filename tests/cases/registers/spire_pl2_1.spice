@@ -1,0 +1,3 @@
+* stand-in for the extracted spire_pl2_1: the ports alone
+.subckt spire_pl2_1 D0 D1 CLK Q0 Q1 VDD VSS
+.ends spire_pl2_1

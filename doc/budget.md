@@ -164,6 +164,38 @@ The own benches' runs at three corners, and their split by cell:
 
 The whole run took 980 s, about 32.7 core-minutes on the two cores, against the 100 of the budget. With spire_pl1_1 and the reference alone it took 528 s (commit 5926596). Characterisation grew with the second register from 88 s to 190 s, and signoff from 392 s to 745 s. In that run signoff's checks overlap, and its spec check, which holds the own benches, took 722 s. The critical charge bench runs one worker a corner under signoff and took 80 s to 93 s a corner for two registers and the kit. spire_plf1_1 costs about 705 strike runs at three corners and sg13g2_dfrbp_1, struck once a corner, 1164. The twin's window bench runs a 150 ns history instead of 4 ms, and in a scratch run at typ_1p20V_25C beside other work its part of the bench took 37 s against 71 s for spire_pl1_1's.
 
+## Benches by register
+
+Every own bench prints its ngspice runs for each register whose name has a prefix (`PREFIX_ngspice_runs`), the total of the corner (`ngspice_runs`) and a note with each register's wall time. `sh benches/runs.sh build/signoff/NAME` prints the total of a signoff run and then one line for each bench, corner and register, so a stage's runs can be counted by register and corner. The energy and breakdown benches run a register and its twin in one deck and count it under the register. The compare and critical-charge benches count the kit's flip-flops under dfrbp and dfrbpq.
+
+signoff runs the own benches in a pool of as many workers as nproc reports (two under `taskset -c 0,1`), in the order of the rows that read them, the locked rows first, and each bench's three corners in turn. A scratch `signoff run --only spec` of the retention, swing and window entries showed retention's first two corners starting together, then retention's last corner and swing's first. The swing, window and retention benches share the 4 ms history of each low-swing register (Pulse generator, Benches), so it runs once a corner and counts under the bench that ran it, under `signoff run` mostly retention. A bench that reaches a history while another is still running it runs it as well, rather than wait. The twins' retention holds run in the retention bench's own deck, because no other bench runs a twin's whole history.
+
+The runs and wall times below are from scratch runs of `signoff sim CONFIG BENCH --corner typ_1p20V_25C` under `taskset -c 2,3`, with a scratch configuration whose entries add the stand-ins below to the registers of signoff/spire.toml, one bench after another in the order shown, on a working tree based on commit 4097d1b with an empty build/history and no write needs of other corners. The machine was shared with other jobs. spire_pl2_1 and spire_plf2_1 were stand-ins: the extracted spire_pl1_1 and spire_plf1_1 with the latch core copied as X3 on the same generator and clkb, and in spire_pl2_1 a C2 keeper of 0.36/0.13. Each cell gives runs / wall time in seconds. The time of the critical-charge bench is the processor time of its jobs, which ran one after another.
+
+| bench | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | kit flip-flops | whole bench, s |
+| --- | --- | --- | --- | --- | --- | --- |
+| retention, running the histories | 1 / 27.3 | 1 / 2.7 (own deck) | 1 / 47.5 | 1 / 4.4 (own deck) | | 83.9 |
+| swing, histories taken | 0 / 1.8 | | 0 / 2.4 | | | 6.5 |
+| window, histories of pl1 and pl2 taken | 11 / 40.3 | 12 / 36.4 | 11 / 68.8 | 12 / 45.9 | | 194.0 |
+| energy, each pair in one deck | 1 / 31.7 | with spire_pl1_1 | 1 / 53.6 | with spire_pl2_1 | | 87.4 |
+| breakdown, each pair in one deck | 1 / 36.1 | with spire_pl1_1 | 1 / 66.4 | with spire_pl2_1 | | 104.2 |
+| disturb | 1 / 9.0 | 1 / 7.2 | 1 / 11.2 | 1 / 9.6 | | 39.9 |
+| compare | 45 / 23.5 | 45 / 23.1 | 45 / 46.1 | 45 / 41.6 | 45 / 38.5 and 45 / 34.6 | 219.6 |
+| qcrit | 241 / 28.2 | 238 / 22.9 | 393 / 65.5 | 391 / 50.1 | 397 / 54.5 | 223.7 |
+
+The per-register times of compare were read from its run folder's file times, and the note that gives them was added after this run. The whole-bench times include signoff's own work for the entry, such as the extraction of spire_pl1_1. In the same kind of scratch run before the histories were shared (commit 4097d1b, entries of signoff/spire.toml), the swing bench ran spire_pl1_1's history in 21.5 s, the window bench took 62 s and 12 runs for spire_pl1_1, 23 s of them its own history, and the retention bench took 5.2 s for both registers. A history is therefore run once a corner where it was run twice, which saves one 4 ms run for each low-swing register and corner (23 to 27 s for spire_pl1_1 and 47.5 s for the stand-in of spire_pl2_1 at the typical corner), less the retention deck of 2 to 3 s that it replaces. Reading a kept table costs about 1.2 s for each bench and register.
+
+The write need's seeds save runs only where neighbouring corners need nearly the same window. Scratch runs of the window bench at slow_1p08V_125C, seeded from the typical corner, and then at slow_1p08V_m40C, seeded from slow_1p08V_125C, gave the following runs for each register (history, trials and a22oi.sp, with the histories run in the same bench).
+
+| register | typ_1p20V_25C, no seed | slow_1p08V_125C | slow_1p08V_m40C |
+| --- | --- | --- | --- |
+| spire_pl1_1 | 12 | 14, every mode fell back | 14, every mode fell back |
+| spire_plf1_1 | 12 | 14, every mode fell back | 8, both modes seeded |
+| spire_pl2_1 stand-in | 12 | 14, every mode fell back | 14, every mode fell back, and three modes found no write within 600 ps |
+| spire_plf2_1 stand-in | 12 | 14, every mode fell back | 8, both modes seeded |
+
+Under `signoff run` on two workers the window bench's corners follow one another in the queue, and a corner's run lasts minutes, so the hot corner mostly starts before the typical one has ended and finds no seed, and the cold corner is seeded from whichever of them ended first. From the hot corner the twins save 4 runs each and the low-swing registers lose 2 each, and from the typical corner every register loses 2, so the seeds as they stand gain at most a few runs a signoff run.
+
 ## Review case C2
 
 The case holds. The plan's per-run figure is pessimistic on this machine, but the plan's slots were never counted from runs. Counted with the measured costs, the plan as written needs 37.9 core-minutes of characterisation against 25 and 48.1 of critical charge against a benches slot of 25. Most of it is spire_pl4_1, whose four bits make every run 3.5 to 4.8 times as costly as a single flip-flop's, and the 7 by 7 tables and gates that the slots left out.
@@ -174,5 +206,5 @@ The fix is made at the cause and eases no limit. Each ngspice stage is budgeted 
 
 - A preset state (.ic) starts the generator in its stopped mode. Tables from preset runs are valid because the stopped and clocked modes must already agree within the arcs tolerance.
 - alter cannot change device sizes, .ic values or temperature. Those need alterparam and reset or a new process.
-- A seeded bracket whose end check fails falls back to the full bracket at a cost of 8 more runs. The characteriser must print the number of fallbacks with its run count.
+- A seeded bracket whose end check fails falls back to the full bracket at a cost of 8 more runs. The characteriser must print the number of fallbacks with its run count. The window bench prints its own as `write_need_fallbacks`, and there a fall-back costs 2 runs more than no seed, because the copies of the modes search in lock step.
 - The 10 ps maximum step is for runs of a few nanoseconds. A 1 ms retention or stop run at that step would take 10^8 timepoints, 13 to 24 hours at the measured 0.47 to 0.85 ms a timepoint, so such runs must use breakpoints at the edges and a free step between them. The swing, window and retention benches do so.

@@ -85,7 +85,7 @@ signoff's arcs check simulates each table again at its own grid points. In `sign
 
 The compare bench (benches/compare.tcl) runs spire_pl1_1, spire_plf1_1, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the two registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the CI run at commit 1ef2d43, except where a cell says otherwise.
 
-Clock-to-Q is taken at 18.6 ps and 23.4 fF. Setup and hold come from the characteriser's searches at 18.6 ps on both pins, the larger of D rising and falling, and D-to-Q is clock-to-Q plus setup. Energy per cycle is at 250 MHz with a 2 fF load, counted as the energy bench counts it (VDD plus the charge that CLK and D deliver, static current included), with D changing in the stated share of cycles. Clock pin capacitance is the charge drawn over each clock edge and the 0.4 ns after it, over the swing. Leakage is the mean of CLK low and high with Q at 0 and 1 and D equal to Q, after 1 ms held. The critical charge is that of the lowest storage node, struck by its diffusion in both states and at both clock levels (doc/qcrit.md).
+Clock-to-Q is taken at 18.6 ps and 23.4 fF. Setup and hold come from the characteriser's searches at 18.6 ps on both pins, the larger of D rising and falling, and D-to-Q is clock-to-Q plus setup. Energy per cycle is at 250 MHz with a 2 fF load, counted as the energy bench counts it (VDD plus the charge that CLK and D deliver, static current included), with D changing in the stated share of cycles. Clock pin capacitance is the charge drawn over each clock edge and the 0.4 ns after it, over the swing. A register of several bits is run with every D on the same stimulus and each Q on its own load. Its clock-to-Q, setup and hold are those of its slowest bit and its energy is given per bit, while clock pin capacitance, leakage and area are those of the whole cell and are divided by the bits for the ratios to sg13g2_dfrbp_1. Leakage is the mean of CLK low and high with Q at 0 and 1 and D equal to Q, after 1 ms held. The critical charge is that of the lowest storage node, struck by its diffusion in both states and at both clock levels (doc/qcrit.md).
 
 At typ_1p20V_25C:
 

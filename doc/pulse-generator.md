@@ -225,6 +225,7 @@ The breakdown bench takes each register's energy a cycle apart by supply branch,
 | group | devices (spire_pl1_1) | devices (spire_plf1_1) |
 | --- | --- | --- |
 | chain | MPA, MPB | MPA, MPB |
+| keeper | none | none |
 | last stage | MH, MPC's bulk | MPC |
 | data buffer | MP1, MP2 | MP1, MP2 |
 | latch core | M1, M2 | M1, M2 |
@@ -257,7 +258,7 @@ Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) spire_pl1_1 spe
 
 The design with the MIM capacitor could not go into a block. Its reservoir lay between Metal5 and TopMetal1, where the kit platform's power straps run, and it spent 1.46 times the energy of sg13g2_dfrbp_1 (design review B0 and B2). The redesign keeps the charge-sharing generator, because it is the only mechanism of the first study that writes at every corner and holds its level through a stop, and it moves the reservoir into the device layers. The candidates were aimed at the largest branches of the breakdown: the doubled pass stacks on CLK and CLKB, the header's gate on CLKB and the long MPB on C1.
 
-benches/redesign/candidates.tcl writes each candidate as a flat schematic-level netlist with the extracted register's net names, beside its own full-swing reference, into build/spice. The project's own swing, window and breakdown benches ran on them at the three corners and in the four generator modes, with `signoff sim signoff/redesign.toml BENCH_CANDIDATE --schematic`. Most candidates are named without a drive suffix (rd_mim, rd_chosen), and the window bench has refused such names since it took several registers, because it names each register's figures and folder by the part between library and drive. Their window entries no longer run as configured. The thick-oxide reservoirs of the candidates are sg13_hv_nmos gate capacitors, VV on the gate and VSS on source, drain and bulk. Candidate p1 adds sg13_hv_pmos devices with their gate on VSS and their channel on VV in the PMOS row.
+benches/redesign/candidates.tcl writes each candidate as a flat schematic-level netlist with the extracted register's net names, beside its own full-swing reference, into build/spice. The project's own swing, window and breakdown benches ran on them at the three corners and in the four generator modes, with `signoff sim signoff/redesign.toml BENCH_CANDIDATE --schematic`. Most candidates are named without a drive suffix (rd_mim, rd_chosen). The benches name each register's figures and folder by the part between library and drive, so they take such a name only as their one register, and then print its figures under the rows' names alone in a folder of its name. The thick-oxide reservoirs of the candidates are sg13_hv_nmos gate capacitors, VV on the gate and VSS on source, drain and bulk. Candidate p1 adds sg13_hv_pmos devices with their gate on VSS and their channel on VV in the PMOS row.
 
 | candidate | pass stacks | loads M1, M2 | MH | reservoir | MPA, MPB, MPC |
 | --- | --- | --- | --- | --- | --- |
@@ -431,22 +432,47 @@ Levels, window, write need and clock-to-Q. The study decks were written apart fr
 
 ## Benches
 
-The four benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl and benches/history.tcl). signoff runs each once a corner on the extracted netlist of the entry's cell, and a bench reads every further register of its command line from build/extracted, which `make extract` writes. The window bench runs each register in a folder of its own (pl1/, plf1/) and prints its figures under the same names, so each row judges both. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name.
+The four benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl, benches/register.tcl and benches/history.tcl). signoff runs each once a corner. The first register of an entry is simulated on the netlist that signoff extracts for the entry's cell, and every further register is read from build/extracted, which `make extract` writes. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name. Every bit of a register is simulated in the same deck as the others, and in the history odd bits take the complement of even ones, so neighbours hold opposite values.
 
-| bench | decks and runs a corner | what it prints |
+| bench | registers of the entry | decks and runs a corner | what it prints |
+| --- | --- | --- | --- |
+| swing | the low-swing registers | the shared history of each, 1 run of 4 ms, or none where another bench has run it | CLKB's high and low levels in each mode |
+| window | every register, the twins tagged :clocked | the shared history (its first 150 ns for a register tagged :clocked), the write-need trials (10 runs, 6 when seeded, 12 after a fall-back) and a22oi.sp | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures and, for a register with stop modes, the first-edge excess |
+| energy | each register with its twin's netlist and its twin | one deck of 481 ns for each pair | energy per bit per cycle of the register and its twin, saving, leakage per bit with CLK low and high |
+| breakdown | as energy | one deck of 481 ns for each pair, the energy deck on the split netlists | energy a cycle of every branch group, CLKB's share, the pins, the static part and the largest group of the register and its twin, and the sum's error against the total |
+
+With one register or pair a bench prints its figures under the rows' names alone, as it did before it took several, so the study configurations run unchanged. A study candidate whose name has no drive (rd_mim) can only be given alone. With several, the rows' names carry the worst over all of them and each register's figures are printed under its prefix as well.
+
+| bench | under the prefix (pl1_, pl2_) | under the rows' names |
 | --- | --- | --- |
-| swing | swing.sp, 1 run of 4 ms | CLKB's high and low levels in each mode |
-| window | for each register, window.sp (the same history, or its first 150 ns for a register tagged :clocked), writeneed_low.sp, writeneed_high.sp and 8 steps, a22oi.sp: 12 runs | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures and, for a register with stop modes, the first-edge excess |
-| energy | energy.sp, 1 run of 481 ns | energy per cycle of the register and its twin, saving, leakage with CLK low and high |
-| breakdown | breakdown.sp, the energy deck on the split netlists, 1 run of 481 ns | energy a cycle of every branch group, CLKB's share, the pins, the static part and the largest group of both registers, and the sum's error against the total |
+| swing | every level of the register | the least high-level margin, the highest and the lowest low level, and the highest level of each other mode, over all registers |
+| window | nothing | every register's figures in turn, after a note naming it |
+| energy | every figure of the pair | swing_saving_pct, the least saving of any pair |
+| breakdown | every figure of the pair | sum_error_pct, the largest error of any register or twin |
 
-The history run clocks the register at 4 ns for 12 edges, leaves two 50 ns gaps, stops CLK low for 1 ms twice and high for 1 ms twice (a register tagged :clocked stops after the gaps), and changes D before each measured edge so that every mode writes a 1 and a 0. A pulse source places a breakpoint every 10 ps around every edge, so those parts run at a 10 ps step and the stops run at steps of up to 2 us. The study's check of this (stoplow_f at the typical corner with the breakpoints 5 ps apart) moved the first-edge window by 0.02 ps.
+Each bench prints `PREFIX_ngspice_runs` for every register whose name has a prefix, and `ngspice_runs` in all. The energy and breakdown benches count a pair's deck under its register's prefix. A note gives each register's wall time.
 
-The write need is searched in one deck per step, which holds one copy of the register for each mode, cut from its generator so that an ideal CLKB at that mode's lowest measured high level drives the latch. The cut takes the extracted netlist apart by connectivity: devices that touch a net of X2 keep the generator's CLKB, and every other device sees the ideal one. Gate offset sources make the CLKB-gated devices weak and the load PMOS strong. Both ends of the bracket (5 ps and 600 ps) are simulated first, and a copy whose low end already writes or whose high end does not write gets no figure and fails the bench. Eight halvings then resolve 2.3 ps.
+### Shared history
 
-The energy deck runs the extracted register and its extracted twin side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops.
+The history run clocks the register at 4 ns for 12 edges, leaves two 50 ns gaps, stops CLK low for 1 ms twice and high for 1 ms twice (a register tagged :clocked stops after the gaps), and changes D before each measured edge so that every mode writes a 1 and a 0. Before each stop, D changes to the complement of the stored bit 1 ns after the last edge and holds it for exactly 1 ms, until the next edge with CLK stopped low or until CLK falls with CLK stopped high. The four stops are therefore the four holds of the retention bench (doc/retention.md), with both stored values at both clock levels in every bit. A pulse source places a breakpoint every 10 ps around every edge and D change, so those parts run at a 10 ps step and the stops run at steps of up to 2 us. The study's check of this (stoplow_f at the typical corner with the breakpoints 5 ps apart) moved the first-edge window by 0.02 ps.
 
-The four benches make 81 ngspice runs in all at three corners (CI run at commit 1ef2d43): 39 for swing and window on spire_pl1_1, 36 for window on spire_plf1_1 and 6 for energy and breakdown. Every bench prints `PREFIX_ngspice_runs` for each register and `ngspice_runs` in all. Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
+The swing, window and retention benches read the same history of a register, and it is run once for all three. signoff runs its benches as separate processes in a pool of as many workers as nproc reports. In a scratch `signoff run --only spec` it started them in the order of the rows that read them, the locked rows first, and not in the order of the entries, with each bench's corners in turn. Under `signoff run` retention therefore comes first, and two benches can reach one history at the same time. The history is therefore kept in build/history under the SHA-256 of the register's netlist without its comment lines, the model header, the .spiceinit and the deck, because signoff heads each bench's copy of the netlist with the bench's name. The bench that finds no table runs the deck in a folder of its own and renames the deck, the log and last the table into place, so a table that exists is whole. A bench that finds the table reads it, and nothing waits. Two benches that reach a history at once both run it and write the same table, and a kept table that cannot be read is run again. The run is counted by the bench that made it, and a note names the table that each register used. build/history grows with every netlist and corner until `make clean`.
+
+### Write need
+
+The write need is searched in one deck per step, which holds one copy of the register for each mode, cut from its generator so that an ideal CLKB at that mode's lowest measured high level drives the latch. The cut takes the extracted netlist apart by connectivity: devices that touch a net of X2 keep the generator's CLKB, and every other device sees the ideal one. The generator's C2 keeper, whose gate is on CLKB, therefore stays on the generator's own CLKB. Gate offset sources make the CLKB-gated devices of every latch core weak and the load PMOS of every core strong. All bits of a copy share one D and a copy writes only when every bit takes both values. Both ends of the bracket (5 ps and 600 ps) are simulated first, and a copy whose low end already writes or whose high end does not write gets no figure and fails the bench. Eight halvings then resolve 2.3 ps.
+
+Each corner's needs are kept in build/window_needs/CELL/CORNER.txt with the corner's process, supply and temperature. At another corner the search of each mode is seeded from the corner nearest to it that has them: the same process first, then the nearest supply, then the nearest temperature. A seeded copy starts from the sixteenth of the full bracket that holds the seed, checks both its ends and takes 4 halvings, so it ends on the grid of the full search and, where the write is monotonic in the window, on the same value. If either end misses, the copy falls back to the full bracket, both of whose ends are simulated in two more runs. The bench prints `write_need_seeded` and `write_need_fallbacks`, the copies with a seed and those that fell back. The copies of a register run in the same decks, so one fall-back costs its search 12 runs, against 10 with no seed and 6 when every seed holds.
+
+The seeds help only where neighbouring corners need much the same window. In scratch runs of the window bench at slow_1p08V_125C and then slow_1p08V_m40C (`signoff sim` with a scratch configuration on a working tree based on commit 4097d1b, with stand-ins for spire_pl2_1 and spire_plf2_1), spire_plf1_1 and the stand-in of spire_plf2_1 were seeded from slow_1p08V_125C at slow_1p08V_m40C and took 6 trial runs, because their needs at the two corners (218.8 and 228.1 ps for spire_plf1_1) share one sixteenth. The low-swing registers fell back in every mode, because their needs move by about 40% between the slow corners and by a factor of 1.7 from the typical corner, and took 12. slow_1p08V_125C, seeded from typ_1p20V_25C, fell back for every register. Under `signoff run` on two workers the typical and the hot corner start together with no seed, and only slow_1p08V_m40C finds one.
+
+### Energy
+
+The energy deck runs the extracted register and its extracted twin side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them on every bit. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. Each bit has its own D source, and the energy and leakage are divided by the bit count. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops. The breakdown takes each register and twin whole, not per bit, and groups the buffer, storage nodes and output of every latch core (x1_, x3_ and so on) by their net names. The PMOS keeper from VDD to C2 with its gate on CLKB, which spire_pg1 and spire_pg2 are to gain, is the group keeper. A register without it prints 0 there, and a keeper that the netlist has and the schematic lacks, or the other way round, fails the width check. In the scratch run of the breakdown bench at typ_1p20V_25C on the stand-in for spire_pl2_1 (two extracted cores on spire_pg1 with a keeper of 0.36/0.13), the keeper drew 10.6 fJ a cycle, against 16.2 fJ for the rest of the chain. The likely cause is MNB pulling C2 down against the keeper after CLK falls, while CLKB is still low, and this reading was not checked with a separate run.
+
+### Runs and tests
+
+The four benches made 81 ngspice runs in all at three corners in the CI run at commit 1ef2d43, before the history was shared: 39 for swing and window on spire_pl1_1, 36 for window on spire_plf1_1 and 6 for energy and breakdown. The counts by register and corner since the change are on the CI budget page (Benches by register). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. The tests of several registers add two-bit netlists and waveforms: the worst bit and register in both orders, a second bit that never switches, the shared history's key, its reuse and its replacement, seeded searches that hold and that fall back, and the seed store with garbled records. One test holds the first-edge excess that the window bench printed at typ_1p20V_25C against a hand calculation from the window and clock-to-Q figures that it printed in the same run (tests/cases/window). tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
 
 ## First sizing
 

@@ -20,7 +20,7 @@ spire_pgf1 has no virtual rail, so the twin has no node x2_vv and its generator 
 tclsh benches/qcrit.tcl spire_pl1_1 'CLASSES' spire_plf1_1 'CLASSES' build/extracted/sg13g2_dfrbp_1.spice sg13g2_dfrbp_1 'KIT_CLASSES'
 ```
 
-A register of two or four bits is added to the same entry with classes of its own. Every node with a drain must fall in exactly one class, and a pattern that names no such node stops the bench. In a register of several bits, state 0 stores 0101 and state 1 its complement. D is held at the complement of every stored bit in every strike, so a false window writes the wrong value into some bit and shows as an upset. The kit flip-flop's storage nodes are the master latch's net6 and net4 and the slave latch's net5 and net2, read from the kit's schematic netlist. Its other nodes are struck in both states at both clock levels, and Q_N is left open as on the compare bench.
+A register of two or four bits is added to the same entry with classes of its own, whose output class names every Q (output=Q*). Every node with a drain must fall in exactly one class, and a pattern that names no such node stops the bench. In a register of several bits, state 0 stores 0101 and state 1 its complement. D is held at the complement of every stored bit in every strike, so a false window writes the wrong value into some bit and shows as an upset. The kit flip-flop's storage nodes are the master latch's net6 and net4 and the slave latch's net5 and net2, read from the kit's schematic netlist. Its other nodes are struck in both states at both clock levels, and Q_N is left open as on the compare bench.
 
 The states are reached once a corner by a preset run of 5.3 ns. CLK rises at 0.3 ns and falls at 2.3 ns, and the CLK-high states see a second rise at 3.3 ns. D changes to the complement 1 ns after the edge that stored the bit, beyond every window and hold time of the datasheet. CLK-low states are taken 3 ns after the fall and CLK-high states 2 ns after the rise, and the preset run fails if any node still moves by more than 5% of the supply in its last 0.3 ns. Every strike run starts from that state by `.ic` on every net, with CLK and D held, 2 fF on each Q, and the strike at 0.1 ns. It lasts 1.1 ns with a largest step of 10 ps.
 

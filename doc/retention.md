@@ -6,7 +6,7 @@ Two benches hold spire_pl1_1 and its full-swing twin spire_plf1_1 to this on the
 
 ## Benches
 
-Both benches are Tcl command benches (benches/retention.tcl and benches/disturb.tcl, with benches/register.tcl). One entry of each in signoff/spire.toml takes both registers, for example `tclsh benches/retention.tcl spire_pl1_1 spire_plf1_1`. The first register is simulated on the netlist that signoff extracts for the entry's cell. Every other register is read from build/extracted, which `make extract` writes. Each register has its own deck in a folder named by its prefix (pl1, plf1), and its four cases follow one another in that deck.
+Both benches are Tcl command benches (benches/retention.tcl and benches/disturb.tcl, with benches/register.tcl). One entry of each in signoff/spire.toml takes every register, for example `tclsh benches/retention.tcl spire_pl1_1 spire_plf1_1:clocked spire_pl2_1 spire_plf2_1:clocked`. The first register is simulated on the netlist that signoff extracts for the entry's cell. Every other register is read from build/extracted, which `make extract` writes. Each register has a folder named by its prefix (pl1, plf1), and all its bits and its four cases run in one deck.
 
 | case | clock during the hold | stored bit of bit 0 |
 | --- | --- | --- |
@@ -15,7 +15,11 @@ Both benches are Tcl command benches (benches/retention.tcl and benches/disturb.
 | 3 | stopped high | 0 |
 | 4 | stopped high | 1 |
 
-The order differs between the two benches (disturb runs the CLK-high cases first). Each case writes its value with six clock edges at 4 ns, the block's period, so that the generator is at its clocked levels when the clock stops. With CLK stopped low, D first changes 1 ns after CLK's last fall. With CLK stopped high, it changes 1 ns after the last rising edge, which is past the longest window that the window bench measures (683 ps, spire_pl1_1 at slow_1p08V_125C after a stop with CLK low, Pulse generator, Results). In a register of several bits, even bits store the case's value and odd bits its complement, so that neighbours hold opposite bits. Q of every bit is loaded with 2 fF.
+The retention bench reads the holds of a low-swing register from the clock and data history that the swing and window benches share (Pulse generator, Benches). Its four stops of 1 ms are these four cases, D changes to the complement 1 ns after the last edge before each stop and stays there for exactly 1 ms, and each hold ends at the next rising edge or, with CLK stopped high, where CLK falls. Before each stop the register has been clocked for tens of nanoseconds at 4 ns or has just come out of another stop. The history is run once for the three benches, by whichever comes first, so the retention bench usually costs no run of its own for these registers.
+
+A register tagged :clocked, as the twins are on the window bench, keeps no history that another bench runs, and its 4 ms history costs about ten times its own retention deck (26.5 s against 2.7 s for spire_plf1_1 at typ_1p20V_25C, in scratch runs of the retention bench on a working tree based on commit 4097d1b). Such a register holds the same four cases in the bench's own deck, as the disturb bench does for every register. There each case writes its value with six clock edges at 4 ns, the block's period, so that the generator is at its clocked levels when the clock stops. The order differs between the two benches (disturb runs the CLK-high cases first).
+
+In both decks, with CLK stopped low D first changes 1 ns after CLK's last fall. With CLK stopped high, it changes 1 ns after the last rising edge, which is past the longest window that the window bench measures (683 ps, spire_pl1_1 at slow_1p08V_125C after a stop with CLK low, Pulse generator, Results). In a register of several bits, even bits store the case's value and odd bits its complement, so that neighbours hold opposite bits. Q of every bit is loaded with 2 fF.
 
 | bench | during the hold | hold |
 | --- | --- | --- |
@@ -28,7 +32,7 @@ Q must be within 10% of VDD of the stored level when D first changes, or the reg
 | --- | --- | --- |
 | `upsets` | once for each register | holds in which Q crossed VDD/2 |
 | `q_excursion_pct` | once for each register | largest distance of Q from its stored level, towards the other rail, in any hold, in percent of VDD |
-| `PREFIX_ngspice_runs` | once for each register | ngspice runs of that register (1, its deck) |
+| `PREFIX_ngspice_runs` | once for each register | ngspice runs of that register: 1 for its own deck or for its history, 0 when another bench ran the history |
 | `ngspice_runs` | once | all ngspice runs of the corner |
 
 A note before each register's figures names the register. Further notes name the hold with the largest excursion and give the time from D's change to each upset. A register that fails does not stop the next one, and the bench then fails, naming every register that failed.
@@ -37,9 +41,11 @@ The locked retention row reads `retention.upsets`, which must be 0 for every reg
 
 ### Time step
 
-A 1 ms hold at a 10 ps step would take 10^8 time points. The decks place breakpoints every 20 ps only for 0.3 ns from each D change, where Q's excursion peaks, and let ngspice choose the step elsewhere, up to 2 us. On the design before the redesign within Metal2 (commit cf45ee6), a scratch run of the disturb deck without these breakpoints read the excursions about a quarter low (0.12% against 0.15% at typ_1p20V_25C).
+A 1 ms hold at a 10 ps step would take 10^8 time points. The own decks place breakpoints every 20 ps only for 0.3 ns from each D change, where Q's excursion peaks, and let ngspice choose the step elsewhere, up to 2 us. The shared history places them every 10 ps over a few nanoseconds around each D change before a stop. On the design before the redesign within Metal2 (commit cf45ee6), a scratch run of the disturb deck without these breakpoints read the excursions about a quarter low (0.12% against 0.15% at typ_1p20V_25C).
 
-The decks integrate with the gear method (`.option method=gear`). With ngspice's default trapezoidal rule, the twin's retention deck in the fault copy of keeper_node_cut_both_views stopped with "timestep too small" at node q, where the cut keeper node flipped during a stop. On the unfaulted spire_pl1_1 the change moved every excursion by less than 0.001% of VDD.
+The own decks integrate with the gear method (`.option method=gear`). With ngspice's default trapezoidal rule, the twin's retention deck in the fault copy of keeper_node_cut_both_views stopped with "timestep too small" at node q, where the cut keeper node flipped during a stop. On the unfaulted spire_pl1_1 the change moved every excursion by less than 0.001% of VDD.
+
+The shared history keeps the trapezoidal rule, because the window and swing figures were measured with it. To see that a flip during its stops does not stop it, the retention bench ran on a copy of the extracted spire_pl1_1 with K1's drain cut from QQ in the netlist (scratch runs at typ_1p20V_25C and slow_1p08V_125C, not kept). Both runs ended, and each found 2 upsets, with 0 stored at both clock levels, 354.6 us and 294.7 us after D changed at the typical corner and 29.1 us and 34.7 us at 125 C. The fault copy itself has not been run with the shared history.
 
 | corner | spire_pl1_1 retention, trapezoidal | retention, gear | disturb, trapezoidal | disturb, gear |
 | --- | --- | --- | --- | --- |
