@@ -301,9 +301,9 @@ test nets-3 {a missing subcircuit is refused} -body {
     char::nets [bench::read_text [file join $cases register.spice]] other
 } -returnCodes error -match glob -result {*no devices in .subckt other}
 
-# 25.92 x 5.04 um, the committed LEF of spire_pl1_1
+# 25.92 x 5.04 um, spire_pl1_1 as drawn before its C2 keeper
 test area-1 {area from the LEF size} -body {
-    format %.4f [char::area [file join $root lef spire_pl1_1.lef] spire_pl1_1]
+    format %.4f [char::area [file join $cases spire_pl1_1_25p92.lef] spire_pl1_1]
 } -result 130.6368
 
 test area-2 {a LEF without the macro is refused} -body {
