@@ -1,6 +1,6 @@
 # Critical charge
 
-The critical charge of a node is the least charge that, collected at that node, upsets a stored bit. It is measured by the qcrit command bench (benches/qcrit.tcl) at every corner on the netlists that `signoff extract` writes. One entry covers spire_pl1_1, its full-swing twin spire_plf1_1 and the kit's sg13g2_dfrbp_1, so each table has the kit's figures beside the library's. Both registers have the same latch core, spire_dcvspg. spire_plf1_1 has the generator spire_pgf1, whose last stage runs from VDD with no header MH and no reservoir CV. Its MPB is 0.36/0.28, where spire_pg1 has 0.36/1.00 (Pulse generator, Full-swing twin).
+The critical charge of a node is the least charge that, collected at that node, upsets a stored bit. It is measured by the qcrit command bench (benches/qcrit.tcl) at every corner on the netlists that `signoff extract` writes. One entry covers spire_pl1_1, spire_pl2_1, their full-swing twins spire_plf1_1 and spire_plf2_1, and the kit's sg13g2_dfrbp_1, so each table has the kit's figures beside the library's. Every register is built from the latch core spire_dcvspg, one a bit. The low-swing generators spire_pg1 and spire_pg2 hold C2 after the window with a keeper MK (Generator node x2_c2). The full-swing generators spire_pgf1 and spire_pgf2 run their last stage from VDD with no header, no reservoir and no keeper (Pulse generator, Full-swing twin and Two-bit generators).
 
 ## Method
 
@@ -8,13 +8,13 @@ Every node with a source or drain is struck, except the supplies and the ports t
 
 | class | nodes | CLK during the strike | stored states |
 | --- | --- | --- | --- |
-| storage | x1_qq, x1_qb | stopped low, and high after the window | 0 and 1 |
-| output | Q | stopped low, and high after the window | 0 and 1 |
-| pass | x1_n1, x1_n2 | high after the window | 0 and 1 |
-| buffer | x1_db, x1_dt | high after the window | 0 and 1 |
-| generator | x2_c1, x2_c2, x2_vv (spire_pl1_1 only), clkb | high after the window | 0 and 1 |
+| storage | x1_qq, x1_qb, and x3_qq, x3_qb in a two-bit register | stopped low, and high after the window | 0 and 1 |
+| output | Q, or Q0 and Q1 | stopped low, and high after the window | 0 and 1 |
+| pass | x1_n1, x1_n2 (and x3_) | high after the window | 0 and 1 |
+| buffer | x1_db, x1_dt (and x3_) | high after the window | 0 and 1 |
+| generator | x2_c1, x2_c2, x2_vv (low-swing registers only), clkb | high after the window | 0 and 1 |
 
-spire_pgf1 has no virtual rail, so the twin has no node x2_vv and its generator class leaves out the pattern x*_vv. The classes are given as name patterns in the bench's entry in signoff/spire.toml ([[bench]] qcrit). The entry names each register with its classes, then the kit's netlist, cell and classes:
+The full-swing generators have no virtual rail, so the twins have no node x2_vv and their generator class leaves out the pattern x*_vv. The classes are given as name patterns in the bench's entry in signoff/spire.toml ([[bench]] qcrit). The entry names each register with its classes, then the kit's netlist, cell and classes:
 
 ```
 tclsh benches/qcrit.tcl spire_pl1_1 'CLASSES' spire_plf1_1 'CLASSES' build/extracted/sg13g2_dfrbp_1.spice sg13g2_dfrbp_1 'KIT_CLASSES'
@@ -62,38 +62,60 @@ seegen uses 10.35 fC a unit of LET, 0.13% below the bench's figure, which the 1%
 
 ## Results
 
-The figures and tables are those of the CI run at commit 1ef2d43 (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The ratios are taken from the unrounded figures.
+The figures and tables are those of the CI run at commit 1d33fb2 (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
 
-| corner | cell | storage, fC | storage over sg13g2_dfrbp_1 | output, fC | generator or pass stack, fC | generator over storage |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | spire_pl1_1 | 10.48 | 1.04 | 18.32 | 6.12 | 0.58 |
-| typ_1p20V_25C | spire_plf1_1 | 10.48 | 1.04 | 18.32 | 8.34 | 0.80 |
-| typ_1p20V_25C | sg13g2_dfrbp_1 | 10.05 | | 17.22 | | |
-| slow_1p08V_125C | spire_pl1_1 | 8.88 | 1.11 | 12.36 | 5.18 | 0.58 |
-| slow_1p08V_125C | spire_plf1_1 | 8.88 | 1.11 | 12.36 | 6.78 | 0.76 |
-| slow_1p08V_125C | sg13g2_dfrbp_1 | 8.01 | | 11.62 | | |
-| slow_1p08V_m40C | spire_pl1_1 | 10.48 | 1.31 | 12.89 | 5.87 | 0.56 |
-| slow_1p08V_m40C | spire_plf1_1 | 10.48 | 1.31 | 12.89 | 7.52 | 0.72 |
-| slow_1p08V_m40C | sg13g2_dfrbp_1 | 8.01 | | 12.11 | | |
+| corner | cell | storage upset, fC | storage flip, fC | storage over sg13g2_dfrbp_1 | output upset, fC | generator or pass stack upset, fC | its flip, fC | generator over storage |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | spire_pl1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 10.70 | 13.43 | 1.02 |
+| typ_1p20V_25C | spire_plf1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 8.34 | 8.52 | 0.80 |
+| typ_1p20V_25C | spire_pl2_1 | 10.48 | 12.62 | 1.04 | 17.95 | 10.70 | 13.71 | 1.02 |
+| typ_1p20V_25C | spire_plf2_1 | 10.48 | 12.36 | 1.04 | 17.95 | 10.92 | 13.43 | 1.04 |
+| typ_1p20V_25C | sg13g2_dfrbp_1 | 10.05 | 10.05 | | 17.22 | | | |
+| slow_1p08V_125C | spire_pl1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 9.06 | 10.26 | 1.02 |
+| slow_1p08V_125C | spire_plf1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 6.78 | 6.78 | 0.76 |
+| slow_1p08V_125C | spire_pl2_1 | 8.88 | 10.92 | 1.11 | 12.11 | 9.06 | 11.86 | 1.02 |
+| slow_1p08V_125C | spire_plf2_1 | 8.88 | 10.70 | 1.11 | 12.36 | 9.06 | 11.38 | 1.02 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | 8.01 | 8.01 | | 11.62 | | | |
+| slow_1p08V_m40C | spire_pl1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 10.70 | 10.92 | 1.02 |
+| slow_1p08V_m40C | spire_plf1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 7.52 | 7.52 | 0.72 |
+| slow_1p08V_m40C | spire_pl2_1 | 10.26 | 11.38 | 1.31 | 12.62 | 10.70 | 12.11 | 1.04 |
+| slow_1p08V_m40C | spire_plf2_1 | 10.48 | 11.15 | 1.34 | 12.62 | 10.48 | 12.11 | 1.00 |
+| slow_1p08V_m40C | sg13g2_dfrbp_1 | 7.84 | 7.84 | | 12.11 | | | |
 
 | row | figure | limit | result |
 | --- | --- | --- | --- |
-| qcrit_vs_kit (stretch) | lowest storage-node critical charge of the register over that of sg13g2_dfrbp_1 | at least 2 | 1.04 to 1.31 for both registers, missed |
-| qcrit_generator | lowest generator or pass-stack node over lowest storage node, each register | at least 1 | 0.56 to 0.58 for spire_pl1_1 and 0.72 to 0.80 for spire_plf1_1, open in signoff/pending |
+| qcrit_vs_kit (stretch) | lowest storage-node critical charge of the register over that of sg13g2_dfrbp_1 | at least 2 | 1.04 to 1.34, missed |
+| qcrit_generator | lowest generator or pass-stack node over lowest storage node, each register | at least 1 | 1.02 to 1.04 for spire_pl1_1, spire_pl2_1 and spire_plf2_1 (1.00 for spire_plf2_1 at slow_1p08V_m40C), 0.72 to 0.80 for spire_plf1_1, which stays open in signoff/pending |
 | qcrit_seegen | agreement of the two critical charges | within 10% | 0% |
 | qcrit_seegen_charge, qcrit_exp_charge | injected charge against intended | within 1% | 0.13% and 0.003% |
 
 ### Storage nodes
 
-The lowest storage and output figures of the two registers are equal at every corner, and their latch nodes differ only with CLK high, by about one search step. The lowest storage strike of both is x1_qb discharged while it is high (0 stored), at both clock levels. A high storage node is held only by its load PMOS (M1 or M2, 0.36/0.50), which is narrow and long so that the pass stack can write against it, while the NMOS keepers hold the low node. The latch is therefore no harder than the kit flip-flop, whose weakest storage strike is the master node net6 with CLK high, and the goal of twice the kit's critical charge is missed at every corner. Raising it needs more capacitance on QQ and QB or a stronger pull-up after the window, and both cost write margin or energy.
+The four registers share the latch core, so their storage figures agree within a search step. The lowest storage upset is x1_qb discharged while it is high (0 stored), and at that charge it only glitches Q: the bit itself flips from 12.6 fC at the typical corner (x1_qq or x3_qq), 20% higher. A high storage node is held only by its load PMOS (M1 or M2, 0.36/0.50), which is narrow and long so that the pass stack can write against it, while the NMOS keepers hold the low node. The latch is therefore no harder than the kit flip-flop, whose weakest storage strike is the master node net6 with CLK high, and the goal of twice the kit's critical charge is missed at every corner. Raising it needs more capacitance on QQ and QB or a stronger pull-up after the window, and both cost write margin or energy.
+
+At slow_1p08V_m40C the kit's storage figure is 7.84 fC, one search step below the 8.01 fC of the run at commit 1ef2d43. The strike on net6 with CLK high leaves the master latch unresolved at the end of the run (net6 at 0.51 V and net4 at 0.55 V against half the supply at 0.54 V, Q unmoved), and the flip rule counts a storage node that ends past half the supply as flipped, where the earlier rule looked at Q alone.
 
 ### Generator node x2_c2
 
-A false window opens when x2_c2 is discharged with CLK high after the window. C2 then falls, MPC pulls CLKB up (from VV in spire_pg1, from VDD in spire_pgf1), both pass devices conduct, and the pass stack writes the complement of the stored bit from D. In spire_pl1_1 the strike needs 6.12 fC at the typical corner, 5.18 fC at the slow corner at 125 C and 5.87 fC at -40 C, 0.56 to 0.58 times the lowest storage node. After the window C2 is held high only by MPB (0.36/1.00), the device whose slow rise sets the window, so any charge beyond about C2's own charge at the trip point of the last stage opens the window. Because a false window upsets every bit on the generator, this node decides the register's hardness once spire_pg2 and spire_pg4 serve two and four latches.
+A false window opens when x2_c2 is discharged with CLK high after the window. C2 then falls, MPC pulls CLKB up, both pass devices conduct, and the pass stack writes the complement of the stored bit from D. Without a keeper C2 is held high after the window only by MPB, the device whose slow rise sets the window, so in spire_pl1_1 as drawn at commit 1ef2d43 the strike needed 6.12 fC at the typical corner, 5.18 fC at 125 C and 5.87 fC at -40 C, 0.56 to 0.58 times the lowest storage node. A false window upsets every bit on the generator, so this node decides the hardness of a register of several bits.
 
-spire_plf1_1 has the same weak node. Its lowest generator node is again x2_c2 struck n+ with CLK high after the window, at 8.34, 6.78 and 7.52 fC, which is 0.80, 0.76 and 0.72 times its lowest storage node. These ratios are higher than spire_pl1_1's 0.58, 0.58 and 0.56 but still below 1, so the row qcrit_generator stays open for both registers in signoff/pending. The twin's C2 is held after the window by an MPB of 0.36/0.28, which conducts more than spire_pg1's 0.36/1.00 and may restore C2 faster during a strike. This reading was not checked with a separate run. The twin's strikes on C1 and CLKB need 2% to 17% less charge than spire_pl1_1's but stay above its storage node.
+spire_pg1 and spire_pg2 now have the keeper MK, a PMOS from VDD to C2 with its gate on CLKB (0.36/0.13 and 0.72/0.13). It is off while CLKB is high, so the window opens as before, and it holds C2 once CLKB has fallen. The generator nodes of spire_pl1_1 and spire_pl2_1 are then harder than the storage nodes, and the pass-stack node x1_n2 sets the ratio, one or two search steps above 1. The keeper's price, from the same run:
 
-Two ways to harden spire_pg1 were run on schematic netlists of spire_pl1_1 as drawn at commit f7dcc84 (benches/redesign/candidates.tcl, `make redesign-netlists`, then `signoff sim signoff/redesign.toml qcrit_NAME --schematic` and `window_NAME --schematic`). The twin was not part of that study. A PMOS keeper from VDD to C2 with its gate on CLKB is off while CLKB is high, so the window opens as before, and holds C2 once the window has closed. A thick-oxide NMOS load (two sg13_hv_nmos 0.545/2.00, gate on C2) adds capacitance that C2 must lose before it reaches MPC's threshold, with MPB shortened to keep the window.
+| | spire_pl1_1 without the keeper (CI run at commit 1ef2d43) | spire_pl1_1 with it |
+| --- | --- | --- |
+| generator over storage, typ / 125 C / -40 C | 0.58 / 0.58 / 0.56 | 1.02 / 1.02 / 1.02 |
+| clocked window, ps | 396.8 / 649.4 / 542.3 | 437.1 / 716.5 / 597.8 |
+| race margin, ps | -230.0 / -385.7 / -125.0 | -275.2 / -462.0 / -176.5 |
+| energy a cycle at typ, fJ | 43.22 | 53.62, of which the keeper's branch 10.24 |
+| width, um | 25.92 | 26.88 |
+
+The window grows by about 10% at every corner. The breakdown bench puts 10.24 fJ a cycle in the keeper's branch, the current it draws from VDD, and the register's total rose by 10.4 fJ. That this current flows while MNB pulls C2 down against the fully-on keeper after CLK falls is a reading that was not checked with a separate run. MPB was left at 0.36/1.00 in spire_pg1, because at 0.36/0.90 the window at slow_1p08V_m40C fell short of its write need by up to 19.1 ps (scratch run of the window bench, 548.1 ps against 551.2 ps clocked). spire_pg2's MPB is 0.72/1.05 for the same reason (Pulse generator, Two-bit generators).
+
+Two cheaper holds were probed on the extracted spire_pl1_1 with its keeper replaced in the netlist (`signoff sim` on a scratch configuration, not kept). A keeper of two PMOS in series, gated by C1 and by CLKB, is off before MNB turns on, and took 46.0 fJ a cycle (0.36/0.13 each) or 48.0 fJ (0.72/0.13 each) at the typical corner against 53.6 fJ. The narrow pair reached only 0.98 and 0.87 at the slow corners, and both lowered CLKB's level at slow_1p08V_m40C (0.874 V and 0.862 V against 0.884 V), where the write need then exceeded the bench's 600 ps bracket. A series keeper therefore needs a larger reservoir and was not drawn. MNB widened to 0.72 in the same way took 52.1 fJ, 1.5 fJ less, and lengthened the window.
+
+spire_plf2_1 meets the row without a keeper (1.04, 1.02 and 1.00). Its C2 carries the doubled last stage and is restored by an MPB of 0.72/0.26, and its lowest generator or pass node is x1_n2, as in the keeper-held registers. spire_plf1_1 keeps the weak node: x2_c2 struck n+ with CLK high after the window needs 8.34, 6.78 and 7.52 fC, 0.80, 0.76 and 0.72 times its lowest storage node, and the row stays open for it in signoff/pending. Its chain is the shortest legal one and is not loaded for another aim.
+
+The earlier study of hardenings on schematic netlists of spire_pl1_1 (benches/redesign/candidates.tcl, `make redesign-netlists`, then `signoff sim signoff/redesign.toml qcrit_NAME --schematic` and `window_NAME --schematic`, drawn design of commit f7dcc84) gave these figures. Its keeper hk1_1 is the one now drawn.
 
 | candidate | change | generator over storage, typ / 125 C / -40 C | lowest generator or pass node | write margin, ps | clocked window, ps |
 | --- | --- | --- | --- | --- | --- |
@@ -105,259 +127,472 @@ Two ways to harden spire_pg1 were run on schematic netlists of spire_pl1_1 as dr
 | hc1_1 | load on C2 | 1.06 / not run / 1.06 | x1_n2 | 427 / 713 / 421 | 580 / 962 / 764 |
 | hc2_1 | load on C2, MPB 0.36/0.40 | 1.06 / 1.13 / 1.04 | x1_n2 | 144 / 231 / 66 | 297 / 481 / 405 |
 
-Schematic netlists give lower charges than extracted ones (x1_qb 8.52, 6.93 and 8.17 fC against 10.48, 8.88 and 10.48 fC), but the drawn design's ratio is about the same (0.52 to 0.54 against 0.56 to 0.58). With either fix C2 stops being the weakest node, and the pass-stack node x1_n2 sets the ratio, only two or three search steps above 1. The keeper lengthens the window by about 10% and loads CLKB, whose high level falls by 13 to 16 mV, and after CLK falls MNB must overcome it, so CLKB returns 40 to 90 ps later in a probe of hk1_1. The load on C2 with the shorter MPB (hc2_1) makes the window 3% to 5% longer than the drawn design's and raises every write margin, at the cost of two thick-oxide gates of area. With MPB unchanged (hc1_1) the window doubles and C2 is still rising 2 ns after CLK at 125 C, so the bench's preset run refused that corner. hc2_1 is therefore the candidate to draw and extract before spire_pg2 and spire_pg4 are built. Since x1_n2 then sits within a few percent of the storage node, the register's margin on this row will stay thin until the storage nodes and the pass stack are hardened together.
+The thick-oxide load on C2 (hc2_1, two sg13_hv_nmos 0.545/2.00) was not drawn. Its gate is switched every cycle, and at 10.6 fF of gate (4.85 fF/um2) it would draw up to about 15 fJ a cycle by hand (C V squared at 1.2 V, less below threshold), more than the keeper. This estimate was not checked with a run.
 
-The other generator nodes are harder than the storage nodes. The pass-stack nodes x1_n1 and x1_n2 are joined to the storage nodes through the CLK-gated device while CLK is high, so their figures follow the storage node's (10.9 fC for spire_pl1_1 and 10.7 fC for spire_plf1_1, against 10.5 fC at the typical corner). Strikes on VV and on the data buffer upset, if at all, only at the upper end of the bracket (100 fC).
+The pass-stack nodes x1_n1 and x1_n2 are joined to the storage nodes through the CLK-gated device while CLK is high, so their figures follow the storage node's. Strikes on VV and on the data buffer upset, if at all, only near the upper end of the bracket (100 fC).
 
 ## Run cost
 
-At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each (split over the workers when there are more than one), one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
+At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each, one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures, flip searches included. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
 
-| corner | spire_pl1_1 | spire_plf1_1 | sg13g2_dfrbp_1 | ngspice runs in all | wall, s | processor time, s |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 241 | 238 | 397 | 877 | 85.4 | 86.1 |
-| slow_1p08V_125C | 241 | 229 | 370 | 841 | 74.4 | 75.0 |
-| slow_1p08V_m40C | 250 | 238 | 397 | 886 | 77.5 | 78.0 |
+| corner | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | ngspice runs in all | wall, s | processor time, s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 259 | 262 | 445 | 441 | 417 | 1825 | 226.3 | 226.2 |
+| slow_1p08V_125C | 260 | 248 | 431 | 427 | 393 | 1760 | 213.8 | 213.7 |
+| slow_1p08V_m40C | 265 | 253 | 441 | 439 | 419 | 1818 | 242.8 | 243.3 |
 
-The three corners take 2604 runs and 239 s of processor time in that CI run, about 4.0 core-minutes. The CI budget page (Recount) gives 17.3 core-minutes to the critical charge of spire_pl1_1, spire_pl2_1 and spire_pl4_1 at three corners.
+The three corners take 5403 runs and 683 s of processor time, about 11.4 core-minutes, in that run, which ran on all eight cores beside signoff's other checks. The two-bit registers cost about 1.7 times the one-bit ones in runs.
 
 ## Tables
 
-The bench prints these tables as notes. They are from the CI run at commit 1ef2d43, in fC, and a dash marks a clock level at which the node is not struck.
+The bench prints these tables as notes. They are from the CI run at commit 1d33fb2, in fC. For each stored state and clock level the first column is the least charge that only glitches Q (none where the upset is already a flip) and the second the least charge that flips a bit. A dash marks a clock level at which the node is not struck.
 
 ### spire_pl1_1 at typ_1p20V_25C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | 26 | 27.1 |
-| Q | output | n+ into substrate | above 100 | 18.3 | above 100 | 18.3 |
-| Q | output | p+ from NWell | 24 | above 100 | 24 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | above 100 | 14 |
-| x1_n2 | pass | n+ into substrate | - | - | 10.9 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | above 100 | 11.1 | above 100 |
-| x1_qb | storage | p+ from NWell | above 100 | 40.2 | above 100 | 41.1 |
-| x1_qq | storage | n+ into substrate | above 100 | 12.6 | above 100 | 14.3 |
-| x1_qq | storage | p+ from NWell | 34.8 | above 100 | 36.3 | above 100 |
-| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | 21.2 | 21.2 |
-| x2_c2 | generator | n+ into substrate | - | - | 6.12 | 6.25 |
-| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
-| x2_vv | generator | p+ from NWell | - | - | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 27.1 | 30.1 | none | 28.3 |
+| Q | output | n+ into substrate | above 100 | above 100 | 18.3 | above 100 | above 100 | above 100 | 18.3 | above 100 |
+| Q | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
+| x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 25.5 | 26 | none | 26 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 13.4 | none | 13.4 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_pl1_1 at slow_1p08V_125C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | 19.9 | 22.1 |
-| Q | output | n+ into substrate | above 100 | 12.4 | above 100 | 12.4 |
-| Q | output | p+ from NWell | 15.2 | above 100 | 15.2 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | above 100 | 12.1 |
-| x1_n2 | pass | n+ into substrate | - | - | 9.06 | above 100 |
-| x1_qb | storage | n+ into substrate | 8.88 | above 100 | 9.06 | above 100 |
-| x1_qb | storage | p+ from NWell | above 100 | 28.3 | above 100 | 28.9 |
-| x1_qq | storage | n+ into substrate | above 100 | 11.1 | above 100 | 12.4 |
-| x1_qq | storage | p+ from NWell | 24 | above 100 | 25 | above 100 |
-| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | 15.2 | 15.5 |
-| x2_c2 | generator | n+ into substrate | - | - | 5.18 | 5.29 |
-| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
-| x2_vv | generator | p+ from NWell | - | - | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 21.2 | 23 | none | 23 |
+| Q | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
+| Q | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.6 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 9.06 | 14 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
+| x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 19.9 | none | 19.9 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 10.3 | none | 10.3 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_pl1_1 at slow_1p08V_m40C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | 22.1 | 24 |
-| Q | output | n+ into substrate | above 100 | 12.9 | above 100 | 12.9 |
-| Q | output | p+ from NWell | 16.2 | above 100 | 16.2 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | 100 | above 100 |
-| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | above 100 | 12.6 |
-| x1_n2 | pass | n+ into substrate | - | - | 10.7 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | above 100 | 10.7 | above 100 |
-| x1_qb | storage | p+ from NWell | above 100 | 33.4 | above 100 | 34.1 |
-| x1_qq | storage | n+ into substrate | above 100 | 11.6 | above 100 | 12.6 |
-| x1_qq | storage | p+ from NWell | 27.1 | above 100 | 28.3 | above 100 |
-| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | 17.2 | 20.3 |
-| x2_c2 | generator | n+ into substrate | - | - | 5.87 | 5.99 |
-| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
-| x2_vv | generator | p+ from NWell | - | - | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | none | 24 | none | 25 |
+| Q | output | n+ into substrate | above 100 | above 100 | 12.9 | above 100 | above 100 | above 100 | 12.9 | above 100 |
+| Q | output | p+ from NWell | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.1 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 15.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.9 | 15.2 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
+| x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 24 | none | 23 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 10.9 | none | 10.9 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_plf1_1 at typ_1p20V_25C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | 23 | 24 |
-| Q | output | n+ into substrate | above 100 | 18.3 | above 100 | 18.3 |
-| Q | output | p+ from NWell | 24 | above 100 | 24 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | 100 | above 100 |
-| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | above 100 | 13.7 |
-| x1_n2 | pass | n+ into substrate | - | - | 10.7 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | above 100 | 10.9 | above 100 |
-| x1_qb | storage | p+ from NWell | above 100 | 40.2 | above 100 | 41.1 |
-| x1_qq | storage | n+ into substrate | above 100 | 12.6 | above 100 | 14 |
-| x1_qq | storage | p+ from NWell | 34.8 | above 100 | 36.3 | above 100 |
-| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | 19.1 | 19.5 |
-| x2_c2 | generator | n+ into substrate | - | - | 8.34 | 8.52 |
-| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 23 | 25 | none | 24 |
+| Q | output | n+ into substrate | above 100 | above 100 | 18.3 | above 100 | above 100 | above 100 | 18.3 | above 100 |
+| Q | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
+| x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 19.1 | 20.3 | none | 19.5 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | 8.34 | 8.7 | none | 8.52 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_plf1_1 at slow_1p08V_125C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | 17.6 | 18.7 |
-| Q | output | n+ into substrate | above 100 | 12.4 | above 100 | 12.4 |
-| Q | output | p+ from NWell | 15.2 | above 100 | 15.2 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | above 100 | 12.1 |
-| x1_n2 | pass | n+ into substrate | - | - | 9.06 | above 100 |
-| x1_qb | storage | n+ into substrate | 8.88 | above 100 | 9.25 | above 100 |
-| x1_qb | storage | p+ from NWell | above 100 | 28.3 | above 100 | 28.9 |
-| x1_qq | storage | n+ into substrate | above 100 | 11.1 | above 100 | 12.4 |
-| x1_qq | storage | p+ from NWell | 24 | above 100 | 25 | above 100 |
-| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | 14.3 | 15.2 |
-| x2_c2 | generator | n+ into substrate | - | - | 6.78 | 6.93 |
-| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 17.6 | 18.3 | none | 18.3 |
+| Q | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
+| Q | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.6 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 9.06 | 14 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.25 | 14 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
+| x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 14.3 | 14.6 | none | 14.3 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 6.78 | none | 6.78 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_plf1_1 at slow_1p08V_m40C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkb | generator | n+ into substrate | - | - | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | 18.7 | 19.9 |
-| Q | output | n+ into substrate | above 100 | 12.9 | above 100 | 12.9 |
-| Q | output | p+ from NWell | 16.2 | above 100 | 16.2 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | 100 | above 100 |
-| x1_db | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_dt | buffer | n+ into substrate | - | - | above 100 | above 100 |
-| x1_dt | buffer | p+ from NWell | - | - | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | above 100 | 12.4 |
-| x1_n2 | pass | n+ into substrate | - | - | 10.7 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | above 100 | 10.7 | above 100 |
-| x1_qb | storage | p+ from NWell | above 100 | 33.4 | above 100 | 34.1 |
-| x1_qq | storage | n+ into substrate | above 100 | 11.6 | above 100 | 12.6 |
-| x1_qq | storage | p+ from NWell | 27.1 | above 100 | 28.3 | above 100 |
-| x2_c1 | generator | n+ into substrate | - | - | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | 15.9 | 16.9 |
-| x2_c2 | generator | n+ into substrate | - | - | 7.52 | 7.68 |
-| x2_c2 | generator | p+ from NWell | - | - | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 18.7 | 19.1 | none | 19.5 |
+| Q | output | n+ into substrate | above 100 | above 100 | 12.9 | above 100 | above 100 | above 100 | 12.9 | above 100 |
+| Q | output | p+ from NWell | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.9 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 14.9 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 15.2 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.1 |
+| x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 15.9 | none | 15.9 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 7.52 | none | 7.52 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+
+### spire_pl2_1 at typ_1p20V_25C
+
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 54.9 | 57.2 | 54.9 | 57.2 |
+| Q0 | output | n+ into substrate | above 100 | above 100 | 18.3 | above 100 | above 100 | above 100 | 18.3 | above 100 |
+| Q0 | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
+| Q1 | output | n+ into substrate | 17.9 | above 100 | above 100 | above 100 | 17.9 | above 100 | above 100 | above 100 |
+| Q1 | output | p+ from NWell | above 100 | above 100 | 24 | above 100 | above 100 | above 100 | 24 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 98 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
+| x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 30.7 | none | 30.7 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 23.5 | none | 23.5 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 98 | above 100 |
+| x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 13.7 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 17.2 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 16.2 | above 100 | above 100 | 10.7 | 17.2 |
+| x3_qb | storage | p+ from NWell | none | 40.2 | above 100 | above 100 | none | 41.1 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 12.6 | above 100 | above 100 | none | 14 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 34.8 | above 100 | above 100 | none | 36.3 |
+
+### spire_pl2_1 at slow_1p08V_125C
+
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 42.8 | 45.5 | 42.8 | 45.5 |
+| Q0 | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
+| Q0 | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
+| Q1 | output | n+ into substrate | 12.1 | above 100 | above 100 | above 100 | 12.1 | above 100 | above 100 | above 100 |
+| Q1 | output | p+ from NWell | above 100 | above 100 | 14.9 | above 100 | above 100 | above 100 | 14.9 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.9 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 9.06 | 14 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 12.1 |
+| x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 23 | none | 23 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 17.9 | none | 17.9 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.9 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 9.06 | 14 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 |
+| x3_qb | storage | p+ from NWell | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 10.9 | above 100 | above 100 | none | 12.1 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 24 | above 100 | above 100 | none | 25 |
+
+### spire_pl2_1 at slow_1p08V_m40C
+
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | none | 47.5 | none | 47.5 |
+| Q0 | output | n+ into substrate | above 100 | above 100 | 12.9 | above 100 | above 100 | above 100 | 12.9 | above 100 |
+| Q0 | output | p+ from NWell | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 |
+| Q1 | output | n+ into substrate | 12.6 | above 100 | above 100 | above 100 | 12.6 | above 100 | above 100 | above 100 |
+| Q1 | output | p+ from NWell | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 95.9 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.1 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 14.9 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 15.2 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
+| x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 24 | none | 24 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 19.1 | none | 19.1 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 94 | above 100 |
+| x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 12.1 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 14.9 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.3 | 14.3 | above 100 | above 100 | 10.7 | 15.2 |
+| x3_qb | storage | p+ from NWell | none | 33.4 | above 100 | above 100 | none | 34.1 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 11.4 | above 100 | above 100 | none | 12.4 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 27.1 | above 100 | above 100 | none | 28.3 |
+
+### spire_plf2_1 at typ_1p20V_25C
+
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 44.6 | 46.5 | 44.6 | 46.5 |
+| Q0 | output | n+ into substrate | above 100 | above 100 | 18.3 | above 100 | above 100 | above 100 | 18.3 | above 100 |
+| Q0 | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
+| Q1 | output | n+ into substrate | 17.9 | above 100 | above 100 | above 100 | 17.9 | above 100 | above 100 | above 100 |
+| Q1 | output | p+ from NWell | above 100 | above 100 | 24 | above 100 | above 100 | above 100 | 24 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.9 | 17.6 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 11.1 | 17.6 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
+| x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 20.3 | 20.7 | 20.3 | 20.7 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 15.2 | none | 15.2 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 100 | above 100 |
+| x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 13.4 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.9 | 17.2 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 15.9 | above 100 | above 100 | 11.1 | 17.6 |
+| x3_qb | storage | p+ from NWell | none | 40.2 | above 100 | above 100 | none | 41.1 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 12.4 | above 100 | above 100 | none | 13.7 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 34.8 | above 100 | above 100 | none | 35.5 |
+
+### spire_plf2_1 at slow_1p08V_125C
+
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | 33.4 | 35.5 | 34.1 | 35.5 |
+| Q0 | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
+| Q0 | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
+| Q1 | output | n+ into substrate | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 |
+| Q1 | output | p+ from NWell | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.6 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 9.06 | 14 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.25 | 14 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
+| x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 15.2 | 15.5 | 15.2 | 15.5 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | 12.1 | 12.4 | 12.1 | 12.4 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.4 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 9.06 | 14 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 |
+| x3_qb | storage | p+ from NWell | none | 28.3 | above 100 | above 100 | none | 29.5 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 10.7 | above 100 | above 100 | none | 11.6 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 23.5 | above 100 | above 100 | none | 24.5 |
+
+### spire_plf2_1 at slow_1p08V_m40C
+
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| clkb | generator | p+ from NWell | - | - | - | - | none | 36.3 | none | 37 |
+| Q0 | output | n+ into substrate | above 100 | above 100 | 12.9 | above 100 | above 100 | above 100 | 12.9 | above 100 |
+| Q0 | output | p+ from NWell | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 |
+| Q1 | output | n+ into substrate | 12.9 | above 100 | above 100 | above 100 | 12.6 | above 100 | above 100 | above 100 |
+| Q1 | output | p+ from NWell | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 94 | above 100 | above 100 | above 100 |
+| x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.4 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.5 | 14.9 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 14.9 | above 100 | above 100 |
+| x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
+| x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
+| x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 16.9 | none | 17.2 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 13.7 | none | 13.7 |
+| x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 95.9 | above 100 |
+| x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 12.1 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 15.2 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 14.3 | above 100 | above 100 | 10.9 | 15.2 |
+| x3_qb | storage | p+ from NWell | none | 34.1 | above 100 | above 100 | none | 34.8 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 11.1 | above 100 | above 100 | none | 12.4 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 27.1 | above 100 | above 100 | none | 28.3 |
 
 ### sg13g2_dfrbp_1 at typ_1p20V_25C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkneg | other | n+ into substrate | 34.8 | 29.5 | above 100 | above 100 |
-| clkneg | other | p+ from NWell | above 100 | above 100 | 40.2 | 41.9 |
-| clkpos | other | n+ into substrate | above 100 | above 100 | above 100 | 37.8 |
-| clkpos | other | p+ from NWell | 70.3 | 35.5 | above 100 | above 100 |
-| db | other | n+ into substrate | above 100 | above 100 | 53.7 | above 100 |
-| db | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 |
-| net1 | other | n+ into substrate | 23.5 | above 100 | 22.5 | above 100 |
-| net1 | other | p+ from NWell | above 100 | 28.9 | above 100 | 28.3 |
-| net2 | storage | n+ into substrate | 12.9 | above 100 | above 100 | above 100 |
-| net2 | storage | p+ from NWell | above 100 | 11.4 | above 100 | above 100 |
-| net3 | other | p+ from NWell | 16.2 | above 100 | above 100 | above 100 |
-| net4 | storage | n+ into substrate | above 100 | 100 | above 100 | 41.1 |
-| net4 | storage | p+ from NWell | above 100 | above 100 | 52.6 | above 100 |
-| net5 | storage | n+ into substrate | above 100 | 12.4 | above 100 | 21.2 |
-| net5 | storage | p+ from NWell | 16.2 | above 100 | 26.6 | above 100 |
-| net6 | storage | n+ into substrate | above 100 | above 100 | 10.1 | above 100 |
-| net6 | storage | p+ from NWell | above 100 | above 100 | above 100 | 11.1 |
-| net7 | other | p+ from NWell | above 100 | above 100 | above 100 | 11.1 |
-| net8 | other | n+ into substrate | above 100 | above 100 | 76.4 | above 100 |
-| net9 | other | n+ into substrate | above 100 | above 100 | 10.1 | above 100 |
-| net10 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| net11 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| net12 | other | n+ into substrate | above 100 | 12.4 | above 100 | above 100 |
-| Q | output | n+ into substrate | above 100 | 17.2 | above 100 | 17.2 |
-| Q | output | p+ from NWell | 22.5 | above 100 | 22.5 | above 100 |
-| Q_N | output | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| Q_N | output | p+ from NWell | above 100 | above 100 | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkneg | other | n+ into substrate | none | 34.8 | 29.5 | 30.1 | above 100 | above 100 | above 100 | above 100 |
+| clkneg | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | none | 40.2 | none | 41.9 |
+| clkpos | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 37.8 |
+| clkpos | other | p+ from NWell | 70.3 | 74.8 | 35.5 | 36.3 | above 100 | above 100 | above 100 | above 100 |
+| db | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 53.7 | above 100 | above 100 |
+| db | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net1 | other | n+ into substrate | 23.5 | above 100 | above 100 | above 100 | 22.5 | above 100 | above 100 | above 100 |
+| net1 | other | p+ from NWell | above 100 | above 100 | 28.9 | above 100 | above 100 | above 100 | 28.3 | above 100 |
+| net2 | storage | n+ into substrate | none | 12.9 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net2 | storage | p+ from NWell | above 100 | above 100 | none | 11.4 | above 100 | above 100 | above 100 | above 100 |
+| net3 | other | p+ from NWell | none | 16.2 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net4 | storage | n+ into substrate | above 100 | above 100 | 100 | above 100 | above 100 | above 100 | 41.1 | 45.5 |
+| net4 | storage | p+ from NWell | above 100 | above 100 | above 100 | above 100 | 52.6 | 53.7 | above 100 | above 100 |
+| net5 | storage | n+ into substrate | above 100 | above 100 | 12.4 | 12.6 | above 100 | above 100 | 21.2 | 47.5 |
+| net5 | storage | p+ from NWell | none | 16.2 | above 100 | above 100 | 26.6 | 60.9 | above 100 | above 100 |
+| net6 | storage | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 10.1 | above 100 | above 100 |
+| net6 | storage | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 11.1 |
+| net7 | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 11.1 |
+| net8 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 76.4 | above 100 | above 100 |
+| net9 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 10.1 | above 100 | above 100 |
+| net10 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net11 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net12 | other | n+ into substrate | above 100 | above 100 | 12.4 | 12.6 | above 100 | above 100 | above 100 | above 100 |
+| Q | output | n+ into substrate | above 100 | above 100 | 17.2 | above 100 | above 100 | above 100 | 17.2 | above 100 |
+| Q | output | p+ from NWell | 22.5 | above 100 | above 100 | above 100 | 22.5 | above 100 | above 100 | above 100 |
+| Q_N | output | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| Q_N | output | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
 
 ### sg13g2_dfrbp_1 at slow_1p08V_125C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkneg | other | n+ into substrate | 25.5 | 22.1 | above 100 | above 100 |
-| clkneg | other | p+ from NWell | above 100 | above 100 | 29.5 | 30.7 |
-| clkpos | other | n+ into substrate | above 100 | above 100 | above 100 | 34.1 |
-| clkpos | other | p+ from NWell | 81.3 | 25 | above 100 | above 100 |
-| db | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| db | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 |
-| net1 | other | n+ into substrate | 16.5 | above 100 | 15.9 | above 100 |
-| net1 | other | p+ from NWell | above 100 | 19.1 | above 100 | 18.7 |
-| net2 | storage | n+ into substrate | 10.5 | above 100 | above 100 | above 100 |
-| net2 | storage | p+ from NWell | above 100 | 8.17 | above 100 | above 100 |
-| net3 | other | p+ from NWell | 12.6 | above 100 | above 100 | above 100 |
-| net4 | storage | n+ into substrate | above 100 | above 100 | above 100 | 33.4 |
-| net4 | storage | p+ from NWell | above 100 | above 100 | 39.4 | above 100 |
-| net5 | storage | n+ into substrate | above 100 | 10.1 | above 100 | 16.5 |
-| net5 | storage | p+ from NWell | 12.6 | above 100 | 19.5 | above 100 |
-| net6 | storage | n+ into substrate | above 100 | above 100 | 8.01 | above 100 |
-| net6 | storage | p+ from NWell | above 100 | above 100 | above 100 | 8.52 |
-| net7 | other | p+ from NWell | above 100 | above 100 | above 100 | 8.52 |
-| net8 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| net9 | other | n+ into substrate | above 100 | above 100 | 8.01 | above 100 |
-| net10 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| net11 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| net12 | other | n+ into substrate | above 100 | 10.1 | above 100 | above 100 |
-| Q | output | n+ into substrate | above 100 | 11.6 | above 100 | 11.6 |
-| Q | output | p+ from NWell | 14 | above 100 | 14 | above 100 |
-| Q_N | output | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| Q_N | output | p+ from NWell | above 100 | above 100 | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkneg | other | n+ into substrate | 25.5 | 26 | none | 22.1 | above 100 | above 100 | above 100 | above 100 |
+| clkneg | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | none | 29.5 | none | 30.7 |
+| clkpos | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 34.1 |
+| clkpos | other | p+ from NWell | 81.3 | 92.1 | 25 | 25.5 | above 100 | above 100 | above 100 | above 100 |
+| db | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| db | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net1 | other | n+ into substrate | 16.5 | above 100 | above 100 | above 100 | 15.9 | above 100 | above 100 | above 100 |
+| net1 | other | p+ from NWell | above 100 | above 100 | 19.1 | above 100 | above 100 | above 100 | 18.7 | above 100 |
+| net2 | storage | n+ into substrate | none | 10.5 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net2 | storage | p+ from NWell | above 100 | above 100 | none | 8.17 | above 100 | above 100 | above 100 | above 100 |
+| net3 | other | p+ from NWell | none | 12.6 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net4 | storage | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | 33.4 | 38.6 |
+| net4 | storage | p+ from NWell | above 100 | above 100 | above 100 | above 100 | 39.4 | 41.1 | above 100 | above 100 |
+| net5 | storage | n+ into substrate | above 100 | above 100 | 10.1 | 10.5 | above 100 | above 100 | 16.5 | 40.2 |
+| net5 | storage | p+ from NWell | none | 12.6 | above 100 | above 100 | 19.5 | 47.5 | above 100 | above 100 |
+| net6 | storage | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 8.01 | above 100 | above 100 |
+| net6 | storage | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 8.52 |
+| net7 | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 8.52 |
+| net8 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net9 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 8.01 | above 100 | above 100 |
+| net10 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net11 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net12 | other | n+ into substrate | above 100 | above 100 | 10.1 | 10.3 | above 100 | above 100 | above 100 | above 100 |
+| Q | output | n+ into substrate | above 100 | above 100 | 11.6 | above 100 | above 100 | above 100 | 11.6 | above 100 |
+| Q | output | p+ from NWell | 14 | above 100 | above 100 | above 100 | 14 | above 100 | above 100 | above 100 |
+| Q_N | output | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| Q_N | output | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
 
 ### sg13g2_dfrbp_1 at slow_1p08V_m40C
 
-| node | class | strike | stored 0, CLK low | stored 1, CLK low | stored 0, CLK high | stored 1, CLK high |
-| --- | --- | --- | --- | --- | --- | --- |
-| clkneg | other | n+ into substrate | 27.1 | 23 | above 100 | above 100 |
-| clkneg | other | p+ from NWell | above 100 | above 100 | 30.7 | 32.7 |
-| clkpos | other | n+ into substrate | above 100 | above 100 | above 100 | 32.7 |
-| clkpos | other | p+ from NWell | above 100 | 26.6 | above 100 | above 100 |
-| db | other | n+ into substrate | above 100 | above 100 | 43.7 | above 100 |
-| db | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 |
-| net1 | other | n+ into substrate | 17.6 | above 100 | 16.9 | above 100 |
-| net1 | other | p+ from NWell | above 100 | 21.2 | above 100 | 20.3 |
-| net2 | storage | n+ into substrate | 10.5 | above 100 | above 100 | above 100 |
-| net2 | storage | p+ from NWell | above 100 | 8.34 | above 100 | above 100 |
-| net3 | other | p+ from NWell | 13.2 | above 100 | above 100 | above 100 |
-| net4 | storage | n+ into substrate | above 100 | 84.7 | above 100 | 37 |
-| net4 | storage | p+ from NWell | above 100 | above 100 | 43.7 | above 100 |
-| net5 | storage | n+ into substrate | above 100 | 10.5 | above 100 | 17.2 |
-| net5 | storage | p+ from NWell | 13.4 | above 100 | 20.7 | above 100 |
-| net6 | storage | n+ into substrate | above 100 | above 100 | 8.01 | above 100 |
-| net6 | storage | p+ from NWell | above 100 | above 100 | above 100 | 8.7 |
-| net7 | other | p+ from NWell | above 100 | above 100 | above 100 | 8.7 |
-| net8 | other | n+ into substrate | above 100 | above 100 | 64.8 | above 100 |
-| net9 | other | n+ into substrate | above 100 | above 100 | 8.01 | above 100 |
-| net10 | other | n+ into substrate | above 100 | above 100 | 78 | above 100 |
-| net11 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| net12 | other | n+ into substrate | above 100 | 10.5 | above 100 | above 100 |
-| Q | output | n+ into substrate | above 100 | 12.1 | above 100 | 12.1 |
-| Q | output | p+ from NWell | 14.9 | above 100 | 14.9 | above 100 |
-| Q_N | output | n+ into substrate | above 100 | above 100 | above 100 | above 100 |
-| Q_N | output | p+ from NWell | above 100 | above 100 | above 100 | above 100 |
+| node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clkneg | other | n+ into substrate | none | 27.1 | none | 23 | above 100 | above 100 | above 100 | above 100 |
+| clkneg | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | none | 30.1 | none | 32 |
+| clkpos | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 32 |
+| clkpos | other | p+ from NWell | above 100 | above 100 | none | 26.6 | above 100 | above 100 | above 100 | above 100 |
+| db | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 43.7 | above 100 | above 100 |
+| db | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net1 | other | n+ into substrate | 17.6 | above 100 | above 100 | above 100 | 16.9 | above 100 | above 100 | above 100 |
+| net1 | other | p+ from NWell | above 100 | above 100 | 21.2 | above 100 | above 100 | above 100 | 20.3 | above 100 |
+| net2 | storage | n+ into substrate | none | 10.5 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net2 | storage | p+ from NWell | above 100 | above 100 | none | 8.34 | above 100 | above 100 | above 100 | above 100 |
+| net3 | other | p+ from NWell | none | 13.2 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net4 | storage | n+ into substrate | above 100 | above 100 | 84.7 | 86.5 | above 100 | above 100 | 37 | 41.1 |
+| net4 | storage | p+ from NWell | above 100 | above 100 | above 100 | above 100 | 43.7 | 44.6 | above 100 | above 100 |
+| net5 | storage | n+ into substrate | above 100 | above 100 | 10.5 | 10.7 | above 100 | above 100 | 17.2 | 41.9 |
+| net5 | storage | p+ from NWell | none | 13.4 | above 100 | above 100 | 20.7 | 51.6 | above 100 | above 100 |
+| net6 | storage | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 7.84 | above 100 | above 100 |
+| net6 | storage | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 8.7 |
+| net7 | other | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | none | 8.7 |
+| net8 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 64.8 | above 100 | above 100 |
+| net9 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 7.84 | above 100 | above 100 |
+| net10 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | none | 76.4 | above 100 | above 100 |
+| net11 | other | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| net12 | other | n+ into substrate | above 100 | above 100 | none | 10.5 | above 100 | above 100 | above 100 | above 100 |
+| Q | output | n+ into substrate | above 100 | above 100 | 12.1 | above 100 | above 100 | above 100 | 12.1 | above 100 |
+| Q | output | p+ from NWell | 14.9 | above 100 | above 100 | above 100 | 14.9 | above 100 | above 100 | above 100 |
+| Q_N | output | n+ into substrate | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
+| Q_N | output | p+ from NWell | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 | above 100 |
