@@ -64,14 +64,14 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | --- | --- | --- |
 | CLKB's high level under clocking, typical corner | at least 0.15 V below VDD | swing bench, locked row clkb_high |
 | CLKB's low level under clocking, every corner | within 0.05 V of VSS | swing bench, locked row clkb_low |
-| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below the full-swing twin spire_plf1_1, both extracted | energy bench, locked row swing_saving |
+| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below its full-swing twin, both extracted | energy bench, locked row swing_saving |
 | energy breakdown, every corner | the supply branches, pins and static part within 2% of the energy bench's total, for the register and for its twin | breakdown bench, row breakdown_sum |
 | window minimum, each corner and mode | the write need with M4 and M6 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
 | capture | both values at every measured edge in every mode | window bench, row capture |
 
-At the other corners CLKB's high level is recorded and the write need rules. The window rows hold for spire_plf1_1 too, in the clocked and gap modes only, because its generator keeps no state through a stop. The swing rows judge the low-swing generator alone.
+At the other corners CLKB's high level is recorded and the write need rules. The window rows hold for the twins too, in the clocked and gap modes only, because their generators keep no state through a stop. The swing rows judge the low-swing generators alone.
 
 The write need is the least window with which the latch writes both values. The mismatch offsets come from the kit's mismatch model, where sigma(Vth) is delvto_mm divided by the square root of W L m in um2, with delvto_mm 0.0039 V um for sg13_lv_nmos and 0.0022 V um for sg13_lv_pmos. That gives 56.6 mV for a 0.74/0.13 pass device and 23.3 mV for a 0.36/0.50 load at 4.5 sigma.
 
@@ -81,57 +81,76 @@ CV is a MOS device, so its process spread follows the kit's MOS corners (cornerM
 
 ## Results
 
-The figures come from the swing, window and energy benches on the extracted netlists in the CI run at commit 1ef2d43 (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER). The twin's figures are in Full-swing twin.
+The figures come from the swing, window and energy benches on the extracted netlists in the CI run at commit 1d33fb2 (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER). The twins' figures are in Full-swing twin and Two-bit generators.
 
 CLKB levels (swing bench):
 
-| corner | high level, clocked | high level, 50 ns gap | after stop low | after stop high | low level, clocked |
-| --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 1.006 V (0.194 V below VDD) | 1.012 V | 1.140 V | 1.003 V | 16 uV |
-| slow_1p08V_125C | 0.900 V | 0.907 V | 1.051 V | 0.897 V | 59 uV |
-| slow_1p08V_m40C | 0.900 V | 0.904 V | 0.907 V | 0.896 V | 20 uV |
+| corner | register | high level, clocked | high level, 50 ns gap | after stop low | after stop high | low level, clocked |
+| --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | spire_pl1_1 | 0.991 V (0.209 V below VDD) | 0.996 V | 1.139 V | 0.987 V | 16 uV |
+| typ_1p20V_25C | spire_pl2_1 | 0.991 V (0.209 V below VDD) | 0.992 V | 1.135 V | 0.987 V | 15 uV |
+| slow_1p08V_125C | spire_pl1_1 | 0.886 V (0.194 V below VDD) | 0.894 V | 1.051 V | 0.884 V | 55 uV |
+| slow_1p08V_125C | spire_pl2_1 | 0.886 V (0.194 V below VDD) | 0.891 V | 1.047 V | 0.883 V | 45 uV |
+| slow_1p08V_m40C | spire_pl1_1 | 0.886 V (0.194 V below VDD) | 0.890 V | 0.901 V | 0.882 V | 21 uV |
+| slow_1p08V_m40C | spire_pl2_1 | 0.885 V (0.195 V below VDD) | 0.885 V | 0.901 V | 0.881 V | 18 uV |
 
 Window and its bounds (window bench, ps):
 
-| corner | mode | window | minimum (write need) | maximum (race bound) | fastest clock-to-Q | slowest clock-to-Q |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | clocked | 396.8 | 204.9 | 210.4 | 176.5 | 415.1 |
-| typ_1p20V_25C | stop_low | 413.2 | 151.4 | 183.2 | 149.3 | 343.7 |
-| typ_1p20V_25C | stop_high | 396.5 | 207.2 | 210.9 | 177.0 | 416.6 |
-| slow_1p08V_125C | clocked | 649.4 | 358.3 | 361.8 | 300.4 | 692.1 |
-| slow_1p08V_125C | stop_low | 683.1 | 230.4 | 297.4 | 236.0 | 550.8 |
-| slow_1p08V_125C | stop_high | 648.9 | 360.6 | 362.6 | 301.2 | 694.8 |
-| slow_1p08V_m40C | clocked | 542.3 | 500.1 | 418.4 | 358.8 | 735.3 |
-| slow_1p08V_m40C | stop_low | 542.6 | 479.1 | 417.6 | 358.0 | 729.4 |
-| slow_1p08V_m40C | stop_high | 541.7 | 502.4 | 419.2 | 359.6 | 740.6 |
+| corner | register | mode | window | minimum (write need) | maximum (race bound) | fastest clock-to-Q | slowest clock-to-Q |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | spire_pl1_1 | clocked | 437.1 | 216.5 | 216.6 | 182.6 | 423.0 |
+| typ_1p20V_25C | spire_pl1_1 | stop_low | 458.7 | 151.4 | 183.5 | 149.5 | 343.8 |
+| typ_1p20V_25C | spire_pl1_1 | stop_high | 436.8 | 216.5 | 217.1 | 183.2 | 424.5 |
+| typ_1p20V_25C | spire_pl2_1 | clocked | 441.9 | 216.5 | 196.5 | 162.5 | 398.9 |
+| typ_1p20V_25C | spire_pl2_1 | stop_low | 462.5 | 153.8 | 174.9 | 140.9 | 332.7 |
+| typ_1p20V_25C | spire_pl2_1 | stop_high | 441.7 | 216.5 | 197.0 | 163.1 | 400.2 |
+| slow_1p08V_125C | spire_pl1_1 | clocked | 716.5 | 381.5 | 373.7 | 312.3 | 705.3 |
+| slow_1p08V_125C | spire_pl1_1 | stop_low | 759.8 | 230.4 | 297.8 | 236.4 | 550.9 |
+| slow_1p08V_125C | spire_pl1_1 | stop_high | 716.0 | 383.8 | 374.7 | 313.3 | 708.0 |
+| slow_1p08V_125C | spire_pl2_1 | clocked | 705.4 | 383.8 | 334.0 | 272.6 | 661.6 |
+| slow_1p08V_125C | spire_pl2_1 | stop_low | 745.8 | 232.8 | 283.9 | 222.5 | 534.1 |
+| slow_1p08V_125C | spire_pl2_1 | stop_high | 705.5 | 383.8 | 335.1 | 273.7 | 664.0 |
+| slow_1p08V_m40C | spire_pl1_1 | clocked | 597.8 | 551.2 | 436.1 | 376.5 | 750.5 |
+| slow_1p08V_m40C | spire_pl1_1 | stop_low | 599.8 | 490.8 | 423.4 | 363.8 | 730.4 |
+| slow_1p08V_m40C | spire_pl1_1 | stop_high | 597.1 | 565.1 | 439.6 | 380.1 | 756.2 |
+| slow_1p08V_m40C | spire_pl2_1 | clocked | 604.9 | 562.8 | 382.3 | 322.8 | 699.2 |
+| slow_1p08V_m40C | spire_pl2_1 | stop_low | 607.7 | 481.5 | 370.8 | 311.2 | 681.3 |
+| slow_1p08V_m40C | spire_pl2_1 | stop_high | 604.8 | 567.5 | 385.8 | 326.3 | 704.0 |
 
-The gap mode, an edge 50 ns after the last one, moves the window by at most 0.21% and clock-to-Q by at most 1.23%, so its rows are left out of the table. The a22oi estimate is 53.9 ps (typical), 81.4 ps (125 C) and 79.6 ps (-40 C). Every measured edge captured its value.
+The gap mode, an edge 50 ns after the last one, moves the window by at most 0.24% and clock-to-Q by at most 1.50%, so its rows are left out of the table. The a22oi estimate is 53.9 ps (typical), 81.4 ps (125 C) and 79.6 ps (-40 C). Every measured edge captured its value.
 
-The first-edge excess is the drop of the fastest clock-to-Q plus the growth of the longest window at the first edge after a stop, against the clocked mode, the larger of the two stop modes. It is 43.7 ps at typ_1p20V_25C, 98.1 ps at slow_1p08V_125C and 1.1 ps at slow_1p08V_m40C, each after a stop with CLK low. A block carries the largest excess of the registers it places as hold uncertainty.
+The first-edge excess is the drop of the fastest clock-to-Q plus the growth of the longest window at the first edge after a stop, against the clocked mode, the larger of the two stop modes. A block carries the largest excess of the registers it places as hold uncertainty.
+
+| corner | spire_pl1_1 | spire_pl2_1 |
+| --- | --- | --- |
+| typ_1p20V_25C | 54.7 ps | 42.2 ps |
+| slow_1p08V_125C | 119.2 ps | 90.5 ps |
+| slow_1p08V_m40C | 14.7 ps | 14.3 ps |
+
+At slow_1p08V_125C the bench's own table gives the hand sum for spire_pl1_1: the fastest clock-to-Q falls from 312.3 ps to 236.4 ps after a stop with CLK low and the window grows from 716.5 ps to 759.8 ps, so 75.9 ps plus 43.3 ps is 119.2 ps, the printed figure. tests/benches.test holds a recorded output of the bench to the same sum.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | verdict |
 | --- | --- | --- | --- | --- |
-| clkb_high (margin, V) | 0.194 | recorded: 0.180 | recorded: 0.180 | met |
-| clkb_low (V) | 16 uV | 59 uV | 20 uV | met |
-| window_write (ps) | 188.4 | 287.3 | 35.8 | met |
-| window_race (ps) | -230.0 | -385.7 | -125.0 | missed at every corner |
-| window_gap, cq_gap (%) | 0.15, 0.87 | 0.21, 1.23 | 0.12, 0.89 | met |
+| clkb_high (margin, V) | 0.209 | recorded: 0.194 | recorded: 0.194 | met |
+| clkb_low (V) | 16 uV | 55 uV | 21 uV | met |
+| window_write (ps), spire_pl1_1 / spire_pl2_1 | 219.5 / 224.0 | 331.3 / 319.4 | 30.8 / 35.0 | met |
+| window_race (ps), spire_pl1_1 / spire_pl2_1 | -275.2 / -287.6 | -462.0 / -461.9 | -176.5 / -236.9 | missed at every corner |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%) | -12.0 | recorded: -11.3 | recorded: -11.4 | missed |
-| breakdown_sum (%) | 4.7e-13 | 8.4e-13 | 2.4e-13 | met |
+| swing_saving (%), spire_pl1_1 / spire_pl2_1 | -38.9 / -52.7 | recorded: -40.8 / -54.0 | recorded: -44.8 / -55.4 | missed |
+| breakdown_sum (%) | 6.4e-13 | 5.8e-13 | 4.1e-13 | met |
 
-Energy per cycle (energy bench, both registers extracted) is 43.2 fJ against 38.6 fJ for the twin at the typical corner, 34.6 fJ against 31.1 fJ at 125 C and 34.4 fJ against 30.9 fJ at -40 C. The design with the MIM capacitor spent 51.7 fJ, 41.5 fJ and 41.1 fJ (CI run of commit 9f1bc3c).
+Energy a bit per cycle (energy bench, registers and twins extracted) is 53.62 fJ for spire_pl1_1 against 38.60 fJ for its twin at the typical corner, and 49.00 fJ for spire_pl2_1 against 32.10 fJ. At 125 C they are 43.77 against 31.08 fJ and 39.68 against 25.76 fJ, and at -40 C 44.69 against 30.86 fJ and 39.62 against 25.50 fJ. Before the C2 keeper, spire_pl1_1 spent 43.22 fJ (CI run at commit 1ef2d43).
 
 The two missed rows stay open in signoff/pending with these values.
 
-- The race bound is missed because the window follows the chain's delay, while the write need of a single pass stack at a CLKB of 0.90 V grows much faster as the die cools. The chain is sized for the write need at slow_1p08V_m40C, so at the typical corner and at 125 C the window is 1.9 and 1.8 times its write need. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, and because the reduced level needs a long chain. The twin's chain spends 4.35 fJ less than spire_pl1_1's, and its latch core 0.37 fJ less (Energy breakdown).
+- The race bound is missed because the window follows the chain's delay, while the write need of a single pass stack at the reduced CLKB level grows much faster as the die cools. The chain is sized for the write need at slow_1p08V_m40C, so at the typical corner and at 125 C the window is 1.8 to 2.0 times its write need, and the keeper lengthened it by about 10%. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
+- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, because the reduced level needs a long chain, and because the keeper that hardens C2 takes 10.2 fJ a cycle in spire_pl1_1 and 18.2 fJ in spire_pl2_1 (Energy breakdown).
 
 ## Slow corners compared
 
-slow_1p08V_125C limits the race bound. The window is longest there (649 ps clocked) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-386 ps). Leakage also raises CLKB most during a stop there, to 1.05 V.
+slow_1p08V_125C limits the race bound. The window is longest there (717 ps and 705 ps clocked for spire_pl1_1 and spire_pl2_1) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-462 ps). Leakage also raises CLKB most during a stop there, to 1.05 V.
 
-slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (500 ps against 358 ps at 125 C), so the write margin is least (35.8 ps), and the slowest clock-to-Q is longest (741 ps). Energy is almost the same at the two slow corners.
+slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (551 ps and 563 ps against 382 ps and 384 ps at 125 C), so the write margin is least (30.8 ps and 35.0 ps), and the slowest clock-to-Q is longest. Energy is almost the same at the two slow corners.
 
 ## Full-swing twin
 
@@ -218,14 +237,26 @@ The twin follows the rule of Full-swing twin. benches/redesign/twins.tcl wrote t
 
 At the same length the two-bit twin's window is about 10 ps shorter than spire_plf1_1's (178.7 ps at 0.36/0.28, typical), and it meets its race bound at every corner. The slow clock edge sets the chain here too, and the write need is met with 8.5 ps to spare at slow_1p08V_m40C.
 
+### Results
+
+spire_pl2_1's figures are in Results above. spire_plf2_1's window bench, CI run at commit 1d33fb2, clocked mode (ps):
+
+| corner | window | write need | race bound | fastest clock-to-Q | slowest clock-to-Q | write margin | race margin |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | 163.1 | 139.8 | 173.4 | 139.4 | 395.4 | 21.1 | 10.2 |
+| slow_1p08V_125C | 255.0 | 218.8 | 285.2 | 223.8 | 658.1 | 33.0 | 30.3 |
+| slow_1p08V_m40C | 239.1 | 228.1 | 292.9 | 233.3 | 687.0 | 8.5 | 53.8 |
+
+After a 50 ns gap the window moves by at most 0.09% and clock-to-Q by at most 0.54%, and every measured edge captured its value. Both bits are simulated in one deck, with bit 1 storing the complement of bit 0. The write margin at slow_1p08V_m40C is 8.5 ps, the same as in the sizing runs with the inputs joined.
+
 ## Energy breakdown
 
-The breakdown bench takes each register's energy a cycle apart by supply branch, at 250 MHz with D changing in one cycle in four, on the energy bench's own deck. Every device that draws from VDD gets a 0 V source in series with its VDD terminals, the wiring capacitors on VDD get one more, and the CLK and D sources are branches of their own. The devices are grouped by their drain and source nets, and the static part of each branch (its mean current over the last 50 ns of each stop, times the period) is taken out of its group and given apart.
+The breakdown bench takes the energy a cycle of each register and of its twin apart by supply branch, at 250 MHz with D changing in one cycle in four, on the energy bench's own deck. Every device that draws from VDD gets a 0 V source in series with its VDD terminals, the wiring capacitors on VDD get one more, and the CLK and D sources are branches of their own. The devices are grouped by their drain and source nets, and the static part of each branch (its mean current over the last 50 ns of each stop, times the period) is taken out of its group and given apart.
 
 | group | devices (spire_pl1_1) | devices (spire_plf1_1) |
 | --- | --- | --- |
 | chain | MPA, MPB | MPA, MPB |
-| keeper | none | none |
+| keeper | MK | none |
 | last stage | MH, MPC's bulk | MPC |
 | data buffer | MP1, MP2 | MP1, MP2 |
 | latch core | M1, M2 | M1, M2 |
@@ -233,26 +264,29 @@ The breakdown bench takes each register's energy a cycle apart by supply branch,
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle in fJ (CI run at commit 1ef2d43, bench breakdown):
+Energy a cycle of each whole register in fJ, typ_1p20V_25C (CI run at commit 1d33fb2, bench breakdown):
 
-| branch | typ_1p20V_25C, spire_pl1_1 | spire_plf1_1 | slow_1p08V_125C, spire_pl1_1 | spire_plf1_1 | slow_1p08V_m40C, spire_pl1_1 | spire_plf1_1 |
-| --- | --- | --- | --- | --- | --- | --- |
-| chain | 16.51 | 12.16 | 13.19 | 9.92 | 12.91 | 9.88 |
-| last stage | 7.02 | 6.87 | 5.64 | 5.57 | 5.70 | 5.60 |
-| of which CLKB | 7.02 | 6.87 | 5.65 | 5.57 | 5.70 | 5.60 |
-| data buffer | 4.49 | 4.60 | 3.62 | 3.69 | 3.43 | 3.45 |
-| latch core | 3.66 | 3.29 | 2.97 | 2.64 | 3.25 | 2.73 |
-| output | 1.08 | 1.09 | 0.85 | 0.86 | 0.74 | 0.75 |
-| clock pin | 9.63 | 9.72 | 7.66 | 7.73 | 7.68 | 7.77 |
-| data pin | 0.83 | 0.86 | 0.66 | 0.68 | 0.65 | 0.68 |
-| static | 0.003 | 0.002 | 0.010 | 0.007 | 0.000 | 0.000 |
-| sum | 43.22 | 38.60 | 34.60 | 31.08 | 34.37 | 30.86 |
+| branch | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
+| --- | --- | --- | --- | --- |
+| chain | 15.71 | 12.16 | 25.33 | 17.02 |
+| C2 keeper | 10.24 | 0.00 | 18.24 | 0.00 |
+| last stage | 7.93 | 6.87 | 14.07 | 11.46 |
+| of which CLKB | 7.93 | 6.87 | 14.07 | 11.46 |
+| data buffer | 4.48 | 4.60 | 8.94 | 9.06 |
+| latch core | 3.72 | 3.29 | 7.16 | 6.71 |
+| output | 1.08 | 1.09 | 2.11 | 2.26 |
+| clock pin | 9.63 | 9.72 | 20.45 | 15.95 |
+| data pin | 0.83 | 0.86 | 1.69 | 1.74 |
+| static | 0.010 | 0.002 | 0.021 | 0.003 |
+| sum | 53.63 | 38.60 | 98.01 | 64.20 |
 
-The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
+The sums at slow_1p08V_125C are 43.77, 31.08, 79.35 and 51.52 fJ and at slow_1p08V_m40C 44.69, 30.86, 79.25 and 51.00 fJ, in the same order, and the keeper's branch is 8.93 and 9.53 fJ in spire_pl1_1 and 15.54 and 15.16 fJ in spire_pl2_1. The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
 
-The register spends 4.62 fJ more than its twin at the typical corner, and 4.35 fJ of that is the chain. MPA charges C1, which carries the gate of MPB, 0.36/1.00 in spire_pl1_1 and 0.36/0.28 in the twin, and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at 0.90 V at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.19 V lower level takes off (7.02 fJ against 6.87 fJ), and the latch core spends 0.37 fJ more, because at the lower level the pass stack fights the loads for longer. The design with the MIM capacitor spent 51.74 fJ against 41.02 fJ for the reference of that time (CI run of commit 9f1bc3c).
+spire_pl1_1 spends 15.0 fJ more than its twin at the typical corner. The C2 keeper takes 10.24 fJ of it, current that MK draws from VDD, and the chain 3.55 fJ. MPA charges C1, which carries the gate of MPB, 0.36/1.00 in spire_pl1_1 and 0.36/0.28 in the twin, and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at the reduced level at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.21 V lower level takes off (7.93 fJ against 6.87 fJ, with the keeper's gate on CLKB as well), and the latch core spends 0.43 fJ more, because at the lower level the pass stack fights the loads for longer. Before the keeper, at commit 1ef2d43, the register spent 43.22 fJ against the same twin's 38.60 fJ.
 
-Against sg13g2_dfrbp_1 (compare bench, same run, typical corner) spire_pl1_1 spends 43.1 fJ and spire_plf1_1 38.5 fJ against 35.4 fJ with D changing in one cycle in four. The twin's largest branches are the chain (12.2 fJ) and the clock pin (9.7 fJ), which carries the chain's first stage and both CLK-gated pass devices. doc/datasheet.md gives the whole comparison.
+spire_pl2_1 spends 98.01 fJ for two bits and its twin 64.20 fJ, 49.00 and 32.10 fJ a bit. Sharing the generator saves the twin 6.5 fJ a bit against spire_plf1_1, and the low-swing register 4.6 fJ a bit against spire_pl1_1, less because its doubled keeper takes 18.24 fJ.
+
+Against sg13g2_dfrbp_1 (compare bench, same run, typical corner, D changing in one cycle in four) spire_pl1_1 spends 53.3 fJ, spire_plf1_1 38.5 fJ, spire_pl2_1 48.9 fJ a bit and spire_plf2_1 32.0 fJ a bit, against 35.4 fJ. doc/datasheet.md gives the whole comparison.
 
 ## Redesign within Metal2
 
