@@ -12,7 +12,7 @@ spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens t
 
 On the rising clock edge C1 falls, C2 rises through the long MPB and CLKB falls through MNC. Every stage of the chain switches rail to rail, so the window depends on the devices and their loads and not on the time since the last edge.
 
-On the falling clock edge C2 falls and MPC joins CLKB to VV. While CLKB is low, MH is fully on and holds VV at VDD. As CLKB rises, MH turns off, and above about VDD less one PMOS threshold CLKB is charged only by the charge stored on VV. CLKB's high level is therefore set by charge sharing between the reservoir and the CLKB load, a ratio of capacitances that changes little with temperature (0.90 V at the slow process at both 125 C and -40 C). While CLK is high after the window, CLKB is low again and MH refills VV.
+On the falling clock edge C2 falls and MPC joins CLKB to VV. While CLKB is low, MH is fully on and holds VV at VDD. As CLKB rises, MH turns off, and above about VDD less one PMOS threshold CLKB is charged only by the charge stored on VV. CLKB's high level is therefore set by charge sharing between the reservoir and the CLKB load, a ratio of capacitances that changes little with temperature (0.89 V at the slow process at both 125 C and -40 C). While CLK is high after the window, CLKB is low again and MH refills VV.
 
 While CLK is stopped low, VV and CLKB float at the high level. The subthreshold current of MH raises them and the leakage of MNC and of the gates on CLKB lowers them. The thick-oxide capacitor draws no gate current in the kit's model, so after 1 ms the level has risen at every corner (see Results). A thin-oxide capacitor of the same area draws about 1.4 nA at -40 C and 1.2 V, which is why the first study's MOS reservoir lost its level during a stop.
 
@@ -204,7 +204,7 @@ Window bench, CI run at commit 1ef2d43, clocked mode (ps):
 
 After a 50 ns gap the window moves by at most 0.12% and clock-to-Q by at most 0.43%, and every measured edge captured its value. The race bound is missed by 4.3 ps at the typical corner, where the slow clock edge asks for a longer chain than the race bound allows (0.36/0.25 meets it by 4.7 ps). It stays open in signoff/pending. The bound takes the kit's sg13g2_a22oi_1 for spire_a222oi_1, which has one more PMOS in series, so it will move when that cell is drawn.
 
-The energy a cycle at 250 MHz and D activity 0.25 is 38.60 fJ against spire_pl1_1's 43.22 fJ at the typical corner, so the saving row reads -12.0% (-11.3% and -11.4% at the slow corners). Against the earlier reference, which carried spire_pl1_1's chain (MPB 0.36/1.00), the row read -0.5%, and against the twin candidate of 0.36/0.185 it would read -13.1%. Chain length alone moves the twin by 0.44 fJ between 0.36/0.17 and 0.36/0.30, because MPB's gate is a small part of C1's load.
+The energy a cycle at 250 MHz and D activity 0.25 is 38.60 fJ against spire_pl1_1's 43.22 fJ at the typical corner in that run, before spire_pl1_1 had its C2 keeper, so the saving row read -12.0% (-11.3% and -11.4% at the slow corners). With the keeper it reads -38.9% (Results). Against the earlier reference, which carried spire_pl1_1's chain (MPB 0.36/1.00), the row read -0.5%, and against the twin candidate of 0.36/0.185 it would read -13.1%. Chain length alone moves the twin by 0.44 fJ between 0.36/0.17 and 0.36/0.30, because MPB's gate is a small part of C1's load.
 
 ## Two-bit generators
 
@@ -335,7 +335,7 @@ The choice follows from four findings.
 - At that level the write need at slow_1p08V_m40C is about 500 ps extracted, and the chain's window must cover it, which sets MPB at 0.36/1.00. The window then runs 1.8 to 1.9 times its write need at the other corners, so the race bound is missed by more than before.
 - The PMOS-row reservoir of p1 gives more capacitance per um of width but is strongly biased at the top of VV's range (about 6.5 fF/um2 at 1.2 V and under 1 fF/um2 at 0.8 V when cold), so it raises the typical level far more than the cold one. It was drawn and passed the kit's DRC and LVS in a scratch cell, but not taken.
 
-The chosen design was then drawn and extracted. Its figures are in Results: the window writes with 35.8 ps of margin at slow_1p08V_m40C and the register spends 43.2 fJ a cycle at the typical corner, against 51.7 fJ before and 35.4 fJ for sg13g2_dfrbp_1. Its reservoir makes the cell 58% wider than the design with the MIM capacitor. The design review's estimate for a thick-oxide reservoir of 42 fF was about 22 um (B5).
+The chosen design was then drawn and extracted. In the CI run at commit 1ef2d43, before the C2 keeper, the window wrote with 35.8 ps of margin at slow_1p08V_m40C and the register spent 43.2 fJ a cycle at the typical corner, against 51.7 fJ before and 35.4 fJ for sg13g2_dfrbp_1. Its figures with the keeper are in Results. Its reservoir makes the cell 58% wider than the design with the MIM capacitor. The design review's estimate for a thick-oxide reservoir of 42 fF was about 22 um (B5).
 
 ## First gating study
 
