@@ -55,7 +55,7 @@ build/gds/spire_pl1_1.gds build/lef/spire_pl1_1.lef build/mag/spire_pl1_1.mag: \
 build/gds/spire_plf1_1.gds build/lef/spire_plf1_1.lef build/mag/spire_plf1_1.mag: \
 	cells/spire_pl1_1/spire_pl1_1.tcl $(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 
-build/gds/spire_pl2_1.gds build/lef/spire_pl2_1.lef build/mag/spire_pl2_1.mag: \
+build/gds/spire_pl2_1.gds build/lef/spire_pl2_1.lef build/mag/spire_pl2_1.mag: cells/spire_pl1_1/spire_pl1_1.tcl \
 	$(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)
 build/gds/spire_plf2_1.gds build/lef/spire_plf2_1.lef build/mag/spire_plf2_1.mag: \
 	cells/spire_pl2_1/spire_pl2_1.tcl $(foreach cell,$(SUB_CELLS),cells/$(cell)/$(cell).tcl)

@@ -198,7 +198,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The swing and balance benches do not match their rows. A twin's CLKB reaches VDD, so a swing bench that measured every generator would put 0 V into the locked row ``clkb_high``, and a balance bench on spire_pl4_1 alone leaves the twin's H unmeasured.
      - medium
      - The swing bench measures the low-swing generators only, and the balance bench measures both four-bit registers.
-     - The swing bench takes the low-swing registers only, spire_pl1_1 today. The balance bench comes with the issue "spire_pl4_1 and the equal-length H" (``bench:balance``, ``spire:spec:h_balance``).
+     - The swing bench takes the low-swing registers only, spire_pl1_1 and spire_pl2_1. The balance bench comes with the issue "spire_pl4_1 and the equal-length H" (``bench:balance``, ``spire:spec:h_balance``).
    * - T3
      - The first edge after a stop races in the block. With CLK stopped low, VV and CLKB creep towards VDD, and at slow_1p08V_125C the fastest clock-to-Q is 236 ps against 300 ps clocked and the window 683 ps against 649 ps, so a register-to-register path loses about 98 ps of hold margin that the clocked Liberty and static timing do not see.
      - high

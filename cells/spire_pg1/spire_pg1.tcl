@@ -16,6 +16,18 @@ proc spire_pg1::draw {} {
     set columns [chain spire_pg1 $sizes]
 }
 
+# a generator cell NAME of the chain with the given sizes, drawn by NAME::draw into NAME::columns,
+# as the registers' placement procedures expect of a sub-cell
+proc spire_pg1::define {name sizes} {
+    namespace eval ::$name [list variable sizes $sizes]
+    namespace eval ::$name {variable columns {}}
+    proc ::${name}::draw {} [format {
+        variable columns
+        variable sizes
+        set columns [spire_pg1::chain %s $sizes]
+    } $name]
+}
+
 # The chain of three stages. Stage sizes are {NMOS width, PMOS width, PMOS length}. With a header,
 # the last stage runs from the held rail VV and a keeper from VDD holds C2 once CLKB has fallen;
 # without one (the full-swing generators) the last stage is on VDD. Returns its columns.

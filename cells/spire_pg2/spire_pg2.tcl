@@ -2,19 +2,10 @@
 # keeper and the reservoir doubled for twice the CLKB load
 source cells/spire_pg1/spire_pg1.tcl
 
-namespace eval spire_pg2 {
-    variable sizes {
-        a {0.36 0.50 0.13} b {0.72 0.72 1.05} c {0.72 0.72}
-        header {0.72 0.13} keeper {0.72 0.13}
-        reservoir {4.20 4}
-    }
-    variable columns {}
-}
-
-proc spire_pg2::draw {} {
-    variable columns
-    variable sizes
-    set columns [spire_pg1::chain spire_pg2 $sizes]
+spire_pg1::define spire_pg2 {
+    a {0.36 0.50 0.13} b {0.72 0.72 1.05} c {0.72 0.72}
+    header {0.72 0.13} keeper {0.72 0.13}
+    reservoir {4.20 4}
 }
 
 if {$::env(CELL) eq "spire_pg2"} {

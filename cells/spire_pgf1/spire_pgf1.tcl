@@ -2,17 +2,8 @@
 # keeper and no reservoir, and a middle stage of its own
 source cells/spire_pg1/spire_pg1.tcl
 
-namespace eval spire_pgf1 {
-    # MPB 0.36/0.28, the shortest that covers the twin's write need (pulse generator page, Full-swing twin)
-    variable sizes {a {0.36 0.50 0.13} b {0.36 0.36 0.28} c {0.36 0.36}}
-    variable columns {}
-}
-
-proc spire_pgf1::draw {} {
-    variable columns
-    variable sizes
-    set columns [spire_pg1::chain spire_pgf1 $sizes]
-}
+# MPB 0.36/0.28, the shortest that captures with a 0.4 ns clock edge (pulse generator page, Full-swing twin)
+spire_pg1::define spire_pgf1 {a {0.36 0.50 0.13} b {0.36 0.36 0.28} c {0.36 0.36}}
 
 if {$::env(CELL) eq "spire_pgf1"} {
     spire_pgf1::draw

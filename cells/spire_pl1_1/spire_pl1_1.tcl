@@ -1,13 +1,19 @@
 # one-bit pulsed latch: the latch core on the left, its generator on the right
 namespace eval spire_pl1_1 {}
 
-proc spire_pl1_1::draw {name core_cell generator_cell {class CORE}} {
-    foreach cell [list $core_cell $generator_cell] {
+# draws the sub-cells and returns their columns
+proc spire_pl1_1::subcells {args} {
+    set result {}
+    foreach cell $args {
         uplevel #0 [list source cells/$cell/$cell.tcl]
         ::${cell}::draw
+        lappend result [set ::${cell}::columns]
     }
-    set core [set ::${core_cell}::columns]
-    set generator [set ::${generator_cell}::columns]
+    return $result
+}
+
+proc spire_pl1_1::draw {name core_cell generator_cell {class CORE}} {
+    lassign [subcells $core_cell $generator_cell] core generator
 
     set margin $template::device_margin
     set core_x $margin

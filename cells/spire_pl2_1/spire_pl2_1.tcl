@@ -1,13 +1,10 @@
 # two-bit pulsed latch: the generator between bit 0's latch core and a mirror image of it for bit 1
+source cells/spire_pl1_1/spire_pl1_1.tcl
+
 namespace eval spire_pl2_1 {}
 
 proc spire_pl2_1::draw {name core_cell generator_cell {class CORE}} {
-    foreach cell [list $core_cell $generator_cell] {
-        uplevel #0 [list source cells/$cell/$cell.tcl]
-        ::${cell}::draw
-    }
-    set core [set ::${core_cell}::columns]
-    set generator [set ::${generator_cell}::columns]
+    lassign [spire_pl1_1::subcells $core_cell $generator_cell] core generator
 
     set margin $template::device_margin
     set core_end [dict get $core end]
