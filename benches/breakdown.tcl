@@ -468,44 +468,29 @@ proc breakdown::pair {pair folder vsup name figure_prefix} {
     return [report [bench::read_table [file join $folder $name.txt]] $registers $vsup $high_from $end $figure_prefix]
 }
 
-# each pair in a deck of its own. A lone pair prints its figures under the rows' names; with
-# several, each pair prints under its register's prefix and the sum's error is the largest.
+# each pair in a deck of its own; the sum's error is the largest
 proc breakdown::run {args} {
     set pairs [energy::pairs $args breakdown]
     set folder [bench::env SIGNOFF_DIR]
     set vsup [bench::env SIGNOFF_VDD]
     bench::spiceinit $folder
-    set several [expr {[llength $pairs] > 1}]
+    energy::each $pairs [list breakdown::one_pair $folder $vsup] breakdown::largest_error
+}
+
+proc breakdown::one_pair {folder vsup pair several} {
+    set prefix [dict get $pair prefix]
+    return [pair $pair $folder $vsup [expr {$several ? "${prefix}_breakdown" : "breakdown"}] [expr {$several ? "${prefix}_" : ""}]]
+}
+
+# results are {cell {where error} ...}
+proc breakdown::largest_error {results} {
     set errors {}
-    set failures {}
-    foreach pair $pairs {
-        set cell [dict get $pair cell]
-        set prefix [dict get $pair prefix]
-        bench::note "register $cell against [dict get $pair reference_cell]"
-        set before $bench::runs
-        set start [clock milliseconds]
-        set status [catch {
-            lassign [pair $pair $folder $vsup [expr {$several ? "${prefix}_breakdown" : "breakdown"}] [expr {$several ? "${prefix}_" : ""}]] where error
-            lappend errors $where $error
-        } message]
-        if {$status} {
-            bench::note "$cell failed: $message"
-            lappend failures "$cell: $message"
-        }
-        bench::note "$cell and [dict get $pair reference_cell]: [register::seconds $start] s wall"
-        if {$prefix ne ""} {
-            bench::figure ${prefix}_ngspice_runs [expr {$bench::runs - $before}]
-        }
+    foreach {cell result} $results {
+        lappend errors {*}$result
     }
-    if {$several && [llength $failures] == 0} {
-        lassign [bench::worst max $errors] where worst
-        bench::note "branches furthest from the total over every pair: $where"
-        bench::figure sum_error_pct $worst
-    }
-    bench::figure ngspice_runs $bench::runs
-    if {[llength $failures]} {
-        error [join $failures "; "]
-    }
+    lassign [bench::worst max $errors] where worst
+    bench::note "branches furthest from the total over every pair: $where"
+    bench::figure sum_error_pct $worst
 }
 
 bench::main [info script] breakdown {CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...?} breakdown::run

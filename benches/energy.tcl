@@ -204,30 +204,20 @@ proc energy::pairs {arguments name} {
     return $result
 }
 
-# each pair in a deck of its own. A lone pair prints its figures under the rows' names; with
-# several, each pair prints under its register's prefix and the saving row takes the least.
-proc energy::run {args} {
-    set pairs [pairs $args energy]
-    set folder [bench::env SIGNOFF_DIR]
-    set vsup [bench::env SIGNOFF_VDD]
-    bench::spiceinit $folder
+# runs command on each register and twin pair in turn. A lone pair prints its figures under the
+# rows' names; with several, each prints under its register's prefix, and once every pair has
+# passed, summary gets {cell result ...} and prints the figures over all of them.
+proc energy::each {pairs command summary} {
     set several [expr {[llength $pairs] > 1}]
-    set savings {}
+    set results {}
     set failures {}
     foreach pair $pairs {
-        dict with pair {}
-        bench::note "register $cell against $reference_cell"
+        set cell [dict get $pair cell]
+        set prefix [dict get $pair prefix]
+        bench::note "register $cell against [dict get $pair reference_cell]"
         set before $bench::runs
         set start [clock milliseconds]
-        set name [expr {$several ? "${prefix}_energy" : "energy"}]
-        set status [catch {
-            lassign [deck [list $netlist $reference] $cell $netlist $reference_cell $reference $vsup $name.txt] text high_from end bits
-            bench::write_text [file join $folder $name.sp] $text
-            bench::ngspice $folder $name.sp
-            set table [bench::read_table [file join $folder $name.txt]]
-            lappend savings $cell [report $table $vsup $high_from $end $bits [expr {$several ? "${prefix}_" : ""}]]
-        } message]
-        if {$status} {
+        if {[catch {lappend results $cell [{*}$command $pair $several]} message]} {
             bench::note "$cell failed: $message"
             lappend failures "$cell: $message"
         }
@@ -237,14 +227,37 @@ proc energy::run {args} {
         }
     }
     if {$several && [llength $failures] == 0} {
-        lassign [bench::worst min $savings] where least
-        bench::note "least saving: $where"
-        bench::figure swing_saving_pct $least
+        {*}$summary $results
     }
     bench::figure ngspice_runs $bench::runs
     if {[llength $failures]} {
         error [join $failures "; "]
     }
+}
+
+# each pair in a deck of its own; the saving row takes the least
+proc energy::run {args} {
+    set pairs [pairs $args energy]
+    set folder [bench::env SIGNOFF_DIR]
+    set vsup [bench::env SIGNOFF_VDD]
+    bench::spiceinit $folder
+    each $pairs [list energy::one_pair $folder $vsup] energy::least
+}
+
+proc energy::one_pair {folder vsup pair several} {
+    dict with pair {}
+    set name [expr {$several ? "${prefix}_energy" : "energy"}]
+    lassign [deck [list $netlist $reference] $cell $netlist $reference_cell $reference $vsup $name.txt] text high_from end bits
+    bench::write_text [file join $folder $name.sp] $text
+    bench::ngspice $folder $name.sp
+    set table [bench::read_table [file join $folder $name.txt]]
+    return [report $table $vsup $high_from $end $bits [expr {$several ? "${prefix}_" : ""}]]
+}
+
+proc energy::least {savings} {
+    lassign [bench::worst min $savings] where least
+    bench::note "least saving: $where"
+    bench::figure swing_saving_pct $least
 }
 
 bench::main [info script] energy {CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...?} energy::run
