@@ -300,6 +300,11 @@ proc qcrit::search {deck label trial} {
     if {[uplevel 1 [list {*}$trial $low]]} {
         error "$deck: $label upsets at the lower end of the bracket, $low fC"
     }
+    return [uplevel 1 [list qcrit::halve $trial $low $high $steps]]
+}
+
+# geometric halvings of a bracket whose upper end upsets and lower end does not, in the caller's frame
+proc qcrit::halve {trial low high steps} {
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         if {[uplevel 1 [list {*}$trial $middle]]} {
@@ -381,15 +386,7 @@ proc qcrit::seeded {deck label trial low high} {
     if {![uplevel 1 [list {*}$trial $high]] || [uplevel 1 [list {*}$trial $low]]} {
         return [uplevel 1 [list qcrit::search $deck $label $trial]]
     }
-    for {set step [seeded_steps $low $high]} {$step > 0} {incr step -1} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[uplevel 1 [list {*}$trial $middle]]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return $high
+    return [uplevel 1 [list qcrit::halve $trial $low $high [seeded_steps $low $high]]]
 }
 
 # the least critical charge of the rows that pass the filter, with its row; above the bound
