@@ -462,10 +462,15 @@ proc breakdown::pair {pair folder vsup name figure_prefix} {
     bench::write_text $split "[dict get [lindex $registers 0] text][dict get [lindex $registers 1] text]"
     set probes [concat [dict get [lindex $registers 0] probes] [dict get [lindex $registers 1] probes]]
     lassign [energy::deck [list $netlist $reference $split] ${cell}_split $split ${reference_cell}_split $split $vsup $name.txt $probes] \
-        text high_from end
+        text high_from end bits
     bench::write_text [file join $folder $name.sp] $text
     bench::ngspice $folder $name.sp
-    return [report [bench::read_table [file join $folder $name.txt]] $registers $vsup $high_from $end $figure_prefix]
+    set table [bench::read_table [file join $folder $name.txt]]
+    lassign [report $table $registers $vsup $high_from $end $figure_prefix] where error
+
+    # the energy bench's figures come from the same run, so the pair is simulated once
+    set saving [energy::report $table $vsup $high_from $end $bits $figure_prefix]
+    return [list $where $error $saving]
 }
 
 # each pair in a deck of its own; the sum's error is the largest
@@ -474,7 +479,7 @@ proc breakdown::run {args} {
     set folder [bench::env SIGNOFF_DIR]
     set vsup [bench::env SIGNOFF_VDD]
     bench::spiceinit $folder
-    energy::each $pairs [list breakdown::one_pair $folder $vsup] breakdown::largest_error
+    energy::each $pairs [list breakdown::one_pair $folder $vsup] breakdown::over_pairs
 }
 
 proc breakdown::one_pair {folder vsup pair several} {
@@ -482,15 +487,19 @@ proc breakdown::one_pair {folder vsup pair several} {
     return [pair $pair $folder $vsup [expr {$several ? "${prefix}_breakdown" : "breakdown"}] [expr {$several ? "${prefix}_" : ""}]]
 }
 
-# results are {cell {where error} ...}
-proc breakdown::largest_error {results} {
+# results are {cell {where error saving} ...}
+proc breakdown::over_pairs {results} {
     set errors {}
+    set savings {}
     foreach {cell result} $results {
-        lappend errors {*}$result
+        lassign $result where error saving
+        lappend errors $where $error
+        lappend savings $cell $saving
     }
     lassign [bench::worst max $errors] where worst
     bench::note "branches furthest from the total over every pair: $where"
     bench::figure sum_error_pct $worst
+    energy::least $savings
 }
 
 bench::main [info script] breakdown {CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...?} breakdown::run

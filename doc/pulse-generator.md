@@ -64,8 +64,8 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | --- | --- | --- |
 | CLKB's high level under clocking, typical corner | at least 0.15 V below VDD | swing bench, locked row clkb_high |
 | CLKB's low level under clocking, every corner | within 0.05 V of VSS | swing bench, locked row clkb_low |
-| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below its full-swing twin, both extracted | energy bench, locked row swing_saving |
-| energy breakdown, every corner | the supply branches, pins and static part within 2% of the energy bench's total, for the register and for its twin | breakdown bench, row breakdown_sum |
+| energy per bit per cycle at 250 MHz, D activity 0.25, static currents included, typical corner | at least 5% below its full-swing twin, both extracted | the energy entry of signoff/spire.toml, locked row swing_saving |
+| energy breakdown, every corner | the supply branches, pins and static part within 2% of the total from the top-level sources, for the register and for its twin | the energy entry, row breakdown_sum |
 | window minimum, each corner and mode | the write need with M4 and M6 4.5 sigma weak and M1 and M2 4.5 sigma strong | window bench, row window_write |
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
@@ -139,7 +139,7 @@ At slow_1p08V_125C the bench's own table gives the hand sum for spire_pl1_1: the
 | swing_saving (%), spire_pl1_1 / spire_pl2_1 | -38.9 / -52.7 | recorded: -40.8 / -54.0 | recorded: -44.8 / -55.4 | missed |
 | breakdown_sum (%) | 6.4e-13 | 5.8e-13 | 4.1e-13 | met |
 
-Energy a bit per cycle (energy bench, registers and twins extracted) is 53.62 fJ for spire_pl1_1 against 38.60 fJ for its twin at the typical corner, and 49.00 fJ for spire_pl2_1 against 32.10 fJ. At 125 C they are 43.77 against 31.08 fJ and 39.68 against 25.76 fJ, and at -40 C 44.69 against 30.86 fJ and 39.62 against 25.50 fJ. Before the C2 keeper, spire_pl1_1 spent 43.22 fJ (CI run at commit 1ef2d43).
+Energy a bit per cycle (energy bench, registers and twins extracted) is 53.63 fJ for spire_pl1_1 against 38.60 fJ for its twin at the typical corner, and 49.00 fJ for spire_pl2_1 against 32.10 fJ. At 125 C they are 43.77 against 31.08 fJ and 39.68 against 25.76 fJ, and at -40 C 44.69 against 30.86 fJ and 39.62 against 25.50 fJ. Before the C2 keeper, spire_pl1_1 spent 43.22 fJ (CI run at commit 1ef2d43).
 
 The two missed rows stay open in signoff/pending with these values.
 
@@ -251,7 +251,7 @@ After a 50 ns gap the window moves by at most 0.09% and clock-to-Q by at most 0.
 
 ## Energy breakdown
 
-The breakdown bench takes the energy a cycle of each register and of its twin apart by supply branch, at 250 MHz with D changing in one cycle in four, on the energy bench's own deck. Every device that draws from VDD gets a 0 V source in series with its VDD terminals, the wiring capacitors on VDD get one more, and the CLK and D sources are branches of their own. The devices are grouped by their drain and source nets, and the static part of each branch (its mean current over the last 50 ns of each stop, times the period) is taken out of its group and given apart.
+The breakdown bench takes the energy a cycle of each register and of its twin apart by supply branch, at 250 MHz with D changing in one cycle in four, on the energy bench's deck. signoff's energy entry runs the breakdown bench, which prints the energy bench's figures (energy a bit, saving and leakage) from the same run, so each pair is simulated once a corner. Every device that draws from VDD gets a 0 V source in series with its VDD terminals, the wiring capacitors on VDD get one more, and the CLK and D sources are branches of their own. The devices are grouped by their drain and source nets, and the static part of each branch (its mean current over the last 50 ns of each stop, times the period) is taken out of its group and given apart.
 
 | group | devices (spire_pl1_1) | devices (spire_plf1_1) |
 | --- | --- | --- |

@@ -106,7 +106,7 @@ spire_pg1 and spire_pg2 now have the keeper MK, a PMOS from VDD to C2 with its g
 | generator over storage, typ / 125 C / -40 C | 0.58 / 0.58 / 0.56 | 1.02 / 1.02 / 1.02 |
 | clocked window, ps | 396.8 / 649.4 / 542.3 | 437.1 / 716.5 / 597.8 |
 | race margin, ps | -230.0 / -385.7 / -125.0 | -275.2 / -462.0 / -176.5 |
-| energy a cycle at typ, fJ | 43.22 | 53.62, of which the keeper's branch 10.24 |
+| energy a cycle at typ, fJ | 43.22 | 53.63, of which the keeper's branch 10.24 |
 | width, um | 25.92 | 26.88 |
 
 The window grows by about 10% at every corner. The breakdown bench puts 10.24 fJ a cycle in the keeper's branch, the current it draws from VDD, and the register's total rose by 10.4 fJ. That this current flows while MNB pulls C2 down against the fully-on keeper after CLK falls is a reading that was not checked with a separate run. MPB was left at 0.36/1.00 in spire_pg1, because at 0.36/0.90 the window at slow_1p08V_m40C fell short of its write need by up to 19.1 ps (scratch run of the window bench, 548.1 ps against 551.2 ps clocked). spire_pg2's MPB is 0.72/1.05 for the same reason (Pulse generator, Two-bit generators).
