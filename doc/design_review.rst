@@ -178,7 +178,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The benches' slot is spent by the one-bit register. signoff's spec check of spire_pl1_1 alone took 491 s at three corners, 8 to 16 core-minutes against a slot of 25 that must also hold critical charge. By transistor count spire_pl2_1 and spire_pl4_1 cost 1.7 and 3.2 times as much.
      - high
      - Each bench counts its runs per register and corner and is budgeted from them. The 1 ms stop histories are shared, write-need brackets are seeded from the neighbouring corner, all bits of a register run in one deck, and make test is timed on two cores before the slots are fixed.
-     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and ``ngspice_runs`` in all, ``benches/runs.sh`` lists them by bench, corner and register, and ``make test`` prints each stage's wall time and the benches' run count (doc/budget.md, Measured stages). The swing, window and retention benches share each low-swing register's history through build/history, the window bench seeds its write-need searches from the nearest corner that has run and prints its fall-backs, and every bench runs all bits of a register in one deck. Scratch runs at the typical corner with stand-ins for spire_pl2_1 and spire_plf2_1 are in the CI budget page (Benches by register), which also shows that the seeds gain little on the present registers. The slots are set again once spire_pl2_1 and spire_pl4_1 are drawn.
+     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and ``ngspice_runs`` in all, ``benches/runs.sh`` lists them by bench, corner and register, and ``make test`` prints each stage's wall time and the benches' run count (doc/budget.md, Measured stages). The swing, window and retention benches share each low-swing register's history through build/history, the window bench seeds its write-need searches from the nearest corner that has run and prints its fall-backs, and every bench runs all bits of a register in one deck. In the CI run at commit a5ef619 the benches took 9.1 core-minutes a register against at most 10.4 for spire_pl1_1 at commit c9e7a8f, the seeds saved nothing, and the projection for six registers is 149.5 core-minutes of make test against 100, open in signoff/pending as ``budget:six_registers`` (doc/budget.md).
    * - B4
      - An energy breakdown by net counts CLKB's charge twice. The header refills VV from VDD and CLKB draws the same charge from VV, about 13.7 fC or 16 fJ a cycle, so a table with both CLKB and VV sums to about 68 fJ against a total of 51.7 fJ.
      - medium
@@ -208,4 +208,4 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - Six registers overrun the benches' slot. spire_pl1_1's benches took 491 s of wall time on 2 cores and, with its reference and critical charge, the spec check took 625 s, so six registers would need about 120 core-minutes against 100.
      - high
      - Each bench prints its runs per register and corner, and its slot is set from the counts. The kit flip-flop's compare and critical-charge runs are made once a corner. The twins run the window bench under clocking only. Every bench of a register of several bits runs all its bits in one deck. Time moves only from slots that the counts show to be loose, and no bench or corner is dropped.
-     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and kit cell and ``ngspice_runs`` in all. The compare and qcrit benches take every register in one entry and run sg13g2_dfrbp_1 once a corner, and the window bench runs spire_plf1_1 on a 150 ns history (tests args-1 to args-8, registers-1 and registers-2 in tests/benches.test, arguments-1 to arguments-8 and run-1 to run-10 in tests/compare.test, arguments-1 to arguments-6 and run-1 to run-5 in tests/qcrit.test). The swing, energy and breakdown benches take several registers too, and every bench simulates all bits of a register in one deck (tests swing-5 to swing-8, pairs-1 to pairs-8, history-8 to history-11, trial-5 to trial-7 and cut-3 in tests/benches.test, bits-1, deck-5, cq-5 and ratios-1 in tests/compare.test). The stage times and run counts are in the CI budget page (Measured stages, Benches by register).
+     - Every own bench prints ``PREFIX_ngspice_runs`` for each register and kit cell and ``ngspice_runs`` in all. The compare and qcrit benches take every register in one entry and run sg13g2_dfrbp_1 once a corner, and the window bench runs spire_plf1_1 on a 150 ns history (tests args-1 to args-8, registers-1 and registers-2 in tests/benches.test, arguments-1 to arguments-8 and run-1 to run-10 in tests/compare.test, arguments-1 to arguments-6 and run-1 to run-5 in tests/qcrit.test). The swing, energy and breakdown benches take several registers too, and every bench simulates all bits of a register in one deck (tests swing-5 to swing-8, pairs-1 to pairs-8, history-8 to history-11, trial-5 to trial-7 and cut-3 in tests/benches.test, bits-1, deck-5, cq-5 and ratios-1 in tests/compare.test). The stage times and run counts are in the CI budget page (Measured stages, Own benches by register).

@@ -1,6 +1,6 @@
 # CI budget
 
-CI runs `make test` on 2 cores and must end within 60 minutes, which gives 120 core-minutes. `make test` is held to 100 of them. The ngspice stages are budgeted from run counts. A stage costs its number of transient runs times the measured cost of one run of its deck, plus one process start for each table or search that is swept inside one ngspice process. The costs were measured on the kit's sg13g2_dfrbp_1 and sg13g2_a21oi_1, because the spire registers are not drawn yet.
+CI runs `make test` on 2 cores and must end within 60 minutes, which gives 120 core-minutes. `make test` is held to 100 of them. The ngspice stages are budgeted from run counts. A stage costs its number of transient runs times the measured cost of one run of its deck, plus one process start for each table or search that is swept inside one ngspice process. The unit costs below were measured on the kit's sg13g2_dfrbp_1 and sg13g2_a21oi_1 before the spire registers were drawn.
 
 ## Timing decks
 
@@ -140,61 +140,55 @@ Without the seeded brackets the fixed characterisation needs 4352 runs and 18.9 
 
 ## Measured stages
 
-The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit 1ef2d43, with spire_pl1_1, its full-swing twin spire_plf1_1 and spire_tap built:
+The stages of `make test`, from `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at commit a5ef619, with the four registers spire_pl1_1, spire_plf1_1, spire_pl2_1 and spire_plf2_1 and spire_tap built. Processor time is the characteriser's own count and, for the own benches, the sum of the wall times that each bench prints for each register, since every bench is one process with one ngspice at a time.
 
-| stage | wall time (s) | ngspice runs |
-| --- | --- | --- |
-| bench-tests | 8 | none: the tests read recorded and synthetic waveforms and a stand-in for ngspice; the layout tests run Magic on six small cases |
-| schematics | 0 | none |
-| breakdown-check | 33 | 2 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) |
-| layout | 1 | none |
-| characterisation | 190 | 2982 in 54 processes (both registers at three corners, 1491 and 27 each, 372.8 s of processor time) |
-| signoff | 745 | own benches 3237 in 24 bench runs, and 6 retention runs of a fault copy; signoff's logic and arcs processes and the fault copies' logic runs besides |
-| make test | 977 | |
-
-The own benches' runs at three corners, and their split by cell:
-
-| bench | runs | by cell |
-| --- | --- | --- |
-| qcrit | 2604 | spire_pl1_1 732, spire_plf1_1 705, sg13g2_dfrbp_1 1164, and 3 seegen charge decks |
-| compare | 540 | 135 for each of spire_pl1_1, spire_plf1_1, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 |
-| window | 72 | 36 for each register |
-| swing, energy, breakdown | 3 each | |
-| retention, disturb | 6 each | 3 for each register |
-
-The whole run took 980 s, about 32.7 core-minutes on the two cores, against the 100 of the budget. With spire_pl1_1 and the reference alone it took 528 s (commit 5926596). Characterisation grew with the second register from 88 s to 190 s, and signoff from 392 s to 745 s. In that run signoff's checks overlap, and its spec check, which holds the own benches, took 722 s. The critical charge bench runs one worker a corner under signoff and took 80 s to 93 s a corner for two registers and the kit. spire_plf1_1 costs about 705 strike runs at three corners and sg13g2_dfrbp_1, struck once a corner, 1164. The twin's window bench runs a 150 ns history instead of 4 ms, and in a scratch run at typ_1p20V_25C beside other work its part of the bench took 37 s against 71 s for spire_pl1_1's.
-
-## Benches by register
-
-Every own bench prints its ngspice runs for each register whose name has a prefix (`PREFIX_ngspice_runs`), the total of the corner (`ngspice_runs`) and a note with each register's wall time. `sh benches/runs.sh build/signoff/NAME` prints the total of a signoff run and then one line for each bench, corner and register, so a stage's runs can be counted by register and corner. The energy and breakdown benches run a register and its twin in one deck and count it under the register. The compare and critical-charge benches count the kit's flip-flops under dfrbp and dfrbpq.
-
-signoff runs the own benches in a pool of as many workers as nproc reports (two under `taskset -c 0,1`), in the order of the rows that read them, the locked rows first, and each bench's three corners in turn. A scratch `signoff run --only spec` of the retention, swing and window entries showed retention's first two corners starting together, then retention's last corner and swing's first. The swing, window and retention benches share the 4 ms history of each low-swing register (Pulse generator, Benches), so it runs once a corner and counts under the bench that ran it, under `signoff run` mostly retention. A bench that reaches a history while another is still running it runs it as well, rather than wait. The twins' retention holds run in the retention bench's own deck, because no other bench runs a twin's whole history.
-
-The runs and wall times below are from scratch runs of `signoff sim CONFIG BENCH --corner typ_1p20V_25C` under `taskset -c 2,3`, with a scratch configuration whose entries add the stand-ins below to the registers of signoff/spire.toml, one bench after another in the order shown, on a working tree based on commit 4097d1b with an empty build/history and no write needs of other corners. The machine was shared with other jobs. spire_pl2_1 and spire_plf2_1 were stand-ins: the extracted spire_pl1_1 and spire_plf1_1 with the latch core copied as X3 on the same generator and clkb, and in spire_pl2_1 a C2 keeper of 0.36/0.13. Each cell gives runs / wall time in seconds. The time of the critical-charge bench is the processor time of its jobs, which ran one after another.
-
-| bench | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | kit flip-flops | whole bench, s |
-| --- | --- | --- | --- | --- | --- | --- |
-| retention, running the histories | 1 / 27.3 | 1 / 2.7 (own deck) | 1 / 47.5 | 1 / 4.4 (own deck) | | 83.9 |
-| swing, histories taken | 0 / 1.8 | | 0 / 2.4 | | | 6.5 |
-| window, histories of pl1 and pl2 taken | 11 / 40.3 | 12 / 36.4 | 11 / 68.8 | 12 / 45.9 | | 194.0 |
-| energy, each pair in one deck | 1 / 31.7 | with spire_pl1_1 | 1 / 53.6 | with spire_pl2_1 | | 87.4 |
-| breakdown, each pair in one deck | 1 / 36.1 | with spire_pl1_1 | 1 / 66.4 | with spire_pl2_1 | | 104.2 |
-| disturb | 1 / 9.0 | 1 / 7.2 | 1 / 11.2 | 1 / 9.6 | | 39.9 |
-| compare | 45 / 23.5 | 45 / 23.1 | 45 / 46.1 | 45 / 41.6 | 45 / 38.5 and 45 / 34.6 | 219.6 |
-| qcrit | 241 / 28.2 | 238 / 22.9 | 393 / 65.5 | 391 / 50.1 | 397 / 54.5 | 223.7 |
-
-The per-register times of compare were read from its run folder's file times, and the note that gives them was added after this run. The whole-bench times include signoff's own work for the entry, such as the extraction of spire_pl1_1. In the same kind of scratch run before the histories were shared (commit 4097d1b, entries of signoff/spire.toml), the swing bench ran spire_pl1_1's history in 21.5 s, the window bench took 62 s and 12 runs for spire_pl1_1, 23 s of them its own history, and the retention bench took 5.2 s for both registers. A history is therefore run once a corner where it was run twice, which saves one 4 ms run for each low-swing register and corner (23 to 27 s for spire_pl1_1 and 47.5 s for the stand-in of spire_pl2_1 at the typical corner), less the retention deck of 2 to 3 s that it replaces. Reading a kept table costs about 1.2 s for each bench and register.
-
-The write need's seeds save runs only where neighbouring corners need nearly the same window. Scratch runs of the window bench at slow_1p08V_125C, seeded from the typical corner, and then at slow_1p08V_m40C, seeded from slow_1p08V_125C, gave the following runs for each register (history, trials and a22oi.sp, with the histories run in the same bench).
-
-| register | typ_1p20V_25C, no seed | slow_1p08V_125C | slow_1p08V_m40C |
+| stage | wall time (s) | ngspice runs | processor time (s) |
 | --- | --- | --- | --- |
-| spire_pl1_1 | 12 | 14, every mode fell back | 14, every mode fell back |
-| spire_plf1_1 | 12 | 14, every mode fell back | 8, both modes seeded |
-| spire_pl2_1 stand-in | 12 | 14, every mode fell back | 14, every mode fell back, and three modes found no write within 600 ps |
-| spire_plf2_1 stand-in | 12 | 14, every mode fell back | 8, both modes seeded |
+| bench-tests | 12 | none: recorded and synthetic waveforms, a stand-in for ngspice, and Magic on seven small cases | |
+| schematics | 1 | none | |
+| breakdown-check | 44 | 3 (the breakdown bench and its second simulation, schematic netlists, typ_1p20V_25C) | |
+| layout | 1 | none | |
+| characterisation | 555 | 5964 in 108 processes (four registers at three corners, 1491 and 27 each) | 1091 |
+| signoff | 1610 | own benches 6398 in 24 bench runs at three corners, with signoff's logic, arcs and fault checks beside them in a pool of two workers | 2193 in the own benches |
+| make test | 2223 | | |
 
-Under `signoff run` on two workers the window bench's corners follow one another in the queue, and a corner's run lasts minutes, so the hot corner mostly starts before the typical one has ended and finds no seed, and the cold corner is seeded from whichever of them ended first. From the hot corner the twins save 4 runs each and the low-swing registers lose 2 each, and from the typical corner every register loses 2, so the seeds as they stand gain at most a few runs a signoff run.
+The whole run took 2228 s with the install stage, 74.3 core-minutes on the two cores, against the 100 of the budget and the 60 minutes of CI. In the same kind of run at commit 1ef2d43, with the two one-bit registers, it took 980 s. Inside signoff the spec check, which holds the own benches, took 1402 s and signoff's own arcs check 1412 s, side by side. Repeated runs of the same stages differ by up to a fifth on this machine: the characterisation stage took 447 s and 890 s of processor time in the run at commit 1d33fb2, which had the same registers and characteriser.
+
+### Own benches by register
+
+Runs at three corners, and processor time in seconds, from the notes of the same run. The energy entry runs the breakdown bench on each register with its twin in one deck, and is counted under the low-swing register. The critical-charge bench prints one processor time for its corner, which is split here by run counts.
+
+| bench | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
+| --- | --- | --- | --- | --- | --- | --- |
+| window | 37 / 135.3 | 34 / 74.0 | 37 / 201.2 | 34 / 124.3 | | |
+| retention | 6 / 77.2 | 6 / 8.6 | 6 / 126.7 | 6 / 11.4 | | |
+| swing | 0 / 5.4 | | 1 / 46.2 | | | |
+| energy and breakdown | 3 / 132.2 | with spire_pl1_1 | 3 / 186.9 | with spire_pl2_1 | | |
+| disturb | 3 / 24.4 | 3 / 18.2 | 3 / 33.5 | 3 / 27.4 | | |
+| compare | 135 / 55.8 | 135 / 47.0 | 135 / 92.9 | 135 / 73.7 | 135 / 72.7 | 135 / 72.8 |
+| qcrit | 784 / 79.2 | 763 / 77.1 | 1317 / 133.0 | 1307 / 132.0 | 1229 / 124.1 | |
+| sum | 968 / 509.5 | 941 / 224.9 | 1502 / 820.4 | 1482 / 368.8 | 1364 / 196.8 | 135 / 72.8 |
+
+The benches took 2193 s of processor time, 548 s a register with the kit's runs shared out, or 9.1 core-minutes. At commit c9e7a8f the spec check of spire_pl1_1 and its reference took 625 s of wall time on two cores, at most 10.4 core-minutes a register. A two-bit register costs 1.6 times a one-bit one in the low-swing pair and 1.6 times in the full-swing pair.
+
+The swing, window and retention benches share the 4 ms history of each low-swing register (Pulse generator, Benches). It ran once a corner in this run except once, when the swing and retention benches of spire_pl2_1 reached it at the same time and both ran it (the swing bench's single run). Before the histories were shared, the swing bench ran spire_pl1_1's history again at each corner, 21.5 s at the typical corner in a scratch run at commit 4097d1b.
+
+The write-need seeds saved nothing in this run. signoff queued the window bench's corners in turn, the typical corner first, and at slow_1p08V_125C every seeded search of every register fell back to the full bracket (13 and 14 runs where 11 and 12 are the unseeded counts). At slow_1p08V_m40C the twins' seeds held (8 runs) and the low-swing registers' fell back again. The low-swing registers' write needs move by 40% or more between corners, more than the sixteenth of the bracket that a seed takes.
+
+### Projection for six registers
+
+spire_pl4_1 and spire_plf4_1 are not drawn. They are projected from the two-bit registers by device count: spire_pl2_1 extracts to 40 MOS devices and spire_plf2_1 to 34, and four cores on spire_pg4 and spire_pgf4, sized as the two-bit generators are scaled, come to about 76 and 64, 1.9 times as many. Each run costs in proportion to the devices, as the measured runs do (spire_pl2_1 over spire_pl1_1: 1.67 times the devices, 1.45 times the characterisation time and 1.6 times the bench time). The critical-charge runs grow with the bits as well, so they are taken at 3.8 times. The own benches' other run counts do not grow with the bits. signoff's own checks are taken to grow with the cells' arcs, by half again.
+
+| stage | measured, four registers (core-minutes) | projected, six registers (core-minutes) | slot |
+| --- | --- | --- | --- |
+| tests, schematics, layout, breakdown check | 1.9 | 1.9 | 10 with extraction and own layout checks |
+| characterisation | 18.2 | 39.3 | 30 |
+| own benches | 36.6 | 82.6 | 25 |
+| signoff's checks, the rest of the signoff stage | 17.1 | 25.7 | 25 |
+| block flow | not built | | 10 |
+| make test | 74.1 | 149.5 | 100 |
+
+The projection does not stay within 100 core-minutes, and no slot is loose enough to carry it: every stage but the tests would exceed its slot with six registers. The largest parts are the critical-charge runs of spire_pl4_1 and spire_plf4_1 (about 17 core-minutes by this count), the window bench's trial decks, which hold a copy of the register for each generator mode, and the characterisation's delay tables. The overrun stands in signoff/pending (budget:six_registers). Cuts that would change what a bench measures, such as striking only one of the identical latch cores of a register, were not made.
 
 ## Review case C2
 

@@ -50,7 +50,7 @@ The searches run with ngspice's default trtol, and the delay, energy and capacit
 
 ### Characterisation runs
 
-`make char` characterises the four registers at the three corners in one run. In the characterisation stage of the CI run at commit 1d33fb2 it made 5964 ngspice runs in 108 processes, 1491 and 27 for each register, the same for one bit as for two, because every bit of a register is simulated in one deck.
+`make char` characterises the four registers at the three corners in one run. In the characterisation stage of the CI run at commit a5ef619 it made 5964 ngspice runs in 108 processes, 1491 and 27 for each register, the same for one bit as for two, because every bit of a register is simulated in one deck.
 
 | job, per register and corner | runs |
 | --- | --- |
@@ -105,11 +105,11 @@ Q falls much later than it rises in every register because the new value reaches
 
 ### Agreement with signoff
 
-signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit 1d33fb2, liberty (85 items) and arcs (329 items). The per-arc deviations above were not tabulated again.
+signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). The per-arc deviations above were not tabulated again.
 
 ## Comparison with the kit's flip-flops
 
-The compare bench (benches/compare.tcl) runs the four registers, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the four registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the CI run at commit 1d33fb2.
+The compare bench (benches/compare.tcl) runs the four registers, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the four registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the CI run at commit a5ef619.
 
 Clock-to-Q is taken at 18.6 ps and 23.4 fF. Setup and hold come from the characteriser's searches at 18.6 ps on both pins, the larger of D rising and falling, and D-to-Q is clock-to-Q plus setup. Energy per cycle is at 250 MHz with a 2 fF load, counted as the energy bench counts it (VDD plus the charge that CLK and D deliver, static current included), with D changing in the stated share of cycles. Clock pin capacitance is the charge drawn over each clock edge and the 0.4 ns after it, over the swing. A register of several bits is run with every D on the same stimulus and each Q on its own load. Its clock-to-Q, setup and hold are those of its slowest bit and its energy is given a bit, while clock pin capacitance, leakage and area are those of the whole cell and are divided by the bits for the ratios to sg13g2_dfrbp_1. Leakage is the mean of CLK low and high with Q at 0 and 1 and D equal to Q, after 1 ms held. The critical charge is that of the lowest storage node, struck by its diffusion in both states and at both clock levels (doc/qcrit.md).
 
@@ -206,7 +206,7 @@ spire_plf2_1 is the register to choose where the swing does not matter. It is th
 
 ### Checks of the bench
 
-These checks were made on the design with the MIM capacitor and not repeated on the redesign, except where a line says so. The first line is from the CI run at commit 1d33fb2 and the next three from the CI run at commit 1ef2d43.
+These checks were made on the design with the MIM capacitor and not repeated on the redesign, except where a line says so. The first line is from the CI run at commit a5ef619 and the next three from the CI run at commit 1ef2d43.
 
 - The two-bit registers' clock-to-Q on the bench, 249.1 / 526.2 ps (spire_pl2_1) and 230.5 / 528.7 ps (spire_plf2_1) at typ_1p20V_25C, lies within 0.7% of their Liberty (248.2 / 529.4 ps and 230.6 / 528.0 ps), and their energy a bit at activity 0.25, 48.85 fJ and 32.04 fJ, within 0.4% of the energy bench's 49.00 fJ and 32.10 fJ.
 - spire_plf1_1's clock-to-Q on the bench, 221.2 / 507.9 ps at typ_1p20V_25C, lies within 0.2% of its Liberty (221.3 / 506.9 ps), and its energy at activity 0.25, 38.53 fJ, within 0.2% of the energy bench's 38.60 fJ.

@@ -81,7 +81,7 @@ CV is a MOS device, so its process spread follows the kit's MOS corners (cornerM
 
 ## Results
 
-The figures come from the swing, window and energy benches on the extracted netlists in the CI run at commit 1d33fb2 (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER). The twins' figures are in Full-swing twin and Two-bit generators.
+The figures come from the swing, window and energy benches on the extracted netlists in the CI run at commit a5ef619 (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER). The twins' figures are in Full-swing twin and Two-bit generators.
 
 CLKB levels (swing bench):
 
@@ -239,7 +239,7 @@ At the same length the two-bit twin's window is about 10 ps shorter than spire_p
 
 ### Results
 
-spire_pl2_1's figures are in Results above. spire_plf2_1's window bench, CI run at commit 1d33fb2, clocked mode (ps):
+spire_pl2_1's figures are in Results above. spire_plf2_1's window bench, CI run at commit a5ef619, clocked mode (ps):
 
 | corner | window | write need | race bound | fastest clock-to-Q | slowest clock-to-Q | write margin | race margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -264,7 +264,7 @@ The breakdown bench takes the energy a cycle of each register and of its twin ap
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle of each whole register in fJ, typ_1p20V_25C (CI run at commit 1d33fb2, bench breakdown):
+Energy a cycle of each whole register in fJ, typ_1p20V_25C (CI run at commit a5ef619, bench breakdown):
 
 | branch | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
@@ -498,15 +498,15 @@ The write need is searched in one deck per step, which holds one copy of the reg
 
 Each corner's needs are kept in build/window_needs/CELL/CORNER.txt with the corner's process, supply and temperature. At another corner the search of each mode is seeded from the corner nearest to it that has them: the same process first, then the nearest supply, then the nearest temperature. A seeded copy starts from the sixteenth of the full bracket that holds the seed, checks both its ends and takes 4 halvings, so it ends on the grid of the full search and, where the write is monotonic in the window, on the same value. If either end misses, the copy falls back to the full bracket, both of whose ends are simulated in two more runs. The bench prints `write_need_seeded` and `write_need_fallbacks`, the copies with a seed and those that fell back. The copies of a register run in the same decks, so one fall-back costs its search 12 runs, against 10 with no seed and 6 when every seed holds.
 
-The seeds help only where neighbouring corners need much the same window. In scratch runs of the window bench at slow_1p08V_125C and then slow_1p08V_m40C (`signoff sim` with a scratch configuration on a working tree based on commit 4097d1b, with stand-ins for spire_pl2_1 and spire_plf2_1), spire_plf1_1 and the stand-in of spire_plf2_1 were seeded from slow_1p08V_125C at slow_1p08V_m40C and took 6 trial runs, because their needs at the two corners (218.8 and 228.1 ps for spire_plf1_1) share one sixteenth. The low-swing registers fell back in every mode, because their needs move by about 40% between the slow corners and by a factor of 1.7 from the typical corner, and took 12. slow_1p08V_125C, seeded from typ_1p20V_25C, fell back for every register. Under `signoff run` on two workers the typical and the hot corner start together with no seed, and only slow_1p08V_m40C finds one.
+The seeds help only where neighbouring corners need much the same window. In the CI run at commit a5ef619 the twins were seeded from slow_1p08V_125C at slow_1p08V_m40C and took 6 trial runs, because their needs at the two corners (218.8 and 228.1 ps) share one sixteenth. The low-swing registers fell back in every mode, because their needs move by about 40% between the slow corners and by a factor of 1.7 from the typical corner, and took 12. slow_1p08V_125C, seeded from typ_1p20V_25C, fell back for every register.
 
 ### Energy
 
-The energy deck runs the extracted register and its extracted twin side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them on every bit. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. Each bit has its own D source, and the energy and leakage are divided by the bit count. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops. The breakdown takes each register and twin whole, not per bit, and groups the buffer, storage nodes and output of every latch core (x1_, x3_ and so on) by their net names. The PMOS keeper from VDD to C2 with its gate on CLKB, which spire_pg1 and spire_pg2 are to gain, is the group keeper. A register without it prints 0 there, and a keeper that the netlist has and the schematic lacks, or the other way round, fails the width check. In the scratch run of the breakdown bench at typ_1p20V_25C on the stand-in for spire_pl2_1 (two extracted cores on spire_pg1 with a keeper of 0.36/0.13), the keeper drew 10.6 fJ a cycle, against 16.2 fJ for the rest of the chain. The likely cause is MNB pulling C2 down against the keeper after CLK falls, while CLKB is still low, and this reading was not checked with a separate run.
+The energy deck runs the extracted register and its extracted twin side by side from separate supplies, with 4 settling cycles and 16 measured ones, D toggling on 4 of them on every bit. Energy is the supply energy plus VDD times the charge that each input source delivers while it rises, because an ideal source takes the charge back when it falls. Each bit has its own D source, and the energy and leakage are divided by the bit count. The deck integrates with the gear method, because the trapezoidal rule rings on the supply currents once the clock stops. The breakdown takes each register and twin whole, not per bit, and groups the buffer, storage nodes and output of every latch core (x1_, x3_ and so on) by their net names. The C2 keeper MK of spire_pg1 and spire_pg2 is the group keeper. A register without it prints 0 there, and a keeper that the netlist has and the schematic lacks, or the other way round, fails the width check. signoff's energy entry runs the breakdown bench, which also prints the energy bench's figures from the same table.
 
 ### Runs and tests
 
-The four benches made 81 ngspice runs in all at three corners in the CI run at commit 1ef2d43, before the history was shared: 39 for swing and window on spire_pl1_1, 36 for window on spire_plf1_1 and 6 for energy and breakdown. The counts by register and corner since the change are on the CI budget page (Benches by register). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. The tests of several registers add two-bit netlists and waveforms: the worst bit and register in both orders, a second bit that never switches, the shared history's key, its reuse and its replacement, seeded searches that hold and that fall back, and the seed store with garbled records. One test holds the first-edge excess that the window bench printed at typ_1p20V_25C against a hand calculation from the window and clock-to-Q figures that it printed in the same run (tests/cases/window). tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
+The four benches made 81 ngspice runs in all at three corners in the CI run at commit 1ef2d43, before the history was shared: 39 for swing and window on spire_pl1_1, 36 for window on spire_plf1_1 and 6 for energy and breakdown. The counts by register and corner since the change are on the CI budget page (Own benches by register). Their tests are in tests/benches.test (tcltest, `make check-benches`) and run on recorded and synthetic waveforms in tests/cases/: a level, margin, gap change and saving just past each limit, the worst of unequal values in both orders, missing, empty, garbled and short waveform files, a missing trial value, a bracket that misses at either end, and a register that never switches. The breakdown's tests add a sum 1.9% and 2.1% short of the total, the larger error and the largest group in both orders, a device missing from the netlist or 1.5% wider than in the schematic, a device in no group, a resistor on VDD, and an empty, garbled or missing table. The tests of several registers add two-bit netlists and waveforms: the worst bit and register in both orders, a second bit that never switches, the shared history's key, its reuse and its replacement, seeded searches that hold and that fall back, and the seed store with garbled records. One test holds the first-edge excess that the window bench printed at typ_1p20V_25C against a hand calculation from the window and clock-to-Q figures that it printed in the same run (tests/cases/window). tests/test_collect.py tests the study's collector on finished, cut-short, missing and garbled logs.
 
 ## First sizing
 

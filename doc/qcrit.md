@@ -62,7 +62,7 @@ seegen uses 10.35 fC a unit of LET, 0.13% below the bench's figure, which the 1%
 
 ## Results
 
-The figures and tables are those of the CI run at commit 1d33fb2 (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
+The figures and tables are those of the CI run at commit a5ef619 (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
 
 | corner | cell | storage upset, fC | storage flip, fC | storage over sg13g2_dfrbp_1 | output upset, fC | generator or pass stack upset, fC | its flip, fC | generator over storage |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -145,7 +145,7 @@ The three corners take 5403 runs and 683 s of processor time, about 11.4 core-mi
 
 ## Tables
 
-The bench prints these tables as notes. They are from the CI run at commit 1d33fb2, in fC. For each stored state and clock level the first column is the least charge that only glitches Q (none where the upset is already a flip) and the second the least charge that flips a bit. A dash marks a clock level at which the node is not struck.
+The bench prints these tables as notes. They are from the CI run at commit a5ef619, in fC. For each stored state and clock level the first column is the least charge that only glitches Q (none where the upset is already a flip) and the second the least charge that flips a bit. A dash marks a clock level at which the node is not struck.
 
 ### spire_pl1_1 at typ_1p20V_25C
 
