@@ -473,33 +473,35 @@ proc breakdown::pair {pair folder vsup name figure_prefix} {
     return [list $where $error $saving]
 }
 
-# each pair in a deck of its own; the sum's error is the largest
+# each pair in a deck of its own, through register::each; the sum's error is the largest
 proc breakdown::run {args} {
     set pairs [energy::pairs $args breakdown]
-    set folder [bench::env SIGNOFF_DIR]
-    set vsup [bench::env SIGNOFF_VDD]
-    bench::spiceinit $folder
-    energy::each $pairs [list breakdown::one_pair $folder $vsup] breakdown::over_pairs
+    set several [expr {[llength $pairs] > 1}]
+    register::each $pairs [list breakdown::one_pair [bench::env SIGNOFF_VDD] $several] [list breakdown::over_pairs $several]
 }
 
-proc breakdown::one_pair {folder vsup pair several} {
-    set prefix [dict get $pair prefix]
-    return [pair $pair $folder $vsup [expr {$several ? "${prefix}_breakdown" : "breakdown"}] [expr {$several ? "${prefix}_" : ""}]]
+proc breakdown::one_pair {vsup several pair} {
+    bench::note "[dict get $pair cell] against [dict get $pair reference_cell]"
+    set prefix [expr {$several ? "[dict get $pair prefix]_" : ""}]
+    return [pair $pair [dict get $pair folder] $vsup breakdown $prefix]
 }
 
-# results are {cell {where error saving} ...}
-proc breakdown::over_pairs {results} {
+# results are {pair {where error saving} ...}
+proc breakdown::over_pairs {several results} {
+    if {!$several} {
+        return
+    }
     set errors {}
     set savings {}
-    foreach {cell result} $results {
+    foreach {pair result} $results {
         lassign $result where error saving
         lappend errors $where $error
-        lappend savings $cell $saving
+        lappend savings $pair $saving
     }
     lassign [bench::worst max $errors] where worst
     bench::note "branches furthest from the total over every pair: $where"
     bench::figure sum_error_pct $worst
-    energy::least $savings
+    energy::least 1 $savings
 }
 
 bench::main [info script] breakdown {CELL REFERENCE_NETLIST REFERENCE_CELL ?CELL REFERENCE_NETLIST REFERENCE_CELL ...?} breakdown::run

@@ -204,57 +204,33 @@ proc energy::pairs {arguments name} {
     return $result
 }
 
-# runs command on each register and twin pair in turn. A lone pair prints its figures under the
-# rows' names; with several, each prints under its register's prefix, and once every pair has
-# passed, summary gets {cell result ...} and prints the figures over all of them.
-proc energy::each {pairs command summary} {
-    set several [expr {[llength $pairs] > 1}]
-    set results {}
-    set failures {}
-    foreach pair $pairs {
-        set cell [dict get $pair cell]
-        set prefix [dict get $pair prefix]
-        bench::note "register $cell against [dict get $pair reference_cell]"
-        set before $bench::runs
-        set start [clock milliseconds]
-        if {[catch {lappend results $cell [{*}$command $pair $several]} message]} {
-            bench::note "$cell failed: $message"
-            lappend failures "$cell: $message"
-        }
-        bench::note "$cell and [dict get $pair reference_cell]: [register::seconds $start] s wall"
-        if {$prefix ne ""} {
-            bench::figure ${prefix}_ngspice_runs [expr {$bench::runs - $before}]
-        }
-    }
-    if {$several && [llength $failures] == 0} {
-        {*}$summary $results
-    }
-    bench::figure ngspice_runs $bench::runs
-    if {[llength $failures]} {
-        error [join $failures "; "]
-    }
-}
-
-# each pair in a deck of its own; the saving row takes the least
+# each pair in a deck of its own, through register::each; the saving row takes the least. A lone
+# pair prints its figures under the rows' names, several each under its register's prefix.
 proc energy::run {args} {
     set pairs [pairs $args energy]
-    set folder [bench::env SIGNOFF_DIR]
-    set vsup [bench::env SIGNOFF_VDD]
-    bench::spiceinit $folder
-    each $pairs [list energy::one_pair $folder $vsup] energy::least
+    set several [expr {[llength $pairs] > 1}]
+    register::each $pairs [list energy::one_pair [bench::env SIGNOFF_VDD] $several] [list energy::least $several]
 }
 
-proc energy::one_pair {folder vsup pair several} {
+proc energy::one_pair {vsup several pair} {
     dict with pair {}
-    set name [expr {$several ? "${prefix}_energy" : "energy"}]
-    lassign [deck [list $netlist $reference] $cell $netlist $reference_cell $reference $vsup $name.txt] text high_from end bits
-    bench::write_text [file join $folder $name.sp] $text
-    bench::ngspice $folder $name.sp
-    set table [bench::read_table [file join $folder $name.txt]]
+    bench::note "$cell against $reference_cell"
+    lassign [deck [list $netlist $reference] $cell $netlist $reference_cell $reference $vsup energy.txt] text high_from end bits
+    bench::write_text [file join $folder energy.sp] $text
+    bench::ngspice $folder energy.sp
+    set table [bench::read_table [file join $folder energy.txt]]
     return [report $table $vsup $high_from $end $bits [expr {$several ? "${prefix}_" : ""}]]
 }
 
-proc energy::least {savings} {
+# results are {pair saving ...}; a lone pair has printed the row's figure already
+proc energy::least {several results} {
+    if {!$several} {
+        return
+    }
+    set savings {}
+    foreach {pair saving} $results {
+        lappend savings [dict get $pair cell] $saving
+    }
     lassign [bench::worst min $savings] where least
     bench::note "least saving: $where"
     bench::figure swing_saving_pct $least
