@@ -405,11 +405,9 @@ proc template::gate_length {element {row -1}} {
     return [lindex $lengths $row]
 }
 
+# A strip may hold gates of different widths. Each contact takes the narrower width beside it and
+# the Activ steps at its centre, which keeps the step clear of both gates (Gat.d).
 proc template::draw_strip {kind elements centres} {
-    variable nmos_bottom
-    variable nmos_top
-    variable pmos_bottom
-    variable pmos_top
     variable poly_ext
     variable pad_half
     variable cont
@@ -418,23 +416,12 @@ proc template::draw_strip {kind elements centres} {
         error "a $kind strip must start and end with a contact: $elements"
     }
     set column [expr {$kind eq "n" ? 0 : 1}]
-    set width 0
-    foreach element $elements {
-        if {[lindex $element 1] eq "g"} {
-            set w [lindex $element [expr {4 + $column}]]
-            if {$width != 0 && abs($w - $width) > 1e-9} {
-                error "$kind strip mixes widths $width and $w"
-            }
-            set width $w
-        }
-    }
+    set widths [strip_widths $kind $elements $column]
     if {$kind eq "n"} {
         set diff ndiff
         set diffc ndiffc
         set gate nfet
         set limit 0.74
-        set y1 $nmos_bottom
-        set y2 [expr {$nmos_bottom + $width}]
         set outer bot
         set inner top
     } else {
@@ -442,19 +429,43 @@ proc template::draw_strip {kind elements centres} {
         set diffc pdiffc
         set gate pfet
         set limit 1.12
-        set y1 [expr {$pmos_top - $width}]
-        set y2 $pmos_top
         set outer top
         set inner bot
     }
-    if {$width > $limit + 1e-9 || $width < 0.36 - 1e-9} {
-        error "$kind device width $width is outside the row"
+    foreach width $widths {
+        if {$width > $limit + 1e-9 || $width < 0.36 - 1e-9} {
+            error "$kind device width $width is outside the row"
+        }
     }
+
+    # Activ, one box for each run of equal width
     set x1 [expr {[dict get $centres [lindex $elements 0 0]] - $cont / 2.0 - $cont_diff}]
     set x2 [expr {[dict get $centres [lindex $elements end 0]] + $cont / 2.0 + $cont_diff}]
-    paint_box $diff $x1 $y1 $x2 $y2
-    foreach element $elements {
+    set start $x1
+    set run_width {}
+    set contact {}
+    foreach element $elements width $widths {
+        switch -- [lindex $element 1] {
+            s {
+                set contact [lindex $element 0]
+            }
+            g {
+                if {$run_width ne "" && abs($width - $run_width) > 1e-9} {
+                    set step [dict get $centres $contact]
+                    lassign [strip_rows $kind $run_width] y1 y2
+                    paint_box $diff $start $y1 $step $y2
+                    set start $step
+                }
+                set run_width $width
+            }
+        }
+    }
+    lassign [strip_rows $kind [lindex $widths end]] y1 y2
+    paint_box $diff $start $y1 $x2 $y2
+
+    foreach element $elements width $widths {
         set centre [dict get $centres [lindex $element 0]]
+        lassign [strip_rows $kind $width] y1 y2
         switch -- [lindex $element 1] {
             s {
                 diffusion_contacts $diffc $centre $y1 $y2
@@ -484,6 +495,46 @@ proc template::draw_strip {kind elements centres} {
             }
         }
     }
+}
+
+# width of each element of a strip: a gate its own, a contact the narrower gate beside it
+proc template::strip_widths {kind elements column} {
+    set gates {}
+    foreach element $elements {
+        lappend gates [expr {[lindex $element 1] eq "g" ? [lindex $element [expr {4 + $column}]] : ""}]
+    }
+    set sizes [lsearch -all -inline -not $gates {}]
+    set narrowest [expr {[llength $sizes] ? [tcl::mathfunc::min {*}$sizes] : 0}]
+    set widths {}
+    set count [llength $elements]
+    for {set i 0} {$i < $count} {incr i} {
+        set own [lindex $gates $i]
+        if {$own ne ""} {
+            lappend widths $own
+            continue
+        }
+        set beside {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j >= 0 && $j < $count && [lindex $gates $j] ne ""} {
+                lappend beside [lindex $gates $j]
+            }
+        }
+        if {[lindex $elements $i 1] eq "u" && [llength $beside] == 2 && abs([lindex $beside 0] - [lindex $beside 1]) > 1e-9} {
+            error "$kind joint [lindex $elements $i 0] sits between widths [join $beside { and }]"
+        }
+        lappend widths [expr {[llength $beside] ? [tcl::mathfunc::min {*}$beside] : $narrowest}]
+    }
+    return $widths
+}
+
+# Activ rows of a device of the given width: NMOS aligned to the bottom, PMOS to the top
+proc template::strip_rows {kind width} {
+    variable nmos_bottom
+    variable pmos_top
+    if {$kind eq "n"} {
+        return [list $nmos_bottom [expr {$nmos_bottom + $width}]]
+    }
+    return [list [expr {$pmos_top - $width}] $pmos_top]
 }
 
 # names the wiring rows of the gaps in the caller
@@ -662,12 +713,18 @@ proc template::band_tie {x y band} {
 
 # pin shape in the top gap over two metal2 tracks, next to x, or moved by some tracks to the right
 proc template::pin_bar {name x use {shift 0}} {
+    lassign [pin_span $x $shift] left right
+    paint_box metal1 $left 4.52 $right 4.73
+    pin $name $use $left 4.52 $right 4.73
+}
+
+# left and right edge of that pin shape
+proc template::pin_span {x {shift 0}} {
     variable site
     set k [expr {int(floor(($x - $site / 2.0) / $site)) + $shift}]
     set left [expr {$site / 2.0 + $k * $site - 0.145}]
     set right [expr {$site / 2.0 + ($k + 1) * $site + 0.145}]
-    paint_box metal1 $left 4.52 $right 4.73
-    pin $name $use $left 4.52 $right 4.73
+    return [list $left $right]
 }
 
 # band contacts wherever the band is free of crossing metal1
