@@ -45,8 +45,11 @@ proc spire_pl2_1::draw {name core_cell generator_cell {class CORE}} {
     template::pin_bar D0 [dict get $bit0 mn1] input
     template::pin_bar Q0 [dict get $bit0 q] output
     template::pin_bar D1 [dict get $bit1 mn1] input
-    # bit 1's Q bar takes the tracks away from the generator, whose last stage is beside it
-    template::pin_bar Q1 [dict get $bit1 q] output 1
+    # Bit 1's Q bar takes the tracks away from the generator, whose last stage is beside it. It stays
+    # on the nearer tracks where the far ones would miss Q1's strap.
+    set q1 [dict get $bit1 q]
+    set shift [expr {[lindex [template::pin_span $q1 1] 0] < $q1 + $template::wire_half ? 1 : 0}]
+    template::pin_bar Q1 $q1 output $shift
     template::pin_bar CLK $a input
 
     template::finish $name $width $class
