@@ -30,7 +30,8 @@ proc spire_pg1::define {name sizes} {
 
 # The chain of three stages. Stage sizes are {NMOS width, PMOS width, PMOS length}. With a header,
 # the last stage runs from the held rail VV and a keeper from VDD holds C2 once CLKB has fallen;
-# without one (the full-swing generators) the last stage is on VDD. Returns its columns.
+# without one (the full-swing generators) the last stage is on VDD. A feedback size {W L} adds MF,
+# a PMOS from VDD to C1 gated by C2. Returns its columns.
 proc spire_pg1::chain {name sizes} {
     foreach key {a b c} {
         lassign [dict get $sizes $key] n($key) p($key) l($key)
@@ -40,6 +41,7 @@ proc spire_pg1::chain {name sizes} {
     }
     set header [dict exists $sizes header]
     set keeper [expr {$header && [dict exists $sizes keeper]}]
+    set feedback [dict exists $sizes feedback]
     template::start $name
     template::gap_rows
 
@@ -49,10 +51,20 @@ proc spire_pg1::chain {name sizes} {
         {c1 contact -n in -p in} \
         [list a gate -n both -p both -wn $n(a) -wp $p(a) -lp $l(a)] \
         {sup contact -n in -p in} \
-        {split0 break} \
+        {split0 break}]
+
+    # MF shares MPB's source in the second strip, because beside stage A its narrow contacts would
+    # come too near the Q and CLK pin bars. Its gate is contacted in the pin row, which is free here.
+    if {$feedback} {
+        lassign [dict get $sizes feedback] wfeedback lfeedback
+        lappend stages \
+            {feedback_c1 contact -p in} \
+            [list feedback gate -p out -wp $wfeedback -lp $lfeedback]
+    }
+    lappend stages \
         {sup_b contact -n in -p in} \
         [list b gate -n in -p in -wn $n(b) -wp $p(b) -lp $l(b)] \
-        {c2 contact -n in -p in}]
+        {c2 contact -n in -p in}
 
     # C2 keeper beside MPB, sharing its drain
     if {$keeper} {
@@ -116,6 +128,15 @@ proc spire_pg1::chain {name sizes} {
         template::via [dict get $x $key] $channel
     }
     template::wire2 [dict get $x c1] $channel [dict get $x b] $channel
+
+    # MF drain onto the C1 lane, and C2 to its gate along the pin row
+    if {$feedback} {
+        set drain [dict get $x feedback_c1]
+        set c2 [dict get $x c2]
+        template::wire $drain [template::row_mid p $wfeedback] $drain $channel
+        template::via $drain $channel
+        template::wire [dict get $x feedback] $pin_row $c2 $pin_row $c2 [template::row_mid p $p(b)]
+    }
 
     # CLKB out on metal2, and back to the header and keeper gates
     template::via [dict get $x clkb] $ngate v
