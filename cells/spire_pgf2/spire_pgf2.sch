@@ -26,7 +26,7 @@ N -330 -100 -260 -100 {lab=VDD}
 C {lab_pin.sym} -260 -100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -350 100 0 0 {name=MNA
 l=0.13u
-w=0.36u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -41,7 +41,7 @@ C {lab_pin.sym} -410 100 0 0 {name=l19 sig_type=std_logic lab=CLK}
 N -330 100 -260 100 {lab=VSS}
 C {lab_pin.sym} -260 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 -100 0 0 {name=MPB
-l=0.26u
+l=0.21u
 w=0.72u
 ng=1
 m=1
@@ -104,3 +104,20 @@ N 230 100 190 100 {lab=C2}
 C {lab_pin.sym} 190 100 0 0 {name=l35 sig_type=std_logic lab=C2}
 N 270 100 340 100 {lab=VSS}
 C {lab_pin.sym} 340 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -350 -400 0 0 {name=MF
+l=0.2u
+w=0.36u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -330 -430 -330 -460 {lab=VDD}
+C {lab_pin.sym} -330 -460 0 1 {name=l37 sig_type=std_logic lab=VDD}
+N -330 -370 -330 -340 {lab=C1}
+C {lab_pin.sym} -330 -340 0 1 {name=l38 sig_type=std_logic lab=C1}
+N -370 -400 -410 -400 {lab=C2}
+C {lab_pin.sym} -410 -400 0 0 {name=l39 sig_type=std_logic lab=C2}
+N -330 -400 -260 -400 {lab=VDD}
+C {lab_pin.sym} -260 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {C1 feedback} -390 -530 0 0 0.4 0.4 {}
