@@ -41,7 +41,7 @@ C {lab_pin.sym} -410 100 0 0 {name=l19 sig_type=std_logic lab=CLK}
 N -330 100 -260 100 {lab=VSS}
 C {lab_pin.sym} -260 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 -100 0 0 {name=MPB
-l=0.17u
+l=0.15u
 w=0.36u
 ng=1
 m=1
