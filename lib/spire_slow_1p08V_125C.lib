@@ -656,39 +656,39 @@ library (spire_slow_1p08V_125C) {
     }
   }
   cell (spire_plf1_1) {
-    area : 67.7376;
-    cell_leakage_power : 1.5522;
+    area : 70.1568;
+    cell_leakage_power : 1.64111;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 1.51024;
+      value : 1.56639;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 1.40577;
+      value : 1.46192;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 1.74885;
+      value : 1.805;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 1.16718;
+      value : 1.22332;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 1.69862;
+      value : 1.82029;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 1.59415;
+      value : 1.71582;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 1.93723;
+      value : 2.05889;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 1.35556;
+      value : 1.47722;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -697,33 +697,33 @@ library (spire_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00649324;
-      rise_capacitance : 0.00648757;
-      fall_capacitance : 0.00649892;
+      capacitance : 0.00667873;
+      rise_capacitance : 0.0066741;
+      fall_capacitance : 0.00668335;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.305664, 0.53125" \
+            "0.198707, 0.310059, 0.510417" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.253867, 0.262598, 0.364583" \
+            "0.291279, 0.294238, 0.364583" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0047896, 0.00471958, 0.00464138, 0.00457578, 0.00452923, 0.00450691, 0.00452332" \
+            "0.00868, 0.00860137, 0.00862423, 0.00882341, 0.00924571, 0.00999389, 0.0110787" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.010685, 0.0106247, 0.010557, 0.0104981, 0.0104467, 0.0104151, 0.010428" \
+            "0.0122401, 0.012165, 0.0120936, 0.0120377, 0.0119956, 0.0119706, 0.0119942" \
           );
         }
       }
@@ -731,25 +731,25 @@ library (spire_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00388071;
-      rise_capacitance : 0.00388066;
-      fall_capacitance : 0.00388076;
+      capacitance : 0.00388145;
+      rise_capacitance : 0.00388145;
+      fall_capacitance : 0.00388146;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, 0, -0.0625", \
-            "0.15, 0.10625, 0.0375", \
-            "0.40625, 0.3375, 0.2625" \
+            "0.05, 0.00625, -0.06875", \
+            "0.15, 0.10625, 0.03125", \
+            "0.40625, 0.34375, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.09375, 0.05, -0.01875", \
-            "0.1875, 0.15, 0.0875", \
-            "0.3375, 0.29375, 0.24375" \
+            "0.1, 0.05, -0.0375", \
+            "0.1875, 0.15, 0.0625", \
+            "0.34375, 0.3, 0.225" \
           );
         }
       }
@@ -758,16 +758,16 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.162109, 0.217969, 0.314453", \
-            "0.167187, 0.212891, 0.289062", \
-            "0.324609, 0.344922, 0.380469" \
+            "0.157031, 0.217969, 0.334766", \
+            "0.172266, 0.212891, 0.299219", \
+            "0.329687, 0.344922, 0.375391" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.177344, 0.233203, 0.334766", \
-            "0.243359, 0.289062, 0.390625", \
-            "0.482031, 0.5125, 0.614062" \
+            "0.177344, 0.228125, 0.344922", \
+            "0.248437, 0.289062, 0.380469", \
+            "0.507422, 0.522656, 0.573438" \
           );
         }
       }
@@ -775,12 +775,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00513405, 0.00476631, 0.00535759" \
+            "0.00513364, 0.00476636, 0.00535751" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00967326, 0.00936907, 0.00991535" \
+            "0.00967402, 0.00936926, 0.00991514" \
           );
         }
       }
@@ -788,12 +788,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00400417, 0.00367416, 0.00428761" \
+            "0.00400432, 0.00367425, 0.00428748" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00889715, 0.00859158, 0.00918387" \
+            "0.00889761, 0.00859187, 0.00918378" \
           );
         }
       }
@@ -808,46 +808,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.212406, 0.35784, 0.455312, 0.596414, 0.786798, 1.09555, 1.611", \
-            "0.220576, 0.365402, 0.462013, 0.602395, 0.792769, 1.10156, 1.61722", \
-            "0.233929, 0.377519, 0.472486, 0.611494, 0.801867, 1.11083, 1.62646", \
-            "0.251518, 0.393616, 0.4866, 0.624014, 0.814304, 1.12344, 1.63923", \
-            "0.275826, 0.416735, 0.508212, 0.644564, 0.83486, 1.14413, 1.65993", \
-            "0.313614, 0.455018, 0.547839, 0.685366, 0.875833, 1.18501, 1.70087", \
-            "0.368826, 0.51772, 0.620993, 0.76805, 0.958994, 1.26756, 1.78289" \
+            "0.212867, 0.365556, 0.473559, 0.622184, 0.812516, 1.12066, 1.63553", \
+            "0.221002, 0.372668, 0.479421, 0.627036, 0.817511, 1.12559, 1.64076", \
+            "0.23441, 0.383325, 0.486741, 0.631873, 0.822178, 1.13059, 1.64573", \
+            "0.252163, 0.397116, 0.495544, 0.636906, 0.827105, 1.13587, 1.65137", \
+            "0.276793, 0.417455, 0.510159, 0.647001, 0.837203, 1.14634, 1.66204", \
+            "0.315165, 0.451925, 0.538653, 0.670793, 0.860945, 1.17052, 1.68672", \
+            "0.371152, 0.50564, 0.58777, 0.716432, 0.90666, 1.21677, 1.73297" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0593032, 0.237256, 0.348436, 0.494191, 0.730547, 1.14298, 1.87959", \
-            "0.0593302, 0.235502, 0.346234, 0.492313, 0.72966, 1.14329, 1.87867", \
-            "0.0593134, 0.231895, 0.342021, 0.48902, 0.727754, 1.14378, 1.87834", \
-            "0.0592816, 0.227702, 0.336921, 0.484536, 0.725888, 1.14327, 1.87822", \
-            "0.0592835, 0.224861, 0.333114, 0.481965, 0.724407, 1.14295, 1.8793", \
-            "0.0592656, 0.227665, 0.336841, 0.484552, 0.725887, 1.14301, 1.87758", \
-            "0.0608485, 0.249941, 0.364702, 0.507331, 0.737729, 1.14439, 1.87868" \
+            "0.0590372, 0.259101, 0.374033, 0.514874, 0.73957, 1.14484, 1.8796", \
+            "0.0590331, 0.256303, 0.370904, 0.512315, 0.738667, 1.14457, 1.87877", \
+            "0.0589737, 0.249075, 0.36242, 0.505283, 0.735187, 1.14416, 1.87934", \
+            "0.0590151, 0.238533, 0.349861, 0.495025, 0.730791, 1.1435, 1.87749", \
+            "0.059106, 0.226529, 0.335414, 0.48386, 0.725073, 1.14256, 1.8787", \
+            "0.05906, 0.214434, 0.320593, 0.471752, 0.718618, 1.14131, 1.87742", \
+            "0.0605571, 0.206069, 0.309531, 0.462565, 0.714616, 1.14221, 1.87942" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.599627, 0.830382, 0.926136, 1.05675, 1.2444, 1.52747, 1.97666", \
-            "0.606077, 0.836846, 0.932538, 1.06304, 1.25073, 1.53373, 1.98299", \
-            "0.616143, 0.846513, 0.942133, 1.0727, 1.26041, 1.54334, 1.99259", \
-            "0.629477, 0.859418, 0.954965, 1.08553, 1.27314, 1.55613, 2.00502", \
-            "0.650103, 0.879589, 0.975249, 1.10576, 1.2933, 1.57632, 2.0254", \
-            "0.688659, 0.918524, 1.0141, 1.14448, 1.33209, 1.61506, 2.06399", \
-            "0.761641, 0.99318, 1.08904, 1.21961, 1.40725, 1.69039, 2.1395" \
+            "0.613172, 0.84643, 0.942375, 1.07316, 1.26081, 1.54395, 1.99307", \
+            "0.619162, 0.852202, 0.948016, 1.07872, 1.26657, 1.54947, 1.9985", \
+            "0.626815, 0.859116, 0.955027, 1.08564, 1.27335, 1.55639, 2.00558", \
+            "0.635775, 0.867116, 0.962783, 1.09345, 1.28103, 1.56408, 2.01318", \
+            "0.650021, 0.880082, 0.975823, 1.10626, 1.29391, 1.57695, 2.02611", \
+            "0.677751, 0.906759, 1.00219, 1.13258, 1.3202, 1.60319, 2.05221", \
+            "0.727254, 0.954972, 1.05043, 1.18094, 1.36848, 1.6514, 2.10067" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.159723, 0.291748, 0.362252, 0.475802, 0.666576, 0.993855, 1.563", \
-            "0.159303, 0.291619, 0.361887, 0.475696, 0.666325, 0.994042, 1.56216", \
-            "0.158295, 0.291311, 0.361985, 0.475716, 0.666334, 0.994537, 1.56186", \
-            "0.157177, 0.29095, 0.361699, 0.475431, 0.666278, 0.994223, 1.56188", \
-            "0.156374, 0.290455, 0.361622, 0.475446, 0.666326, 0.992959, 1.56266", \
-            "0.156696, 0.290516, 0.361411, 0.475287, 0.666257, 0.993002, 1.56136", \
-            "0.161577, 0.292016, 0.362402, 0.476043, 0.666066, 0.993834, 1.56184" \
+            "0.164822, 0.2936, 0.363375, 0.476725, 0.667006, 0.994318, 1.563", \
+            "0.164115, 0.293396, 0.36333, 0.476429, 0.666976, 0.99386, 1.56258", \
+            "0.162588, 0.292825, 0.363161, 0.47635, 0.666739, 0.994156, 1.5627", \
+            "0.159726, 0.291847, 0.36211, 0.475753, 0.666332, 0.994058, 1.56243", \
+            "0.156673, 0.29065, 0.361769, 0.47548, 0.66631, 0.993255, 1.56217", \
+            "0.153855, 0.289811, 0.361027, 0.474946, 0.665633, 0.993542, 1.56113", \
+            "0.15187, 0.288952, 0.360643, 0.474816, 0.66544, 0.994383, 1.56301" \
           );
         }
       }
@@ -855,63 +855,63 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0201211, 0.0204542, 0.0205638, 0.0206547, 0.0207472, 0.0207963, 0.0208904", \
-            "0.0200696, 0.020405, 0.0205201, 0.0206144, 0.0206992, 0.0207556, 0.020847", \
-            "0.0200803, 0.0204163, 0.0205413, 0.0206327, 0.0207263, 0.020775, 0.0208686", \
-            "0.0201752, 0.0205, 0.020637, 0.0207374, 0.0208289, 0.0208839, 0.0209756", \
-            "0.0203908, 0.0207011, 0.0208405, 0.0209441, 0.0210478, 0.0210998, 0.0212067", \
-            "0.0208159, 0.0211334, 0.0212676, 0.0213783, 0.0214885, 0.0215535, 0.0216604", \
-            "0.0214063, 0.0218978, 0.0220177, 0.0221198, 0.0222451, 0.0223258, 0.0224406" \
+            "0.0201925, 0.0204925, 0.0205924, 0.0206725, 0.0207619, 0.0208117, 0.0209057", \
+            "0.0201337, 0.0204382, 0.020544, 0.0206297, 0.0207169, 0.0207648, 0.0208594", \
+            "0.0201323, 0.0204436, 0.020554, 0.020642, 0.0207299, 0.0207803, 0.0208721", \
+            "0.0202154, 0.0205191, 0.0206469, 0.0207355, 0.0208254, 0.0208773, 0.0209714", \
+            "0.0204158, 0.0207107, 0.020841, 0.0209349, 0.0210324, 0.0210809, 0.0211846", \
+            "0.0208288, 0.0211225, 0.0212424, 0.0213431, 0.0214447, 0.0215042, 0.0215995", \
+            "0.0214694, 0.0218113, 0.0219209, 0.0220137, 0.0221141, 0.0221841, 0.022306" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0201708, 0.0195836, 0.0196741, 0.0197727, 0.0197701, 0.0197658, 0.0197686", \
-            "0.0200971, 0.0195054, 0.0196331, 0.0197267, 0.0197246, 0.0197207, 0.0197234", \
-            "0.0200635, 0.0194623, 0.019655, 0.0197416, 0.0197386, 0.0197353, 0.0197391", \
-            "0.0200873, 0.0194705, 0.0197645, 0.0198427, 0.0198383, 0.0198357, 0.0198395", \
-            "0.0201874, 0.0196494, 0.0200055, 0.020074, 0.0200685, 0.0200659, 0.0200699", \
-            "0.020337, 0.0201496, 0.0204735, 0.0205337, 0.0205263, 0.0205215, 0.0205254", \
-            "0.0202078, 0.0209538, 0.0212625, 0.0213173, 0.0213078, 0.0213007, 0.0213011" \
+            "0.0202024, 0.0195892, 0.0196878, 0.0197946, 0.0197928, 0.0197912, 0.0197927", \
+            "0.0201193, 0.0195036, 0.0196429, 0.0197464, 0.0197425, 0.0197413, 0.0197417", \
+            "0.0200704, 0.01945, 0.0196569, 0.0197496, 0.0197467, 0.0197443, 0.0197482", \
+            "0.0200798, 0.0194497, 0.0197565, 0.0198367, 0.019836, 0.019833, 0.0198386", \
+            "0.020162, 0.0196199, 0.0199771, 0.0200463, 0.0200444, 0.020042, 0.0200518", \
+            "0.0203114, 0.0201051, 0.0204071, 0.0204644, 0.0204606, 0.0204615, 0.0204681", \
+            "0.0203099, 0.0208688, 0.0211156, 0.0211569, 0.0211529, 0.0211531, 0.0211633" \
           );
         }
       }
     }
   }
   cell (spire_plf2_1) {
-    area : 111.2832;
-    cell_leakage_power : 3.02702;
+    area : 113.7024;
+    cell_leakage_power : 3.12371;
     leakage_power () {
       when : "!CLK&!D0&!Q0&!D1&!Q1";
-      value : 3.01381;
+      value : 3.08597;
     }
     leakage_power () {
       when : "!CLK&!D0&Q0&!D1&Q1";
-      value : 2.80487;
+      value : 2.87702;
     }
     leakage_power () {
       when : "!CLK&D0&!Q0&D1&!Q1";
-      value : 3.49103;
+      value : 3.56318;
     }
     leakage_power () {
       when : "!CLK&D0&Q0&D1&Q1";
-      value : 2.32769;
+      value : 2.39984;
     }
     leakage_power () {
       when : "CLK&!D0&!Q0&!D1&!Q1";
-      value : 3.24916;
+      value : 3.37037;
     }
     leakage_power () {
       when : "CLK&!D0&Q0&!D1&Q1";
-      value : 3.04022;
+      value : 3.16143;
     }
     leakage_power () {
       when : "CLK&D0&!Q0&D1&!Q1";
-      value : 3.72637;
+      value : 3.84759;
     }
     leakage_power () {
       when : "CLK&D0&Q0&D1&Q1";
-      value : 2.56303;
+      value : 2.68425;
     }
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
@@ -924,33 +924,33 @@ library (spire_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0106059;
-      rise_capacitance : 0.0105956;
-      fall_capacitance : 0.0106162;
+      capacitance : 0.0108598;
+      rise_capacitance : 0.0108565;
+      fall_capacitance : 0.010863;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.305664, 0.541667" \
+            "0.198707, 0.305664, 0.515625" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.246385, 0.270508, 0.408203" \
+            "0.268832, 0.278418, 0.382031" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.00705671, 0.00699382, 0.00692153, 0.00685217, 0.00679219, 0.00676038, 0.0067948" \
+            "0.0102991, 0.0102361, 0.0102712, 0.0104632, 0.0108646, 0.0115869, 0.0126634" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0158354, 0.0157907, 0.0157307, 0.0156687, 0.0156015, 0.0155536, 0.0156053" \
+            "0.0173017, 0.0172407, 0.017175, 0.0171183, 0.0170645, 0.0170307, 0.017095" \
           );
         }
       }
@@ -958,25 +958,25 @@ library (spire_slow_1p08V_125C) {
     pin (D0) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00388137;
-      rise_capacitance : 0.00388133;
-      fall_capacitance : 0.0038814;
+      capacitance : 0.00388164;
+      rise_capacitance : 0.00388159;
+      fall_capacitance : 0.00388169;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, 0.00625, -0.0625", \
-            "0.15, 0.10625, 0.0375", \
-            "0.41875, 0.34375, 0.2625" \
+            "0.05625, 0.0125, -0.0625", \
+            "0.15625, 0.1125, 0.0375", \
+            "0.41875, 0.35, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.1, 0.0625, 0.00625", \
-            "0.19375, 0.15625, 0.10625", \
-            "0.35625, 0.30625, 0.2625" \
+            "0.10625, 0.06875, -0.0125", \
+            "0.2, 0.1625, 0.08125", \
+            "0.3625, 0.3125, 0.2375" \
           );
         }
       }
@@ -985,16 +985,16 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.146875, 0.202734, 0.304297", \
-            "0.172266, 0.212891, 0.289062", \
-            "0.339844, 0.355078, 0.385547" \
+            "0.141797, 0.202734, 0.319531", \
+            "0.177344, 0.212891, 0.289062", \
+            "0.355078, 0.360156, 0.375391" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.172266, 0.223047, 0.329687", \
-            "0.253516, 0.299219, 0.400781", \
-            "0.532812, 0.553125, 0.644531" \
+            "0.172266, 0.223047, 0.334766", \
+            "0.263672, 0.299219, 0.385547", \
+            "0.568359, 0.563281, 0.598828" \
           );
         }
       }
@@ -1002,12 +1002,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00511744, 0.00475913, 0.00535332" \
+            "0.00517569, 0.00481559, 0.00540908" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0096563, 0.00936049, 0.00990744" \
+            "0.00968565, 0.00938811, 0.00993342" \
           );
         }
       }
@@ -1015,12 +1015,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00399192, 0.00366876, 0.00428327" \
+            "0.00398924, 0.00366567, 0.00428078" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00888212, 0.00858306, 0.00917581" \
+            "0.00888001, 0.00858096, 0.00917376" \
           );
         }
       }
@@ -1028,25 +1028,25 @@ library (spire_slow_1p08V_125C) {
     pin (D1) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.0038439;
-      rise_capacitance : 0.00384384;
-      fall_capacitance : 0.00384395;
+      capacitance : 0.00384394;
+      rise_capacitance : 0.00384387;
+      fall_capacitance : 0.003844;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, 0.00625, -0.05625", \
-            "0.15625, 0.1125, 0.04375", \
-            "0.425, 0.35, 0.26875" \
+            "0.05625, 0.0125, -0.05625", \
+            "0.15625, 0.11875, 0.04375", \
+            "0.43125, 0.35625, 0.26875" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.1, 0.05625, 0.00625", \
-            "0.19375, 0.15625, 0.09375", \
-            "0.35, 0.30625, 0.25625" \
+            "0.1, 0.0625, -0.01875", \
+            "0.19375, 0.15625, 0.075", \
+            "0.35625, 0.30625, 0.23125" \
           );
         }
       }
@@ -1055,16 +1055,16 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.146875, 0.202734, 0.304297", \
-            "0.167187, 0.207813, 0.283984", \
-            "0.334766, 0.35, 0.380469" \
+            "0.141797, 0.202734, 0.319531", \
+            "0.172266, 0.207813, 0.289062", \
+            "0.344922, 0.35, 0.370312" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.172266, 0.223047, 0.329687", \
-            "0.253516, 0.294141, 0.400781", \
-            "0.532812, 0.553125, 0.644531" \
+            "0.172266, 0.223047, 0.334766", \
+            "0.258594, 0.299219, 0.385547", \
+            "0.563281, 0.558203, 0.59375" \
           );
         }
       }
@@ -1072,12 +1072,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00511744, 0.00475913, 0.00535332" \
+            "0.00517569, 0.00481559, 0.00540908" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0096563, 0.00936049, 0.00990744" \
+            "0.00968565, 0.00938811, 0.00993342" \
           );
         }
       }
@@ -1085,12 +1085,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00399192, 0.00366876, 0.00428327" \
+            "0.00398924, 0.00366567, 0.00428078" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00888212, 0.00858306, 0.00917581" \
+            "0.00888001, 0.00858096, 0.00917376" \
           );
         }
       }
@@ -1105,46 +1105,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.210462, 0.380197, 0.50751, 0.669762, 0.86068, 1.16788, 1.6821", \
-            "0.218859, 0.386777, 0.512256, 0.673191, 0.864113, 1.17138, 1.68583", \
-            "0.232508, 0.396772, 0.518427, 0.676857, 0.867642, 1.17505, 1.68974", \
-            "0.250365, 0.410445, 0.527694, 0.683104, 0.873882, 1.18157, 1.69638", \
-            "0.274992, 0.431273, 0.54452, 0.697241, 0.888106, 1.19604, 1.711", \
-            "0.313181, 0.468351, 0.58092, 0.733359, 0.924212, 1.23233, 1.74715", \
-            "0.368674, 0.534076, 0.658727, 0.820857, 1.01219, 1.31941, 1.83394" \
+            "0.210535, 0.398089, 0.5435, 0.715794, 0.906537, 1.2127, 1.72633", \
+            "0.21894, 0.40351, 0.546138, 0.7167, 0.907535, 1.21383, 1.72762", \
+            "0.232654, 0.409671, 0.544897, 0.71119, 0.902061, 1.20871, 1.72278", \
+            "0.250681, 0.417639, 0.542804, 0.702874, 0.893568, 1.20086, 1.71536", \
+            "0.275614, 0.431927, 0.545919, 0.698465, 0.889042, 1.19698, 1.71196", \
+            "0.314358, 0.4606, 0.563315, 0.707824, 0.89826, 1.20705, 1.72244", \
+            "0.370589, 0.510233, 0.60413, 0.74245, 0.932986, 1.2422, 1.75814" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0591508, 0.300468, 0.421443, 0.552266, 0.757349, 1.14723, 1.87929", \
-            "0.0590772, 0.296218, 0.416821, 0.548655, 0.755743, 1.14664, 1.87923", \
-            "0.0589923, 0.287706, 0.407239, 0.541436, 0.752422, 1.14544, 1.87941", \
-            "0.0588469, 0.277913, 0.396341, 0.53268, 0.74848, 1.14495, 1.87895", \
-            "0.0587511, 0.269271, 0.386516, 0.525251, 0.744609, 1.1456, 1.87899", \
-            "0.0587018, 0.267785, 0.385097, 0.523816, 0.744164, 1.14571, 1.87929", \
-            "0.0605019, 0.294481, 0.416434, 0.549261, 0.756841, 1.14662, 1.87915" \
+            "0.0593796, 0.341631, 0.464936, 0.584851, 0.770785, 1.1478, 1.87836", \
+            "0.0592172, 0.335089, 0.458086, 0.579796, 0.768718, 1.14778, 1.87984", \
+            "0.0588761, 0.318147, 0.440171, 0.566104, 0.762878, 1.14756, 1.879", \
+            "0.0585643, 0.295537, 0.415357, 0.547059, 0.754458, 1.14557, 1.87832", \
+            "0.0583889, 0.270607, 0.387751, 0.525695, 0.744896, 1.14546, 1.87881", \
+            "0.0584356, 0.245883, 0.359517, 0.503824, 0.733852, 1.14425, 1.8782", \
+            "0.0600426, 0.227696, 0.338025, 0.486534, 0.72672, 1.14251, 1.87757" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.640993, 0.877938, 0.974009, 1.10496, 1.29279, 1.57589, 2.02498", \
-            "0.646254, 0.882787, 0.978857, 1.10971, 1.29757, 1.58059, 2.02979", \
-            "0.653112, 0.889099, 0.985196, 1.11597, 1.30372, 1.58668, 2.03592", \
-            "0.662944, 0.897878, 0.993813, 1.12447, 1.31223, 1.59528, 2.04437", \
-            "0.679632, 0.913599, 1.00956, 1.14027, 1.32791, 1.61088, 2.06002", \
-            "0.714782, 0.948407, 1.04428, 1.17491, 1.36257, 1.64563, 2.0948", \
-            "0.787798, 1.02377, 1.11965, 1.25037, 1.43809, 1.72102, 2.1701" \
+            "0.664713, 0.905342, 1.00166, 1.13274, 1.32061, 1.6037, 2.05267", \
+            "0.668583, 0.908731, 1.005, 1.13594, 1.32391, 1.60701, 2.05621", \
+            "0.6709, 0.909497, 1.00569, 1.13664, 1.32455, 1.60761, 2.0566", \
+            "0.67244, 0.90921, 1.00523, 1.13609, 1.32387, 1.60693, 2.05584", \
+            "0.67893, 0.913431, 1.00934, 1.14, 1.32777, 1.6107, 2.05989", \
+            "0.699178, 0.931276, 1.02704, 1.15766, 1.34524, 1.62831, 2.07718", \
+            "0.742928, 0.97316, 1.06875, 1.19935, 1.3869, 1.6699, 2.11891" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.174809, 0.297076, 0.365817, 0.477859, 0.667179, 0.994508, 1.56188", \
-            "0.173746, 0.296718, 0.365644, 0.477737, 0.667159, 0.995057, 1.56302", \
-            "0.171828, 0.296066, 0.364798, 0.477105, 0.666933, 0.993926, 1.56301", \
-            "0.169182, 0.295125, 0.364342, 0.476813, 0.666694, 0.993592, 1.56274", \
-            "0.166936, 0.294107, 0.363744, 0.476711, 0.667034, 0.994783, 1.56269", \
-            "0.166151, 0.29387, 0.363585, 0.476654, 0.666881, 0.994368, 1.56227", \
-            "0.171216, 0.295677, 0.364713, 0.477318, 0.667116, 0.994987, 1.56314" \
+            "0.183216, 0.300373, 0.367808, 0.478827, 0.667861, 0.995653, 1.56241", \
+            "0.181699, 0.29978, 0.36741, 0.478933, 0.667822, 0.995336, 1.56288", \
+            "0.178099, 0.298385, 0.366448, 0.478313, 0.667406, 0.994839, 1.56153", \
+            "0.172927, 0.296459, 0.365523, 0.477383, 0.666868, 0.993746, 1.56158", \
+            "0.167272, 0.294288, 0.363745, 0.476622, 0.666366, 0.994774, 1.56172", \
+            "0.161463, 0.292331, 0.362412, 0.475834, 0.666455, 0.994039, 1.56191", \
+            "0.157056, 0.290553, 0.361503, 0.475248, 0.666068, 0.993255, 1.56103" \
           );
         }
       }
@@ -1152,24 +1152,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0203703, 0.0206147, 0.0206845, 0.0207414, 0.0208155, 0.0208572, 0.0209365", \
-            "0.0203142, 0.0205622, 0.0206362, 0.0206962, 0.0207738, 0.0208143, 0.020894", \
-            "0.0203106, 0.0205599, 0.0206483, 0.0207142, 0.0207862, 0.0208277, 0.0209151", \
-            "0.0203857, 0.0206298, 0.0207348, 0.0207972, 0.0208784, 0.0209178, 0.0210097", \
-            "0.0205797, 0.0208245, 0.0209305, 0.0210009, 0.0210874, 0.0211386, 0.0212302", \
-            "0.02098, 0.0212568, 0.0213619, 0.0214299, 0.0215219, 0.0215854, 0.0216809", \
-            "0.0214869, 0.0220373, 0.0221304, 0.0221949, 0.0222968, 0.0223683, 0.0224795" \
+            "0.0205017, 0.0206965, 0.0207633, 0.0208196, 0.0208898, 0.0209222, 0.0210081", \
+            "0.0204326, 0.0206362, 0.0207118, 0.0207644, 0.0208386, 0.0208801, 0.0209586", \
+            "0.0203975, 0.0206147, 0.0207033, 0.0207604, 0.0208374, 0.0208754, 0.0209517", \
+            "0.0204313, 0.0206583, 0.0207581, 0.0208202, 0.0208974, 0.0209376, 0.0210232", \
+            "0.0205798, 0.0208187, 0.0209229, 0.0209876, 0.0210756, 0.0211224, 0.0212102", \
+            "0.0209334, 0.0211977, 0.0212953, 0.0213683, 0.021459, 0.021517, 0.021618", \
+            "0.021509, 0.0218559, 0.0219447, 0.0220227, 0.0221189, 0.0221822, 0.0222872" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0202142, 0.0194786, 0.0195743, 0.019689, 0.0196904, 0.0196909, 0.0197001", \
-            "0.0201315, 0.019394, 0.019533, 0.0196422, 0.0196434, 0.0196458, 0.0196547", \
-            "0.0200736, 0.019333, 0.0195478, 0.0196486, 0.0196504, 0.0196543, 0.0196643", \
-            "0.0200683, 0.0193177, 0.0196469, 0.0197372, 0.0197404, 0.0197458, 0.0197568", \
-            "0.0201328, 0.0194828, 0.019875, 0.0199555, 0.0199589, 0.0199656, 0.0199778", \
-            "0.0202371, 0.0199805, 0.0203315, 0.0203996, 0.0204027, 0.0204093, 0.0204216", \
-            "0.0200222, 0.0207974, 0.0211229, 0.0211814, 0.0211788, 0.0211824, 0.0211928" \
+            "0.0203091, 0.0195245, 0.0196312, 0.0197571, 0.019753, 0.0197495, 0.0197552", \
+            "0.0202144, 0.0194317, 0.0195867, 0.0197047, 0.019702, 0.0196994, 0.0197051", \
+            "0.020133, 0.0193551, 0.0195899, 0.0196965, 0.0196952, 0.0196959, 0.0197033", \
+            "0.0200937, 0.0193211, 0.0196658, 0.0197601, 0.0197607, 0.0197648, 0.0197751", \
+            "0.0201199, 0.0194684, 0.0198599, 0.0199407, 0.0199449, 0.0199522, 0.0199653", \
+            "0.0202036, 0.0199348, 0.0202592, 0.0203259, 0.0203334, 0.0203455, 0.0203609", \
+            "0.0201348, 0.0206748, 0.020938, 0.0209915, 0.0210007, 0.021015, 0.0210333" \
           );
         }
       }
@@ -1184,46 +1184,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.210306, 0.380952, 0.505466, 0.662704, 0.852403, 1.15962, 1.67398", \
-            "0.21864, 0.387532, 0.510353, 0.666527, 0.85618, 1.16352, 1.67798", \
-            "0.232151, 0.397615, 0.516837, 0.670762, 0.860422, 1.16784, 1.68257", \
-            "0.249828, 0.411401, 0.526478, 0.677776, 0.86744, 1.17512, 1.69001", \
-            "0.274261, 0.432398, 0.543713, 0.692597, 0.882395, 1.19033, 1.70532", \
-            "0.31245, 0.469722, 0.580462, 0.729051, 0.918834, 1.22692, 1.74183", \
-            "0.368392, 0.535794, 0.658221, 0.815562, 1.0056, 1.31274, 1.82733" \
+            "0.210681, 0.398675, 0.540287, 0.706375, 0.89574, 1.20197, 1.71582", \
+            "0.218995, 0.404144, 0.543162, 0.707834, 0.897276, 1.2037, 1.71752", \
+            "0.232439, 0.410394, 0.542543, 0.703498, 0.893062, 1.19985, 1.71402", \
+            "0.250017, 0.418482, 0.541161, 0.696654, 0.886181, 1.19346, 1.70812", \
+            "0.274328, 0.432864, 0.544962, 0.693757, 0.883309, 1.19128, 1.70633", \
+            "0.312288, 0.461618, 0.562944, 0.704534, 0.894143, 1.20285, 1.7183", \
+            "0.367766, 0.51127, 0.604139, 0.740193, 0.929958, 1.23913, 1.75508" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0619283, 0.297797, 0.413107, 0.543807, 0.751167, 1.14534, 1.87853", \
-            "0.0618905, 0.293852, 0.408768, 0.539991, 0.749741, 1.1452, 1.87894", \
-            "0.0618046, 0.285895, 0.400185, 0.533817, 0.746802, 1.14419, 1.87906", \
-            "0.0616542, 0.276755, 0.390096, 0.525947, 0.743249, 1.14371, 1.87868", \
-            "0.0615827, 0.268596, 0.381012, 0.518834, 0.73996, 1.14421, 1.87869", \
-            "0.0615745, 0.267353, 0.379675, 0.517366, 0.739566, 1.14428, 1.87874", \
-            "0.063631, 0.293172, 0.409399, 0.54147, 0.750983, 1.14517, 1.87887" \
+            "0.0630657, 0.336463, 0.453744, 0.57369, 0.763319, 1.14533, 1.87738", \
+            "0.0629669, 0.330443, 0.447383, 0.569079, 0.761458, 1.14619, 1.87933", \
+            "0.0625556, 0.314629, 0.430768, 0.556839, 0.756263, 1.14592, 1.87827", \
+            "0.0621415, 0.293319, 0.407872, 0.539153, 0.748711, 1.14391, 1.87754", \
+            "0.0618126, 0.269784, 0.382036, 0.519579, 0.740004, 1.14416, 1.87818", \
+            "0.0615498, 0.246342, 0.355737, 0.498937, 0.730291, 1.14288, 1.87794", \
+            "0.0629072, 0.22919, 0.335809, 0.482733, 0.723721, 1.14158, 1.87697" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.627587, 0.862733, 0.958611, 1.08933, 1.27712, 1.5602, 2.00921", \
-            "0.633141, 0.867905, 0.963811, 1.09447, 1.28225, 1.56532, 2.01452", \
-            "0.640824, 0.874971, 0.970769, 1.10143, 1.28917, 1.57207, 2.02141", \
-            "0.651353, 0.884546, 0.980278, 1.11096, 1.29867, 1.58166, 2.0309", \
-            "0.668853, 0.901284, 0.996977, 1.12764, 1.31534, 1.59836, 2.04755", \
-            "0.704461, 0.936534, 1.03232, 1.16288, 1.35057, 1.63367, 2.0828", \
-            "0.77691, 1.01096, 1.10672, 1.23729, 1.425, 1.70803, 2.15718" \
+            "0.649093, 0.88761, 0.983523, 1.11434, 1.30209, 1.58515, 2.03424", \
+            "0.653476, 0.891463, 0.987331, 1.1181, 1.30591, 1.58902, 2.0381", \
+            "0.656826, 0.89349, 0.989371, 1.12007, 1.30791, 1.59097, 2.03988", \
+            "0.660055, 0.894974, 0.99074, 1.12149, 1.30916, 1.59213, 2.04121", \
+            "0.668372, 0.901055, 0.996774, 1.12742, 1.31514, 1.59812, 2.04718", \
+            "0.690127, 0.920615, 1.01634, 1.14698, 1.33462, 1.61774, 2.06671", \
+            "0.734944, 0.963684, 1.05945, 1.19012, 1.37778, 1.66081, 2.1098" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.172205, 0.297267, 0.366003, 0.478005, 0.667566, 0.994537, 1.56267", \
-            "0.171316, 0.296932, 0.365914, 0.47782, 0.667401, 0.994979, 1.56331", \
-            "0.169244, 0.29649, 0.365423, 0.477566, 0.667249, 0.994539, 1.56324", \
-            "0.167334, 0.295697, 0.364953, 0.477392, 0.667039, 0.994278, 1.56319", \
-            "0.16532, 0.294989, 0.36442, 0.477063, 0.666659, 0.994783, 1.56313", \
-            "0.164672, 0.294777, 0.364087, 0.476628, 0.666425, 0.994374, 1.5622", \
-            "0.16918, 0.296296, 0.365298, 0.477572, 0.667583, 0.995008, 1.56348" \
+            "0.180018, 0.300086, 0.367571, 0.479073, 0.668472, 0.995762, 1.56319", \
+            "0.178641, 0.299415, 0.367342, 0.478776, 0.668412, 0.995252, 1.56243", \
+            "0.175332, 0.29835, 0.366374, 0.478297, 0.668152, 0.995, 1.56226", \
+            "0.170699, 0.296746, 0.365531, 0.47805, 0.667513, 0.99444, 1.56247", \
+            "0.165419, 0.29493, 0.364493, 0.477078, 0.667136, 0.994723, 1.56154", \
+            "0.16051, 0.293188, 0.363162, 0.476405, 0.666867, 0.994044, 1.56254", \
+            "0.156991, 0.29212, 0.362307, 0.475778, 0.666028, 0.993218, 1.5614" \
           );
         }
       }
@@ -1231,24 +1231,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0203703, 0.0206147, 0.0206845, 0.0207414, 0.0208155, 0.0208572, 0.0209365", \
-            "0.0203142, 0.0205622, 0.0206362, 0.0206962, 0.0207738, 0.0208143, 0.020894", \
-            "0.0203106, 0.0205599, 0.0206483, 0.0207142, 0.0207862, 0.0208277, 0.0209151", \
-            "0.0203857, 0.0206298, 0.0207348, 0.0207972, 0.0208784, 0.0209178, 0.0210097", \
-            "0.0205797, 0.0208245, 0.0209305, 0.0210009, 0.0210874, 0.0211386, 0.0212302", \
-            "0.02098, 0.0212568, 0.0213619, 0.0214299, 0.0215219, 0.0215854, 0.0216809", \
-            "0.0214869, 0.0220373, 0.0221304, 0.0221949, 0.0222968, 0.0223683, 0.0224795" \
+            "0.0205017, 0.0206965, 0.0207633, 0.0208196, 0.0208898, 0.0209222, 0.0210081", \
+            "0.0204326, 0.0206362, 0.0207118, 0.0207644, 0.0208386, 0.0208801, 0.0209586", \
+            "0.0203975, 0.0206147, 0.0207033, 0.0207604, 0.0208374, 0.0208754, 0.0209517", \
+            "0.0204313, 0.0206583, 0.0207581, 0.0208202, 0.0208974, 0.0209376, 0.0210232", \
+            "0.0205798, 0.0208187, 0.0209229, 0.0209876, 0.0210756, 0.0211224, 0.0212102", \
+            "0.0209334, 0.0211977, 0.0212953, 0.0213683, 0.021459, 0.021517, 0.021618", \
+            "0.021509, 0.0218559, 0.0219447, 0.0220227, 0.0221189, 0.0221822, 0.0222872" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0202142, 0.0194786, 0.0195743, 0.019689, 0.0196904, 0.0196909, 0.0197001", \
-            "0.0201315, 0.019394, 0.019533, 0.0196422, 0.0196434, 0.0196458, 0.0196547", \
-            "0.0200736, 0.019333, 0.0195478, 0.0196486, 0.0196504, 0.0196543, 0.0196643", \
-            "0.0200683, 0.0193177, 0.0196469, 0.0197372, 0.0197404, 0.0197458, 0.0197568", \
-            "0.0201328, 0.0194828, 0.019875, 0.0199555, 0.0199589, 0.0199656, 0.0199778", \
-            "0.0202371, 0.0199805, 0.0203315, 0.0203996, 0.0204027, 0.0204093, 0.0204216", \
-            "0.0200222, 0.0207974, 0.0211229, 0.0211814, 0.0211788, 0.0211824, 0.0211928" \
+            "0.0203091, 0.0195245, 0.0196312, 0.0197571, 0.019753, 0.0197495, 0.0197552", \
+            "0.0202144, 0.0194317, 0.0195867, 0.0197047, 0.019702, 0.0196994, 0.0197051", \
+            "0.020133, 0.0193551, 0.0195899, 0.0196965, 0.0196952, 0.0196959, 0.0197033", \
+            "0.0200937, 0.0193211, 0.0196658, 0.0197601, 0.0197607, 0.0197648, 0.0197751", \
+            "0.0201199, 0.0194684, 0.0198599, 0.0199407, 0.0199449, 0.0199522, 0.0199653", \
+            "0.0202036, 0.0199348, 0.0202592, 0.0203259, 0.0203334, 0.0203455, 0.0203609", \
+            "0.0201348, 0.0206748, 0.020938, 0.0209915, 0.0210007, 0.021015, 0.0210333" \
           );
         }
       }

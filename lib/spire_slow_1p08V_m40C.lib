@@ -656,39 +656,39 @@ library (spire_slow_1p08V_m40C) {
     }
   }
   cell (spire_plf1_1) {
-    area : 67.7376;
-    cell_leakage_power : 0.0148379;
+    area : 70.1568;
+    cell_leakage_power : 0.0152317;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0143443;
+      value : 0.0152325;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0150185;
+      value : 0.0159068;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0143538;
+      value : 0.0152421;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0150088;
+      value : 0.015897;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0146572;
+      value : 0.0145566;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0153316;
+      value : 0.015231;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0146669;
+      value : 0.0145663;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0153218;
+      value : 0.0152212;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -697,33 +697,33 @@ library (spire_slow_1p08V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00650881;
-      rise_capacitance : 0.00650729;
-      fall_capacitance : 0.00651033;
+      capacitance : 0.00669647;
+      rise_capacitance : 0.00669367;
+      fall_capacitance : 0.00669926;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.327637, 0.598958" \
+            "0.198707, 0.327637, 0.588542" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.26135, 0.270508, 0.425651" \
+            "0.291279, 0.294238, 0.434375" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.00480126, 0.00474031, 0.00466832, 0.00460056, 0.00454252, 0.00449378, 0.0044581" \
+            "0.00940327, 0.00927799, 0.00923951, 0.00938159, 0.00976941, 0.0105509, 0.0117736" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.010669, 0.0106197, 0.0105571, 0.0104976, 0.010436, 0.0103716, 0.0103282" \
+            "0.0122576, 0.0121943, 0.0121256, 0.0120669, 0.0120096, 0.011953, 0.0119105" \
           );
         }
       }
@@ -731,25 +731,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00389399;
-      rise_capacitance : 0.0038939;
-      fall_capacitance : 0.00389407;
+      capacitance : 0.00389425;
+      rise_capacitance : 0.00389421;
+      fall_capacitance : 0.00389429;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, -0.0125, -0.11875", \
-            "0.16875, 0.10625, 0", \
-            "0.45, 0.38125, 0.2625" \
+            "0.04375, -0.01875, -0.1375", \
+            "0.1625, 0.1, -0.01875", \
+            "0.44375, 0.375, 0.24375" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.09375, 0.04375, -0.05", \
-            "0.20625, 0.15625, 0.0625", \
-            "0.425, 0.36875, 0.275" \
+            "0.1, 0.0375, -0.08125", \
+            "0.20625, 0.15, 0.03125", \
+            "0.41875, 0.3625, 0.25" \
           );
         }
       }
@@ -758,16 +758,16 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.151953, 0.217969, 0.334766", \
-            "0.197656, 0.248437, 0.344922", \
-            "0.426172, 0.461719, 0.527734" \
+            "0.157031, 0.228125, 0.370312", \
+            "0.192578, 0.248437, 0.339844", \
+            "0.416016, 0.451562, 0.507422" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.172266, 0.233203, 0.360156", \
-            "0.273828, 0.329687, 0.451562", \
-            "0.583594, 0.624219, 0.741016" \
+            "0.177344, 0.238281, 0.375391", \
+            "0.26875, 0.324609, 0.436328", \
+            "0.563281, 0.598828, 0.690234" \
           );
         }
       }
@@ -775,12 +775,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00503289, 0.00452492, 0.00437781" \
+            "0.00499793, 0.00449071, 0.00434607" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00954332, 0.00911352, 0.00898286" \
+            "0.00959898, 0.00916742, 0.00903515" \
           );
         }
       }
@@ -788,12 +788,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00399616, 0.00351763, 0.00338367" \
+            "0.00399762, 0.00351857, 0.00338405" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00889972, 0.00844937, 0.0083245" \
+            "0.00889879, 0.00844853, 0.00832563" \
           );
         }
       }
@@ -808,46 +808,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.219997, 0.388282, 0.524962, 0.670015, 0.843337, 1.13478, 1.62647", \
-            "0.229854, 0.395972, 0.530291, 0.674764, 0.848277, 1.13977, 1.63146", \
-            "0.245992, 0.408035, 0.537835, 0.681047, 0.855111, 1.1469, 1.63863", \
-            "0.26707, 0.424249, 0.548829, 0.690763, 0.865112, 1.15726, 1.64935", \
-            "0.29605, 0.448522, 0.56788, 0.708351, 0.88321, 1.17562, 1.66811", \
-            "0.340805, 0.491981, 0.610338, 0.750643, 0.925678, 1.2182, 1.71074", \
-            "0.407129, 0.571229, 0.704778, 0.849986, 1.02384, 1.3154, 1.80738" \
+            "0.221653, 0.368668, 0.482444, 0.62053, 0.795818, 1.08862, 1.58112", \
+            "0.231458, 0.377843, 0.490867, 0.628664, 0.803987, 1.09684, 1.58928", \
+            "0.247592, 0.391303, 0.501058, 0.637607, 0.813141, 1.10615, 1.59906", \
+            "0.268844, 0.40813, 0.512177, 0.646563, 0.822709, 1.11613, 1.60919", \
+            "0.298204, 0.43216, 0.52897, 0.660213, 0.837035, 1.13096, 1.62438", \
+            "0.34375, 0.472304, 0.560695, 0.687959, 0.865611, 1.16028, 1.6539", \
+            "0.411243, 0.536143, 0.617308, 0.740549, 0.919107, 1.21439, 1.70855" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0522374, 0.319445, 0.413904, 0.524399, 0.701986, 1.07424, 1.76805", \
-            "0.0520816, 0.314053, 0.409035, 0.520849, 0.700959, 1.07445, 1.76869", \
-            "0.051812, 0.304162, 0.399965, 0.514209, 0.699399, 1.07308, 1.76876", \
-            "0.051568, 0.292316, 0.389264, 0.506677, 0.696926, 1.07461, 1.76819", \
-            "0.0513446, 0.280959, 0.378731, 0.498917, 0.694377, 1.07459, 1.7682", \
-            "0.0513209, 0.278656, 0.376783, 0.497486, 0.694151, 1.07452, 1.76802", \
-            "0.0520733, 0.312537, 0.408397, 0.520445, 0.70114, 1.07373, 1.76915" \
+            "0.0511101, 0.26792, 0.366265, 0.489902, 0.691311, 1.07436, 1.76876", \
+            "0.0511009, 0.266137, 0.3646, 0.488716, 0.690884, 1.0742, 1.76833", \
+            "0.051067, 0.258866, 0.357786, 0.483621, 0.688625, 1.07425, 1.76808", \
+            "0.0510674, 0.246522, 0.34568, 0.474622, 0.685652, 1.0741, 1.76859", \
+            "0.0511644, 0.230991, 0.330313, 0.463179, 0.681298, 1.0732, 1.76848", \
+            "0.0513289, 0.213544, 0.312096, 0.449302, 0.67564, 1.07362, 1.76872", \
+            "0.0516541, 0.199109, 0.29619, 0.436681, 0.671001, 1.07332, 1.76914" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.610371, 0.802395, 0.881414, 0.992326, 1.15712, 1.41447, 1.83277", \
-            "0.617648, 0.809345, 0.888401, 0.999238, 1.16408, 1.42133, 1.83976", \
-            "0.629247, 0.820253, 0.899207, 1.00995, 1.17488, 1.43213, 1.85045", \
-            "0.644567, 0.834733, 0.913655, 1.02443, 1.1893, 1.44658, 1.86491", \
-            "0.667562, 0.856859, 0.935793, 1.0465, 1.21132, 1.46856, 1.88696", \
-            "0.709979, 0.898926, 0.977876, 1.08845, 1.25327, 1.51051, 1.92896", \
-            "0.788651, 0.979577, 1.05853, 1.16923, 1.33407, 1.59133, 2.00921" \
+            "0.589629, 0.778668, 0.85744, 0.968126, 1.1329, 1.39012, 1.80815", \
+            "0.598453, 0.78723, 0.866031, 0.976739, 1.14148, 1.3987, 1.81692", \
+            "0.610991, 0.799276, 0.87807, 0.988654, 1.1534, 1.41069, 1.82904", \
+            "0.62613, 0.813428, 0.892221, 1.00283, 1.16755, 1.42476, 1.84315", \
+            "0.647475, 0.833661, 0.912334, 1.02285, 1.18759, 1.44477, 1.86319", \
+            "0.684133, 0.869081, 0.94761, 1.05809, 1.22274, 1.47997, 1.89786", \
+            "0.744693, 0.928605, 1.00699, 1.11738, 1.28203, 1.53922, 1.95746" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.131435, 0.231596, 0.295342, 0.40104, 0.581387, 0.893887, 1.43085", \
-            "0.130538, 0.231453, 0.295118, 0.400981, 0.581374, 0.893816, 1.43058", \
-            "0.129203, 0.230984, 0.295005, 0.400619, 0.581018, 0.893411, 1.43081", \
-            "0.127413, 0.230583, 0.294653, 0.400447, 0.580808, 0.893642, 1.4305", \
-            "0.125562, 0.230034, 0.294436, 0.400488, 0.580582, 0.893739, 1.43074", \
-            "0.124933, 0.229888, 0.294314, 0.400405, 0.580895, 0.893527, 1.43061", \
-            "0.129008, 0.230908, 0.29487, 0.400625, 0.581253, 0.893416, 1.43147" \
+            "0.124444, 0.229852, 0.294117, 0.400166, 0.580939, 0.893658, 1.43138", \
+            "0.12407, 0.229799, 0.294066, 0.400124, 0.580979, 0.89353, 1.43085", \
+            "0.123045, 0.229422, 0.293981, 0.399967, 0.580507, 0.893634, 1.43035", \
+            "0.121052, 0.228772, 0.293699, 0.399948, 0.580693, 0.893579, 1.4307", \
+            "0.118478, 0.228094, 0.293275, 0.399825, 0.58023, 0.893008, 1.43043", \
+            "0.115693, 0.227375, 0.292746, 0.399562, 0.580534, 0.893526, 1.4317", \
+            "0.113352, 0.226585, 0.292422, 0.399088, 0.580241, 0.892831, 1.43173" \
           );
         }
       }
@@ -855,63 +855,63 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0195992, 0.0199917, 0.0200732, 0.020168, 0.0202669, 0.0203678, 0.0205157", \
-            "0.0195249, 0.0199205, 0.0200061, 0.0201058, 0.0202062, 0.0203026, 0.020446", \
-            "0.0194998, 0.0199014, 0.019992, 0.0200911, 0.0201886, 0.0202865, 0.0204356", \
-            "0.0195613, 0.0199621, 0.020056, 0.0201564, 0.0202559, 0.0203565, 0.0205013", \
-            "0.0197514, 0.0201355, 0.020225, 0.0203338, 0.020437, 0.0205493, 0.0207", \
-            "0.0201713, 0.0205256, 0.0206122, 0.0207288, 0.0208438, 0.0209629, 0.0211206", \
-            "0.0208651, 0.0212453, 0.0213312, 0.0214477, 0.0215754, 0.0217005, 0.0218913" \
+            "0.019499, 0.0198843, 0.0199697, 0.0200635, 0.0201571, 0.0202558, 0.0204211", \
+            "0.0194269, 0.0198175, 0.0199064, 0.0199993, 0.0200918, 0.0201945, 0.0203557", \
+            "0.0194037, 0.0198013, 0.0198822, 0.0199858, 0.0200826, 0.0201811, 0.0203205", \
+            "0.0194804, 0.0198738, 0.0199611, 0.0200633, 0.0201525, 0.0202585, 0.0204086", \
+            "0.019687, 0.0200655, 0.0201582, 0.0202538, 0.0203519, 0.0204495, 0.0206057", \
+            "0.020125, 0.020472, 0.0205618, 0.0206599, 0.0207608, 0.0208718, 0.0210496", \
+            "0.0208304, 0.0211615, 0.0212475, 0.0213466, 0.0214431, 0.0215567, 0.0217496" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0190675, 0.0191949, 0.0192395, 0.019274, 0.0192945, 0.0193114, 0.0193284", \
-            "0.0189979, 0.0191238, 0.0191727, 0.0192059, 0.0192275, 0.0192455, 0.0192624", \
-            "0.0189756, 0.0190977, 0.0191568, 0.0191879, 0.0192086, 0.0192275, 0.0192449", \
-            "0.0190429, 0.0191582, 0.0192331, 0.0192618, 0.019283, 0.0193021, 0.0193208", \
-            "0.0192334, 0.0193616, 0.0194468, 0.0194747, 0.0194946, 0.0195135, 0.0195326", \
-            "0.0196093, 0.0198134, 0.0198936, 0.0199191, 0.0199373, 0.0199542, 0.0199731", \
-            "0.0200857, 0.0205858, 0.0206667, 0.0206943, 0.0207095, 0.0207241, 0.0207388" \
+            "0.0189824, 0.0191104, 0.0191528, 0.0191867, 0.0192095, 0.0192232, 0.0192413", \
+            "0.0189115, 0.0190389, 0.0190849, 0.0191163, 0.0191399, 0.019161, 0.0191791", \
+            "0.0188863, 0.0190136, 0.0190645, 0.0190979, 0.0191221, 0.019144, 0.0191586", \
+            "0.018963, 0.0190796, 0.0191481, 0.019178, 0.0192015, 0.0192225, 0.0192422", \
+            "0.0191576, 0.0192841, 0.0193618, 0.0193904, 0.0194134, 0.0194358, 0.0194565", \
+            "0.0195428, 0.0197298, 0.0197963, 0.0198253, 0.0198467, 0.0198693, 0.0198916", \
+            "0.0200774, 0.0204652, 0.0205207, 0.0205448, 0.0205673, 0.02059, 0.0206142" \
           );
         }
       }
     }
   }
   cell (spire_plf2_1) {
-    area : 111.2832;
-    cell_leakage_power : 0.0295172;
+    area : 113.7024;
+    cell_leakage_power : 0.0297899;
     leakage_power () {
       when : "!CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.0284309;
+      value : 0.0293198;
     }
     leakage_power () {
       when : "!CLK&!D0&Q0&!D1&Q1";
-      value : 0.0297795;
+      value : 0.0306686;
     }
     leakage_power () {
       when : "!CLK&D0&!Q0&D1&!Q1";
-      value : 0.0284501;
+      value : 0.0293393;
     }
     leakage_power () {
       when : "!CLK&D0&Q0&D1&Q1";
-      value : 0.02976;
+      value : 0.0306491;
     }
     leakage_power () {
       when : "CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.0292548;
+      value : 0.0289112;
     }
     leakage_power () {
       when : "CLK&!D0&Q0&!D1&Q1";
-      value : 0.0306036;
+      value : 0.0302599;
     }
     leakage_power () {
       when : "CLK&D0&!Q0&D1&!Q1";
-      value : 0.0292743;
+      value : 0.0289307;
     }
     leakage_power () {
       when : "CLK&D0&Q0&D1&Q1";
-      value : 0.030584;
+      value : 0.0302404;
     }
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
@@ -924,33 +924,33 @@ library (spire_slow_1p08V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0106301;
-      rise_capacitance : 0.0106272;
-      fall_capacitance : 0.0106329;
+      capacitance : 0.0108946;
+      rise_capacitance : 0.0108912;
+      fall_capacitance : 0.010898;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.327637, 0.614583" \
+            "0.198707, 0.327637, 0.588542" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.253867, 0.278418, 0.469271" \
+            "0.268832, 0.286328, 0.451823" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0070518, 0.00699792, 0.00693235, 0.00686169, 0.0067915, 0.00672895, 0.0066977" \
+            "0.0108716, 0.0107754, 0.0107659, 0.0109043, 0.0112623, 0.0119946, 0.0131596" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0157665, 0.0157347, 0.0156827, 0.0156253, 0.0155547, 0.0154713, 0.0154277" \
+            "0.0172854, 0.0172364, 0.0171779, 0.0171189, 0.0170557, 0.0169833, 0.0169372" \
           );
         }
       }
@@ -958,25 +958,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D0) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00389398;
-      rise_capacitance : 0.00389395;
-      fall_capacitance : 0.003894;
+      capacitance : 0.00389454;
+      rise_capacitance : 0.00389449;
+      fall_capacitance : 0.00389458;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, -0.00625, -0.10625", \
-            "0.16875, 0.1125, 0.00625", \
-            "0.46875, 0.39375, 0.275" \
+            "0.05, -0.0125, -0.13125", \
+            "0.16875, 0.10625, -0.0125", \
+            "0.4625, 0.38125, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.10625, 0.05625, -0.03125", \
-            "0.21875, 0.16875, 0.08125", \
-            "0.45625, 0.3875, 0.2875" \
+            "0.10625, 0.05625, -0.05625", \
+            "0.21875, 0.16875, 0.05", \
+            "0.44375, 0.375, 0.26875" \
           );
         }
       }
@@ -985,16 +985,16 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.141797, 0.202734, 0.329687", \
-            "0.197656, 0.253516, 0.344922", \
-            "0.446484, 0.476953, 0.537891" \
+            "0.141797, 0.207813, 0.35", \
+            "0.197656, 0.248437, 0.339844", \
+            "0.441406, 0.466797, 0.517578" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.172266, 0.233203, 0.360156", \
-            "0.289062, 0.339844, 0.461719", \
-            "0.634375, 0.664844, 0.776563" \
+            "0.172266, 0.233203, 0.365234", \
+            "0.283984, 0.334766, 0.446484", \
+            "0.624219, 0.644531, 0.715625" \
           );
         }
       }
@@ -1002,12 +1002,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00500873, 0.00450898, 0.00436603" \
+            "0.00500862, 0.00450883, 0.00436606" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00955369, 0.00913087, 0.00900028" \
+            "0.0095816, 0.00915788, 0.00902552" \
           );
         }
       }
@@ -1015,12 +1015,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00398438, 0.00351179, 0.00337893" \
+            "0.00398353, 0.00351156, 0.00337856" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0088835, 0.00843907, 0.00831617" \
+            "0.00888351, 0.00843858, 0.0083163" \
           );
         }
       }
@@ -1028,25 +1028,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D1) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00385648;
-      rise_capacitance : 0.00385643;
-      fall_capacitance : 0.00385653;
+      capacitance : 0.00385684;
+      rise_capacitance : 0.00385678;
+      fall_capacitance : 0.00385689;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, -0.00625, -0.10625", \
-            "0.16875, 0.1125, 0.0125", \
-            "0.475, 0.39375, 0.28125" \
+            "0.05625, -0.00625, -0.125", \
+            "0.16875, 0.1125, -0.00625", \
+            "0.46875, 0.3875, 0.2625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.10625, 0.05, -0.0375", \
-            "0.2125, 0.1625, 0.075", \
-            "0.44375, 0.375, 0.28125" \
+            "0.10625, 0.05, -0.0625", \
+            "0.2125, 0.1625, 0.05", \
+            "0.4375, 0.375, 0.2625" \
           );
         }
       }
@@ -1055,16 +1055,16 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.136719, 0.202734, 0.329687", \
-            "0.197656, 0.248437, 0.344922", \
-            "0.436328, 0.466797, 0.527734" \
+            "0.141797, 0.207813, 0.35", \
+            "0.197656, 0.248437, 0.339844", \
+            "0.43125, 0.461719, 0.5125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "0.172266, 0.233203, 0.360156", \
-            "0.283984, 0.334766, 0.461719", \
-            "0.629297, 0.659766, 0.771484" \
+            "0.278906, 0.329687, 0.441406", \
+            "0.619141, 0.639453, 0.710547" \
           );
         }
       }
@@ -1072,12 +1072,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00500873, 0.00450898, 0.00436603" \
+            "0.00500862, 0.00450883, 0.00436606" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00955369, 0.00913087, 0.00900028" \
+            "0.0095816, 0.00915788, 0.00902552" \
           );
         }
       }
@@ -1085,12 +1085,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00398438, 0.00351179, 0.00337893" \
+            "0.00398353, 0.00351156, 0.00337856" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0088835, 0.00843907, 0.00831617" \
+            "0.00888351, 0.00843858, 0.0083163" \
           );
         }
       }
@@ -1105,46 +1105,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.21897, 0.457199, 0.66105, 0.810722, 0.978402, 1.26597, 1.75561", \
-            "0.229018, 0.461303, 0.660433, 0.81034, 0.978268, 1.26624, 1.75615", \
-            "0.245212, 0.465903, 0.654814, 0.804795, 0.973737, 1.26236, 1.75236", \
-            "0.266364, 0.473876, 0.651426, 0.801318, 0.971409, 1.26047, 1.75075", \
-            "0.295482, 0.490633, 0.656962, 0.80611, 0.97714, 1.26691, 1.75794", \
-            "0.340588, 0.527991, 0.687307, 0.836051, 1.0078, 1.29824, 1.7894", \
-            "0.407459, 0.60919, 0.782974, 0.933583, 1.10398, 1.39363, 1.88421" \
+            "0.21923, 0.433761, 0.617317, 0.767043, 0.936566, 1.22532, 1.71555", \
+            "0.229319, 0.44041, 0.621099, 0.770432, 0.94023, 1.22937, 1.71946", \
+            "0.24566, 0.444939, 0.61531, 0.764385, 0.934863, 1.2245, 1.71493", \
+            "0.267056, 0.450042, 0.604761, 0.752208, 0.924189, 1.21473, 1.70613", \
+            "0.296611, 0.461625, 0.598119, 0.742736, 0.916306, 1.20792, 1.69986", \
+            "0.342488, 0.489516, 0.606313, 0.745809, 0.921116, 1.21394, 1.70648", \
+            "0.410323, 0.544397, 0.644598, 0.778111, 0.954906, 1.24884, 1.74201" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0573039, 0.472004, 0.544867, 0.612637, 0.721549, 1.07428, 1.7684", \
-            "0.0568046, 0.460336, 0.535149, 0.606551, 0.720012, 1.07378, 1.76818", \
-            "0.0555956, 0.436704, 0.515465, 0.59365, 0.717766, 1.07437, 1.76869", \
-            "0.0544469, 0.409747, 0.493178, 0.579023, 0.715529, 1.07477, 1.76897", \
-            "0.0533189, 0.383851, 0.471376, 0.564257, 0.712525, 1.07466, 1.76857", \
-            "0.0528073, 0.367804, 0.457771, 0.555198, 0.710001, 1.07493, 1.7689", \
-            "0.0540804, 0.401089, 0.486556, 0.574799, 0.715087, 1.07435, 1.76843" \
+            "0.0546384, 0.424772, 0.505259, 0.586623, 0.716059, 1.07428, 1.76883", \
+            "0.0543262, 0.417696, 0.499445, 0.582802, 0.71586, 1.07396, 1.76874", \
+            "0.053335, 0.392732, 0.47882, 0.569156, 0.712782, 1.07468, 1.76875", \
+            "0.0520943, 0.357156, 0.448294, 0.548276, 0.708401, 1.07465, 1.76896", \
+            "0.0510969, 0.316394, 0.412146, 0.523444, 0.701724, 1.07338, 1.76917", \
+            "0.0506931, 0.272419, 0.371794, 0.494676, 0.69296, 1.07404, 1.76847", \
+            "0.05101, 0.236465, 0.336961, 0.469201, 0.683939, 1.07406, 1.76872" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.666993, 0.868099, 0.947648, 1.05867, 1.22368, 1.48099, 1.89914", \
-            "0.67238, 0.872693, 0.952248, 1.06333, 1.22811, 1.48548, 1.90393", \
-            "0.679062, 0.878386, 0.957603, 1.06863, 1.23358, 1.49097, 1.90899", \
-            "0.688985, 0.886542, 0.965754, 1.07669, 1.24171, 1.49892, 1.91729", \
-            "0.706467, 0.902223, 0.98145, 1.09227, 1.25718, 1.51436, 1.93258", \
-            "0.74332, 0.937938, 1.01704, 1.12779, 1.29271, 1.54998, 1.96835", \
-            "0.820033, 1.01612, 1.09517, 1.20608, 1.3709, 1.62818, 2.04623" \
+            "0.650055, 0.84913, 0.928378, 1.0393, 1.20435, 1.46155, 1.88004", \
+            "0.656925, 0.855711, 0.93492, 1.04571, 1.21073, 1.46803, 1.88615", \
+            "0.663356, 0.860398, 0.939712, 1.05068, 1.2155, 1.47273, 1.89113", \
+            "0.669924, 0.864746, 0.943849, 1.05468, 1.21951, 1.47675, 1.89519", \
+            "0.681775, 0.873952, 0.952833, 1.06356, 1.22841, 1.48567, 1.90367", \
+            "0.708331, 0.897375, 0.976157, 1.08679, 1.25152, 1.50884, 1.92718", \
+            "0.760324, 0.946966, 1.02554, 1.13614, 1.30084, 1.55805, 1.97621" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.150825, 0.236627, 0.298357, 0.402412, 0.58197, 0.893751, 1.43143", \
-            "0.149427, 0.236265, 0.298124, 0.40229, 0.582296, 0.894045, 1.43094", \
-            "0.146472, 0.235704, 0.29762, 0.401993, 0.582089, 0.893447, 1.43125", \
-            "0.142605, 0.234576, 0.297112, 0.401666, 0.581758, 0.893759, 1.43121", \
-            "0.139233, 0.233595, 0.296496, 0.401533, 0.581754, 0.893578, 1.43143", \
-            "0.136727, 0.232922, 0.296049, 0.401183, 0.581453, 0.893811, 1.43096", \
-            "0.139699, 0.233749, 0.296607, 0.401486, 0.581722, 0.893578, 1.43161" \
+            "0.145658, 0.235334, 0.297472, 0.401966, 0.581813, 0.893625, 1.43069", \
+            "0.144642, 0.234952, 0.297373, 0.401749, 0.582026, 0.893971, 1.43151", \
+            "0.141285, 0.234216, 0.296795, 0.401498, 0.581674, 0.893617, 1.43074", \
+            "0.13651, 0.232934, 0.296255, 0.401216, 0.581478, 0.893767, 1.43105", \
+            "0.131001, 0.231506, 0.29525, 0.400714, 0.581086, 0.893134, 1.43175", \
+            "0.124675, 0.229903, 0.294255, 0.400267, 0.580938, 0.893583, 1.43054", \
+            "0.119347, 0.228343, 0.293229, 0.399467, 0.580238, 0.893554, 1.43115" \
           );
         }
       }
@@ -1152,24 +1152,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0199196, 0.0201645, 0.0202194, 0.0202996, 0.0203734, 0.0204568, 0.0205882", \
-            "0.0198432, 0.0200938, 0.0201534, 0.0202335, 0.020306, 0.0203912, 0.0205166", \
-            "0.0198015, 0.0200644, 0.0201212, 0.0202114, 0.0202851, 0.020368, 0.0205127", \
-            "0.0198416, 0.0201089, 0.0201693, 0.0202516, 0.0203364, 0.0204262, 0.02056", \
-            "0.0200073, 0.0202677, 0.0203313, 0.0204164, 0.0205054, 0.0205911, 0.020739", \
-            "0.0204008, 0.0206585, 0.020718, 0.0208096, 0.0209028, 0.0210072, 0.0211498", \
-            "0.0209834, 0.0213896, 0.0214451, 0.0215443, 0.0216431, 0.0217542, 0.021929" \
+            "0.0198181, 0.0200798, 0.0201313, 0.0202119, 0.0202864, 0.0203646, 0.0205066", \
+            "0.0197522, 0.0200145, 0.0200709, 0.0201489, 0.020225, 0.0203123, 0.020449", \
+            "0.0197133, 0.0199856, 0.0200431, 0.0201257, 0.0202026, 0.0202869, 0.0204215", \
+            "0.0197444, 0.0200262, 0.0200811, 0.0201644, 0.0202474, 0.0203351, 0.0204758", \
+            "0.0198966, 0.0201825, 0.0202355, 0.020315, 0.0204086, 0.0205032, 0.0206632", \
+            "0.0202691, 0.0205433, 0.020601, 0.0206843, 0.0207799, 0.0208853, 0.0210346", \
+            "0.0209187, 0.0211973, 0.0212582, 0.0213494, 0.0214448, 0.0215586, 0.0217276" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0190285, 0.0190485, 0.019094, 0.0191394, 0.0191753, 0.0192063, 0.0192341", \
-            "0.0189593, 0.0189755, 0.0190291, 0.019074, 0.0191094, 0.0191423, 0.0191697", \
-            "0.0189327, 0.0189438, 0.0190099, 0.0190538, 0.0190907, 0.0191233, 0.0191513", \
-            "0.0189898, 0.0189904, 0.0190794, 0.0191223, 0.0191595, 0.0191927, 0.0192214", \
-            "0.019167, 0.0191835, 0.0192854, 0.019327, 0.0193646, 0.0193988, 0.0194273", \
-            "0.0195195, 0.0196298, 0.01972, 0.0197619, 0.0197979, 0.0198322, 0.0198614", \
-            "0.0199284, 0.0204011, 0.020485, 0.0205257, 0.0205593, 0.0205924, 0.0206207" \
+            "0.0189705, 0.0189888, 0.0190335, 0.0190786, 0.0191163, 0.0191484, 0.0191783", \
+            "0.0189073, 0.0189227, 0.0189744, 0.0190176, 0.0190562, 0.0190879, 0.0191159", \
+            "0.0188833, 0.0188917, 0.0189554, 0.0189998, 0.0190373, 0.0190716, 0.0191006", \
+            "0.0189385, 0.0189388, 0.0190212, 0.0190662, 0.0191039, 0.0191389, 0.0191689", \
+            "0.0191084, 0.0191231, 0.0192134, 0.0192582, 0.0192985, 0.0193337, 0.0193643", \
+            "0.019447, 0.0195363, 0.0196175, 0.0196632, 0.0197047, 0.0197428, 0.019775", \
+            "0.0199297, 0.0202484, 0.0203155, 0.0203678, 0.0204103, 0.0204516, 0.0204831" \
           );
         }
       }
@@ -1184,46 +1184,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.219993, 0.456164, 0.649927, 0.792154, 0.960088, 1.24826, 1.73827", \
-            "0.229988, 0.460568, 0.65032, 0.792928, 0.960984, 1.24947, 1.73978", \
-            "0.24604, 0.46569, 0.646631, 0.789438, 0.958461, 1.24761, 1.73797", \
-            "0.267002, 0.474162, 0.645271, 0.788071, 0.9582, 1.24771, 1.73819", \
-            "0.295913, 0.491385, 0.65245, 0.794806, 0.965792, 1.2559, 1.74717", \
-            "0.340904, 0.529268, 0.684054, 0.826063, 0.99765, 1.2884, 1.77975", \
-            "0.408133, 0.61099, 0.779171, 0.922432, 1.09273, 1.38273, 1.87359" \
+            "0.219751, 0.433339, 0.609145, 0.751566, 0.92119, 1.21049, 1.70095", \
+            "0.229804, 0.440194, 0.613636, 0.75577, 0.925675, 1.21514, 1.70578", \
+            "0.245945, 0.445102, 0.609486, 0.75167, 0.922128, 1.21221, 1.70303", \
+            "0.266974, 0.450568, 0.600772, 0.741919, 0.913836, 1.20467, 1.69624", \
+            "0.295964, 0.462416, 0.59589, 0.734968, 0.908392, 1.20025, 1.69237", \
+            "0.341009, 0.490464, 0.605483, 0.74052, 0.915577, 1.20853, 1.70131", \
+            "0.407935, 0.545425, 0.644576, 0.774733, 0.951233, 1.24526, 1.73857" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0612623, 0.454584, 0.524048, 0.595058, 0.711813, 1.07349, 1.76777", \
-            "0.0606655, 0.444379, 0.515681, 0.589823, 0.710927, 1.0727, 1.76827", \
-            "0.0593087, 0.423376, 0.498037, 0.578698, 0.709122, 1.07349, 1.76864", \
-            "0.0579106, 0.398995, 0.47796, 0.565239, 0.70672, 1.074, 1.76846", \
-            "0.0567559, 0.37543, 0.458044, 0.552294, 0.704432, 1.07391, 1.76848", \
-            "0.0561031, 0.360932, 0.445675, 0.544013, 0.702578, 1.07396, 1.76864", \
-            "0.0576485, 0.39231, 0.472631, 0.562271, 0.706947, 1.07377, 1.7684" \
+            "0.0587026, 0.411165, 0.487757, 0.571684, 0.707678, 1.07359, 1.7684", \
+            "0.0583793, 0.405074, 0.482748, 0.568068, 0.707291, 1.07242, 1.76805", \
+            "0.0572486, 0.382603, 0.464164, 0.556297, 0.704562, 1.07394, 1.7682", \
+            "0.0557969, 0.350011, 0.436224, 0.537475, 0.700932, 1.07387, 1.76865", \
+            "0.0546483, 0.312264, 0.402807, 0.51474, 0.695592, 1.07214, 1.76891", \
+            "0.0540136, 0.271077, 0.365308, 0.488397, 0.688064, 1.07336, 1.76797", \
+            "0.0538117, 0.237105, 0.333188, 0.464609, 0.680338, 1.07319, 1.7683" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.648066, 0.845858, 0.925096, 1.03599, 1.20095, 1.45827, 1.87663", \
-            "0.653987, 0.851124, 0.93039, 1.04137, 1.20613, 1.46355, 1.88202", \
-            "0.661884, 0.858187, 0.937205, 1.04814, 1.21312, 1.47054, 1.88874", \
-            "0.673322, 0.868075, 0.947152, 1.05802, 1.22304, 1.4804, 1.8986", \
-            "0.692297, 0.885537, 0.964589, 1.07546, 1.24046, 1.49777, 1.91606", \
-            "0.730271, 0.922596, 1.00159, 1.11246, 1.27742, 1.53483, 1.95323", \
-            "0.806502, 1.00012, 1.0791, 1.19003, 1.35492, 1.61234, 2.03035" \
+            "0.633337, 0.829354, 0.908353, 1.0192, 1.18426, 1.44158, 1.85989", \
+            "0.640598, 0.836327, 0.91535, 1.02607, 1.19114, 1.44838, 1.86638", \
+            "0.648244, 0.842451, 0.92154, 1.03251, 1.19736, 1.45476, 1.87297", \
+            "0.656534, 0.848831, 0.927895, 1.03873, 1.2036, 1.46088, 1.87942", \
+            "0.67005, 0.860333, 0.939247, 1.05007, 1.21497, 1.47234, 1.89024", \
+            "0.698088, 0.886063, 0.965035, 1.07579, 1.24069, 1.49806, 1.9165", \
+            "0.750926, 0.937423, 1.01628, 1.12713, 1.292, 1.54931, 1.96765" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.146888, 0.237013, 0.298523, 0.402441, 0.582256, 0.894315, 1.43127", \
-            "0.145562, 0.236619, 0.298248, 0.402424, 0.582322, 0.893788, 1.43089", \
-            "0.143097, 0.236041, 0.297911, 0.402227, 0.581907, 0.894197, 1.43129", \
-            "0.140128, 0.235143, 0.297506, 0.401885, 0.581938, 0.894532, 1.43191", \
-            "0.136921, 0.234349, 0.296942, 0.40158, 0.58153, 0.894093, 1.43143", \
-            "0.135035, 0.23389, 0.296618, 0.401519, 0.581554, 0.894412, 1.43077", \
-            "0.137938, 0.234555, 0.297265, 0.401676, 0.581966, 0.894093, 1.43162" \
+            "0.14255, 0.235903, 0.297895, 0.402125, 0.582099, 0.894128, 1.43148", \
+            "0.141619, 0.235659, 0.297758, 0.402107, 0.581955, 0.894192, 1.43201", \
+            "0.138984, 0.234783, 0.297254, 0.401729, 0.581857, 0.894198, 1.43145", \
+            "0.134997, 0.233826, 0.296809, 0.401615, 0.581742, 0.893674, 1.43087", \
+            "0.130113, 0.232524, 0.295898, 0.401087, 0.581334, 0.893754, 1.43197", \
+            "0.125401, 0.231149, 0.295049, 0.400494, 0.580903, 0.89397, 1.43059", \
+            "0.12198, 0.229838, 0.294223, 0.400218, 0.580836, 0.893654, 1.43128" \
           );
         }
       }
@@ -1231,24 +1231,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0199196, 0.0201645, 0.0202194, 0.0202996, 0.0203734, 0.0204568, 0.0205882", \
-            "0.0198432, 0.0200938, 0.0201534, 0.0202335, 0.020306, 0.0203912, 0.0205166", \
-            "0.0198015, 0.0200644, 0.0201212, 0.0202114, 0.0202851, 0.020368, 0.0205127", \
-            "0.0198416, 0.0201089, 0.0201693, 0.0202516, 0.0203364, 0.0204262, 0.02056", \
-            "0.0200073, 0.0202677, 0.0203313, 0.0204164, 0.0205054, 0.0205911, 0.020739", \
-            "0.0204008, 0.0206585, 0.020718, 0.0208096, 0.0209028, 0.0210072, 0.0211498", \
-            "0.0209834, 0.0213896, 0.0214451, 0.0215443, 0.0216431, 0.0217542, 0.021929" \
+            "0.0198181, 0.0200798, 0.0201313, 0.0202119, 0.0202864, 0.0203646, 0.0205066", \
+            "0.0197522, 0.0200145, 0.0200709, 0.0201489, 0.020225, 0.0203123, 0.020449", \
+            "0.0197133, 0.0199856, 0.0200431, 0.0201257, 0.0202026, 0.0202869, 0.0204215", \
+            "0.0197444, 0.0200262, 0.0200811, 0.0201644, 0.0202474, 0.0203351, 0.0204758", \
+            "0.0198966, 0.0201825, 0.0202355, 0.020315, 0.0204086, 0.0205032, 0.0206632", \
+            "0.0202691, 0.0205433, 0.020601, 0.0206843, 0.0207799, 0.0208853, 0.0210346", \
+            "0.0209187, 0.0211973, 0.0212582, 0.0213494, 0.0214448, 0.0215586, 0.0217276" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0190285, 0.0190485, 0.019094, 0.0191394, 0.0191753, 0.0192063, 0.0192341", \
-            "0.0189593, 0.0189755, 0.0190291, 0.019074, 0.0191094, 0.0191423, 0.0191697", \
-            "0.0189327, 0.0189438, 0.0190099, 0.0190538, 0.0190907, 0.0191233, 0.0191513", \
-            "0.0189898, 0.0189904, 0.0190794, 0.0191223, 0.0191595, 0.0191927, 0.0192214", \
-            "0.019167, 0.0191835, 0.0192854, 0.019327, 0.0193646, 0.0193988, 0.0194273", \
-            "0.0195195, 0.0196298, 0.01972, 0.0197619, 0.0197979, 0.0198322, 0.0198614", \
-            "0.0199284, 0.0204011, 0.020485, 0.0205257, 0.0205593, 0.0205924, 0.0206207" \
+            "0.0189705, 0.0189888, 0.0190335, 0.0190786, 0.0191163, 0.0191484, 0.0191783", \
+            "0.0189073, 0.0189227, 0.0189744, 0.0190176, 0.0190562, 0.0190879, 0.0191159", \
+            "0.0188833, 0.0188917, 0.0189554, 0.0189998, 0.0190373, 0.0190716, 0.0191006", \
+            "0.0189385, 0.0189388, 0.0190212, 0.0190662, 0.0191039, 0.0191389, 0.0191689", \
+            "0.0191084, 0.0191231, 0.0192134, 0.0192582, 0.0192985, 0.0193337, 0.0193643", \
+            "0.019447, 0.0195363, 0.0196175, 0.0196632, 0.0197047, 0.0197428, 0.019775", \
+            "0.0199297, 0.0202484, 0.0203155, 0.0203678, 0.0204103, 0.0204516, 0.0204831" \
           );
         }
       }

@@ -656,39 +656,39 @@ library (spire_typ_1p20V_25C) {
     }
   }
   cell (spire_plf1_1) {
-    area : 67.7376;
-    cell_leakage_power : 0.337631;
+    area : 70.1568;
+    cell_leakage_power : 0.351705;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.319517;
+      value : 0.33899;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.313438;
+      value : 0.332909;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.354472;
+      value : 0.373944;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.278483;
+      value : 0.297956;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.361824;
+      value : 0.370503;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.355744;
+      value : 0.364413;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.396778;
+      value : 0.405457;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.32079;
+      value : 0.329469;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -697,33 +697,33 @@ library (spire_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00661477;
-      rise_capacitance : 0.00661108;
-      fall_capacitance : 0.00661847;
+      capacitance : 0.00680882;
+      rise_capacitance : 0.00680542;
+      fall_capacitance : 0.00681223;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.127305, 0.235352, 0.473958" \
+            "0.127305, 0.235352, 0.40625" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.156596, 0.183496, 0.277344" \
+            "0.179043, 0.199316, 0.259896" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.00581013, 0.0056986, 0.00559086, 0.00553772, 0.00553202, 0.00559386, 0.0057237" \
+            "0.0102984, 0.0102706, 0.0105493, 0.0111674, 0.0120895, 0.013438, 0.0152884" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0132354, 0.0131409, 0.0130502, 0.01299, 0.0129871, 0.0130442, 0.0131616" \
+            "0.0151595, 0.0150535, 0.0149683, 0.0149216, 0.0149268, 0.0150173, 0.0151756" \
           );
         }
       }
@@ -731,25 +731,25 @@ library (spire_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00399992;
-      rise_capacitance : 0.00399991;
-      fall_capacitance : 0.00399994;
+      capacitance : 0.00399998;
+      rise_capacitance : 0.00399994;
+      fall_capacitance : 0.00400002;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.03125, -0.00625, 0.03125", \
-            "0.125, 0.0875, 0.125", \
-            "0.4125, 0.30625, 0.4125" \
+            "0.03125, -0.00625, -0.05625", \
+            "0.125, 0.0875, 0.0375", \
+            "0.4125, 0.3, 0.23125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0625, 0.025, 0.01875", \
-            "0.1375, 0.10625, 0.1", \
-            "0.28125, 0.21875, 0.20625" \
+            "0.0625, 0.025, -0.0375", \
+            "0.14375, 0.10625, 0.05", \
+            "0.3, 0.21875, 0.16875" \
           );
         }
       }
@@ -758,16 +758,16 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.101172, 0.151953, 0.233203", \
+            "0.0960938, 0.157031, 0.258594", \
             "0.131641, 0.162109, 0.228125", \
-            "0.26875, 0.278906, 0.309375" \
+            "0.278906, 0.273828, 0.289062" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.111328, 0.162109, 0.319531", \
-            "0.1875, 0.228125, 0.410937", \
-            "0.410937, 0.43125, 0.771484" \
+            "0.111328, 0.162109, 0.26875", \
+            "0.192578, 0.228125, 0.314453", \
+            "0.436328, 0.43125, 0.497266" \
           );
         }
       }
@@ -775,12 +775,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00611536, 0.00599518, 0.00787463" \
+            "0.00611604, 0.00599552, 0.00787482" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0118809, 0.0118769, 0.0137444" \
+            "0.0119428, 0.0119377, 0.0138028" \
           );
         }
       }
@@ -788,12 +788,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.0046642, 0.00459301, 0.00649103" \
+            "0.00466402, 0.00459224, 0.00648843" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.010852, 0.0108763, 0.0128288" \
+            "0.0108508, 0.0108747, 0.0128262" \
           );
         }
       }
@@ -808,46 +808,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.130644, 0.221277, 0.280494, 0.36609, 0.487148, 0.684765, 1.01413", \
-            "0.138563, 0.228672, 0.28713, 0.372138, 0.493185, 0.690836, 1.02025", \
-            "0.1518, 0.241039, 0.298343, 0.382521, 0.503518, 0.701303, 1.03077", \
-            "0.169545, 0.258407, 0.315425, 0.399435, 0.520493, 0.718242, 1.04781", \
-            "0.194083, 0.28441, 0.343968, 0.430038, 0.551176, 0.748846, 1.07824", \
-            "0.229982, 0.330469, 0.402887, 0.499651, 0.621388, 0.818276, 1.14714", \
-            "0.274831, 0.425686, 0.552231, 0.679328, 0.801025, 0.994687, 1.32159" \
+            "0.13082, 0.226462, 0.292795, 0.383201, 0.504229, 0.701464, 1.03044", \
+            "0.138765, 0.233087, 0.297823, 0.387066, 0.508116, 0.705419, 1.03459", \
+            "0.152103, 0.243684, 0.305037, 0.391886, 0.512878, 0.710351, 1.03957", \
+            "0.170062, 0.258952, 0.316724, 0.401027, 0.521986, 0.719739, 1.04919", \
+            "0.194949, 0.28184, 0.336838, 0.419167, 0.540168, 0.738151, 1.06763", \
+            "0.231402, 0.317754, 0.371172, 0.452694, 0.573793, 0.771844, 1.10148", \
+            "0.277032, 0.366389, 0.419861, 0.50277, 0.624257, 0.822276, 1.15196" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0371429, 0.14504, 0.213298, 0.308727, 0.465473, 0.737848, 1.2138", \
-            "0.0371152, 0.143493, 0.211438, 0.307374, 0.464719, 0.737832, 1.21435", \
-            "0.0371152, 0.141171, 0.208535, 0.304878, 0.463489, 0.737739, 1.2145", \
-            "0.0370945, 0.140626, 0.207914, 0.304366, 0.463126, 0.738049, 1.21449", \
-            "0.0369992, 0.145841, 0.214363, 0.309862, 0.465822, 0.73811, 1.21495", \
-            "0.0393075, 0.173167, 0.247577, 0.336853, 0.479219, 0.739751, 1.21476", \
-            "0.0456823, 0.295558, 0.377482, 0.435892, 0.521646, 0.744663, 1.21494" \
+            "0.0368824, 0.159653, 0.230316, 0.322502, 0.47135, 0.738884, 1.21482", \
+            "0.0369015, 0.15629, 0.226422, 0.319336, 0.470123, 0.738518, 1.21379", \
+            "0.0369563, 0.149086, 0.218053, 0.312723, 0.467075, 0.737955, 1.21506", \
+            "0.0369349, 0.141773, 0.209251, 0.305534, 0.46386, 0.737229, 1.21423", \
+            "0.0370319, 0.136327, 0.202653, 0.300214, 0.461421, 0.737023, 1.21464", \
+            "0.0392026, 0.13357, 0.199377, 0.297781, 0.460367, 0.737683, 1.2147", \
+            "0.0441423, 0.13557, 0.201743, 0.29992, 0.462255, 0.738169, 1.21478" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.365484, 0.506881, 0.565982, 0.646391, 0.761285, 0.932991, 1.20313", \
-            "0.371829, 0.513008, 0.572102, 0.65253, 0.76741, 0.939112, 1.20922", \
-            "0.382177, 0.52313, 0.582234, 0.66258, 0.777422, 0.949152, 1.2192", \
-            "0.398156, 0.538988, 0.59815, 0.678443, 0.793314, 0.964938, 1.23506", \
-            "0.425801, 0.566989, 0.62621, 0.706525, 0.821339, 0.993043, 1.26321", \
-            "0.483976, 0.627121, 0.686449, 0.76698, 0.881879, 1.05361, 1.32376", \
-            "0.596542, 0.746219, 0.805904, 0.88668, 1.00189, 1.1737, 1.44395" \
+            "0.375748, 0.518409, 0.577767, 0.658299, 0.773166, 0.944901, 1.21499", \
+            "0.380742, 0.523205, 0.582388, 0.662894, 0.77782, 0.94955, 1.21975", \
+            "0.387353, 0.529181, 0.588373, 0.668849, 0.783727, 0.955445, 1.22559", \
+            "0.397994, 0.539202, 0.598353, 0.678701, 0.79353, 0.965282, 1.23541", \
+            "0.417034, 0.557637, 0.616745, 0.697053, 0.811898, 0.983646, 1.25375", \
+            "0.452304, 0.592587, 0.651711, 0.732027, 0.846856, 1.01853, 1.28864", \
+            "0.509479, 0.650126, 0.709172, 0.789586, 0.904396, 1.07607, 1.34626" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0957416, 0.179937, 0.223723, 0.293079, 0.408315, 0.605447, 0.945793", \
-            "0.095442, 0.179891, 0.223609, 0.293013, 0.408586, 0.605425, 0.946303", \
-            "0.0947863, 0.179614, 0.223394, 0.293018, 0.408369, 0.60539, 0.946351", \
-            "0.0944624, 0.179518, 0.223296, 0.292947, 0.408429, 0.605105, 0.946348", \
-            "0.0952716, 0.179801, 0.223409, 0.293085, 0.408269, 0.60587, 0.94716", \
-            "0.100962, 0.181677, 0.224762, 0.293934, 0.408815, 0.605429, 0.947013", \
-            "0.120314, 0.18928, 0.22962, 0.296973, 0.410434, 0.606724, 0.945897" \
+            "0.0992177, 0.181295, 0.224559, 0.293598, 0.408572, 0.605227, 0.947023", \
+            "0.0984277, 0.180938, 0.224298, 0.293346, 0.408721, 0.605993, 0.945609", \
+            "0.0966128, 0.180289, 0.22384, 0.293329, 0.408544, 0.605497, 0.947316", \
+            "0.09477, 0.179638, 0.223414, 0.29288, 0.408276, 0.605407, 0.946132", \
+            "0.0933783, 0.179314, 0.223156, 0.292689, 0.408078, 0.605367, 0.946796", \
+            "0.0926415, 0.17905, 0.222913, 0.292722, 0.408064, 0.604928, 0.946901", \
+            "0.0930474, 0.178991, 0.223169, 0.292832, 0.408231, 0.604951, 0.946795" \
           );
         }
       }
@@ -855,63 +855,63 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0254094, 0.0257684, 0.0259011, 0.0260094, 0.0261225, 0.0262058, 0.0263059", \
-            "0.0254328, 0.0257913, 0.0259262, 0.0260381, 0.026161, 0.0262374, 0.0263293", \
-            "0.0256367, 0.0259818, 0.026119, 0.026234, 0.0263566, 0.0264394, 0.0265208", \
-            "0.0260574, 0.0263599, 0.0264973, 0.0266173, 0.0267525, 0.0268421, 0.026932", \
-            "0.026794, 0.0270228, 0.0271491, 0.0272744, 0.0274182, 0.0275211, 0.0276411", \
-            "0.0281505, 0.0282392, 0.0283341, 0.0284472, 0.0285958, 0.0287184, 0.0288476", \
-            "0.0320084, 0.0306134, 0.030531, 0.030543, 0.0306662, 0.0307876, 0.0309252" \
+            "0.025521, 0.025845, 0.0259554, 0.0260626, 0.0261671, 0.0262493, 0.0263488", \
+            "0.025527, 0.0258575, 0.0259694, 0.0260811, 0.0261928, 0.0262609, 0.0263692", \
+            "0.0256987, 0.0260244, 0.0261452, 0.0262505, 0.0263711, 0.0264541, 0.0265421", \
+            "0.0260818, 0.0263784, 0.026501, 0.0266111, 0.0267328, 0.0268234, 0.0269207", \
+            "0.0267478, 0.026977, 0.0270994, 0.0272117, 0.0273427, 0.0274407, 0.0275464", \
+            "0.0278512, 0.0279796, 0.0280864, 0.0281859, 0.0283182, 0.0284224, 0.0285339", \
+            "0.0295299, 0.029519, 0.0295967, 0.0296762, 0.029808, 0.0299101, 0.0300313" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0259545, 0.0250211, 0.0249292, 0.0248685, 0.0248249, 0.0247966, 0.0247855", \
-            "0.0259721, 0.0250414, 0.0249509, 0.02489, 0.024846, 0.0248199, 0.0248084", \
-            "0.0261521, 0.0252252, 0.025138, 0.0250767, 0.0250331, 0.0250079, 0.0249973", \
-            "0.0265443, 0.0256173, 0.025538, 0.0254762, 0.0254326, 0.0254062, 0.0253955", \
-            "0.0272007, 0.0262759, 0.0262032, 0.0261414, 0.0260948, 0.0260666, 0.0260543", \
-            "0.0284207, 0.0274656, 0.0273895, 0.0273254, 0.0272717, 0.027238, 0.0272191", \
-            "0.0306354, 0.0295208, 0.0293942, 0.0292892, 0.0292042, 0.0291382, 0.0290967" \
+            "0.0260493, 0.0250786, 0.0249806, 0.0249183, 0.0248739, 0.0248432, 0.0248354", \
+            "0.026043, 0.0250804, 0.0249861, 0.0249245, 0.0248809, 0.0248539, 0.0248443", \
+            "0.0261762, 0.025232, 0.0251437, 0.0250824, 0.0250403, 0.0250173, 0.0250086", \
+            "0.0265141, 0.0255841, 0.0255021, 0.0254424, 0.0254006, 0.0253787, 0.0253716", \
+            "0.0270878, 0.0261713, 0.0260946, 0.0260354, 0.0259944, 0.0259736, 0.0259669", \
+            "0.0280407, 0.0271551, 0.0270745, 0.0270149, 0.0269726, 0.0269509, 0.0269459", \
+            "0.0294678, 0.0286697, 0.028589, 0.028527, 0.0284839, 0.0284602, 0.0284523" \
           );
         }
       }
     }
   }
   cell (spire_plf2_1) {
-    area : 111.2832;
-    cell_leakage_power : 0.659465;
+    area : 113.7024;
+    cell_leakage_power : 0.672552;
     leakage_power () {
       when : "!CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.635223;
+      value : 0.654429;
     }
     leakage_power () {
       when : "!CLK&!D0&Q0&!D1&Q1";
-      value : 0.623061;
+      value : 0.642271;
     }
     leakage_power () {
       when : "!CLK&D0&!Q0&D1&!Q1";
-      value : 0.70513;
+      value : 0.72434;
     }
     leakage_power () {
       when : "!CLK&D0&Q0&D1&Q1";
-      value : 0.553154;
+      value : 0.57236;
     }
     leakage_power () {
       when : "CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.695872;
+      value : 0.702834;
     }
     leakage_power () {
       when : "CLK&!D0&Q0&!D1&Q1";
-      value : 0.683711;
+      value : 0.690673;
     }
     leakage_power () {
       when : "CLK&D0&!Q0&D1&!Q1";
-      value : 0.765767;
+      value : 0.772742;
     }
     leakage_power () {
       when : "CLK&D0&Q0&D1&Q1";
-      value : 0.613804;
+      value : 0.620765;
     }
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
@@ -924,33 +924,33 @@ library (spire_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0107862;
-      rise_capacitance : 0.0107809;
-      fall_capacitance : 0.0107915;
+      capacitance : 0.0110702;
+      rise_capacitance : 0.0110624;
+      fall_capacitance : 0.011078;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.127305, 0.239746, 0.494792" \
+            "0.127305, 0.239746, 0.40625" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.156596, 0.199316, 0.329687" \
+            "0.171561, 0.199316, 0.277344" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.00865323, 0.00855276, 0.00843931, 0.00836367, 0.00835719, 0.00845798, 0.0086271" \
+            "0.0124201, 0.0124094, 0.0126751, 0.0132637, 0.0141749, 0.0155491, 0.0174345" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0197124, 0.0196321, 0.0195347, 0.019451, 0.0194387, 0.0195585, 0.019732" \
+            "0.0215411, 0.0214473, 0.0213571, 0.0212943, 0.0212968, 0.0214576, 0.0216873" \
           );
         }
       }
@@ -958,8 +958,8 @@ library (spire_typ_1p20V_25C) {
     pin (D0) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00399975;
-      rise_capacitance : 0.00399972;
+      capacitance : 0.00399977;
+      rise_capacitance : 0.00399977;
       fall_capacitance : 0.00399978;
       max_transition : 0.8;
       timing () {
@@ -967,16 +967,16 @@ library (spire_typ_1p20V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.03125, -0.00625, 0.0625", \
-            "0.13125, 0.0875, 0.15625", \
-            "0.41875, 0.30625, 0.50625" \
+            "0.03125, -0.00625, -0.05", \
+            "0.13125, 0.0875, 0.0375", \
+            "0.41875, 0.3, 0.2375" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0625, 0.03125, 0.01875", \
-            "0.1375, 0.1125, 0.1", \
-            "0.30625, 0.225, 0.2125" \
+            "0.06875, 0.03125, -0.025", \
+            "0.14375, 0.10625, 0.05625", \
+            "0.33125, 0.225, 0.175" \
           );
         }
       }
@@ -985,16 +985,16 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0960938, 0.146875, 0.228125", \
-            "0.131641, 0.162109, 0.228125", \
-            "0.283984, 0.283984, 0.309375" \
+            "0.0910156, 0.146875, 0.253516", \
+            "0.136719, 0.162109, 0.228125", \
+            "0.299219, 0.283984, 0.289062" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.111328, 0.162109, 0.492187", \
-            "0.192578, 0.238281, 0.426172", \
-            "0.451562, 0.466797, 0.842578" \
+            "0.111328, 0.162109, 0.263672", \
+            "0.207813, 0.233203, 0.319531", \
+            "0.492187, 0.461719, 0.5125" \
           );
         }
       }
@@ -1002,12 +1002,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00615861, 0.00604926, 0.00793549" \
+            "0.00609684, 0.00598695, 0.00786866" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.01186, 0.0118663, 0.0137367" \
+            "0.0118604, 0.0118665, 0.0137361" \
           );
         }
       }
@@ -1015,12 +1015,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00464828, 0.00458599, 0.00648488" \
+            "0.00465112, 0.00458768, 0.00648583" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0108357, 0.0108658, 0.0128179" \
+            "0.010836, 0.0108665, 0.0128188" \
           );
         }
       }
@@ -1028,25 +1028,25 @@ library (spire_typ_1p20V_25C) {
     pin (D1) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00396228;
-      rise_capacitance : 0.00396224;
-      fall_capacitance : 0.00396233;
+      capacitance : 0.00396207;
+      rise_capacitance : 0.00396205;
+      fall_capacitance : 0.0039621;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0375, -0.00625, 0.05", \
-            "0.13125, 0.09375, 0.14375", \
-            "0.425, 0.3125, 0.4375" \
+            "0.03125, -0.00625, -0.05", \
+            "0.13125, 0.0875, 0.04375", \
+            "0.43125, 0.3125, 0.24375" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0625, 0.03125, 0.01875", \
-            "0.1375, 0.1125, 0.1", \
-            "0.3, 0.225, 0.2125" \
+            "0.0625, 0.03125, -0.03125", \
+            "0.14375, 0.10625, 0.05625", \
+            "0.325, 0.225, 0.16875" \
           );
         }
       }
@@ -1055,16 +1055,16 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0910156, 0.146875, 0.228125", \
-            "0.131641, 0.162109, 0.223047", \
-            "0.278906, 0.278906, 0.304297" \
+            "0.0910156, 0.146875, 0.253516", \
+            "0.131641, 0.162109, 0.228125", \
+            "0.289062, 0.278906, 0.289062" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.111328, 0.162109, 0.390625", \
-            "0.192578, 0.233203, 0.416016", \
-            "0.451562, 0.461719, 0.796875" \
+            "0.111328, 0.162109, 0.263672", \
+            "0.202734, 0.233203, 0.319531", \
+            "0.487109, 0.456641, 0.507422" \
           );
         }
       }
@@ -1072,12 +1072,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00615861, 0.00604926, 0.00793549" \
+            "0.00609684, 0.00598695, 0.00786866" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.01186, 0.0118663, 0.0137367" \
+            "0.0118604, 0.0118665, 0.0137361" \
           );
         }
       }
@@ -1085,12 +1085,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00464828, 0.00458599, 0.00648488" \
+            "0.00465112, 0.00458768, 0.00648583" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0108357, 0.0108658, 0.0128179" \
+            "0.010836, 0.0108665, 0.0128188" \
           );
         }
       }
@@ -1105,46 +1105,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.129511, 0.229909, 0.301822, 0.396146, 0.517383, 0.714368, 1.04328", \
-            "0.137638, 0.236663, 0.307084, 0.400336, 0.521609, 0.718654, 1.04757", \
-            "0.151113, 0.24794, 0.315984, 0.40761, 0.528853, 0.726031, 1.05507", \
-            "0.1691, 0.264447, 0.331045, 0.421714, 0.542911, 0.740235, 1.06932", \
-            "0.193862, 0.290491, 0.35894, 0.45106, 0.572361, 0.769622, 1.09866", \
-            "0.229936, 0.339036, 0.421717, 0.524611, 0.646289, 0.842676, 1.17127", \
-            "0.274871, 0.438062, 0.576724, 0.706853, 0.827696, 1.02052, 1.34689" \
+            "0.129498, 0.239814, 0.322184, 0.422659, 0.544006, 0.740505, 1.06904", \
+            "0.13766, 0.244882, 0.324163, 0.422765, 0.544102, 0.74065, 1.06938", \
+            "0.151256, 0.252604, 0.325899, 0.420722, 0.54192, 0.738871, 1.06769", \
+            "0.169474, 0.265034, 0.332209, 0.422921, 0.544068, 0.741329, 1.07039", \
+            "0.194568, 0.285763, 0.348047, 0.435447, 0.556561, 0.754137, 1.08342", \
+            "0.231171, 0.320217, 0.379441, 0.465199, 0.586463, 0.784219, 1.11369", \
+            "0.276808, 0.367887, 0.426414, 0.5134, 0.635047, 0.832829, 1.16235" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0367856, 0.171047, 0.243706, 0.333048, 0.476216, 0.739444, 1.21452", \
-            "0.0367977, 0.167807, 0.239961, 0.330214, 0.475101, 0.738846, 1.21506", \
-            "0.0367843, 0.162679, 0.234147, 0.325589, 0.473041, 0.739007, 1.21506", \
-            "0.0367341, 0.159608, 0.230592, 0.322839, 0.47145, 0.738922, 1.21482", \
-            "0.0366872, 0.163718, 0.235316, 0.326686, 0.473386, 0.738979, 1.21478", \
-            "0.0390933, 0.194595, 0.271433, 0.355421, 0.487055, 0.74085, 1.21414", \
-            "0.045458, 0.324008, 0.40407, 0.453928, 0.52661, 0.744929, 1.21548" \
+            "0.0366909, 0.194283, 0.268928, 0.352227, 0.484416, 0.740226, 1.21467", \
+            "0.0366265, 0.187441, 0.261435, 0.346464, 0.481825, 0.739959, 1.21422", \
+            "0.0365474, 0.174172, 0.246757, 0.335345, 0.477016, 0.738727, 1.21477", \
+            "0.0365598, 0.160751, 0.231647, 0.323364, 0.471478, 0.738853, 1.21436", \
+            "0.036637, 0.150311, 0.219715, 0.314005, 0.467567, 0.737834, 1.21494", \
+            "0.0388584, 0.144043, 0.212815, 0.309077, 0.465605, 0.737876, 1.21445", \
+            "0.0441074, 0.144204, 0.213493, 0.309927, 0.46712, 0.738664, 1.21458" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.384417, 0.527969, 0.58737, 0.667913, 0.782799, 0.954506, 1.22458", \
-            "0.389608, 0.532896, 0.592311, 0.672807, 0.787707, 0.959413, 1.22954", \
-            "0.397848, 0.540737, 0.600026, 0.680469, 0.795352, 0.967033, 1.2372", \
-            "0.4117, 0.554162, 0.613432, 0.693903, 0.808748, 0.980429, 1.25054", \
-            "0.437642, 0.580307, 0.639596, 0.720037, 0.834904, 1.00658, 1.27668", \
-            "0.495815, 0.64059, 0.700004, 0.780587, 0.89542, 1.06712, 1.33715", \
-            "0.607338, 0.758127, 0.817906, 0.898654, 1.01372, 1.18542, 1.45557" \
+            "0.399618, 0.545087, 0.604682, 0.685334, 0.800331, 0.972083, 1.24225", \
+            "0.402504, 0.547406, 0.606942, 0.687541, 0.802502, 0.974294, 1.24445", \
+            "0.404949, 0.548918, 0.608255, 0.688813, 0.803736, 0.975509, 1.24558", \
+            "0.411403, 0.554203, 0.613495, 0.693955, 0.808839, 0.980504, 1.25063", \
+            "0.426992, 0.568866, 0.628101, 0.70849, 0.823327, 0.995031, 1.26516", \
+            "0.460161, 0.601391, 0.660619, 0.740927, 0.85579, 1.02748, 1.29755", \
+            "0.515441, 0.656979, 0.716139, 0.796501, 0.91134, 1.08298, 1.35308" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.102237, 0.182138, 0.225086, 0.293802, 0.408694, 0.605808, 0.946425", \
-            "0.10139, 0.181917, 0.224933, 0.293737, 0.409039, 0.605641, 0.947313", \
-            "0.0998546, 0.181402, 0.224534, 0.293454, 0.408883, 0.60509, 0.947296", \
-            "0.0989384, 0.181115, 0.22434, 0.293313, 0.408726, 0.605687, 0.946965", \
-            "0.099486, 0.181178, 0.224435, 0.293594, 0.40868, 0.605085, 0.946964", \
-            "0.105255, 0.183248, 0.225916, 0.294384, 0.409155, 0.605756, 0.946516", \
-            "0.124028, 0.190688, 0.230432, 0.297232, 0.410962, 0.606748, 0.947548" \
+            "0.10725, 0.184098, 0.226371, 0.294826, 0.409491, 0.606032, 0.947226", \
+            "0.105696, 0.183653, 0.22588, 0.294395, 0.409414, 0.605768, 0.946759", \
+            "0.102481, 0.182383, 0.225209, 0.293979, 0.409096, 0.605711, 0.947008", \
+            "0.0991101, 0.181204, 0.224439, 0.293397, 0.408398, 0.605297, 0.946377", \
+            "0.0965769, 0.180239, 0.223811, 0.293002, 0.408571, 0.605394, 0.947183", \
+            "0.0950489, 0.179692, 0.223286, 0.292967, 0.40843, 0.605303, 0.946216", \
+            "0.0952633, 0.179833, 0.223569, 0.293022, 0.408165, 0.605007, 0.946301" \
           );
         }
       }
@@ -1152,24 +1152,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0256661, 0.025948, 0.0260225, 0.0261055, 0.0261957, 0.0262562, 0.0263337", \
-            "0.0256821, 0.0259644, 0.0260433, 0.0261252, 0.0262222, 0.0262781, 0.0263682", \
-            "0.0258672, 0.0261402, 0.0262211, 0.0263078, 0.0264089, 0.0264758, 0.0265577", \
-            "0.0262692, 0.0265117, 0.0265907, 0.0266856, 0.026786, 0.0268651, 0.0269661", \
-            "0.0269969, 0.0271734, 0.0272485, 0.027343, 0.0274619, 0.0275454, 0.0276517", \
-            "0.0283736, 0.0284085, 0.0284578, 0.0285396, 0.0286642, 0.0287607, 0.0288596", \
-            "0.0327641, 0.0309059, 0.0307295, 0.0306924, 0.0307589, 0.0308411, 0.0309633" \
+            "0.0258457, 0.0260772, 0.0261427, 0.0262109, 0.0263086, 0.0263648, 0.0264559", \
+            "0.0258312, 0.0260738, 0.0261439, 0.0262211, 0.026304, 0.0263809, 0.0264688", \
+            "0.0259518, 0.0262032, 0.0262779, 0.0263577, 0.0264609, 0.0265258, 0.0266032", \
+            "0.0262771, 0.0265157, 0.0265942, 0.0266799, 0.0267836, 0.0268665, 0.0269522", \
+            "0.0268917, 0.0270832, 0.0271651, 0.0272555, 0.0273729, 0.0274561, 0.0275547", \
+            "0.027945, 0.0280566, 0.0281322, 0.0282173, 0.0283407, 0.0284279, 0.0285212", \
+            "0.0295518, 0.0295544, 0.0296093, 0.029682, 0.0297974, 0.0298972, 0.0300049" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0260214, 0.0249302, 0.0248138, 0.0247449, 0.0247043, 0.0246852, 0.0246817", \
-            "0.0260208, 0.0249381, 0.0248263, 0.0247588, 0.0247201, 0.0247026, 0.0246998", \
-            "0.0261662, 0.0250977, 0.0249922, 0.0249289, 0.0248927, 0.0248776, 0.0248768", \
-            "0.0265242, 0.0254673, 0.0253711, 0.0253095, 0.0252752, 0.0252614, 0.0252607", \
-            "0.0271632, 0.0261069, 0.0260168, 0.0259539, 0.0259174, 0.0259022, 0.0259013", \
-            "0.0284044, 0.0273144, 0.027207, 0.0271302, 0.0270815, 0.0270572, 0.0270498", \
-            "0.0305838, 0.0293717, 0.0292084, 0.0290763, 0.0289801, 0.0289189, 0.0288868" \
+            "0.026226, 0.0250684, 0.0249376, 0.0248568, 0.0248067, 0.0247795, 0.0247712", \
+            "0.0261921, 0.025056, 0.0249308, 0.0248539, 0.0248061, 0.0247838, 0.0247768", \
+            "0.0262563, 0.0251598, 0.0250489, 0.0249791, 0.024939, 0.0249207, 0.0249175", \
+            "0.0265179, 0.0254592, 0.025362, 0.0253013, 0.0252673, 0.0252539, 0.0252546", \
+            "0.0270272, 0.025996, 0.0259115, 0.0258566, 0.025827, 0.0258177, 0.0258217", \
+            "0.027943, 0.0269518, 0.0268663, 0.0268136, 0.0267861, 0.026779, 0.0267849", \
+            "0.0293538, 0.0284431, 0.0283539, 0.0282996, 0.0282737, 0.0282672, 0.0282748" \
           );
         }
       }
@@ -1184,46 +1184,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.129296, 0.230564, 0.301017, 0.393004, 0.513723, 0.710624, 1.0396", \
-            "0.137358, 0.237331, 0.306395, 0.397452, 0.518198, 0.715204, 1.04411", \
-            "0.150731, 0.248672, 0.315491, 0.40511, 0.525865, 0.722977, 1.05202", \
-            "0.168652, 0.265307, 0.330762, 0.419516, 0.540246, 0.737477, 1.0666", \
-            "0.193536, 0.291521, 0.358783, 0.448825, 0.569611, 0.76678, 1.09579", \
-            "0.230113, 0.340367, 0.42131, 0.52103, 0.641942, 0.838261, 1.16686", \
-            "0.275984, 0.44003, 0.572834, 0.696388, 0.81618, 1.00927, 1.33577" \
+            "0.129501, 0.240424, 0.320787, 0.418258, 0.538992, 0.735433, 1.064", \
+            "0.137538, 0.245517, 0.323008, 0.418849, 0.539551, 0.736148, 1.06487", \
+            "0.150837, 0.253281, 0.325147, 0.417653, 0.538327, 0.735246, 1.06405", \
+            "0.168668, 0.265758, 0.331812, 0.420661, 0.541328, 0.738542, 1.06766", \
+            "0.193399, 0.286517, 0.347918, 0.433796, 0.5545, 0.752021, 1.08129", \
+            "0.229544, 0.320987, 0.379485, 0.463922, 0.584789, 0.782468, 1.11194", \
+            "0.274577, 0.368661, 0.426568, 0.512194, 0.633394, 0.8311, 1.1606" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.038431, 0.17018, 0.240021, 0.329182, 0.47347, 0.738671, 1.21428", \
-            "0.0384104, 0.167124, 0.236623, 0.326528, 0.472368, 0.738223, 1.21481", \
-            "0.0383926, 0.162336, 0.231147, 0.32232, 0.470579, 0.738324, 1.2148", \
-            "0.0383135, 0.159463, 0.227972, 0.319787, 0.469265, 0.738223, 1.21453", \
-            "0.0383363, 0.163478, 0.232429, 0.323388, 0.471011, 0.738326, 1.21452", \
-            "0.0410728, 0.193248, 0.266456, 0.35027, 0.483173, 0.739895, 1.214", \
-            "0.0485201, 0.315202, 0.390034, 0.440523, 0.518544, 0.743498, 1.21504" \
+            "0.03882, 0.192074, 0.263536, 0.346681, 0.480834, 0.739373, 1.21454", \
+            "0.0387485, 0.185651, 0.256562, 0.341436, 0.478261, 0.738999, 1.21413", \
+            "0.0386428, 0.173185, 0.242927, 0.331326, 0.474218, 0.738035, 1.21453", \
+            "0.0384832, 0.160487, 0.228923, 0.320294, 0.469218, 0.738189, 1.21414", \
+            "0.0383996, 0.150638, 0.217744, 0.311643, 0.465641, 0.737332, 1.2147", \
+            "0.0407317, 0.14486, 0.211463, 0.306917, 0.463941, 0.737368, 1.21419", \
+            "0.045569, 0.145668, 0.212548, 0.307936, 0.465447, 0.738038, 1.21433" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.377249, 0.519887, 0.579126, 0.659563, 0.774426, 0.946159, 1.21627", \
-            "0.382679, 0.525116, 0.584332, 0.664735, 0.779653, 0.951318, 1.22144", \
-            "0.391415, 0.533362, 0.592553, 0.67298, 0.787868, 0.959549, 1.22968", \
-            "0.405629, 0.547313, 0.606484, 0.686867, 0.801735, 0.97345, 1.24348", \
-            "0.431578, 0.573458, 0.6326, 0.713028, 0.8279, 0.999588, 1.26965", \
-            "0.488526, 0.632437, 0.69167, 0.772181, 0.886997, 1.05871, 1.32879", \
-            "0.59517, 0.744903, 0.804396, 0.884919, 0.99984, 1.17149, 1.44155" \
+            "0.391178, 0.535509, 0.594827, 0.675364, 0.790308, 0.962051, 1.23214", \
+            "0.39441, 0.538407, 0.59763, 0.678157, 0.793044, 0.964815, 1.23495", \
+            "0.39798, 0.54089, 0.600102, 0.680606, 0.795473, 0.967201, 1.23723", \
+            "0.405425, 0.547325, 0.606476, 0.686935, 0.801779, 0.973468, 1.24353", \
+            "0.421741, 0.56278, 0.621903, 0.702359, 0.817203, 0.988901, 1.25903", \
+            "0.455342, 0.595845, 0.654976, 0.735378, 0.8503, 1.022, 1.29215", \
+            "0.510963, 0.651655, 0.710781, 0.79119, 0.906106, 1.07781, 1.3479" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.100836, 0.182419, 0.225348, 0.294057, 0.409101, 0.606023, 0.946598", \
-            "0.100224, 0.182244, 0.225237, 0.29389, 0.408911, 0.605525, 0.947523", \
-            "0.0990636, 0.181934, 0.224944, 0.29379, 0.408931, 0.605438, 0.947502", \
-            "0.0980338, 0.181641, 0.224881, 0.293647, 0.409123, 0.605911, 0.947076", \
-            "0.0985555, 0.181713, 0.224875, 0.29359, 0.408924, 0.605377, 0.947105", \
-            "0.103705, 0.183433, 0.226081, 0.294632, 0.409371, 0.60599, 0.946731", \
-            "0.121461, 0.189899, 0.230105, 0.297086, 0.410915, 0.60641, 0.947903" \
+            "0.105401, 0.184104, 0.226439, 0.294821, 0.409454, 0.606332, 0.947547", \
+            "0.104059, 0.183718, 0.226143, 0.294536, 0.409684, 0.606005, 0.947235", \
+            "0.10133, 0.182657, 0.225502, 0.294217, 0.409099, 0.605688, 0.947161", \
+            "0.0984112, 0.18171, 0.224761, 0.293865, 0.408895, 0.60559, 0.946639", \
+            "0.0960253, 0.180947, 0.224322, 0.293507, 0.408482, 0.605447, 0.94742", \
+            "0.0948775, 0.180621, 0.224081, 0.293077, 0.408618, 0.605345, 0.94637", \
+            "0.0952435, 0.180752, 0.224237, 0.29322, 0.408398, 0.605346, 0.94654" \
           );
         }
       }
@@ -1231,24 +1231,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0256661, 0.025948, 0.0260225, 0.0261055, 0.0261957, 0.0262562, 0.0263337", \
-            "0.0256821, 0.0259644, 0.0260433, 0.0261252, 0.0262222, 0.0262781, 0.0263682", \
-            "0.0258672, 0.0261402, 0.0262211, 0.0263078, 0.0264089, 0.0264758, 0.0265577", \
-            "0.0262692, 0.0265117, 0.0265907, 0.0266856, 0.026786, 0.0268651, 0.0269661", \
-            "0.0269969, 0.0271734, 0.0272485, 0.027343, 0.0274619, 0.0275454, 0.0276517", \
-            "0.0283736, 0.0284085, 0.0284578, 0.0285396, 0.0286642, 0.0287607, 0.0288596", \
-            "0.0327641, 0.0309059, 0.0307295, 0.0306924, 0.0307589, 0.0308411, 0.0309633" \
+            "0.0258457, 0.0260772, 0.0261427, 0.0262109, 0.0263086, 0.0263648, 0.0264559", \
+            "0.0258312, 0.0260738, 0.0261439, 0.0262211, 0.026304, 0.0263809, 0.0264688", \
+            "0.0259518, 0.0262032, 0.0262779, 0.0263577, 0.0264609, 0.0265258, 0.0266032", \
+            "0.0262771, 0.0265157, 0.0265942, 0.0266799, 0.0267836, 0.0268665, 0.0269522", \
+            "0.0268917, 0.0270832, 0.0271651, 0.0272555, 0.0273729, 0.0274561, 0.0275547", \
+            "0.027945, 0.0280566, 0.0281322, 0.0282173, 0.0283407, 0.0284279, 0.0285212", \
+            "0.0295518, 0.0295544, 0.0296093, 0.029682, 0.0297974, 0.0298972, 0.0300049" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0260214, 0.0249302, 0.0248138, 0.0247449, 0.0247043, 0.0246852, 0.0246817", \
-            "0.0260208, 0.0249381, 0.0248263, 0.0247588, 0.0247201, 0.0247026, 0.0246998", \
-            "0.0261662, 0.0250977, 0.0249922, 0.0249289, 0.0248927, 0.0248776, 0.0248768", \
-            "0.0265242, 0.0254673, 0.0253711, 0.0253095, 0.0252752, 0.0252614, 0.0252607", \
-            "0.0271632, 0.0261069, 0.0260168, 0.0259539, 0.0259174, 0.0259022, 0.0259013", \
-            "0.0284044, 0.0273144, 0.027207, 0.0271302, 0.0270815, 0.0270572, 0.0270498", \
-            "0.0305838, 0.0293717, 0.0292084, 0.0290763, 0.0289801, 0.0289189, 0.0288868" \
+            "0.026226, 0.0250684, 0.0249376, 0.0248568, 0.0248067, 0.0247795, 0.0247712", \
+            "0.0261921, 0.025056, 0.0249308, 0.0248539, 0.0248061, 0.0247838, 0.0247768", \
+            "0.0262563, 0.0251598, 0.0250489, 0.0249791, 0.024939, 0.0249207, 0.0249175", \
+            "0.0265179, 0.0254592, 0.025362, 0.0253013, 0.0252673, 0.0252539, 0.0252546", \
+            "0.0270272, 0.025996, 0.0259115, 0.0258566, 0.025827, 0.0258177, 0.0258217", \
+            "0.027943, 0.0269518, 0.0268663, 0.0268136, 0.0267861, 0.026779, 0.0267849", \
+            "0.0293538, 0.0284431, 0.0283539, 0.0282996, 0.0282737, 0.0282672, 0.0282748" \
           );
         }
       }

@@ -24,10 +24,10 @@ module spire_plf1_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.221, 0.507);
+		(posedge CLK => (Q +: D)) = (0.226, 0.518);
 		$setuphold(posedge CLK, D, 0.062, 0.111, notifier);
 		$width(posedge CLK, 0.127, 0, notifier);
-		$width(negedge CLK, 0.157, 0, notifier);
+		$width(negedge CLK, 0.179, 0, notifier);
 	endspecify
 
 endmodule

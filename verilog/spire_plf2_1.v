@@ -31,12 +31,12 @@ module spire_plf2_1 (Q0, Q1, CLK, D0, D1);
 	buf (Q1, state1);
 
 	specify
-		(posedge CLK => (Q0 +: D0)) = (0.230, 0.528);
-		(posedge CLK => (Q1 +: D1)) = (0.231, 0.520);
-		$setuphold(posedge CLK, D0, 0.062, 0.111, notifier0);
+		(posedge CLK => (Q0 +: D0)) = (0.240, 0.545);
+		(posedge CLK => (Q1 +: D1)) = (0.240, 0.536);
+		$setuphold(posedge CLK, D0, 0.069, 0.111, notifier0);
 		$setuphold(posedge CLK, D1, 0.062, 0.111, notifier1);
 		$width(posedge CLK, 0.127, 0, notifier);
-		$width(negedge CLK, 0.157, 0, notifier);
+		$width(negedge CLK, 0.172, 0, notifier);
 	endspecify
 
 endmodule
