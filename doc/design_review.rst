@@ -193,7 +193,7 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - The twin's sizing rule leaves the reference free. If no chain meets both the write need and the race bound at some corner, the chain becomes a free choice, and the chain length alone moves the reference's energy by 7.5% (MPB 0.36/1.00 against 0.36/0.30), more than the 5% of the saving row.
      - high
      - The twin's chain is the shortest whose window covers its own write need with the mismatch offsets at every corner and mode and that still captures with a 0.4 ns clock edge. It is never lengthened for another aim, and a race miss stands in signoff/pending with its figures.
-     - The sizing study (pulse generator page, Full-swing twin): MPB's length was swept on the extracted twin with the window bench at three corners and the characteriser at a 0.4 ns clock transition. spire_plf1_1 is drawn with the shortest length that passes both, 0.36/0.28. The window bench (rows ``window_write``, ``window_race``, ``capture``) and the characteriser judge it in CI, and the saving row reads against it (``spire:spec:swing_saving``).
+     - The sizing rule of the pulse generator page (Full-swing twin), where capture with a 0.4 ns clock edge is judged under mismatch since row T5. spire_pgf1 and spire_pgf2 take the shortest MPB that meets it, 0.36/0.15 and 0.72/0.17. The window bench (rows ``window_write``, ``window_race``, ``capture``) and the slow-clock bench (rows ``slow_clock_capture``, ``slow_clock_mismatch``) judge the twins in CI, and the saving row reads against them (``spire:spec:swing_saving``).
    * - T2
      - The swing and balance benches do not match their rows. A twin's CLKB reaches VDD, so a swing bench that measured every generator would put 0 V into the locked row ``clkb_high``, and a balance bench on spire_pl4_1 alone leaves the twin's H unmeasured.
      - medium
@@ -209,3 +209,8 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - high
      - Each bench prints its runs per register and corner, and its slot is set from the counts. The kit flip-flop's compare and critical-charge runs are made once a corner. The twins run the window bench under clocking only. Every bench of a register of several bits runs all its bits in one deck. Time moves only from slots that the counts show to be loose, and no bench or corner is dropped.
      - Every own bench prints ``PREFIX_ngspice_runs`` for each register and kit cell and ``ngspice_runs`` in all. The compare and qcrit benches take every register in one entry and run sg13g2_dfrbp_1 once a corner, and the window bench runs spire_plf1_1 on a 150 ns history (tests args-1 to args-8, registers-1 and registers-2 in tests/benches.test, arguments-1 to arguments-8 and run-1 to run-10 in tests/compare.test, arguments-1 to arguments-6 and run-1 to run-5 in tests/qcrit.test). The swing, energy and breakdown benches take several registers too, and every bench simulates all bits of a register in one deck (tests swing-5 to swing-8, pairs-1 to pairs-8, history-8 to history-11, trial-5 to trial-7 and cut-3 in tests/benches.test, bits-1, deck-5, cq-5 and ratios-1 in tests/compare.test). The stage times and run counts are in the CI budget page (Measured stages, Own benches by register).
+   * - T5
+     - Twins lost writes with a 0.4 ns clock edge: 7 of 20 mismatch samples each at typ_1p20V_25C, 20 of 21 edges at fast_1p32V_m40C.
+     - high
+     - MF, a C2-gated pull-up on C1, starts the chain near the ramp's top.
+     - Rows ``slow_clock_capture``, ``slow_clock_mismatch``; signoff/fast.toml.

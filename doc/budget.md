@@ -171,6 +171,8 @@ Runs at three corners, and processor time in seconds, from the notes of the same
 
 The benches took 2193 s of processor time, 548 s a register with the kit's runs shared out, or 9.1 core-minutes. At commit c9e7a8f the spec check of spire_pl1_1 and its reference took 625 s of wall time on two cores, at most 10.4 core-minutes a register. A two-bit register costs 1.6 times a one-bit one in the low-swing pair and 1.6 times in the full-swing pair.
 
+The slow-clock bench came after that run. In the CI run at commit 33e2704, on all eight cores, its entry on nominal devices made 12 ngspice runs at the three corners in 57.2 s, and its mismatch entry 120 runs, the two twins in each of 20 samples at each corner, in 560.9 s, by the wall times that it prints for each register. That is about 10.3 core-minutes more for the own benches, and the slow-clock check adds 8 s to make test. Neither is in the projection below.
+
 The swing, window and retention benches share the 4 ms history of each low-swing register (Pulse generator, Benches). It ran once a corner in this run except once, when the swing and retention benches of spire_pl2_1 reached it at the same time and both ran it (the swing bench's single run). Before the histories were shared, the swing bench ran spire_pl1_1's history again at each corner, 21.5 s at the typical corner in a scratch run at commit 4097d1b.
 
 The write-need seeds saved nothing in this run. signoff queued the window bench's corners in turn, the typical corner first, and at slow_1p08V_125C every seeded search of every register fell back to the full bracket (13 and 14 runs where 11 and 12 are the unseeded counts). At slow_1p08V_m40C the twins' seeds held (8 runs) and the low-swing registers' fell back again. The low-swing registers' write needs move by 40% or more between corners, more than the sixteenth of the bracket that a seed takes.

@@ -1,6 +1,6 @@
 # Registers
 
-spire_pl1_1, spire_plf1_1, spire_pl2_1 and spire_plf2_1 are positive-edge registers of one and two bits for the IHP SG13G2 process at 1.2 V. Each bit is one DCVSPG latch (spire_dcvspg), and each register has one pulse generator, which opens its latches for a short window after each rising edge of CLK. In spire_pl1_1 and spire_pl2_1 the generators spire_pg1 and spire_pg2 give the window clock CLKB a reduced high level, about 0.2 V below VDD at the typical corner, and hold their middle node with a keeper. spire_plf1_1 and spire_plf2_1 are their full-swing twins: spire_pgf1 and spire_pgf2 run their last stage from VDD and have no header, no reservoir and no keeper, so CLKB swings rail to rail and the chain can be short (doc/pulse-generator.md, Full-swing twin and Two-bit generators). In a two-bit register both latches share the generator. To static timing every register is an ordinary flip-flop of one or two bits, and the window clock never leaves the cell.
+spire_pl1_1, spire_plf1_1, spire_pl2_1 and spire_plf2_1 are positive-edge registers of one and two bits for the IHP SG13G2 process at 1.2 V. Each bit is one DCVSPG latch (spire_dcvspg), and each register has one pulse generator, which opens its latches for a short window after each rising edge of CLK. In spire_pl1_1 and spire_pl2_1 the generators spire_pg1 and spire_pg2 give the window clock CLKB a reduced high level, about 0.2 V below VDD at the typical corner, and hold their middle node with a keeper. spire_plf1_1 and spire_plf2_1 are their full-swing twins. spire_pgf1 and spire_pgf2 run their last stage from VDD and have no header, no reservoir and no keeper, so CLKB swings rail to rail and the chain can be short. In each, the feedback PMOS MF from VDD to C1, gated by C2, holds C1 high until CLK is near the top of its rising edge, so the window opens only once the CLK-gated pass devices conduct (doc/pulse-generator.md, Full-swing twin and Two-bit generators). In a two-bit register both latches share the generator. To static timing every register is an ordinary flip-flop of one or two bits, and the window clock never leaves the cell.
 
 ## Pins
 
@@ -17,13 +17,13 @@ The Liberty function of a one-bit register is `ff (IQ, IQN)` with `clocked_on : 
 | cell | width x height | area | area a bit |
 | --- | --- | --- | --- |
 | spire_pl1_1 | 26.88 um x 5.04 um (56 sites) | 135.48 um2 | 135.48 um2 |
-| spire_plf1_1 | 13.44 um x 5.04 um (28 sites) | 67.74 um2 | 67.74 um2 |
+| spire_plf1_1 | 13.92 um x 5.04 um (29 sites) | 70.16 um2 | 70.16 um2 |
 | spire_pl2_1 | 44.16 um x 5.04 um (92 sites) | 222.57 um2 | 111.29 um2 |
-| spire_plf2_1 | 22.08 um x 5.04 um (46 sites) | 111.28 um2 | 55.64 um2 |
+| spire_plf2_1 | 22.56 um x 5.04 um (47 sites) | 113.70 um2 | 56.85 um2 |
 
 Every cell sits on the site spire_core, with its rails on the cell edges. The low-swing registers are wider by their thick-oxide reservoir (10.6 um in spire_pl1_1), header, keeper and longer MPB.
 
-The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The twins' chains are the shortest that the characteriser can tabulate at a 0.4 ns clock transition, so they have no such reserve.
+The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The slow-clock bench (benches/slow_clock.tcl) drives CLK with a 0.4 ns ramp (20% to 80%) through 100 ohm and D from sg13g2_buf_1, and loads every Q with sg13g2_inv_1 and 2 fF. In the CI run at commit 33e2704 every register captured every bit on nominal devices at the three corners, and the twins did so in each of 20 mismatch samples at every corner. At fast_1p32V_m40C, run apart from CI with `signoff sim signoff/fast.toml`, no register lost a write on nominal devices, and neither twin did in 20 samples. In the twins MF makes the chain wait for the top of a slow edge (doc/pulse-generator.md, Full-swing twin).
 
 ## Timing and power views
 
@@ -69,47 +69,47 @@ At typ_1p20V_25C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling (ps) | 267.1 / 556.2 | 221.3 / 506.9 | 248.2 / 529.4 | 230.6 / 528.0 |
-| Q transition, rising / falling (ps) | 129.9 / 188.2 | 145.0 / 179.9 | 128.2 / 188.8 | 171.0 / 182.4 |
-| setup, D rising / falling (ps) | 31.2 / 37.5 | 31.2 / 62.5 | 37.5 / 43.8 | 37.5 / 62.5 |
-| hold, D rising / falling (ps) | 278.9 / 268.8 | 101.2 / 111.3 | 278.9 / 263.7 | 96.1 / 111.3 |
-| minimum pulse width, high / low (ps) | 186.8 / 268.8 | 127.3 / 156.6 | 167.0 / 291.3 | 127.3 / 156.6 |
-| CLK / D capacitance (fF) | 6.57 / 4.00 | 6.61 / 4.00 | 13.92 / 4.00 | 10.79 / 4.00 |
-| leakage, mean of eight states (nW) | 0.392 | 0.338 | 0.782 | 0.659 |
+| clock-to-Q, Q rising / falling (ps) | 267.1 / 556.2 | 226.5 / 518.4 | 248.2 / 529.4 | 240.4 / 545.1 |
+| Q transition, rising / falling (ps) | 129.9 / 188.2 | 159.7 / 181.3 | 128.2 / 188.8 | 194.3 / 184.1 |
+| setup, D rising / falling (ps) | 31.2 / 37.5 | 31.2 / 62.5 | 37.5 / 43.8 | 31.2 / 68.8 |
+| hold, D rising / falling (ps) | 278.9 / 268.8 | 96.1 / 111.3 | 278.9 / 263.7 | 91.0 / 111.3 |
+| minimum pulse width, high / low (ps) | 186.8 / 268.8 | 127.3 / 179.0 | 167.0 / 291.3 | 127.3 / 171.6 |
+| CLK / D capacitance (fF) | 6.57 / 4.00 | 6.81 / 4.00 | 13.92 / 4.00 | 11.07 / 4.00 |
+| leakage, mean of eight states (nW) | 0.392 | 0.352 | 0.782 | 0.673 |
 
 At slow_1p08V_125C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling (ps) | 449.6 / 923.9 | 357.8 / 830.4 | 414.4 / 875.8 | 381.0 / 877.9 |
-| Q transition, rising / falling (ps) | 205.5 / 302.6 | 237.3 / 291.7 | 203.1 / 303.8 | 300.5 / 297.3 |
-| setup, D rising / falling (ps) | 50.0 / 56.2 | 50.0 / 93.8 | 62.5 / 68.8 | 50.0 / 100.0 |
-| hold, D rising / falling (ps) | 461.7 / 446.5 | 162.1 / 177.3 | 446.5 / 426.2 | 146.9 / 172.3 |
-| minimum pulse width, high / low (ps) | 317.7 / 448.4 | 198.7 / 253.9 | 278.0 / 478.3 | 198.7 / 246.4 |
-| CLK / D capacitance (fF) | 6.44 / 3.88 | 6.49 / 3.88 | 13.72 / 3.89 | 10.61 / 3.88 |
-| leakage, mean of eight states (nW) | 1.643 | 1.552 | 3.248 | 3.027 |
+| clock-to-Q, Q rising / falling (ps) | 449.6 / 923.9 | 365.6 / 846.4 | 414.4 / 875.8 | 398.7 / 905.3 |
+| Q transition, rising / falling (ps) | 205.5 / 302.6 | 259.1 / 293.6 | 203.1 / 303.8 | 341.6 / 300.4 |
+| setup, D rising / falling (ps) | 50.0 / 56.2 | 50.0 / 100.0 | 62.5 / 68.8 | 56.2 / 106.2 |
+| hold, D rising / falling (ps) | 461.7 / 446.5 | 157.0 / 177.3 | 446.5 / 426.2 | 141.8 / 172.3 |
+| minimum pulse width, high / low (ps) | 317.7 / 448.4 | 198.7 / 291.3 | 278.0 / 478.3 | 198.7 / 268.8 |
+| CLK / D capacitance (fF) | 6.44 / 3.88 | 6.68 / 3.88 | 13.72 / 3.89 | 10.86 / 3.88 |
+| leakage, mean of eight states (nW) | 1.643 | 1.641 | 3.248 | 3.124 |
 
 At slow_1p08V_m40C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling (ps) | 507.9 / 927.4 | 388.3 / 802.4 | 454.8 / 871.5 | 457.2 / 868.1 |
-| Q transition, rising / falling (ps) | 196.8 / 228.7 | 319.4 / 231.6 | 191.2 / 231.4 | 472.0 / 237.0 |
-| setup, D rising / falling (ps) | 31.2 / 43.8 | 50.0 / 93.8 | 43.8 / 68.8 | 50.0 / 106.2 |
-| hold, D rising / falling (ps) | 380.5 / 395.7 | 152.0 / 172.3 | 375.4 / 380.5 | 141.8 / 172.3 |
-| minimum pulse width, high / low (ps) | 369.3 / 463.4 | 198.7 / 261.4 | 317.7 / 485.8 | 198.7 / 253.9 |
-| CLK / D capacitance (fF) | 6.46 / 3.89 | 6.51 / 3.89 | 13.75 / 3.90 | 10.63 / 3.89 |
-| leakage, mean of eight states (nW) | 0.0177 | 0.0148 | 0.0362 | 0.0295 |
+| clock-to-Q, Q rising / falling (ps) | 507.9 / 927.4 | 368.7 / 778.7 | 454.8 / 871.5 | 433.8 / 849.1 |
+| Q transition, rising / falling (ps) | 196.8 / 228.7 | 267.9 / 229.9 | 191.2 / 231.4 | 424.8 / 235.9 |
+| setup, D rising / falling (ps) | 31.2 / 43.8 | 43.8 / 100.0 | 43.8 / 68.8 | 56.2 / 106.2 |
+| hold, D rising / falling (ps) | 380.5 / 395.7 | 157.0 / 177.3 | 375.4 / 380.5 | 141.8 / 172.3 |
+| minimum pulse width, high / low (ps) | 369.3 / 463.4 | 198.7 / 291.3 | 317.7 / 485.8 | 198.7 / 268.8 |
+| CLK / D capacitance (fF) | 6.46 / 3.89 | 6.70 / 3.89 | 13.75 / 3.90 | 10.89 / 3.89 |
+| leakage, mean of eight states (nW) | 0.0177 | 0.0152 | 0.0362 | 0.0298 |
 
-Q falls much later than it rises in every register because the new value reaches QB through the 0.36/0.50 load PMOS when a 0 is written, and through the NMOS pass stack when a 1 is written. The long load halves the write need of a single pass stack at the reduced CLKB level, which the low-swing registers need, and the twins share the core. The twins' hold is about 170 ps to 285 ps shorter, because their windows are 163 ps to 285 ps long where the low-swing registers' are 437 ps to 717 ps (window bench, same run). A two-bit register loads CLK 1.6 to 2.1 times as much as a one-bit one, because each bit's CLK-gated pass devices hang on CLK.
+Q falls much later than it rises in every register because the new value reaches QB through the 0.36/0.50 load PMOS when a 0 is written, and through the NMOS pass stack when a 1 is written. The long load halves the write need of a single pass stack at the reduced CLKB level, which the low-swing registers need, and the twins share the core. The twins' hold is about 170 ps to 285 ps shorter, because their windows are 155 ps to 274 ps long where the low-swing registers' are 437 ps to 717 ps (window bench, clocked mode, CI run at commit 33e2704). A two-bit register loads CLK 1.6 to 2.1 times as much as a one-bit one, because each bit's CLK-gated pass devices hang on CLK.
 
 ### Agreement with signoff
 
-signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). The per-arc deviations above were not tabulated again.
+signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). With MF in the twins it passed liberty (85 items) and arcs (335 items) in the CI run at commit 33e2704. The per-arc deviations above were not tabulated again.
 
 ## Comparison with the kit's flip-flops
 
-The compare bench (benches/compare.tcl) runs the four registers, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the four registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the CI run at commit a5ef619.
+The compare bench (benches/compare.tcl) runs the four registers, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the four registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the CI run at commit 33e2704.
 
 Clock-to-Q is taken at 18.6 ps and 23.4 fF. Setup and hold come from the characteriser's searches at 18.6 ps on both pins, the larger of D rising and falling, and D-to-Q is clock-to-Q plus setup. Energy per cycle is at 250 MHz with a 2 fF load, counted as the energy bench counts it (VDD plus the charge that CLK and D deliver, static current included), with D changing in the stated share of cycles. Clock pin capacitance is the charge drawn over each clock edge and the 0.4 ns after it, over the swing. A register of several bits is run with every D on the same stimulus and each Q on its own load. Its clock-to-Q, setup and hold are those of its slowest bit and its energy is given a bit, while clock pin capacitance, leakage and area are those of the whole cell and are divided by the bits for the ratios to sg13g2_dfrbp_1. Leakage is the mean of CLK low and high with Q at 0 and 1 and D equal to Q, after 1 ms held. The critical charge is that of the lowest storage node, struck by its diffusion in both states and at both clock levels (doc/qcrit.md).
 
@@ -117,99 +117,99 @@ At typ_1p20V_25C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area, cell (um2) | 135.50 | 67.74 | 222.60 | 111.30 | 52.62 | 48.99 |
-| clock-to-Q, rising / falling (ps) | 268.7 / 552.4 | 221.2 / 507.9 | 249.1 / 526.2 | 230.5 / 528.7 | 225.3 / 213.8 | 199.1 / 199.4 |
-| setup (ps) | 37.5 | 62.5 | 43.8 | 62.5 | 168.8 | 175.0 |
+| area, cell (um2) | 135.50 | 70.16 | 222.60 | 113.70 | 52.62 | 48.99 |
+| clock-to-Q, rising / falling (ps) | 268.7 / 552.4 | 226.6 / 519.5 | 249.1 / 526.2 | 240.8 / 546.0 | 225.3 / 213.8 | 199.1 / 199.4 |
+| setup (ps) | 37.5 | 62.5 | 43.8 | 68.8 | 168.8 | 175.0 |
 | hold (ps) | 278.9 | 111.3 | 278.9 | 111.3 | -81.6 | -86.7 |
-| D-to-Q (ps) | 589.9 | 570.4 | 569.9 | 591.2 | 394.1 | 374.4 |
-| energy a bit at D activity 0 (fJ a cycle) | 43.06 | 28.52 | 38.76 | 21.95 | 26.76 | 26.76 |
-| energy a bit at D activity 0.25 (fJ a cycle) | 53.33 | 38.53 | 48.85 | 32.04 | 35.36 | 34.55 |
-| energy a bit at D activity 0.5 (fJ a cycle) | 63.57 | 48.53 | 58.92 | 42.08 | 43.92 | 42.28 |
-| energy a bit at D activity 1 (fJ a cycle) | 84.00 | 68.49 | 79.03 | 62.14 | 61.04 | 57.72 |
-| clock pin capacitance, cell (fF) | 6.47 | 6.61 | 13.36 | 10.75 | 3.28 | 3.29 |
-| leakage, cell (nW) | 0.375 | 0.320 | 0.748 | 0.625 | 0.520 | 0.463 |
+| D-to-Q (ps) | 589.9 | 582.0 | 569.9 | 614.7 | 394.1 | 374.4 |
+| energy a bit at D activity 0 (fJ a cycle) | 43.06 | 35.18 | 38.76 | 24.95 | 26.76 | 26.76 |
+| energy a bit at D activity 0.25 (fJ a cycle) | 53.33 | 45.23 | 48.85 | 35.08 | 35.36 | 34.55 |
+| energy a bit at D activity 0.5 (fJ a cycle) | 63.57 | 55.26 | 58.92 | 45.18 | 43.92 | 42.28 |
+| energy a bit at D activity 1 (fJ a cycle) | 84.00 | 75.30 | 79.03 | 65.40 | 61.04 | 57.72 |
+| clock pin capacitance, cell (fF) | 6.47 | 6.80 | 13.36 | 11.02 | 3.28 | 3.29 |
+| leakage, cell (nW) | 0.375 | 0.334 | 0.748 | 0.638 | 0.520 | 0.463 |
 | lowest storage-node critical charge (fC) | 10.48 | 10.48 | 10.48 | 10.48 | 10.05 | not run |
 
 At slow_1p08V_125C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area, cell (um2) | 135.50 | 67.74 | 222.60 | 111.30 | 52.62 | 48.99 |
-| clock-to-Q, rising / falling (ps) | 453.0 / 916.6 | 358.0 / 832.9 | 414.1 / 870.6 | 380.9 / 880.1 | 354.7 / 345.6 | 313.9 / 322.3 |
-| setup (ps) | 56.2 | 93.8 | 68.8 | 100.0 | 287.5 | 293.8 |
+| area, cell (um2) | 135.50 | 70.16 | 222.60 | 113.70 | 52.62 | 48.99 |
+| clock-to-Q, rising / falling (ps) | 453.0 / 916.6 | 365.9 / 849.6 | 414.1 / 870.6 | 399.7 / 908.2 | 354.7 / 345.6 | 313.9 / 322.3 |
+| setup (ps) | 56.2 | 100.0 | 68.8 | 106.3 | 287.5 | 293.8 |
 | hold (ps) | 461.7 | 177.3 | 446.5 | 172.3 | -132.4 | -137.5 |
-| D-to-Q (ps) | 972.9 | 926.7 | 939.3 | 980.1 | 642.2 | 616.0 |
-| energy a bit at D activity 0 (fJ a cycle) | 35.18 | 23.01 | 31.40 | 17.66 | 21.52 | 21.52 |
-| energy a bit at D activity 0.25 (fJ a cycle) | 43.45 | 31.02 | 39.52 | 25.71 | 28.48 | 27.83 |
-| energy a bit at D activity 0.5 (fJ a cycle) | 51.70 | 39.01 | 47.60 | 33.75 | 35.40 | 34.09 |
-| energy a bit at D activity 1 (fJ a cycle) | 68.16 | 54.95 | 63.74 | 49.81 | 49.22 | 46.59 |
-| clock pin capacitance, cell (fF) | 6.26 | 6.46 | 12.50 | 10.55 | 3.17 | 3.17 |
-| leakage, cell (nW) | 1.524 | 1.433 | 3.010 | 2.788 | 2.628 | 2.324 |
+| D-to-Q (ps) | 972.9 | 949.6 | 939.3 | 1014 | 642.2 | 616.0 |
+| energy a bit at D activity 0 (fJ a cycle) | 35.18 | 28.62 | 31.40 | 20.14 | 21.52 | 21.52 |
+| energy a bit at D activity 0.25 (fJ a cycle) | 43.45 | 36.65 | 39.52 | 28.26 | 28.48 | 27.83 |
+| energy a bit at D activity 0.5 (fJ a cycle) | 51.70 | 44.66 | 47.60 | 36.34 | 35.40 | 34.09 |
+| energy a bit at D activity 1 (fJ a cycle) | 68.16 | 60.67 | 63.74 | 52.49 | 49.22 | 46.59 |
+| clock pin capacitance, cell (fF) | 6.26 | 6.61 | 12.50 | 10.79 | 3.17 | 3.17 |
+| leakage, cell (nW) | 1.524 | 1.522 | 3.010 | 2.885 | 2.628 | 2.324 |
 | lowest storage-node critical charge (fC) | 8.88 | 8.88 | 8.88 | 8.88 | 8.01 | not run |
 
 At slow_1p08V_m40C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area, cell (um2) | 135.50 | 67.74 | 222.60 | 111.30 | 52.62 | 48.99 |
-| clock-to-Q, rising / falling (ps) | 506.2 / 911.5 | 387.8 / 802.5 | 457.0 / 860.4 | 457.3 / 868.9 | 361.7 / 347.5 | 316.2 / 321.9 |
-| setup (ps) | 43.8 | 93.8 | 68.8 | 106.3 | 287.5 | 293.8 |
-| hold (ps) | 395.7 | 172.3 | 380.5 | 172.3 | -142.6 | -147.7 |
-| D-to-Q (ps) | 955.3 | 896.3 | 929.2 | 975.1 | 649.2 | 615.7 |
-| energy a bit at D activity 0 (fJ a cycle) | 35.93 | 23.04 | 31.35 | 17.66 | 21.65 | 21.65 |
-| energy a bit at D activity 0.25 (fJ a cycle) | 44.19 | 30.79 | 39.37 | 25.45 | 28.54 | 27.90 |
-| energy a bit at D activity 0.5 (fJ a cycle) | 52.42 | 38.51 | 47.35 | 33.22 | 35.38 | 34.12 |
-| energy a bit at D activity 1 (fJ a cycle) | 68.88 | 53.95 | 63.31 | 48.70 | 49.07 | 46.51 |
-| clock pin capacitance, cell (fF) | 6.25 | 6.47 | 12.47 | 10.57 | 3.20 | 3.20 |
-| leakage, cell (nW) | 0.0180 | 0.0148 | 0.0367 | 0.0295 | 0.0208 | 0.0186 |
+| area, cell (um2) | 135.50 | 70.16 | 222.60 | 113.70 | 52.62 | 48.99 |
+| clock-to-Q, rising / falling (ps) | 506.2 / 911.5 | 370.1 / 781.1 | 457.0 / 860.4 | 440.7 / 852.7 | 361.7 / 347.5 | 316.2 / 321.9 |
+| setup (ps) | 43.8 | 100.0 | 68.8 | 106.3 | 287.5 | 293.8 |
+| hold (ps) | 395.7 | 177.3 | 380.5 | 172.3 | -142.6 | -147.7 |
+| D-to-Q (ps) | 955.3 | 881.1 | 929.2 | 958.9 | 649.2 | 615.7 |
+| energy a bit at D activity 0 (fJ a cycle) | 35.93 | 29.33 | 31.35 | 20.42 | 21.65 | 21.65 |
+| energy a bit at D activity 0.25 (fJ a cycle) | 44.19 | 37.05 | 39.37 | 28.20 | 28.54 | 27.90 |
+| energy a bit at D activity 0.5 (fJ a cycle) | 52.42 | 44.74 | 47.35 | 35.96 | 35.38 | 34.12 |
+| energy a bit at D activity 1 (fJ a cycle) | 68.88 | 60.14 | 63.31 | 51.43 | 49.07 | 46.51 |
+| clock pin capacitance, cell (fF) | 6.25 | 6.67 | 12.47 | 10.82 | 3.20 | 3.20 |
+| leakage, cell (nW) | 0.0180 | 0.0152 | 0.0367 | 0.0298 | 0.0208 | 0.0186 |
 | lowest storage-node critical charge (fC) | 10.48 | 10.48 | 10.26 | 10.48 | 7.84 | not run |
 
 sg13g2_dfrbpq_1 has no critical charge figure, because the critical charge bench strikes sg13g2_dfrbp_1 alone. The ratios of each register to sg13g2_dfrbp_1 are printed by the same runs, and the stretch rows of signoff/spire.toml record them against a bound of 1.
 
 | ratio to sg13g2_dfrbp_1, corner | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, typ | 2.45 | 2.25 | 2.33 | 2.35 |
-| clock-to-Q, 125 C | 2.58 | 2.35 | 2.45 | 2.48 |
-| clock-to-Q, -40 C | 2.52 | 2.22 | 2.38 | 2.40 |
-| D-to-Q, typ | 1.50 | 1.45 | 1.45 | 1.50 |
-| D-to-Q, 125 C | 1.51 | 1.44 | 1.46 | 1.53 |
-| D-to-Q, -40 C | 1.47 | 1.38 | 1.43 | 1.50 |
-| energy a bit at activity 0, typ | 1.61 | 1.07 | 1.45 | 0.82 |
-| energy a bit at activity 0, 125 C | 1.64 | 1.07 | 1.46 | 0.82 |
-| energy a bit at activity 0, -40 C | 1.66 | 1.06 | 1.45 | 0.82 |
-| energy a bit at activity 0.25, typ | 1.51 | 1.09 | 1.38 | 0.91 |
-| energy a bit at activity 0.25, 125 C | 1.53 | 1.09 | 1.39 | 0.90 |
-| energy a bit at activity 0.25, -40 C | 1.55 | 1.08 | 1.38 | 0.89 |
-| energy a bit at activity 0.5, typ | 1.45 | 1.10 | 1.34 | 0.96 |
-| energy a bit at activity 0.5, 125 C | 1.46 | 1.10 | 1.34 | 0.95 |
-| energy a bit at activity 0.5, -40 C | 1.48 | 1.09 | 1.34 | 0.94 |
-| energy a bit at activity 1, typ | 1.38 | 1.12 | 1.29 | 1.02 |
-| energy a bit at activity 1, 125 C | 1.39 | 1.12 | 1.29 | 1.01 |
-| energy a bit at activity 1, -40 C | 1.40 | 1.10 | 1.29 | 0.99 |
-| clock pin capacitance a bit, typ | 1.98 | 2.02 | 2.04 | 1.64 |
-| clock pin capacitance a bit, 125 C | 1.98 | 2.04 | 1.97 | 1.66 |
-| clock pin capacitance a bit, -40 C | 1.96 | 2.02 | 1.95 | 1.65 |
-| leakage a bit, typ | 0.72 | 0.61 | 0.72 | 0.60 |
-| leakage a bit, 125 C | 0.58 | 0.55 | 0.57 | 0.53 |
-| leakage a bit, -40 C | 0.86 | 0.71 | 0.88 | 0.71 |
-| area a bit, typ | 2.58 | 1.29 | 2.12 | 1.06 |
-| area a bit, 125 C | 2.58 | 1.29 | 2.12 | 1.06 |
-| area a bit, -40 C | 2.58 | 1.29 | 2.12 | 1.06 |
+| clock-to-Q, typ | 2.45 | 2.31 | 2.33 | 2.42 |
+| clock-to-Q, 125 C | 2.58 | 2.40 | 2.45 | 2.56 |
+| clock-to-Q, -40 C | 2.52 | 2.16 | 2.38 | 2.36 |
+| D-to-Q, typ | 1.50 | 1.48 | 1.45 | 1.56 |
+| D-to-Q, 125 C | 1.51 | 1.48 | 1.46 | 1.58 |
+| D-to-Q, -40 C | 1.47 | 1.36 | 1.43 | 1.48 |
+| energy a bit at activity 0, typ | 1.61 | 1.31 | 1.45 | 0.93 |
+| energy a bit at activity 0, 125 C | 1.64 | 1.33 | 1.46 | 0.94 |
+| energy a bit at activity 0, -40 C | 1.66 | 1.35 | 1.45 | 0.94 |
+| energy a bit at activity 0.25, typ | 1.51 | 1.28 | 1.38 | 0.99 |
+| energy a bit at activity 0.25, 125 C | 1.53 | 1.29 | 1.39 | 0.99 |
+| energy a bit at activity 0.25, -40 C | 1.55 | 1.30 | 1.38 | 0.99 |
+| energy a bit at activity 0.5, typ | 1.45 | 1.26 | 1.34 | 1.03 |
+| energy a bit at activity 0.5, 125 C | 1.46 | 1.26 | 1.34 | 1.03 |
+| energy a bit at activity 0.5, -40 C | 1.48 | 1.26 | 1.34 | 1.02 |
+| energy a bit at activity 1, typ | 1.38 | 1.23 | 1.29 | 1.07 |
+| energy a bit at activity 1, 125 C | 1.39 | 1.23 | 1.29 | 1.07 |
+| energy a bit at activity 1, -40 C | 1.40 | 1.23 | 1.29 | 1.05 |
+| clock pin capacitance a bit, typ | 1.98 | 2.07 | 2.04 | 1.68 |
+| clock pin capacitance a bit, 125 C | 1.98 | 2.08 | 1.97 | 1.70 |
+| clock pin capacitance a bit, -40 C | 1.96 | 2.09 | 1.95 | 1.69 |
+| leakage a bit, typ | 0.72 | 0.64 | 0.72 | 0.61 |
+| leakage a bit, 125 C | 0.58 | 0.58 | 0.57 | 0.55 |
+| leakage a bit, -40 C | 0.86 | 0.73 | 0.88 | 0.72 |
+| area a bit, typ | 2.58 | 1.33 | 2.12 | 1.08 |
+| area a bit, 125 C | 2.58 | 1.33 | 2.12 | 1.08 |
+| area a bit, -40 C | 2.58 | 1.33 | 2.12 | 1.08 |
 | hold added (ps), typ | 360 | 193 | 360 | 193 |
 | hold added (ps), 125 C | 594 | 310 | 579 | 305 |
-| hold added (ps), -40 C | 538 | 315 | 523 | 315 |
+| hold added (ps), -40 C | 538 | 320 | 523 | 315 |
 | lowest storage-node critical charge, typ | 1.04 | 1.04 | 1.04 | 1.04 |
 | lowest storage-node critical charge, 125 C | 1.11 | 1.11 | 1.11 | 1.11 |
 | lowest storage-node critical charge, -40 C | 1.34 | 1.34 | 1.31 | 1.34 |
 
-spire_plf2_1 is the register to choose where the swing does not matter. It is the only one below the kit flip-flop in energy a bit, 0.82 times sg13g2_dfrbp_1's with D still, 0.89 to 0.91 times at D activity 0.25 and 0.94 to 0.96 times at 0.5, because two bits share one chain, and it is level with it (0.99 to 1.02) when D changes every cycle. It takes 55.64 um2 a bit, 1.06 times the kit's, and its generator node meets the critical-charge row without a keeper. spire_plf1_1 spends 1.06 to 1.12 times the kit's energy. The low-swing registers spend 1.29 to 1.66 times the kit's energy a bit, and the C2 keeper alone takes 10.2 fJ a cycle in spire_pl1_1 (doc/qcrit.md, Generator node x2_c2). They hold D about 170 ps to 285 ps longer than their twins. Against the kit's flip-flops every register is slower from the clock, because a 0 reaches Q through the long load, and loads the clock pin about twice as much a bit, because each bit's CLK-gated pass devices hang on CLK. The lowest storage node of every register takes 1.04 to 1.34 times the kit flip-flop's critical charge.
+spire_plf2_1 is the register to choose where the swing does not matter. It is the only one below the kit flip-flop in energy a bit, 0.93 to 0.94 times sg13g2_dfrbp_1's with D still and 0.99 times at D activity 0.25, because two bits share one chain, and it spends 1.02 to 1.03 times the kit's energy at D activity 0.5 and 1.05 to 1.07 times when D changes every cycle. It takes 56.85 um2 a bit, 1.08 times the kit's, and its generator node meets the critical-charge row without a keeper. spire_plf1_1 spends 1.23 to 1.35 times the kit's energy, and its chain alone takes 18.51 fJ of its 45.34 fJ a cycle at typ_1p20V_25C on the energy bench, because C1 falls against MF on every rising edge (doc/pulse-generator.md, Full-swing twin). The low-swing registers spend 1.29 to 1.66 times the kit's energy a bit, and the C2 keeper alone takes 10.2 fJ a cycle in spire_pl1_1 (doc/qcrit.md, Generator node x2_c2). They hold D about 170 ps to 285 ps longer than their twins. Against the kit's flip-flops every register is slower from the clock, because a 0 reaches Q through the long load, and loads the clock pin about twice as much a bit, because each bit's CLK-gated pass devices hang on CLK. The lowest storage node of every register takes 1.04 to 1.34 times the kit flip-flop's critical charge.
 
 ### Checks of the bench
 
-These checks were made on the design with the MIM capacitor and not repeated on the redesign, except where a line says so. The first line is from the CI run at commit a5ef619 and the next three from the CI run at commit 1ef2d43.
+These checks were made on the design with the MIM capacitor and not repeated on the redesign, except where a line says so. The first two lines are from the CI run at commit 33e2704 and the next two from the CI run at commit 1ef2d43.
 
-- The two-bit registers' clock-to-Q on the bench, 249.1 / 526.2 ps (spire_pl2_1) and 230.5 / 528.7 ps (spire_plf2_1) at typ_1p20V_25C, lies within 0.7% of their Liberty (248.2 / 529.4 ps and 230.6 / 528.0 ps), and their energy a bit at activity 0.25, 48.85 fJ and 32.04 fJ, within 0.4% of the energy bench's 49.00 fJ and 32.10 fJ.
-- spire_plf1_1's clock-to-Q on the bench, 221.2 / 507.9 ps at typ_1p20V_25C, lies within 0.2% of its Liberty (221.3 / 506.9 ps), and its energy at activity 0.25, 38.53 fJ, within 0.2% of the energy bench's 38.60 fJ.
+- The two-bit registers' clock-to-Q on the bench, 249.1 / 526.2 ps (spire_pl2_1) and 240.8 / 546.0 ps (spire_plf2_1) at typ_1p20V_25C, lies within 0.7% of their Liberty (248.2 / 529.4 ps and 240.4 / 545.1 ps), and their energy a bit at activity 0.25, 48.85 fJ and 35.08 fJ, within 0.4% of the energy bench's 49.00 fJ and 35.15 fJ.
+- spire_plf1_1's clock-to-Q on the bench, 226.6 / 519.5 ps at typ_1p20V_25C, lies within 0.3% of its Liberty (226.5 / 518.4 ps), and its energy at activity 0.25, 45.23 fJ, within 0.3% of the energy bench's 45.34 fJ.
 - sg13g2_dfrbpq_1's larger clock-to-Q on the bench lies 10.2% (typ_1p20V_25C) and 8.7% (slow_1p08V_125C) below the kit's Liberty at the same point. The row kit_cq holds only sg13g2_dfrbp_1 to 10% (9.4% and 7.9% in the same run), so nothing judges sg13g2_dfrbpq_1's figure, and its typical clock-to-Q in the tables above may read about 10% fast.
 - sg13g2_dfrbp_1's figures are the same to the printed digit as in the run before the twin, when the bench ran it beside spire_pl1_1 alone.
 - The kit's Liberty gives sg13g2_dfrbp_1 a clock-to-Q of 248.6 ps rising and 223.7 ps falling at this point at typ_1p20V_25C, and 385.3 ps and 354.3 ps at slow_1p08V_125C. The bench's larger value lies 9.4% and 7.9% below them, inside the 10% of the row kit_cq. The kit ships no Liberty for slow_1p08V_m40C.

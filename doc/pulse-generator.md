@@ -1,6 +1,6 @@
 # Pulse generator
 
-spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a thick-oxide MOS capacitor in the device layers and recharged by a header MH whose gate is CLKB. Nothing in the cell is drawn above Metal2. spire_pgf1, the generator of the full-swing twin spire_plf1_1, is the same chain with its last stage on VDD and a shorter middle stage (Full-swing twin).
+spire_pg1 makes CLKB, the delayed, inverted and reduced-swing clock that opens the window of the spire_dcvspg latch. The latch writes while CLK and CLKB are both high, which lasts from the rising clock edge until CLKB falls. Three inverters (CLK to C1, C1 to C2, C2 to CLKB) set the window. The first two run between VDD and VSS. The PMOS of the last stage (MPC) runs from a virtual rail VV, which is held by a thick-oxide MOS capacitor in the device layers and recharged by a header MH whose gate is CLKB. Nothing in the cell is drawn above Metal2. spire_pgf1, the generator of the full-swing twin spire_plf1_1, is the same chain with its last stage on VDD, a shorter middle stage and a feedback device on C1 that lets it capture with a slow clock edge (Full-swing twin).
 
 | port | direction | function |
 | --- | --- | --- |
@@ -70,6 +70,7 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
 | capture | both values at every measured edge in every mode | window bench, row capture |
+| capture with a slow clock edge | both values at every edge after the first with a 0.4 ns (20% to 80%) clock transition, every register on nominal devices and the twins in every one of 20 mismatch samples at each corner | slow-clock bench, rows slow_clock_capture and slow_clock_mismatch |
 
 At the other corners CLKB's high level is recorded and the write need rules. The window rows hold for the twins too, in the clocked and gap modes only, because their generators keep no state through a stop. The swing rows judge the low-swing generators alone.
 
@@ -136,10 +137,10 @@ At slow_1p08V_125C the bench's own table gives the hand sum for spire_pl1_1: the
 | window_write (ps), spire_pl1_1 / spire_pl2_1 | 219.5 / 224.0 | 331.3 / 319.4 | 30.8 / 35.0 | met |
 | window_race (ps), spire_pl1_1 / spire_pl2_1 | -275.2 / -287.6 | -462.0 / -461.9 | -176.5 / -236.9 | missed at every corner |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%), spire_pl1_1 / spire_pl2_1 | -38.9 / -52.7 | recorded: -40.8 / -54.0 | recorded: -44.8 / -55.4 | missed |
+| swing_saving (%), spire_pl1_1 / spire_pl2_1, CI run at commit 33e2704 | -18.3 / -39.4 | recorded: -19.1 / -40.1 | recorded: -20.2 / -40.1 | missed |
 | breakdown_sum (%) | 6.4e-13 | 5.8e-13 | 4.1e-13 | met |
 
-Energy a bit per cycle (energy bench, registers and twins extracted) is 53.63 fJ for spire_pl1_1 against 38.60 fJ for its twin at the typical corner, and 49.00 fJ for spire_pl2_1 against 32.10 fJ. At 125 C they are 43.77 against 31.08 fJ and 39.68 against 25.76 fJ, and at -40 C 44.69 against 30.86 fJ and 39.62 against 25.50 fJ. Before the C2 keeper, spire_pl1_1 spent 43.22 fJ (CI run at commit 1ef2d43).
+Energy a bit per cycle (energy bench, registers and twins extracted, CI run at commit 33e2704) is 53.63 fJ for spire_pl1_1 against 45.34 fJ for its twin at the typical corner, and 49.00 fJ for spire_pl2_1 against 35.15 fJ. At 125 C they are 43.77 against 36.75 fJ and 39.68 against 28.31 fJ, and at -40 C 44.69 against 37.18 fJ and 39.62 against 28.28 fJ. The low-swing registers' figures are those of the CI run at commit a5ef619, and only the twins changed.
 
 The two missed rows stay open in signoff/pending with these values.
 
@@ -154,100 +155,84 @@ slow_1p08V_m40C limits everything that depends on writing. The write need under 
 
 ## Full-swing twin
 
-spire_plf1_1 is spire_pl1_1 with a full-swing generator, spire_pgf1, and the reference of the energy saving row. Its core is spire_dcvspg itself, its generator is drawn by the procedure that draws spire_pg1's chain, with MPC on VDD and without the header and the reservoir, and it is placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is a library cell of CLASS CORE, 13.44 um (28 sites) wide and 67.74 um2 in area, with Liberty at every corner and a Verilog model, and signoff judges it like spire_pl1_1.
+spire_plf1_1 is spire_pl1_1 with a full-swing generator, spire_pgf1, and the reference of the energy saving row. Its core is spire_dcvspg itself, its generator is drawn by the procedure that draws spire_pg1's chain, with MPC on VDD and without the header and the reservoir, and it is placed by the procedure that places spire_pl1_1, so both registers carry wiring drawn the same way. It is a library cell of CLASS CORE, 13.92 um (29 sites) wide and 70.16 um2 in area, with Liberty at every corner and a Verilog model, and signoff judges it like spire_pl1_1.
 
 spire_pgf1:
 
 | device | type | drain | gate | source | W/L (um) |
 | --- | --- | --- | --- | --- | --- |
 | MPA | sg13_lv_pmos | C1 | CLK | VDD | 0.50/0.13 |
-| MNA | sg13_lv_nmos | C1 | CLK | VSS | 0.36/0.13 |
-| MPB | sg13_lv_pmos | C2 | C1 | VDD | 0.36/0.28 |
+| MNA | sg13_lv_nmos | C1 | CLK | VSS | 0.50/0.13 |
+| MF | sg13_lv_pmos | C1 | C2 | VDD | 0.36/0.20 |
+| MPB | sg13_lv_pmos | C2 | C1 | VDD | 0.36/0.15 |
 | MNB | sg13_lv_nmos | C2 | C1 | VSS | 0.36/0.13 |
 | MPC | sg13_lv_pmos | CLKB | C2 | VDD | 0.36/0.13 |
 | MNC | sg13_lv_nmos | CLKB | C2 | VSS | 0.36/0.13 |
 
+MF shares MPB's source column in the second strip. Its drain joins the C1 lane on Metal2, and its gate is contacted in the pin row and wired to C2 on Metal1.
+
+### Slow clock edge
+
+The CLK-gated pass devices M3 and M5 conduct well only near the top of a clock ramp. A plain inverter as the first stage starts the chain when CLK crosses its threshold, near the middle of the ramp, and the window closes a few stage delays later, so a slow edge takes its lower part from the write. MF holds C1 high while C2 is low, so MNA must overcome both MPA and MF, and C1 falls only when CLK is near VDD. The window then opens when the pass devices conduct, whatever the edge's slope. Once C2 has risen MF is off, which speeds the rest of C1's fall, and it stays off while CLK is high. On the falling edge C1 rises through MPA alone. The slow-clock bench changes D before every falling edge and finds no write on it. MNA is 0.50 um wide so that it overcomes MF at every corner. With a sharp edge MF only slows the fall of C1, and a shorter MPB takes that delay back.
+
+A longer chain cannot do the same job. The chain is fastest at fast_1p32V_m40C, where a 0.4 ns edge takes the largest share of the window, and a plain chain long enough to capture there under mismatch would exceed the race bound at slow_1p08V_125C (scratch runs of the extracted twin with its devices changed in the netlist, not kept).
+
 ### Sizing
 
-The twin's chain is the shortest whose window covers its own write need, with the mismatch offsets of Limits, at every corner and mode and whose register still captures with the library's slowest clock edge, a 0.4 ns transition. It is never lengthened for another aim, so the saving row reads against the cheapest legal full-swing register of the same core. The twin keeps no state through a stop, so its modes are clocked and the 50 ns gap. Only MPB was varied, because it alone sets the delay from C1 to C2 without adding load on CLK or CLKB.
+The twin's chain is the shortest whose window covers its own write need, with the mismatch offsets of Limits, at every corner and mode, and whose register captures with the library's slowest clock edge, a 0.4 ns transition, in each of 20 samples of the kit's mismatch model at every corner of the project and at fast_1p32V_m40C. It is never lengthened for another aim, so the saving row reads against the cheapest full-swing register of the same core that meets these rules with this first stage. The twin keeps no state through a stop, so its modes are clocked and the 50 ns gap.
 
-benches/redesign/twins.tcl writes each candidate as the extracted netlist of spire_plf1_1 with MPB's length changed, so every candidate carries the drawn twin's wiring. The window bench ran on each at the three corners and the energy bench at the typical corner, against the extracted spire_pl1_1, with `signoff sim signoff/twin.toml BENCH --schematic`. Capture at a 0.4 ns clock transition is judged by the characteriser, whose setup, hold, pulse-width and delay tables all have a point at that transition, with a ramp whose 20% to 80% part takes 0.4 ns (0.67 ns from rail to rail). `char/char.tcl lib` ran at typ_1p20V_25C on the drawn twins with MPB at 0.36/0.185, 0.36/0.26 and 0.36/0.28 (the last at every corner), and on candidates from the final extraction copied into build/extracted for the run. Those scratch runs stopped after the tables, at the candidate's missing LEF, and were not kept.
-
-Figures by corner (typical / 125 C / -40 C), clocked mode, in ps:
-
-| MPB | window | write need | write margin | race margin | energy at typ (fJ) | characteriser at a 0.4 ns clock transition, typ |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0.36/0.15 | 2, 2 and 4 edges not captured | | | | 56.34 | not run |
-| 0.36/0.17 | 143.7 / 228.2 / 223.3 | 139.8 / 218.8 / 228.1 | 3.5 / 9.0 / -5.4 | 30.3 / 59.0 / 77.1 | 38.27 | not run |
-| 0.36/0.18 | 147.2 / 233.6 / 227.0 | 139.8 / 218.8 / 228.1 | 7.0 / 14.4 / -1.8 | 26.7 / 53.2 / 71.3 | 38.23 | not run |
-| 0.36/0.185 | 148.9 / 236.2 / 228.8 | 139.8 / 218.8 / 228.1 | 8.7 / 17.0 / 0.0 | 25.0 / 50.4 / 68.7 | 38.23 | no capture (drawn cell) |
-| 0.36/0.19 | 150.6 / 238.9 / 230.6 | 139.8 / 218.8 / 228.1 | 10.3 / 19.7 / 1.8 | 23.3 / 47.6 / 66.1 | 38.24 | not run |
-| 0.36/0.20 | 153.8 / 244.1 / 234.2 | 139.8 / 218.8 / 228.1 | 13.6 / 24.9 / 5.4 | 20.1 / 42.3 / 61.3 | 38.26 | no capture |
-| 0.36/0.25 | 169.6 / 269.7 / 252.2 | 139.8 / 218.8 / 228.1 | 29.4 / 50.4 / 23.4 | 4.7 / 17.1 / 40.8 | 38.45 | no capture |
-| 0.36/0.27 | 175.7 / 279.8 / 259.5 | 139.8 / 218.8 / 228.1 | 35.5 / 60.5 / 30.7 | -1.3 / 7.2 / 33.4 | 38.55 | no capture |
-| 0.36/0.28 (drawn) | 178.7 / 284.9 / 263.1 | 139.8 / 218.8 / 228.1 | 38.5 / 65.6 / 34.3 | -4.3 / 2.3 / 29.8 | 38.60 | every table, at every corner |
-| 0.36/0.30 | 184.8 / 295.0 / 270.5 | 139.8 / 218.8 / 228.1 | 44.6 / 75.7 / 41.7 | -10.3 / -7.7 / 22.6 | 38.71 | every table |
-
-"No capture" means that at least one search at that transition found no capture at either end of its bracket. At 0.36/0.27 the hold search with D falling and the high pulse-width search failed, and at shorter lengths the setup search with D rising as well. A candidate of 0.36/0.275 passed the characteriser at typ_1p20V_25C, but the template places a gate by its centre on the 5 nm grid, and at MPB's place it draws that length as 0.28, so 0.36/0.28 is the shortest drawn chain that meets both rules.
-
-The write need sets the chain only below 0.36/0.185, and the slow clock edge sets it everywhere above. The window is counted from CLK's midpoint, while the CLK-gated pass devices conduct fully only near the top of the ramp, so a slow edge leaves the pass stack less time to write. This reading was not checked with a separate run. The write need is the same at every length, because it is measured with an ideal CLKB.
+With MF and MNA as above, MPB alone was varied, because it alone sets the delay from C1 to C2 without adding load on CLK or CLKB. 0.36/0.13 lost a write in one of 40 mismatch samples at fast_1p32V_m40C with a 0.4 ns clock transition (scratch runs of the drawn twin's extracted netlist with MPB's length changed, not kept), so spire_pgf1 takes 0.36/0.15. The write need is the same at every length, because it is measured with an ideal CLKB.
 
 ### Results
 
-Window bench, CI run at commit 1ef2d43, clocked mode (ps):
+Window bench, CI run at commit 33e2704, clocked mode (ps):
 
 | corner | window | write need | race bound | fastest clock-to-Q | slowest clock-to-Q | write margin | race margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 178.7 | 139.8 | 174.5 | 140.5 | 379.9 | 38.5 | -4.3 |
-| slow_1p08V_125C | 284.9 | 218.8 | 287.1 | 225.7 | 621.6 | 65.6 | 2.3 |
-| slow_1p08V_m40C | 263.1 | 228.1 | 292.9 | 233.3 | 632.1 | 34.3 | 29.8 |
+| typ_1p20V_25C | 168.3 | 139.8 | 174.6 | 140.7 | 389.8 | 27.9 | 6.4 |
+| slow_1p08V_125C | 269.9 | 218.8 | 287.6 | 226.2 | 635.3 | 50.5 | 17.7 |
+| slow_1p08V_m40C | 273.8 | 228.1 | 294.5 | 234.9 | 611.0 | 45.2 | 20.7 |
 
-After a 50 ns gap the window moves by at most 0.12% and clock-to-Q by at most 0.43%, and every measured edge captured its value. The race bound is missed by 4.3 ps at the typical corner, where the slow clock edge asks for a longer chain than the race bound allows (0.36/0.25 meets it by 4.7 ps). It stays open in signoff/pending. The bound takes the kit's sg13g2_a22oi_1 for spire_a222oi_1, which has one more PMOS in series, so it will move when that cell is drawn.
+After a 50 ns gap the window moves by at most 0.08% and clock-to-Q by at most 0.41%, and every measured edge captured its value. The race bound is met at every corner. It takes the kit's sg13g2_a22oi_1 for spire_a222oi_1, which has one more PMOS in series, so it will move when that cell is drawn. With MF the window is longer at slow_1p08V_m40C than at slow_1p08V_125C, the reverse of the plain chain, which suits the write need, largest at slow_1p08V_m40C.
 
-The energy a cycle at 250 MHz and D activity 0.25 is 38.60 fJ against spire_pl1_1's 43.22 fJ at the typical corner in that run, before spire_pl1_1 had its C2 keeper, so the saving row read -12.0% (-11.3% and -11.4% at the slow corners). With the keeper it reads -38.9% (Results). Against the earlier reference, which carried spire_pl1_1's chain (MPB 0.36/1.00), the row read -0.5%, and against the twin candidate of 0.36/0.185 it would read -13.1%. Chain length alone moves the twin by 0.44 fJ between 0.36/0.17 and 0.36/0.30, because MPB's gate is a small part of C1's load.
+Slow-clock bench, same run: CLK is a ramp of 0.4 ns from 20% to 80% through 100 ohm (Benches). No edge lost its write on nominal devices or in any of 20 mismatch samples at any corner. The slowest clock-to-Q on nominal devices is 546.1, 784.2 and 790.3 ps (typical, 125 C, -40 C) and over the samples 522.4 to 571.5, 749.8 to 823.0 and 757.7 to 827.1 ps. At fast_1p32V_m40C (`signoff sim signoff/fast.toml` on the netlists of the same commit, apart from CI) no write was lost either, with a slowest clock-to-Q of 404.0 ps on nominal devices and 385.9 to 425.5 ps over 20 samples.
+
+The energy a cycle at 250 MHz and D activity 0.25 is 45.34 fJ at the typical corner in that run, against spire_pl1_1's 53.63 fJ, so the saving row reads -18.3% (-19.1% and -20.2% at the slow corners). The chain takes 18.51 fJ of it, because C1 falls against MF on every rising edge (Energy breakdown).
 
 ## Two-bit generators
 
-spire_pg2 and spire_pgf2 drive the two latches of spire_pl2_1 and spire_plf2_1. Both are drawn by spire_pg1's chain procedure with the second and last stages doubled, because CLKB now carries four pass devices and twice the wiring. The first stage is not doubled, so CLK sees the same generator load as in a one-bit register and its share per bit halves. In spire_pg2 the header, the keeper and the reservoir are doubled too, so that CLKB's high level, which is set by the ratio of reservoir to load, stays where it is in spire_pg1.
+spire_pg2 and spire_pgf2 drive the two latches of spire_pl2_1 and spire_plf2_1. Both are drawn by spire_pg1's chain procedure with the second and last stages doubled, because CLKB now carries four pass devices and twice the wiring. The first stage and MF are not doubled, so CLK sees the same generator load as in a one-bit register and its share per bit halves. In spire_pg2 the header, the keeper and the reservoir are doubled too, so that CLKB's high level, which is set by the ratio of reservoir to load, stays where it is in spire_pg1.
 
 | device | spire_pg1 | spire_pg2 | spire_pgf1 | spire_pgf2 |
 | --- | --- | --- | --- | --- |
-| MPA, MNA | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 |
-| MPB | 0.36/1.00 | 0.72/1.05 | 0.36/0.28 | 0.72/0.26 |
+| MPA, MNA | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.36/0.13 | 0.50/0.13, 0.50/0.13 | 0.50/0.13, 0.50/0.13 |
+| MF (C1 feedback) | | | 0.36/0.20 | 0.36/0.20 |
+| MPB | 0.36/1.00 | 0.72/1.05 | 0.36/0.15 | 0.72/0.17 |
 | MNB | 0.36/0.13 | 0.72/0.13 | 0.36/0.13 | 0.72/0.13 |
 | MPC, MNC | 0.36/0.13 each | 0.72/0.13 each | 0.36/0.13 each | 0.72/0.13 each |
 | MH (header) | 0.36/0.13 | 0.72/0.13 | | |
 | MK (C2 keeper) | 0.36/0.13 | 0.72/0.13 | | |
 | CV (reservoir) | 0.545/4.20, m = 2 | 0.545/4.20, m = 4 | | |
 
-Every device fits its row as one finger, so neither two-bit generator uses the template's fingers. spire_pl2_1 places bit 0's latch core, the generator and a mirror image of bit 1's core from left to right, so both output sides face the generator. CLK reaches bit 0 and the generator on Metal1 and crosses the generator to bit 1 on a Metal2 lane. CLKB leaves the generator on the Metal2 lane of the CLKB-gated devices, which runs through both cores. spire_pl2_1 is 44.16 um (92 sites) wide and 222.57 um2 in area, 111.29 um2 a bit against spire_pl1_1's 135.48 um2. spire_plf2_1 is 22.08 um wide and 111.28 um2 in area, 55.64 um2 a bit against spire_plf1_1's 67.74 um2.
+Every device fits its row as one finger, so neither two-bit generator uses the template's fingers. spire_pl2_1 places bit 0's latch core, the generator and a mirror image of bit 1's core from left to right, so both output sides face the generator. CLK reaches bit 0 and the generator on Metal1 and crosses the generator to bit 1 on a Metal2 lane. CLKB leaves the generator on the Metal2 lane of the CLKB-gated devices, which runs through both cores. spire_pl2_1 is 44.16 um (92 sites) wide and 222.57 um2 in area, 111.29 um2 a bit against spire_pl1_1's 135.48 um2. spire_plf2_1 is 22.56 um (47 sites) wide and 113.70 um2 in area, 56.85 um2 a bit against spire_plf1_1's 70.16 um2.
 
 ### Sizing
 
-MPB was the only device varied, as for the twin. The window bench ran on the extracted register with both data inputs joined (both bits then store the same value, which leaves CLKB's load as drawn), through `signoff sim` on a scratch configuration, and the characteriser ran in the same way on the twin's candidates. The low-swing chain is sized where the window is longest against its write need, at slow_1p08V_m40C. With MPB at 0.72/0.90 the window there was 530.5 ps against a write need of 553.5 ps. At 0.72/1.05 it is 604.5 ps, a write margin of 35.4 ps, about that of spire_pl1_1 (30.8 ps in the same runs).
+MPB was the only device of spire_pg2 varied. The window bench ran on the extracted register with both data inputs joined (both bits then store the same value, which leaves CLKB's load as drawn), through `signoff sim` on a scratch configuration. The low-swing chain is sized where the window is longest against its write need, at slow_1p08V_m40C. With MPB at 0.72/0.90 the window there was 530.5 ps against a write need of 553.5 ps. At 0.72/1.05 it is 604.5 ps, a write margin of 35.4 ps, about that of spire_pl1_1 (30.8 ps in the same runs).
 
-The twin follows the rule of Full-swing twin. benches/redesign/twins.tcl wrote the candidates from the extracted spire_plf2_1 with its inputs joined (clocked mode, ps, typical / 125 C / -40 C):
-
-| MPB | window | write need | write margin | race margin | characteriser at a 0.4 ns clock transition |
-| --- | --- | --- | --- | --- | --- |
-| 0.72/0.25 | | | | | no capture at typ_1p20V_25C (high pulse width) |
-| 0.72/0.26 (drawn) | 163.1 / 255.2 / 239.4 | 139.8 / 218.8 / 228.1 | 21.0 / 32.8 / 8.5 | 22.4 / 49.3 / 71.5 | every table, at every corner |
-| 0.72/0.27 | 166.0 / 259.8 / 243.1 | 139.8 / 218.8 / 228.1 | 23.9 / 37.4 / 12.0 | 19.6 / 44.8 / 67.5 | not run |
-| 0.72/0.28 | 168.9 / 264.4 / 246.8 | 139.8 / 218.8 / 228.1 | 26.8 / 42.0 / 15.5 | 16.8 / 40.3 / 63.7 | every table at typ_1p20V_25C |
-
-At the same length the two-bit twin's window is about 10 ps shorter than spire_plf1_1's (178.7 ps at 0.36/0.28, typical), and it meets its race bound at every corner. The slow clock edge sets the chain here too, and the write need is met with 8.5 ps to spare at slow_1p08V_m40C.
+The twin follows the rule of Full-swing twin, with spire_pgf1's first stage and MF. MPB was varied on the drawn twin's extracted netlist with its length changed (scratch runs, not kept). At 0.72/0.15 the window at slow_1p08V_m40C was 229.0 ps against a write need of 228.1 ps, and one of 40 mismatch samples lost a write at fast_1p32V_m40C with a 0.4 ns clock transition, so spire_pgf2 takes 0.72/0.17.
 
 ### Results
 
-spire_pl2_1's figures are in Results above. spire_plf2_1's window bench, CI run at commit a5ef619, clocked mode (ps):
+spire_pl2_1's figures are in Results above. spire_plf2_1's window bench, CI run at commit 33e2704, clocked mode (ps):
 
 | corner | window | write need | race bound | fastest clock-to-Q | slowest clock-to-Q | write margin | race margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 163.1 | 139.8 | 173.4 | 139.4 | 395.4 | 21.1 | 10.2 |
-| slow_1p08V_125C | 255.0 | 218.8 | 285.2 | 223.8 | 658.1 | 33.0 | 30.3 |
-| slow_1p08V_m40C | 239.1 | 228.1 | 292.9 | 233.3 | 687.0 | 8.5 | 53.8 |
+| typ_1p20V_25C | 154.6 | 139.8 | 173.4 | 139.4 | 409.8 | 13.0 | 18.7 |
+| slow_1p08V_125C | 242.8 | 218.8 | 285.4 | 224.0 | 681.8 | 21.4 | 42.6 |
+| slow_1p08V_m40C | 241.7 | 228.1 | 292.7 | 233.1 | 670.0 | 11.2 | 51.0 |
 
-After a 50 ns gap the window moves by at most 0.09% and clock-to-Q by at most 0.54%, and every measured edge captured its value. Both bits are simulated in one deck, with bit 1 storing the complement of bit 0. The write margin at slow_1p08V_m40C is 8.5 ps, the same as in the sizing runs with the inputs joined.
+After a 50 ns gap the window moves by at most 0.10% and clock-to-Q by at most 0.49%, and every measured edge captured its value. Both bits are simulated in one deck, with bit 1 storing the complement of bit 0. On the slow-clock bench of the same run no write was lost on nominal devices or in any of 20 mismatch samples at any corner, and the slowest clock-to-Q on nominal devices is 551.3, 798.4 and 805.8 ps (typical, 125 C, -40 C). At fast_1p32V_m40C (signoff/fast.toml) it is 404.6 ps, with no write lost on nominal devices or in 20 samples.
 
 ## Energy breakdown
 
@@ -255,7 +240,7 @@ The breakdown bench takes the energy a cycle of each register and of its twin ap
 
 | group | devices (spire_pl1_1) | devices (spire_plf1_1) |
 | --- | --- | --- |
-| chain | MPA, MPB | MPA, MPB |
+| chain | MPA, MPB | MPA, MPB, MF |
 | keeper | MK | none |
 | last stage | MH, MPC's bulk | MPC |
 | data buffer | MP1, MP2 | MP1, MP2 |
@@ -264,29 +249,29 @@ The breakdown bench takes the energy a cycle of each register and of its twin ap
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle of each whole register in fJ, typ_1p20V_25C (CI run at commit a5ef619, bench breakdown):
+Energy a cycle of each whole register in fJ, typ_1p20V_25C (CI run at commit 33e2704, bench breakdown):
 
 | branch | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| chain | 15.71 | 12.16 | 25.33 | 17.02 |
+| chain | 15.71 | 18.51 | 25.33 | 22.56 |
 | C2 keeper | 10.24 | 0.00 | 18.24 | 0.00 |
-| last stage | 7.93 | 6.87 | 14.07 | 11.46 |
-| of which CLKB | 7.93 | 6.87 | 14.07 | 11.46 |
-| data buffer | 4.48 | 4.60 | 8.94 | 9.06 |
-| latch core | 3.72 | 3.29 | 7.16 | 6.71 |
-| output | 1.08 | 1.09 | 2.11 | 2.26 |
-| clock pin | 9.63 | 9.72 | 20.45 | 15.95 |
+| last stage | 7.93 | 6.94 | 14.07 | 11.51 |
+| of which CLKB | 7.93 | 6.94 | 14.07 | 11.51 |
+| data buffer | 4.48 | 4.57 | 8.94 | 9.00 |
+| latch core | 3.72 | 3.34 | 7.16 | 6.85 |
+| output | 1.08 | 1.10 | 2.11 | 2.29 |
+| clock pin | 9.63 | 10.01 | 20.45 | 16.36 |
 | data pin | 0.83 | 0.86 | 1.69 | 1.74 |
 | static | 0.010 | 0.002 | 0.021 | 0.003 |
-| sum | 53.63 | 38.60 | 98.01 | 64.20 |
+| sum | 53.63 | 45.34 | 98.01 | 70.30 |
 
-The sums at slow_1p08V_125C are 43.77, 31.08, 79.35 and 51.52 fJ and at slow_1p08V_m40C 44.69, 30.86, 79.25 and 51.00 fJ, in the same order, and the keeper's branch is 8.93 and 9.53 fJ in spire_pl1_1 and 15.54 and 15.16 fJ in spire_pl2_1. The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
+The sums at slow_1p08V_125C are 43.77, 36.75, 79.35 and 56.62 fJ and at slow_1p08V_m40C 44.69, 37.18, 79.24 and 56.55 fJ, in the same order, and the keeper's branch is 8.93 and 9.53 fJ in spire_pl1_1 and 15.54 and 15.16 fJ in spire_pl2_1. The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
 
-spire_pl1_1 spends 15.0 fJ more than its twin at the typical corner. The C2 keeper takes 10.24 fJ of it, current that MK draws from VDD, and the chain 3.55 fJ. MPA charges C1, which carries the gate of MPB, 0.36/1.00 in spire_pl1_1 and 0.36/0.28 in the twin, and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at the reduced level at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.21 V lower level takes off (7.93 fJ against 6.87 fJ, with the keeper's gate on CLKB as well), and the latch core spends 0.43 fJ more, because at the lower level the pass stack fights the loads for longer. Before the keeper, at commit 1ef2d43, the register spent 43.22 fJ against the same twin's 38.60 fJ.
+spire_pl1_1 spends 8.29 fJ more than its twin at the typical corner. The C2 keeper takes 10.24 fJ, current that MK draws from VDD, while the twin's chain takes 2.80 fJ more than the register's. In the twin C1 falls against MF on every rising edge, and the chain's branches are 7.66 fJ for MPA, 7.03 fJ for MPB and 3.82 fJ for MF. MPA charges C1, which carries the gate of MPB (0.36/1.00 in spire_pl1_1, 0.36/0.15 in the twin), and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at the reduced level at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.21 V lower level takes off (7.93 fJ against 6.94 fJ, with the keeper's gate on CLKB as well), and the latch core spends 0.38 fJ more, because at the lower level the pass stack fights the loads for longer.
 
-spire_pl2_1 spends 98.01 fJ for two bits and its twin 64.20 fJ, 49.00 and 32.10 fJ a bit. Sharing the generator saves the twin 6.5 fJ a bit against spire_plf1_1, and the low-swing register 4.6 fJ a bit against spire_pl1_1, less because its doubled keeper takes 18.24 fJ.
+spire_pl2_1 spends 98.01 fJ for two bits and its twin 70.30 fJ, 49.00 and 35.15 fJ a bit. Sharing the generator saves the twin 10.2 fJ a bit against spire_plf1_1, and the low-swing register 4.6 fJ a bit against spire_pl1_1, less because its doubled keeper takes 18.24 fJ.
 
-Against sg13g2_dfrbp_1 (compare bench, same run, typical corner, D changing in one cycle in four) spire_pl1_1 spends 53.3 fJ, spire_plf1_1 38.5 fJ, spire_pl2_1 48.9 fJ a bit and spire_plf2_1 32.0 fJ a bit, against 35.4 fJ. doc/datasheet.md gives the whole comparison.
+Against sg13g2_dfrbp_1 (compare bench, same run, typical corner, D changing in one cycle in four) spire_pl1_1 spends 53.3 fJ, spire_plf1_1 45.2 fJ, spire_pl2_1 48.9 fJ a bit and spire_plf2_1 35.1 fJ a bit, against 35.4 fJ. doc/datasheet.md gives the whole comparison.
 
 ## Redesign within Metal2
 
@@ -462,16 +447,19 @@ CLKB's share (typical corner, extracted). CLKB's charge is its capacitance times
 
 Last stage on its own supply (typical corner, schematic netlists). `make check-breakdown` runs benches/hand/last_stage.tcl, which runs the breakdown bench on the schematic netlists of both registers, and then its own deck (benches/hand/last_stage.cir) with the twin's MPC on a supply of its own. The deck uses pulse sources and ngspice's own integral, not the bench's code. In the CI run at commit 1ef2d43 the own supply delivered 4.061 fJ a cycle against the bench's last-stage branch of 4.074 fJ (+0.3%), inside the check's 5%. The check fails beyond 5%, and `make test` runs it after the schematics. Before the twin it was run on the reference's last stage (4.230 fJ against 4.209 fJ, CI run of commit 9f1bc3c).
 
+Slow-clock bench's clock-to-Q (typical corner, schematic netlist). `make check-slow-clock` runs benches/hand/slow_clock.tcl, which runs the slow-clock bench on the schematic netlist of spire_plf1_1 and then its own deck (benches/hand/slow_clock.cir), with pulse sources and ngspice's own measures of each judged edge's clock-to-Q. The check fails if the two slowest figures differ by more than 2%, and `make test` runs it after the schematics. In the CI run at commit 33e2704 both gave 469.2 ps (0.004% apart), so a swapped edge or sense, which would move the figure by a whole clock-to-Q, would not agree.
+
 Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give for (h) a high level of 1.061 V (bench 1.036 V), a window of 177 ps (bench 245 ps), a write need of 96 ps (bench 132.8 ps) and clock-to-Q of 108 ps for a 1 and 175 ps for a 0 (bench fastest 127.7 ps, slowest 216.8 ps). After a stop with CLK low at -40 C they give 0.941 V (bench 0.936 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
 
 ## Benches
 
-The four benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl, benches/register.tcl and benches/history.tcl). signoff runs each once a corner. The first register of an entry is simulated on the netlist that signoff extracts for the entry's cell, and every further register is read from build/extracted, which `make extract` writes. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name. Every bit of a register is simulated in the same deck as the others, and in the history odd bits take the complement of even ones, so neighbours hold opposite values.
+The five benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/slow_clock.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl, benches/register.tcl and benches/history.tcl). signoff runs each once a corner. The first register of an entry is simulated on the netlist that signoff extracts for the entry's cell, and every further register is read from build/extracted, which `make extract` writes. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name. Every bit of a register is simulated in the same deck as the others, and in the history odd bits take the complement of even ones, so neighbours hold opposite values.
 
 | bench | registers of the entry | decks and runs a corner | what it prints |
 | --- | --- | --- | --- |
 | swing | the low-swing registers | the shared history of each, 1 run of 4 ms, or none where another bench has run it | CLKB's high and low levels in each mode |
 | window | every register, the twins tagged :clocked | the shared history (its first 150 ns for a register tagged :clocked), the write-need trials (10 runs, 6 when seeded, 12 after a fall-back) and a22oi.sp | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures and, for a register with stop modes, the first-edge excess |
+| slow-clock | every register, and the twins alone in the mismatch entry | one deck of 34 ns for each register, in each mismatch sample | lost writes and the slowest clock-to-Q of each register |
 | energy | each register with its twin's netlist and its twin | one deck of 481 ns for each pair | energy per bit per cycle of the register and its twin, saving, leakage per bit with CLK low and high |
 | breakdown | as energy | one deck of 481 ns for each pair, the energy deck on the split netlists | energy a cycle of every branch group, CLKB's share, the pins, the static part and the largest group of the register and its twin, and the sum's error against the total |
 
@@ -481,10 +469,15 @@ With one register or pair a bench prints its figures under the rows' names alone
 | --- | --- | --- |
 | swing | every level of the register | the least high-level margin, the highest and the lowest low level, and the highest level of each other mode, over all registers |
 | window | nothing | every register's figures in turn, after a note naming it |
+| slow-clock | capture failures and the slowest clock-to-Q | the failures of all registers and the slowest clock-to-Q of any |
 | energy | every figure of the pair | swing_saving_pct, the least saving of any pair |
 | breakdown | every figure of the pair | sum_error_pct, the largest error of any register or twin |
 
 Each bench prints `PREFIX_ngspice_runs` for every register whose name has a prefix, and `ngspice_runs` in all. The energy and breakdown benches count a pair's deck under its register's prefix. A note gives each register's wall time.
+
+### Slow clock edge
+
+The slow-clock bench drives CLK from a straight ramp whose 20% to 80% part takes 0.4 ns, the pin table's limit, through 100 ohm, with 50% duty at the midpoints and rising ramps 4 ns apart. Every D comes from sg13g2_buf_1 driven by 20 ps edges and every Q drives sg13g2_inv_1 and 2 fF. Eight rising edges write 1 and 0 in turn in even bits and the complement in odd bits. The first edge only sets the state, because the run starts from the operating point. D changes to the next edge's value 1.5 ns after each rising ramp starts, after the window and before CLK falls, so a window that the falling edge opened would write early. An edge is lost unless Q crosses half swing towards the written value after CLK does and is within 10% of that rail when the next rising ramp starts. signoff runs the entry slow_clock on nominal devices and the entry slow_clock_mismatch once for each of 20 mismatch samples at each corner, and signoff/fast.toml runs both at fast_1p32V_m40C apart from CI.
 
 ### Shared history
 

@@ -1,6 +1,6 @@
 # Critical charge
 
-The critical charge of a node is the least charge that, collected at that node, upsets a stored bit. It is measured by the qcrit command bench (benches/qcrit.tcl) at every corner on the netlists that `signoff extract` writes. One entry covers spire_pl1_1, spire_pl2_1, their full-swing twins spire_plf1_1 and spire_plf2_1, and the kit's sg13g2_dfrbp_1, so each table has the kit's figures beside the library's. Every register is built from the latch core spire_dcvspg, one a bit. The low-swing generators spire_pg1 and spire_pg2 hold C2 after the window with a keeper MK (Generator node x2_c2). The full-swing generators spire_pgf1 and spire_pgf2 run their last stage from VDD with no header, no reservoir and no keeper (Pulse generator, Full-swing twin and Two-bit generators).
+The critical charge of a node is the least charge that, collected at that node, upsets a stored bit. It is measured by the qcrit command bench (benches/qcrit.tcl) at every corner on the netlists that `signoff extract` writes. One entry covers spire_pl1_1, spire_pl2_1, their full-swing twins spire_plf1_1 and spire_plf2_1, and the kit's sg13g2_dfrbp_1, so each table has the kit's figures beside the library's. Every register is built from the latch core spire_dcvspg, one a bit. The low-swing generators spire_pg1 and spire_pg2 hold C2 after the window with a keeper MK (Generator node x2_c2). The full-swing generators spire_pgf1 and spire_pgf2 run their last stage from VDD with no header, no reservoir and no keeper, and hold C1 with the feedback PMOS MF, gated by C2 (Pulse generator, Full-swing twin and Two-bit generators).
 
 ## Method
 
@@ -62,22 +62,22 @@ seegen uses 10.35 fC a unit of LET, 0.13% below the bench's figure, which the 1%
 
 ## Results
 
-The figures and tables are those of the CI run at commit a5ef619 (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
+The figures and tables of spire_plf1_1 and spire_plf2_1 are those of the CI run at commit 33e2704. Those of spire_pl1_1, spire_pl2_1 and sg13g2_dfrbp_1 are from the CI run at commit a5ef619, and the run at commit 33e2704 repeated them to the printed digit (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
 
 | corner | cell | storage upset, fC | storage flip, fC | storage over sg13g2_dfrbp_1 | output upset, fC | generator or pass stack upset, fC | its flip, fC | generator over storage |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | spire_pl1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 10.70 | 13.43 | 1.02 |
-| typ_1p20V_25C | spire_plf1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 8.34 | 8.52 | 0.80 |
+| typ_1p20V_25C | spire_plf1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 10.70 | 12.11 | 1.02 |
 | typ_1p20V_25C | spire_pl2_1 | 10.48 | 12.62 | 1.04 | 17.95 | 10.70 | 13.71 | 1.02 |
-| typ_1p20V_25C | spire_plf2_1 | 10.48 | 12.36 | 1.04 | 17.95 | 10.92 | 13.43 | 1.04 |
+| typ_1p20V_25C | spire_plf2_1 | 10.48 | 12.36 | 1.04 | 17.95 | 10.70 | 13.43 | 1.02 |
 | typ_1p20V_25C | sg13g2_dfrbp_1 | 10.05 | 10.05 | | 17.22 | | | |
 | slow_1p08V_125C | spire_pl1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 9.06 | 10.26 | 1.02 |
-| slow_1p08V_125C | spire_plf1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 6.78 | 6.78 | 0.76 |
+| slow_1p08V_125C | spire_plf1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 9.06 | 9.45 | 1.02 |
 | slow_1p08V_125C | spire_pl2_1 | 8.88 | 10.92 | 1.11 | 12.11 | 9.06 | 11.86 | 1.02 |
-| slow_1p08V_125C | spire_plf2_1 | 8.88 | 10.70 | 1.11 | 12.36 | 9.06 | 11.38 | 1.02 |
+| slow_1p08V_125C | spire_plf2_1 | 8.88 | 10.70 | 1.11 | 12.36 | 9.25 | 11.62 | 1.04 |
 | slow_1p08V_125C | sg13g2_dfrbp_1 | 8.01 | 8.01 | | 11.62 | | | |
 | slow_1p08V_m40C | spire_pl1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 10.70 | 10.92 | 1.02 |
-| slow_1p08V_m40C | spire_plf1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 7.52 | 7.52 | 0.72 |
+| slow_1p08V_m40C | spire_plf1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 9.45 | 9.45 | 0.90 |
 | slow_1p08V_m40C | spire_pl2_1 | 10.26 | 11.38 | 1.31 | 12.62 | 10.70 | 12.11 | 1.04 |
 | slow_1p08V_m40C | spire_plf2_1 | 10.48 | 11.15 | 1.34 | 12.62 | 10.48 | 12.11 | 1.00 |
 | slow_1p08V_m40C | sg13g2_dfrbp_1 | 7.84 | 7.84 | | 12.11 | | | |
@@ -85,13 +85,13 @@ The figures and tables are those of the CI run at commit a5ef619 (build/signoff/
 | row | figure | limit | result |
 | --- | --- | --- | --- |
 | qcrit_vs_kit (stretch) | lowest storage-node critical charge of the register over that of sg13g2_dfrbp_1 | at least 2 | 1.04 to 1.34, missed |
-| qcrit_generator | lowest generator or pass-stack node over lowest storage node, each register | at least 1 | 1.02 to 1.04 for spire_pl1_1, spire_pl2_1 and spire_plf2_1 (1.00 for spire_plf2_1 at slow_1p08V_m40C), 0.72 to 0.80 for spire_plf1_1, which stays open in signoff/pending |
+| qcrit_generator | lowest generator or pass-stack node over lowest storage node, each register | at least 1 | 1.00 to 1.04 for spire_pl1_1, spire_pl2_1 and spire_plf2_1, and for spire_plf1_1 1.02 at typ_1p20V_25C and slow_1p08V_125C and 0.90 at slow_1p08V_m40C, where it stays open in signoff/pending |
 | qcrit_seegen | agreement of the two critical charges | within 10% | 0% |
 | qcrit_seegen_charge, qcrit_exp_charge | injected charge against intended | within 1% | 0.13% and 0.003% |
 
 ### Storage nodes
 
-The four registers share the latch core, so their storage figures agree within a search step. The lowest storage upset is x1_qb discharged while it is high (0 stored), and at that charge it only glitches Q: the bit itself flips from 12.6 fC at the typical corner (x1_qq or x3_qq), 20% higher. A high storage node is held only by its load PMOS (M1 or M2, 0.36/0.50), which is narrow and long so that the pass stack can write against it, while the NMOS keepers hold the low node. The latch is therefore no harder than the kit flip-flop, whose weakest storage strike is the master node net6 with CLK high, and the goal of twice the kit's critical charge is missed at every corner. Raising it needs more capacitance on QQ and QB or a stronger pull-up after the window, and both cost write margin or energy.
+The four registers share the latch core, so their storage figures agree within a search step. The lowest storage upset is x1_qb discharged while it is high (0 stored), and at that charge it only glitches Q: the bit itself needs 12.4 fC to 12.6 fC to flip at the typical corner (x1_qq or x3_qq), 18% to 20% more. A high storage node is held only by its load PMOS (M1 or M2, 0.36/0.50), which is narrow and long so that the pass stack can write against it, while the NMOS keepers hold the low node. The latch is therefore no harder than the kit flip-flop, whose weakest storage strike is the master node net6 with CLK high, and the goal of twice the kit's critical charge is missed at every corner. Raising it needs more capacitance on QQ and QB or a stronger pull-up after the window, and both cost write margin or energy.
 
 At slow_1p08V_m40C the kit's storage figure is 7.84 fC, one search step below the 8.01 fC of the run at commit 1ef2d43. The strike on net6 with CLK high leaves the master latch unresolved at the end of the run (net6 at 0.51 V and net4 at 0.55 V against half the supply at 0.54 V, Q unmoved), and the flip rule counts a storage node that ends past half the supply as flipped, where the earlier rule looked at Q alone.
 
@@ -99,7 +99,7 @@ At slow_1p08V_m40C the kit's storage figure is 7.84 fC, one search step below th
 
 A false window opens when x2_c2 is discharged with CLK high after the window. C2 then falls, MPC pulls CLKB up, both pass devices conduct, and the pass stack writes the complement of the stored bit from D. Without a keeper C2 is held high after the window only by MPB, the device whose slow rise sets the window, so in spire_pl1_1 as drawn at commit 1ef2d43 the strike needed 6.12 fC at the typical corner, 5.18 fC at 125 C and 5.87 fC at -40 C, 0.56 to 0.58 times the lowest storage node. A false window upsets every bit on the generator, so this node decides the hardness of a register of several bits.
 
-spire_pg1 and spire_pg2 now have the keeper MK, a PMOS from VDD to C2 with its gate on CLKB (0.36/0.13 and 0.72/0.13). It is off while CLKB is high, so the window opens as before, and it holds C2 once CLKB has fallen. The generator nodes of spire_pl1_1 and spire_pl2_1 are then harder than the storage nodes, and the pass-stack node x1_n2 sets the ratio, one or two search steps above 1. The keeper's price, from the same run:
+spire_pg1 and spire_pg2 now have the keeper MK, a PMOS from VDD to C2 with its gate on CLKB (0.36/0.13 and 0.72/0.13). It is off while CLKB is high, so the window opens as before, and it holds C2 once CLKB has fallen. The generator nodes of spire_pl1_1 and spire_pl2_1 are then harder than the storage nodes, and the pass-stack node x1_n2 sets the ratio, one or two search steps above 1. The keeper's price, with the keeper's figures taken from the CI run at commit a5ef619:
 
 | | spire_pl1_1 without the keeper (CI run at commit 1ef2d43) | spire_pl1_1 with it |
 | --- | --- | --- |
@@ -113,7 +113,7 @@ The window grows by about 10% at every corner. The breakdown bench puts 10.24 fJ
 
 Two cheaper holds were probed on the extracted spire_pl1_1 with its keeper replaced in the netlist (`signoff sim` on a scratch configuration, not kept). A keeper of two PMOS in series, gated by C1 and by CLKB, is off before MNB turns on, and took 46.0 fJ a cycle (0.36/0.13 each) or 48.0 fJ (0.72/0.13 each) at the typical corner against 53.6 fJ. The narrow pair reached only 0.98 and 0.87 at the slow corners, and both lowered CLKB's level at slow_1p08V_m40C (0.874 V and 0.862 V against 0.884 V), where the write need then exceeded the bench's 600 ps bracket. A series keeper therefore needs a larger reservoir and was not drawn. MNB widened to 0.72 in the same way took 52.1 fJ, 1.5 fJ less, and lengthened the window.
 
-spire_plf2_1 meets the row without a keeper (1.04, 1.02 and 1.00). Its C2 carries the doubled last stage and is restored by an MPB of 0.72/0.26, and its lowest generator or pass node is x1_n2, as in the keeper-held registers. spire_plf1_1 keeps the weak node: x2_c2 struck n+ with CLK high after the window needs 8.34, 6.78 and 7.52 fC, 0.80, 0.76 and 0.72 times its lowest storage node, and the row stays open for it in signoff/pending. Its chain is the shortest legal one and is not loaded for another aim.
+spire_plf2_1 meets the row without a keeper (1.02, 1.04 and 1.00). Its C2 carries the doubled last stage and is restored by an MPB of 0.72/0.17. Its lowest generator or pass node is a pass-stack node (x1_n2, or x3_n2 at slow_1p08V_m40C), as in the keeper-held registers, and its x2_c2 needs 18.7, 14.9 and 15.5 fC. spire_plf1_1 meets the row at typ_1p20V_25C and slow_1p08V_125C, where x1_n2 sets the ratio at 1.02 and x2_c2 upsets at 11.9 fC and 9.25 fC. At slow_1p08V_m40C x2_c2, struck n+ with CLK high after the window, flips the bit at 9.45 fC against 10.48 fC for the lowest storage node, a ratio of 0.90, and the row stays open for it in signoff/pending. Its chain is the shortest that meets the sizing rules (Pulse generator, Full-swing twin) and is not loaded for another aim.
 
 The earlier study of hardenings on schematic netlists of spire_pl1_1 (benches/redesign/candidates.tcl, `make redesign-netlists`, then `signoff sim signoff/redesign.toml qcrit_NAME --schematic` and `window_NAME --schematic`, drawn design of commit f7dcc84) gave these figures. Its keeper hk1_1 is the one now drawn.
 
@@ -133,19 +133,19 @@ The pass-stack nodes x1_n1 and x1_n2 are joined to the storage nodes through the
 
 ## Run cost
 
-At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each, one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures, flip searches included. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
+At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each, one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures, flip searches included. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. The figures are those of the CI run at commit 33e2704. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
 
 | corner | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | ngspice runs in all | wall, s | processor time, s |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 259 | 262 | 445 | 441 | 417 | 1825 | 226.3 | 226.2 |
-| slow_1p08V_125C | 260 | 248 | 431 | 427 | 393 | 1760 | 213.8 | 213.7 |
-| slow_1p08V_m40C | 265 | 253 | 441 | 439 | 419 | 1818 | 242.8 | 243.3 |
+| typ_1p20V_25C | 259 | 263 | 445 | 447 | 417 | 1832 | 252.7 | 251.4 |
+| slow_1p08V_125C | 260 | 249 | 431 | 431 | 393 | 1765 | 259.2 | 258.3 |
+| slow_1p08V_m40C | 265 | 253 | 441 | 440 | 419 | 1819 | 277.9 | 277.4 |
 
-The three corners take 5403 runs and 683 s of processor time, about 11.4 core-minutes, in that run, which ran on all eight cores beside signoff's other checks. The two-bit registers cost about 1.7 times the one-bit ones in runs.
+The three corners take 5416 runs and 787 s of processor time, about 13.1 core-minutes. The two-bit registers cost about 1.7 times the one-bit ones in runs.
 
 ## Tables
 
-The bench prints these tables as notes. They are from the CI run at commit a5ef619, in fC. For each stored state and clock level the first column is the least charge that only glitches Q (none where the upset is already a flip) and the second the least charge that flips a bit. A dash marks a clock level at which the node is not struck.
+The bench prints these tables as notes. They come from the runs named under Results, in fC. For each stored state and clock level the first column is the least charge that only glitches Q (none where the upset is already a flip) and the second the least charge that flips a bit. A dash marks a clock level at which the node is not struck.
 
 ### spire_pl1_1 at typ_1p20V_25C
 
@@ -224,22 +224,22 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 23 | 25 | none | 24 |
+| clkb | generator | p+ from NWell | - | - | - | - | 22.1 | 24 | none | 23.5 |
 | Q | output | n+ into substrate | above 100 | above 100 | 18.3 | above 100 | above 100 | above 100 | 18.3 | above 100 |
 | Q | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
 | x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 14 |
 | x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 17.2 | above 100 | above 100 |
 | x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.2 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
-| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14.3 |
 | x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | 19.1 | 20.3 | none | 19.5 |
-| x2_c2 | generator | n+ into substrate | - | - | - | - | 8.34 | 8.7 | none | 8.52 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 25 | 28.3 | none | 26 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | 11.9 | 12.4 | none | 12.1 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_plf1_1 at slow_1p08V_125C
@@ -247,7 +247,7 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 17.6 | 18.3 | none | 18.3 |
+| clkb | generator | p+ from NWell | - | - | - | - | 16.9 | 17.9 | none | 17.6 |
 | Q | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
 | Q | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
 | x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
@@ -261,8 +261,8 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
 | x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | 14.3 | 14.6 | none | 14.3 |
-| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 6.78 | none | 6.78 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 19.9 | 21.2 | none | 20.3 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | 9.25 | 9.45 | none | 9.45 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_plf1_1 at slow_1p08V_m40C
@@ -270,22 +270,22 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 18.7 | 19.1 | none | 19.5 |
+| clkb | generator | p+ from NWell | - | - | - | - | 17.9 | 18.3 | none | 19.1 |
 | Q | output | n+ into substrate | above 100 | above 100 | 12.9 | above 100 | above 100 | above 100 | 12.9 | above 100 |
 | Q | output | p+ from NWell | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 98 | above 100 | above 100 | above 100 |
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.9 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 14.9 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 15.2 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.4 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.5 | 14.9 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 14.9 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
-| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
 | x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 15.9 | none | 15.9 |
-| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 7.52 | none | 7.52 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 21.2 | none | 21.6 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 9.45 | none | 9.45 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_pl2_1 at typ_1p20V_25C
@@ -401,32 +401,32 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 44.6 | 46.5 | 44.6 | 46.5 |
+| clkb | generator | p+ from NWell | - | - | - | - | 43.7 | 45.5 | 43.7 | 45.5 |
 | Q0 | output | n+ into substrate | above 100 | above 100 | 18.3 | above 100 | above 100 | above 100 | 18.3 | above 100 |
 | Q0 | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
 | Q1 | output | n+ into substrate | 17.9 | above 100 | above 100 | above 100 | 17.9 | above 100 | above 100 | above 100 |
 | Q1 | output | p+ from NWell | above 100 | above 100 | 24 | above 100 | above 100 | above 100 | 24 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 98 | above 100 | above 100 | above 100 |
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.9 | 17.6 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 11.1 | 17.6 | above 100 | above 100 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 17.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.2 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
 | x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | 20.3 | 20.7 | 20.3 | 20.7 |
-| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 15.2 | none | 15.2 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 25.5 | 26 | 25.5 | 26 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | 18.7 | 19.1 | 18.7 | 19.1 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 100 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 98 | above 100 |
 | x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_n1 | pass | n+ into substrate | - | - | - | - | none | 13.4 | above 100 | above 100 |
-| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.9 | 17.2 |
-| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 15.9 | above 100 | above 100 | 11.1 | 17.6 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 17.2 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 15.9 | above 100 | above 100 | 10.9 | 17.2 |
 | x3_qb | storage | p+ from NWell | none | 40.2 | above 100 | above 100 | none | 41.1 | above 100 | above 100 |
 | x3_qq | storage | n+ into substrate | none | 12.4 | above 100 | above 100 | none | 13.7 | above 100 | above 100 |
 | x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 34.8 | above 100 | above 100 | none | 35.5 |
@@ -436,7 +436,7 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 33.4 | 35.5 | 34.1 | 35.5 |
+| clkb | generator | p+ from NWell | - | - | - | - | 33.4 | 35.5 | 33.4 | 35.5 |
 | Q0 | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
 | Q0 | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
 | Q1 | output | n+ into substrate | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 |
@@ -445,25 +445,25 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.6 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 9.06 | 14 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.25 | 14 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.9 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 9.25 | 14 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.45 | 14.3 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 |
-| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 12.1 |
 | x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | 15.2 | 15.5 | 15.2 | 15.5 |
-| x2_c2 | generator | n+ into substrate | - | - | - | - | 12.1 | 12.4 | 12.1 | 12.4 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | 20.3 | 20.7 | 20.3 | 21.2 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | 14.9 | 15.2 | 14.9 | 15.2 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.4 | above 100 | above 100 |
-| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 9.06 | 14 |
-| x3_qb | storage | n+ into substrate | above 100 | above 100 | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.6 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 9.25 | 14 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 8.88 | 13.4 | above 100 | above 100 | 9.45 | 14.3 |
 | x3_qb | storage | p+ from NWell | none | 28.3 | above 100 | above 100 | none | 29.5 | above 100 | above 100 |
-| x3_qq | storage | n+ into substrate | none | 10.7 | above 100 | above 100 | none | 11.6 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 10.7 | above 100 | above 100 | none | 11.9 | above 100 | above 100 |
 | x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 23.5 | above 100 | above 100 | none | 24.5 |
 
 ### spire_plf2_1 at slow_1p08V_m40C
@@ -471,32 +471,32 @@ The bench prints these tables as notes. They are from the CI run at commit a5ef6
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | none | 36.3 | none | 37 |
+| clkb | generator | p+ from NWell | - | - | - | - | 35.5 | 36.3 | none | 35.5 |
 | Q0 | output | n+ into substrate | above 100 | above 100 | 12.9 | above 100 | above 100 | above 100 | 12.9 | above 100 |
 | Q0 | output | p+ from NWell | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 |
 | Q1 | output | n+ into substrate | 12.9 | above 100 | above 100 | above 100 | 12.6 | above 100 | above 100 | above 100 |
 | Q1 | output | p+ from NWell | above 100 | above 100 | 16.2 | above 100 | above 100 | above 100 | 16.2 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | - | - | 94 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 95.9 | above 100 | above 100 | above 100 |
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.4 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.5 | 14.9 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 14.9 | above 100 | above 100 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 15.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.9 | 15.2 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
 | x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 16.9 | none | 17.2 |
-| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 13.7 | none | 13.7 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 22.1 | none | 21.6 |
+| x2_c2 | generator | n+ into substrate | - | - | - | - | none | 15.5 | none | 15.5 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 95.9 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 94 | above 100 |
 | x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_n1 | pass | n+ into substrate | - | - | - | - | none | 12.1 | above 100 | above 100 |
-| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 15.2 |
-| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 14.3 | above 100 | above 100 | 10.9 | 15.2 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.5 | 14.9 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 14.9 |
 | x3_qb | storage | p+ from NWell | none | 34.1 | above 100 | above 100 | none | 34.8 | above 100 | above 100 |
 | x3_qq | storage | n+ into substrate | none | 11.1 | above 100 | above 100 | none | 12.4 | above 100 | above 100 |
 | x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 27.1 | above 100 | above 100 | none | 28.3 |
