@@ -181,7 +181,7 @@ A longer chain cannot do the same job. The chain is fastest at fast_1p32V_m40C, 
 
 The twin's chain is the shortest whose window covers its own write need, with the mismatch offsets of Limits, at every corner and mode, and whose register captures with the library's slowest clock edge, a 0.4 ns transition, in each of 20 samples of the kit's mismatch model at every corner of the project and at fast_1p32V_m40C. It is never lengthened for another aim, so the saving row reads against the cheapest full-swing register of the same core that meets these rules with this first stage. The twin keeps no state through a stop, so its modes are clocked and the 50 ns gap.
 
-With MF and MNA as above, MPB alone was varied, because it alone sets the delay from C1 to C2 without adding load on CLK or CLKB. 0.36/0.13 lost a write in one of 40 mismatch samples at fast_1p32V_m40C with a 0.4 ns clock transition (scratch runs of the drawn twin's extracted netlist with MPB's length changed, not kept), so spire_pgf1 takes 0.36/0.15. The write need is the same at every length, because it is measured with an ideal CLKB.
+With MF and MNA as above, MPB alone was varied, because it alone sets the delay from C1 to C2 without adding load on CLK or CLKB. 0.36/0.13 lost a write in one of 40 mismatch samples at fast_1p32V_m40C with a 0.4 ns clock transition (scratch runs of the drawn twin's extracted netlist with MPB's length changed, not kept), so spire_pgf1 takes 0.36/0.15. The write need is the same at every length, because it is measured with an ideal CLKB. benches/redesign/twins.tcl writes such candidates, the extracted twin with MPB's length changed, and signoff/twin.toml runs the project's benches on them with `signoff sim signoff/twin.toml BENCH --schematic`. The runs quoted here were made with scratch scripts that change the netlist in the same way.
 
 ### Results
 
