@@ -13,7 +13,7 @@ namespace eval last_stage {
     variable moved "XMPC CLKB C2 VLAST VLAST"
 }
 
-source [file join [file dirname $last_stage::deck] .. .. char char.tcl]
+source [file join [file dirname $last_stage::deck] hand.tcl]
 
 # the reference's schematic netlist with one more port, VLAST, on the pull-up's source and bulk
 proc last_stage::own_supply {text} {
@@ -43,52 +43,32 @@ proc last_stage::own_supply {text} {
     return $result
 }
 
-proc last_stage::figure {log name what} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "$what printed no $name"
-    }
-    return $value
-}
-
 proc last_stage::run {corner_name} {
     variable deck
     variable limits
     variable register
     variable reference
-    set corners [char::corners $limits]
-    if {![dict exists $corners $corner_name]} {
-        error "$limits has no corner $corner_name"
-    }
-    set corner [dict get $corners $corner_name]
-    set vsup [dict get $corner vdd]
     foreach cell [list $register $reference] {
         if {![file exists build/spice/$cell.spice]} {
             error "build/spice/$cell.spice does not exist; make schematics writes it"
         }
     }
-    set folder [file normalize [file join build hand last_stage $corner_name]]
-    file delete -force $folder
-    file mkdir [file join $folder bench] [file join $folder deck]
-    set header [file join $folder header.spice]
-    bench::write_text $header "[join [char::header $corner] \n]\n"
+    lassign [hand::start last_stage $limits $corner_name] corner folder header
+    set vsup [dict get $corner vdd]
 
     # the reference with the pull-up on its own supply
     set own [file join $folder deck own_supply.spice]
     bench::write_text $own [own_supply [bench::read_text build/spice/$reference.spice]]
-    set lines [split [bench::read_text $deck] \n]
-    set text [join [linsert $lines 1 ".include $header" ".include $own"] \n]
-    bench::write_text [file join $folder deck last_stage.sp] $text
-    bench::spiceinit [file join $folder deck]
-    set log [bench::ngspice [file join $folder deck] last_stage.sp]
-    set supplied [figure $log last_stage_fj last_stage.sp]
+    set log [hand::run_deck $deck $folder last_stage.sp [list ".include $header" ".include $own"]]
+    set supplied [hand::printed $log last_stage_fj last_stage.sp]
 
     # the bench, as signoff runs it, on the schematic netlists
     set bench_output [exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file normalize build/spice/$register.spice] \
         SIGNOFF_DIR=[file join $folder bench] SIGNOFF_VDD=$vsup \
         tclsh benches/breakdown.tcl $register build/spice/$reference.spice $reference]
-    set branch [figure $bench_output reference_last_stage_fj "benches/breakdown.tcl"]
+    set branch [hand::printed $bench_output reference_last_stage_fj "benches/breakdown.tcl"]
 
-    bench::figure ngspice_runs [expr {$bench::runs + [figure $bench_output ngspice_runs "benches/breakdown.tcl"]}]
+    bench::figure ngspice_runs [expr {$bench::runs + [hand::printed $bench_output ngspice_runs "benches/breakdown.tcl"]}]
     judge $branch $supplied
 }
 

@@ -10,21 +10,14 @@ namespace eval hand_slow_clock {
     variable measures {cq1 cq2 cq3 cq4 cq5 cq6 cq7}
 }
 
-source [file join [file dirname $hand_slow_clock::deck] .. .. char char.tcl]
-
-proc hand_slow_clock::figure {log name what} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "$what printed no $name"
-    }
-    return $value
-}
+source [file join [file dirname $hand_slow_clock::deck] hand.tcl]
 
 # slowest of the deck's measures, in ps
 proc hand_slow_clock::slowest {log} {
     variable measures
     set pairs {}
     foreach name $measures {
-        lappend pairs $name [expr {[figure $log $name slow_clock.sp] * 1e12}]
+        lappend pairs $name [expr {[hand::printed $log $name slow_clock.sp] * 1e12}]
     }
     return [lindex [bench::worst max $pairs] 1]
 }
@@ -33,36 +26,23 @@ proc hand_slow_clock::run {corner_name} {
     variable deck
     variable limits
     variable register
-    set corners [char::corners $limits]
-    if {![dict exists $corners $corner_name]} {
-        error "$limits has no corner $corner_name"
-    }
-    set corner [dict get $corners $corner_name]
     set netlist build/spice/$register.spice
     if {![file exists $netlist]} {
         error "$netlist does not exist; make schematics writes it"
     }
-    set folder [file normalize [file join build hand slow_clock $corner_name]]
-    file delete -force $folder
-    file mkdir [file join $folder bench] [file join $folder deck]
-    set header [file join $folder header.spice]
-    bench::write_text $header "[join [char::header $corner] \n]\n"
-
-    set lines [split [bench::read_text $deck] \n]
-    set text [join [linsert $lines 1 ".include $header" ".include [file normalize $netlist]" ".include sg13g2_stdcell.spice"] \n]
-    bench::write_text [file join $folder deck slow_clock.sp] $text
-    bench::spiceinit [file join $folder deck]
-    set measured [slowest [bench::ngspice [file join $folder deck] slow_clock.sp]]
+    lassign [hand::start slow_clock $limits $corner_name] corner folder header
+    set includes [list ".include $header" ".include [file normalize $netlist]" ".include sg13g2_stdcell.spice"]
+    set measured [slowest [hand::run_deck $deck $folder slow_clock.sp $includes]]
 
     # the bench, as signoff runs it
     set output [exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file normalize $netlist] \
         SIGNOFF_DIR=[file join $folder bench] SIGNOFF_VDD=[dict get $corner vdd] \
         tclsh benches/slow_clock.tcl $register]
-    if {[figure $output capture_failures benches/slow_clock.tcl] != 0} {
+    if {[hand::printed $output capture_failures benches/slow_clock.tcl] != 0} {
         error "the bench lost a write of $register, so it has no slowest clock-to-Q to compare"
     }
-    set found [figure $output cq_slowest_ps benches/slow_clock.tcl]
-    bench::figure ngspice_runs [expr {$bench::runs + [figure $output ngspice_runs benches/slow_clock.tcl]}]
+    set found [hand::printed $output cq_slowest_ps benches/slow_clock.tcl]
+    bench::figure ngspice_runs [expr {$bench::runs + [hand::printed $output ngspice_runs benches/slow_clock.tcl]}]
     judge $found $measured
 }
 
