@@ -152,6 +152,55 @@ N -70 -400 -110 -400 {lab=CLKB}
 C {lab_pin.sym} -110 -400 0 0 {name=l39 sig_type=std_logic lab=CLKB}
 N -30 -400 40 -400 {lab=VDD}
 C {lab_pin.sym} 40 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MU
+l=0.13u
+w=0.36u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 920 -430 920 -460 {lab=VDD}
+C {lab_pin.sym} 920 -460 0 1 {name=l41 sig_type=std_logic lab=VDD}
+N 920 -370 920 -340 {lab=VV}
+C {lab_pin.sym} 920 -340 0 1 {name=l42 sig_type=std_logic lab=VV}
+N 880 -400 840 -400 {lab=PU}
+C {lab_pin.sym} 840 -400 0 0 {name=l43 sig_type=std_logic lab=PU}
+N 920 -400 990 -400 {lab=VDD}
+C {lab_pin.sym} 990 -400 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MS
+l=0.13u
+w=0.36u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 920 -130 920 -160 {lab=VDD}
+C {lab_pin.sym} 920 -160 0 1 {name=l45 sig_type=std_logic lab=VDD}
+N 920 -70 920 -40 {lab=PU}
+C {lab_pin.sym} 920 -40 0 1 {name=l46 sig_type=std_logic lab=PU}
+N 880 -100 840 -100 {lab=C1}
+C {lab_pin.sym} 840 -100 0 0 {name=l47 sig_type=std_logic lab=C1}
+N 920 -100 990 -100 {lab=VDD}
+C {lab_pin.sym} 990 -100 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=CU
+l=1.0u
+w=0.545u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 920 170 920 130 {lab=VSS}
+C {lab_pin.sym} 920 130 0 1 {name=l49 sig_type=std_logic lab=VSS}
+N 920 230 920 270 {lab=VSS}
+C {lab_pin.sym} 920 270 0 1 {name=l50 sig_type=std_logic lab=VSS}
+N 880 200 840 200 {lab=PU}
+C {lab_pin.sym} 840 200 0 0 {name=l51 sig_type=std_logic lab=PU}
+N 920 200 990 200 {lab=VSS}
+C {lab_pin.sym} 990 200 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {C2 keeper} -90 -530 0 0 0.4 0.4 {}
 T {header} 210 -530 0 0 0.4 0.4 {}
 T {reservoir} 560 -530 0 0 0.4 0.4 {}
+T {power-up header} 840 -530 0 0 0.4 0.4 {}
