@@ -1,11 +1,13 @@
 # low-swing generator for one latch: three-stage chain, the last stage on a held virtual rail
 namespace eval spire_pg1 {
-    # W/L in um of each stage (a, b, c), of the header on VV and of the C2 keeper, and the
-    # thick-oxide reservoir on VV as a gate length and a number of gates
+    # W/L in um of each stage (a, b, c), of the header on VV and of the C2 keeper, the
+    # thick-oxide reservoir on VV as a gate length and a number of gates, and the power-up
+    # header as the widths of MU and MS and the gate length of CU
     variable sizes {
         a {0.36 0.50 0.13} b {0.36 0.36 1.00} c {0.36 0.36}
         header {0.36 0.13} keeper {0.36 0.13}
         reservoir {4.20 2}
+        powerup {0.36 0.36 1.00}
     }
     variable columns {}
 }
@@ -31,7 +33,10 @@ proc spire_pg1::define {name sizes} {
 # The chain of three stages. Stage sizes are {NMOS width, PMOS width, PMOS length}. With a header,
 # the last stage runs from the held rail VV and a keeper from VDD holds C2 once CLKB has fallen;
 # without one (the full-swing generators) the last stage is on VDD. A feedback size {W L} adds MF,
-# a PMOS from VDD to C1 gated by C2. Returns its columns.
+# a PMOS from VDD to C1 gated by C2. With a header, a powerup size {WU WS LC} adds MU from VDD to
+# VV and MS from VDD to PU in the PMOS row over the reservoir, and CU, a thick-oxide gate on PU,
+# at the reservoir's left end. Returns its columns. With a reservoir, neighbour is where the first
+# contact strip of a cell placed to the right may start, nearer than end allows for a cell edge.
 proc spire_pg1::chain {name sizes} {
     foreach key {a b c} {
         lassign [dict get $sizes $key] n($key) p($key) l($key)
@@ -41,6 +46,7 @@ proc spire_pg1::chain {name sizes} {
     }
     set header [dict exists $sizes header]
     set keeper [expr {$header && [dict exists $sizes keeper]}]
+    set powerup [expr {$header && [dict exists $sizes powerup]}]
     set feedback [dict exists $sizes feedback]
     template::start $name
     template::gap_rows
@@ -86,6 +92,18 @@ proc spire_pg1::chain {name sizes} {
             {hv contact -p out} \
             [list h gate -p in -wp $wheader] \
             {head contact -p in}]
+
+        # MU shares the header's VDD, and MS has a strip of its own so that PU passes under MU's VV
+        if {$powerup} {
+            lassign [dict get $sizes powerup] wup wset lcap
+            lappend last \
+                [list mu gate -p in -wp $wup] \
+                {mu_vv contact -p out} \
+                {split3 break} \
+                {pu contact -p in} \
+                [list ms gate -p in -wp $wset] \
+                {ms_vdd contact -p in}
+        }
     } else {
         set last [list \
             {sup2 contact -n out -p out} \
@@ -103,6 +121,9 @@ proc spire_pg1::chain {name sizes} {
         # the header ties to the ntap band, which keeps the top gap free for VV
         template::tie [dict get $x head] p in $wheader
         template::tie [dict get $x vv] n out $n(c)
+        if {$powerup} {
+            template::tie [dict get $x ms_vdd] p in $wset
+        }
     } else {
         template::tie [dict get $x sup2] n out $n(c)
         template::tie [dict get $x sup2] p out $p(c)
@@ -151,18 +172,55 @@ proc spire_pg1::chain {name sizes} {
             template::wire $column $pgate $column [expr {$pgate + 0.3}]
         }
 
-        # reservoir after the header; VV joins the last stage, the header and the reservoir's gate
-        # strap along the top gap
+        # The reservoir starts under the header, clear of the last NMOS contact, because the header
+        # and the power-up devices are in the PMOS row only. VV joins the last stage, the header, MU
+        # and the reservoir's gate strap along the top gap.
         lassign [dict get $sizes reservoir] length gates
-        set reservoir [hv_reservoir [expr {[dict get $x end] + [hv_clear]}] $length $gates]
-        dict set x end [dict get $reservoir right]
-        set hv [dict get $x hv]
+        set nmos_end [expr {[dict get $x clkb] + $template::cont / 2.0 + $template::cont_diff}]
+        set x0 [expr {$nmos_end + [hv_clear]}]
+        if {$powerup} {
+            set reservoir [hv_reservoir $x0 $length $gates $lcap]
+        } else {
+            set reservoir [hv_reservoir $x0 $length $gates]
+        }
+        dict set x neighbour [expr {max([dict get $x end] + 0.21, [dict get $reservoir neighbour])}]
+        dict set x end [expr {max([dict get $x end], [dict get $reservoir right])}]
         set vv_x [dict get $reservoir vv_x]
-        template::wire $hv [template::row_mid p $wheader] $hv $pin_row
+        set vv_columns [list hv [template::row_mid p $wheader]]
+        if {$powerup} {
+            lappend vv_columns mu_vv [template::row_mid p $wup]
+        }
+        foreach {key mid} $vv_columns {
+            set column [dict get $x $key]
+            template::wire $column $mid $column $pin_row
+        }
         template::wire [dict get $x vv] [template::row_mid p $p(c)] [dict get $x vv] $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
     }
 
-    template::band_contacts 0.2 [expr {[dict get $x end] - 0.2}]
+    # PU from MS's drain to the gates of MU and CU. It rises at MU's gate, because a riser at CU's
+    # gate would pass too near the header's VDD strap.
+    if {$powerup} {
+        set mu [dict get $x mu]
+        set pu [dict get $x pu]
+        set cap_x [dict get $reservoir pu_x]
+        template::wire $pu [template::row_mid p $wset] $pu $pgate $mu $pgate $mu [dict get $reservoir pu_y] $cap_x [dict get $reservoir pu_y]
+
+        # C1 rises from the lane over the first stage to a lane in the PMOS row, clear of the keeper
+        # and header vias
+        set ms [dict get $x ms]
+        set lane 3.6
+        template::wire2 [dict get $x b] $channel [dict get $x b] $lane $ms $lane
+        template::wire $ms $pgate $ms $lane
+        template::via $ms $lane v
+    }
+
+    # The band contacts stop as if a neighbour began 0.21 past the devices, because one may begin
+    # at neighbour with band bars of its own.
+    set band_end [dict get $x end]
+    if {[dict exists $x neighbour]} {
+        set band_end [expr {min($band_end, [dict get $x neighbour] - 0.21)}]
+    }
+    template::band_contacts 0.2 [expr {$band_end - 0.2}]
     return $x
 }
 
@@ -180,9 +238,11 @@ proc spire_pg1::hv_clear {} {
 }
 
 # Thick-oxide MOS reservoir (sg13_hv_nmos) in the NMOS row, from x0 rightwards: every gate on VV,
-# source, drain and substrate on VSS. Thin Activ, tap legs included, may come up to x0 - hv_clear
-# and start again at right. Returns right, and vv_x and vv_y, a point on the VV strap.
-proc spire_pg1::hv_reservoir {x0 length gates} {
+# source, drain and substrate on VSS. A first gate of length PU_LENGTH, when given, is CU and is
+# left off the VV strap. Thin Activ, tap legs included, may come up to x0 - hv_clear and start
+# again at right, or at neighbour within the same cell. Returns right, neighbour, vv_x and vv_y, a
+# point on the VV strap, and with CU pu_x and pu_y, the centre of its gate contact.
+proc spire_pg1::hv_reservoir {x0 length gates {pu_length {}}} {
     # Cnt.a
     set cont $template::cont
     set half [expr {$cont / 2.0}]
@@ -205,8 +265,17 @@ proc spire_pg1::hv_reservoir {x0 length gates} {
     if {$gates < 1 || $length < $lmin - 1e-9} {
         error "hv reservoir needs at least one gate of at least $lmin um, not $gates of $length"
     }
-    if {abs([template::grid $length] - $length) > 1e-9} {
-        error "gate length $length is off the 5 nm grid"
+    set lengths [lrepeat $gates $length]
+    if {$pu_length ne ""} {
+        if {$pu_length < $lmin - 1e-9} {
+            error "CU needs a gate of at least $lmin um, not $pu_length"
+        }
+        set lengths [linsert $lengths 0 $pu_length]
+    }
+    foreach value $lengths {
+        if {abs([template::grid $value] - $value) > 1e-9} {
+            error "gate length $value is off the 5 nm grid"
+        }
     }
     set clear [hv_clear]
 
@@ -225,9 +294,9 @@ proc spire_pg1::hv_reservoir {x0 length gates} {
     set columns [list $column]
     set edges {}
     set centres {}
-    for {set i 0} {$i < $gates} {incr i} {
+    foreach gate_length $lengths {
         set gx1 [template::grid [expr {$column + $half + $cont_gate}]]
-        set gx2 [template::grid [expr {$gx1 + $length}]]
+        set gx2 [template::grid [expr {$gx1 + $gate_length}]]
         lappend edges [list $gx1 $gx2]
         lappend centres [template::grid [expr {($gx1 + $gx2) / 2.0}]]
         set column [template::grid [expr {$gx2 + $cont_gate + $half}]]
@@ -252,13 +321,20 @@ proc spire_pg1::hv_reservoir {x0 length gates} {
         template::wire $column $mid $column 0
     }
 
-    # VV strap along the top gap, as long as the device so that one gate still meets M1.d
-    template::wire [lindex $columns 0] $pad [lindex $columns end] $pad
+    # VV strap along the top gap, as long as the VV gates so that one gate still meets M1.d
+    set first [expr {$pu_length eq "" ? 0 : 1}]
+    template::wire [lindex $columns $first] $pad [lindex $columns end] $pad
 
-    return [dict create \
+    set result [dict create \
         right [template::grid [expr {$oxide_right + $clear}]] \
-        vv_x [lindex $centres [expr {$gates / 2}]] \
+        neighbour [template::grid [expr {$oxide_right + $thin_space}]] \
+        vv_x [lindex $centres [expr {$first + $gates / 2}]] \
         vv_y $pad]
+    if {$first} {
+        dict set result pu_x [lindex $centres 0]
+        dict set result pu_y $pad
+    }
+    return $result
 }
 
 if {$::env(CELL) eq "spire_pg1"} {

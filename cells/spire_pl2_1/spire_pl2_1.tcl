@@ -11,6 +11,12 @@ proc spire_pl2_1::draw {name core_cell generator_cell {class CORE}} {
     set left $margin
     set generator_x [expr {$left + $core_end + 0.21}]
     set right [expr {$generator_x + [dict get $generator end] + 0.21}]
+
+    # A reservoir at the generator's right end keeps half of TGO.e from a cell edge, but only TGO.b
+    # from bit 1's Activ. Bit 1 starts with a contact strip, which keeps its gates TGO.d away.
+    if {[dict exists $generator neighbour]} {
+        set right [expr {$generator_x + [dict get $generator neighbour]}]
+    }
     set width [expr {ceil(($right + $core_end + $margin) / $template::site - 1e-6) * $template::site}]
 
     # columns of both cores in the cell's coordinates; bit 1 is mirrored about its own middle
