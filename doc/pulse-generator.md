@@ -35,8 +35,13 @@ spire_pg1:
 | MH | sg13_lv_pmos | VV | CLKB | VDD | 0.36/0.13 | 1 |
 | CV | sg13_hv_nmos | VSS | VV | VSS | 0.545/4.20 | 2 |
 | MK | sg13_lv_pmos | C2 | CLKB | VDD | 0.36/0.13 | 1 |
+| MU | sg13_lv_pmos | VV | PU | VDD | 0.36/0.13 | 1 |
+| MS | sg13_lv_pmos | PU | C1 | VDD | 0.36/0.13 | 1 |
+| CU | sg13_hv_nmos | VSS | PU | VSS | 0.545/1.00 | 1 |
 
-MK is the C2 keeper. It is off while CLKB is high, so the window opens as before, and it holds C2 high once CLKB has fallen, so a strike that discharges C2 after the window no longer opens a false one (doc/qcrit.md, Generator node x2_c2). MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row after the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
+MK is the C2 keeper. It is off while CLKB is high, so the window opens as before, and it holds C2 high once CLKB has fallen, so a strike that discharges C2 after the window no longer opens a false one (doc/qcrit.md, Generator node x2_c2). MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row under the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
+
+MU, MS and CU are the power-up header, which charges VV while no clock edge has yet come. MU shares MH's VDD contact, MS has a strip of its own beside it, and both lie in the PMOS row over the reservoir. CU is the reservoir's first gate, with its contact on PU instead of the VV strap. MS takes C1 from the first stage's Metal2 lane on a second lane in the PMOS row. The power-up header adds no site to spire_pl1_1 or spire_pl2_1, because the reservoir starts under the header and bit 1's core in spire_pl2_1 comes as near its oxide as TGO.b allows.
 
 spire_dcvspg has one pass stack a side, and loads of 0.36/0.50:
 
@@ -213,6 +218,8 @@ spire_pg2 and spire_pgf2 drive the two latches of spire_pl2_1 and spire_plf2_1. 
 | MH (header) | 0.36/0.13 | 0.72/0.13 | | |
 | MK (C2 keeper) | 0.36/0.13 | 0.72/0.13 | | |
 | CV (reservoir) | 0.545/4.20, m = 2 | 0.545/4.20, m = 4 | | |
+| MU, MS (power-up header) | 0.36/0.13 each | 0.36/0.13 each | | |
+| CU (power-up header) | 0.545/1.00 | 0.545/1.00 | | |
 
 Every device fits its row as one finger, so neither two-bit generator uses the template's fingers. spire_pl2_1 places bit 0's latch core, the generator and a mirror image of bit 1's core from left to right, so both output sides face the generator. CLK reaches bit 0 and the generator on Metal1 and crosses the generator to bit 1 on a Metal2 lane. CLKB leaves the generator on the Metal2 lane of the CLKB-gated devices, which runs through both cores. spire_pl2_1 is 44.16 um (92 sites) wide and 222.57 um2 in area, 111.29 um2 a bit against spire_pl1_1's 135.48 um2. spire_plf2_1 is 22.56 um (47 sites) wide and 113.70 um2 in area, 56.85 um2 a bit against spire_plf1_1's 70.16 um2.
 

@@ -101,9 +101,12 @@ The generator's reservoir is an sg13_hv_nmos capacitor in the NMOS row. Magic gr
 | ThickGateOx past hv Activ | 0.27 on every side | TGO.a |
 | ThickGateOx to thin Activ (VSS strip, ptap band, tap legs, devices) | at least 0.27 | TGO.b |
 | ThickGateOx to a cell edge | at least 0.435 | TGO.e 0.86 to a flipped or abutted neighbour's oxide, plus one 5 nm grid step, because Magic merges two oxides exactly 0.86 apart when it writes a hierarchy |
+| ThickGateOx to thin GatPoly over Activ | at least 0.34, given by the contact column that starts every strip | TGO.d |
 | hv channel | y = 0.705 to 1.25, 0.545 wide | the three rows above |
 | hv gate length | at least 0.45 | Gat.a3 |
 | ThickGateOx over the gate along Activ | 0.34 or more, given by the end contact columns | TGO.c |
-| extent | 1.41 plus the gate length and 0.38 for each gate | Cnt.a, Cnt.c, Cnt.f and the rows above |
+| extent | 1.41, plus each gate's length and 0.38 | Cnt.a, Cnt.c, Cnt.f and the rows above |
 
-The gates are contacted in the gap at y = 1.57 and joined there by the VV strap. The source and drain columns run straight down to the VSS rail.
+The gates are contacted in the gap at y = 1.57 and joined there by the VV strap. The source and drain columns run straight down to the VSS rail. The reservoir's oxide starts 0.285 past the generator's last NMOS contact, the clearance that it keeps from a tap leg, so it lies under the header, whose devices are in the PMOS row only.
+
+In spire_pg1 and spire_pg2 the first gate is the power-up capacitor CU. Its contact is on PU and is left off the VV strap. PU rises from it through both bands at MU's gate, because a riser at CU's own gate would come within M1.b of the header's VDD strap. In spire_pl2_1 bit 1's core starts 0.27 past the reservoir's oxide (TGO.b), nearer than a cell edge may come, and the generator's band contacts stop 0.41 short of it, so that the band bars of both keep M1.b.
