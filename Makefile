@@ -20,7 +20,7 @@ LAYOUT_SOURCES := layout/template.tcl layout/build.tcl
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char check-breakdown check-slow-clock check-layout redesign-netlists test clean
+.PHONY: all schematics layout lef-update extract char lib-update check-benches check-char check-breakdown check-slow-clock check-power-up check-layout redesign-netlists test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -99,6 +99,10 @@ check-benches:
 check-slow-clock: schematics
 	tclsh benches/hand/slow_clock.tcl typ_1p20V_25C
 
+# the power-up bench's lowest CLKB and slowest first edge against ngspice's own measures
+check-power-up: schematics
+	tclsh benches/hand/power_up.tcl slow_1p08V_125C
+
 # the template's refusal of layers above Metal2 in row cells, on small cases in Magic
 check-layout:
 	tclsh tests/layout.test
@@ -118,6 +122,7 @@ test:
 	@$(call stage,schematics,$(MAKE) --no-print-directory -j$(JOBS) schematics)
 	@$(call stage,breakdown-check,$(MAKE) --no-print-directory check-breakdown)
 	@$(call stage,slow-clock-check,$(MAKE) --no-print-directory check-slow-clock)
+	@$(call stage,power-up-check,$(MAKE) --no-print-directory check-power-up)
 	@$(call stage,layout,$(MAKE) --no-print-directory -j$(JOBS) layout CELLS="$(TOP_CELLS)")
 	@$(call stage,characterisation,$(MAKE) --no-print-directory char CELLS="$(TOP_CELLS)")
 	@$(call stage,signoff,$(SIGNOFF); status=$$?; sh benches/runs.sh build/signoff/spire; (exit $$status))

@@ -7,11 +7,12 @@ namespace eval breakdown {
     # a device that draws from VDD belongs to the group of its drain and source nets, matched in
     # lower case, so every latch core (x1_, x3_, ...) falls in buffer, core and output. The
     # generator's C2 keeper, on C2 with its gate on CLKB, is taken out of the chain into a group
-    # of its own, which a generator without the keeper leaves empty.
+    # of its own, which a generator without the keeper leaves empty. The power-up header's gate
+    # net PU goes with the header, in the last stage.
     variable groups {
         chain {^x2_c[12]$}
         keeper {}
-        last_stage {^x2_vv$ ^clkb$}
+        last_stage {^x2_vv$ ^clkb$ ^x2_pu$}
         buffer {^x[0-9]+_d[bt]$}
         core {^x[0-9]+_q[qb]$}
         output {^q[0-9]*$}

@@ -256,15 +256,23 @@ proc power_up::report {prefix edges levels} {
     return $result
 }
 
+# edges lost over all registers, the lowest CLKB before a first edge and the slowest first edge
 proc power_up::summary {results} {
     set failures 0
     set levels {}
+    set delays {}
     foreach {register result} $results {
         incr failures [dict get $result failures]
         lappend levels [dict get $register cell] [dict get $result lowest]
+        if {[dict get $result slowest] ne ""} {
+            lappend delays [dict get $register cell] [dict get $result slowest]
+        }
     }
     bench::figure capture_failures $failures
     bench::figure clkb_first_v [lindex [bench::worst min $levels] 1]
+    if {[llength $delays]} {
+        bench::figure cq_first_ps [lindex [bench::worst max $delays] 1]
+    }
 }
 
 bench::main [info script] power_up {CELL ?CELL ...?} power_up::run
