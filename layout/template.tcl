@@ -406,7 +406,8 @@ proc template::gate_length {element {row -1}} {
 }
 
 # A strip may hold gates of different widths. Each contact takes the narrower width beside it and
-# the Activ steps at its centre, which keeps the step clear of both gates (Gat.d).
+# the Activ steps at its centre, which keeps the step clear of both gates (Gat.d), unless that
+# leaves the wider gate short of its drain/source extension (step_at).
 proc template::draw_strip {kind elements centres} {
     variable poly_ext
     variable pad_half
@@ -444,6 +445,7 @@ proc template::draw_strip {kind elements centres} {
     set start $x1
     set run_width {}
     set contact {}
+    set previous {}
     foreach element $elements width $widths {
         switch -- [lindex $element 1] {
             s {
@@ -451,12 +453,13 @@ proc template::draw_strip {kind elements centres} {
             }
             g {
                 if {$run_width ne "" && abs($width - $run_width) > 1e-9} {
-                    set step [dict get $centres $contact]
+                    set step [step_at $centres $contact $previous $element $column [expr {$width > $run_width}]]
                     lassign [strip_rows $kind $run_width] y1 y2
                     paint_box $diff $start $y1 $step $y2
                     set start $step
                 }
                 set run_width $width
+                set previous $element
             }
         }
     }
@@ -495,6 +498,30 @@ proc template::draw_strip {kind elements centres} {
             }
         }
     }
+}
+
+# Activ step at the contact between two gates of different widths. Where the contact sits at the
+# narrow clearance, its centre is nearer the wider gate than Act.c allows, so the step moves
+# towards the narrower gate, as far as Gat.d from that gate's poly.
+proc template::step_at {centres contact left right column wider_right} {
+    # Act.c
+    set extension 0.23
+    # Gat.d
+    set poly_space 0.07
+    set centre [dict get $centres $contact]
+    set left_edge [expr {[dict get $centres [lindex $left 0]] + [gate_length $left $column] / 2.0}]
+    set right_edge [expr {[dict get $centres [lindex $right 0]] - [gate_length $right $column] / 2.0}]
+    if {$wider_right} {
+        set step [grid [expr {min($centre, $right_edge - $extension)}]]
+        set room [expr {$step - $left_edge}]
+    } else {
+        set step [grid [expr {max($centre, $left_edge + $extension)}]]
+        set room [expr {$right_edge - $step}]
+    }
+    if {$room < $poly_space - 1e-9} {
+        error "no room for an Activ step at $contact between [lindex $left 0] and [lindex $right 0]"
+    }
+    return $step
 }
 
 # width of each element of a strip: a gate its own, a contact the narrower gate beside it
