@@ -34,8 +34,8 @@ proc spire_pg1::define {name sizes} {
 # the last stage runs from the held rail VV and a keeper from VDD holds C2 once CLKB has fallen;
 # without one (the full-swing generators) the last stage is on VDD. A feedback size {W L} adds MF,
 # a PMOS from VDD to C1 gated by C2. With a header, a powerup size {WU WS LC} adds MU from VDD to
-# VV and MS from VDD to PU in the PMOS row over the reservoir, and CU, a thick-oxide gate on PU,
-# at the reservoir's left end. Returns its columns. With a reservoir, neighbour is where the first
+# VV beside the header, MS from VDD to PU beside MPB, and CU, a thick-oxide gate on PU, at the
+# reservoir's left end. Returns its columns. With a reservoir, neighbour is where the first
 # contact strip of a cell placed to the right may start, nearer than end allows for a cell edge.
 proc spire_pg1::chain {name sizes} {
     foreach key {a b c} {
@@ -67,8 +67,19 @@ proc spire_pg1::chain {name sizes} {
             {feedback_c1 contact -p in} \
             [list feedback gate -p out -wp $wfeedback -lp $lfeedback]
     }
+
+    # MS shares MPB's source, over the C1 lane. That source straps to the rails instead of the bands,
+    # so that the gate contacts on either side of it keep the narrow clearance.
+    if {$powerup} {
+        lassign [dict get $sizes powerup] wup wset lcap
+        lappend stages \
+            {pu contact -p none} \
+            [list ms gate -p in -wp $wset] \
+            {sup_b contact -n out -p out}
+    } else {
+        lappend stages {sup_b contact -n in -p in}
+    }
     lappend stages \
-        {sup_b contact -n in -p in} \
         [list b gate -n in -p in -wn $n(b) -wp $p(b) -lp $l(b)] \
         {c2 contact -n in -p in}
 
@@ -93,16 +104,11 @@ proc spire_pg1::chain {name sizes} {
             [list h gate -p in -wp $wheader] \
             {head contact -p in}]
 
-        # MU shares the header's VDD, and MS has a strip of its own so that PU passes under MU's VV
+        # MU shares the header's VDD
         if {$powerup} {
-            lassign [dict get $sizes powerup] wup wset lcap
             lappend last \
                 [list mu gate -p in -wp $wup] \
-                {mu_vv contact -p out} \
-                {split3 break} \
-                {pu contact -p in} \
-                [list ms gate -p in -wp $wset] \
-                {ms_vdd contact -p in}
+                {mu_vv contact -p out}
         }
     } else {
         set last [list \
@@ -115,15 +121,17 @@ proc spire_pg1::chain {name sizes} {
     # supplies
     template::tie [dict get $x sup] n in $n(a)
     template::tie [dict get $x sup] p in $p(a)
-    template::tie [dict get $x sup_b] n in $n(b)
-    template::tie [dict get $x sup_b] p in $p(b)
+    if {$powerup} {
+        template::tie [dict get $x sup_b] n out $n(b)
+        template::tie [dict get $x sup_b] p out [expr {min($p(b), $wset)}]
+    } else {
+        template::tie [dict get $x sup_b] n in $n(b)
+        template::tie [dict get $x sup_b] p in $p(b)
+    }
     if {$header} {
         # the header ties to the ntap band, which keeps the top gap free for VV
         template::tie [dict get $x head] p in $wheader
         template::tie [dict get $x vv] n out $n(c)
-        if {$powerup} {
-            template::tie [dict get $x ms_vdd] p in $wset
-        }
     } else {
         template::tie [dict get $x sup2] n out $n(c)
         template::tie [dict get $x sup2] p out $p(c)
@@ -197,21 +205,26 @@ proc spire_pg1::chain {name sizes} {
         template::wire [dict get $x vv] [template::row_mid p $p(c)] [dict get $x vv] $pin_row $vv_x $pin_row $vv_x [dict get $reservoir vv_y]
     }
 
-    # PU from MS's drain to the gates of MU and CU. It rises at MU's gate, because a riser at CU's
-    # gate would pass too near the header's VDD strap.
+    # C1 up from its lane to MS's gate. The via stands upright so that the band contacts on both
+    # sides stay clear of it, which keeps C1 off the band bars.
     if {$powerup} {
-        set mu [dict get $x mu]
-        set pu [dict get $x pu]
-        set cap_x [dict get $reservoir pu_x]
-        template::wire $pu [template::row_mid p $wset] $pu $pgate $mu $pgate $mu [dict get $reservoir pu_y] $cap_x [dict get $reservoir pu_y]
-
-        # C1 rises from the lane over the first stage to a lane in the PMOS row, clear of the keeper
-        # and header vias
         set ms [dict get $x ms]
-        set lane 3.6
-        template::wire2 [dict get $x b] $channel [dict get $x b] $lane $ms $lane
-        template::wire $ms $pgate $ms $lane
-        template::via $ms $lane v
+        template::via $ms $channel v
+        template::wire $ms $channel $ms $pgate
+
+        # PU from MS's drain along the top gap on Metal2, as high as M1.b from the VDD rail allows the
+        # via's Metal1, where it crosses only the ends of the C1 and CLKB gates. It drops at MU's
+        # gate to the PMOS row and runs down MU's column to CU's gate, because a riser at CU's gate
+        # would pass too near the header's VDD strap.
+        set pu [dict get $x pu]
+        set mu [dict get $x mu]
+        set top [expr {$template::height - $template::rail_half - 0.18 - $template::via_metal_short}]
+        set drop 3.6
+        template::wire $pu [template::row_mid p $wset] $pu $top
+        template::via $pu $top
+        template::wire2 $pu $top $mu $top $mu $drop
+        template::via $mu $drop v
+        template::wire $mu $drop $mu [dict get $reservoir pu_y] [dict get $reservoir pu_x] [dict get $reservoir pu_y]
     }
 
     # The band contacts stop as if a neighbour began 0.21 past the devices, because one may begin
