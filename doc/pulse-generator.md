@@ -41,7 +41,7 @@ spire_pg1:
 
 MK is the C2 keeper. It is off while CLKB is high, so the window opens as before, and it holds C2 high once CLKB has fallen, so a strike that discharges C2 after the window no longer opens a false one (doc/qcrit.md, Generator node x2_c2). MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row under the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
 
-MU, MS and CU are the power-up header, which charges VV while no clock edge has yet come. MU shares MH's VDD contact, MS has a strip of its own beside it, and both lie in the PMOS row over the reservoir. CU is the reservoir's first gate, with its contact on PU instead of the VV strap. MS takes C1 from the first stage's Metal2 lane on a second lane in the PMOS row. The power-up header adds no site to spire_pl1_1 or spire_pl2_1, because the reservoir starts under the header and bit 1's core in spire_pl2_1 comes as near its oxide as TGO.b allows.
+MU, MS and CU are the power-up header, which charges VV while no clock edge has yet come. MU shares MH's VDD contact in the PMOS row over the reservoir. MS shares MPB's source contact, which then straps to the rails, and lies over the first stage's C1 lane, so that C1 reaches its gate through one via and a short Metal1 riser. CU is the reservoir's first gate, with its contact on PU instead of the VV strap. PU runs from MS's drain along the top gap on Metal2, where it passes only the ends of the C1 and CLKB gates, and drops to MU's gate and CU's contact. The power-up header adds no site to spire_pl1_1 or spire_pl2_1, because the reservoir starts under the header and bit 1's core in spire_pl2_1 comes as near its oxide as TGO.b allows.
 
 spire_dcvspg has one pass stack a side, and loads of 0.36/0.50:
 

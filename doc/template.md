@@ -78,7 +78,7 @@ A cell script gives its devices as a plan of named elements (contact, gate, join
 | --- | --- | --- |
 | Metal1 wires | 0.16 wide | M1.a |
 | channel between the bands | Metal1 at y = 2.33 | M1.b 0.23 to the band bars |
-| Metal2 inside a cell | lanes at y = 0.875, 1.57, 2.33, 3.09, 3.6 and 4.125, written to the LEF as OBS | M2.a 0.20, M2.b 0.21 |
+| Metal2 inside a cell | lanes at y = 0.875, 1.57, 2.33, 3.09, 3.6, 4.125 and 4.625, written to the LEF as OBS | M2.a 0.20, M2.b 0.21 |
 | via landing | Metal1 and Metal2 0.29 x 0.21, or longer where its net has no other Metal1 | V1.c 0.01, V1.c1 0.05, M1.d |
 | pins | Metal1 bars at y = 4.52 to 4.73 across two Metal2 tracks (0.77 wide) | V1.c and V1.c1 on each track; M1.b 0.18 to the VDD rail |
 
