@@ -193,6 +193,11 @@ proc spire_pg1::chain {name sizes} {
         }
         dict set x neighbour [expr {max([dict get $x end] + 0.21, [dict get $reservoir neighbour])}]
         dict set x end [expr {max([dict get $x end], [dict get $reservoir right])}]
+
+        # a cell edge past the reservoir needs only TGO.e, which the clearance and half a tap leg give
+        if {[dict get $reservoir right] >= [dict get $x end] - 1e-9} {
+            dict set x edge_margin $template::leg_half
+        }
         set vv_x [dict get $reservoir vv_x]
         set vv_columns [list hv [template::row_mid p $wheader]]
         if {$powerup} {

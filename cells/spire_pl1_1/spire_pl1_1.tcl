@@ -18,7 +18,11 @@ proc spire_pl1_1::draw {name core_cell generator_cell {class CORE}} {
     set margin $template::device_margin
     set core_x $margin
     set generator_x [expr {$core_x + [dict get $core end] + 0.21}]
-    set width [expr {ceil(($generator_x + [dict get $generator end] + $margin) / $template::site - 1e-6) * $template::site}]
+    set right $margin
+    if {[dict exists $generator edge_margin]} {
+        set right [dict get $generator edge_margin]
+    }
+    set width [expr {ceil(($generator_x + [dict get $generator end] + $right) / $template::site - 1e-6) * $template::site}]
 
     template::start $name
     template::gap_rows
