@@ -58,38 +58,38 @@ library (spire_slow_1p08V_125C) {
   }
   cell (spire_pl1_1) {
     area : 135.4752;
-    cell_leakage_power : 1.64294;
+    cell_leakage_power : 1.62748;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 1.68351;
+      value : 1.65094;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 1.57716;
+      value : 1.54523;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 1.92024;
+      value : 1.88831;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 1.34045;
+      value : 1.30788;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 1.70777;
+      value : 1.70911;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 1.6033;
+      value : 1.60464;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 1.94638;
+      value : 1.94771;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 1.36471;
+      value : 1.36604;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,9 +98,9 @@ library (spire_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00643911;
-      rise_capacitance : 0.00642949;
-      fall_capacitance : 0.00644872;
+      capacitance : 0.00646751;
+      rise_capacitance : 0.00645714;
+      fall_capacitance : 0.00647787;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -112,19 +112,19 @@ library (spire_slow_1p08V_125C) {
         }
         fall_constraint (width_3) {
           values ( \
-            "0.44841, 0.460352, 0.521615" \
+            "0.463375, 0.476172, 0.530339" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0133382, 0.0132506, 0.0131208, 0.0129681, 0.0127418, 0.012288, 0.0111298" \
+            "0.0137612, 0.01367, 0.0135393, 0.0133726, 0.0131244, 0.0126247, 0.0113502" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0144089, 0.0143752, 0.0143328, 0.0142989, 0.0142761, 0.0142916, 0.014528" \
+            "0.0147114, 0.0146814, 0.01464, 0.014606, 0.0145827, 0.014594, 0.0148011" \
           );
         }
       }
@@ -132,18 +132,18 @@ library (spire_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00388188;
-      rise_capacitance : 0.00388174;
-      fall_capacitance : 0.00388203;
+      capacitance : 0.0038819;
+      rise_capacitance : 0.00388176;
+      fall_capacitance : 0.00388204;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.05, 0.0125, -0.05625", \
+            "0.05, 0.00625, -0.05625", \
             "0.15, 0.1125, 0.04375", \
-            "0.375, 0.33125, 0.25625" \
+            "0.36875, 0.325, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -159,15 +159,15 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.461719, 0.5125, 0.608984", \
-            "0.370312, 0.421094, 0.5125", \
-            "0.319531, 0.360156, 0.436328" \
+            "0.466797, 0.522656, 0.619141", \
+            "0.375391, 0.426172, 0.522656", \
+            "0.324609, 0.365234, 0.441406" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.446484, 0.497266, 0.588672", \
-            "0.400781, 0.446484, 0.537891", \
+            "0.451562, 0.502344, 0.598828", \
+            "0.400781, 0.451562, 0.542969", \
             "0.487109, 0.527734, 0.608984" \
           );
         }
@@ -176,12 +176,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00476153, 0.00438114, 0.00496157" \
+            "0.00476514, 0.00438474, 0.00496525" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00955582, 0.00923445, 0.00976839" \
+            "0.00955721, 0.00923572, 0.00977" \
           );
         }
       }
@@ -189,12 +189,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.0045202, 0.00418869, 0.00479956" \
+            "0.00455524, 0.0042236, 0.00483427" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00940563, 0.00909857, 0.00968834" \
+            "0.00943977, 0.00913303, 0.00972243" \
           );
         }
       }
@@ -209,46 +209,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.297305, 0.449592, 0.526649, 0.643891, 0.831994, 1.14361, 1.6611", \
-            "0.304273, 0.456661, 0.533756, 0.650943, 0.839086, 1.15066, 1.66808", \
-            "0.315336, 0.467918, 0.545031, 0.662271, 0.85037, 1.16194, 1.67938", \
-            "0.329581, 0.482345, 0.559472, 0.676737, 0.864827, 1.17633, 1.69375", \
-            "0.349132, 0.502032, 0.579172, 0.696444, 0.884543, 1.19596, 1.71344", \
-            "0.379976, 0.532896, 0.609992, 0.727324, 0.915464, 1.22686, 1.74437", \
-            "0.427438, 0.57983, 0.656898, 0.774207, 0.962349, 1.27378, 1.79137" \
+            "0.297564, 0.450095, 0.52719, 0.644421, 0.832544, 1.1441, 1.66153", \
+            "0.304526, 0.457149, 0.534255, 0.651519, 0.839621, 1.15113, 1.66856", \
+            "0.315633, 0.468423, 0.545569, 0.662823, 0.850923, 1.16239, 1.67981", \
+            "0.329883, 0.482849, 0.560007, 0.677317, 0.86539, 1.1768, 1.69417", \
+            "0.34945, 0.502543, 0.579712, 0.697061, 0.885124, 1.19644, 1.71384", \
+            "0.380353, 0.533435, 0.610589, 0.727962, 0.916076, 1.22738, 1.74477", \
+            "0.427829, 0.580453, 0.657566, 0.774925, 0.963081, 1.2744, 1.79192" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.077006, 0.205466, 0.292654, 0.44048, 0.697991, 1.13702, 1.87948", \
-            "0.0770015, 0.205569, 0.292893, 0.440522, 0.697985, 1.13689, 1.87829", \
-            "0.0772333, 0.205634, 0.292691, 0.440505, 0.698158, 1.13665, 1.87902", \
-            "0.0773503, 0.205662, 0.292973, 0.440585, 0.698188, 1.13689, 1.87836", \
-            "0.0774527, 0.205967, 0.292868, 0.440654, 0.698162, 1.13707, 1.8775", \
-            "0.0774545, 0.205883, 0.293321, 0.440739, 0.698097, 1.13696, 1.87814", \
-            "0.0771673, 0.206199, 0.293452, 0.440763, 0.697988, 1.13699, 1.87819" \
+            "0.0772262, 0.205665, 0.292912, 0.440568, 0.69813, 1.13696, 1.87895", \
+            "0.0772641, 0.20573, 0.292947, 0.44059, 0.698009, 1.13671, 1.87912", \
+            "0.0774125, 0.205694, 0.292976, 0.440634, 0.698104, 1.13676, 1.87912", \
+            "0.0775093, 0.205833, 0.292947, 0.440651, 0.697929, 1.13634, 1.87903", \
+            "0.0775407, 0.20591, 0.293073, 0.440736, 0.698012, 1.13676, 1.87888", \
+            "0.0775029, 0.206103, 0.293469, 0.440881, 0.698121, 1.13625, 1.87877", \
+            "0.0772025, 0.206469, 0.293694, 0.440909, 0.698131, 1.13623, 1.87845" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.684331, 0.923905, 1.0232, 1.15656, 1.34611, 1.63018, 2.07965", \
-            "0.691299, 0.930757, 1.0301, 1.1635, 1.35306, 1.63719, 2.0867", \
-            "0.702463, 0.9418, 1.04126, 1.17472, 1.36438, 1.64854, 2.09822", \
-            "0.716862, 0.956028, 1.05563, 1.18917, 1.37892, 1.66311, 2.11266", \
-            "0.736715, 0.975747, 1.07547, 1.20911, 1.39896, 1.68316, 2.13282", \
-            "0.768178, 1.00691, 1.10681, 1.24057, 1.43046, 1.71473, 2.16436", \
-            "0.815285, 1.05408, 1.15399, 1.28777, 1.47768, 1.76195, 2.21154" \
+            "0.68502, 0.92423, 1.02374, 1.15723, 1.34692, 1.63107, 2.08071", \
+            "0.691994, 0.931088, 1.03062, 1.1642, 1.35392, 1.6381, 2.08777", \
+            "0.70321, 0.94209, 1.04179, 1.17545, 1.36522, 1.64946, 2.09915", \
+            "0.717603, 0.956336, 1.05622, 1.18991, 1.37981, 1.66408, 2.11381", \
+            "0.737531, 0.976007, 1.07603, 1.20986, 1.39986, 1.68418, 2.13394", \
+            "0.768987, 1.00715, 1.10733, 1.24135, 1.43145, 1.71583, 2.16558", \
+            "0.81637, 1.05434, 1.15459, 1.28867, 1.47878, 1.76318, 2.21295" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.154204, 0.30262, 0.373615, 0.484683, 0.672344, 0.997756, 1.5641", \
-            "0.154019, 0.3027, 0.373873, 0.484831, 0.672448, 0.99767, 1.56398", \
-            "0.153766, 0.302678, 0.374228, 0.485103, 0.672519, 0.997038, 1.56452", \
-            "0.153456, 0.302858, 0.374722, 0.485379, 0.672444, 0.998001, 1.56402", \
-            "0.153155, 0.302896, 0.374844, 0.485775, 0.672762, 0.998617, 1.56461", \
-            "0.152767, 0.303097, 0.375079, 0.486279, 0.672874, 0.998738, 1.56434", \
-            "0.152807, 0.303009, 0.375124, 0.486085, 0.673277, 0.998593, 1.5638" \
+            "0.15362, 0.302733, 0.374199, 0.4852, 0.672444, 0.99752, 1.56323", \
+            "0.153492, 0.302832, 0.374457, 0.485475, 0.672828, 0.997954, 1.56364", \
+            "0.153219, 0.302858, 0.37472, 0.485761, 0.672822, 0.997402, 1.56395", \
+            "0.152941, 0.303008, 0.37495, 0.486136, 0.673262, 0.998199, 1.56414", \
+            "0.152581, 0.303068, 0.375406, 0.486583, 0.673157, 0.997633, 1.56412", \
+            "0.152217, 0.303078, 0.375452, 0.486853, 0.673826, 0.998736, 1.56387", \
+            "0.152022, 0.303156, 0.375901, 0.487025, 0.674039, 0.998725, 1.56501" \
           );
         }
       }
@@ -256,63 +256,63 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0217747, 0.0219779, 0.0222797, 0.0224299, 0.0225232, 0.0225536, 0.0226581", \
-            "0.021696, 0.0219012, 0.0222474, 0.0223916, 0.0224843, 0.0225145, 0.0226189", \
-            "0.0216656, 0.0218717, 0.0222895, 0.0224354, 0.0225281, 0.0225551, 0.0226619", \
-            "0.0216871, 0.0218934, 0.0224345, 0.0225736, 0.022662, 0.0227031, 0.0227953", \
-            "0.0217826, 0.0221299, 0.0227444, 0.0228757, 0.0229689, 0.0230026, 0.0231067", \
-            "0.0220053, 0.0229093, 0.0234635, 0.0235864, 0.023679, 0.0237209, 0.0238276", \
-            "0.0223284, 0.0247241, 0.0251773, 0.0252911, 0.0253847, 0.0254376, 0.0255508" \
+            "0.0217817, 0.0219856, 0.0223075, 0.022465, 0.0225581, 0.0225873, 0.0226783", \
+            "0.021707, 0.0219152, 0.0222806, 0.0224351, 0.0225263, 0.0225633, 0.0226402", \
+            "0.0216747, 0.0218838, 0.0223307, 0.0224831, 0.0225707, 0.0225997, 0.0226952", \
+            "0.0217009, 0.0219092, 0.0224951, 0.0226382, 0.0227269, 0.0227619, 0.0228482", \
+            "0.021801, 0.022161, 0.0228249, 0.0229638, 0.0230515, 0.0230829, 0.0231768", \
+            "0.0220207, 0.0229927, 0.0235903, 0.0237154, 0.0238103, 0.0238499, 0.0239398", \
+            "0.022336, 0.024924, 0.0254197, 0.0255366, 0.0256332, 0.0256843, 0.0257867" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0212301, 0.0206914, 0.021027, 0.0212849, 0.021301, 0.0212976, 0.0212989", \
-            "0.0211115, 0.0205594, 0.0209882, 0.0212363, 0.021251, 0.02125, 0.0212508", \
-            "0.021009, 0.020433, 0.0210328, 0.0212695, 0.0212831, 0.0212812, 0.0212829", \
-            "0.0209267, 0.0203173, 0.0211845, 0.0214023, 0.0214142, 0.0214129, 0.0214155", \
-            "0.020858, 0.020497, 0.0215252, 0.0217211, 0.0217326, 0.0217319, 0.0217351", \
-            "0.0207398, 0.021404, 0.0223155, 0.0224859, 0.0224931, 0.022493, 0.0224959", \
-            "0.0202107, 0.0233695, 0.0241198, 0.0242572, 0.024262, 0.0242612, 0.0242636" \
+            "0.0212289, 0.0206871, 0.0210428, 0.0213097, 0.0213256, 0.0213235, 0.0213264", \
+            "0.0211127, 0.0205613, 0.0210117, 0.0212698, 0.0212849, 0.0212842, 0.0212857", \
+            "0.021007, 0.0204328, 0.0210619, 0.0213055, 0.0213201, 0.0213197, 0.0213217", \
+            "0.0209284, 0.0203192, 0.0212306, 0.0214561, 0.021468, 0.0214682, 0.0214712", \
+            "0.0208626, 0.0205148, 0.0215927, 0.0217968, 0.0218084, 0.0218083, 0.0218126", \
+            "0.0207354, 0.0214674, 0.0224255, 0.0226014, 0.022611, 0.0226095, 0.0226147", \
+            "0.0201921, 0.023549, 0.0243433, 0.0244867, 0.0244939, 0.0244934, 0.0244971" \
           );
         }
       }
     }
   }
   cell (spire_pl2_1) {
-    area : 222.5664;
-    cell_leakage_power : 3.24758;
+    area : 224.9856;
+    cell_leakage_power : 3.22548;
     leakage_power () {
       when : "!CLK&!D0&!Q0&!D1&!Q1";
-      value : 3.43639;
+      value : 3.39052;
     }
     leakage_power () {
       when : "!CLK&!D0&Q0&!D1&Q1";
-      value : 3.22324;
+      value : 3.17805;
     }
     leakage_power () {
       when : "!CLK&D0&!Q0&D1&!Q1";
-      value : 3.9094;
+      value : 3.86421;
     }
     leakage_power () {
       when : "!CLK&D0&Q0&D1&Q1";
-      value : 2.75026;
+      value : 2.70439;
     }
     leakage_power () {
       when : "CLK&!D0&!Q0&!D1&!Q1";
-      value : 3.2698;
+      value : 3.27113;
     }
     leakage_power () {
       when : "CLK&!D0&Q0&!D1&Q1";
-      value : 3.06086;
+      value : 3.0622;
     }
     leakage_power () {
       when : "CLK&D0&!Q0&D1&!Q1";
-      value : 3.74701;
+      value : 3.74835;
     }
     leakage_power () {
       when : "CLK&D0&Q0&D1&Q1";
-      value : 2.58367;
+      value : 2.58501;
     }
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
@@ -325,33 +325,33 @@ library (spire_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0137221;
-      rise_capacitance : 0.0137089;
-      fall_capacitance : 0.0137352;
+      capacitance : 0.0138185;
+      rise_capacitance : 0.0137991;
+      fall_capacitance : 0.0138379;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.278043, 0.380371, 0.572917" \
+            "0.274076, 0.375977, 0.567708" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.47834, 0.476172, 0.591406" \
+            "0.485822, 0.484082, 0.60013" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.023542, 0.0234461, 0.0232856, 0.0230739, 0.0227225, 0.0219636, 0.0199302" \
+            "0.0239538, 0.0238477, 0.0236865, 0.0234515, 0.0230783, 0.02226, 0.0200791" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0230383, 0.0230226, 0.0229995, 0.0229814, 0.0229733, 0.0230082, 0.0232154" \
+            "0.0235133, 0.0235002, 0.0234777, 0.0234601, 0.0234555, 0.0234921, 0.0236972" \
           );
         }
       }
@@ -359,24 +359,24 @@ library (spire_slow_1p08V_125C) {
     pin (D0) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00388175;
-      rise_capacitance : 0.00388162;
-      fall_capacitance : 0.00388188;
+      capacitance : 0.00388174;
+      rise_capacitance : 0.00388164;
+      fall_capacitance : 0.00388185;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0625, 0.01875, -0.05", \
-            "0.1625, 0.125, 0.05", \
-            "0.4, 0.34375, 0.2625" \
+            "0.05, 0.0125, -0.05625", \
+            "0.15625, 0.1125, 0.04375", \
+            "0.39375, 0.3375, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "0.0625, 0.0125, -0.075", \
-            "0.15625, 0.1125, 0.03125", \
+            "0.15625, 0.1125, 0.025", \
             "0.3, 0.25625, 0.1875" \
           );
         }
@@ -386,16 +386,16 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.446484, 0.507422, 0.608984", \
-            "0.355078, 0.410937, 0.517578", \
-            "0.309375, 0.355078, 0.436328" \
+            "0.456641, 0.5125, 0.619141", \
+            "0.360156, 0.416016, 0.522656", \
+            "0.309375, 0.355078, 0.441406" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.426172, 0.482031, 0.583594", \
+            "0.43125, 0.487109, 0.588672", \
             "0.375391, 0.426172, 0.527734", \
-            "0.456641, 0.502344, 0.588672" \
+            "0.451562, 0.497266, 0.588672" \
           );
         }
       }
@@ -403,12 +403,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00476775, 0.00438558, 0.00496151" \
+            "0.00475886, 0.00438317, 0.00496358" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00956521, 0.00924311, 0.00977608" \
+            "0.00953955, 0.00922257, 0.00975715" \
           );
         }
       }
@@ -416,12 +416,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00439808, 0.00406631, 0.00467843" \
+            "0.0044387, 0.00411152, 0.00472462" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00930694, 0.00899904, 0.00958652" \
+            "0.00930104, 0.00899884, 0.00959045" \
           );
         }
       }
@@ -429,24 +429,24 @@ library (spire_slow_1p08V_125C) {
     pin (D1) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00388507;
-      rise_capacitance : 0.00388494;
-      fall_capacitance : 0.00388519;
+      capacitance : 0.00383172;
+      rise_capacitance : 0.00383161;
+      fall_capacitance : 0.00383184;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.0625, 0.025, -0.04375", \
-            "0.1625, 0.125, 0.05625", \
-            "0.40625, 0.34375, 0.26875" \
+            "0.05625, 0.0125, -0.05", \
+            "0.15625, 0.1125, 0.05", \
+            "0.4, 0.34375, 0.2625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.06875, 0.0125, -0.075", \
-            "0.15625, 0.1125, 0.03125", \
+            "0.0625, 0.0125, -0.075", \
+            "0.15625, 0.1125, 0.025", \
             "0.3, 0.25625, 0.1875" \
           );
         }
@@ -456,16 +456,16 @@ library (spire_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.446484, 0.507422, 0.608984", \
-            "0.355078, 0.410937, 0.517578", \
+            "0.456641, 0.5125, 0.685156", \
+            "0.360156, 0.416016, 0.522656", \
             "0.309375, 0.35, 0.436328" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.426172, 0.482031, 0.583594", \
-            "0.370312, 0.426172, 0.527734", \
-            "0.456641, 0.502344, 0.588672" \
+            "0.43125, 0.487109, 0.588672", \
+            "0.375391, 0.426172, 0.527734", \
+            "0.451562, 0.497266, 0.588672" \
           );
         }
       }
@@ -473,12 +473,12 @@ library (spire_slow_1p08V_125C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00476775, 0.00438558, 0.00496151" \
+            "0.00475886, 0.00438317, 0.00496358" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00956521, 0.00924311, 0.00977608" \
+            "0.00953955, 0.00922257, 0.00975715" \
           );
         }
       }
@@ -486,12 +486,12 @@ library (spire_slow_1p08V_125C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00439808, 0.00406631, 0.00467843" \
+            "0.0044387, 0.00411152, 0.00472462" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00930694, 0.00899904, 0.00958652" \
+            "0.00930104, 0.00899884, 0.00959045" \
           );
         }
       }
@@ -506,46 +506,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.264462, 0.414375, 0.490841, 0.607568, 0.795077, 1.10644, 1.6239", \
-            "0.272972, 0.422914, 0.499398, 0.616109, 0.803638, 1.11499, 1.63242", \
-            "0.286285, 0.436256, 0.512739, 0.629522, 0.817031, 1.12833, 1.64579", \
-            "0.302903, 0.452841, 0.529344, 0.646135, 0.833673, 1.14494, 1.66237", \
-            "0.325141, 0.474945, 0.551414, 0.668237, 0.855821, 1.16705, 1.6845", \
-            "0.359572, 0.508995, 0.58547, 0.702347, 0.889978, 1.20119, 1.71864", \
-            "0.411351, 0.560075, 0.636484, 0.753375, 0.941034, 1.25228, 1.76974" \
+            "0.262133, 0.411582, 0.487958, 0.604652, 0.792149, 1.10337, 1.62077", \
+            "0.270664, 0.420149, 0.496549, 0.613221, 0.800731, 1.1119, 1.62933", \
+            "0.284059, 0.433533, 0.509934, 0.626626, 0.814174, 1.12533, 1.64274", \
+            "0.300732, 0.45018, 0.526573, 0.643304, 0.830862, 1.14194, 1.65941", \
+            "0.323077, 0.472366, 0.548758, 0.665541, 0.853124, 1.16417, 1.68164", \
+            "0.357663, 0.506576, 0.582957, 0.699811, 0.887437, 1.19845, 1.71595", \
+            "0.409681, 0.557887, 0.634213, 0.751031, 0.938751, 1.24979, 1.76733" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0732935, 0.203117, 0.29075, 0.438824, 0.697137, 1.13642, 1.87877", \
-            "0.0733375, 0.203019, 0.290727, 0.438818, 0.69701, 1.13641, 1.87867", \
-            "0.0732992, 0.203127, 0.29084, 0.438868, 0.697109, 1.13632, 1.87858", \
-            "0.0732634, 0.203184, 0.291001, 0.438881, 0.697059, 1.13625, 1.87845", \
-            "0.0731219, 0.203354, 0.291119, 0.438936, 0.696949, 1.13619, 1.87834", \
-            "0.072729, 0.203391, 0.291102, 0.439003, 0.696872, 1.13606, 1.87809", \
-            "0.0723905, 0.203485, 0.291314, 0.439051, 0.696888, 1.13596, 1.87788" \
+            "0.0727076, 0.202606, 0.290652, 0.438615, 0.696916, 1.13594, 1.8779", \
+            "0.0727757, 0.202589, 0.290701, 0.438652, 0.696907, 1.13616, 1.8779", \
+            "0.0727139, 0.202791, 0.290514, 0.438667, 0.696887, 1.13596, 1.87789", \
+            "0.0727482, 0.202913, 0.29063, 0.438718, 0.696906, 1.1361, 1.87787", \
+            "0.0725871, 0.202997, 0.290892, 0.438812, 0.696866, 1.13603, 1.87784", \
+            "0.0721854, 0.203042, 0.291027, 0.438872, 0.696729, 1.13599, 1.87778", \
+            "0.0719218, 0.203129, 0.291069, 0.438932, 0.696609, 1.13594, 1.87768" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.636728, 0.875801, 0.976015, 1.11, 1.30009, 1.58447, 2.03415", \
-            "0.645214, 0.884235, 0.984498, 1.11849, 1.30858, 1.59295, 2.04264", \
-            "0.658522, 0.897382, 0.997731, 1.13179, 1.32191, 1.60633, 2.056", \
-            "0.67509, 0.913675, 1.01412, 1.14832, 1.3385, 1.62296, 2.07263", \
-            "0.697387, 0.935582, 1.03618, 1.17049, 1.36077, 1.64528, 2.09495", \
-            "0.731627, 0.969565, 1.07029, 1.20471, 1.39512, 1.67967, 2.12936", \
-            "0.78244, 1.02004, 1.12091, 1.25538, 1.4459, 1.73048, 2.18023" \
+            "0.637002, 0.875399, 0.975836, 1.11002, 1.30028, 1.5847, 2.03454", \
+            "0.645488, 0.883839, 0.984317, 1.11853, 1.30879, 1.59325, 2.04306", \
+            "0.658852, 0.897, 0.997572, 1.13183, 1.32213, 1.6066, 2.05646", \
+            "0.675379, 0.913287, 1.014, 1.14836, 1.33875, 1.62328, 2.07312", \
+            "0.697629, 0.93517, 1.03601, 1.17057, 1.36101, 1.64562, 2.09548", \
+            "0.731986, 0.969112, 1.07013, 1.20475, 1.39538, 1.68002, 2.12991", \
+            "0.782797, 1.01954, 1.12072, 1.25548, 1.44615, 1.73085, 2.18073" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.151503, 0.303828, 0.376185, 0.486868, 0.673792, 0.997882, 1.56464", \
-            "0.151573, 0.303824, 0.376323, 0.486923, 0.673216, 0.997707, 1.5647", \
-            "0.151373, 0.303998, 0.376499, 0.487051, 0.674041, 0.998308, 1.56472", \
-            "0.151069, 0.304039, 0.376416, 0.487338, 0.674291, 0.998446, 1.56492", \
-            "0.15068, 0.303956, 0.376773, 0.487905, 0.674561, 0.998428, 1.56512", \
-            "0.150402, 0.303842, 0.377373, 0.488447, 0.674835, 0.998766, 1.56535", \
-            "0.150171, 0.303752, 0.377504, 0.488766, 0.675006, 0.998972, 1.56475" \
+            "0.150913, 0.303798, 0.376393, 0.487748, 0.673863, 0.998702, 1.56368", \
+            "0.150813, 0.303773, 0.376462, 0.487799, 0.673776, 0.99783, 1.56367", \
+            "0.150599, 0.303784, 0.376557, 0.487906, 0.674384, 0.998731, 1.56364", \
+            "0.150509, 0.303802, 0.376824, 0.488211, 0.674411, 0.997894, 1.56362", \
+            "0.1502, 0.303759, 0.377189, 0.488516, 0.674827, 0.99816, 1.5636", \
+            "0.149871, 0.303698, 0.377373, 0.489299, 0.675438, 0.998359, 1.56357", \
+            "0.149535, 0.30355, 0.377516, 0.489614, 0.675637, 0.998544, 1.56358" \
           );
         }
       }
@@ -553,24 +553,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0211415, 0.0213553, 0.0216021, 0.0217062, 0.0217659, 0.0217771, 0.0218444", \
-            "0.0210888, 0.0212999, 0.0215805, 0.0216852, 0.0217493, 0.0217561, 0.0218235", \
-            "0.0210948, 0.0212964, 0.021646, 0.0217489, 0.021809, 0.021825, 0.0218888", \
-            "0.0211566, 0.0213482, 0.0218077, 0.0219043, 0.0219678, 0.0219841, 0.0220488", \
-            "0.0213021, 0.0216061, 0.0221259, 0.0222209, 0.0222872, 0.0223037, 0.0223734", \
-            "0.0215852, 0.0223596, 0.0228312, 0.022924, 0.0229963, 0.0230199, 0.0230931", \
-            "0.021977, 0.024059, 0.0244601, 0.024545, 0.024622, 0.024655, 0.0247318" \
+            "0.0209679, 0.0211726, 0.0214346, 0.0215378, 0.0216012, 0.0216032, 0.0216677", \
+            "0.0209205, 0.021125, 0.0214219, 0.0215237, 0.0215869, 0.0215887, 0.0216531", \
+            "0.0209273, 0.0211268, 0.0214884, 0.02159, 0.0216503, 0.0216568, 0.0217197", \
+            "0.0209987, 0.021196, 0.0216602, 0.02176, 0.0218239, 0.0218305, 0.0218925", \
+            "0.0211522, 0.0214568, 0.0219944, 0.0220906, 0.0221563, 0.0221674, 0.0222312", \
+            "0.0214569, 0.0222488, 0.0227339, 0.0228278, 0.0228976, 0.022912, 0.0229834", \
+            "0.0218864, 0.024022, 0.0244394, 0.0245238, 0.0245977, 0.0246223, 0.0247015" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0206526, 0.0201289, 0.0204197, 0.0206539, 0.0206992, 0.0207303, 0.0207593", \
-            "0.0205673, 0.0200358, 0.0204028, 0.0206322, 0.0206772, 0.0207084, 0.0207374", \
-            "0.0205125, 0.0199611, 0.0204753, 0.0206952, 0.0207385, 0.0207707, 0.0207996", \
-            "0.0204867, 0.0199055, 0.0206522, 0.0208582, 0.0209007, 0.0209333, 0.0209629", \
-            "0.0204953, 0.0201197, 0.0210112, 0.0212027, 0.0212448, 0.0212773, 0.0213067", \
-            "0.0204747, 0.0209794, 0.02178, 0.0219511, 0.0219917, 0.0220242, 0.0220549", \
-            "0.0200918, 0.0227842, 0.0234621, 0.0236084, 0.0236487, 0.023682, 0.0237126" \
+            "0.0205369, 0.0200142, 0.0203136, 0.0205502, 0.0205966, 0.0206277, 0.0206571", \
+            "0.0204561, 0.0199259, 0.0203027, 0.0205352, 0.0205801, 0.0206125, 0.0206413", \
+            "0.0204003, 0.0198505, 0.0203781, 0.0205998, 0.0206435, 0.0206758, 0.0207054", \
+            "0.0203817, 0.0198048, 0.0205671, 0.0207762, 0.0208199, 0.0208522, 0.020882", \
+            "0.0203928, 0.0200269, 0.0209411, 0.0211343, 0.0211767, 0.0212099, 0.0212398", \
+            "0.0203818, 0.0209201, 0.0217411, 0.0219143, 0.0219558, 0.021989, 0.0220195", \
+            "0.020005, 0.0227979, 0.023497, 0.0236438, 0.0236834, 0.0237173, 0.0237487" \
           );
         }
       }
@@ -585,46 +585,46 @@ library (spire_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.259901, 0.41077, 0.487166, 0.6038, 0.791304, 1.10242, 1.61983", \
-            "0.268428, 0.419319, 0.495711, 0.612368, 0.799873, 1.11099, 1.62837", \
-            "0.281796, 0.432668, 0.509081, 0.625785, 0.813284, 1.1244, 1.64177", \
-            "0.298353, 0.449272, 0.525686, 0.642416, 0.829952, 1.14104, 1.65839", \
-            "0.320406, 0.471402, 0.547829, 0.664575, 0.852143, 1.16319, 1.68056", \
-            "0.354697, 0.505536, 0.581965, 0.698763, 0.886375, 1.1974, 1.71476", \
-            "0.406495, 0.556739, 0.633129, 0.749949, 0.937539, 1.24857, 1.76595" \
+            "0.257061, 0.40767, 0.483956, 0.600496, 0.78793, 1.09886, 1.61622", \
+            "0.265658, 0.416238, 0.492539, 0.609102, 0.796517, 1.10739, 1.62479", \
+            "0.278977, 0.42963, 0.505931, 0.622529, 0.809973, 1.12086, 1.63823", \
+            "0.295649, 0.446283, 0.522596, 0.639232, 0.826691, 1.13754, 1.65493", \
+            "0.317808, 0.468511, 0.544841, 0.66151, 0.848991, 1.15981, 1.67721", \
+            "0.352315, 0.502802, 0.579125, 0.695838, 0.883375, 1.19416, 1.71157", \
+            "0.404316, 0.554235, 0.630513, 0.747215, 0.93479, 1.24557, 1.76301" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0728258, 0.202645, 0.290002, 0.437906, 0.695838, 1.13495, 1.87713", \
-            "0.0728419, 0.202451, 0.290175, 0.437936, 0.695819, 1.13496, 1.87701", \
-            "0.0729003, 0.202546, 0.290147, 0.43796, 0.695787, 1.13479, 1.87692", \
-            "0.0729644, 0.202623, 0.290412, 0.437991, 0.695702, 1.13473, 1.87677", \
-            "0.0729968, 0.20286, 0.290503, 0.438088, 0.695553, 1.13468, 1.87664", \
-            "0.0728113, 0.203016, 0.290515, 0.438145, 0.695724, 1.13452, 1.87637", \
-            "0.0725398, 0.202905, 0.290533, 0.438154, 0.69572, 1.13441, 1.87619" \
+            "0.072305, 0.201891, 0.289655, 0.43731, 0.695211, 1.13425, 1.87624", \
+            "0.0722602, 0.201993, 0.289699, 0.43737, 0.695226, 1.13438, 1.87623", \
+            "0.072387, 0.20216, 0.289571, 0.437406, 0.695105, 1.13426, 1.87622", \
+            "0.0723441, 0.202074, 0.289748, 0.437474, 0.695168, 1.13425, 1.87619", \
+            "0.0723169, 0.202286, 0.289842, 0.437544, 0.69507, 1.13418, 1.87615", \
+            "0.0722082, 0.202407, 0.289913, 0.437642, 0.695166, 1.13419, 1.87608", \
+            "0.0719266, 0.202339, 0.289901, 0.437655, 0.695015, 1.13414, 1.87598" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.632006, 0.873757, 0.97452, 1.1089, 1.29928, 1.5839, 2.03379", \
-            "0.640466, 0.882201, 0.983016, 1.1174, 1.30779, 1.59239, 2.04228", \
-            "0.653773, 0.895367, 0.99624, 1.13072, 1.32114, 1.60578, 2.05565", \
-            "0.670345, 0.911665, 1.01268, 1.14727, 1.33775, 1.62243, 2.07229", \
-            "0.692593, 0.933585, 1.03474, 1.16945, 1.36004, 1.64477, 2.09462", \
-            "0.726971, 0.967589, 1.06889, 1.2037, 1.39441, 1.67919, 2.12907", \
-            "0.777728, 1.01811, 1.11953, 1.2544, 1.44522, 1.73003, 2.17998" \
+            "0.627733, 0.8689, 0.97007, 1.10475, 1.29537, 1.58006, 2.03009", \
+            "0.636234, 0.877349, 0.978533, 1.11328, 1.3039, 1.58862, 2.03862", \
+            "0.649602, 0.890533, 0.991823, 1.12662, 1.31727, 1.602, 2.05203", \
+            "0.666295, 0.906858, 1.00828, 1.1432, 1.33394, 1.61872, 2.06874", \
+            "0.68862, 0.92881, 1.0304, 1.16549, 1.35627, 1.64112, 2.09116", \
+            "0.723067, 0.962836, 1.06461, 1.19973, 1.39073, 1.67562, 2.12567", \
+            "0.773877, 1.01332, 1.1152, 1.25048, 1.44154, 1.72649, 2.17655" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.148764, 0.302378, 0.374752, 0.485352, 0.67243, 0.996802, 1.56382", \
-            "0.148941, 0.302379, 0.374926, 0.485395, 0.67188, 0.996628, 1.56387", \
-            "0.148779, 0.302528, 0.37507, 0.485497, 0.672656, 0.997205, 1.56389", \
-            "0.148511, 0.302511, 0.374961, 0.485888, 0.672887, 0.997337, 1.56409", \
-            "0.148193, 0.302343, 0.375261, 0.486427, 0.67313, 0.997316, 1.56427", \
-            "0.147741, 0.302214, 0.375806, 0.486944, 0.67338, 0.997645, 1.56451", \
-            "0.147714, 0.302185, 0.375923, 0.487261, 0.673554, 0.997847, 1.5639" \
+            "0.147751, 0.302053, 0.374869, 0.486185, 0.672579, 0.997189, 1.56236", \
+            "0.147713, 0.30205, 0.374984, 0.486187, 0.672515, 0.996751, 1.56234", \
+            "0.147558, 0.30202, 0.37501, 0.486268, 0.672962, 0.997187, 1.56231", \
+            "0.147085, 0.301942, 0.375237, 0.486576, 0.673042, 0.996861, 1.56229", \
+            "0.146822, 0.301842, 0.375438, 0.487196, 0.673475, 0.997102, 1.56229", \
+            "0.146547, 0.30169, 0.375531, 0.487749, 0.67385, 0.997146, 1.56227", \
+            "0.146501, 0.301647, 0.375581, 0.488148, 0.674141, 0.99732, 1.56228" \
           );
         }
       }
@@ -632,24 +632,24 @@ library (spire_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0211415, 0.0213553, 0.0216021, 0.0217062, 0.0217659, 0.0217771, 0.0218444", \
-            "0.0210888, 0.0212999, 0.0215805, 0.0216852, 0.0217493, 0.0217561, 0.0218235", \
-            "0.0210948, 0.0212964, 0.021646, 0.0217489, 0.021809, 0.021825, 0.0218888", \
-            "0.0211566, 0.0213482, 0.0218077, 0.0219043, 0.0219678, 0.0219841, 0.0220488", \
-            "0.0213021, 0.0216061, 0.0221259, 0.0222209, 0.0222872, 0.0223037, 0.0223734", \
-            "0.0215852, 0.0223596, 0.0228312, 0.022924, 0.0229963, 0.0230199, 0.0230931", \
-            "0.021977, 0.024059, 0.0244601, 0.024545, 0.024622, 0.024655, 0.0247318" \
+            "0.0209679, 0.0211726, 0.0214346, 0.0215378, 0.0216012, 0.0216032, 0.0216677", \
+            "0.0209205, 0.021125, 0.0214219, 0.0215237, 0.0215869, 0.0215887, 0.0216531", \
+            "0.0209273, 0.0211268, 0.0214884, 0.02159, 0.0216503, 0.0216568, 0.0217197", \
+            "0.0209987, 0.021196, 0.0216602, 0.02176, 0.0218239, 0.0218305, 0.0218925", \
+            "0.0211522, 0.0214568, 0.0219944, 0.0220906, 0.0221563, 0.0221674, 0.0222312", \
+            "0.0214569, 0.0222488, 0.0227339, 0.0228278, 0.0228976, 0.022912, 0.0229834", \
+            "0.0218864, 0.024022, 0.0244394, 0.0245238, 0.0245977, 0.0246223, 0.0247015" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0206526, 0.0201289, 0.0204197, 0.0206539, 0.0206992, 0.0207303, 0.0207593", \
-            "0.0205673, 0.0200358, 0.0204028, 0.0206322, 0.0206772, 0.0207084, 0.0207374", \
-            "0.0205125, 0.0199611, 0.0204753, 0.0206952, 0.0207385, 0.0207707, 0.0207996", \
-            "0.0204867, 0.0199055, 0.0206522, 0.0208582, 0.0209007, 0.0209333, 0.0209629", \
-            "0.0204953, 0.0201197, 0.0210112, 0.0212027, 0.0212448, 0.0212773, 0.0213067", \
-            "0.0204747, 0.0209794, 0.02178, 0.0219511, 0.0219917, 0.0220242, 0.0220549", \
-            "0.0200918, 0.0227842, 0.0234621, 0.0236084, 0.0236487, 0.023682, 0.0237126" \
+            "0.0205369, 0.0200142, 0.0203136, 0.0205502, 0.0205966, 0.0206277, 0.0206571", \
+            "0.0204561, 0.0199259, 0.0203027, 0.0205352, 0.0205801, 0.0206125, 0.0206413", \
+            "0.0204003, 0.0198505, 0.0203781, 0.0205998, 0.0206435, 0.0206758, 0.0207054", \
+            "0.0203817, 0.0198048, 0.0205671, 0.0207762, 0.0208199, 0.0208522, 0.020882", \
+            "0.0203928, 0.0200269, 0.0209411, 0.0211343, 0.0211767, 0.0212099, 0.0212398", \
+            "0.0203818, 0.0209201, 0.0217411, 0.0219143, 0.0219558, 0.021989, 0.0220195", \
+            "0.020005, 0.0227979, 0.023497, 0.0236438, 0.0236834, 0.0237173, 0.0237487" \
           );
         }
       }

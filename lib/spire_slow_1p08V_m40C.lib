@@ -58,38 +58,38 @@ library (spire_slow_1p08V_m40C) {
   }
   cell (spire_pl1_1) {
     area : 135.4752;
-    cell_leakage_power : 0.0177072;
+    cell_leakage_power : 0.0180012;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.015415;
+      value : 0.0153983;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0160889;
+      value : 0.0160722;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0154243;
+      value : 0.0154075;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0160797;
+      value : 0.0160628;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0193253;
+      value : 0.0199299;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0199996;
+      value : 0.0206043;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.019335;
+      value : 0.0199397;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0199899;
+      value : 0.0205945;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,33 +98,33 @@ library (spire_slow_1p08V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00645843;
-      rise_capacitance : 0.00645846;
-      fall_capacitance : 0.00645841;
+      capacitance : 0.00648845;
+      rise_capacitance : 0.00648828;
+      fall_capacitance : 0.00648863;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.369279, 0.48584, 0.708333" \
+            "0.373246, 0.48584, 0.713542" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.463375, 0.468262, 0.547786" \
+            "0.47834, 0.484082, 0.55651" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0135423, 0.013482, 0.0133962, 0.0133042, 0.0131778, 0.0129347, 0.0122599" \
+            "0.0139866, 0.0139287, 0.0138435, 0.0137441, 0.013614, 0.0133441, 0.0125887" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0152637, 0.0152268, 0.0151829, 0.0151456, 0.0151124, 0.0150784, 0.0150962" \
+            "0.0155244, 0.0154895, 0.0154464, 0.0154097, 0.0153713, 0.0153378, 0.015352" \
           );
         }
       }
@@ -132,16 +132,16 @@ library (spire_slow_1p08V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00389399;
-      rise_capacitance : 0.00389385;
-      fall_capacitance : 0.00389414;
+      capacitance : 0.00389414;
+      rise_capacitance : 0.003894;
+      fall_capacitance : 0.00389429;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.03125, -0.025, -0.125", \
+            "0.03125, -0.01875, -0.13125", \
             "0.15, 0.09375, -0.0125", \
             "0.4, 0.34375, 0.2375" \
           );
@@ -159,15 +159,15 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.380469, 0.446484, 0.563281", \
-            "0.294141, 0.355078, 0.466797", \
+            "0.390625, 0.451562, 0.573438", \
+            "0.299219, 0.360156, 0.476953", \
             "0.385547, 0.426172, 0.517578" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.395703, 0.456641, 0.568359", \
-            "0.405859, 0.456641, 0.563281", \
+            "0.400781, 0.461719, 0.578516", \
+            "0.405859, 0.461719, 0.568359", \
             "0.629297, 0.680078, 0.781641" \
           );
         }
@@ -176,12 +176,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00462594, 0.00410506, 0.00395157" \
+            "0.00462648, 0.00410579, 0.00395203" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00942958, 0.00898288, 0.00884054" \
+            "0.00942875, 0.00898222, 0.00883923" \
           );
         }
       }
@@ -189,12 +189,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00421418, 0.00373487, 0.00359838" \
+            "0.00423557, 0.00375599, 0.00361979" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00911624, 0.00866436, 0.00853769" \
+            "0.00913761, 0.00868587, 0.00856005" \
           );
         }
       }
@@ -209,46 +209,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.368143, 0.507932, 0.583966, 0.705846, 0.887253, 1.18368, 1.67834", \
-            "0.377163, 0.517066, 0.592963, 0.714624, 0.895986, 1.19248, 1.68703", \
-            "0.391743, 0.531811, 0.60748, 0.72869, 0.910106, 1.20661, 1.7012", \
-            "0.410221, 0.550579, 0.625958, 0.746588, 0.927948, 1.22455, 1.71915", \
-            "0.43518, 0.575888, 0.650864, 0.770709, 0.95207, 1.24878, 1.74343", \
-            "0.473359, 0.614578, 0.689158, 0.808041, 0.989324, 1.28619, 1.78102", \
-            "0.529784, 0.671313, 0.745595, 0.863789, 1.04505, 1.34205, 1.837" \
+            "0.370354, 0.510492, 0.586082, 0.707139, 0.888494, 1.18508, 1.67973", \
+            "0.379383, 0.519621, 0.595108, 0.715961, 0.897282, 1.19392, 1.68862", \
+            "0.393972, 0.534434, 0.609695, 0.730112, 0.911456, 1.20809, 1.70284", \
+            "0.412441, 0.5532, 0.628229, 0.748061, 0.929368, 1.22608, 1.72069", \
+            "0.437266, 0.578459, 0.653143, 0.772236, 0.95346, 1.2503, 1.74507", \
+            "0.475449, 0.617196, 0.691537, 0.809677, 0.99087, 1.28786, 1.78271", \
+            "0.532057, 0.674262, 0.748312, 0.865706, 1.04689, 1.34401, 1.83889" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0690266, 0.196843, 0.290329, 0.43102, 0.669069, 1.07367, 1.76878", \
-            "0.0691639, 0.196664, 0.289853, 0.430407, 0.669021, 1.07372, 1.76863", \
-            "0.069409, 0.196311, 0.288994, 0.429606, 0.668276, 1.07351, 1.76865", \
-            "0.0697982, 0.195716, 0.287924, 0.428785, 0.667729, 1.07319, 1.76833", \
-            "0.0702337, 0.195079, 0.286513, 0.427584, 0.666584, 1.07284, 1.76843", \
-            "0.070965, 0.194416, 0.284923, 0.425992, 0.665765, 1.0731, 1.7679", \
-            "0.0714052, 0.194216, 0.283934, 0.424576, 0.664833, 1.07228, 1.7689" \
+            "0.0694746, 0.196144, 0.28882, 0.429698, 0.668362, 1.07257, 1.7689", \
+            "0.0696646, 0.196015, 0.288364, 0.429276, 0.668071, 1.07278, 1.76861", \
+            "0.0699211, 0.195578, 0.287503, 0.428465, 0.667425, 1.07334, 1.76872", \
+            "0.0703274, 0.195094, 0.286515, 0.427175, 0.666565, 1.07281, 1.76878", \
+            "0.0708158, 0.194707, 0.285292, 0.426083, 0.666004, 1.07297, 1.76872", \
+            "0.0714823, 0.194258, 0.28385, 0.424873, 0.664964, 1.07286, 1.76861", \
+            "0.0720745, 0.194147, 0.28283, 0.423673, 0.664102, 1.07269, 1.76861" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.739487, 0.9274, 1.0064, 1.11716, 1.28195, 1.53911, 1.95734", \
-            "0.748275, 0.936307, 1.01529, 1.1261, 1.2909, 1.54807, 1.96602", \
-            "0.762588, 0.950793, 1.02978, 1.14058, 1.30539, 1.56257, 1.98055", \
-            "0.780822, 0.969288, 1.0483, 1.15909, 1.32394, 1.58114, 1.99912", \
-            "0.805596, 0.994339, 1.07344, 1.18428, 1.34914, 1.60639, 2.02436", \
-            "0.844068, 1.03324, 1.11245, 1.22336, 1.38822, 1.64547, 2.06356", \
-            "0.901446, 1.09101, 1.17027, 1.2812, 1.44607, 1.70337, 2.12149" \
+            "0.741782, 0.930006, 1.00905, 1.11988, 1.28472, 1.54194, 1.96007", \
+            "0.750598, 0.938963, 1.018, 1.12884, 1.29367, 1.55092, 1.96903", \
+            "0.764895, 0.953492, 1.03251, 1.14335, 1.30817, 1.56541, 1.98359", \
+            "0.783107, 0.971892, 1.05104, 1.1619, 1.32672, 1.58401, 2.00198", \
+            "0.807783, 0.99699, 1.07619, 1.18706, 1.35191, 1.60919, 2.02733", \
+            "0.846211, 1.03591, 1.11516, 1.22613, 1.39104, 1.64825, 2.0665", \
+            "0.903794, 1.09387, 1.17327, 1.28426, 1.4492, 1.70643, 2.12466" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.120106, 0.228657, 0.29416, 0.400182, 0.580731, 0.892899, 1.43121", \
-            "0.120147, 0.22871, 0.294199, 0.400394, 0.581186, 0.892944, 1.43102", \
-            "0.120145, 0.228835, 0.294172, 0.400439, 0.580954, 0.893015, 1.43096", \
-            "0.120233, 0.229044, 0.29408, 0.400543, 0.581207, 0.893136, 1.43112", \
-            "0.120201, 0.229247, 0.29446, 0.400393, 0.581083, 0.893271, 1.43161", \
-            "0.120244, 0.229502, 0.294765, 0.400765, 0.581646, 0.893278, 1.43186", \
-            "0.120215, 0.22962, 0.294835, 0.400788, 0.581657, 0.893547, 1.43159" \
+            "0.120134, 0.228928, 0.294215, 0.400283, 0.581354, 0.893365, 1.43069", \
+            "0.120142, 0.228973, 0.294317, 0.400334, 0.581385, 0.89351, 1.43127", \
+            "0.120224, 0.229046, 0.294476, 0.400432, 0.58126, 0.893379, 1.43129", \
+            "0.120235, 0.229155, 0.29455, 0.400641, 0.581204, 0.893572, 1.43051", \
+            "0.120184, 0.229481, 0.294625, 0.40084, 0.58156, 0.893564, 1.43109", \
+            "0.120159, 0.229933, 0.294925, 0.401029, 0.581306, 0.893519, 1.43126", \
+            "0.120081, 0.230193, 0.295188, 0.401164, 0.581637, 0.893608, 1.43121" \
           );
         }
       }
@@ -256,63 +256,63 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0225191, 0.0227786, 0.0228919, 0.0230555, 0.0231772, 0.0232909, 0.0234855", \
-            "0.0224339, 0.0226972, 0.0228255, 0.0229874, 0.0231124, 0.0232267, 0.0234134", \
-            "0.0223827, 0.0226545, 0.0228056, 0.0229682, 0.0230903, 0.0232059, 0.0233917", \
-            "0.0223815, 0.0226571, 0.0228564, 0.0230142, 0.0231387, 0.0232506, 0.0234382", \
-            "0.022456, 0.0227973, 0.0230218, 0.0231747, 0.0233002, 0.023411, 0.0235974", \
-            "0.0226667, 0.0232518, 0.0234595, 0.0236025, 0.0237249, 0.0238378, 0.0240351", \
-            "0.0230678, 0.0244124, 0.0245873, 0.0247222, 0.0248455, 0.0249711, 0.0251708" \
+            "0.0225429, 0.0228125, 0.0229319, 0.0230946, 0.0232131, 0.0233307, 0.0235037", \
+            "0.0224563, 0.022728, 0.0228648, 0.0230285, 0.0231462, 0.0232633, 0.0234476", \
+            "0.0224056, 0.0226845, 0.0228501, 0.0230127, 0.023136, 0.0232449, 0.023431", \
+            "0.0224076, 0.0226946, 0.0229097, 0.0230679, 0.0231923, 0.0233, 0.0234683", \
+            "0.0224713, 0.02283, 0.0230754, 0.0232264, 0.0233506, 0.0234582, 0.0236316", \
+            "0.0226825, 0.0233123, 0.0235376, 0.0236777, 0.023803, 0.0239116, 0.0240884", \
+            "0.0230822, 0.0245577, 0.0247509, 0.0248815, 0.0250095, 0.0251217, 0.0253019" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0215829, 0.021746, 0.0218702, 0.0219383, 0.0219585, 0.0219651, 0.0219687", \
-            "0.0214857, 0.0216443, 0.0217933, 0.0218581, 0.0218783, 0.0218853, 0.0218894", \
-            "0.0214159, 0.0215676, 0.0217613, 0.021823, 0.0218423, 0.0218488, 0.0218543", \
-            "0.0213927, 0.0215236, 0.0217993, 0.0218579, 0.0218759, 0.0218843, 0.0218894", \
-            "0.0214373, 0.0216411, 0.0219713, 0.0220257, 0.0220426, 0.02205, 0.0220562", \
-            "0.0215674, 0.0221639, 0.0224555, 0.0225073, 0.0225228, 0.0225303, 0.0225358", \
-            "0.0215909, 0.0234379, 0.0236828, 0.0237307, 0.0237463, 0.023753, 0.0237586" \
+            "0.0216057, 0.0217678, 0.0218965, 0.0219672, 0.0219875, 0.0219936, 0.021999", \
+            "0.0215061, 0.0216635, 0.0218197, 0.0218878, 0.0219072, 0.0219153, 0.0219186", \
+            "0.0214348, 0.0215835, 0.0217894, 0.0218543, 0.0218731, 0.0218808, 0.0218858", \
+            "0.0214139, 0.0215429, 0.0218364, 0.0218976, 0.021916, 0.021923, 0.0219291", \
+            "0.021447, 0.0216586, 0.0220086, 0.0220648, 0.0220816, 0.0220889, 0.0220957", \
+            "0.0215742, 0.0222047, 0.0225164, 0.0225687, 0.0225845, 0.0225919, 0.0225988", \
+            "0.0215839, 0.0235617, 0.0238248, 0.0238738, 0.0238895, 0.023896, 0.0239016" \
           );
         }
       }
     }
   }
   cell (spire_pl2_1) {
-    area : 222.5664;
-    cell_leakage_power : 0.0362424;
+    area : 224.9856;
+    cell_leakage_power : 0.0365357;
     leakage_power () {
       when : "!CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.0313367;
+      value : 0.0313187;
     }
     leakage_power () {
       when : "!CLK&!D0&Q0&!D1&Q1";
-      value : 0.0326845;
+      value : 0.0326663;
     }
     leakage_power () {
       when : "!CLK&D0&!Q0&D1&!Q1";
-      value : 0.0313549;
+      value : 0.0313372;
     }
     leakage_power () {
       when : "!CLK&D0&Q0&D1&Q1";
-      value : 0.0326657;
+      value : 0.0326474;
     }
     leakage_power () {
       when : "CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.0398;
+      value : 0.0404046;
     }
     leakage_power () {
       when : "CLK&!D0&Q0&!D1&Q1";
-      value : 0.0411487;
+      value : 0.0417534;
     }
     leakage_power () {
       when : "CLK&D0&!Q0&D1&!Q1";
-      value : 0.0398194;
+      value : 0.0404241;
     }
     leakage_power () {
       when : "CLK&D0&Q0&D1&Q1";
-      value : 0.0411293;
+      value : 0.0417339;
     }
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
@@ -325,33 +325,33 @@ library (spire_slow_1p08V_m40C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0137529;
-      rise_capacitance : 0.0137372;
-      fall_capacitance : 0.0137686;
+      capacitance : 0.013849;
+      rise_capacitance : 0.0138379;
+      fall_capacitance : 0.01386;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.317711, 0.4375, 0.671875" \
+            "0.321678, 0.441895, 0.677083" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.485822, 0.484082, 0.617578" \
+            "0.500787, 0.499902, 0.626302" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0239419, 0.0238728, 0.0237759, 0.0236511, 0.0234496, 0.023013, 0.0217411" \
+            "0.0243703, 0.0243035, 0.0242083, 0.0240772, 0.0238707, 0.0234202, 0.0220616" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.022968, 0.0229374, 0.0229116, 0.0228841, 0.0228624, 0.0228564, 0.0229165" \
+            "0.0234114, 0.0233874, 0.0233561, 0.0233265, 0.0233074, 0.0232987, 0.0233592" \
           );
         }
       }
@@ -359,25 +359,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D0) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00389389;
-      rise_capacitance : 0.00389375;
-      fall_capacitance : 0.00389404;
+      capacitance : 0.00389451;
+      rise_capacitance : 0.00389438;
+      fall_capacitance : 0.00389464;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.04375, -0.0125, -0.125", \
-            "0.1625, 0.10625, -0.00625", \
-            "0.425, 0.3625, 0.25" \
+            "0.05, -0.00625, -0.11875", \
+            "0.16875, 0.1125, 0", \
+            "0.43125, 0.36875, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0625, 0.00625, -0.1125", \
+            "0.0625, 0.00625, -0.11875", \
             "0.175, 0.11875, 0.00625", \
-            "0.375, 0.3125, 0.21875" \
+            "0.375, 0.31875, 0.21875" \
           );
         }
       }
@@ -386,16 +386,16 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.375391, 0.441406, 0.568359", \
-            "0.273828, 0.339844, 0.461719", \
-            "0.360156, 0.410937, 0.502344" \
+            "0.380469, 0.446484, 0.573438", \
+            "0.278906, 0.344922, 0.466797", \
+            "0.360156, 0.405859, 0.502344" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.380469, 0.441406, 0.563281", \
-            "0.355078, 0.421094, 0.537891", \
-            "0.568359, 0.624219, 0.730859" \
+            "0.385547, 0.451562, 0.573438", \
+            "0.360156, 0.426172, 0.542969", \
+            "0.568359, 0.629297, 0.735938" \
           );
         }
       }
@@ -403,12 +403,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00461403, 0.00409245, 0.00393919" \
+            "0.00462094, 0.00410475, 0.00395217" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0094369, 0.00898968, 0.00884694" \
+            "0.00940237, 0.00895965, 0.00881873" \
           );
         }
       }
@@ -416,12 +416,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00420121, 0.00372038, 0.00358437" \
+            "0.00420015, 0.00372542, 0.0035931" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00910156, 0.00864969, 0.00852494" \
+            "0.00909015, 0.00864183, 0.00851706" \
           );
         }
       }
@@ -429,25 +429,25 @@ library (spire_slow_1p08V_m40C) {
     pin (D1) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.0038972;
-      rise_capacitance : 0.00389706;
-      fall_capacitance : 0.00389735;
+      capacitance : 0.00384449;
+      rise_capacitance : 0.00384436;
+      fall_capacitance : 0.00384463;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.04375, -0.0125, -0.11875", \
-            "0.1625, 0.10625, -0.00625", \
-            "0.425, 0.3625, 0.25" \
+            "0.05, -0.00625, -0.1125", \
+            "0.16875, 0.1125, 0", \
+            "0.43125, 0.36875, 0.25625" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.06875, 0.00625, -0.10625", \
-            "0.18125, 0.125, 0.0125", \
-            "0.375, 0.31875, 0.225" \
+            "0.0625, 0.00625, -0.1125", \
+            "0.175, 0.11875, 0.00625", \
+            "0.375, 0.31875, 0.21875" \
           );
         }
       }
@@ -456,16 +456,16 @@ library (spire_slow_1p08V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.375391, 0.441406, 0.568359", \
-            "0.273828, 0.339844, 0.461719", \
-            "0.360156, 0.405859, 0.502344" \
+            "0.380469, 0.446484, 0.573438", \
+            "0.278906, 0.344922, 0.466797", \
+            "0.355078, 0.405859, 0.497266" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.380469, 0.441406, 0.563281", \
-            "0.355078, 0.421094, 0.537891", \
-            "0.568359, 0.624219, 0.735938" \
+            "0.385547, 0.451562, 0.573438", \
+            "0.360156, 0.426172, 0.542969", \
+            "0.568359, 0.629297, 0.735938" \
           );
         }
       }
@@ -473,12 +473,12 @@ library (spire_slow_1p08V_m40C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00461403, 0.00409245, 0.00393919" \
+            "0.00462094, 0.00410475, 0.00395217" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0094369, 0.00898968, 0.00884694" \
+            "0.00940237, 0.00895965, 0.00881873" \
           );
         }
       }
@@ -486,12 +486,12 @@ library (spire_slow_1p08V_m40C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00420121, 0.00372038, 0.00358437" \
+            "0.00420015, 0.00372542, 0.0035931" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.00910156, 0.00864969, 0.00852494" \
+            "0.00909015, 0.00864183, 0.00851706" \
           );
         }
       }
@@ -506,46 +506,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.31377, 0.454775, 0.527989, 0.641897, 0.822409, 1.11975, 1.61481", \
-            "0.324619, 0.465596, 0.538863, 0.652771, 0.833284, 1.1306, 1.62571", \
-            "0.341363, 0.482423, 0.555657, 0.669521, 0.850039, 1.14734, 1.64246", \
-            "0.361782, 0.502954, 0.57617, 0.689915, 0.870374, 1.16769, 1.66283", \
-            "0.388566, 0.529871, 0.603083, 0.716631, 0.897032, 1.19441, 1.6895", \
-            "0.429528, 0.570937, 0.644107, 0.757397, 0.937744, 1.23522, 1.7304", \
-            "0.490562, 0.631873, 0.705035, 0.818124, 0.998414, 1.29599, 1.79125" \
+            "0.317725, 0.459434, 0.53278, 0.646729, 0.827251, 1.12458, 1.61963", \
+            "0.328569, 0.470342, 0.543677, 0.657657, 0.838155, 1.13549, 1.63051", \
+            "0.3454, 0.487196, 0.560543, 0.674455, 0.854954, 1.15229, 1.64737", \
+            "0.365801, 0.507741, 0.58109, 0.694863, 0.875321, 1.17269, 1.66773", \
+            "0.392575, 0.534633, 0.607951, 0.721518, 0.901929, 1.19934, 1.69447", \
+            "0.433383, 0.57555, 0.648854, 0.762201, 0.94252, 1.24001, 1.73507", \
+            "0.494266, 0.636395, 0.709687, 0.822795, 1.00307, 1.30066, 1.79589" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0688025, 0.191226, 0.276889, 0.418079, 0.659813, 1.07153, 1.76827", \
-            "0.0688494, 0.191131, 0.2769, 0.418127, 0.659821, 1.07092, 1.76875", \
-            "0.0688753, 0.191176, 0.276816, 0.417937, 0.659728, 1.07128, 1.76874", \
-            "0.0689501, 0.191193, 0.276711, 0.417787, 0.659547, 1.07101, 1.76888", \
-            "0.0690085, 0.19137, 0.276558, 0.417411, 0.659327, 1.07129, 1.76833", \
-            "0.0691583, 0.191485, 0.276358, 0.417006, 0.658786, 1.07095, 1.76859", \
-            "0.0691459, 0.19169, 0.276252, 0.416765, 0.65869, 1.07065, 1.76744" \
+            "0.0695818, 0.191765, 0.277347, 0.418341, 0.659794, 1.07138, 1.76862", \
+            "0.0696711, 0.191761, 0.277329, 0.418333, 0.66, 1.07127, 1.76839", \
+            "0.0696281, 0.191799, 0.277278, 0.418123, 0.659918, 1.07138, 1.76787", \
+            "0.0698038, 0.191842, 0.277125, 0.417805, 0.659543, 1.07101, 1.76854", \
+            "0.069791, 0.191985, 0.276983, 0.417572, 0.659468, 1.07065, 1.76847", \
+            "0.0698769, 0.192216, 0.276836, 0.417367, 0.658899, 1.07109, 1.76847", \
+            "0.0699032, 0.192388, 0.276738, 0.417084, 0.65878, 1.071, 1.76763" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.679862, 0.871492, 0.951144, 1.06232, 1.22738, 1.48473, 1.90298", \
-            "0.690647, 0.882342, 0.961925, 1.0731, 1.23817, 1.49556, 1.91358", \
-            "0.707276, 0.89902, 0.978625, 1.08983, 1.25492, 1.51234, 1.93037", \
-            "0.727557, 0.919555, 0.999148, 1.1104, 1.27551, 1.53294, 1.95111", \
-            "0.754379, 0.946609, 1.02629, 1.13758, 1.30271, 1.56016, 1.97834", \
-            "0.795566, 0.988175, 1.06793, 1.1793, 1.34446, 1.60191, 2.01996", \
-            "0.857022, 1.04989, 1.12979, 1.24121, 1.40642, 1.66382, 2.0821" \
+            "0.678133, 0.870451, 0.950167, 1.06146, 1.22659, 1.484, 1.90216", \
+            "0.68895, 0.881236, 0.960962, 1.07226, 1.23743, 1.49481, 1.91305", \
+            "0.705605, 0.897966, 0.977737, 1.08907, 1.25422, 1.51163, 1.92986", \
+            "0.725934, 0.918497, 0.998265, 1.10967, 1.27481, 1.53226, 1.95044", \
+            "0.752759, 0.945609, 1.02543, 1.13685, 1.30206, 1.5595, 1.97771", \
+            "0.794003, 0.987088, 1.06708, 1.17856, 1.34381, 1.60131, 2.01951", \
+            "0.855532, 1.04894, 1.12897, 1.24055, 1.40584, 1.66335, 2.08144" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.120083, 0.231432, 0.296132, 0.401759, 0.581951, 0.894132, 1.43138", \
-            "0.120068, 0.231607, 0.296139, 0.401622, 0.581958, 0.894047, 1.43073", \
-            "0.12003, 0.23154, 0.296209, 0.401894, 0.581986, 0.893486, 1.43092", \
-            "0.119884, 0.231737, 0.296373, 0.401776, 0.58219, 0.893335, 1.43139", \
-            "0.119745, 0.232056, 0.296709, 0.402171, 0.582304, 0.893853, 1.43065", \
-            "0.11947, 0.232567, 0.297051, 0.402257, 0.582344, 0.893796, 1.43095", \
-            "0.119217, 0.23294, 0.297365, 0.40261, 0.582643, 0.894193, 1.43144" \
+            "0.119614, 0.232122, 0.296673, 0.402049, 0.582057, 0.894384, 1.43042", \
+            "0.119611, 0.232163, 0.296652, 0.401925, 0.582342, 0.894367, 1.43075", \
+            "0.119538, 0.232248, 0.296775, 0.402263, 0.582389, 0.89439, 1.43148", \
+            "0.119436, 0.232603, 0.296978, 0.402415, 0.582113, 0.893438, 1.43031", \
+            "0.119154, 0.232865, 0.297304, 0.402576, 0.582559, 0.893734, 1.43155", \
+            "0.118883, 0.233438, 0.297595, 0.402701, 0.582635, 0.89409, 1.43048", \
+            "0.118537, 0.233899, 0.298073, 0.403007, 0.582834, 0.894323, 1.4314" \
           );
         }
       }
@@ -553,24 +553,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0212366, 0.0215656, 0.0216553, 0.0217474, 0.021828, 0.0218943, 0.0220444", \
-            "0.0211895, 0.0215156, 0.021621, 0.0217128, 0.021794, 0.0218626, 0.0220003", \
-            "0.0211846, 0.0215101, 0.0216371, 0.0217315, 0.0218127, 0.0218684, 0.0220209", \
-            "0.0212314, 0.0215567, 0.0217199, 0.0218126, 0.0218973, 0.0219567, 0.0221141", \
-            "0.0213638, 0.0217325, 0.0219208, 0.022012, 0.0220966, 0.0221612, 0.0223049", \
-            "0.02168, 0.0222444, 0.0224173, 0.0224992, 0.0225918, 0.022659, 0.0228081", \
-            "0.0222405, 0.0234719, 0.0236246, 0.0237033, 0.0237998, 0.0238771, 0.0240297" \
+            "0.0213365, 0.0216629, 0.0217618, 0.0218513, 0.021932, 0.0219951, 0.0221281", \
+            "0.0212899, 0.0216171, 0.0217269, 0.0218187, 0.0219014, 0.0219618, 0.0221049", \
+            "0.0212845, 0.0216087, 0.0217451, 0.0218353, 0.0219199, 0.0219797, 0.022129", \
+            "0.0213324, 0.0216536, 0.0218317, 0.0219205, 0.0220041, 0.0220705, 0.0222003", \
+            "0.0214579, 0.0218279, 0.0220344, 0.0221201, 0.0222085, 0.0222741, 0.0224236", \
+            "0.02176, 0.0223438, 0.0225358, 0.0226164, 0.0227087, 0.0227677, 0.0229164", \
+            "0.0223025, 0.0236167, 0.0237826, 0.0238581, 0.0239562, 0.0240272, 0.0241786" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0205056, 0.0206789, 0.0207932, 0.0208715, 0.0209213, 0.0209619, 0.0209944", \
-            "0.0204536, 0.0206248, 0.0207586, 0.0208358, 0.0208853, 0.0209265, 0.0209589", \
-            "0.0204391, 0.0206022, 0.0207772, 0.0208527, 0.0209011, 0.0209426, 0.0209765", \
-            "0.0204787, 0.0206319, 0.0208735, 0.0209473, 0.0209965, 0.0210378, 0.0210704", \
-            "0.0206051, 0.0208218, 0.0211115, 0.0211829, 0.0212317, 0.0212728, 0.0213066", \
-            "0.0208667, 0.0214135, 0.0216761, 0.021744, 0.0217939, 0.0218354, 0.0218685", \
-            "0.0210918, 0.0227287, 0.0229584, 0.023025, 0.0230739, 0.0231136, 0.0231493" \
+            "0.0203408, 0.0205146, 0.0206314, 0.0207107, 0.020761, 0.0208006, 0.020834", \
+            "0.0202886, 0.0204602, 0.0205985, 0.0206762, 0.0207246, 0.0207658, 0.0207996", \
+            "0.0202751, 0.0204392, 0.0206179, 0.0206933, 0.0207421, 0.0207836, 0.0208176", \
+            "0.0203191, 0.020471, 0.0207205, 0.0207938, 0.0208444, 0.0208855, 0.0209196", \
+            "0.0204454, 0.0206651, 0.0209654, 0.021037, 0.0210856, 0.0211273, 0.0211615", \
+            "0.0207058, 0.0212688, 0.0215421, 0.0216099, 0.0216586, 0.0217004, 0.0217353", \
+            "0.0209385, 0.0226304, 0.0228687, 0.0229347, 0.0229835, 0.0230246, 0.0230598" \
           );
         }
       }
@@ -585,46 +585,46 @@ library (spire_slow_1p08V_m40C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.309916, 0.451556, 0.524571, 0.63834, 0.81872, 1.11593, 1.61092", \
-            "0.320798, 0.462408, 0.53547, 0.649245, 0.829629, 1.12684, 1.62185", \
-            "0.337604, 0.479304, 0.552319, 0.666048, 0.846438, 1.14361, 1.63867", \
-            "0.358056, 0.49987, 0.572891, 0.686495, 0.866831, 1.16404, 1.65912", \
-            "0.384856, 0.526827, 0.599859, 0.713272, 0.893547, 1.19082, 1.68581", \
-            "0.425751, 0.567941, 0.640968, 0.754134, 0.934354, 1.2317, 1.72679", \
-            "0.486705, 0.628989, 0.702029, 0.814994, 0.995138, 1.29254, 1.78772" \
+            "0.313308, 0.455853, 0.52904, 0.642616, 0.822778, 1.11996, 1.61495", \
+            "0.324292, 0.46681, 0.539972, 0.653578, 0.833735, 1.13092, 1.62589", \
+            "0.341105, 0.483713, 0.556897, 0.670432, 0.850598, 1.14778, 1.64285", \
+            "0.361605, 0.50431, 0.577482, 0.69091, 0.871025, 1.16827, 1.66324", \
+            "0.388291, 0.531235, 0.604418, 0.717636, 0.897713, 1.19499, 1.69009", \
+            "0.429039, 0.572205, 0.645405, 0.758425, 0.938412, 1.23574, 1.73079", \
+            "0.489838, 0.633139, 0.706347, 0.819164, 0.999083, 1.29648, 1.79165" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.068005, 0.190626, 0.276202, 0.417096, 0.658524, 1.0702, 1.76704", \
-            "0.0680138, 0.190602, 0.276209, 0.417115, 0.658543, 1.06974, 1.76738", \
-            "0.0681037, 0.190659, 0.276145, 0.417016, 0.658455, 1.06979, 1.76739", \
-            "0.0682279, 0.190713, 0.276051, 0.416795, 0.65829, 1.06949, 1.76759", \
-            "0.0684223, 0.190857, 0.27591, 0.416527, 0.658112, 1.06986, 1.76686", \
-            "0.0686553, 0.190973, 0.275785, 0.416024, 0.657748, 1.06948, 1.76724", \
-            "0.0688024, 0.19123, 0.27565, 0.415894, 0.657449, 1.06944, 1.76593" \
+            "0.068674, 0.191017, 0.276112, 0.4165, 0.657929, 1.06964, 1.76701", \
+            "0.0686396, 0.191089, 0.276141, 0.416626, 0.658017, 1.06956, 1.76669", \
+            "0.0687589, 0.191008, 0.27611, 0.416296, 0.65803, 1.06964, 1.76647", \
+            "0.0688113, 0.191091, 0.276032, 0.416201, 0.657787, 1.06898, 1.76691", \
+            "0.0691222, 0.19128, 0.275887, 0.416056, 0.657608, 1.06874, 1.76701", \
+            "0.0693823, 0.191432, 0.27574, 0.415771, 0.657203, 1.06917, 1.76681", \
+            "0.0695757, 0.191793, 0.275661, 0.415478, 0.656871, 1.0691, 1.76619" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.67493, 0.869583, 0.949635, 1.06118, 1.22659, 1.48424, 1.90272", \
-            "0.685722, 0.880414, 0.960427, 1.07198, 1.23739, 1.49507, 1.91333", \
-            "0.702358, 0.897126, 0.977131, 1.08873, 1.25416, 1.51187, 1.93013", \
-            "0.722661, 0.917694, 0.99767, 1.10932, 1.27477, 1.53249, 1.95089", \
-            "0.74952, 0.944759, 1.02483, 1.13652, 1.302, 1.55974, 1.97814", \
-            "0.790766, 0.986307, 1.06649, 1.17826, 1.34377, 1.60151, 2.01979", \
-            "0.852275, 1.04808, 1.12838, 1.24018, 1.40574, 1.66344, 2.08195" \
+            "0.668018, 0.863789, 0.944024, 1.05578, 1.22126, 1.47899, 1.89738", \
+            "0.678842, 0.874657, 0.954873, 1.06658, 1.23212, 1.48981, 1.90827", \
+            "0.695535, 0.891414, 0.971677, 1.08343, 1.24894, 1.50666, 1.92507", \
+            "0.71594, 0.911914, 0.992233, 1.10407, 1.26959, 1.52731, 1.94573", \
+            "0.742867, 0.939066, 1.01948, 1.13132, 1.29691, 1.55462, 1.97304", \
+            "0.784268, 0.98073, 1.06115, 1.17313, 1.33876, 1.59654, 2.01498", \
+            "0.845963, 1.0426, 1.12322, 1.23523, 1.4009, 1.65869, 2.07698" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.117799, 0.230512, 0.295091, 0.400666, 0.580969, 0.893327, 1.43072", \
-            "0.11778, 0.23072, 0.295099, 0.400503, 0.580973, 0.893262, 1.43006", \
-            "0.117727, 0.230603, 0.295212, 0.400825, 0.580997, 0.892657, 1.43025", \
-            "0.117635, 0.230856, 0.295361, 0.400641, 0.581202, 0.892495, 1.43072", \
-            "0.11736, 0.231124, 0.295685, 0.401102, 0.581325, 0.893026, 1.43001", \
-            "0.117082, 0.231646, 0.296004, 0.401217, 0.581342, 0.892961, 1.43028", \
-            "0.116792, 0.23203, 0.296309, 0.40155, 0.581666, 0.893394, 1.43078" \
+            "0.116732, 0.231423, 0.295652, 0.401093, 0.580914, 0.893293, 1.42956", \
+            "0.116729, 0.231426, 0.295727, 0.400958, 0.581116, 0.893329, 1.43", \
+            "0.116636, 0.231442, 0.295805, 0.401138, 0.581317, 0.89328, 1.43055", \
+            "0.116417, 0.231807, 0.296046, 0.401219, 0.581212, 0.892617, 1.42959", \
+            "0.11618, 0.232151, 0.296319, 0.401265, 0.581501, 0.892875, 1.43056", \
+            "0.115764, 0.232731, 0.296552, 0.401519, 0.581493, 0.892908, 1.42975", \
+            "0.115404, 0.233123, 0.297074, 0.401787, 0.581767, 0.89316, 1.43048" \
           );
         }
       }
@@ -632,24 +632,24 @@ library (spire_slow_1p08V_m40C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0212366, 0.0215656, 0.0216553, 0.0217474, 0.021828, 0.0218943, 0.0220444", \
-            "0.0211895, 0.0215156, 0.021621, 0.0217128, 0.021794, 0.0218626, 0.0220003", \
-            "0.0211846, 0.0215101, 0.0216371, 0.0217315, 0.0218127, 0.0218684, 0.0220209", \
-            "0.0212314, 0.0215567, 0.0217199, 0.0218126, 0.0218973, 0.0219567, 0.0221141", \
-            "0.0213638, 0.0217325, 0.0219208, 0.022012, 0.0220966, 0.0221612, 0.0223049", \
-            "0.02168, 0.0222444, 0.0224173, 0.0224992, 0.0225918, 0.022659, 0.0228081", \
-            "0.0222405, 0.0234719, 0.0236246, 0.0237033, 0.0237998, 0.0238771, 0.0240297" \
+            "0.0213365, 0.0216629, 0.0217618, 0.0218513, 0.021932, 0.0219951, 0.0221281", \
+            "0.0212899, 0.0216171, 0.0217269, 0.0218187, 0.0219014, 0.0219618, 0.0221049", \
+            "0.0212845, 0.0216087, 0.0217451, 0.0218353, 0.0219199, 0.0219797, 0.022129", \
+            "0.0213324, 0.0216536, 0.0218317, 0.0219205, 0.0220041, 0.0220705, 0.0222003", \
+            "0.0214579, 0.0218279, 0.0220344, 0.0221201, 0.0222085, 0.0222741, 0.0224236", \
+            "0.02176, 0.0223438, 0.0225358, 0.0226164, 0.0227087, 0.0227677, 0.0229164", \
+            "0.0223025, 0.0236167, 0.0237826, 0.0238581, 0.0239562, 0.0240272, 0.0241786" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0205056, 0.0206789, 0.0207932, 0.0208715, 0.0209213, 0.0209619, 0.0209944", \
-            "0.0204536, 0.0206248, 0.0207586, 0.0208358, 0.0208853, 0.0209265, 0.0209589", \
-            "0.0204391, 0.0206022, 0.0207772, 0.0208527, 0.0209011, 0.0209426, 0.0209765", \
-            "0.0204787, 0.0206319, 0.0208735, 0.0209473, 0.0209965, 0.0210378, 0.0210704", \
-            "0.0206051, 0.0208218, 0.0211115, 0.0211829, 0.0212317, 0.0212728, 0.0213066", \
-            "0.0208667, 0.0214135, 0.0216761, 0.021744, 0.0217939, 0.0218354, 0.0218685", \
-            "0.0210918, 0.0227287, 0.0229584, 0.023025, 0.0230739, 0.0231136, 0.0231493" \
+            "0.0203408, 0.0205146, 0.0206314, 0.0207107, 0.020761, 0.0208006, 0.020834", \
+            "0.0202886, 0.0204602, 0.0205985, 0.0206762, 0.0207246, 0.0207658, 0.0207996", \
+            "0.0202751, 0.0204392, 0.0206179, 0.0206933, 0.0207421, 0.0207836, 0.0208176", \
+            "0.0203191, 0.020471, 0.0207205, 0.0207938, 0.0208444, 0.0208855, 0.0209196", \
+            "0.0204454, 0.0206651, 0.0209654, 0.021037, 0.0210856, 0.0211273, 0.0211615", \
+            "0.0207058, 0.0212688, 0.0215421, 0.0216099, 0.0216586, 0.0217004, 0.0217353", \
+            "0.0209385, 0.0226304, 0.0228687, 0.0229347, 0.0229835, 0.0230246, 0.0230598" \
           );
         }
       }

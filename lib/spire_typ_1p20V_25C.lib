@@ -58,38 +58,38 @@ library (spire_typ_1p20V_25C) {
   }
   cell (spire_pl1_1) {
     area : 135.4752;
-    cell_leakage_power : 0.392127;
+    cell_leakage_power : 0.388045;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.397141;
+      value : 0.384369;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.390509;
+      value : 0.377799;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.431543;
+      value : 0.418833;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.356106;
+      value : 0.343334;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.393468;
+      value : 0.398046;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.387389;
+      value : 0.391968;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.428424;
+      value : 0.433002;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.352434;
+      value : 0.357012;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -98,33 +98,33 @@ library (spire_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00656532;
-      rise_capacitance : 0.00655776;
-      fall_capacitance : 0.00657287;
+      capacitance : 0.00659277;
+      rise_capacitance : 0.00658542;
+      fall_capacitance : 0.00660013;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.186807, 0.279297, 0.4375" \
+            "0.190773, 0.279297, 0.4375" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.268832, 0.278418, 0.364583" \
+            "0.276314, 0.286328, 0.373307" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0169742, 0.0168769, 0.0167779, 0.0167057, 0.0166778, 0.01668, 0.0167246" \
+            "0.0175625, 0.0174694, 0.0173727, 0.0172999, 0.017264, 0.017262, 0.0172868" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0168835, 0.0168146, 0.016747, 0.016697, 0.0167067, 0.0170207, 0.0176609" \
+            "0.0172718, 0.0172063, 0.0171369, 0.0170812, 0.0170729, 0.0173224, 0.0179893" \
           );
         }
       }
@@ -132,9 +132,9 @@ library (spire_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00399972;
-      rise_capacitance : 0.00399961;
-      fall_capacitance : 0.00399984;
+      capacitance : 0.00399955;
+      rise_capacitance : 0.00399942;
+      fall_capacitance : 0.00399968;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -143,14 +143,14 @@ library (spire_typ_1p20V_25C) {
           values ( \
             "0.03125, 0, -0.05625", \
             "0.125, 0.0875, 0.0375", \
-            "0.38125, 0.3, 0.225" \
+            "0.38125, 0.3, 0.23125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.0375, 0, -0.075", \
+            "0.0375, -0.00625, -0.08125", \
             "0.11875, 0.08125, 0.01875", \
-            "0.2125, 0.18125, 0.1375" \
+            "0.21875, 0.18125, 0.13125" \
           );
         }
       }
@@ -159,15 +159,15 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.278906, 0.329687, 0.405859", \
-            "0.207813, 0.253516, 0.329687", \
+            "0.283984, 0.334766, 0.410937", \
+            "0.207813, 0.258594, 0.334766", \
             "0.217969, 0.253516, 0.309375" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.26875, 0.314453, 0.395703", \
-            "0.243359, 0.289062, 0.370312", \
+            "0.26875, 0.319531, 0.400781", \
+            "0.243359, 0.289062, 0.375391", \
             "0.355078, 0.390625, 0.466797" \
           );
         }
@@ -176,12 +176,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00566474, 0.00552329, 0.00737263" \
+            "0.00566849, 0.00552654, 0.00737587" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0117411, 0.0117094, 0.0135625" \
+            "0.0117421, 0.0117102, 0.0135634" \
           );
         }
       }
@@ -189,12 +189,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.0047027, 0.00462939, 0.00652649" \
+            "0.00470661, 0.00463262, 0.00652909" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0108899, 0.0109118, 0.0128622" \
+            "0.0108939, 0.0109149, 0.0128649" \
           );
         }
       }
@@ -209,46 +209,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.171907, 0.267082, 0.315735, 0.389914, 0.50966, 0.708627, 1.03894", \
-            "0.178688, 0.273913, 0.322587, 0.396775, 0.516519, 0.715473, 1.04577", \
-            "0.189593, 0.284922, 0.333607, 0.407803, 0.527545, 0.726486, 1.05679", \
-            "0.204091, 0.299461, 0.348146, 0.422369, 0.542112, 0.741002, 1.07129", \
-            "0.224606, 0.319812, 0.368471, 0.442723, 0.562475, 0.761389, 1.09171", \
-            "0.257208, 0.351919, 0.400489, 0.474681, 0.594462, 0.793433, 1.12383", \
-            "0.302362, 0.398469, 0.446908, 0.520946, 0.640731, 0.839851, 1.17022" \
+            "0.172331, 0.267658, 0.316346, 0.390546, 0.5103, 0.709215, 1.03954", \
+            "0.1791, 0.274489, 0.323198, 0.397417, 0.517149, 0.716026, 1.04636", \
+            "0.19, 0.285509, 0.334207, 0.408444, 0.528196, 0.727039, 1.05737", \
+            "0.204487, 0.300041, 0.348752, 0.423027, 0.542779, 0.741601, 1.07194", \
+            "0.225032, 0.320408, 0.3691, 0.443391, 0.563166, 0.761979, 1.09234", \
+            "0.257587, 0.352503, 0.401115, 0.475361, 0.595159, 0.79407, 1.12444", \
+            "0.3027, 0.399021, 0.447527, 0.521625, 0.641389, 0.840394, 1.17077" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.046148, 0.129923, 0.186183, 0.282283, 0.449889, 0.734455, 1.21449", \
-            "0.0461693, 0.129972, 0.186208, 0.282304, 0.449787, 0.734507, 1.21337", \
-            "0.0462183, 0.130054, 0.186382, 0.282351, 0.449772, 0.734615, 1.21348", \
-            "0.0462302, 0.129921, 0.186439, 0.282384, 0.449766, 0.734674, 1.21437", \
-            "0.046123, 0.130012, 0.186516, 0.282433, 0.449812, 0.73445, 1.21362", \
-            "0.0462552, 0.130142, 0.186394, 0.282386, 0.449811, 0.734677, 1.21326", \
-            "0.0501973, 0.130815, 0.186604, 0.282454, 0.449919, 0.734551, 1.21346" \
+            "0.046247, 0.130058, 0.186413, 0.282381, 0.449788, 0.734511, 1.21363", \
+            "0.0463598, 0.130132, 0.186494, 0.282405, 0.449879, 0.734661, 1.21348", \
+            "0.0464336, 0.1302, 0.186543, 0.282438, 0.449831, 0.734556, 1.21428", \
+            "0.0464599, 0.130273, 0.186642, 0.282489, 0.44987, 0.734575, 1.21383", \
+            "0.046304, 0.130326, 0.186657, 0.282534, 0.449865, 0.734568, 1.21421", \
+            "0.0464143, 0.130155, 0.186697, 0.282528, 0.449856, 0.734381, 1.21336", \
+            "0.0503196, 0.130992, 0.186852, 0.282537, 0.449954, 0.734719, 1.2143" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.408046, 0.556198, 0.617993, 0.70042, 0.816605, 0.989068, 1.25951", \
-            "0.414814, 0.562925, 0.624795, 0.707209, 0.823471, 0.995946, 1.26647", \
-            "0.42586, 0.573839, 0.635805, 0.718294, 0.834614, 1.00711, 1.27764", \
-            "0.440546, 0.588407, 0.650449, 0.733035, 0.849393, 1.02191, 1.29243", \
-            "0.460994, 0.608823, 0.670897, 0.753488, 0.869884, 1.04244, 1.31297", \
-            "0.492302, 0.640283, 0.702309, 0.784828, 0.901135, 1.07365, 1.34421", \
-            "0.536988, 0.685362, 0.747044, 0.829309, 0.945454, 1.11786, 1.38837" \
+            "0.408881, 0.556846, 0.618742, 0.701217, 0.81753, 0.990029, 1.26055", \
+            "0.415704, 0.563556, 0.625528, 0.70805, 0.824413, 0.996924, 1.26747", \
+            "0.42673, 0.574449, 0.636545, 0.719151, 0.835566, 1.00813, 1.27865", \
+            "0.44145, 0.58902, 0.651207, 0.7339, 0.850374, 1.02293, 1.29351", \
+            "0.461924, 0.609422, 0.671664, 0.754388, 0.870918, 1.0435, 1.31409", \
+            "0.493324, 0.640848, 0.703054, 0.785737, 0.902222, 1.0748, 1.34537", \
+            "0.537816, 0.685817, 0.747761, 0.830245, 0.946528, 1.11902, 1.38954" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0941113, 0.188229, 0.232155, 0.299535, 0.412754, 0.608298, 0.947256", \
-            "0.0939221, 0.188254, 0.2322, 0.299787, 0.412918, 0.607843, 0.947634", \
-            "0.0937983, 0.188279, 0.23246, 0.299828, 0.412955, 0.607525, 0.947604", \
-            "0.0936162, 0.188268, 0.232626, 0.300244, 0.413158, 0.607736, 0.947353", \
-            "0.0934401, 0.188422, 0.232722, 0.300253, 0.413335, 0.608326, 0.948457", \
-            "0.0935938, 0.188312, 0.232477, 0.300082, 0.412885, 0.607962, 0.947794", \
-            "0.0943538, 0.188147, 0.231846, 0.299264, 0.412613, 0.607614, 0.947589" \
+            "0.0937792, 0.188191, 0.232394, 0.299953, 0.412903, 0.608155, 0.948121", \
+            "0.0936135, 0.188346, 0.232512, 0.300032, 0.413139, 0.607907, 0.9482", \
+            "0.0934121, 0.188304, 0.23265, 0.300392, 0.413327, 0.608134, 0.947481", \
+            "0.0931937, 0.188286, 0.232925, 0.300696, 0.413407, 0.607859, 0.947981", \
+            "0.0930171, 0.188393, 0.232981, 0.300828, 0.413576, 0.607954, 0.947449", \
+            "0.0932199, 0.188341, 0.232917, 0.300712, 0.413423, 0.608458, 0.948233", \
+            "0.0938417, 0.188313, 0.232334, 0.300005, 0.413028, 0.607965, 0.947723" \
           );
         }
       }
@@ -256,63 +256,63 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.0270879, 0.0273157, 0.0274869, 0.0275693, 0.0276872, 0.0277565, 0.0278657", \
-            "0.0270656, 0.0272966, 0.0274728, 0.0275555, 0.0276766, 0.0277362, 0.0278423", \
-            "0.0271838, 0.0274145, 0.0275901, 0.0276751, 0.0277867, 0.0278562, 0.0279592", \
-            "0.0274667, 0.0276872, 0.0278605, 0.0279408, 0.0280589, 0.0281366, 0.0282345", \
-            "0.027983, 0.0281744, 0.0283442, 0.0284259, 0.0285467, 0.0286345, 0.0287343", \
-            "0.0289332, 0.0290731, 0.0292225, 0.0292964, 0.0294231, 0.0295265, 0.0296348", \
-            "0.0303878, 0.0304621, 0.0305828, 0.030642, 0.0307777, 0.0308736, 0.0310091" \
+            "0.02712, 0.0273476, 0.02752, 0.027601, 0.0277181, 0.0277922, 0.0278869", \
+            "0.0270993, 0.0273304, 0.0275071, 0.0275885, 0.0276998, 0.027777, 0.0278663", \
+            "0.0272194, 0.027452, 0.027628, 0.0277053, 0.0278196, 0.027895, 0.027988", \
+            "0.0275043, 0.027725, 0.027897, 0.0279771, 0.0280923, 0.0281599, 0.0282638", \
+            "0.0280253, 0.0282149, 0.0283858, 0.0284649, 0.0285831, 0.0286598, 0.0287618", \
+            "0.0289754, 0.0291131, 0.0292629, 0.0293363, 0.0294624, 0.0295428, 0.0296639", \
+            "0.0304318, 0.0305141, 0.0306366, 0.0306904, 0.03082, 0.0309287, 0.0310436" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0270759, 0.0262341, 0.0261798, 0.0261414, 0.0261094, 0.0260846, 0.026074", \
-            "0.0270441, 0.0262036, 0.0261527, 0.0261128, 0.0260805, 0.0260573, 0.0260457", \
-            "0.0271508, 0.0263087, 0.0262611, 0.0262213, 0.026188, 0.0261654, 0.0261559", \
-            "0.0274376, 0.026593, 0.0265543, 0.0265127, 0.0264796, 0.026459, 0.026449", \
-            "0.0279586, 0.0271228, 0.0270919, 0.0270504, 0.0270164, 0.0269948, 0.0269859", \
-            "0.0288369, 0.0280454, 0.0280114, 0.0279714, 0.0279375, 0.0279144, 0.0279027", \
-            "0.0301113, 0.0294605, 0.0294221, 0.0293861, 0.0293505, 0.029324, 0.029311" \
+            "0.0270863, 0.0262466, 0.0261921, 0.0261534, 0.0261208, 0.0260976, 0.0260871", \
+            "0.0270571, 0.0262172, 0.0261644, 0.026125, 0.0260928, 0.0260714, 0.0260601", \
+            "0.0271633, 0.0263234, 0.0262766, 0.0262349, 0.0262026, 0.0261814, 0.0261713", \
+            "0.0274484, 0.026608, 0.0265676, 0.0265268, 0.0264942, 0.0264734, 0.0264658", \
+            "0.0279703, 0.0271387, 0.0271073, 0.0270648, 0.0270307, 0.0270101, 0.0270017", \
+            "0.0288432, 0.0280572, 0.0280226, 0.027983, 0.0279492, 0.0279268, 0.0279178", \
+            "0.0301153, 0.0294807, 0.0294421, 0.0294038, 0.0293694, 0.0293452, 0.0293334" \
           );
         }
       }
     }
   }
   cell (spire_pl2_1) {
-    area : 222.5664;
-    cell_leakage_power : 0.78225;
+    area : 224.9856;
+    cell_leakage_power : 0.777186;
     leakage_power () {
       when : "!CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.808678;
+      value : 0.793941;
     }
     leakage_power () {
       when : "!CLK&!D0&Q0&!D1&Q1";
-      value : 0.795338;
+      value : 0.780661;
     }
     leakage_power () {
       when : "!CLK&D0&!Q0&D1&!Q1";
-      value : 0.877407;
+      value : 0.862731;
     }
     leakage_power () {
       when : "!CLK&D0&Q0&D1&Q1";
-      value : 0.726608;
+      value : 0.711872;
     }
     leakage_power () {
       when : "CLK&!D0&!Q0&!D1&!Q1";
-      value : 0.768571;
+      value : 0.77315;
     }
     leakage_power () {
       when : "CLK&!D0&Q0&!D1&Q1";
-      value : 0.756414;
+      value : 0.760992;
     }
     leakage_power () {
       when : "CLK&D0&!Q0&D1&!Q1";
-      value : 0.838483;
+      value : 0.843061;
     }
     leakage_power () {
       when : "CLK&D0&Q0&D1&Q1";
-      value : 0.686503;
+      value : 0.691082;
     }
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
@@ -325,9 +325,9 @@ library (spire_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0139213;
-      rise_capacitance : 0.0139082;
-      fall_capacitance : 0.0139343;
+      capacitance : 0.0140201;
+      rise_capacitance : 0.0140047;
+      fall_capacitance : 0.0140355;
       max_transition : 0.4;
       timing () {
         related_pin : "CLK";
@@ -339,19 +339,19 @@ library (spire_typ_1p20V_25C) {
         }
         fall_constraint (width_3) {
           values ( \
-            "0.291279, 0.310059, 0.443099" \
+            "0.306244, 0.317969, 0.460547" \
           );
         }
       }
       internal_power () {
         rise_power (clock_energy_7) {
           values ( \
-            "0.0301294, 0.0300414, 0.0299488, 0.0298676, 0.0297943, 0.0297446, 0.0296878" \
+            "0.0307141, 0.0306292, 0.0305388, 0.0304587, 0.0303823, 0.0303234, 0.0302483" \
           );
         }
         fall_power (clock_energy_7) {
           values ( \
-            "0.0274041, 0.0273624, 0.0273114, 0.027271, 0.0272449, 0.0273599, 0.0284891" \
+            "0.0279744, 0.0279311, 0.0278801, 0.0278359, 0.0278032, 0.0278853, 0.0288475" \
           );
         }
       }
@@ -359,9 +359,9 @@ library (spire_typ_1p20V_25C) {
     pin (D0) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00400027;
-      rise_capacitance : 0.00400017;
-      fall_capacitance : 0.00400038;
+      capacitance : 0.00400035;
+      rise_capacitance : 0.00400024;
+      fall_capacitance : 0.00400046;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -369,14 +369,14 @@ library (spire_typ_1p20V_25C) {
         rise_constraint (constraint_3x3) {
           values ( \
             "0.03125, -0.00625, -0.05625", \
-            "0.13125, 0.0875, 0.0375", \
-            "0.40625, 0.30625, 0.225" \
+            "0.125, 0.0875, 0.0375", \
+            "0.4, 0.30625, 0.23125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.04375, -0.00625, -0.08125", \
-            "0.11875, 0.08125, 0.01875", \
+            "0.04375, 0, -0.08125", \
+            "0.11875, 0.08125, 0.0125", \
             "0.225, 0.1875, 0.1375" \
           );
         }
@@ -386,15 +386,15 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.278906, 0.334766, 0.426172", \
-            "0.202734, 0.258594, 0.344922", \
+            "0.283984, 0.339844, 0.43125", \
+            "0.207813, 0.263672, 0.35", \
             "0.217969, 0.253516, 0.314453" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.263672, 0.314453, 0.405859", \
-            "0.228125, 0.278906, 0.370312", \
+            "0.263672, 0.319531, 0.410937", \
+            "0.233203, 0.283984, 0.375391", \
             "0.334766, 0.375391, 0.451562" \
           );
         }
@@ -403,12 +403,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00565939, 0.00551633, 0.0073652" \
+            "0.00566064, 0.00552372, 0.00737431" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0117549, 0.0117212, 0.0135736" \
+            "0.0117218, 0.0116938, 0.0135472" \
           );
         }
       }
@@ -416,12 +416,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00470483, 0.00463018, 0.00652683" \
+            "0.00470675, 0.00463894, 0.00653599" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.010898, 0.0109196, 0.0128697" \
+            "0.0108677, 0.0108942, 0.0128455" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (spire_typ_1p20V_25C) {
     pin (D1) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00400359;
-      rise_capacitance : 0.00400349;
-      fall_capacitance : 0.00400369;
+      capacitance : 0.00395033;
+      rise_capacitance : 0.00395021;
+      fall_capacitance : 0.00395045;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -439,14 +439,14 @@ library (spire_typ_1p20V_25C) {
         rise_constraint (constraint_3x3) {
           values ( \
             "0.0375, 0, -0.05", \
-            "0.13125, 0.09375, 0.0375", \
-            "0.4125, 0.30625, 0.225" \
+            "0.13125, 0.0875, 0.04375", \
+            "0.40625, 0.30625, 0.23125" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.04375, -0.00625, -0.08125", \
-            "0.11875, 0.08125, 0.01875", \
+            "0.04375, 0, -0.08125", \
+            "0.11875, 0.08125, 0.0125", \
             "0.225, 0.1875, 0.1375" \
           );
         }
@@ -456,15 +456,15 @@ library (spire_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
           values ( \
-            "0.278906, 0.334766, 0.426172", \
-            "0.202734, 0.258594, 0.344922", \
+            "0.283984, 0.339844, 0.43125", \
+            "0.207813, 0.263672, 0.35", \
             "0.217969, 0.253516, 0.314453" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
-            "0.263672, 0.314453, 0.405859", \
-            "0.228125, 0.278906, 0.370312", \
+            "0.263672, 0.319531, 0.410937", \
+            "0.233203, 0.283984, 0.375391", \
             "0.334766, 0.375391, 0.451562" \
           );
         }
@@ -473,12 +473,12 @@ library (spire_typ_1p20V_25C) {
         when : "!CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00565939, 0.00551633, 0.0073652" \
+            "0.00566064, 0.00552372, 0.00737431" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.0117549, 0.0117212, 0.0135736" \
+            "0.0117218, 0.0116938, 0.0135472" \
           );
         }
       }
@@ -486,12 +486,12 @@ library (spire_typ_1p20V_25C) {
         when : "CLK";
         rise_power (data_energy_3) {
           values ( \
-            "0.00470483, 0.00463018, 0.00652683" \
+            "0.00470675, 0.00463894, 0.00653599" \
           );
         }
         fall_power (data_energy_3) {
           values ( \
-            "0.010898, 0.0109196, 0.0128697" \
+            "0.0108677, 0.0108942, 0.0128455" \
           );
         }
       }
@@ -506,46 +506,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.154555, 0.248189, 0.29642, 0.370323, 0.489805, 0.688494, 1.0188", \
-            "0.162658, 0.256286, 0.304525, 0.378457, 0.497934, 0.696625, 1.02691", \
-            "0.17543, 0.269025, 0.317256, 0.39121, 0.510712, 0.709378, 1.03967", \
-            "0.191961, 0.285394, 0.333629, 0.407614, 0.527143, 0.7258, 1.05608", \
-            "0.214818, 0.307886, 0.356106, 0.430102, 0.549669, 0.74833, 1.07866", \
-            "0.249906, 0.342492, 0.390633, 0.464603, 0.584176, 0.782855, 1.11324", \
-            "0.296361, 0.391, 0.439107, 0.512977, 0.632512, 0.831305, 1.1617" \
+            "0.154584, 0.248237, 0.296495, 0.370439, 0.489932, 0.688531, 1.01884", \
+            "0.162691, 0.256363, 0.304611, 0.378575, 0.498076, 0.696657, 1.02696", \
+            "0.175486, 0.269087, 0.317357, 0.391334, 0.510865, 0.709416, 1.03971", \
+            "0.192018, 0.285479, 0.333735, 0.407735, 0.527309, 0.725873, 1.05616", \
+            "0.214881, 0.307982, 0.35622, 0.430252, 0.549851, 0.748436, 1.07875", \
+            "0.249993, 0.342591, 0.390776, 0.464768, 0.584393, 0.78299, 1.11338", \
+            "0.29643, 0.391111, 0.439252, 0.513171, 0.632752, 0.8314, 1.16182" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0438886, 0.128195, 0.185044, 0.281306, 0.449077, 0.733791, 1.21309", \
-            "0.0439063, 0.128221, 0.185115, 0.281334, 0.449042, 0.733958, 1.21384", \
-            "0.0438525, 0.128298, 0.185142, 0.28136, 0.449053, 0.733962, 1.21323", \
-            "0.0436766, 0.128248, 0.185202, 0.281405, 0.449135, 0.73398, 1.21382", \
-            "0.0434274, 0.128309, 0.18521, 0.281417, 0.449178, 0.734018, 1.21368", \
-            "0.0440642, 0.128292, 0.185106, 0.281395, 0.449189, 0.734003, 1.21383", \
-            "0.0485677, 0.129732, 0.185601, 0.281527, 0.449038, 0.733821, 1.2137" \
+            "0.0438619, 0.128311, 0.185148, 0.281379, 0.449219, 0.733935, 1.21397", \
+            "0.0438939, 0.128249, 0.18514, 0.281412, 0.44913, 0.734003, 1.21401", \
+            "0.0438252, 0.128372, 0.185145, 0.281453, 0.449049, 0.733999, 1.21425", \
+            "0.0437422, 0.128344, 0.185251, 0.281493, 0.449128, 0.733796, 1.21416", \
+            "0.0434475, 0.12844, 0.185302, 0.281523, 0.449051, 0.733683, 1.2141", \
+            "0.0441062, 0.128498, 0.185293, 0.281507, 0.449028, 0.733838, 1.21371", \
+            "0.0487292, 0.129815, 0.18575, 0.281637, 0.449063, 0.733977, 1.21418" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.382202, 0.529402, 0.592101, 0.675201, 0.791952, 0.964665, 1.23529", \
-            "0.390277, 0.53742, 0.600161, 0.683262, 0.800056, 0.972795, 1.24344", \
-            "0.402966, 0.549875, 0.612704, 0.695867, 0.812739, 0.985506, 1.25617", \
-            "0.419261, 0.565949, 0.628868, 0.712135, 0.829043, 1.00186, 1.27255", \
-            "0.44147, 0.587969, 0.65095, 0.734264, 0.851247, 1.02408, 1.29473", \
-            "0.474823, 0.621299, 0.6843, 0.767633, 0.884622, 1.05745, 1.32815", \
-            "0.52171, 0.668574, 0.731462, 0.814642, 0.931525, 1.10429, 1.37495" \
+            "0.382594, 0.529342, 0.592186, 0.675387, 0.792269, 0.965033, 1.23564", \
+            "0.390708, 0.537367, 0.600263, 0.683472, 0.800385, 0.973181, 1.2438", \
+            "0.403411, 0.549826, 0.612795, 0.696071, 0.813069, 0.985904, 1.25657", \
+            "0.419688, 0.565872, 0.628939, 0.712368, 0.829387, 1.00225, 1.27293", \
+            "0.441934, 0.587863, 0.651009, 0.734478, 0.851601, 1.0245, 1.29517", \
+            "0.475339, 0.621158, 0.684334, 0.767844, 0.884982, 1.0579, 1.32858", \
+            "0.522181, 0.668341, 0.731441, 0.814835, 0.931896, 1.10475, 1.37539" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0917956, 0.188781, 0.233893, 0.301798, 0.413977, 0.608935, 0.947853", \
-            "0.0916814, 0.188755, 0.233924, 0.301977, 0.414102, 0.608966, 0.947277", \
-            "0.0915913, 0.188682, 0.234049, 0.302286, 0.414392, 0.609077, 0.947806", \
-            "0.0912666, 0.18863, 0.234205, 0.302499, 0.414568, 0.6092, 0.947244", \
-            "0.0911229, 0.188573, 0.234322, 0.30276, 0.414879, 0.609058, 0.947992", \
-            "0.0911653, 0.188596, 0.234346, 0.302764, 0.414911, 0.608542, 0.947124", \
-            "0.0915154, 0.188648, 0.234122, 0.302464, 0.414494, 0.609101, 0.947381" \
+            "0.0915416, 0.188602, 0.234123, 0.30234, 0.414555, 0.608615, 0.94779", \
+            "0.0914524, 0.188566, 0.234073, 0.302455, 0.414446, 0.608406, 0.947814", \
+            "0.0912991, 0.188541, 0.234269, 0.302752, 0.414475, 0.60863, 0.948211", \
+            "0.0910946, 0.188434, 0.234351, 0.302938, 0.41489, 0.608927, 0.948344", \
+            "0.0909876, 0.188383, 0.23438, 0.303197, 0.414971, 0.609227, 0.948435", \
+            "0.0909165, 0.188376, 0.234422, 0.303233, 0.414981, 0.608958, 0.948093", \
+            "0.0910927, 0.188477, 0.234305, 0.303076, 0.414877, 0.608741, 0.948468" \
           );
         }
       }
@@ -553,24 +553,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.026311, 0.0265272, 0.0266648, 0.0267069, 0.0267845, 0.0268266, 0.0268951", \
-            "0.0263336, 0.0265456, 0.026685, 0.0267289, 0.0268066, 0.026847, 0.0269201", \
-            "0.0265083, 0.0267096, 0.0268493, 0.0268951, 0.0269747, 0.0270172, 0.0270918", \
-            "0.0268571, 0.0270323, 0.0271765, 0.027225, 0.0273106, 0.0273559, 0.0274342", \
-            "0.0274576, 0.0275971, 0.0277381, 0.0277884, 0.0278805, 0.0279337, 0.0280044", \
-            "0.0284916, 0.0285685, 0.0286944, 0.0287401, 0.0288376, 0.0289044, 0.0289935", \
-            "0.0300138, 0.0300403, 0.0301387, 0.0301682, 0.0302658, 0.0303408, 0.0304419" \
+            "0.0262694, 0.0264781, 0.026616, 0.0266572, 0.0267365, 0.026777, 0.0268351", \
+            "0.0262913, 0.0264967, 0.0266358, 0.0266799, 0.0267568, 0.026796, 0.0268569", \
+            "0.0264668, 0.0266597, 0.0268017, 0.0268473, 0.0269259, 0.0269701, 0.0270298", \
+            "0.0268144, 0.0269864, 0.0271282, 0.0271763, 0.0272615, 0.0273117, 0.0273727", \
+            "0.0274168, 0.027551, 0.0276913, 0.0277442, 0.0278327, 0.0278905, 0.0279572", \
+            "0.0284528, 0.0285228, 0.0286512, 0.0286981, 0.028791, 0.0288589, 0.0289305", \
+            "0.0299751, 0.0300001, 0.0301007, 0.0301336, 0.0302283, 0.0303005, 0.0303838" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0264439, 0.0256057, 0.0255668, 0.0255608, 0.0255706, 0.025589, 0.025611", \
-            "0.0264599, 0.025622, 0.0255862, 0.0255801, 0.0255898, 0.0256093, 0.0256308", \
-            "0.0266225, 0.025785, 0.0257552, 0.0257475, 0.0257583, 0.0257782, 0.0258007", \
-            "0.0269695, 0.0261313, 0.0261113, 0.0261042, 0.026114, 0.0261335, 0.0261573", \
-            "0.0275431, 0.0267155, 0.0267001, 0.0266938, 0.0267037, 0.026724, 0.0267476", \
-            "0.0284561, 0.027677, 0.0276585, 0.0276516, 0.0276628, 0.0276808, 0.0277044", \
-            "0.0297671, 0.029148, 0.0291235, 0.0291145, 0.029123, 0.029141, 0.0291636" \
+            "0.0262974, 0.0254629, 0.0254243, 0.0254177, 0.0254288, 0.0254473, 0.02547", \
+            "0.0263137, 0.0254802, 0.0254437, 0.0254375, 0.0254478, 0.0254674, 0.0254896", \
+            "0.0264779, 0.0256439, 0.0256145, 0.0256067, 0.0256174, 0.0256379, 0.02566", \
+            "0.0268258, 0.0259922, 0.0259722, 0.0259655, 0.0259754, 0.0259965, 0.0260204", \
+            "0.0274012, 0.0265774, 0.0265639, 0.026558, 0.0265673, 0.0265877, 0.0266111", \
+            "0.0283137, 0.0275395, 0.0275225, 0.0275156, 0.027524, 0.0275481, 0.0275701", \
+            "0.0296228, 0.0290164, 0.0289917, 0.028983, 0.0289918, 0.0290102, 0.0290346" \
           );
         }
       }
@@ -585,46 +585,46 @@ library (spire_typ_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_7x7) {
           values ( \
-            "0.151743, 0.245938, 0.294134, 0.367995, 0.487449, 0.686011, 1.01626", \
-            "0.159827, 0.254052, 0.302247, 0.376129, 0.495584, 0.694145, 1.02439", \
-            "0.172569, 0.26679, 0.314996, 0.388895, 0.50838, 0.706918, 1.03717", \
-            "0.189035, 0.283205, 0.331408, 0.405336, 0.524845, 0.723369, 1.05362", \
-            "0.211823, 0.305763, 0.353962, 0.427889, 0.547422, 0.745937, 1.07624", \
-            "0.246928, 0.340466, 0.38858, 0.462485, 0.582007, 0.78052, 1.11085", \
-            "0.293295, 0.389073, 0.43717, 0.510962, 0.630437, 0.829056, 1.15937" \
+            "0.151465, 0.245814, 0.294005, 0.367869, 0.487318, 0.685769, 1.01602", \
+            "0.159566, 0.253935, 0.30213, 0.37599, 0.495464, 0.693892, 1.02416", \
+            "0.172314, 0.266687, 0.314895, 0.388783, 0.508273, 0.706677, 1.03694", \
+            "0.188775, 0.283106, 0.331304, 0.405221, 0.524748, 0.723168, 1.05342", \
+            "0.211586, 0.305674, 0.353858, 0.427796, 0.547339, 0.745765, 1.07604", \
+            "0.2467, 0.34038, 0.388516, 0.462395, 0.581952, 0.780381, 1.1107", \
+            "0.293083, 0.388992, 0.437093, 0.510895, 0.630393, 0.828854, 1.15918" \
           );
         }
         rise_transition (delay_7x7) {
           values ( \
-            "0.0435424, 0.127839, 0.184518, 0.28068, 0.448165, 0.732936, 1.21221", \
-            "0.0435679, 0.127822, 0.184617, 0.280703, 0.448205, 0.73307, 1.2129", \
-            "0.0435914, 0.127895, 0.184708, 0.280742, 0.448286, 0.733062, 1.21233", \
-            "0.0434969, 0.127985, 0.184622, 0.280801, 0.448207, 0.733071, 1.21287", \
-            "0.0432093, 0.127959, 0.184735, 0.280809, 0.448354, 0.733077, 1.21257", \
-            "0.0438964, 0.127988, 0.184623, 0.280778, 0.448304, 0.733013, 1.21288", \
-            "0.0485669, 0.129296, 0.185186, 0.280883, 0.448236, 0.732955, 1.21276" \
+            "0.0434501, 0.127733, 0.184395, 0.280554, 0.448083, 0.732688, 1.21271", \
+            "0.0435249, 0.127808, 0.184506, 0.28057, 0.447942, 0.732784, 1.21276", \
+            "0.0435257, 0.127883, 0.18453, 0.28061, 0.448003, 0.73279, 1.21302", \
+            "0.0434531, 0.127927, 0.184491, 0.280654, 0.44793, 0.732532, 1.21292", \
+            "0.0431553, 0.12784, 0.184551, 0.280701, 0.448001, 0.732636, 1.21284", \
+            "0.0438014, 0.127949, 0.184585, 0.28066, 0.447992, 0.732597, 1.21244", \
+            "0.0484111, 0.129309, 0.185066, 0.280772, 0.448018, 0.732764, 1.21292" \
           );
         }
         cell_fall (delay_7x7) {
           values ( \
-            "0.379364, 0.528193, 0.591256, 0.674586, 0.79151, 0.964342, 1.23507", \
-            "0.387464, 0.536219, 0.599328, 0.68266, 0.799623, 0.972479, 1.24323", \
-            "0.400164, 0.548682, 0.611885, 0.695282, 0.812319, 0.9852, 1.25596", \
-            "0.416476, 0.564771, 0.628055, 0.711562, 0.828638, 1.00157, 1.27235", \
-            "0.438709, 0.586805, 0.650156, 0.733712, 0.850856, 1.02381, 1.29455", \
-            "0.472111, 0.620165, 0.683524, 0.767095, 0.884257, 1.0572, 1.32801", \
-            "0.519021, 0.667512, 0.730735, 0.814153, 0.931216, 1.10412, 1.3749" \
+            "0.377148, 0.525537, 0.588845, 0.672371, 0.789453, 0.962345, 1.23306", \
+            "0.385293, 0.533575, 0.59692, 0.680473, 0.797583, 0.970503, 1.24121", \
+            "0.398013, 0.546066, 0.609497, 0.693097, 0.810297, 0.983256, 1.25401", \
+            "0.41441, 0.562158, 0.625694, 0.709412, 0.826662, 0.999657, 1.27041", \
+            "0.436676, 0.584184, 0.647795, 0.731588, 0.848904, 1.02194, 1.29268", \
+            "0.470053, 0.617476, 0.681096, 0.764939, 0.882274, 1.05534, 1.32613", \
+            "0.516846, 0.664612, 0.728149, 0.811858, 0.929143, 1.10215, 1.37292" \
           );
         }
         fall_transition (delay_7x7) {
           values ( \
-            "0.0901797, 0.1878, 0.232907, 0.300891, 0.413108, 0.608215, 0.9473", \
-            "0.0901116, 0.187751, 0.232977, 0.301057, 0.413227, 0.608234, 0.946707", \
-            "0.0899699, 0.187653, 0.233073, 0.301348, 0.413504, 0.608333, 0.947248", \
-            "0.0897738, 0.187647, 0.23322, 0.301556, 0.413622, 0.60845, 0.946669", \
-            "0.0896521, 0.187586, 0.233304, 0.301765, 0.413968, 0.608301, 0.947448", \
-            "0.0896124, 0.187608, 0.233354, 0.301825, 0.413987, 0.607817, 0.946549", \
-            "0.0899624, 0.187698, 0.233182, 0.301547, 0.413618, 0.608375, 0.946816" \
+            "0.089564, 0.187401, 0.233047, 0.301302, 0.413545, 0.607887, 0.947157", \
+            "0.0895167, 0.187383, 0.233076, 0.301422, 0.413351, 0.607706, 0.947185", \
+            "0.0893367, 0.187241, 0.233087, 0.301787, 0.41366, 0.607688, 0.947591", \
+            "0.089096, 0.187261, 0.233246, 0.302063, 0.413805, 0.608164, 0.947706", \
+            "0.0889325, 0.187165, 0.233292, 0.302108, 0.414014, 0.608478, 0.947785", \
+            "0.0889046, 0.187128, 0.233324, 0.302193, 0.414149, 0.608206, 0.947446", \
+            "0.0891097, 0.187248, 0.23327, 0.302144, 0.414056, 0.608018, 0.947805" \
           );
         }
       }
@@ -632,24 +632,24 @@ library (spire_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (energy_7x7) {
           values ( \
-            "0.026311, 0.0265272, 0.0266648, 0.0267069, 0.0267845, 0.0268266, 0.0268951", \
-            "0.0263336, 0.0265456, 0.026685, 0.0267289, 0.0268066, 0.026847, 0.0269201", \
-            "0.0265083, 0.0267096, 0.0268493, 0.0268951, 0.0269747, 0.0270172, 0.0270918", \
-            "0.0268571, 0.0270323, 0.0271765, 0.027225, 0.0273106, 0.0273559, 0.0274342", \
-            "0.0274576, 0.0275971, 0.0277381, 0.0277884, 0.0278805, 0.0279337, 0.0280044", \
-            "0.0284916, 0.0285685, 0.0286944, 0.0287401, 0.0288376, 0.0289044, 0.0289935", \
-            "0.0300138, 0.0300403, 0.0301387, 0.0301682, 0.0302658, 0.0303408, 0.0304419" \
+            "0.0262694, 0.0264781, 0.026616, 0.0266572, 0.0267365, 0.026777, 0.0268351", \
+            "0.0262913, 0.0264967, 0.0266358, 0.0266799, 0.0267568, 0.026796, 0.0268569", \
+            "0.0264668, 0.0266597, 0.0268017, 0.0268473, 0.0269259, 0.0269701, 0.0270298", \
+            "0.0268144, 0.0269864, 0.0271282, 0.0271763, 0.0272615, 0.0273117, 0.0273727", \
+            "0.0274168, 0.027551, 0.0276913, 0.0277442, 0.0278327, 0.0278905, 0.0279572", \
+            "0.0284528, 0.0285228, 0.0286512, 0.0286981, 0.028791, 0.0288589, 0.0289305", \
+            "0.0299751, 0.0300001, 0.0301007, 0.0301336, 0.0302283, 0.0303005, 0.0303838" \
           );
         }
         fall_power (energy_7x7) {
           values ( \
-            "0.0264439, 0.0256057, 0.0255668, 0.0255608, 0.0255706, 0.025589, 0.025611", \
-            "0.0264599, 0.025622, 0.0255862, 0.0255801, 0.0255898, 0.0256093, 0.0256308", \
-            "0.0266225, 0.025785, 0.0257552, 0.0257475, 0.0257583, 0.0257782, 0.0258007", \
-            "0.0269695, 0.0261313, 0.0261113, 0.0261042, 0.026114, 0.0261335, 0.0261573", \
-            "0.0275431, 0.0267155, 0.0267001, 0.0266938, 0.0267037, 0.026724, 0.0267476", \
-            "0.0284561, 0.027677, 0.0276585, 0.0276516, 0.0276628, 0.0276808, 0.0277044", \
-            "0.0297671, 0.029148, 0.0291235, 0.0291145, 0.029123, 0.029141, 0.0291636" \
+            "0.0262974, 0.0254629, 0.0254243, 0.0254177, 0.0254288, 0.0254473, 0.02547", \
+            "0.0263137, 0.0254802, 0.0254437, 0.0254375, 0.0254478, 0.0254674, 0.0254896", \
+            "0.0264779, 0.0256439, 0.0256145, 0.0256067, 0.0256174, 0.0256379, 0.02566", \
+            "0.0268258, 0.0259922, 0.0259722, 0.0259655, 0.0259754, 0.0259965, 0.0260204", \
+            "0.0274012, 0.0265774, 0.0265639, 0.026558, 0.0265673, 0.0265877, 0.0266111", \
+            "0.0283137, 0.0275395, 0.0275225, 0.0275156, 0.027524, 0.0275481, 0.0275701", \
+            "0.0296228, 0.0290164, 0.0289917, 0.028983, 0.0289918, 0.0290102, 0.0290346" \
           );
         }
       }

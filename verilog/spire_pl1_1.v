@@ -24,10 +24,10 @@ module spire_pl1_1 (Q, CLK, D);
 	buf (Q, state);
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.267, 0.556);
-		$setuphold(posedge CLK, D, 0.037, 0.279, notifier);
-		$width(posedge CLK, 0.187, 0, notifier);
-		$width(negedge CLK, 0.269, 0, notifier);
+		(posedge CLK => (Q +: D)) = (0.268, 0.557);
+		$setuphold(posedge CLK, D, 0.037, 0.284, notifier);
+		$width(posedge CLK, 0.191, 0, notifier);
+		$width(negedge CLK, 0.276, 0, notifier);
 	endspecify
 
 endmodule

@@ -32,11 +32,11 @@ module spire_pl2_1 (Q0, Q1, CLK, D0, D1);
 
 	specify
 		(posedge CLK => (Q0 +: D0)) = (0.248, 0.529);
-		(posedge CLK => (Q1 +: D1)) = (0.246, 0.528);
-		$setuphold(posedge CLK, D0, 0.044, 0.279, notifier0);
-		$setuphold(posedge CLK, D1, 0.044, 0.279, notifier1);
+		(posedge CLK => (Q1 +: D1)) = (0.246, 0.526);
+		$setuphold(posedge CLK, D0, 0.044, 0.284, notifier0);
+		$setuphold(posedge CLK, D1, 0.044, 0.284, notifier1);
 		$width(posedge CLK, 0.167, 0, notifier);
-		$width(negedge CLK, 0.291, 0, notifier);
+		$width(negedge CLK, 0.306, 0, notifier);
 	endspecify
 
 endmodule
