@@ -214,3 +214,8 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - high
      - MF, a C2-gated pull-up on C1, starts the chain near the ramp's top.
      - Rows ``slow_clock_capture``, ``slow_clock_mismatch``; signoff/fast.toml.
+   * - T6
+     - spire_pl1_1 and spire_pl2_1 missed the first edge after power-up with CLK low at slow_1p08V_m40C: MH, gated by CLKB, left CLKB near 0.67 V.
+     - high
+     - MU charges VV until the first edge sets PU.
+     - Row ``power_up_capture``; ``make check-power-up``.

@@ -21,6 +21,6 @@ The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, with Magic, xschem, ngsp
 
 Four registers and spire_tap are drawn and pass the kit's DRC and LVS, with nothing above Metal2. spire_pl1_1 and spire_pl2_1 are pulsed latches of one and two bits whose generator gives CLKB a reduced high level from a thick-oxide MOS reservoir in the device layers (doc/pulse-generator.md, Redesign within Metal2) and holds its middle node with a keeper against a false window. spire_plf1_1 and spire_plf2_1 are their full-swing twins, on chains with the last stage on VDD, a feedback device MF that makes the chain wait for the top of a slow clock edge, and the shortest middle stage that covers their own write need and captures with a 0.4 ns clock transition under mismatch (doc/pulse-generator.md, Full-swing twin and Two-bit generators). The twins are the references of the energy saving row and library cells of their own. In a two-bit register both latches share one generator, which is where spire_plf2_1 comes below the kit flip-flop's energy a bit.
 
-Every register has Liberty files at the three corners from the characteriser in char/, with one ff group a bit, and Verilog models written from the typical Liberty. signoff's logic, liberty and arcs checks pass on them, and doc/datasheet.md compares them with the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1. The own swing, window, slow-clock, energy, energy breakdown, retention, disturb, critical charge and compare benches run on their extracted netlists at the three corners, each bench on every register it judges in one entry and every bit of a register in one deck. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). Three rows are not met: the window race bound of the low-swing registers, the energy saving, and the critical charge of the generator node x2_c2 in spire_plf1_1 at slow_1p08V_m40C (doc/qcrit.md). The four-bit registers, the other cells, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
+Every register has Liberty files at the three corners from the characteriser in char/, with one ff group a bit, and Verilog models written from the typical Liberty. signoff's logic, liberty and arcs checks pass on them, and doc/datasheet.md compares them with the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1. The own swing, window, slow-clock, power-up, energy, energy breakdown, retention, disturb, critical charge and compare benches run on their extracted netlists at the three corners, each bench on every register it judges in one entry and every bit of a register in one deck. Retention and disturb pass, and the two keeper faults are caught (doc/retention.md). Three rows are not met: the window race bound of the low-swing registers, the energy saving, and the critical charge of the generator node x2_c2 in spire_plf1_1 at slow_1p08V_m40C (doc/qcrit.md). The four-bit registers, the other cells, the remaining benches and faults, and the block are not built yet. Every open item is listed with its reason in signoff/pending.
 
-`make check-benches` runs the tests of the benches' own measurement code, the critical charge bench included, and of the study's collector, and `make check-char` those of the characteriser, the Verilog generator and the compare bench. `make check-breakdown` holds the breakdown bench's last-stage branch against a second simulation with the twin's last stage on a supply of its own, and `make check-slow-clock` holds the slow-clock bench's clock-to-Q against ngspice's own measures of the same register. `make test` runs all four. The fast corner fast_1p32V_m40C is run apart from `make test` with `signoff sim` on signoff/fast.toml, as its first lines show. The studies of doc/pulse-generator.md are run apart from `make test` too, with `signoff sim` on signoff/study.toml, signoff/redesign.toml and signoff/twin.toml as that page describes.
+`make check-benches` runs the tests of the benches' own measurement code, the critical charge bench included, and of the study's collector, and `make check-char` those of the characteriser, the Verilog generator and the compare bench. `make check-breakdown` holds the breakdown bench's last-stage branch against a second simulation with the twin's last stage on a supply of its own, `make check-slow-clock` holds the slow-clock bench's clock-to-Q against ngspice's own measures of the same register, and `make check-power-up` does the same for the power-up bench's CLKB before the first edge and that edge's clock-to-Q. `make test` runs all five. The fast corner fast_1p32V_m40C is run apart from `make test` with `signoff sim` on signoff/fast.toml, as its first lines show. The studies of doc/pulse-generator.md are run apart from `make test` too, with `signoff sim` on signoff/study.toml, signoff/redesign.toml and signoff/twin.toml as that page describes.

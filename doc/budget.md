@@ -173,6 +173,8 @@ The benches took 2193 s of processor time, 548 s a register with the kit's runs 
 
 The slow-clock bench came after that run. In the CI run at commit 33e2704, on all eight cores, its entry on nominal devices made 12 ngspice runs at the three corners in 57.2 s, and its mismatch entry 120 runs, the two twins in each of 20 samples at each corner, in 560.9 s, by the wall times that it prints for each register. That is about 10.3 core-minutes more for the own benches, and the slow-clock check adds 8 s to make test. Neither is in the projection below.
 
+The power-up bench came later still. In the signoff run at commit ae50401, on all eight cores, its entry made 12 ngspice runs at the three corners, one deck a register with both supply ramps, in 245.8 s by the wall times that it prints for each register (83.3, 80.0 and 82.5 s a corner). Almost all of it is the 100 us ramp, which the step limit of 20 ns cuts into about 5000 steps. That is about 4.1 core-minutes more for the own benches, and the power-up check adds two runs and 44 s to make test on two cores (CI run at commit ae50401). Neither is in the projection below.
+
 The swing, window and retention benches share the 4 ms history of each low-swing register (Pulse generator, Benches). It ran once a corner in this run except once, when the swing and retention benches of spire_pl2_1 reached it at the same time and both ran it (the swing bench's single run). Before the histories were shared, the swing bench ran spire_pl1_1's history again at each corner, 21.5 s at the typical corner in a scratch run at commit 4097d1b.
 
 The write-need seeds saved nothing in this run. signoff queued the window bench's corners in turn, the typical corner first, and at slow_1p08V_125C every seeded search of every register fell back to the full bracket (13 and 14 runs where 11 and 12 are the unseeded counts). At slow_1p08V_m40C the twins' seeds held (8 runs) and the low-swing registers' fell back again. The low-swing registers' write needs move by 40% or more between corners, more than the sixteenth of the bracket that a seed takes.

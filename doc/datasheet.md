@@ -1,6 +1,6 @@
 # Registers
 
-spire_pl1_1, spire_plf1_1, spire_pl2_1 and spire_plf2_1 are positive-edge registers of one and two bits for the IHP SG13G2 process at 1.2 V. Each bit is one DCVSPG latch (spire_dcvspg), and each register has one pulse generator, which opens its latches for a short window after each rising edge of CLK. In spire_pl1_1 and spire_pl2_1 the generators spire_pg1 and spire_pg2 give the window clock CLKB a reduced high level, about 0.2 V below VDD at the typical corner, and hold their middle node with a keeper. spire_plf1_1 and spire_plf2_1 are their full-swing twins. spire_pgf1 and spire_pgf2 run their last stage from VDD and have no header, no reservoir and no keeper, so CLKB swings rail to rail and the chain can be short. In each, the feedback PMOS MF from VDD to C1, gated by C2, holds C1 high until CLK is near the top of its rising edge, so the window opens only once the CLK-gated pass devices conduct (doc/pulse-generator.md, Full-swing twin and Two-bit generators). In a two-bit register both latches share the generator. To static timing every register is an ordinary flip-flop of one or two bits, and the window clock never leaves the cell.
+spire_pl1_1, spire_plf1_1, spire_pl2_1 and spire_plf2_1 are positive-edge registers of one and two bits for the IHP SG13G2 process at 1.2 V. Each bit is one DCVSPG latch (spire_dcvspg), and each register has one pulse generator, which opens its latches for a short window after each rising edge of CLK. In spire_pl1_1 and spire_pl2_1 the generators spire_pg1 and spire_pg2 give the window clock CLKB a reduced high level, about 0.2 V below VDD at the typical corner, hold their middle node with a keeper, and charge their virtual rail from power-up until the first clock edge with a power-up header. spire_plf1_1 and spire_plf2_1 are their full-swing twins. spire_pgf1 and spire_pgf2 run their last stage from VDD and have no header, no reservoir and no keeper, so CLKB swings rail to rail and the chain can be short. In each, the feedback PMOS MF from VDD to C1, gated by C2, holds C1 high until CLK is near the top of its rising edge, so the window opens only once the CLK-gated pass devices conduct (doc/pulse-generator.md, Full-swing twin and Two-bit generators). In a two-bit register both latches share the generator. To static timing every register is an ordinary flip-flop of one or two bits, and the window clock never leaves the cell.
 
 ## Pins
 
@@ -12,16 +12,16 @@ spire_pl1_1, spire_plf1_1, spire_pl2_1 and spire_plf2_1 are positive-edge regist
 | VDD | supply | 1.2 V, on the upper Metal1 rail | |
 | VSS | ground | on the lower Metal1 rail | |
 
-The Liberty function of a one-bit register is `ff (IQ, IQN)` with `clocked_on : "CLK"` and `next_state : "D"`, and Q is IQ. A two-bit register has `ff (IQ0, IQN0)` with `next_state : "D0"` and `ff (IQ1, IQN1)` with `next_state : "D1"`, both clocked on CLK. The registers power up unknown. The Verilog models (verilog/CELL.v) are written by char/verilog.tcl from the typical Liberty file and carry its specify delays and checks, one state a bit.
+The Liberty function of a one-bit register is `ff (IQ, IQN)` with `clocked_on : "CLK"` and `next_state : "D"`, and Q is IQ. A two-bit register has `ff (IQ0, IQN0)` with `next_state : "D0"` and `ff (IQ1, IQN1)` with `next_state : "D1"`, both clocked on CLK. The registers power up unknown, and the first rising edge of CLK writes D, even when CLK has been low since VDD rose (power-up bench, Pulse generator page, Limits). The Verilog models (verilog/CELL.v) are written by char/verilog.tcl from the typical Liberty file and carry its specify delays and checks, one state a bit.
 
 | cell | width x height | area | area a bit |
 | --- | --- | --- | --- |
 | spire_pl1_1 | 26.88 um x 5.04 um (56 sites) | 135.48 um2 | 135.48 um2 |
 | spire_plf1_1 | 13.92 um x 5.04 um (29 sites) | 70.16 um2 | 70.16 um2 |
-| spire_pl2_1 | 44.16 um x 5.04 um (92 sites) | 222.57 um2 | 111.29 um2 |
+| spire_pl2_1 | 44.64 um x 5.04 um (93 sites) | 224.99 um2 | 112.49 um2 |
 | spire_plf2_1 | 22.56 um x 5.04 um (47 sites) | 113.70 um2 | 56.85 um2 |
 
-Every cell sits on the site spire_core, with its rails on the cell edges. The low-swing registers are wider by their thick-oxide reservoir (10.6 um in spire_pl1_1), header, keeper and longer MPB.
+Every cell sits on the site spire_core, with its rails on the cell edges. The low-swing registers are wider by their thick-oxide reservoir, header, keeper, power-up header and longer MPB.
 
 The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The slow-clock bench (benches/slow_clock.tcl) drives CLK with a 0.4 ns ramp (20% to 80%) through 100 ohm and D from sg13g2_buf_1, and loads every Q with sg13g2_inv_1 and 2 fF. In the CI run at commit 33e2704 every register captured every bit on nominal devices at the three corners, and the twins did so in each of 20 mismatch samples at every corner. At fast_1p32V_m40C, run apart from CI with `signoff sim signoff/fast.toml`, no register lost a write on nominal devices, and neither twin did in 20 samples. In the twins MF makes the chain wait for the top of a slow edge (doc/pulse-generator.md, Full-swing twin).
 
@@ -69,47 +69,47 @@ At typ_1p20V_25C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling (ps) | 267.1 / 556.2 | 226.5 / 518.4 | 248.2 / 529.4 | 240.4 / 545.1 |
-| Q transition, rising / falling (ps) | 129.9 / 188.2 | 159.7 / 181.3 | 128.2 / 188.8 | 194.3 / 184.1 |
+| clock-to-Q, Q rising / falling (ps) | 267.7 / 556.8 | 226.5 / 518.4 | 248.2 / 529.3 | 240.4 / 545.1 |
+| Q transition, rising / falling (ps) | 130.1 / 188.2 | 159.7 / 181.3 | 128.3 / 188.6 | 194.3 / 184.1 |
 | setup, D rising / falling (ps) | 31.2 / 37.5 | 31.2 / 62.5 | 37.5 / 43.8 | 31.2 / 68.8 |
-| hold, D rising / falling (ps) | 278.9 / 268.8 | 96.1 / 111.3 | 278.9 / 263.7 | 91.0 / 111.3 |
-| minimum pulse width, high / low (ps) | 186.8 / 268.8 | 127.3 / 179.0 | 167.0 / 291.3 | 127.3 / 171.6 |
-| CLK / D capacitance (fF) | 6.57 / 4.00 | 6.81 / 4.00 | 13.92 / 4.00 | 11.07 / 4.00 |
-| leakage, mean of eight states (nW) | 0.392 | 0.352 | 0.782 | 0.673 |
+| hold, D rising / falling (ps) | 284.0 / 268.8 | 96.1 / 111.3 | 284.0 / 263.7 | 91.0 / 111.3 |
+| minimum pulse width, high / low (ps) | 190.8 / 276.3 | 127.3 / 179.0 | 167.0 / 306.2 | 127.3 / 171.6 |
+| CLK / D capacitance (fF) | 6.59 / 4.00 | 6.81 / 4.00 | 14.02 / 4.00 | 11.07 / 4.00 |
+| leakage, mean of eight states (nW) | 0.388 | 0.352 | 0.777 | 0.673 |
 
 At slow_1p08V_125C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling (ps) | 449.6 / 923.9 | 365.6 / 846.4 | 414.4 / 875.8 | 398.7 / 905.3 |
-| Q transition, rising / falling (ps) | 205.5 / 302.6 | 259.1 / 293.6 | 203.1 / 303.8 | 341.6 / 300.4 |
-| setup, D rising / falling (ps) | 50.0 / 56.2 | 50.0 / 100.0 | 62.5 / 68.8 | 56.2 / 106.2 |
-| hold, D rising / falling (ps) | 461.7 / 446.5 | 157.0 / 177.3 | 446.5 / 426.2 | 141.8 / 172.3 |
-| minimum pulse width, high / low (ps) | 317.7 / 448.4 | 198.7 / 291.3 | 278.0 / 478.3 | 198.7 / 268.8 |
-| CLK / D capacitance (fF) | 6.44 / 3.88 | 6.68 / 3.88 | 13.72 / 3.89 | 10.86 / 3.88 |
-| leakage, mean of eight states (nW) | 1.643 | 1.641 | 3.248 | 3.124 |
+| clock-to-Q, Q rising / falling (ps) | 450.1 / 924.2 | 365.6 / 846.4 | 411.6 / 875.4 | 398.7 / 905.3 |
+| Q transition, rising / falling (ps) | 205.7 / 302.7 | 259.1 / 293.6 | 202.6 / 303.8 | 341.6 / 300.4 |
+| setup, D rising / falling (ps) | 50.0 / 56.2 | 50.0 / 100.0 | 56.2 / 62.5 | 56.2 / 106.2 |
+| hold, D rising / falling (ps) | 466.8 / 451.6 | 157.0 / 177.3 | 456.6 / 431.2 | 141.8 / 172.3 |
+| minimum pulse width, high / low (ps) | 317.7 / 463.4 | 198.7 / 291.3 | 274.1 / 485.8 | 198.7 / 268.8 |
+| CLK / D capacitance (fF) | 6.47 / 3.88 | 6.68 / 3.88 | 13.82 / 3.88 | 10.86 / 3.88 |
+| leakage, mean of eight states (nW) | 1.627 | 1.641 | 3.225 | 3.124 |
 
 At slow_1p08V_m40C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, Q rising / falling (ps) | 507.9 / 927.4 | 368.7 / 778.7 | 454.8 / 871.5 | 433.8 / 849.1 |
-| Q transition, rising / falling (ps) | 196.8 / 228.7 | 267.9 / 229.9 | 191.2 / 231.4 | 424.8 / 235.9 |
-| setup, D rising / falling (ps) | 31.2 / 43.8 | 43.8 / 100.0 | 43.8 / 68.8 | 56.2 / 106.2 |
-| hold, D rising / falling (ps) | 380.5 / 395.7 | 157.0 / 177.3 | 375.4 / 380.5 | 141.8 / 172.3 |
-| minimum pulse width, high / low (ps) | 369.3 / 463.4 | 198.7 / 291.3 | 317.7 / 485.8 | 198.7 / 268.8 |
-| CLK / D capacitance (fF) | 6.46 / 3.89 | 6.70 / 3.89 | 13.75 / 3.90 | 10.89 / 3.89 |
-| leakage, mean of eight states (nW) | 0.0177 | 0.0152 | 0.0362 | 0.0298 |
+| clock-to-Q, Q rising / falling (ps) | 510.5 / 930.0 | 368.7 / 778.7 | 459.4 / 870.5 | 433.8 / 849.1 |
+| Q transition, rising / falling (ps) | 196.1 / 228.9 | 267.9 / 229.9 | 191.8 / 232.1 | 424.8 / 235.9 |
+| setup, D rising / falling (ps) | 31.2 / 43.8 | 43.8 / 100.0 | 50.0 / 62.5 | 56.2 / 106.2 |
+| hold, D rising / falling (ps) | 390.6 / 400.8 | 157.0 / 177.3 | 380.5 / 385.5 | 141.8 / 172.3 |
+| minimum pulse width, high / low (ps) | 373.2 / 478.3 | 198.7 / 291.3 | 321.7 / 500.8 | 198.7 / 268.8 |
+| CLK / D capacitance (fF) | 6.49 / 3.89 | 6.70 / 3.89 | 13.85 / 3.89 | 10.89 / 3.89 |
+| leakage, mean of eight states (nW) | 0.0180 | 0.0152 | 0.0365 | 0.0298 |
 
-Q falls much later than it rises in every register because the new value reaches QB through the 0.36/0.50 load PMOS when a 0 is written, and through the NMOS pass stack when a 1 is written. The long load halves the write need of a single pass stack at the reduced CLKB level, which the low-swing registers need, and the twins share the core. The twins' hold is about 170 ps to 285 ps shorter, because their windows are 155 ps to 274 ps long where the low-swing registers' are 437 ps to 717 ps (window bench, clocked mode, CI run at commit 33e2704). A two-bit register loads CLK 1.6 to 2.1 times as much as a one-bit one, because each bit's CLK-gated pass devices hang on CLK.
+Q falls much later than it rises in every register because the new value reaches QB through the 0.36/0.50 load PMOS when a 0 is written, and through the NMOS pass stack when a 1 is written. The long load halves the write need of a single pass stack at the reduced CLKB level, which the low-swing registers need, and the twins share the core. The twins' hold is about 170 ps to 290 ps shorter, because their windows are 155 ps to 274 ps long where the low-swing registers' are 442 ps to 725 ps (window bench, clocked mode, signoff run at commit ae50401). A two-bit register loads CLK 1.6 to 2.1 times as much as a one-bit one, because each bit's CLK-gated pass devices hang on CLK.
 
 ### Agreement with signoff
 
-signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). With MF in the twins it passed liberty (85 items) and arcs (335 items) in the CI run at commit 33e2704. The per-arc deviations above were not tabulated again.
+signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). With MF in the twins it passed liberty (85 items) and arcs (335 items) in the CI run at commit 33e2704. With the power-up header in spire_pl1_1 and spire_pl2_1 it passed liberty (85 items) and arcs (335 items) in the signoff run at commit ae50401. The per-arc deviations above were not tabulated again.
 
 ## Comparison with the kit's flip-flops
 
-The compare bench (benches/compare.tcl) runs the four registers, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the four registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the CI run at commit 33e2704.
+The compare bench (benches/compare.tcl) runs the four registers, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 from their own extracted netlists on the same stimulus, with RESET_B tied high and sg13g2_dfrbp_1's Q_N open. Each kit cell is run once a corner. The critical charge bench (benches/qcrit.tcl) strikes every node with a drain of the four registers and of sg13g2_dfrbp_1. Every figure below is from the compare and critical charge benches of the signoff run at commit ae50401.
 
 Clock-to-Q is taken at 18.6 ps and 23.4 fF. Setup and hold come from the characteriser's searches at 18.6 ps on both pins, the larger of D rising and falling, and D-to-Q is clock-to-Q plus setup. Energy per cycle is at 250 MHz with a 2 fF load, counted as the energy bench counts it (VDD plus the charge that CLK and D deliver, static current included), with D changing in the stated share of cycles. Clock pin capacitance is the charge drawn over each clock edge and the 0.4 ns after it, over the swing. A register of several bits is run with every D on the same stimulus and each Q on its own load. Its clock-to-Q, setup and hold are those of its slowest bit and its energy is given a bit, while clock pin capacitance, leakage and area are those of the whole cell and are divided by the bits for the ratios to sg13g2_dfrbp_1. Leakage is the mean of CLK low and high with Q at 0 and 1 and D equal to Q, after 1 ms held. The critical charge is that of the lowest storage node, struck by its diffusion in both states and at both clock levels (doc/qcrit.md).
 
@@ -117,92 +117,92 @@ At typ_1p20V_25C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area, cell (um2) | 135.50 | 70.16 | 222.60 | 113.70 | 52.62 | 48.99 |
-| clock-to-Q, rising / falling (ps) | 268.7 / 552.4 | 226.6 / 519.5 | 249.1 / 526.2 | 240.8 / 546.0 | 225.3 / 213.8 | 199.1 / 199.4 |
+| area, cell (um2) | 135.50 | 70.16 | 225.00 | 113.70 | 52.62 | 48.99 |
+| clock-to-Q, rising / falling (ps) | 269.2 / 553.1 | 226.6 / 519.5 | 249.2 / 526.2 | 240.8 / 546.0 | 225.3 / 213.8 | 199.1 / 199.4 |
 | setup (ps) | 37.5 | 62.5 | 43.8 | 68.8 | 168.8 | 175.0 |
-| hold (ps) | 278.9 | 111.3 | 278.9 | 111.3 | -81.6 | -86.7 |
-| D-to-Q (ps) | 589.9 | 582.0 | 569.9 | 614.7 | 394.1 | 374.4 |
-| energy a bit at D activity 0 (fJ a cycle) | 43.06 | 35.18 | 38.76 | 24.95 | 26.76 | 26.76 |
-| energy a bit at D activity 0.25 (fJ a cycle) | 53.33 | 45.23 | 48.85 | 35.08 | 35.36 | 34.55 |
-| energy a bit at D activity 0.5 (fJ a cycle) | 63.57 | 55.26 | 58.92 | 45.18 | 43.92 | 42.28 |
-| energy a bit at D activity 1 (fJ a cycle) | 84.00 | 75.30 | 79.03 | 65.40 | 61.04 | 57.72 |
-| clock pin capacitance, cell (fF) | 6.47 | 6.80 | 13.36 | 11.02 | 3.28 | 3.29 |
-| leakage, cell (nW) | 0.375 | 0.334 | 0.748 | 0.638 | 0.520 | 0.463 |
+| hold (ps) | 284.0 | 111.3 | 284.0 | 111.3 | -81.6 | -86.7 |
+| D-to-Q (ps) | 590.6 | 582.0 | 569.9 | 614.7 | 394.1 | 374.4 |
+| energy a bit at D activity 0 (fJ a cycle) | 44.06 | 35.18 | 39.37 | 24.95 | 26.76 | 26.76 |
+| energy a bit at D activity 0.25 (fJ a cycle) | 54.33 | 45.23 | 49.47 | 35.08 | 35.36 | 34.55 |
+| energy a bit at D activity 0.5 (fJ a cycle) | 64.57 | 55.26 | 59.50 | 45.18 | 43.92 | 42.28 |
+| energy a bit at D activity 1 (fJ a cycle) | 85.02 | 75.30 | 79.55 | 65.40 | 61.04 | 57.72 |
+| clock pin capacitance, cell (fF) | 6.51 | 6.80 | 13.43 | 11.02 | 3.28 | 3.29 |
+| leakage, cell (nW) | 0.371 | 0.334 | 0.743 | 0.638 | 0.520 | 0.463 |
 | lowest storage-node critical charge (fC) | 10.48 | 10.48 | 10.48 | 10.48 | 10.05 | not run |
 
 At slow_1p08V_125C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area, cell (um2) | 135.50 | 70.16 | 222.60 | 113.70 | 52.62 | 48.99 |
-| clock-to-Q, rising / falling (ps) | 453.0 / 916.6 | 365.9 / 849.6 | 414.1 / 870.6 | 399.7 / 908.2 | 354.7 / 345.6 | 313.9 / 322.3 |
-| setup (ps) | 56.2 | 100.0 | 68.8 | 106.3 | 287.5 | 293.8 |
-| hold (ps) | 461.7 | 177.3 | 446.5 | 172.3 | -132.4 | -137.5 |
-| D-to-Q (ps) | 972.9 | 949.6 | 939.3 | 1014 | 642.2 | 616.0 |
-| energy a bit at D activity 0 (fJ a cycle) | 35.18 | 28.62 | 31.40 | 20.14 | 21.52 | 21.52 |
-| energy a bit at D activity 0.25 (fJ a cycle) | 43.45 | 36.65 | 39.52 | 28.26 | 28.48 | 27.83 |
-| energy a bit at D activity 0.5 (fJ a cycle) | 51.70 | 44.66 | 47.60 | 36.34 | 35.40 | 34.09 |
-| energy a bit at D activity 1 (fJ a cycle) | 68.16 | 60.67 | 63.74 | 52.49 | 49.22 | 46.59 |
-| clock pin capacitance, cell (fF) | 6.26 | 6.61 | 12.50 | 10.79 | 3.17 | 3.17 |
-| leakage, cell (nW) | 1.524 | 1.522 | 3.010 | 2.885 | 2.628 | 2.324 |
+| area, cell (um2) | 135.50 | 70.16 | 225.00 | 113.70 | 52.62 | 48.99 |
+| clock-to-Q, rising / falling (ps) | 454.1 / 918.1 | 365.9 / 849.6 | 414.3 / 870.9 | 399.7 / 908.2 | 354.7 / 345.6 | 313.9 / 322.3 |
+| setup (ps) | 56.2 | 100.0 | 62.5 | 106.3 | 287.5 | 293.8 |
+| hold (ps) | 466.8 | 177.3 | 456.6 | 172.3 | -132.4 | -137.5 |
+| D-to-Q (ps) | 974.3 | 949.6 | 933.4 | 1014 | 642.2 | 616.0 |
+| energy a bit at D activity 0 (fJ a cycle) | 35.99 | 28.62 | 31.91 | 20.14 | 21.52 | 21.52 |
+| energy a bit at D activity 0.25 (fJ a cycle) | 44.27 | 36.65 | 40.00 | 28.26 | 28.48 | 27.83 |
+| energy a bit at D activity 0.5 (fJ a cycle) | 52.53 | 44.66 | 48.06 | 36.34 | 35.40 | 34.09 |
+| energy a bit at D activity 1 (fJ a cycle) | 68.99 | 60.67 | 64.14 | 52.49 | 49.22 | 46.59 |
+| clock pin capacitance, cell (fF) | 6.29 | 6.61 | 12.54 | 10.79 | 3.17 | 3.17 |
+| leakage, cell (nW) | 1.508 | 1.522 | 2.988 | 2.885 | 2.628 | 2.324 |
 | lowest storage-node critical charge (fC) | 8.88 | 8.88 | 8.88 | 8.88 | 8.01 | not run |
 
 At slow_1p08V_m40C:
 
 | figure | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area, cell (um2) | 135.50 | 70.16 | 222.60 | 113.70 | 52.62 | 48.99 |
-| clock-to-Q, rising / falling (ps) | 506.2 / 911.5 | 370.1 / 781.1 | 457.0 / 860.4 | 440.7 / 852.7 | 361.7 / 347.5 | 316.2 / 321.9 |
-| setup (ps) | 43.8 | 100.0 | 68.8 | 106.3 | 287.5 | 293.8 |
-| hold (ps) | 395.7 | 177.3 | 380.5 | 172.3 | -142.6 | -147.7 |
-| D-to-Q (ps) | 955.3 | 881.1 | 929.2 | 958.9 | 649.2 | 615.7 |
-| energy a bit at D activity 0 (fJ a cycle) | 35.93 | 29.33 | 31.35 | 20.42 | 21.65 | 21.65 |
-| energy a bit at D activity 0.25 (fJ a cycle) | 44.19 | 37.05 | 39.37 | 28.20 | 28.54 | 27.90 |
-| energy a bit at D activity 0.5 (fJ a cycle) | 52.42 | 44.74 | 47.35 | 35.96 | 35.38 | 34.12 |
-| energy a bit at D activity 1 (fJ a cycle) | 68.88 | 60.14 | 63.31 | 51.43 | 49.07 | 46.51 |
-| clock pin capacitance, cell (fF) | 6.25 | 6.67 | 12.47 | 10.82 | 3.20 | 3.20 |
-| leakage, cell (nW) | 0.0180 | 0.0152 | 0.0367 | 0.0298 | 0.0208 | 0.0186 |
+| area, cell (um2) | 135.50 | 70.16 | 225.00 | 113.70 | 52.62 | 48.99 |
+| clock-to-Q, rising / falling (ps) | 512.6 / 914.6 | 370.1 / 781.1 | 461.2 / 861.5 | 440.7 / 852.7 | 361.7 / 347.5 | 316.2 / 321.9 |
+| setup (ps) | 43.8 | 100.0 | 62.5 | 106.3 | 287.5 | 293.8 |
+| hold (ps) | 400.8 | 177.3 | 385.5 | 172.3 | -142.6 | -147.7 |
+| D-to-Q (ps) | 958.4 | 881.1 | 924.0 | 958.9 | 649.2 | 615.7 |
+| energy a bit at D activity 0 (fJ a cycle) | 36.65 | 29.33 | 31.85 | 20.42 | 21.65 | 21.65 |
+| energy a bit at D activity 0.25 (fJ a cycle) | 44.94 | 37.05 | 39.86 | 28.20 | 28.54 | 27.90 |
+| energy a bit at D activity 0.5 (fJ a cycle) | 53.18 | 44.74 | 47.81 | 35.96 | 35.38 | 34.12 |
+| energy a bit at D activity 1 (fJ a cycle) | 69.65 | 60.14 | 63.71 | 51.43 | 49.07 | 46.51 |
+| clock pin capacitance, cell (fF) | 6.29 | 6.67 | 12.51 | 10.82 | 3.20 | 3.20 |
+| leakage, cell (nW) | 0.0183 | 0.0152 | 0.0370 | 0.0298 | 0.0208 | 0.0186 |
 | lowest storage-node critical charge (fC) | 10.48 | 10.48 | 10.26 | 10.48 | 7.84 | not run |
 
 sg13g2_dfrbpq_1 has no critical charge figure, because the critical charge bench strikes sg13g2_dfrbp_1 alone. The ratios of each register to sg13g2_dfrbp_1 are printed by the same runs, and the stretch rows of signoff/spire.toml record them against a bound of 1.
 
 | ratio to sg13g2_dfrbp_1, corner | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| clock-to-Q, typ | 2.45 | 2.31 | 2.33 | 2.42 |
-| clock-to-Q, 125 C | 2.58 | 2.40 | 2.45 | 2.56 |
-| clock-to-Q, -40 C | 2.52 | 2.16 | 2.38 | 2.36 |
+| clock-to-Q, typ | 2.45 | 2.31 | 2.34 | 2.42 |
+| clock-to-Q, 125 C | 2.59 | 2.40 | 2.46 | 2.56 |
+| clock-to-Q, -40 C | 2.53 | 2.16 | 2.38 | 2.36 |
 | D-to-Q, typ | 1.50 | 1.48 | 1.45 | 1.56 |
-| D-to-Q, 125 C | 1.51 | 1.48 | 1.46 | 1.58 |
-| D-to-Q, -40 C | 1.47 | 1.36 | 1.43 | 1.48 |
-| energy a bit at activity 0, typ | 1.61 | 1.31 | 1.45 | 0.93 |
-| energy a bit at activity 0, 125 C | 1.64 | 1.33 | 1.46 | 0.94 |
-| energy a bit at activity 0, -40 C | 1.66 | 1.35 | 1.45 | 0.94 |
-| energy a bit at activity 0.25, typ | 1.51 | 1.28 | 1.38 | 0.99 |
-| energy a bit at activity 0.25, 125 C | 1.53 | 1.29 | 1.39 | 0.99 |
-| energy a bit at activity 0.25, -40 C | 1.55 | 1.30 | 1.38 | 0.99 |
-| energy a bit at activity 0.5, typ | 1.45 | 1.26 | 1.34 | 1.03 |
-| energy a bit at activity 0.5, 125 C | 1.46 | 1.26 | 1.34 | 1.03 |
-| energy a bit at activity 0.5, -40 C | 1.48 | 1.26 | 1.34 | 1.02 |
-| energy a bit at activity 1, typ | 1.38 | 1.23 | 1.29 | 1.07 |
-| energy a bit at activity 1, 125 C | 1.39 | 1.23 | 1.29 | 1.07 |
-| energy a bit at activity 1, -40 C | 1.40 | 1.23 | 1.29 | 1.05 |
-| clock pin capacitance a bit, typ | 1.98 | 2.07 | 2.04 | 1.68 |
-| clock pin capacitance a bit, 125 C | 1.98 | 2.08 | 1.97 | 1.70 |
-| clock pin capacitance a bit, -40 C | 1.96 | 2.09 | 1.95 | 1.69 |
-| leakage a bit, typ | 0.72 | 0.64 | 0.72 | 0.61 |
-| leakage a bit, 125 C | 0.58 | 0.58 | 0.57 | 0.55 |
-| leakage a bit, -40 C | 0.86 | 0.73 | 0.88 | 0.72 |
-| area a bit, typ | 2.58 | 1.33 | 2.12 | 1.08 |
-| area a bit, 125 C | 2.58 | 1.33 | 2.12 | 1.08 |
-| area a bit, -40 C | 2.58 | 1.33 | 2.12 | 1.08 |
-| hold added (ps), typ | 360 | 193 | 360 | 193 |
-| hold added (ps), 125 C | 594 | 310 | 579 | 305 |
-| hold added (ps), -40 C | 538 | 320 | 523 | 315 |
+| D-to-Q, 125 C | 1.52 | 1.48 | 1.45 | 1.58 |
+| D-to-Q, -40 C | 1.48 | 1.36 | 1.42 | 1.48 |
+| energy a bit at activity 0, typ | 1.65 | 1.31 | 1.47 | 0.93 |
+| energy a bit at activity 0, 125 C | 1.67 | 1.33 | 1.48 | 0.94 |
+| energy a bit at activity 0, -40 C | 1.69 | 1.35 | 1.47 | 0.94 |
+| energy a bit at activity 0.25, typ | 1.54 | 1.28 | 1.40 | 0.99 |
+| energy a bit at activity 0.25, 125 C | 1.55 | 1.29 | 1.40 | 0.99 |
+| energy a bit at activity 0.25, -40 C | 1.57 | 1.30 | 1.40 | 0.99 |
+| energy a bit at activity 0.5, typ | 1.47 | 1.26 | 1.35 | 1.03 |
+| energy a bit at activity 0.5, 125 C | 1.48 | 1.26 | 1.36 | 1.03 |
+| energy a bit at activity 0.5, -40 C | 1.50 | 1.26 | 1.35 | 1.02 |
+| energy a bit at activity 1, typ | 1.39 | 1.23 | 1.30 | 1.07 |
+| energy a bit at activity 1, 125 C | 1.40 | 1.23 | 1.30 | 1.07 |
+| energy a bit at activity 1, -40 C | 1.42 | 1.23 | 1.30 | 1.05 |
+| clock pin capacitance a bit, typ | 1.99 | 2.07 | 2.05 | 1.68 |
+| clock pin capacitance a bit, 125 C | 1.98 | 2.08 | 1.98 | 1.70 |
+| clock pin capacitance a bit, -40 C | 1.97 | 2.09 | 1.96 | 1.69 |
+| leakage a bit, typ | 0.71 | 0.64 | 0.71 | 0.61 |
+| leakage a bit, 125 C | 0.57 | 0.58 | 0.57 | 0.55 |
+| leakage a bit, -40 C | 0.88 | 0.73 | 0.89 | 0.72 |
+| area a bit, typ | 2.58 | 1.33 | 2.14 | 1.08 |
+| area a bit, 125 C | 2.58 | 1.33 | 2.14 | 1.08 |
+| area a bit, -40 C | 2.58 | 1.33 | 2.14 | 1.08 |
+| hold added (ps), typ | 366 | 193 | 366 | 193 |
+| hold added (ps), 125 C | 599 | 310 | 589 | 305 |
+| hold added (ps), -40 C | 543 | 320 | 528 | 315 |
 | lowest storage-node critical charge, typ | 1.04 | 1.04 | 1.04 | 1.04 |
 | lowest storage-node critical charge, 125 C | 1.11 | 1.11 | 1.11 | 1.11 |
 | lowest storage-node critical charge, -40 C | 1.34 | 1.34 | 1.31 | 1.34 |
 
-spire_plf2_1 is the register to choose where the swing does not matter. It is the only one below the kit flip-flop in energy a bit, 0.93 to 0.94 times sg13g2_dfrbp_1's with D still and 0.99 times at D activity 0.25, because two bits share one chain, and it spends 1.02 to 1.03 times the kit's energy at D activity 0.5 and 1.05 to 1.07 times when D changes every cycle. It takes 56.85 um2 a bit, 1.08 times the kit's, and its generator node meets the critical-charge row without a keeper. spire_plf1_1 spends 1.23 to 1.35 times the kit's energy, and its chain alone takes 18.51 fJ of its 45.34 fJ a cycle at typ_1p20V_25C on the energy bench, because C1 falls against MF on every rising edge (doc/pulse-generator.md, Full-swing twin). The low-swing registers spend 1.29 to 1.66 times the kit's energy a bit, and the C2 keeper alone takes 10.2 fJ a cycle in spire_pl1_1 (doc/qcrit.md, Generator node x2_c2). They hold D about 170 ps to 285 ps longer than their twins. Against the kit's flip-flops every register is slower from the clock, because a 0 reaches Q through the long load, and loads the clock pin about twice as much a bit, because each bit's CLK-gated pass devices hang on CLK. The lowest storage node of every register takes 1.04 to 1.34 times the kit flip-flop's critical charge.
+spire_plf2_1 is the register to choose where the swing does not matter. It is the only one below the kit flip-flop in energy a bit, 0.93 to 0.94 times sg13g2_dfrbp_1's with D still and 0.99 times at D activity 0.25, because two bits share one chain, and it spends 1.02 to 1.03 times the kit's energy at D activity 0.5 and 1.05 to 1.07 times when D changes every cycle. It takes 56.85 um2 a bit, 1.08 times the kit's, and its generator node meets the critical-charge row without a keeper. spire_plf1_1 spends 1.23 to 1.35 times the kit's energy, and its chain alone takes 18.51 fJ of its 45.34 fJ a cycle at typ_1p20V_25C on the energy bench, because C1 falls against MF on every rising edge (doc/pulse-generator.md, Full-swing twin). The low-swing registers spend 1.30 to 1.69 times the kit's energy a bit, and the C2 keeper alone takes 10.4 fJ a cycle in spire_pl1_1 (doc/qcrit.md, Generator node x2_c2). They hold D about 170 ps to 290 ps longer than their twins. Against the kit's flip-flops every register is slower from the clock, because a 0 reaches Q through the long load, and loads the clock pin about twice as much a bit, because each bit's CLK-gated pass devices hang on CLK. The lowest storage node of every register takes 1.04 to 1.34 times the kit flip-flop's critical charge.
 
 ### Checks of the bench
 

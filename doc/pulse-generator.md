@@ -18,6 +18,8 @@ While CLK is stopped low, VV and CLKB float at the high level. The subthreshold 
 
 There is no footer. MNC pulls CLKB to VSS, so the CLKB-gated pass devices are off when the window closes.
 
+At power-up with CLK low, C2 is low and MPC joins CLKB to VV, so MH, whose gate is CLKB, charges both together and turns off about one PMOS threshold below VDD. At slow_1p08V_m40C that leaves CLKB near 0.67 V, where the pass stack does not write in the first window. The power-up header MU charges VV while PU is low. PU has no path to VDD until the first rising edge, when C1 falls and MS pulls it to VDD. CU holds PU low through a fast supply ramp, against the coupling of MU's gate. PU then stays at VDD, because nothing on it leaks to VSS (CU is a thick-oxide gate), and MU is off under clocking and through every stop. So MU charges VV and CLKB to VDD from power-up until the first edge, whose window sees CLKB at VDD, and the chain then runs as described above. During a slow ramp at the hot corner PU drifts up with leakage and turns MU off, but MH's own leakage then keeps CLKB at about 1.0 V.
+
 ## Devices
 
 Every device has one finger per drawn gate. NMOS bulk is VSS and PMOS bulk is VDD.
@@ -41,7 +43,7 @@ spire_pg1:
 
 MK is the C2 keeper. It is off while CLKB is high, so the window opens as before, and it holds C2 high once CLKB has fallen, so a strike that discharges C2 after the window no longer opens a false one (doc/qcrit.md, Generator node x2_c2). MPB is long so that the window covers the write need at slow_1p08V_m40C. MPA is wider than MPB and has a strip of its own, because a 0.36 um PMOS lifts its drain contacts to within 0.14 um of the CLK pin bar above it (M1.b). CV is a MOS capacitor with its gate on VV and its source, drain and bulk on VSS, in the NMOS row under the header. The kit's model gives it about 4.7 fF/um2 of gate over the range of VV, so the two gates hold about 21.5 fF, and the wiring on VV adds 7.1 fF (extracted netlist). Its channel is 0.545 um wide, because the ThickGateOx that Magic grows 0.27 um around it must keep 0.27 um from the VSS strip and the ptap band (TGO.b) and 0.43 um from the cell edge, so that a flipped row stays 0.86 um away (TGO.e). doc/template.md gives these numbers once.
 
-MU, MS and CU are the power-up header, which charges VV while no clock edge has yet come. MU shares MH's VDD contact in the PMOS row over the reservoir. MS shares MPB's source contact, which then straps to the rails, and lies over the first stage's C1 lane, so that C1 reaches its gate through one via and a short Metal1 riser. CU is the reservoir's first gate, with its contact on PU instead of the VV strap. PU runs from MS's drain along the top gap on Metal2, where it passes only the ends of the C1 and CLKB gates, and drops to MU's gate and CU's contact. The power-up header adds no site to spire_pl1_1 or spire_pl2_1, because the reservoir starts under the header and bit 1's core in spire_pl2_1 comes as near its oxide as TGO.b allows.
+MU, MS and CU are the power-up header, which charges VV while no clock edge has yet come. MU shares MH's VDD contact in the PMOS row over the reservoir. MS shares MPB's source contact, which then straps to the rails, and lies over the first stage's C1 lane, so that C1 reaches its gate through one via and a short Metal1 riser. CU is the reservoir's first gate, with its contact on PU instead of the VV strap. PU runs from MS's drain along the top gap on Metal2, where it passes only the ends of the C1 and CLKB gates, and drops to MU's gate and CU's contact. The reservoir starts under the header, and the cell edge of spire_pl1_1 sits TGO.e past its oxide, so spire_pl1_1 keeps its 56 sites. In spire_pl2_1 bit 1's core comes as near the oxide as TGO.b allows, and MS's strip still adds one site.
 
 spire_dcvspg has one pass stack a side, and loads of 0.36/0.50:
 
@@ -75,6 +77,7 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | window maximum, each corner and mode | that mode's fastest clock-to-Q plus the delay of sg13g2_a22oi_1 into a register's D pin, less 20 ps of clock skew | window bench, row window_race |
 | window and clock-to-Q after a 50 ns gap | within 3% of those after a 4 ns gap | window bench, rows window_gap and cq_gap |
 | capture | both values at every measured edge in every mode | window bench, row capture |
+| capture after power-up | both values at every edge from the first rising edge, 200 ns after VDD has ramped from 0 V in 50 ps or in 100 us with CLK low and no initial condition, every register | power-up bench, row power_up_capture |
 | capture with a slow clock edge | both values at every edge after the first with a 0.4 ns (20% to 80%) clock transition, every register on nominal devices and the twins in every one of 20 mismatch samples at each corner | slow-clock bench, rows slow_clock_capture and slow_clock_mismatch |
 
 At the other corners CLKB's high level is recorded and the write need rules. The window rows hold for the twins too, in the clocked and gap modes only, because their generators keep no state through a stop. The swing rows judge the low-swing generators alone.
@@ -87,74 +90,77 @@ CV is a MOS device, so its process spread follows the kit's MOS corners (cornerM
 
 ## Results
 
-The figures come from the swing, window and energy benches on the extracted netlists in the CI run at commit a5ef619 (`signoff run signoff/spire.toml`, runs in build/signoff/spire/spec/BENCH/CORNER). The twins' figures are in Full-swing twin and Two-bit generators.
+The figures come from the swing, window, power-up and energy benches on the extracted netlists in the signoff run at commit ae50401 (`signoff run signoff/spire.toml` on all eight cores, runs in build/signoff/spire/spec/BENCH/CORNER). The twins' figures are in Full-swing twin and Two-bit generators.
 
 CLKB levels (swing bench):
 
 | corner | register | high level, clocked | high level, 50 ns gap | after stop low | after stop high | low level, clocked |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | spire_pl1_1 | 0.991 V (0.209 V below VDD) | 0.996 V | 1.139 V | 0.987 V | 16 uV |
-| typ_1p20V_25C | spire_pl2_1 | 0.991 V (0.209 V below VDD) | 0.992 V | 1.135 V | 0.987 V | 15 uV |
-| slow_1p08V_125C | spire_pl1_1 | 0.886 V (0.194 V below VDD) | 0.894 V | 1.051 V | 0.884 V | 55 uV |
-| slow_1p08V_125C | spire_pl2_1 | 0.886 V (0.194 V below VDD) | 0.891 V | 1.047 V | 0.883 V | 45 uV |
-| slow_1p08V_m40C | spire_pl1_1 | 0.886 V (0.194 V below VDD) | 0.890 V | 0.901 V | 0.882 V | 21 uV |
-| slow_1p08V_m40C | spire_pl2_1 | 0.885 V (0.195 V below VDD) | 0.885 V | 0.901 V | 0.881 V | 18 uV |
+| typ_1p20V_25C | spire_pl1_1 | 0.992 V (0.208 V below VDD) | 0.997 V | 1.146 V | 0.989 V | 16 uV |
+| typ_1p20V_25C | spire_pl2_1 | 0.991 V (0.209 V below VDD) | 0.993 V | 1.138 V | 0.988 V | 15 uV |
+| slow_1p08V_125C | spire_pl1_1 | 0.887 V (0.193 V below VDD) | 0.895 V | 1.060 V | 0.885 V | 56 uV |
+| slow_1p08V_125C | spire_pl2_1 | 0.887 V (0.193 V below VDD) | 0.891 V | 1.052 V | 0.884 V | 45 uV |
+| slow_1p08V_m40C | spire_pl1_1 | 0.887 V (0.193 V below VDD) | 0.891 V | 0.901 V | 0.883 V | 21 uV |
+| slow_1p08V_m40C | spire_pl2_1 | 0.886 V (0.194 V below VDD) | 0.886 V | 0.901 V | 0.881 V | 19 uV |
 
 Window and its bounds (window bench, ps):
 
 | corner | register | mode | window | minimum (write need) | maximum (race bound) | fastest clock-to-Q | slowest clock-to-Q |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | spire_pl1_1 | clocked | 437.1 | 216.5 | 216.6 | 182.6 | 423.0 |
-| typ_1p20V_25C | spire_pl1_1 | stop_low | 458.7 | 151.4 | 183.5 | 149.5 | 343.8 |
-| typ_1p20V_25C | spire_pl1_1 | stop_high | 436.8 | 216.5 | 217.1 | 183.2 | 424.5 |
-| typ_1p20V_25C | spire_pl2_1 | clocked | 441.9 | 216.5 | 196.5 | 162.5 | 398.9 |
-| typ_1p20V_25C | spire_pl2_1 | stop_low | 462.5 | 153.8 | 174.9 | 140.9 | 332.7 |
-| typ_1p20V_25C | spire_pl2_1 | stop_high | 441.7 | 216.5 | 197.0 | 163.1 | 400.2 |
-| slow_1p08V_125C | spire_pl1_1 | clocked | 716.5 | 381.5 | 373.7 | 312.3 | 705.3 |
-| slow_1p08V_125C | spire_pl1_1 | stop_low | 759.8 | 230.4 | 297.8 | 236.4 | 550.9 |
-| slow_1p08V_125C | spire_pl1_1 | stop_high | 716.0 | 383.8 | 374.7 | 313.3 | 708.0 |
-| slow_1p08V_125C | spire_pl2_1 | clocked | 705.4 | 383.8 | 334.0 | 272.6 | 661.6 |
-| slow_1p08V_125C | spire_pl2_1 | stop_low | 745.8 | 232.8 | 283.9 | 222.5 | 534.1 |
-| slow_1p08V_125C | spire_pl2_1 | stop_high | 705.5 | 383.8 | 335.1 | 273.7 | 664.0 |
-| slow_1p08V_m40C | spire_pl1_1 | clocked | 597.8 | 551.2 | 436.1 | 376.5 | 750.5 |
-| slow_1p08V_m40C | spire_pl1_1 | stop_low | 599.8 | 490.8 | 423.4 | 363.8 | 730.4 |
-| slow_1p08V_m40C | spire_pl1_1 | stop_high | 597.1 | 565.1 | 439.6 | 380.1 | 756.2 |
-| slow_1p08V_m40C | spire_pl2_1 | clocked | 604.9 | 562.8 | 382.3 | 322.8 | 699.2 |
-| slow_1p08V_m40C | spire_pl2_1 | stop_low | 607.7 | 481.5 | 370.8 | 311.2 | 681.3 |
-| slow_1p08V_m40C | spire_pl2_1 | stop_high | 604.8 | 567.5 | 385.8 | 326.3 | 704.0 |
+| typ_1p20V_25C | spire_pl1_1 | clocked | 442.2 | 216.5 | 217.8 | 183.9 | 423.8 |
+| typ_1p20V_25C | spire_pl1_1 | stop_low | 464.8 | 151.4 | 182.8 | 148.8 | 341.9 |
+| typ_1p20V_25C | spire_pl1_1 | stop_high | 441.9 | 216.5 | 217.6 | 183.6 | 425.3 |
+| typ_1p20V_25C | spire_pl2_1 | clocked | 446.8 | 216.5 | 196.2 | 162.3 | 399.2 |
+| typ_1p20V_25C | spire_pl2_1 | stop_low | 468.1 | 151.4 | 174.3 | 140.4 | 332.0 |
+| typ_1p20V_25C | spire_pl2_1 | stop_high | 446.8 | 216.5 | 196.7 | 162.8 | 400.5 |
+| slow_1p08V_125C | spire_pl1_1 | clocked | 725.0 | 379.2 | 374.6 | 313.2 | 706.7 |
+| slow_1p08V_125C | spire_pl1_1 | stop_low | 771.0 | 225.8 | 295.8 | 234.4 | 545.9 |
+| slow_1p08V_125C | spire_pl1_1 | stop_high | 724.5 | 381.5 | 375.6 | 314.2 | 709.4 |
+| slow_1p08V_125C | spire_pl2_1 | clocked | 714.0 | 381.5 | 333.5 | 272.2 | 662.0 |
+| slow_1p08V_125C | spire_pl2_1 | stop_low | 755.6 | 230.4 | 282.6 | 221.3 | 531.8 |
+| slow_1p08V_125C | spire_pl2_1 | stop_high | 713.7 | 383.8 | 334.7 | 273.3 | 664.3 |
+| slow_1p08V_m40C | spire_pl1_1 | clocked | 606.1 | 546.5 | 439.1 | 379.5 | 753.5 |
+| slow_1p08V_m40C | spire_pl1_1 | stop_low | 608.0 | 490.8 | 427.0 | 367.5 | 734.1 |
+| slow_1p08V_m40C | spire_pl1_1 | stop_high | 605.5 | 560.5 | 442.7 | 383.2 | 759.2 |
+| slow_1p08V_m40C | spire_pl2_1 | clocked | 613.1 | 558.2 | 382.5 | 322.9 | 699.5 |
+| slow_1p08V_m40C | spire_pl2_1 | stop_low | 615.7 | 481.5 | 371.1 | 311.6 | 682.1 |
+| slow_1p08V_m40C | spire_pl2_1 | stop_high | 612.8 | 565.1 | 386.0 | 326.4 | 704.3 |
 
-The gap mode, an edge 50 ns after the last one, moves the window by at most 0.24% and clock-to-Q by at most 1.50%, so its rows are left out of the table. The a22oi estimate is 53.9 ps (typical), 81.4 ps (125 C) and 79.6 ps (-40 C). Every measured edge captured its value.
+The gap mode, an edge 50 ns after the last one, moves the window by at most 0.24% and clock-to-Q by at most 1.52%, so its rows are left out of the table. The a22oi estimate is 53.9 ps (typical), 81.4 ps (125 C) and 79.6 ps (-40 C). Every measured edge captured its value.
 
 The first-edge excess is the drop of the fastest clock-to-Q plus the growth of the longest window at the first edge after a stop, against the clocked mode, the larger of the two stop modes. A block carries the largest excess of the registers it places as hold uncertainty.
 
 | corner | spire_pl1_1 | spire_pl2_1 |
 | --- | --- | --- |
-| typ_1p20V_25C | 54.7 ps | 42.2 ps |
-| slow_1p08V_125C | 119.2 ps | 90.5 ps |
-| slow_1p08V_m40C | 14.7 ps | 14.3 ps |
+| typ_1p20V_25C | 57.7 ps | 43.1 ps |
+| slow_1p08V_125C | 124.8 ps | 92.5 ps |
+| slow_1p08V_m40C | 14.0 ps | 13.9 ps |
 
-At slow_1p08V_125C the bench's own table gives the hand sum for spire_pl1_1: the fastest clock-to-Q falls from 312.3 ps to 236.4 ps after a stop with CLK low and the window grows from 716.5 ps to 759.8 ps, so 75.9 ps plus 43.3 ps is 119.2 ps, the printed figure. tests/benches.test holds a recorded output of the bench to the same sum.
+At slow_1p08V_125C the bench's own table gives the hand sum for spire_pl1_1: the fastest clock-to-Q falls from 313.2 ps to 234.4 ps after a stop with CLK low and the window grows from 725.0 ps to 771.0 ps, so 78.8 ps plus 46.0 ps is 124.8 ps, the printed figure. tests/benches.test holds a recorded output of the bench to the same sum.
+
+The power-up bench took every edge of every register at every corner, the first included. Before the first edge CLKB stood at 1.200 V (typical) and 1.080 V (-40 C) in spire_pl1_1 and spire_pl2_1, where the power-up header held VV at VDD, and at 0.997 V and 0.992 V at 125 C, where PU had drifted up during the slow ramp. The slowest first edge took 161.6, 297.2 and 283.0 ps in spire_pl1_1 and 164.7, 278.0 and 264.0 ps in spire_pl2_1 (typical, 125 C, -40 C), against 183.9, 313.2 and 379.5 ps for the fastest clocked edge of spire_pl1_1. The first edge after power-up is therefore a hold hazard like the first edge after a stop, and at -40 C it is the larger one, 96.5 ps faster than the fastest clocked edge of spire_pl1_1, against a first-edge excess of 14.0 ps. The window bench's excess does not cover it, and the bench reports the slowest first edge, not the fastest.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | slow_1p08V_m40C | verdict |
 | --- | --- | --- | --- | --- |
-| clkb_high (margin, V) | 0.209 | recorded: 0.194 | recorded: 0.194 | met |
-| clkb_low (V) | 16 uV | 55 uV | 21 uV | met |
-| window_write (ps), spire_pl1_1 / spire_pl2_1 | 219.5 / 224.0 | 331.3 / 319.4 | 30.8 / 35.0 | met |
-| window_race (ps), spire_pl1_1 / spire_pl2_1 | -275.2 / -287.6 | -462.0 / -461.9 | -176.5 / -236.9 | missed at every corner |
+| clkb_high (margin, V) | 0.208 | recorded: 0.193 | recorded: 0.193 | met |
+| clkb_low (V) | 16 uV | 56 uV | 21 uV | met |
+| window_write (ps), spire_pl1_1 / spire_pl2_1 | 224.6 / 228.9 | 342.1 / 327.7 | 43.8 / 45.4 | met |
+| window_race (ps), spire_pl1_1 / spire_pl2_1 | -282.0 / -293.8 | -475.2 / -472.9 | -181.0 / -244.6 | missed at every corner |
 | capture (edges) | 0 | 0 | 0 | met |
-| swing_saving (%), spire_pl1_1 / spire_pl2_1, CI run at commit 33e2704 | -18.3 / -39.4 | recorded: -19.1 / -40.1 | recorded: -20.2 / -40.1 | missed |
-| breakdown_sum (%) | 6.4e-13 | 5.8e-13 | 4.1e-13 | met |
+| power_up_capture (edges) | 0 | 0 | 0 | met |
+| swing_saving (%), spire_pl1_1 / spire_pl2_1 | -20.6 / -41.2 | recorded: -21.3 / -41.9 | recorded: -22.3 / -41.8 | missed |
+| breakdown_sum (%) | 4.3e-13 | 6.0e-13 | 6.1e-13 | met |
 
-Energy a bit per cycle (energy bench, registers and twins extracted, CI run at commit 33e2704) is 53.63 fJ for spire_pl1_1 against 45.34 fJ for its twin at the typical corner, and 49.00 fJ for spire_pl2_1 against 35.15 fJ. At 125 C they are 43.77 against 36.75 fJ and 39.68 against 28.31 fJ, and at -40 C 44.69 against 37.18 fJ and 39.62 against 28.28 fJ. The low-swing registers' figures are those of the CI run at commit a5ef619, and only the twins changed.
+Energy a bit per cycle (energy bench, registers and twins extracted) is 54.65 fJ for spire_pl1_1 against 45.34 fJ for its twin at the typical corner, and 49.63 fJ for spire_pl2_1 against 35.16 fJ. At 125 C they are 44.57 against 36.75 fJ and 40.17 against 28.32 fJ, and at -40 C 45.45 against 37.18 fJ and 40.11 against 28.28 fJ.
 
 The two missed rows stay open in signoff/pending with these values.
 
-- The race bound is missed because the window follows the chain's delay, while the write need of a single pass stack at the reduced CLKB level grows much faster as the die cools. The chain is sized for the write need at slow_1p08V_m40C, so at the typical corner and at 125 C the window is 1.8 to 2.0 times its write need, and the keeper lengthened it by about 10%. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
-- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, because the reduced level needs a long chain, and because the keeper that hardens C2 takes 10.2 fJ a cycle in spire_pl1_1 and 18.2 fJ in spire_pl2_1 (Energy breakdown).
+- The race bound is missed because the window follows the chain's delay, while the write need of a single pass stack at the reduced CLKB level grows much faster as the die cools. The chain is sized for the write need at slow_1p08V_m40C, so at the typical corner and at 125 C the window is 1.8 to 2.0 times its write need, the keeper lengthened it by about 10%, and MS, the power-up header's gate on C1, by 1% to 2%. The block must add the missing margin to its shortest register-to-register paths by hold repair with spire_buf_4.
+- The energy saving is missed because the reduced swing saves about as much on CLKB as the header's gate adds to it, because the reduced level needs a long chain, and because the keeper that hardens C2 takes 10.4 fJ a cycle in spire_pl1_1 and 18.5 fJ in spire_pl2_1 (Energy breakdown).
 
 ## Slow corners compared
 
-slow_1p08V_125C limits the race bound. The window is longest there (717 ps and 705 ps clocked for spire_pl1_1 and spire_pl2_1) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-462 ps). Leakage also raises CLKB most during a stop there, to 1.05 V.
+slow_1p08V_125C limits the race bound. The window is longest there (725 ps and 714 ps clocked for spire_pl1_1 and spire_pl2_1) while clock-to-Q is shorter than at -40 C, so the race margin is worst (-475 ps). Leakage also raises CLKB most during a stop there, to 1.06 V.
 
 slow_1p08V_m40C limits everything that depends on writing. The write need under clocking is largest there (551 ps and 563 ps against 382 ps and 384 ps at 125 C), so the write margin is least (30.8 ps and 35.0 ps), and the slowest clock-to-Q is longest. Energy is almost the same at the two slow corners.
 
@@ -202,7 +208,7 @@ After a 50 ns gap the window moves by at most 0.08% and clock-to-Q by at most 0.
 
 Slow-clock bench, same run: CLK is a ramp of 0.4 ns from 20% to 80% through 100 ohm (Benches). No edge lost its write on nominal devices or in any of 20 mismatch samples at any corner. The slowest clock-to-Q on nominal devices is 546.1, 784.2 and 790.3 ps (typical, 125 C, -40 C) and over the samples 522.4 to 571.5, 749.8 to 823.0 and 757.7 to 827.1 ps. At fast_1p32V_m40C (`signoff sim signoff/fast.toml` on the netlists of the same commit, apart from CI) no write was lost either, with a slowest clock-to-Q of 404.0 ps on nominal devices and 385.9 to 425.5 ps over 20 samples.
 
-The energy a cycle at 250 MHz and D activity 0.25 is 45.34 fJ at the typical corner in that run, against spire_pl1_1's 53.63 fJ, so the saving row reads -18.3% (-19.1% and -20.2% at the slow corners). The chain takes 18.51 fJ of it, because C1 falls against MF on every rising edge (Energy breakdown).
+The energy a cycle at 250 MHz and D activity 0.25 is 45.34 fJ at the typical corner in that run and in the signoff run at commit ae50401, where spire_pl1_1, with the power-up header, spends 54.65 fJ, so the saving row reads -20.6% (-21.3% and -22.3% at the slow corners). The chain takes 18.51 fJ of it, because C1 falls against MF on every rising edge (Energy breakdown).
 
 ## Two-bit generators
 
@@ -221,7 +227,7 @@ spire_pg2 and spire_pgf2 drive the two latches of spire_pl2_1 and spire_plf2_1. 
 | MU, MS (power-up header) | 0.36/0.13 each | 0.36/0.13 each | | |
 | CU (power-up header) | 0.545/1.00 | 0.545/1.00 | | |
 
-Every device fits its row as one finger, so neither two-bit generator uses the template's fingers. spire_pl2_1 places bit 0's latch core, the generator and a mirror image of bit 1's core from left to right, so both output sides face the generator. CLK reaches bit 0 and the generator on Metal1 and crosses the generator to bit 1 on a Metal2 lane. CLKB leaves the generator on the Metal2 lane of the CLKB-gated devices, which runs through both cores. spire_pl2_1 is 44.16 um (92 sites) wide and 222.57 um2 in area, 111.29 um2 a bit against spire_pl1_1's 135.48 um2. spire_plf2_1 is 22.56 um (47 sites) wide and 113.70 um2 in area, 56.85 um2 a bit against spire_plf1_1's 70.16 um2.
+Every device fits its row as one finger, so neither two-bit generator uses the template's fingers. spire_pl2_1 places bit 0's latch core, the generator and a mirror image of bit 1's core from left to right, so both output sides face the generator. CLK reaches bit 0 and the generator on Metal1 and crosses the generator to bit 1 on a Metal2 lane. CLKB leaves the generator on the Metal2 lane of the CLKB-gated devices, which runs through both cores. spire_pl2_1 is 44.64 um (93 sites) wide and 224.99 um2 in area, 112.49 um2 a bit against spire_pl1_1's 135.48 um2. spire_plf2_1 is 22.56 um (47 sites) wide and 113.70 um2 in area, 56.85 um2 a bit against spire_plf1_1's 70.16 um2.
 
 ### Sizing
 
@@ -249,36 +255,36 @@ The breakdown bench takes the energy a cycle of each register and of its twin ap
 | --- | --- | --- |
 | chain | MPA, MPB | MPA, MPB, MF |
 | keeper | MK | none |
-| last stage | MH, MPC's bulk | MPC |
+| last stage | MH, MU, MS, MPC's bulk | MPC |
 | data buffer | MP1, MP2 | MP1, MP2 |
 | latch core | M1, M2 | M1, M2 |
 | output | MP3 | MP3 |
 
 CLKB's share is the net charge that the last stage's pull-up (MPC) delivers into CLKB a cycle, times VDD. It is measured by a 0 V source between MPC's drain and CLKB and is part of the last stage, so it is not added again. In spire_pl1_1 that charge reaches CLKB from VV, which MH refills from VDD.
 
-Energy a cycle of each whole register in fJ, typ_1p20V_25C (CI run at commit 33e2704, bench breakdown):
+Energy a cycle of each whole register in fJ, typ_1p20V_25C (signoff run at commit ae50401, bench breakdown):
 
 | branch | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 |
 | --- | --- | --- | --- | --- |
-| chain | 15.71 | 18.51 | 25.33 | 22.56 |
-| C2 keeper | 10.24 | 0.00 | 18.24 | 0.00 |
-| last stage | 7.93 | 6.94 | 14.07 | 11.51 |
-| of which CLKB | 7.93 | 6.94 | 14.07 | 11.51 |
-| data buffer | 4.48 | 4.57 | 8.94 | 9.00 |
-| latch core | 3.72 | 3.34 | 7.16 | 6.85 |
+| chain | 16.47 | 18.51 | 26.11 | 22.56 |
+| C2 keeper | 10.35 | 0.00 | 18.52 | 0.00 |
+| last stage | 8.04 | 6.94 | 14.16 | 11.51 |
+| of which CLKB | 8.04 | 6.94 | 14.17 | 11.51 |
+| data buffer | 4.47 | 4.57 | 8.91 | 9.00 |
+| latch core | 3.73 | 3.34 | 7.14 | 6.85 |
 | output | 1.08 | 1.10 | 2.11 | 2.29 |
-| clock pin | 9.63 | 10.01 | 20.45 | 16.36 |
-| data pin | 0.83 | 0.86 | 1.69 | 1.74 |
+| clock pin | 9.68 | 10.01 | 20.63 | 16.39 |
+| data pin | 0.83 | 0.86 | 1.68 | 1.73 |
 | static | 0.010 | 0.002 | 0.021 | 0.003 |
-| sum | 53.63 | 45.34 | 98.01 | 70.30 |
+| sum | 54.65 | 45.34 | 99.27 | 70.32 |
 
-The sums at slow_1p08V_125C are 43.77, 36.75, 79.35 and 56.62 fJ and at slow_1p08V_m40C 44.69, 37.18, 79.24 and 56.55 fJ, in the same order, and the keeper's branch is 8.93 and 9.53 fJ in spire_pl1_1 and 15.54 and 15.16 fJ in spire_pl2_1. The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
+The sums at slow_1p08V_125C are 44.57, 36.75, 80.34 and 56.63 fJ and at slow_1p08V_m40C 45.45, 37.18, 80.23 and 56.56 fJ, in the same order, and the keeper's branch is 9.01 and 9.57 fJ in spire_pl1_1 and 15.78 and 15.37 fJ in spire_pl2_1. MU and MS draw nothing measurable under clocking, because PU stays at VDD. The wiring on VDD draws less than 0.001 fJ and is left out of the table. The total that the energy bench's procedure computes from the top-level sources of the same run meets the sum within 1e-12 %.
 
-spire_pl1_1 spends 8.29 fJ more than its twin at the typical corner. The C2 keeper takes 10.24 fJ, current that MK draws from VDD, while the twin's chain takes 2.80 fJ more than the register's. In the twin C1 falls against MF on every rising edge, and the chain's branches are 7.66 fJ for MPA, 7.03 fJ for MPB and 3.82 fJ for MF. MPA charges C1, which carries the gate of MPB (0.36/1.00 in spire_pl1_1, 0.36/0.15 in the twin), and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at the reduced level at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.21 V lower level takes off (7.93 fJ against 6.94 fJ, with the keeper's gate on CLKB as well), and the latch core spends 0.38 fJ more, because at the lower level the pass stack fights the loads for longer.
+spire_pl1_1 spends 9.31 fJ more than its twin at the typical corner. The C2 keeper takes 10.35 fJ, current that MK draws from VDD, while the twin's chain takes 2.04 fJ more than the register's, whose C1 also carries MS's gate. In the twin C1 falls against MF on every rising edge, and the chain's branches are 7.66 fJ for MPA, 7.03 fJ for MPB and 3.82 fJ for MF. MPA charges C1, which carries the gate of MPB (0.36/1.00 in spire_pl1_1, 0.36/0.15 in the twin), and MPB charges C2. The long MPB is what the reduced CLKB level costs: it stretches the window over the write need of a single pass stack at the reduced level at slow_1p08V_m40C. The last stage saves nothing, because the header's gate adds to CLKB about what the 0.21 V lower level takes off (8.04 fJ against 6.94 fJ, with the keeper's gate on CLKB as well), and the latch core spends 0.39 fJ more, because at the lower level the pass stack fights the loads for longer.
 
-spire_pl2_1 spends 98.01 fJ for two bits and its twin 70.30 fJ, 49.00 and 35.15 fJ a bit. Sharing the generator saves the twin 10.2 fJ a bit against spire_plf1_1, and the low-swing register 4.6 fJ a bit against spire_pl1_1, less because its doubled keeper takes 18.24 fJ.
+spire_pl2_1 spends 99.27 fJ for two bits and its twin 70.32 fJ, 49.63 and 35.16 fJ a bit. Sharing the generator saves the twin 10.2 fJ a bit against spire_plf1_1, and the low-swing register 5.0 fJ a bit against spire_pl1_1, less because its doubled keeper takes 18.52 fJ.
 
-Against sg13g2_dfrbp_1 (compare bench, same run, typical corner, D changing in one cycle in four) spire_pl1_1 spends 53.3 fJ, spire_plf1_1 45.2 fJ, spire_pl2_1 48.9 fJ a bit and spire_plf2_1 35.1 fJ a bit, against 35.4 fJ. doc/datasheet.md gives the whole comparison.
+Against sg13g2_dfrbp_1 (compare bench, same run, typical corner, D changing in one cycle in four) spire_pl1_1 spends 54.3 fJ, spire_plf1_1 45.2 fJ, spire_pl2_1 49.5 fJ a bit and spire_plf2_1 35.1 fJ a bit, against 35.4 fJ. doc/datasheet.md gives the whole comparison.
 
 ## Redesign within Metal2
 
@@ -456,17 +462,20 @@ Last stage on its own supply (typical corner, schematic netlists). `make check-b
 
 Slow-clock bench's clock-to-Q (typical corner, schematic netlist). `make check-slow-clock` runs benches/hand/slow_clock.tcl, which runs the slow-clock bench on the schematic netlist of spire_plf1_1 and then its own deck (benches/hand/slow_clock.cir), with pulse sources and ngspice's own measures of each judged edge's clock-to-Q. The check fails if the two slowest figures differ by more than 2%, and `make test` runs it after the schematics. In the CI run at commit 33e2704 both gave 469.2 ps (0.004% apart), so a swapped edge or sense, which would move the figure by a whole clock-to-Q, would not agree.
 
+Power-up bench's CLKB and first edge (slow_1p08V_125C, schematic netlist). `make check-power-up` runs benches/hand/power_up.tcl, which runs the power-up bench on the schematic netlist of spire_pl1_1 and then its own deck (benches/hand/power_up.cir), with pulse and PWL sources, D held at 1 or 0, a step limit of 10 ns and ngspice's own measures of CLKB before the first edge in each copy and of the first edge's clock-to-Q in the copies that write. The check fails if the lowest level or the slowest first edge differs by more than 2%, and `make test` runs it after the schematics. At slow_1p08V_125C CLKB stays below VDD after a slow ramp, so the level is not a rail. In the CI run at commit ae50401 (on two cores) both gave 1.004 V (0.04% apart) and 230.8 ps (0.01% apart), so a level read at the wrong time or on a rail, or a delay taken from the wrong edge, would not agree.
+
 Levels, window, write need and clock-to-Q. The study decks were written apart from the benches and run on schematic netlists. At the typical corner under clocking they give for (h) a high level of 1.061 V (bench 1.036 V), a window of 177 ps (bench 245 ps), a write need of 96 ps (bench 132.8 ps) and clock-to-Q of 108 ps for a 1 and 175 ps for a 0 (bench fastest 127.7 ps, slowest 216.8 ps). After a stop with CLK low at -40 C they give 0.941 V (bench 0.936 V). The extracted figures are slower by the wiring, by less than a factor of 1.4, and a swapped edge or sense would show as a change of sign or a factor of 2.
 
 ## Benches
 
-The five benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/slow_clock.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl, benches/register.tcl and benches/history.tcl). signoff runs each once a corner. The first register of an entry is simulated on the netlist that signoff extracts for the entry's cell, and every further register is read from build/extracted, which `make extract` writes. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name. Every bit of a register is simulated in the same deck as the others, and in the history odd bits take the complement of even ones, so neighbours hold opposite values.
+The six benches are Tcl command benches (benches/swing.tcl, benches/window.tcl, benches/slow_clock.tcl, benches/power_up.tcl, benches/energy.tcl and benches/breakdown.tcl, sharing benches/bench.tcl, benches/register.tcl and benches/history.tcl). signoff runs each once a corner. The first register of an entry is simulated on the netlist that signoff extracts for the entry's cell, and every further register is read from build/extracted, which `make extract` writes. Each bench writes its decks into its own run folder, runs ngspice in batch with one thread, reads the waveforms that ngspice writes with `wrdata`, and prints its figures. A missing or garbled waveform, an ngspice error or a missing measurement fails the bench with the deck's name. Every bit of a register is simulated in the same deck as the others, and in the history odd bits take the complement of even ones, so neighbours hold opposite values.
 
 | bench | registers of the entry | decks and runs a corner | what it prints |
 | --- | --- | --- | --- |
 | swing | the low-swing registers | the shared history of each, 1 run of 4 ms, or none where another bench has run it | CLKB's high and low levels in each mode |
 | window | every register, the twins tagged :clocked | the shared history (its first 150 ns for a register tagged :clocked), the write-need trials (10 runs, 6 when seeded, 12 after a fall-back) and a22oi.sp | window, write need, race bound and clock-to-Q in each mode, gap changes, capture failures and, for a register with stop modes, the first-edge excess |
 | slow-clock | every register, and the twins alone in the mismatch entry | one deck of 34 ns for each register, in each mismatch sample | lost writes and the slowest clock-to-Q of each register |
+| power-up | every register | one deck for each register, with both supply ramps and two copies on each, about 100.2 us long | lost writes, the lowest CLKB before the first edge and the slowest first edge that wrote, for each register |
 | energy | each register with its twin's netlist and its twin | one deck of 481 ns for each pair | energy per bit per cycle of the register and its twin, saving, leakage per bit with CLK low and high |
 | breakdown | as energy | one deck of 481 ns for each pair, the energy deck on the split netlists | energy a cycle of every branch group, CLKB's share, the pins, the static part and the largest group of the register and its twin, and the sum's error against the total |
 
@@ -477,6 +486,7 @@ With one register or pair a bench prints its figures under the rows' names alone
 | swing | every level of the register | the least high-level margin, the highest and the lowest low level, and the highest level of each other mode, over all registers |
 | window | nothing | every register's figures in turn, after a note naming it |
 | slow-clock | capture failures and the slowest clock-to-Q | the failures of all registers and the slowest clock-to-Q of any |
+| power-up | capture failures, the lowest CLKB before the first edge and the slowest first edge | the failures of all registers, the lowest CLKB of any and the slowest first edge of any |
 | energy | every figure of the pair | swing_saving_pct, the least saving of any pair |
 | breakdown | every figure of the pair | sum_error_pct, the largest error of any register or twin |
 
@@ -485,6 +495,10 @@ Each bench prints `PREFIX_ngspice_runs` for every register whose name has a pref
 ### Slow clock edge
 
 The slow-clock bench drives CLK from a straight ramp whose 20% to 80% part takes 0.4 ns, the pin table's limit, through 100 ohm, with 50% duty at the midpoints and rising ramps 4 ns apart. Every D comes from sg13g2_buf_1 driven by 20 ps edges and every Q drives sg13g2_inv_1 and 2 fF. Eight rising edges write 1 and 0 in turn in even bits and the complement in odd bits. The first edge only sets the state, because the run starts from the operating point. D changes to the next edge's value 1.5 ns after each rising ramp starts, after the window and before CLK falls, so a window that the falling edge opened would write early. An edge is lost unless Q crosses half swing towards the written value after CLK does and is within 10% of that rail when the next rising ramp starts. signoff runs the entry slow_clock on nominal devices and the entry slow_clock_mismatch once for each of 20 mismatch samples at each corner, and signoff/fast.toml runs both at fast_1p32V_m40C apart from CI.
+
+### Power-up
+
+The power-up bench starts from the operating point with every supply at 0 V and no initial condition. Two supplies ramp to VDD, one in 100 us from 1 ns and one in 50 ps at the end of the other, so both reach VDD together. Each supply feeds two copies of the register and their own sg13g2_buf_4 on CLK, sg13g2_buf_1 on every D, and sg13g2_inv_1 and 2 fF on every Q. CLK is held low through the ramp, and its first rising ramp (20 ps) comes 200 ns after VDD is up, followed by three more at 250 MHz. Copy a writes 1 into even bits on the first edge and copy b writes 0, odd bits take the complement, and D changes to the next edge's value 1.5 ns after each rising ramp starts. Every edge is judged, the first included. An edge is lost unless Q is within 10% of the written rail when the next rising ramp starts and, where Q did not already hold that value, crossed half swing towards it after CLK did. A run in which no first edge changed Q and nothing was lost fails, because it shows no write. The step is limited to 20 ns, because ngspice's default limit is the print step, which over the slow ramp costs minutes. Against a limit of 2 ns, on the decks of spire_pl1_1 before the power-up header and of spire_pl2_1 with it at slow_1p08V_m40C, a limit of 20 ns gave the same judgement of every edge, every clock-to-Q within 0.2 ps and CLKB before the first edge within 9 mV. Limits of 100 ns and more, with or without breakpoints through the wait, moved a later edge's clock-to-Q by up to 11 ps (scratch runs, not kept).
 
 ### Shared history
 

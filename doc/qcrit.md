@@ -12,9 +12,9 @@ Every node with a source or drain is struck, except the supplies and the ports t
 | output | Q, or Q0 and Q1 | stopped low, and high after the window | 0 and 1 |
 | pass | x1_n1, x1_n2 (and x3_) | high after the window | 0 and 1 |
 | buffer | x1_db, x1_dt (and x3_) | high after the window | 0 and 1 |
-| generator | x2_c1, x2_c2, x2_vv (low-swing registers only), clkb | high after the window | 0 and 1 |
+| generator | x2_c1, x2_c2, x2_vv and x2_pu (low-swing registers only), clkb | high after the window | 0 and 1 |
 
-The full-swing generators have no virtual rail, so the twins have no node x2_vv and their generator class leaves out the pattern x*_vv. The classes are given as name patterns in the bench's entry in signoff/spire.toml ([[bench]] qcrit). The entry names each register with its classes, then the kit's netlist, cell and classes:
+The full-swing generators have no virtual rail and no power-up header, so the twins have no nodes x2_vv and x2_pu and their generator class leaves out the patterns x*_vv and x*_pu. PU has a p+ drain alone (MS) and is struck from its NWell only. The classes are given as name patterns in the bench's entry in signoff/spire.toml ([[bench]] qcrit). The entry names each register with its classes, then the kit's netlist, cell and classes:
 
 ```
 tclsh benches/qcrit.tcl spire_pl1_1 'CLASSES' spire_plf1_1 'CLASSES' build/extracted/sg13g2_dfrbp_1.spice sg13g2_dfrbp_1 'KIT_CLASSES'
@@ -62,23 +62,23 @@ seegen uses 10.35 fC a unit of LET, 0.13% below the bench's figure, which the 1%
 
 ## Results
 
-The figures and tables of spire_plf1_1 and spire_plf2_1 are those of the CI run at commit 33e2704. Those of spire_pl1_1, spire_pl2_1 and sg13g2_dfrbp_1 are from the CI run at commit a5ef619, and the run at commit 33e2704 repeated them to the printed digit (build/signoff/spire/spec/qcrit). Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
+The figures and tables of spire_plf1_1 and spire_plf2_1 are those of the CI run at commit 33e2704, and those of sg13g2_dfrbp_1 of the CI run at commit a5ef619, which the run at commit 33e2704 repeated to the printed digit. Those of spire_pl1_1 and spire_pl2_1, with the power-up header, are from the signoff run at commit ae50401 (build/signoff/spire/spec/qcrit), which repeated the twins' and the kit's figures to the printed digit. Each figure is the least critical charge over the nodes of its class, its strikes, states and clock levels. The upset figure counts a glitch or a flip and the flip figure a flip alone. The ratios are taken from the unrounded upset figures. No output strike flipped a bit within the bracket, so the output's flip figure is above 100 fC everywhere and is left out.
 
 | corner | cell | storage upset, fC | storage flip, fC | storage over sg13g2_dfrbp_1 | output upset, fC | generator or pass stack upset, fC | its flip, fC | generator over storage |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | spire_pl1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 10.70 | 13.43 | 1.02 |
 | typ_1p20V_25C | spire_plf1_1 | 10.48 | 12.62 | 1.04 | 18.32 | 10.70 | 12.11 | 1.02 |
-| typ_1p20V_25C | spire_pl2_1 | 10.48 | 12.62 | 1.04 | 17.95 | 10.70 | 13.71 | 1.02 |
+| typ_1p20V_25C | spire_pl2_1 | 10.48 | 12.62 | 1.04 | 17.95 | 10.92 | 13.71 | 1.04 |
 | typ_1p20V_25C | spire_plf2_1 | 10.48 | 12.36 | 1.04 | 17.95 | 10.70 | 13.43 | 1.02 |
 | typ_1p20V_25C | sg13g2_dfrbp_1 | 10.05 | 10.05 | | 17.22 | | | |
 | slow_1p08V_125C | spire_pl1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 9.06 | 10.26 | 1.02 |
 | slow_1p08V_125C | spire_plf1_1 | 8.88 | 10.92 | 1.11 | 12.36 | 9.06 | 9.45 | 1.02 |
-| slow_1p08V_125C | spire_pl2_1 | 8.88 | 10.92 | 1.11 | 12.11 | 9.06 | 11.86 | 1.02 |
+| slow_1p08V_125C | spire_pl2_1 | 8.88 | 10.70 | 1.11 | 12.11 | 9.06 | 11.62 | 1.02 |
 | slow_1p08V_125C | spire_plf2_1 | 8.88 | 10.70 | 1.11 | 12.36 | 9.25 | 11.62 | 1.04 |
 | slow_1p08V_125C | sg13g2_dfrbp_1 | 8.01 | 8.01 | | 11.62 | | | |
 | slow_1p08V_m40C | spire_pl1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 10.70 | 10.92 | 1.02 |
 | slow_1p08V_m40C | spire_plf1_1 | 10.48 | 11.38 | 1.34 | 12.89 | 9.45 | 9.45 | 0.90 |
-| slow_1p08V_m40C | spire_pl2_1 | 10.26 | 11.38 | 1.31 | 12.62 | 10.70 | 12.11 | 1.04 |
+| slow_1p08V_m40C | spire_pl2_1 | 10.26 | 11.15 | 1.31 | 12.62 | 10.70 | 11.86 | 1.04 |
 | slow_1p08V_m40C | spire_plf2_1 | 10.48 | 11.15 | 1.34 | 12.62 | 10.48 | 12.11 | 1.00 |
 | slow_1p08V_m40C | sg13g2_dfrbp_1 | 7.84 | 7.84 | | 12.11 | | | |
 
@@ -133,15 +133,15 @@ The pass-stack nodes x1_n1 and x1_n2 are joined to the storage nodes through the
 
 ## Run cost
 
-At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each, one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures, flip searches included. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. The figures are those of the CI run at commit 33e2704. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
+At each corner the bench starts one preset process for each register and for the kit, one strike process for each state and clock level of each, one seegen process and one charge deck. The run counts are the bench's `PREFIX_ngspice_runs` figures, flip searches included. The spire_pl1_1 column includes its seegen search, and the total adds the charge deck. The figures are those of the signoff run at commit ae50401, in which PU added one strike at each state of spire_pl1_1 and spire_pl2_1. Under signoff the strikes of a corner run one after another, so wall time and processor time are about equal.
 
 | corner | spire_pl1_1 | spire_plf1_1 | spire_pl2_1 | spire_plf2_1 | sg13g2_dfrbp_1 | ngspice runs in all | wall, s | processor time, s |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 259 | 263 | 445 | 447 | 417 | 1832 | 252.7 | 251.4 |
-| slow_1p08V_125C | 260 | 249 | 431 | 431 | 393 | 1765 | 259.2 | 258.3 |
-| slow_1p08V_m40C | 265 | 253 | 441 | 440 | 419 | 1819 | 277.9 | 277.4 |
+| typ_1p20V_25C | 260 | 263 | 447 | 447 | 417 | 1835 | 269.8 | 269.0 |
+| slow_1p08V_125C | 262 | 249 | 433 | 431 | 393 | 1769 | 266.8 | 265.8 |
+| slow_1p08V_m40C | 267 | 253 | 443 | 440 | 419 | 1823 | 295.3 | 295.3 |
 
-The three corners take 5416 runs and 787 s of processor time, about 13.1 core-minutes. The two-bit registers cost about 1.7 times the one-bit ones in runs.
+The three corners take 5427 runs and 830 s of processor time, about 13.8 core-minutes. The two-bit registers cost about 1.7 times the one-bit ones in runs.
 
 ## Tables
 
@@ -166,9 +166,10 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
 | x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | 25.5 | 26 | none | 26 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 26.6 | none | 26.6 |
 | x2_c2 | generator | n+ into substrate | - | - | - | - | none | 13.4 | none | 13.4 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_pu | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_pl1_1 at slow_1p08V_125C
@@ -176,7 +177,7 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 21.2 | 23 | none | 23 |
+| clkb | generator | p+ from NWell | - | - | - | - | 21.6 | 23 | none | 23 |
 | Q | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
 | Q | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
 | x1_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
@@ -190,9 +191,10 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
 | x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 19.9 | none | 19.9 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 20.3 | none | 20.3 |
 | x2_c2 | generator | n+ into substrate | - | - | - | - | none | 10.3 | none | 10.3 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_pu | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_pl1_1 at slow_1p08V_m40C
@@ -208,15 +210,16 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.1 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 15.2 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.9 | 15.2 | above 100 | above 100 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 14.9 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 15.2 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
 | x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 24 | none | 23 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 23.5 | none | 23 |
 | x2_c2 | generator | n+ into substrate | - | - | - | - | none | 10.9 | none | 10.9 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_pu | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 
 ### spire_plf1_1 at typ_1p20V_25C
@@ -298,38 +301,39 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | Q0 | output | p+ from NWell | 24 | above 100 | above 100 | above 100 | 24 | above 100 | above 100 | above 100 |
 | Q1 | output | n+ into substrate | 17.9 | above 100 | above 100 | above 100 | 17.9 | above 100 | above 100 | above 100 |
 | Q1 | output | p+ from NWell | above 100 | above 100 | 24 | above 100 | above 100 | above 100 | 24 | above 100 |
-| x1_db | buffer | n+ into substrate | - | - | - | - | 98 | above 100 | above 100 | above 100 |
+| x1_db | buffer | n+ into substrate | - | - | - | - | 100 | above 100 | above 100 | above 100 |
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 13.7 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 17.2 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.2 | above 100 | above 100 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.9 | 17.6 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 16.2 | above 100 | above 100 | 11.1 | 17.6 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 40.2 | above 100 | above 100 | none | 41.1 |
 | x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 12.6 | above 100 | above 100 | none | 14 |
 | x1_qq | storage | p+ from NWell | none | 34.8 | above 100 | above 100 | none | 36.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 30.7 | none | 30.7 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 31.4 | none | 31.4 |
 | x2_c2 | generator | n+ into substrate | - | - | - | - | none | 23.5 | none | 23.5 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_pu | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 98 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 100 | above 100 |
 | x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_n1 | pass | n+ into substrate | - | - | - | - | none | 13.7 | above 100 | above 100 |
-| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 17.2 |
-| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 16.2 | above 100 | above 100 | 10.7 | 17.2 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.9 | 17.2 |
+| x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.5 | 16.2 | above 100 | above 100 | 10.9 | 17.6 |
 | x3_qb | storage | p+ from NWell | none | 40.2 | above 100 | above 100 | none | 41.1 | above 100 | above 100 |
-| x3_qq | storage | n+ into substrate | none | 12.6 | above 100 | above 100 | none | 14 | above 100 | above 100 |
-| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 34.8 | above 100 | above 100 | none | 36.3 |
+| x3_qq | storage | n+ into substrate | none | 12.6 | above 100 | above 100 | none | 13.7 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 34.8 | above 100 | above 100 | none | 35.5 |
 
 ### spire_pl2_1 at slow_1p08V_125C
 
 | node | class | strike | stored 0, CLK low, glitch | stored 0, CLK low, flip | stored 1, CLK low, glitch | stored 1, CLK low, flip | stored 0, CLK high, glitch | stored 0, CLK high, flip | stored 1, CLK high, glitch | stored 1, CLK high, flip |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | clkb | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| clkb | generator | p+ from NWell | - | - | - | - | 42.8 | 45.5 | 42.8 | 45.5 |
+| clkb | generator | p+ from NWell | - | - | - | - | 42.8 | 44.6 | 42.8 | 45.5 |
 | Q0 | output | n+ into substrate | above 100 | above 100 | 12.4 | above 100 | above 100 | above 100 | 12.4 | above 100 |
 | Q0 | output | p+ from NWell | 15.2 | above 100 | above 100 | above 100 | 15.2 | above 100 | above 100 | above 100 |
 | Q1 | output | n+ into substrate | 12.1 | above 100 | above 100 | above 100 | 12.1 | above 100 | above 100 | above 100 |
@@ -338,27 +342,28 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.9 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.6 |
 | x1_n2 | pass | n+ into substrate | - | - | - | - | 9.06 | 14 | above 100 | above 100 |
 | x1_qb | storage | n+ into substrate | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 |
-| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 12.1 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 10.9 | above 100 | above 100 | none | 11.9 |
 | x1_qq | storage | p+ from NWell | none | 24 | above 100 | above 100 | none | 25 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 23 | none | 23 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 23.5 | none | 23.5 |
 | x2_c2 | generator | n+ into substrate | - | - | - | - | none | 17.9 | none | 17.9 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_pu | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.9 | above 100 | above 100 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.6 | above 100 | above 100 |
 | x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 9.06 | 14 |
 | x3_qb | storage | n+ into substrate | above 100 | above 100 | 8.88 | 13.4 | above 100 | above 100 | 9.06 | 14 |
 | x3_qb | storage | p+ from NWell | none | 28.3 | above 100 | above 100 | 28.9 | 29.5 | above 100 | above 100 |
-| x3_qq | storage | n+ into substrate | none | 10.9 | above 100 | above 100 | none | 12.1 | above 100 | above 100 |
-| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 24 | above 100 | above 100 | none | 25 |
+| x3_qq | storage | n+ into substrate | none | 10.7 | above 100 | above 100 | none | 11.6 | above 100 | above 100 |
+| x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 23.5 | above 100 | above 100 | none | 24.5 |
 
 ### spire_pl2_1 at slow_1p08V_m40C
 
@@ -374,26 +379,27 @@ The bench prints these tables as notes. They come from the runs named under Resu
 | x1_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x1_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 12.1 |
-| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 14.9 | above 100 | above 100 |
-| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.7 | 15.2 | above 100 | above 100 |
+| x1_n1 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | none | 11.9 |
+| x1_n2 | pass | n+ into substrate | - | - | - | - | 10.7 | 15.2 | above 100 | above 100 |
+| x1_qb | storage | n+ into substrate | 10.5 | 14.3 | above 100 | above 100 | 10.9 | 15.2 | above 100 | above 100 |
 | x1_qb | storage | p+ from NWell | above 100 | above 100 | none | 33.4 | above 100 | above 100 | none | 34.1 |
-| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.4 |
+| x1_qq | storage | n+ into substrate | above 100 | above 100 | none | 11.4 | above 100 | above 100 | none | 12.1 |
 | x1_qq | storage | p+ from NWell | none | 27.1 | above 100 | above 100 | none | 28.3 | above 100 | above 100 |
 | x2_c1 | generator | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 24 | none | 24 |
+| x2_c1 | generator | p+ from NWell | - | - | - | - | none | 24.5 | none | 24.5 |
 | x2_c2 | generator | n+ into substrate | - | - | - | - | none | 19.1 | none | 19.1 |
 | x2_c2 | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
+| x2_pu | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x2_vv | generator | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 94 | above 100 |
+| x3_db | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | 95.9 | above 100 |
 | x3_db | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | n+ into substrate | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
 | x3_dt | buffer | p+ from NWell | - | - | - | - | above 100 | above 100 | above 100 | above 100 |
-| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 12.1 | above 100 | above 100 |
-| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 14.9 |
+| x3_n1 | pass | n+ into substrate | - | - | - | - | none | 11.9 | above 100 | above 100 |
+| x3_n2 | pass | n+ into substrate | - | - | - | - | above 100 | above 100 | 10.7 | 15.2 |
 | x3_qb | storage | n+ into substrate | above 100 | above 100 | 10.3 | 14.3 | above 100 | above 100 | 10.7 | 15.2 |
-| x3_qb | storage | p+ from NWell | none | 33.4 | above 100 | above 100 | none | 34.1 | above 100 | above 100 |
-| x3_qq | storage | n+ into substrate | none | 11.4 | above 100 | above 100 | none | 12.4 | above 100 | above 100 |
+| x3_qb | storage | p+ from NWell | 33.4 | 34.1 | above 100 | above 100 | none | 34.8 | above 100 | above 100 |
+| x3_qq | storage | n+ into substrate | none | 11.1 | above 100 | above 100 | none | 12.1 | above 100 | above 100 |
 | x3_qq | storage | p+ from NWell | above 100 | above 100 | none | 27.1 | above 100 | above 100 | none | 28.3 |
 
 ### spire_plf2_1 at typ_1p20V_25C
