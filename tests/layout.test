@@ -77,6 +77,19 @@ test plan-2 {a gate of three fingers is spread into gates and inner contacts} -b
     template::expand {{m gate -n in -w 0.5 -nf 3 -inner_n out}}
 } -result {{m g in - 0.5 0 0.13 0.13} {m_contact1 s out -} {m_finger1 g in - 0.5 0 0.13 0.13} {m_contact2 s out -} {m_finger2 g in - 0.5 0 0.13 0.13}}
 
+test step-1 {an Activ step that leaves Act.c to the wider gate stays at the contact's centre} -body {
+    template::step_at {a 0.0 c 0.36 b 0.72} c {a g in in 0.36 0.36 0.13 0.13} {b g in in 0.72 0.72 0.13 0.15} 1 1
+} -result 0.36
+
+test step-2 {at the narrow clearance the step moves towards the narrower gate, on either side} -body {
+    list [template::step_at {a 0.0 c 0.30 b 0.60} c {a g in in 0.36 0.36 0.13 0.13} {b g in in 0.72 0.72 0.13 0.15} 1 1] \
+        [template::step_at {a 0.0 c 0.30 b 0.60} c {a g in in 0.72 0.72 0.13 0.15} {b g in in 0.36 0.36 0.13 0.13} 1 0]
+} -result {0.295 0.305}
+
+test step-3 {a step with less than Gat.d to the narrower gate is refused} -body {
+    list [catch {template::step_at {a 0.0 c 0.15 b 0.30} c {a g in in 0.36 0.36 0.13 0.13} {b g in in 0.72 0.72 0.13 0.15} 1 1} message] $message
+} -result {1 {no room for an Activ step at c between a and b}}
+
 test plan-3 {an inner contact that straps towards the joined pads is refused} -body {
     template::expand {{m gate -n in -w 0.5 -nf 2 -inner_n in}}
 } -returnCodes error -result {gate m joins its NMOS fingers on the in side, where an inner contact straps}
