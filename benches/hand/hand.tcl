@@ -28,6 +28,22 @@ proc hand::run_deck {template folder name includes} {
     return [bench::ngspice [file join $folder deck] $name]
 }
 
+# the own deck and then the bench benches/NAME.tcl, as signoff runs it, both on the schematic
+# netlist of one register at one corner: {deck log, bench output}
+proc hand::deck_and_bench {name limits corner_name deck register} {
+    set netlist build/spice/$register.spice
+    if {![file exists $netlist]} {
+        error "$netlist does not exist; make schematics writes it"
+    }
+    lassign [start $name $limits $corner_name] corner folder header
+    set includes [list ".include $header" ".include [file normalize $netlist]" ".include sg13g2_stdcell.spice"]
+    set log [run_deck $deck $folder $name.sp $includes]
+    set output [exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file normalize $netlist] \
+        SIGNOFF_DIR=[file join $folder bench] SIGNOFF_VDD=[dict get $corner vdd] \
+        tclsh benches/$name.tcl $register]
+    return [list $log $output]
+}
+
 proc hand::printed {log name what} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
         error "$what printed no $name"

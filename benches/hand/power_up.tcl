@@ -33,18 +33,8 @@ proc hand_power_up::run {corner_name} {
     variable deck
     variable limits
     variable register
-    set netlist build/spice/$register.spice
-    if {![file exists $netlist]} {
-        error "$netlist does not exist; make schematics writes it"
-    }
-    lassign [hand::start power_up $limits $corner_name] corner folder header
-    set includes [list ".include $header" ".include [file normalize $netlist]" ".include sg13g2_stdcell.spice"]
-    lassign [measured [hand::run_deck $deck $folder power_up.sp $includes]] level delay
-
-    # the bench, as signoff runs it
-    set output [exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file normalize $netlist] \
-        SIGNOFF_DIR=[file join $folder bench] SIGNOFF_VDD=[dict get $corner vdd] \
-        tclsh benches/power_up.tcl $register]
+    lassign [hand::deck_and_bench power_up $limits $corner_name $deck $register] log output
+    lassign [measured $log] level delay
     if {[hand::printed $output capture_failures benches/power_up.tcl] != 0} {
         error "the bench lost a write of $register, so its first edge is not the deck's"
     }

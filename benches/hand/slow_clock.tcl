@@ -26,18 +26,8 @@ proc hand_slow_clock::run {corner_name} {
     variable deck
     variable limits
     variable register
-    set netlist build/spice/$register.spice
-    if {![file exists $netlist]} {
-        error "$netlist does not exist; make schematics writes it"
-    }
-    lassign [hand::start slow_clock $limits $corner_name] corner folder header
-    set includes [list ".include $header" ".include [file normalize $netlist]" ".include sg13g2_stdcell.spice"]
-    set measured [slowest [hand::run_deck $deck $folder slow_clock.sp $includes]]
-
-    # the bench, as signoff runs it
-    set output [exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file normalize $netlist] \
-        SIGNOFF_DIR=[file join $folder bench] SIGNOFF_VDD=[dict get $corner vdd] \
-        tclsh benches/slow_clock.tcl $register]
+    lassign [hand::deck_and_bench slow_clock $limits $corner_name $deck $register] log output
+    set measured [slowest $log]
     if {[hand::printed $output capture_failures benches/slow_clock.tcl] != 0} {
         error "the bench lost a write of $register, so it has no slowest clock-to-Q to compare"
     }
