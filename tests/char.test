@@ -229,6 +229,142 @@ test search-6 {one bit missing its bracket stops the search of all} -body {
     char::search deck.sp setup {0.0 1.0} {{D0 Q0} {D1 Q1}} one_bad
 } -returnCodes error -match glob -result {deck.sp: setup of D1 fails at both ends*}
 
+# width search on a fake register in place of ngspice. Each bit writes a new value on a rising
+# clock edge, 0.3 ns later, when the high pulse after the edge and the low phase before it reach
+# that value's need; otherwise Q stays
+proc fake_register {needs script} {
+    set saved {}
+    foreach name {new_deck set_source set_load transient close_session} {
+        rename char::$name ::saved_$name
+        lappend saved $name
+    }
+    set ::fake_needs $needs
+    array unset ::fake_states
+    array unset ::fake_sources
+    proc char::new_deck {contextName name instances states args} {
+        upvar 1 $contextName context
+        foreach instance $instances state $states {
+            set ::fake_states($instance) $state
+        }
+        return [dict create deck [file join [dict get $context folder] $name.sp]]
+    }
+    proc char::set_source {sessionName source points} {
+        set corners {}
+        foreach {t v} $points {
+            lappend corners [expr {$t * 1e9}] $v
+        }
+        set ::fake_sources($source) $corners
+    }
+    proc char::set_load {args} {}
+    proc char::close_session {args} {}
+    proc char::transient {sessionName stop vectors} {
+        set columns [dict create]
+        foreach vector $vectors {
+            if {[regexp {^v\(clk_(\w+)\)$} $vector -> instance]} {
+                dict set columns $vector $::fake_sources(vclk_$instance)
+            } elseif {[regexp {^v\(q_(\w+)_([0-9]+)\)$} $vector -> instance k]} {
+                dict set columns $vector [fake_q $instance $k $stop]
+            } else {
+                error "the fake register has no vector $vector"
+            }
+        }
+        set times [list 0.0 $stop]
+        dict for {vector corners} $columns {
+            foreach {t v} $corners {
+                if {$t < $stop} {
+                    lappend times $t
+                }
+            }
+        }
+        set times [lsort -real -unique $times]
+        set table [dict create time $times]
+        dict for {vector corners} $columns {
+            dict set table $vector [lmap t $times {piecewise $corners $t}]
+        }
+        return $table
+    }
+    set status [catch {uplevel 1 $script} result options]
+    foreach name $saved {
+        rename char::$name {}
+        rename ::saved_$name char::$name
+    }
+    return -options $options $result
+}
+
+# times at which piecewise-linear corners cross a level in a sense; a peak that only touches
+# the level rises and falls there
+proc fake_crossings {corners level sense} {
+    set found {}
+    foreach {t0 v0} [lrange $corners 0 end-2] {t1 v1} [lrange $corners 2 end] {
+        if {($sense eq "rise" && $v0 < $level && $v1 >= $level) || ($sense eq "fall" && $v0 >= $level && $v1 < $level)} {
+            lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+proc fake_q {instance k stop} {
+    set vsup 1.2
+    set half [expr {$vsup / 2}]
+    set clock $::fake_sources(vclk_$instance)
+    set data $::fake_sources(vd_${instance}_$k)
+    set q [string index $::fake_states($instance) 0]
+    set corners [list 0.0 [expr {$q * $vsup}]]
+    set falls [fake_crossings $clock $half fall]
+    foreach rise [fake_crossings $clock $half rise] {
+        set before 1e9
+        set after 1e9
+        foreach fall $falls {
+            if {$fall < $rise} {
+                set before [expr {$rise - $fall}]
+            } elseif {$after == 1e9} {
+                set after [expr {$fall - $rise}]
+            }
+        }
+        set d [expr {[piecewise $data $rise] > $half}]
+        set needs [lindex $::fake_needs $k]
+        if {$d != $q && $after >= [dict get $needs high $d] && $before >= [dict get $needs low $d]} {
+            lappend corners [expr {$rise + 0.29}] [expr {$q * $vsup}] [expr {$rise + 0.31}] [expr {$d * $vsup}]
+            set q $d
+        }
+    }
+    lappend corners $stop [expr {$q * $vsup}]
+    return $corners
+}
+
+# each table value within one search step above the larger need of its level, else the value
+proc width_misses {needs bits} {
+    set context [dict create vsup 1.2 bits $bits folder [file join [temporaryDirectory] width]]
+    set tables [fake_register $needs {char::width_tables context}]
+    set result {}
+    foreach level {high low} top {1.0 1.9} {
+        set need [tcl::mathfunc::max {*}[lmap bit $needs {tcl::mathfunc::max {*}[dict values [dict get $bit $level]]}]]
+        set marks {}
+        foreach value [dict get $tables $level] slew $char::related_slews {
+            set step [expr {($top + [char::ramp $slew] / 2) / 256.0}]
+            lappend marks [expr {$value >= $need && $value <= $need + $step ? "ok" : [format %.4f $value]}]
+        }
+        lappend result $level $marks
+    }
+    return $result
+}
+
+test width-1 {the high and low widths are those of the value that needs the longer pulse, a 0} -body {
+    width_misses {{high {0 0.30 1 0.20} low {0 0.55 1 0.40}}} {{D Q}}
+} -result {high {ok ok ok} low {ok ok ok}}
+
+test width-2 {the high and low widths are those of the value that needs the longer pulse, a 1} -body {
+    width_misses {{high {0 0.20 1 0.30} low {0 0.40 1 0.55}}} {{D Q}}
+} -result {high {ok ok ok} low {ok ok ok}}
+
+test width-3 {in a register of two bits the widths are the largest over bits and values} -body {
+    width_misses {{high {0 0.30 1 0.20} low {0 0.40 1 0.50}} {high {0 0.20 1 0.35} low {0 0.60 1 0.40}}} {{D0 Q0} {D1 Q1}}
+} -result {high {ok ok ok} low {ok ok ok}}
+
+test width-4 {a register that never writes a 0 stops the search with the deck's name} -body {
+    width_misses {{high {0 1e9 1 0.20} low {0 0.40 1 0.40}}} {{D Q}}
+} -returnCodes error -match glob -result {*width.sp: reference run failed, Q does not capture 0 after a high pulse of 2.0 ns}
+
 # source waveforms
 test points-1 {separate ramps keep their corners} -body {
     char::points 0 {{1.0 0.1 1.2} {3.0 0.1 0}}
