@@ -32,6 +32,8 @@ namespace eval char {
     variable pushout 0.10
     variable constraint_load 0.001
     variable brackets {setup {-0.8 0.8} hold {-0.3 1.0} width_high 1.0 width_low 1.9}
+    # preset states of the width search's copies, named by Q and D
+    variable width_copies {a 01 b 10}
 
     # the options and step limit of the sign-off's own arcs runs. Searches leave trtol at its default,
     # which halves their steps; against the tighter setting, 7 of 42 points compared moved by one step.
@@ -780,19 +782,21 @@ proc char::constraint_trial {sessionName contextName kind new captured clock_sle
     return $verdicts
 }
 
-# shortest high and low clock pulses after which every bit captures within the push-out
+# shortest high and low clock pulses after which every bit captures a 0 and a 1 within the push-out.
+# Copy a starts from Q 0 and copy b from Q 1, and each writes the other value on the measured edge.
 proc char::width_tables {contextName} {
     upvar 1 $contextName context
     variable related_slews
-    variable lead_ns
+    variable width_copies
     variable brackets
-    set vsup [dict get $context vsup]
     set bits [dict get $context bits]
     variable search_options
-    set session [new_deck context width s 01 $search_options]
+    set session [new_deck context width [dict keys $width_copies] [dict values $width_copies] $search_options]
     set deck [dict get $session deck]
-    for {set k 0} {$k < [llength $bits]} {incr k} {
-        set_load session s $k 1e-15
+    foreach copy [dict keys $width_copies] {
+        for {set k 0} {$k < [llength $bits]} {incr k} {
+            set_load session $copy $k 1e-15
+        }
     }
     set result [dict create]
     foreach clock_slew $related_slews {
@@ -811,7 +815,7 @@ proc char::width_tables {contextName} {
     return $result
 }
 
-# one clock serves every bit, so a width passes only when all bits capture
+# one clock serves every bit, so a width passes only when all bits of both copies capture
 proc char::width_joint {sessionName contextName level clock_slew reference values} {
     upvar 1 $sessionName session
     upvar 1 $contextName context
@@ -819,12 +823,14 @@ proc char::width_joint {sessionName contextName level clock_slew reference value
     return [list [expr {0 ni $verdicts}]]
 }
 
-# with no reference the run is itself the reference and returns its delays
+# verdicts of each copy's bits in turn; with no reference the run is itself the reference and
+# returns their delays
 proc char::width_trial {sessionName contextName level clock_slew reference values} {
     upvar 1 $sessionName session
     upvar 1 $contextName context
     variable lead_ns
     variable edge_slew
+    variable width_copies
     set vsup [dict get $context vsup]
     set bits [dict get $context bits]
     set ramp [ramp $clock_slew]
@@ -832,37 +838,48 @@ proc char::width_trial {sessionName contextName level clock_slew reference value
     if {$level eq "high"} {
         set edges [list [list $lead_ns $clock_slew 1] [list [expr {$lead_ns + $width}] $clock_slew 0]]
         set measured $lead_ns
-        set target 1
-        set changes {}
     } else {
+        # the first edge writes the preset D, which then flips before the measured edge
         set fall [expr {$lead_ns + 2.0}]
         set measured [expr {$fall + $width}]
         set edges [list [list $lead_ns $clock_slew 1] [list $fall $clock_slew 0] [list $measured $clock_slew 1]]
-        set target 0
-        set changes [list [list [expr {$lead_ns + 1.6}] $edge_slew 0]]
     }
     set stop [expr {$measured + $ramp + 2.0}]
-    set_source session vclk_s [clock_points $vsup $edges]
-    set vectors [list v(clk_s)]
-    for {set k 0} {$k < [llength $bits]} {incr k} {
-        set_source session vd_s_$k [data_points $vsup 1 $changes]
-        lappend vectors v(q_s_$k)
+    set vectors {}
+    set targets [dict create]
+    dict for {copy state} $width_copies {
+        set preset_d [string index $state 1]
+        set target [expr {$level eq "high" ? $preset_d : !$preset_d}]
+        dict set targets $copy $target
+        set changes [expr {$level eq "high" ? {} : [list [list [expr {$lead_ns + 1.6}] $edge_slew $target]]}]
+        set_source session vclk_$copy [clock_points $vsup $edges]
+        lappend vectors v(clk_$copy)
+        for {set k 0} {$k < [llength $bits]} {incr k} {
+            set_source session vd_${copy}_$k [data_points $vsup $preset_d $changes]
+            lappend vectors v(q_${copy}_$k)
+        }
     }
     set table [transient session $stop $vectors]
     set from [expr {$measured - 0.01}]
     set results {}
-    if {$reference ne "" && [cross $table v(clk_s) [expr {$vsup / 2}] rise $from $stop] eq ""} {
-        return [lrepeat [llength $bits] 0]
-    }
-    for {set k 0} {$k < [llength $bits]} {incr k} {
-        if {$reference eq ""} {
-            set delay [clock_to_q $table v(clk_s) v(q_s_$k) $vsup [expr {$target ? "rise" : "fall"}] $from $stop]
-            if {$delay eq ""} {
-                error "[dict get $session deck]: reference run failed, [lindex $bits $k 1] does not capture $target after a $level pulse of $width ns"
+    set index 0
+    dict for {copy target} $targets {
+        set clock v(clk_$copy)
+        if {$reference ne "" && [cross $table $clock [expr {$vsup / 2}] rise $from $stop] eq ""} {
+            return [lrepeat [expr {[dict size $targets] * [llength $bits]}] 0]
+        }
+        for {set k 0} {$k < [llength $bits]} {incr k} {
+            set q v(q_${copy}_$k)
+            if {$reference eq ""} {
+                set delay [clock_to_q $table $clock $q $vsup [expr {$target ? "rise" : "fall"}] $from $stop]
+                if {$delay eq ""} {
+                    error "[dict get $session deck]: reference run failed, [lindex $bits $k 1] does not capture $target after a $level pulse of $width ns"
+                }
+                lappend results $delay
+            } else {
+                lappend results [capture_passes $table $clock $q $vsup $target $from $stop [lindex $reference $index]]
             }
-            lappend results $delay
-        } else {
-            lappend results [capture_passes $table v(clk_s) v(q_s_$k) $vsup $target $from $stop [lindex $reference $k]]
+            incr index
         }
     }
     return $results

@@ -219,3 +219,8 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - high
      - MU charges VV until the first edge sets PU.
      - Row ``power_up_capture``; ``make check-power-up``.
+   * - T7
+     - Minimum pulse widths held for one data value only. The other needs up to 60 ps more in spire_pl1_1 and spire_pl2_1.
+     - high
+     - Each width trial writes a 0 and a 1.
+     - Tests width-1 to width-4.

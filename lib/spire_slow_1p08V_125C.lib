@@ -107,12 +107,12 @@ library (spire_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.317711, 0.406738, 0.588542" \
+            "0.345479, 0.450684, 0.630208" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.463375, 0.476172, 0.530339" \
+            "0.523234, 0.523633, 0.573958" \
           );
         }
       }
@@ -334,12 +334,12 @@ library (spire_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.274076, 0.375977, 0.567708" \
+            "0.313744, 0.433105, 0.619792" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.485822, 0.484082, 0.60013" \
+            "0.545682, 0.539453, 0.626302" \
           );
         }
       }
@@ -706,12 +706,12 @@ library (spire_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.310059, 0.510417" \
+            "0.210607, 0.323242, 0.567708" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.291279, 0.294238, 0.364583" \
+            "0.283797, 0.294238, 0.373307" \
           );
         }
       }
@@ -933,7 +933,7 @@ library (spire_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.305664, 0.515625" \
+            "0.198707, 0.314453, 0.567708" \
           );
         }
         fall_constraint (width_3) {

@@ -107,12 +107,12 @@ library (spire_slow_1p08V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.373246, 0.48584, 0.713542" \
+            "0.385146, 0.503418, 0.713542" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.47834, 0.484082, 0.55651" \
+            "0.530717, 0.531543, 0.591406" \
           );
         }
       }
@@ -334,12 +334,12 @@ library (spire_slow_1p08V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.321678, 0.441895, 0.677083" \
+            "0.337545, 0.468262, 0.682292" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.500787, 0.499902, 0.626302" \
+            "0.553164, 0.539453, 0.64375" \
           );
         }
       }
@@ -706,12 +706,12 @@ library (spire_slow_1p08V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.327637, 0.588542" \
+            "0.214574, 0.345215, 0.609375" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.291279, 0.294238, 0.434375" \
+            "0.291279, 0.294238, 0.425651" \
           );
         }
       }
@@ -933,7 +933,7 @@ library (spire_slow_1p08V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.198707, 0.327637, 0.588542" \
+            "0.202674, 0.332031, 0.609375" \
           );
         }
         fall_constraint (width_3) {

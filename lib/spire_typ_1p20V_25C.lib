@@ -107,12 +107,12 @@ library (spire_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.190773, 0.279297, 0.4375" \
+            "0.206641, 0.310059, 0.46875" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.276314, 0.286328, 0.373307" \
+            "0.313727, 0.325879, 0.390755" \
           );
         }
       }
@@ -334,12 +334,12 @@ library (spire_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.166973, 0.266113, 0.432292" \
+            "0.19474, 0.305664, 0.46875" \
           );
         }
         fall_constraint (width_3) {
           values ( \
-            "0.306244, 0.317969, 0.460547" \
+            "0.343656, 0.341699, 0.469271" \
           );
         }
       }
@@ -706,7 +706,7 @@ library (spire_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.127305, 0.235352, 0.40625" \
+            "0.131271, 0.25293, 0.432292" \
           );
         }
         fall_constraint (width_3) {
@@ -933,7 +933,7 @@ library (spire_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           values ( \
-            "0.127305, 0.239746, 0.40625" \
+            "0.127305, 0.248535, 0.432292" \
           );
         }
         fall_constraint (width_3) {

@@ -26,8 +26,8 @@ module spire_pl1_1 (Q, CLK, D);
 	specify
 		(posedge CLK => (Q +: D)) = (0.268, 0.557);
 		$setuphold(posedge CLK, D, 0.037, 0.284, notifier);
-		$width(posedge CLK, 0.191, 0, notifier);
-		$width(negedge CLK, 0.276, 0, notifier);
+		$width(posedge CLK, 0.207, 0, notifier);
+		$width(negedge CLK, 0.314, 0, notifier);
 	endspecify
 
 endmodule

@@ -35,8 +35,8 @@ module spire_pl2_1 (Q0, Q1, CLK, D0, D1);
 		(posedge CLK => (Q1 +: D1)) = (0.246, 0.526);
 		$setuphold(posedge CLK, D0, 0.044, 0.284, notifier0);
 		$setuphold(posedge CLK, D1, 0.044, 0.284, notifier1);
-		$width(posedge CLK, 0.167, 0, notifier);
-		$width(negedge CLK, 0.306, 0, notifier);
+		$width(posedge CLK, 0.195, 0, notifier);
+		$width(negedge CLK, 0.344, 0, notifier);
 	endspecify
 
 endmodule

@@ -26,7 +26,7 @@ module spire_plf1_1 (Q, CLK, D);
 	specify
 		(posedge CLK => (Q +: D)) = (0.226, 0.518);
 		$setuphold(posedge CLK, D, 0.062, 0.111, notifier);
-		$width(posedge CLK, 0.127, 0, notifier);
+		$width(posedge CLK, 0.131, 0, notifier);
 		$width(negedge CLK, 0.179, 0, notifier);
 	endspecify
 

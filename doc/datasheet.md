@@ -38,7 +38,7 @@ lib/spire_typ_1p20V_25C.lib, lib/spire_slow_1p08V_125C.lib and lib/spire_slow_1p
 
 Delays are taken from 50% to 50% and transitions from 20% to 80%, with inputs driven by straight ramps. Every measured clock edge follows a sharp rising edge 4 ns earlier, so that the generator is at its clocked levels. Each run starts from the state that one reference run of its corner reaches 2.6 ns into that sequence, set by `.ic` on every net, and the measured edge starts 1.7 ns later. In a probe run of spire_pl1_1 at typ_1p20V_25C with a 5 fF load, clock-to-Q from the preset state matched that of the whole sequence to 0.002 ps.
 
-Setup is the latest D change for which clock-to-Q stays within 10% of its value with D long settled. Hold is the earliest D change after the edge for which Q reaches the captured value, never again crosses half swing towards the new one, and ends within 10% of the captured rail. The minimum pulse widths are the shortest high pulse, and the shortest low pulse before the next rising edge, after which the register captures within the same 10% push-out. A trial in which Q does not switch is a failed trial. Every search simulates both ends of its bracket first and stops with the deck's name unless exactly the upper end passes, then halves the bracket 8 times and reports its passing end. The brackets are -0.8 ns to 0.8 ns for setup and -0.3 ns to 1.0 ns for hold, which gives steps of 6.3 ps and 5.1 ps.
+Setup is the latest D change for which clock-to-Q stays within 10% of its value with D long settled. Hold is the earliest D change after the edge for which Q reaches the captured value, never again crosses half swing towards the new one, and ends within 10% of the captured rail. The minimum pulse widths are the shortest high pulse, and the shortest low pulse before the next rising edge, after which every bit captures a 0 and a 1 within the same 10% push-out. Each width trial runs two copies of the register on the same clock, one writing a 0 and the other a 1. A trial in which Q does not switch is a failed trial. Every search simulates both ends of its bracket first and stops with the deck's name unless exactly the upper end passes, then halves the bracket 8 times and reports its passing end. The brackets are -0.8 ns to 0.8 ns for setup and -0.3 ns to 1.0 ns for hold, which gives steps of 6.3 ps and 5.1 ps.
 
 Setup is positive by this definition. D must cross the cell's two-inverter input buffer before the pass devices open, or clock-to-Q grows by more than 10%. The latch would still capture D later than that, inside the window, but with a longer clock-to-Q.
 
@@ -73,7 +73,7 @@ At typ_1p20V_25C:
 | Q transition, rising / falling (ps) | 130.1 / 188.2 | 159.7 / 181.3 | 128.3 / 188.6 | 194.3 / 184.1 |
 | setup, D rising / falling (ps) | 31.2 / 37.5 | 31.2 / 62.5 | 37.5 / 43.8 | 31.2 / 68.8 |
 | hold, D rising / falling (ps) | 284.0 / 268.8 | 96.1 / 111.3 | 284.0 / 263.7 | 91.0 / 111.3 |
-| minimum pulse width, high / low (ps) | 190.8 / 276.3 | 127.3 / 179.0 | 167.0 / 306.2 | 127.3 / 171.6 |
+| minimum pulse width, high / low (ps) | 206.6 / 313.7 | 131.3 / 179.0 | 194.7 / 343.7 | 127.3 / 171.6 |
 | CLK / D capacitance (fF) | 6.59 / 4.00 | 6.81 / 4.00 | 14.02 / 4.00 | 11.07 / 4.00 |
 | leakage, mean of eight states (nW) | 0.388 | 0.352 | 0.777 | 0.673 |
 
@@ -85,7 +85,7 @@ At slow_1p08V_125C:
 | Q transition, rising / falling (ps) | 205.7 / 302.7 | 259.1 / 293.6 | 202.6 / 303.8 | 341.6 / 300.4 |
 | setup, D rising / falling (ps) | 50.0 / 56.2 | 50.0 / 100.0 | 56.2 / 62.5 | 56.2 / 106.2 |
 | hold, D rising / falling (ps) | 466.8 / 451.6 | 157.0 / 177.3 | 456.6 / 431.2 | 141.8 / 172.3 |
-| minimum pulse width, high / low (ps) | 317.7 / 463.4 | 198.7 / 291.3 | 274.1 / 485.8 | 198.7 / 268.8 |
+| minimum pulse width, high / low (ps) | 345.5 / 523.2 | 210.6 / 283.8 | 313.7 / 545.7 | 198.7 / 268.8 |
 | CLK / D capacitance (fF) | 6.47 / 3.88 | 6.68 / 3.88 | 13.82 / 3.88 | 10.86 / 3.88 |
 | leakage, mean of eight states (nW) | 1.627 | 1.641 | 3.225 | 3.124 |
 
@@ -97,7 +97,7 @@ At slow_1p08V_m40C:
 | Q transition, rising / falling (ps) | 196.1 / 228.9 | 267.9 / 229.9 | 191.8 / 232.1 | 424.8 / 235.9 |
 | setup, D rising / falling (ps) | 31.2 / 43.8 | 43.8 / 100.0 | 50.0 / 62.5 | 56.2 / 106.2 |
 | hold, D rising / falling (ps) | 390.6 / 400.8 | 157.0 / 177.3 | 380.5 / 385.5 | 141.8 / 172.3 |
-| minimum pulse width, high / low (ps) | 373.2 / 478.3 | 198.7 / 291.3 | 321.7 / 500.8 | 198.7 / 268.8 |
+| minimum pulse width, high / low (ps) | 385.1 / 530.7 | 214.6 / 291.3 | 337.5 / 553.2 | 202.7 / 268.8 |
 | CLK / D capacitance (fF) | 6.49 / 3.89 | 6.70 / 3.89 | 13.85 / 3.89 | 10.89 / 3.89 |
 | leakage, mean of eight states (nW) | 0.0180 | 0.0152 | 0.0365 | 0.0298 |
 
