@@ -105,7 +105,7 @@ Q falls much later than it rises in every register because the new value reaches
 
 ### Agreement with signoff
 
-signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). With MF in the twins it passed liberty (85 items) and arcs (335 items) in the CI run at commit 33e2704. With the power-up header in spire_pl1_1 and spire_pl2_1 it passed liberty (85 items) and arcs (335 items) in the signoff run at commit ae50401. The per-arc deviations above were not tabulated again.
+signoff's arcs check simulates each table again at its own grid points. In `signoff run signoff/spire.toml --only logic,liberty,arcs` on the committed Liberty files of the design with the MIM capacitor, every delay and transition that arcs chose lay within 0.7% of ngspice (1.3 ps at most), pin capacitance within 0.8%, the CLK and Q energies within 0.6%, D's within 1.1% and the leakage states to the printed digits. Each setup, hold and pulse width worked 5% past its table value and was disturbed 30% short of it, at the grid point that arcs chose for it. D's rise plus fall energy came within 1.1%. D's energy depends on the clock level, because with CLK low the CLKB-gated pass devices are on and D's buffer also drives the middle of the pass stack, so D's tables are given for CLK low and CLK high (20.4 fJ for a rise and a fall at typ_1p20V_25C with CLK high, 24.3 fJ with CLK low). A first version with CLK low alone read 18% above signoff's run, which had taken CLK high. On the redesigned register the whole run (`signoff run signoff/spire.toml`) passed liberty (37 items) and arcs (57 items), with spire_plf1_1 added, in the CI run at commit 1ef2d43, liberty (53 items) and arcs (126 items), and with the two-bit registers, in the CI run at commit a5ef619, liberty (85 items) and arcs (329 items). With MF in the twins it passed liberty (85 items) and arcs (335 items) in the CI run at commit 33e2704. With the power-up header in spire_pl1_1 and spire_pl2_1 it passed liberty (85 items) and arcs (335 items) in the signoff run at commit ae50401. With the minimum pulse widths searched over both data values it passed liberty (85 items) and arcs (335 items) in the signoff run at commit e2e7184. The per-arc deviations above were not tabulated again.
 
 ## Comparison with the kit's flip-flops
 
