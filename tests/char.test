@@ -283,7 +283,7 @@ proc fake_register {needs script} {
         }
         return $table
     }
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     foreach name $saved {
         rename char::$name {}
         rename ::saved_$name char::$name
