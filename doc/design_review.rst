@@ -224,3 +224,8 @@ Where the covering test is not built yet, the row gives the key of its entry in 
      - high
      - Each width trial writes a 0 and a 1.
      - Tests width-1 to width-4.
+   * - T8
+     - Documents omitted the 1 fF load of the constraint searches, the window rows' 50 ps clock ramps and the fast corner's slow-clock results.
+     - low
+     - Each is stated where it is read.
+     - Probe and fast.toml runs at 39d7ea6.

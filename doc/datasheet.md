@@ -23,7 +23,7 @@ The Liberty function of a one-bit register is `ff (IQ, IQN)` with `clocked_on : 
 
 Every cell sits on the site spire_core, with its rails on the cell edges. The low-swing registers are wider by their thick-oxide reservoir, header, keeper, power-up header and longer MPB.
 
-The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The slow-clock bench (benches/slow_clock.tcl) drives CLK with a 0.4 ns ramp (20% to 80%) through 100 ohm and D from sg13g2_buf_1, and loads every Q with sg13g2_inv_1 and 2 fF. In the CI run at commit 33e2704 every register captured every bit on nominal devices at the three corners, and the twins did so in each of 20 mismatch samples at every corner. At fast_1p32V_m40C, run apart from CI with `signoff sim signoff/fast.toml`, no register lost a write on nominal devices, and neither twin did in 20 samples. In the twins MF makes the chain wait for the top of a slow edge (doc/pulse-generator.md, Full-swing twin).
+The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The slow-clock bench (benches/slow_clock.tcl) drives CLK with a 0.4 ns ramp (20% to 80%) through 100 ohm and D from sg13g2_buf_1, and loads every Q with sg13g2_inv_1 and 2 fF. In the CI run at commit 33e2704 every register captured every bit on nominal devices at the three corners, and the twins did so in each of 20 mismatch samples at every corner. At fast_1p32V_m40C, run apart from CI with `signoff sim signoff/fast.toml` on the netlists of commit 39d7ea6, no register lost a write on nominal devices, and neither twin did in 20 samples. In the twins MF makes the chain wait for the top of a slow edge (doc/pulse-generator.md, Full-swing twin).
 
 ## Timing and power views
 
@@ -38,7 +38,7 @@ lib/spire_typ_1p20V_25C.lib, lib/spire_slow_1p08V_125C.lib and lib/spire_slow_1p
 
 Delays are taken from 50% to 50% and transitions from 20% to 80%, with inputs driven by straight ramps. Every measured clock edge follows a sharp rising edge 4 ns earlier, so that the generator is at its clocked levels. Each run starts from the state that one reference run of its corner reaches 2.6 ns into that sequence, set by `.ic` on every net, and the measured edge starts 1.7 ns later. In a probe run of spire_pl1_1 at typ_1p20V_25C with a 5 fF load, clock-to-Q from the preset state matched that of the whole sequence to 0.002 ps.
 
-Setup is the latest D change for which clock-to-Q stays within 10% of its value with D long settled. Hold is the earliest D change after the edge for which Q reaches the captured value, never again crosses half swing towards the new one, and ends within 10% of the captured rail. The minimum pulse widths are the shortest high pulse, and the shortest low pulse before the next rising edge, after which every bit captures a 0 and a 1 within the same 10% push-out. Each width trial runs two copies of the register on the same clock, one writing a 0 and the other a 1. A trial in which Q does not switch is a failed trial. Every search simulates both ends of its bracket first and stops with the deck's name unless exactly the upper end passes, then halves the bracket 8 times and reports its passing end. The brackets are -0.8 ns to 0.8 ns for setup and -0.3 ns to 1.0 ns for hold, which gives steps of 6.3 ps and 5.1 ps.
+Setup, hold and the minimum pulse widths are searched with 1 fF on every Q. Setup is the latest D change for which clock-to-Q stays within 10% of its value with D long settled. Hold is the earliest D change after the edge for which Q reaches the captured value, never again crosses half swing towards the new one, and ends within 10% of the captured rail. The minimum pulse widths are the shortest high pulse, and the shortest low pulse before the next rising edge, after which every bit captures a 0 and a 1 within the same 10% push-out. Each width trial runs two copies of the register on the same clock, one writing a 0 and the other a 1. A trial in which Q does not switch is a failed trial. Every search simulates both ends of its bracket first and stops with the deck's name unless exactly the upper end passes, then halves the bracket 8 times and reports its passing end. The brackets are -0.8 ns to 0.8 ns for setup and -0.3 ns to 1.0 ns for hold, which gives steps of 6.3 ps and 5.1 ps.
 
 Setup is positive by this definition. D must cross the cell's two-inverter input buffer before the pass devices open, or clock-to-Q grows by more than 10%. The latch would still capture D later than that, inside the window, but with a longer clock-to-Q.
 

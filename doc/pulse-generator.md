@@ -80,6 +80,8 @@ The generator modes are: clocked (an edge 4 ns after the last one, at the block'
 | capture after power-up | both values at every edge from the first rising edge, 200 ns after VDD has ramped from 0 V in 50 ps or in 100 us with CLK low and no initial condition, every register | power-up bench, row power_up_capture |
 | capture with a slow clock edge | both values at every edge after the first with a 0.4 ns (20% to 80%) clock transition, every register on nominal devices and the twins in every one of 20 mismatch samples at each corner | slow-clock bench, rows slow_clock_capture and slow_clock_mismatch |
 
+The window rows are judged with CLK ramps of 50 ps from rail to rail. With a 0.4 ns (20% to 80%) clock transition and the offsets of the window_write row, every register, the twins included, wrote both values at every edge at the three corners and at fast_1p32V_m40C. That was a probe run at commit 39d7ea6, not kept and not in CI: the slow-clock bench's deck, with the window bench's gate offsets in every latch core and the generator left whole.
+
 At the other corners CLKB's high level is recorded and the write need rules. The window rows hold for the twins too, in the clocked and gap modes only, because their generators keep no state through a stop. The swing rows judge the low-swing generators alone.
 
 The write need is the least window with which the latch writes both values. The mismatch offsets come from the kit's mismatch model, where sigma(Vth) is delvto_mm divided by the square root of W L m in um2, with delvto_mm 0.0039 V um for sg13_lv_nmos and 0.0022 V um for sg13_lv_pmos. That gives 56.6 mV for a 0.74/0.13 pass device and 23.3 mV for a 0.36/0.50 load at 4.5 sigma.
