@@ -23,7 +23,7 @@ The Liberty function of a one-bit register is `ff (IQ, IQN)` with `clocked_on : 
 
 Every cell sits on the site spire_core, with its rails on the cell edges. The low-swing registers are wider by their thick-oxide reservoir, header, keeper, power-up header and longer MPB.
 
-The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The slow-clock bench (benches/slow_clock.tcl) drives CLK with a 0.4 ns ramp (20% to 80%) through 100 ohm and D from sg13g2_buf_1, and loads every Q with sg13g2_inv_1 and 2 fF. In the CI run at commit 33e2704 every register captured every bit on nominal devices at the three corners, and the twins did so in each of 20 mismatch samples at every corner. At fast_1p32V_m40C, run apart from CI with `signoff sim signoff/fast.toml` on the netlists of commit 39d7ea6, no register lost a write on nominal devices, and neither twin did in 20 samples. In the twins MF makes the chain wait for the top of a slow edge (doc/pulse-generator.md, Full-swing twin).
+The clock transition is limited to 0.4 ns because the window narrows as the clock edge slows. On the extracted netlist of spire_pl1_1 at typ_1p20V_25C, the register still captured a 0 with a 1.0 ns clock slew and failed to capture it with 1.263 ns (probe runs during the first characterisation, before the keeper, not repeated in CI). The slow-clock bench (benches/slow_clock.tcl) drives CLK with a 0.4 ns ramp (20% to 80%) through 100 ohm and D from sg13g2_buf_1, and loads every Q with sg13g2_inv_1 and 2 fF. In the CI run at commit 39d7ea6 every register captured every bit on nominal devices at the three corners, and the twins did so in each of 20 mismatch samples at every corner. At fast_1p32V_m40C, run apart from CI with `signoff sim signoff/fast.toml` on the netlists of commit 39d7ea6, no register lost a write on nominal devices, and neither twin did in 20 samples. In the twins MF makes the chain wait for the top of a slow edge (doc/pulse-generator.md, Full-swing twin).
 
 ## Timing and power views
 
